@@ -1,0 +1,112 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst
+.. Failing cases of the design review and their fixes
+.. ---------------------------------------------------------------------------
+
+Yoke Design Review
+==================
+
+1 Method
+--------
+
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. Any later change to the architecture gets the same review.
+
+2 Findings
+----------
+
+Each failing case is listed below with its severity, the fix in the Yoke architecture (by section) and the test or run that covers it in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R0
+     - Found in the prototype before the review. On nand3_1 into R=500, Cn=20f, Cf=480f, a step time taken as the difference of two table times at one Cd left no root for Cd in 0.5 to 500 fF at the 5% step, and a charge balance from the rail missed inv_8's near-end slew by 33%.
+     - high
+     - Each step's charge is taken from the driver's current at both ends of the step, with the current read from the slope of the table waveform (Sec. 5.3).
+     - Not built yet; listed in signoff/pending.
+   * - R1
+     - With the enable on nand3_1's A and both B and C tied high, nothing carried the tenth inverter's output back. All eleven nets stayed static with the enable high, and the ring, path and datasheet checks had no cycle to measure.
+     - high
+     - The tenth inverter drives A, the enable drives C and B is tied high, so the loop runs through arc A to Y (Sec. 6).
+     - Not built yet; listed in signoff/pending.
+   * - R2
+     - Yosys could map none of the planned libraries. A one-cell library was refused with "only 1 cell classes", per-cell files read together with "The current library is not available", and the six specified cells in one file with "Could not match both phases of AIG node", while ABC's default flow crashed.
+     - high
+     - Fixed in this release. nand2_1 joins the library, one corner library holds every cell of its corner, and Yosys maps with ABC's classic mapper, ``abc -liberty FILE -script "+strash;dch;map"`` (Sec. 2.1, 4).
+     - tests/test_readers.py and the readers step of .ci/run.
+   * - R3
+     - Characterisation alone needed 38.5 minutes on two cores against its 25, with 27 decks at three kit corners and 4 at eight ring corners, each running 113 or more transients and loading the models itself, before refinement, playback, rings, sign-off and faults were counted.
+     - high
+     - One deck and one live ngspice process per cell and corner, with arcs and side states selected by alter. CI builds tt for every cell and the nine datasheet corners for the ring cells, and the kit's ss and ff corners move to the release run (Sec. 2.3, 3.3, 9).
+     - One live process per cell and corner is built. The budget benchmark is reported in the closing run, where build/tt_025C_1v80/report.md gives points, model loads and time. The ring corners are not built yet; listed in signoff/pending.
+   * - R4
+     - Refining to half the bound with a cap of 12 points per axis would have dropped inv_1. Its cell_fall on a seven by seven grid missed 5% at 9 of 36 midpoints (worst 7.6% at 1,075 ps and 2.5 fF), and an eleven by thirteen grid met 5% at all 120 midpoints but not 2.5%.
+     - high
+     - Ten base loads and a cap of 20 points per axis. An arc is left out only when it still misses the full bound of 5% or 2 ps (Sec. 3.1, 3.6).
+     - tests/test_refine.py and the arcs items of ``signoff run signoff/yoke.toml`` in CI.
+   * - R5
+     - The prototype's threshold method missed inv_8's near-end delay by 2.6 ps (8.3%) and its near-end slew by 5.4%. The Cd that reproduces ngspice stays below 50 fF up to the 50% point, so a wider load axis cannot close the gap.
+     - high
+     - No fix in design, because the cause is not yet known. The step's charge, the ladder below 60% and the first step are open questions for measurement against ngspice, the bound stands, and a wider class bound needs a measured reason and is at most twice the specification's (Sec. 5.3).
+     - Not built yet; listed in signoff/pending.
+   * - R6
+     - A ladder read in reverse keeps the 50% time and swaps the 20% and 80% times, because the ladder is symmetric about 50%. Delay and slew did not change, and a playback check gated on them alone passed the fault.
+     - medium
+     - Playback gates every ladder time, crossed in the edge's direction (Sec. 3.2, 8.2, 8.3).
+     - Not built yet; listed in signoff/pending.
+   * - R7
+     - A 1.35 pF pi load on inv_8 at ff_n40C_1v95 needs Cd of about 5.5 pF at 99%, beyond the planned axis of four times the maximum load, and the Cf times 1000 fault puts 480 pF behind 500 ohm, which no Cd on the axis brackets. A bracketing solver would raise, and sign-off counts a crash as no catch.
+     - medium
+     - The threshold model's load axis is extended beyond the maximum load (see C3), and an unbracketed step is a reported failure that names the arc and step (Sec. 3.1, 5.3).
+     - The extended axis is written by ``yoke char`` in this release. The unbracketed-step report is not built yet; listed in signoff/pending.
+   * - R8
+     - Nine ss Liberty files give default_max_transition of 1.5, 5 or 10 ns. Taking the first in sorted order (ss_100C_1v40) would have set a slew axis to 10 ns and a load axis 6.7 times larger.
+     - medium
+     - Each process reads one named header file, and only the thresholds, derate and units of the three must agree (Sec. 2.4).
+     - tests/test_kit.py.
+   * - R9
+     - Decks pulled in the netlist by path, so swapping the pull-up from pfet_01v8_hvt to pfet_01v8 left the cache key unchanged and served 137 ps where 109 ps was right.
+     - medium
+     - Decks carry the netlist text, and the key adds the .spiceinit, ngspice version, kit stamp, ladder and a measurement version (Sec. 3.3, 3.8).
+     - tests/test_cache.py.
+   * - R10
+     - The ring period was taken as twice the sum of stage delays. Each of the eleven inverting stages rises once and falls once in a period, so the period is the sum of rise and fall delays over the stages.
+     - medium
+     - The hand calculation sums rise and fall delays over the eleven stages (Sec. 8.4).
+     - Not built yet; listed in signoff/pending.
+   * - R11
+     - Refining each side state on a grid of its own forced interpolated entries into the slowest-state table, adding up to 2.5% on top of the table's own 2.5%.
+     - medium
+     - The side states of an arc share one grid, and every state is simulated on each new row and column (Sec. 3.4, 3.6).
+     - tests/test_refine.py.
+   * - R12
+     - A SPEF from OpenROAD holds no receiver pin capacitance, and an inverter stage came out about 29% fast without it. The flow's port buffers and resizing can also change net and instance names.
+     - medium
+     - ``yoke sdf`` adds each sink pin's Liberty capacitance, and the flow runs with buffering, resizing and tie cells turned off (Sec. 5.1, 6).
+     - Not built yet; listed in signoff/pending.
+   * - R13
+     - The specification's wave case, nand3_1 into 500 fF, is about 3.4 times the kit's maximum load and so lay outside the unseen range.
+     - medium
+     - The unseen range reaches four times the maximum load, and the specification's case runs as a named, seen case (Sec. 8.2).
+     - Not built yet; listed in signoff/pending.
+   * - C1
+     - The wave row of the own checks named no cells, arcs, edges or corners, and its one named case (nand3_1, 20 ps, R=500, Cn=20f, Cf=480f) already passed in the prototype. A bench drawing its 30 loads on nand3_1 would meet the row while inv_8's near-end delay miss (2.6 ps, 8.3%, or 2.4 ps, 7.8% with a finer ladder and axis) shipped.
+     - high
+     - When the wave check is built, unseen loads are drawn for every cell, arc and output edge at tt and for the ring cells at the other corners, and inv_8 into R=500, Cn=20f, Cf=480f is a named, gated case (Sec. 8.2).
+     - Not built yet; listed in signoff/pending.
+   * - C2
+     - The ring period table had no defined source for its wires or corner. ``yoke sdf`` has no corner option and writes one SDF, and ``yoke sheet build/ --ro ro11.v`` gets no SPEF, so the nine periods could come from one SDF or from no wires, and the ngspice period beside them would not share their wires.
+     - high
+     - ``yoke sdf`` takes corner options with tt_025C_1v80 as default and records the SPEF in build/. ``yoke sheet`` makes one SDF per corner from it and refuses to run without it, and the ring check reads the sheet's CSV (Sec. 6, 7, 8.2).
+     - Not built yet; listed in signoff/pending.
+   * - C3
+     - The threshold model's load axis ended at eight times the maximum load, while the wave check draws total C up to four times it. The 1.35 pF inv_8 case needed Cd of 4.1 times its load at 99%, so four times the maximum load with R up to 2000 ohm would need about 16 to 32 times, no Cd would bracket and every such point would be a miss.
+     - medium
+     - Fixed in this release. The threshold model's extra load columns reach 32 times the maximum load (Sec. 3.1 as amended).
+     - The 32-times axis is written by ``yoke char`` and has no test of its own. Confirming the largest Cd on inv_8 needs ``yoke wave``, which is not built yet; listed in signoff/pending.

@@ -1,0 +1,7 @@
+library ("yoke_garbled") {
+  time_unit : "1ns";
+  cell ("inv") {
+    area : 3.75;
+    pin ("Y") {
+      direction : "output"
+      timing () {

@@ -1,0 +1,231 @@
+# ---------------------------------------------------------------------------
+# test_mvtm.py
+# Threshold model file, lookups and thresholds
+# ---------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from yoke.model import Corner, ThresholdModel, ThresholdTable
+from yoke.mvtm import (crossing_times, find_table, read_model, threshold_voltages,
+                       write_model)
+
+CASES = Path(__file__).parent / "cases"
+LADDER = np.array([0.2, 0.5, 0.8])
+SLEWS = np.array([10e-12, 100e-12, 1500e-12])
+LOADS = np.array([1e-15, 4e-15, 16e-15])
+
+
+# ---------------------------------------------------------------------------
+# Synthetic model
+# ---------------------------------------------------------------------------
+
+
+def made_up_times(scale):
+    # Corners and steps all differ, and every point rises along the ladder
+    base = np.array([[10.0, 14.0, 31.0],
+                     [22.0, 27.0, 45.0],
+                     [95.0, 103.0, 130.0]]) * 1e-12 * scale
+    steps = np.array([0.0, 7.0e-12, 19.0e-12])
+    return base[:, :, None] + steps[None, None, :] * scale
+
+
+def made_up_model(temp=25.0):
+    tables = [
+        ThresholdTable("A", "Y", {"B": 1}, "rise", "fall", SLEWS, LOADS, made_up_times(1.0)),
+        ThresholdTable("A", "Y", {"B": 1}, "fall", "rise", SLEWS, LOADS, made_up_times(0.8)),
+        ThresholdTable("B", "Y", {"A": 1}, "rise", "fall", SLEWS, LOADS, made_up_times(1.1)),
+    ]
+    return ThresholdModel(cell="test_nand2", corner=Corner("tt", 1.8, temp),
+                          ladder=LADDER.copy(), tables=tables)
+
+
+def rewrite(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+# ---------------------------------------------------------------------------
+# Round trip
+# ---------------------------------------------------------------------------
+
+
+def test_round_trip(tmp_path):
+    model = made_up_model()
+    path = tmp_path / "model" / "test_nand2.mvtm.json"
+    write_model(model, path)
+    data = json.loads(path.read_text())
+    assert (data["format"], data["format_version"], data["generator"]) == ("yoke-mvtm", 1, "yoke char")
+    assert data["units"] == {"time": "s", "capacitance": "F"}
+    assert data["extrapolated"] is False
+
+    read = read_model(path)
+    assert read.cell == model.cell
+    assert read.corner == model.corner
+    np.testing.assert_array_equal(read.ladder, model.ladder)
+    assert len(read.tables) == len(model.tables)
+    for got, want in zip(read.tables, model.tables):
+        assert (got.related_pin, got.pin, got.side_state, got.edge, got.input_edge) == \
+            (want.related_pin, want.pin, want.side_state, want.edge, want.input_edge)
+        np.testing.assert_array_equal(got.slews, want.slews)
+        np.testing.assert_array_equal(got.loads, want.loads)
+        np.testing.assert_allclose(got.times, want.times, rtol=0, atol=1e-16)
+
+
+def test_extrapolated_corner_is_flagged(tmp_path):
+    path = tmp_path / "hot.json"
+    write_model(made_up_model(temp=150.0), path)
+    assert json.loads(path.read_text())["extrapolated"] is True
+    assert read_model(path).corner.extrapolated
+
+
+# ---------------------------------------------------------------------------
+# Refused files
+# ---------------------------------------------------------------------------
+
+
+def test_reversed_ladder_refused(tmp_path):
+    path = tmp_path / "reversed.json"
+    write_model(made_up_model(), path)
+    rewrite(path, lambda data: data["ladder"].reverse())
+    with pytest.raises(ValueError, match="reversed.json: ladder is not strictly increasing"):
+        read_model(path)
+
+
+@pytest.mark.parametrize("fraction", [1.0, 0.0])
+def test_ladder_fraction_on_a_rail_refused(tmp_path, fraction):
+    path = tmp_path / "rail.json"
+    write_model(made_up_model(), path)
+    index = -1 if fraction == 1.0 else 0
+    rewrite(path, lambda data: data["ladder"].__setitem__(index, fraction))
+    with pytest.raises(ValueError, match=r"ladder holds a fraction outside \(0, 1\)"):
+        read_model(path)
+
+
+def test_times_decreasing_along_ladder_refused(tmp_path):
+    path = tmp_path / "order.json"
+    write_model(made_up_model(), path)
+
+    def swap(data):
+        point = data["tables"][1]["times"][2][1]
+        point[0], point[1] = point[1], point[0]
+    rewrite(path, swap)
+    with pytest.raises(ValueError, match="table 1 .*decrease along the ladder at slew 1.5e-09, load 4e-15"):
+        read_model(path)
+
+
+@pytest.mark.parametrize("change, fault", [
+    (lambda data: data.__setitem__("format", "other"), "format 'other'"),
+    (lambda data: data.__setitem__("format_version", 2), "format_version 2"),
+    (lambda data: data.pop("ladder"), "lacks ladder"),
+    (lambda data: [row.pop() for row in data["tables"][0]["times"]], r"times have shape \(3, 2, 3\)"),
+    (lambda data: data["tables"][0]["times"][0].pop(), "not a regular nested list"),
+    (lambda data: data["tables"][0]["loads"].reverse(), "loads is not strictly increasing"),
+    (lambda data: data["tables"][2].__setitem__("edge", "up"), "edge 'up'"),
+    (lambda data: data["corner"].__setitem__("name", "tt_025C_1v60"), "disagrees with its values"),
+    (lambda data: data.__setitem__("extrapolated", True), "extrapolated True disagrees"),
+    (lambda data: data["units"].__setitem__("time", "ns"), "units"),
+])
+def test_faulty_fields_refused(tmp_path, change, fault):
+    path = tmp_path / "faulty.json"
+    write_model(made_up_model(), path)
+    rewrite(path, change)
+    with pytest.raises(ValueError, match=fault):
+        read_model(path)
+
+
+def test_time_not_finite_refused(tmp_path):
+    path = tmp_path / "nan.json"
+    write_model(made_up_model(), path)
+    rewrite(path, lambda data: data["tables"][0]["times"][1][1].__setitem__(1, float("nan")))
+    with pytest.raises(ValueError, match="times hold a value that is not finite"):
+        read_model(path)
+
+
+def test_garbled_file_refused():
+    with pytest.raises(ValueError, match="mvtm_garbled.json is not valid JSON"):
+        read_model(CASES / "mvtm_garbled.json")
+
+
+def test_missing_file_refused(tmp_path):
+    with pytest.raises(ValueError, match="absent.json not found"):
+        read_model(tmp_path / "absent.json")
+
+
+def test_writer_refuses_a_decreasing_point(tmp_path):
+    model = made_up_model()
+    model.tables[0].times[0, 0, 2] = model.tables[0].times[0, 0, 1] - 1e-12
+    with pytest.raises(ValueError, match="decrease along the ladder"):
+        write_model(model, tmp_path / "bad.json")
+    assert not (tmp_path / "bad.json").exists()
+
+
+# ---------------------------------------------------------------------------
+# Lookups
+# ---------------------------------------------------------------------------
+
+
+def test_crossing_times_off_grid_in_both_axes():
+    table = made_up_model().tables[0]
+    # slew 32.5 ps: u = 0.25 in the first slew interval; load 2.5 fF: v = 0.5
+    low = 0.5 * 10.0 + 0.5 * 14.0
+    high = 0.5 * 22.0 + 0.5 * 27.0
+    base = (0.75 * low + 0.25 * high) * 1e-12
+    expected = base + np.array([0.0, 7.0e-12, 19.0e-12])
+    np.testing.assert_allclose(crossing_times(table, 32.5e-12, 2.5e-15), expected, rtol=1e-12)
+
+
+def test_crossing_times_in_last_interval():
+    table = made_up_model().tables[1]
+    # slew 1150 ps: u = 0.75 in the last slew interval; load 13 fF: v = 0.75
+    low = 0.25 * 27.0 + 0.75 * 45.0
+    high = 0.25 * 103.0 + 0.75 * 130.0
+    base = (0.25 * low + 0.75 * high) * 1e-12
+    expected = (base + np.array([0.0, 7.0e-12, 19.0e-12])) * 0.8
+    np.testing.assert_allclose(crossing_times(table, 1150e-12, 13e-15), expected, rtol=1e-12)
+
+
+def test_crossing_times_exact_on_grid():
+    table = made_up_model().tables[2]
+    np.testing.assert_array_equal(crossing_times(table, SLEWS[2], LOADS[1]), table.times[2, 1])
+
+
+def test_crossing_times_outside_grid_refused():
+    table = made_up_model().tables[0]
+    with pytest.raises(ValueError, match="load = "):
+        crossing_times(table, 100e-12, 16.001e-15)
+    with pytest.raises(ValueError, match="slew = "):
+        crossing_times(table, 9.99e-12, 4e-15)
+
+
+def test_threshold_voltages():
+    model = made_up_model()
+    np.testing.assert_allclose(threshold_voltages(model, "rise"), [0.36, 0.9, 1.44], rtol=1e-12)
+    np.testing.assert_allclose(threshold_voltages(model, "fall"), [1.44, 0.9, 0.36], rtol=1e-12)
+    model.ladder = np.array([0.1, 0.5, 0.7])
+    np.testing.assert_allclose(threshold_voltages(model, "fall"), [1.62, 0.9, 0.54], rtol=1e-12)
+    with pytest.raises(ValueError, match="edge 'up'"):
+        threshold_voltages(model, "up")
+
+
+def test_find_table():
+    model = made_up_model()
+    assert find_table(model, "A", "Y", "fall") is model.tables[1]
+    assert find_table(model, "B", "Y", "rise", {"A": 1}) is model.tables[2]
+    with pytest.raises(ValueError, match="no fall table from B to Y"):
+        find_table(model, "B", "Y", "fall")
+    with pytest.raises(ValueError, match=r"side state \{'A': 0\}"):
+        find_table(model, "B", "Y", "rise", {"A": 0})
+
+
+def test_find_table_refuses_to_guess_a_side_state():
+    model = made_up_model()
+    extra = ThresholdTable("A", "Y", {"B": 0}, "rise", "fall", SLEWS, LOADS, made_up_times(1.2))
+    model.tables.append(extra)
+    with pytest.raises(ValueError, match="2 rise tables from A to Y"):
+        find_table(model, "A", "Y", "rise")
+    assert find_table(model, "A", "Y", "rise", {"B": 0}) is extra

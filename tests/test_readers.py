@@ -1,0 +1,193 @@
+# ---------------------------------------------------------------------------
+# test_readers.py
+# Readers check on small hand-written libraries
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from yoke.checks.readers import (
+    ReadersError,
+    main,
+    mapped_cells,
+    run_opensta,
+    run_yosys_map,
+)
+
+CASES = Path(__file__).parent / "cases" / "readers"
+TINY = CASES / "tiny.lib"
+BROKEN = CASES / "broken.lib"
+WARNS = CASES / "warns.lib"
+INV_ONLY = CASES / "inv_only.lib"
+SMALL = CASES / "small.v"
+TOP = "compare_vote"
+THREE_CELLS = {
+    "sky130_fd_sc_hd__inv_1",
+    "sky130_fd_sc_hd__nand2_1",
+    "sky130_fd_sc_hd__nand3_1",
+}
+
+
+# ---------------------------------------------------------------------------
+# Good library
+# ---------------------------------------------------------------------------
+
+
+def test_tiny_reads_maps_and_links(tmp_path):
+    assert run_opensta([TINY], tmp_path) == []
+
+    problems, counts = run_yosys_map(TINY, SMALL, TOP, tmp_path)
+    assert problems == []
+    assert set(counts) <= THREE_CELLS
+    assert "sky130_fd_sc_hd__nand2_1" in counts
+    assert sum(counts.values()) > 5
+
+    assert run_opensta([TINY], tmp_path, netlist=tmp_path / "mapped.v", top=TOP) == []
+
+
+# ---------------------------------------------------------------------------
+# OpenSTA failures
+# ---------------------------------------------------------------------------
+
+
+def test_syntax_fault_fails_opensta(tmp_path):
+    problems = run_opensta([BROKEN], tmp_path)
+    assert any("syntax error" in problem for problem in problems)
+    assert any("exited with status 1" in problem for problem in problems)
+
+
+def test_dangling_related_pin_warns(tmp_path):
+    problems = run_opensta([WARNS], tmp_path)
+    assert any(problem.startswith("Warning") and "port D" in problem for problem in problems)
+
+
+def test_good_library_beside_warning_library_fails(tmp_path):
+    assert run_opensta([TINY, WARNS], tmp_path) != []
+    assert run_opensta([WARNS, TINY], tmp_path) != []
+
+
+def test_missing_library_fails(tmp_path):
+    missing = tmp_path / "nothere.lib"
+    problems = run_opensta([TINY, missing], tmp_path)
+    assert problems == [f"Liberty file {missing} does not exist"]
+
+    problems, counts = run_yosys_map(missing, SMALL, TOP, tmp_path)
+    assert problems == [f"Liberty file {missing} does not exist"]
+    assert counts == {}
+
+
+def test_unknown_top_fails_linking(tmp_path):
+    problems, _ = run_yosys_map(TINY, SMALL, TOP, tmp_path)
+    assert problems == []
+    problems = run_opensta([TINY], tmp_path, netlist=tmp_path / "mapped.v", top="absent_top")
+    assert any("absent_top" in problem for problem in problems)
+
+
+def test_bad_arguments_raise(tmp_path):
+    with pytest.raises(ReadersError, match="at least one"):
+        run_opensta([], tmp_path)
+    with pytest.raises(ReadersError, match="together"):
+        run_opensta([TINY], tmp_path, netlist=SMALL)
+    with pytest.raises(ReadersError, match="whitespace"):
+        run_opensta([tmp_path / "two words.lib"], tmp_path)
+    with pytest.raises(ReadersError, match="not a plain Verilog identifier"):
+        run_yosys_map(TINY, SMALL, "top module", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Yosys failures
+# ---------------------------------------------------------------------------
+
+
+def test_inverter_alone_fails_mapping(tmp_path):
+    assert run_opensta([INV_ONLY], tmp_path) == []
+    problems, counts = run_yosys_map(INV_ONLY, SMALL, TOP, tmp_path)
+    assert any("ERROR" in problem for problem in problems)
+    assert counts == {}
+
+
+def test_garbled_design_fails(tmp_path):
+    design = tmp_path / "garbled.v"
+    design.write_text("module compare_vote (input a, output y);\n  assign y = ;\nendmodule\n")
+    problems, _ = run_yosys_map(TINY, design, TOP, tmp_path)
+    assert any("ERROR" in problem for problem in problems)
+
+    problems, _ = run_yosys_map(TINY, tmp_path / "absent.v", TOP, tmp_path)
+    assert problems == [f"design {tmp_path / 'absent.v'} does not exist"]
+
+
+def test_foreign_cell_fails(tmp_path):
+    design = tmp_path / "foreign.v"
+    design.write_text(
+        "(* blackbox *)\n"
+        "module sky130_fd_sc_hd__buf_1 (input A, output X);\nendmodule\n"
+        "module compare_vote (input a, input b, output y, output z);\n"
+        "  assign y = ~(a & b);\n"
+        "  sky130_fd_sc_hd__buf_1 keep (.A(a), .X(z));\n"
+        "endmodule\n"
+    )
+    problems, counts = run_yosys_map(TINY, design, TOP, tmp_path)
+    assert counts["sky130_fd_sc_hd__buf_1"] == 1
+    assert any("sky130_fd_sc_hd__buf_1" in problem for problem in problems)
+
+
+def test_register_left_unmapped_fails(tmp_path):
+    design = tmp_path / "register.v"
+    design.write_text(
+        "module compare_vote (input clk, input a, input b, output reg q);\n"
+        "  always @(posedge clk) q <= ~(a & b);\n"
+        "endmodule\n"
+    )
+    problems, _ = run_yosys_map(TINY, design, TOP, tmp_path)
+    assert any("unmapped register" in problem for problem in problems)
+
+
+def test_design_without_library_cell_fails(tmp_path):
+    design = tmp_path / "wire.v"
+    design.write_text("module compare_vote (input a, output y);\n  assign y = a;\nendmodule\n")
+    problems, counts = run_yosys_map(TINY, design, TOP, tmp_path)
+    assert counts == {}
+    assert any("uses no cell" in problem for problem in problems)
+
+
+def test_netlist_census():
+    text = (
+        "module t(a, b, y);\n"
+        "  sky130_fd_sc_hd__nand2_1 _1_ (\n    .A(a),\n    .B(b),\n    .Y(n)\n  );\n"
+        "  sky130_fd_sc_hd__inv_1 _2_ (\n    .A(n),\n    .Y(y)\n  );\n"
+        "  assign w = a;\n"
+        "endmodule\n"
+    )
+    counts, leftovers = mapped_cells(text)
+    assert counts == {"sky130_fd_sc_hd__nand2_1": 1, "sky130_fd_sc_hd__inv_1": 1}
+    assert leftovers == []
+
+    counts, leftovers = mapped_cells(text.replace("  assign w = a;", "  assign w = ~a;"))
+    assert leftovers == ["unmapped logic left in netlist: assign w = ~a;"]
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+
+def test_main_passes_tiny(tmp_path, capsys):
+    assert main([str(TINY), "--work", str(tmp_path)]) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if "tiny.lib" in line]
+    assert [row.split()[1:3] for row in rows] == [
+        ["opensta", "pass"], ["yosys", "pass"], ["linked", "pass"],
+    ]
+
+
+def test_main_fails_on_any_bad_library(tmp_path, capsys):
+    assert main([str(TINY), str(BROKEN), "--work", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert "broken.lib  opensta  fail" in output
+    assert "tiny.lib    opensta  pass" in output
+
+
+def test_main_names_missing_library(tmp_path, capsys):
+    missing = tmp_path / "nothere.lib"
+    assert main([str(TINY), str(missing), "--work", str(tmp_path)]) == 1
+    assert str(missing) in capsys.readouterr().err

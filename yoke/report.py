@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# report.py
+# Characterisation report of one corner
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import resource
+from pathlib import Path
+
+from .char import CellResult
+from .model import Corner
+
+
+def peak_memory_mb() -> float:
+    """Peak resident memory of this process and of its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
+    return max(own, children) / 1024.0
+
+
+def write_report(path: Path, corner: Corner, results: list[CellResult], written: list[str],
+                 corner_library: Path | None, jobs: int, seconds: float, cached: bool) -> None:
+    lines = [f"# Characterisation report, {corner.name}", ""]
+    lines.append(
+        f"Made by `yoke char` at process {corner.process}, {corner.vdd:g} V and {corner.temp:g} C "
+        f"with {jobs} worker{'s' if jobs != 1 else ''}"
+        + ("" if cached else " and no cache") + ".")
+    if corner.extrapolated:
+        lines.append("The temperature lies outside -40 to 125 C, so the models are extrapolated.")
+    lines.append("")
+
+    # ---- cells
+    lines += ["## 1 Cells", "", "The table below gives the work done for each cell.", ""]
+    lines.append("| Cell | Transients | Cache hits | Model loads | max_capacitance (fF) | Time (s) | Written |")
+    lines.append("|---|---|---|---|---|---|---|")
+    total_transients = 0
+    total_loads = 0
+    for result in results:
+        stats = result.stats
+        total_transients += stats.get("transients", 0)
+        total_loads += stats.get("model_loads", 0)
+        maximum = stats.get("max_capacitance")
+        lines.append(
+            f"| {result.cell} | {stats.get('transients', 0)} | {stats.get('cache_hits', 0)} "
+            f"| {stats.get('model_loads', 0)} | {'' if maximum is None else f'{maximum * 1e15:.2f}'} "
+            f"| {stats.get('seconds', 0.0):.1f} | {'yes' if result.cell in written else 'no'} |")
+    lines.append("")
+    lines.append(f"In all, {total_transients} transients and {total_loads} model loads ran in "
+                 f"{seconds:.1f} s of wall time, with a peak resident memory of "
+                 f"{peak_memory_mb():.0f} MB for one process.")
+    lines.append("")
+
+    # ---- refinement
+    lines += ["## 2 Refinement", "",
+              "The table below gives each arc's final grid and its worst error between grid "
+              "points, as a share of the bound of 5% or 2 ps.", ""]
+    lines.append("| Cell | Arc | Slews | Loads | Rounds | Worst share of bound | Where |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for result in results:
+        for item in result.stats.get("refinement", []):
+            lines.append(f"| {result.cell} | {item['arc']} | {item['slews']} | {item['loads']} "
+                         f"| {item['rounds']} | {item['worst_ratio']:.2f} | {item['where']} |")
+    lines.append("")
+
+    # ---- left out
+    lines += ["## 3 Left out", ""]
+    omissions = [(result.cell, miss.arc, miss.reason) for result in results for miss in result.misses]
+    omissions += [(result.cell, "", failure) for result in results for failure in result.failures]
+    if omissions:
+        lines += ["The cells and arcs below were left out of the written files.", "",
+                  "| Cell | Arc | Reason |", "|---|---|---|"]
+        lines += [f"| {cell} | {arc} | {reason} |" for cell, arc, reason in omissions]
+    else:
+        lines.append("Nothing was left out.")
+    lines.append("")
+    lines.append("The corner library was " + (f"written to {corner_library.name}." if corner_library
+                                              else "not written, because a cell failed."))
+    path.write_text("\n".join(lines) + "\n")
