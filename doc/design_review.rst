@@ -108,5 +108,5 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
    * - C3
      - The threshold model's load axis ended at eight times the maximum load, while the wave check draws total C up to four times it. The 1.35 pF inv_8 case needed Cd of 4.1 times its load at 99%, so four times the maximum load with R up to 2000 ohm would need about 16 to 32 times, no Cd would bracket and every such point would be a miss.
      - medium
-     - Fixed in this release. The threshold model's extra load columns reach 32 times the maximum load (Sec. 3.1 as amended).
+     - Fixed in part in this release. The threshold model's eight extra load columns reach 32 times the maximum load, a change from the eight times that Sec. 3.1 gives.
      - The 32-times axis is written by ``yoke char`` and has no test of its own. Confirming the largest Cd on inv_8 needs ``yoke wave``, which is not built yet; listed in signoff/pending.

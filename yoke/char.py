@@ -52,6 +52,10 @@ class TruthTableError(CharacterisationError):
     pass
 
 
+class CacheError(ValueError):
+    pass
+
+
 @dataclass
 class Point:
     """Ladder times of both output edges at one slew and load."""
@@ -123,10 +127,11 @@ def deck_text(cell: CellSpec, corner: Corner, models: Path) -> str:
     )
 
 
-def cache_key(deck: str, simulator: str, stamp: str, ladder: np.ndarray = LADDER) -> str:
+def cache_key(deck: str, simulator: str, stamp: str, ladder: np.ndarray = LADDER,
+              conventions: Conventions | None = None) -> str:
     digest = hashlib.sha256()
     for part in (deck, SPICEINIT, simulator, stamp, json.dumps([float(x) for x in ladder]),
-                 str(MEASURE_VERSION)):
+                 str(MEASURE_VERSION), repr(conventions)):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -140,8 +145,12 @@ class Cache:
         self.points: dict[str, Point] = {}
         self.hits = 0
         if self.path is not None and self.path.is_file():
-            data = json.loads(self.path.read_text())
-            self.points = {name: Point.from_json(value) for name, value in data["points"].items()}
+            try:
+                data = json.loads(self.path.read_text())
+                self.points = {name: Point.from_json(value) for name, value in data["points"].items()}
+            except (ValueError, KeyError, TypeError, AttributeError) as error:
+                raise CacheError(f"cache file {self.path} is garbled ({error!r}); "
+                                 "remove it or run with --no-cache") from None
 
     def save(self) -> None:
         if self.path is None:
@@ -202,7 +211,7 @@ class Characteriser:
         self.deck = deck_text(cell, corner, models)
         self.deck_path = self.folder / f"{cell.name}.sp"
         self.deck_path.write_text(self.deck)
-        self.cache = Cache(cache_folder, cache_key(self.deck, simulator, stamp))
+        self.cache = Cache(cache_folder, cache_key(self.deck, simulator, stamp, LADDER, conventions))
         self.session: Session | None = None
         self.transients = 0
         self.estimates: dict[State, list[tuple[float, float, float, float]]] = {}
@@ -454,8 +463,12 @@ def characterise(cell: CellSpec, corner: Corner, conventions: Conventions, model
                  folder: Path, cache_folder: Path | None, simulator: str, stamp: str,
                  keep_going: bool = False) -> CellResult:
     started = time.monotonic()
-    worker = Characteriser(cell, corner, conventions, models, folder, cache_folder, simulator, stamp)
     result = CellResult(cell.name, None, None)
+    try:
+        worker = Characteriser(cell, corner, conventions, models, folder, cache_folder, simulator, stamp)
+    except (CharacterisationError, CacheError) as error:
+        result.failures.append(str(error))
+        return result
     try:
         worker.check_truth_table()
         arcs = derive_arcs(cell)
@@ -522,7 +535,8 @@ def characterise(cell: CellSpec, corner: Corner, conventions: Conventions, model
         }
     except (CharacterisationError, SimulationError, MeasureError) as error:
         if not result.failures:
-            result.failures.append(f"{cell.name}: {error}")
+            text = str(error)
+            result.failures.append(text if text.startswith(cell.name) else f"{cell.name}: {text}")
         result.model = None
         result.thresholds = None
         result.stats.setdefault("transients", worker.transients)

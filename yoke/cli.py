@@ -28,6 +28,9 @@ def _char(arguments) -> int:
     if not arguments.cells.is_dir():
         print(f"yoke char: cells folder {arguments.cells} not found", file=sys.stderr)
         return 2
+    if not 0.0 < arguments.vdd <= 5.0:
+        print(f"yoke char: --vdd {arguments.vdd:g} V is not a supply this kit can take", file=sys.stderr)
+        return 2
     if arguments.jobs < 1:
         print("yoke char: -j needs a positive count", file=sys.stderr)
         return 2

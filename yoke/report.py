@@ -32,7 +32,7 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
 
     # ---- cells
     lines += ["## 1 Cells", "", "The table below gives the work done for each cell.", ""]
-    lines.append("| Cell | Transients | Cache hits | Model loads | max_capacitance (fF) | Time (s) | Written |")
+    lines.append("| Cell | Transients | Points reused | Model loads | max_capacitance (fF) | Time (s) | Written |")
     lines.append("|---|---|---|---|---|---|---|")
     total_transients = 0
     total_loads = 0

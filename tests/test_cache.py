@@ -1,0 +1,84 @@
+# ---------------------------------------------------------------------------
+# test_cache.py
+# Cache key and deck text
+# ---------------------------------------------------------------------------
+
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from yoke.cells import load_cells
+from yoke.char import Cache, Point, cache_key, deck_text
+from yoke.measure import LADDER
+from yoke.model import Corner
+
+CELLS     = Path(__file__).resolve().parents[1] / "cells"
+MODELS    = Path("/models/sky130.lib.spice")
+CORNER    = Corner("tt", 1.8, 25.0)
+SIMULATOR = "ngspice-45 : Circuit level simulation program"
+STAMP     = "0" * 64
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    return load_cells(CELLS, ["inv_1"])[0]
+
+
+def key_of(cell, simulator=SIMULATOR, stamp=STAMP, ladder=LADDER):
+    return cache_key(deck_text(cell, CORNER, MODELS), simulator, stamp, ladder)
+
+
+def test_deck_holds_the_netlist_text(inverter):
+    deck = deck_text(inverter, CORNER, MODELS)
+    assert inverter.netlist_text.strip() in deck
+    assert "sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u" in deck
+    assert ".include" not in deck.lower()
+    assert str(inverter.netlist_path) not in deck
+
+
+def test_equal_inputs_give_equal_keys(inverter):
+    copy = dataclasses.replace(inverter)
+    assert key_of(inverter) == key_of(copy)
+    assert key_of(inverter, ladder=LADDER.copy()) == key_of(inverter)
+
+
+def test_one_netlist_character_changes_the_key(inverter):
+    text = inverter.netlist_text.replace("w=650000u", "w=650001u")
+    assert text != inverter.netlist_text
+    edited = dataclasses.replace(inverter, netlist_text=text)
+    assert key_of(edited) != key_of(inverter)
+
+
+def test_simulator_version_line_changes_the_key(inverter):
+    assert key_of(inverter, simulator=SIMULATOR.replace("45", "44")) != key_of(inverter)
+
+
+def test_kit_stamp_changes_the_key(inverter):
+    assert key_of(inverter, stamp="0" * 63 + "1") != key_of(inverter)
+
+
+def test_ladder_changes_the_key(inverter):
+    ladder = LADDER.copy()
+    ladder[10] += 0.001
+    assert key_of(inverter, ladder=ladder) != key_of(inverter)
+    assert key_of(inverter, ladder=LADDER[::-1]) != key_of(inverter)
+
+
+@pytest.mark.parametrize("text", ["{\"points\": {", "{\"other\": {}}"])
+def test_garbled_cache_file_is_refused_by_name(tmp_path, text):
+    key = "1" * 64
+    (tmp_path / f"{key}.json").write_text(text)
+    with pytest.raises(ValueError, match=key):
+        Cache(tmp_path, key)
+
+
+def test_cache_round_trip(tmp_path, inverter):
+    key = key_of(inverter)
+    assert Cache(tmp_path, key).points == {}
+    first = Cache(tmp_path, key)
+    first.points["A->Y|5.0e-11|1.0e-14"] = Point(LADDER * 1e-10, LADDER * 2e-10, 1e-15, 2e-15)
+    first.save()
+    again = Cache(tmp_path, key).points["A->Y|5.0e-11|1.0e-14"]
+    assert again.second == pytest.approx(LADDER * 2e-10, rel=1e-15)
+    assert again.first_charge == 1e-15

@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------------------
+# test_measure.py
+# Crossings, ladder times and waveform files
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from yoke.measure import LADDER, MeasureError, crossing, ladder_levels, ladder_times, read_wrdata
+
+# Dips from 0.6 V to 0.1 V, then rises to 1.0 V
+DIP_TIME    = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+DIP_VOLTAGE = np.array([0.6, 0.1, 0.1, 0.5, 1.0])
+
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+
+
+def test_crossing_follows_the_edge_direction():
+    assert crossing(DIP_TIME, DIP_VOLTAGE, 0.3, rising=True) == pytest.approx(2.5, abs=1e-12)
+    assert crossing(DIP_TIME, DIP_VOLTAGE, 0.3, rising=False) == pytest.approx(0.6, abs=1e-12)
+
+
+def test_crossing_is_linear_between_uneven_points():
+    time = np.array([0.0, 1e-12, 4e-12, 4.5e-12])
+    voltage = np.array([0.0, 0.2, 1.4, 1.8])
+    assert crossing(time, voltage, 0.9, rising=True) == pytest.approx(2.75e-12, rel=1e-12)
+    assert crossing(time, voltage, 1.6, rising=True) == pytest.approx(4.25e-12, rel=1e-12)
+    falling = 1.8 - voltage
+    assert crossing(time, falling, 0.9, rising=False) == pytest.approx(2.75e-12, rel=1e-12)
+
+
+def test_missing_crossing_raises():
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        crossing(DIP_TIME, DIP_VOLTAGE, 1.1, rising=True)
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        crossing(DIP_TIME, DIP_VOLTAGE, 0.05, rising=False)
+
+
+def test_crossing_window_edges():
+    assert crossing(DIP_TIME, DIP_VOLTAGE, 0.3, True, start=2.0, stop=3.0) == pytest.approx(2.5, abs=1e-12)
+    with pytest.raises(MeasureError):
+        crossing(DIP_TIME, DIP_VOLTAGE, 0.3, True, start=2.0, stop=2.999)
+    with pytest.raises(MeasureError):
+        crossing(DIP_TIME, DIP_VOLTAGE, 0.3, True, start=2.001, stop=4.0)
+
+
+def test_negative_delay_is_kept():
+    time = np.linspace(0.0, 100e-12, 101)
+    voltage = np.clip((time - 10e-12) * 1.8 / 50e-12, 0.0, 1.8)
+    times = ladder_times(time, voltage, 1.8, True, reference=40e-12, start=0.0, stop=100e-12)
+    assert times[np.nonzero(LADDER == 0.5)[0][0]] == pytest.approx(-5e-12, abs=1e-18)
+    assert times[0] < 0.0 < times[-1]
+
+
+def test_ladder_times_of_a_falling_ramp():
+    time = np.linspace(0.0, 100e-12, 101)
+    voltage = np.clip(1.8 - time * 1.8 / 100e-12, 0.0, 1.8)
+    times = ladder_times(time, voltage, 1.8, False, reference=0.0, start=0.0, stop=100e-12)
+    assert times == pytest.approx(LADDER * 100e-12, abs=1e-18)
+
+
+def test_ladder_levels_start_from_the_rail():
+    assert ladder_levels(2.0, True)[0] == pytest.approx(0.02, abs=1e-15)
+    assert ladder_levels(2.0, False)[0] == pytest.approx(1.98, abs=1e-15)
+
+
+# ---------------------------------------------------------------------------
+# Ladder
+# ---------------------------------------------------------------------------
+
+
+def test_ladder_has_23_ascending_thresholds():
+    assert LADDER.size == 23
+    assert np.all(np.diff(LADDER) > 0.0)
+    for share in (0.2, 0.5, 0.8):
+        assert np.count_nonzero(LADDER == share) == 1
+    assert LADDER[0] == 0.01 and LADDER[-1] == 0.99
+
+
+# ---------------------------------------------------------------------------
+# Waveform files
+# ---------------------------------------------------------------------------
+
+
+def test_read_wrdata_splits_columns(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("0 0.1 0 -1e-6\n1e-12 0.2 1e-12 -2e-6\n2e-12 0.4 2e-12 -3e-6\n")
+    vectors = read_wrdata(path, ["out", "current"])
+    assert vectors["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert vectors["out"] == pytest.approx([0.1, 0.2, 0.4])
+    assert vectors["current"] == pytest.approx([-1e-6, -2e-6, -3e-6])
+
+
+def test_read_wrdata_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        read_wrdata(tmp_path / "absent.txt", ["out"])
+
+
+def test_read_wrdata_refuses_garbled_file(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("0 0.1\n1e-12 abc\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        read_wrdata(path, ["out"])
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_read_wrdata_refuses_empty_and_one_row_files(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["out"])
+    path.write_text("0 0.1\n")
+    with pytest.raises(MeasureError, match="1 rows"):
+        read_wrdata(path, ["out"])
+
+
+@pytest.mark.parametrize("names", [["out"], ["out", "current", "extra"]])
+def test_read_wrdata_refuses_wrong_column_count(tmp_path, names):
+    path = tmp_path / "point.txt"
+    path.write_text("0 0.1 0 -1e-6\n1e-12 0.2 1e-12 -2e-6\n")
+    with pytest.raises(MeasureError, match="4 columns"):
+        read_wrdata(path, names)
+
+
+def test_read_wrdata_refuses_time_running_backwards(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("0 0.1\n2e-12 0.2\n1e-12 0.3\n")
+    with pytest.raises(MeasureError, match="backwards"):
+        read_wrdata(path, ["out"])

@@ -1,0 +1,140 @@
+# ---------------------------------------------------------------------------
+# test_remeasure.py
+# Ladder times against a separate .meas deck
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from yoke import kit
+from yoke.cells import derive_arcs, load_cells
+from yoke.char import Characteriser, State, states_of
+from yoke.checks.remeasure import RemeasureError, deck_text, remeasure
+from yoke.measure import LADDER
+from yoke.model import Corner
+from yoke.ngspice import SimulationError, version
+
+CELLS     = Path(__file__).resolve().parents[1] / "cells"
+CORNER    = Corner("tt", 1.8, 25.0)
+SLEW      = 50e-12
+LOAD      = 10e-15
+AGREEMENT = 0.5e-12
+
+# Stand-in devices that leave the output floating at mid-rail
+STAND_IN = """\
+.lib tt
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1
+R1 d s 1e9
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1
+R1 d s 1e9
+.ends
+.endl tt
+"""
+
+
+@pytest.fixture(scope="module")
+def setting():
+    root = kit.pdk_root()
+    inverter = load_cells(CELLS, ["inv_1"])[0]
+    state = states_of(derive_arcs(inverter)[0])[0]
+    return {
+        "cell": inverter,
+        "conventions": kit.read_conventions(CORNER.process, root),
+        "models": kit.model_library(root),
+        "state": state,
+        "root": root,
+    }
+
+
+@pytest.fixture(scope="module")
+def point(setting, tmp_path_factory):
+    root = setting["root"]
+    worker = Characteriser(setting["cell"], CORNER, setting["conventions"], setting["models"],
+                           tmp_path_factory.mktemp("char"), None, version(), kit.kit_stamp(root))
+    try:
+        return worker.point(setting["state"], SLEW, LOAD)
+    finally:
+        worker.close()
+
+
+def again(setting, folder, share, edge, models=None, state=None):
+    return remeasure(setting["cell"], CORNER, setting["conventions"], models or setting["models"],
+                     folder, state or setting["state"], SLEW, LOAD, share, edge)
+
+
+# ---------------------------------------------------------------------------
+# Agreement
+# ---------------------------------------------------------------------------
+
+
+def test_falling_output_at_50_percent(setting, point, tmp_path):
+    ladder_time = point.first[np.nonzero(LADDER == 0.5)[0][0]]
+    assert setting["state"].output_edges()[0] == "fall"
+    assert abs(again(setting, tmp_path, 0.5, "fall") - ladder_time) < AGREEMENT
+
+
+def test_rising_output_at_80_percent(setting, point, tmp_path):
+    ladder_time = point.second[np.nonzero(LADDER == 0.8)[0][0]]
+    assert setting["state"].output_edges()[1] == "rise"
+    assert abs(again(setting, tmp_path, 0.8, "rise") - ladder_time) < AGREEMENT
+
+
+# ---------------------------------------------------------------------------
+# Deck and refusals
+# ---------------------------------------------------------------------------
+
+
+def test_deck_ramps_the_input_from_lead_time(setting):
+    deck = deck_text(setting["cell"], CORNER, setting["conventions"], setting["models"],
+                     setting["state"], SLEW, LOAD, 0.8, "rise")
+    assert "Vin_a n_a 0 pwl(0 1.8 2.000000e-11 1.8 1.033333e-10 0)" in deck
+    assert "VAL=0.9 FALL=1 TARG v(n_y) VAL=1.44 RISE=1" in deck
+    assert setting["cell"].netlist_text.strip() in deck
+
+
+@pytest.mark.parametrize("share, edge, slew, load", [
+    (0.0, "fall", SLEW, LOAD),
+    (1.0, "fall", SLEW, LOAD),
+    (0.5, "up", SLEW, LOAD),
+    (0.5, "fall", 0.0, LOAD),
+    (0.5, "fall", SLEW, -1e-15),
+])
+def test_bad_request_is_refused(setting, share, edge, slew, load):
+    with pytest.raises(RemeasureError):
+        deck_text(setting["cell"], CORNER, setting["conventions"], setting["models"],
+                  setting["state"], slew, load, share, edge)
+
+
+@pytest.mark.parametrize("state", [
+    State("B", "Y", "negative_unate", ()),
+    State("A", "X", "negative_unate", ()),
+    State("A", "Y", "negative_unate", (("B", 1),)),
+])
+def test_unknown_pin_is_refused(setting, state):
+    with pytest.raises(RemeasureError, match="B|X"):
+        deck_text(setting["cell"], CORNER, setting["conventions"], setting["models"],
+                  state, SLEW, LOAD, 0.5, "fall")
+
+
+@pytest.mark.parametrize("share", [0.001, 0.999])
+def test_share_just_inside_limits_is_accepted(setting, share):
+    deck = deck_text(setting["cell"], CORNER, setting["conventions"], setting["models"],
+                     setting["state"], SLEW, LOAD, share, "fall")
+    assert f"VAL={(1.0 - share) * 1.8:.6g} FALL=1" in deck
+
+
+def test_output_that_never_crosses_raises(setting, tmp_path):
+    models = tmp_path / "stand_in.lib"
+    models.write_text(STAND_IN)
+    with pytest.raises(RemeasureError, match="measure failed"):
+        again(setting, tmp_path / "run", 0.8, "fall", models=models)
+
+
+def test_rejected_deck_raises(setting, tmp_path):
+    models = tmp_path / "empty.lib"
+    models.write_text(".lib tt\n.endl tt\n")
+    with pytest.raises(SimulationError, match="rejected"):
+        again(setting, tmp_path / "run", 0.5, "fall", models=models)

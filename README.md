@@ -1,0 +1,62 @@
+# Yoke
+
+Yoke characterises a small set of sky130 standard cells in ngspice and writes the timing models that OpenSTA, Yosys and Icarus read: Liberty NLDM tables, a multiple-voltage-threshold waveform model and Verilog models with specify blocks. Every number that Yoke writes comes from its own ngspice runs on its own cell netlists. The kit's shipped sky130_fd_sc_hd Liberty files are read only for their header conventions, and sign-off holds the results against their tables.
+
+## 1 Commands
+
+On a fresh machine with the tools of Sec. 4, the main job is set up and run with
+
+    python3 -m pip install -e ".[test]" && yoke char cells/ --corner tt --vdd 1.8 --temp 25 -o build/
+
+and the tests with
+
+    python3 -m pip install -e ".[test]" && python3 -m pytest -q
+
+`bash .ci/run` runs the tests, characterises the ring cells afresh, runs the readers check and sign-off, and prints the pending list.
+
+## 2 Characterisation
+
+`yoke char` runs one deck per cell and corner in one live ngspice process, so the device models are loaded once per cell. The deck is made from yoke/decks/char.sp by plain substitution, with the cell's netlist text pasted in. Arcs, side states, slews and loads are selected with `alter`, and each transient applies a rising and a falling input edge.
+
+The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% in steps of 5%, 95, 98 and 99% of the swing). The NLDM tables are read at the library's 50%, 20% and 80% points of the same crossings, so the Liberty file and the threshold model cannot disagree. An input slew is the 20 to 80% time of a straight ramp.
+
+The base grid has 7 slews from 10 ps to the header's default_max_transition and 10 loads from 0.5 fF to max_capacitance, which is found by simulation as the load where the slowest output transition reaches default_max_transition. Every cell midpoint is simulated, and an interval is split where bilinear interpolation misses by more than 2.5% or 1 ps, up to 20 points per axis. An arc that still misses 5% or 2 ps at a midpoint is left out and reported. The threshold model carries 8 more loads, up to 32 times max_capacitance.
+
+The options of `yoke char` are given in the table below.
+
+| Option | Meaning |
+|---|---|
+| `--corner` | process corner: tt, ss or ff |
+| `--vdd`, `--temp` | supply in V and temperature in C; outside -40 to 125 C the models are marked as extrapolated |
+| `-o` | output folder (default build/) |
+| `--cells` | comma-separated cell names, short (inv_1) or full (sky130_fd_sc_hd__inv_1) |
+| `-j` | worker processes, one cell each |
+| `--keep-going` | write what succeeded after a failed run, and list what was left out |
+| `--no-cache` | simulate every point afresh |
+
+A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the cell is left out and `yoke char` exits with status 1. A missing cells folder, an unknown corner or a kit file that cannot be read is refused with status 2 before anything is written.
+
+## 3 Outputs
+
+The files of one corner are written as the table below shows.
+
+| File | Contents |
+|---|---|
+| CORNER/CELL.lib | a whole Liberty library of one cell, checked by sign-off |
+| CORNER/CELL.mvtm.json | the threshold model: ladder, and per arc, side state and output edge the crossing times on the slew and load axes |
+| CORNER/yoke_CORNER.lib | every cell of the corner in one library, for users and Yosys |
+| CORNER/report.md | transients, model loads, refinement, time taken and anything left out |
+| verilog/CELL.v | Verilog model with the function and a specify block |
+| cache/ | measured crossing times keyed by the deck, simulator, kit stamp, ladder and measurement version |
+
+Liberty samples of the ring cells at tt_025C_1v80 are committed in doc/samples/, and sign-off holds them equal to the ones CI rebuilds.
+
+## 4 Tools and packages
+
+Yoke needs ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog and the sky130A kit in $PDK_ROOT. The Python packages are numpy, scipy, matplotlib and liberty-parser, all served by the package registry.
+
+Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, which includes the locked limits in signoff/yoke.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the design not built yet.
+
+## 5 Status
+
+This release characterises inv_1, nand2_1 and nand3_1 at tt_025C_1v80. The netlists of all seven cells are generated. inv_8, a22oi_1, xor2_1 and mux2i_1, the ring and release corners, `yoke wave`, `yoke sdf`, `yoke sheet`, the playback, wave, ring and paths checks and the planted faults are not built yet, and each stands on signoff/pending with its reason.
