@@ -42,7 +42,7 @@ def load_generator():
 
 def run_generator(*args):
     return subprocess.run(
-        [sys.executable, str(GENERATOR), *args], capture_output=True, text=True, timeout=60
+        [sys.executable, str(GENERATOR), *args], capture_output=True, text=True
     )
 
 

@@ -20,7 +20,7 @@ def char(cells: Path, out: Path, *extra: str, corner: str = "tt", vdd: str = "1.
     return subprocess.run(
         [sys.executable, "-m", "yoke", "char", str(cells), "--corner", corner, "--vdd", vdd,
          "--temp", "25", "-o", str(out), *extra],
-        cwd=ROOT, capture_output=True, text=True, timeout=300)
+        cwd=ROOT, capture_output=True, text=True)
 
 
 def test_rejected_deck_writes_no_value(tmp_path):

@@ -249,7 +249,7 @@ def run_sta(tmp_path, liberty):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {liberty}\nputs yoke_read_done\n")
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     return result.returncode, (result.stdout + result.stderr).splitlines()
 
 

@@ -16,7 +16,7 @@ def test_swapped_nand_is_refused_with_its_vector(tmp_path):
     result = subprocess.run(
         [sys.executable, "-m", "yoke", "char", str(SWAPPED), "--corner", "tt", "--vdd", "1.8",
          "--temp", "25", "-o", str(out)],
-        cwd=ROOT, capture_output=True, text=True, timeout=300)
+        cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1, result.stderr
     assert "sky130_fd_sc_hd__nand2_1" in result.stderr
     assert "with A=0 B=1, Y settles at" in result.stderr

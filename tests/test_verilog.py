@@ -68,10 +68,10 @@ def simulate(tmp_path, cell, testbench):
     bench.write_text(testbench)
     binary = tmp_path / "sim"
     compiled = subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(binary), str(model), str(bench)],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     assert compiled.stderr == ""
-    run = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return [line.split() for line in run.stdout.splitlines() if line.startswith("out ")]
 

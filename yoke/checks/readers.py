@@ -19,7 +19,6 @@ STA_SCRIPT = ROOT / "sta" / "readers.tcl"
 DEFAULT_DESIGN = ROOT / "tests" / "cases" / "readers" / "small.v"
 DEFAULT_TOP = "compare_vote"
 DEFAULT_WORK = Path("build") / "readers"
-TOOL_TIMEOUT = 600.0
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 UNSAFE_PATH = re.compile(r"[\s\"';{}\[\]$]")
@@ -113,14 +112,10 @@ def run_opensta(libs, workdir, netlist=None, top=None) -> list[str]:
         environment["YOKE_TOP"] = top
 
     command = [sta, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)]
-    try:
-        result = subprocess.run(
-            command, cwd=workdir, env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-            timeout=TOOL_TIMEOUT,
-        )
-    except subprocess.TimeoutExpired:
-        return [f"OpenSTA did not finish within {TOOL_TIMEOUT:.0f} s"]
+    result = subprocess.run(
+        command, cwd=workdir, env=environment, stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    )
 
     log_name = "opensta_linked.log" if netlist_path is not None else "opensta.log"
     (workdir / log_name).write_text(result.stdout)
@@ -218,10 +213,8 @@ def run_yosys_map(lib, design, top, workdir) -> tuple[list[str], dict]:
         result = subprocess.run(
             [yosys, "-s", str(script.resolve())], cwd=workdir, env=environment,
             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True, timeout=TOOL_TIMEOUT,
+            stderr=subprocess.STDOUT, text=True,
         )
-    except subprocess.TimeoutExpired:
-        return [f"Yosys did not finish within {TOOL_TIMEOUT:.0f} s"], {}
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
     (workdir / "yosys.log").write_text(result.stdout)

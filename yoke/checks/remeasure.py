@@ -21,7 +21,6 @@ MIN_STEP     = 0.01e-12
 WINDOW_SHARE = 8.0
 MIN_WINDOW   = 200e-12
 DRIVE_OHMS   = 20e3
-RUN_SECONDS  = 600
 
 _FAILURE = re.compile(
     r"\berror\b|timestep too small|aborted|singular matrix|stepping failed|"
@@ -127,11 +126,8 @@ def remeasure(cell: CellSpec, corner: Corner, conventions: Conventions, models: 
     path = folder / f"{cell.name}.meas.sp"
     path.write_text(deck)
 
-    try:
-        result = subprocess.run([executable(), "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=RUN_SECONDS, check=False)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice did not finish {path} within {RUN_SECONDS} s") from None
+    result = subprocess.run([executable(), "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, check=False)
     output = result.stdout + result.stderr
     (folder / f"{cell.name}.meas.log").write_text(output)
 
