@@ -11,7 +11,7 @@ import pytest
 from yoke import kit
 from yoke.cells import derive_arcs, load_cells
 from yoke.char import Characteriser, State, states_of
-from yoke.checks.remeasure import RemeasureError, deck_text, remeasure
+from yoke.checks.remeasure import RemeasureError, charge_deck_text, deck_text, recharge, remeasure
 from yoke.measure import LADDER
 from yoke.model import Corner
 from yoke.ngspice import SimulationError, version
@@ -80,6 +80,30 @@ def test_rising_output_at_80_percent(setting, point, tmp_path):
     ladder_time = point.second[np.nonzero(LADDER == 0.8)[0][0]]
     assert setting["state"].output_edges()[1] == "rise"
     assert abs(again(setting, tmp_path, 0.8, "rise") - ladder_time) < AGREEMENT
+
+
+# Thresholds that only the threshold model holds, off the NLDM's 20, 50 and 80%
+@pytest.mark.parametrize("share, which", [(0.05, "first"), (0.95, "second")])
+def test_threshold_model_only_shares(setting, point, tmp_path, share, which):
+    edges = dict(zip(("first", "second"), setting["state"].output_edges()))
+    ladder_time = getattr(point, which)[np.nonzero(np.isclose(LADDER, share))[0][0]]
+    assert abs(again(setting, tmp_path, share, edges[which]) - ladder_time) < AGREEMENT
+
+
+# Pin capacitance is compared only roughly by sign-off, so it is held here to 1%
+@pytest.mark.parametrize("input_edge, which", [("rise", "first_charge"), ("fall", "second_charge")])
+def test_pin_capacitance_against_integral(setting, point, tmp_path, input_edge, which):
+    measured = recharge(setting["cell"], CORNER, setting["conventions"], setting["models"],
+                        tmp_path, setting["state"], SLEW, LOAD, input_edge)
+    characterised = getattr(point, which) / CORNER.vdd
+    assert characterised > 1e-15
+    assert measured == pytest.approx(characterised, rel=0.01)
+
+
+def test_charge_deck_refuses_unknown_edge(setting):
+    with pytest.raises(RemeasureError, match="up"):
+        charge_deck_text(setting["cell"], CORNER, setting["conventions"], setting["models"],
+                         setting["state"], SLEW, LOAD, "up")
 
 
 # ---------------------------------------------------------------------------

@@ -27,8 +27,7 @@ _FAILURE = re.compile(
     r"could not find|unknown model|no such",
     re.IGNORECASE,
 )
-_MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s+tran\s+crossing\b.*\bfailed", re.IGNORECASE)
-_RESULT = re.compile(r"^\s*crossing\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+_MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s+tran\s+\w+\b.*\bfailed", re.IGNORECASE)
 
 
 class RemeasureError(ValueError):
@@ -61,23 +60,12 @@ def _check_inputs(cell: CellSpec, state: State, slew: float, load: float,
         raise RemeasureError(f"output edge '{edge}' is neither rise nor fall")
 
 
-def deck_text(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
-              state: State, slew: float, load: float, share: float, edge: str) -> str:
-    """Deck of one input edge with the crossing as its only .meas."""
-    _check_inputs(cell, state, slew, load, share, edge)
+def _edge_deck(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
+               state: State, slew: float, load: float, input_rising: bool,
+               measures: list[str]) -> str:
     vdd = corner.vdd
     ramp = slew / conventions.slew_span
-
-    # input edge that gives the requested output edge
-    first_output, _ = state.output_edges()
-    input_rising = first_output == edge
-    if input_rising:
-        start, end = 0.0, vdd
-        input_level = conventions.input_threshold_rise * vdd
-    else:
-        start, end = vdd, 0.0
-        input_level = conventions.input_threshold_fall * vdd
-    output_level = share * vdd if edge == "rise" else (1.0 - share) * vdd
+    start, end = (0.0, vdd) if input_rising else (vdd, 0.0)
 
     # held inputs and the ramp
     sources = [f"V{source_name(pin)[1:]} {node_name(pin)} 0 dc {vdd * value:g}"
@@ -104,12 +92,91 @@ def deck_text(cell: CellSpec, corner: Corner, conventions: Conventions, models: 
         load=f"{load:.6e}",
         step=f"{step:.4e}",
         stop=f"{stop:.6e}",
-        input=node_name(state.related_pin),
-        input_level=f"{input_level:.6g}",
-        input_edge="RISE" if input_rising else "FALL",
-        output_level=f"{output_level:.6g}",
-        output_edge=edge.upper(),
+        measures="\n".join(measures).replace("${stop}", f"{stop:.6e}"),
     )
+
+
+def deck_text(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
+              state: State, slew: float, load: float, share: float, edge: str) -> str:
+    """Deck of one input edge with the crossing as its only .meas."""
+    _check_inputs(cell, state, slew, load, share, edge)
+    vdd = corner.vdd
+
+    # input edge that gives the requested output edge
+    first_output, _ = state.output_edges()
+    input_rising = first_output == edge
+    if input_rising:
+        input_level = conventions.input_threshold_rise * vdd
+    else:
+        input_level = conventions.input_threshold_fall * vdd
+    output_level = share * vdd if edge == "rise" else (1.0 - share) * vdd
+
+    measure = (f".meas tran crossing TRIG v({node_name(state.related_pin)}) VAL={input_level:.6g} "
+               f"{'RISE' if input_rising else 'FALL'}=1 TARG v({node_name(state.pin)}) "
+               f"VAL={output_level:.6g} {edge.upper()}=1")
+    return _edge_deck(cell, corner, conventions, models, state, slew, load, input_rising, [measure])
+
+
+def charge_deck_text(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
+                     state: State, slew: float, load: float, input_edge: str) -> str:
+    """Deck of one input edge that integrates the current of the input's source."""
+    _check_inputs(cell, state, slew, load, 0.5, "rise")
+    if input_edge not in ("rise", "fall"):
+        raise RemeasureError(f"input edge '{input_edge}' is neither rise nor fall")
+    measure = (f".meas tran charge INTEG i({source_name(state.related_pin)}) "
+               f"FROM={LEAD_TIME:.6e} TO=${{stop}}")
+    return _edge_deck(cell, corner, conventions, models, state, slew, load,
+                      input_edge == "rise", [measure])
+
+
+def transition_deck_text(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
+                         state: State, slew: float, load: float, edge: str) -> str:
+    """Deck of one input edge that measures the output's slew thresholds."""
+    _check_inputs(cell, state, slew, load, 0.5, edge)
+    vdd = corner.vdd
+    first_output, _ = state.output_edges()
+    if edge == "rise":
+        low, high = conventions.slew_lower_rise * vdd, conventions.slew_upper_rise * vdd
+        levels = (low, high)
+    else:
+        low, high = conventions.slew_lower_fall * vdd, conventions.slew_upper_fall * vdd
+        levels = (high, low)
+    sense = edge.upper()
+    output = node_name(state.pin)
+    measure = (f".meas tran transition TRIG v({output}) VAL={levels[0]:.6g} {sense}=1 "
+               f"TARG v({output}) VAL={levels[1]:.6g} {sense}=1")
+    return _edge_deck(cell, corner, conventions, models, state, slew, load,
+                      first_output == edge, [measure])
+
+
+def _run(deck: str, folder: Path, name: str, label: str) -> float:
+    """Run a deck with ngspice -b and return its one .meas result."""
+    folder = Path(folder)
+    prepare_folder(folder)
+    path = folder / f"{name}.meas.sp"
+    path.write_text(deck)
+
+    result = subprocess.run([executable(), "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, check=False)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.meas.log").write_text(output)
+
+    measure_failures = [line.strip() for line in output.splitlines() if _MEASURE_FAILED.search(line)]
+    if measure_failures:
+        raise RemeasureError(f"{label}: the {name} measure failed ({measure_failures[0]})")
+    failures = [line.strip() for line in output.splitlines() if _FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        detail = "; ".join(failures[:3]) or f"exit status {result.returncode}"
+        raise SimulationError(f"{label}: ngspice rejected {path.name} ({detail})")
+
+    pattern = re.compile(rf"^\s*{name}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(output)
+    if len(found) != 1:
+        raise RemeasureError(f"{label}: ngspice printed {len(found)} results for the {name}, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RemeasureError(f"{label}: the {name} measure failed ('{found[0]}')") from None
 
 
 def remeasure(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
@@ -120,31 +187,30 @@ def remeasure(cell: CellSpec, corner: Corner, conventions: Conventions, models: 
     The share is taken of the output swing from its starting rail, as on
     the ladder, and the time may be negative.
     """
-    folder = Path(folder)
     deck = deck_text(cell, corner, conventions, models, state, slew, load, share, edge)
-    prepare_folder(folder)
-    path = folder / f"{cell.name}.meas.sp"
-    path.write_text(deck)
-
-    result = subprocess.run([executable(), "-b", path.name], cwd=folder, capture_output=True,
-                            text=True, check=False)
-    output = result.stdout + result.stderr
-    (folder / f"{cell.name}.meas.log").write_text(output)
-
     label = (f"{cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF "
              f"{edge} {share:.0%}")
-    measure_failures = [line.strip() for line in output.splitlines() if _MEASURE_FAILED.search(line)]
-    if measure_failures:
-        raise RemeasureError(f"{label}: the crossing measure failed ({measure_failures[0]})")
-    failures = [line.strip() for line in output.splitlines() if _FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        detail = "; ".join(failures[:3]) or f"exit status {result.returncode}"
-        raise SimulationError(f"{label}: ngspice rejected {path.name} ({detail})")
+    return _run(deck, folder, "crossing", label)
 
-    found = _RESULT.findall(output)
-    if len(found) != 1:
-        raise RemeasureError(f"{label}: ngspice printed {len(found)} results for the crossing, expected one")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise RemeasureError(f"{label}: the crossing measure failed ('{found[0]}')") from None
+
+def recharge(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
+             folder: Path, state: State, slew: float, load: float, input_edge: str) -> float:
+    """Charge that the input's source delivers over one edge, over the swing."""
+    deck = charge_deck_text(cell, corner, conventions, models, state, slew, load, input_edge)
+    label = (f"{cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF "
+             f"input {input_edge}")
+    integral = _run(deck, folder, "charge", label)
+
+    # The branch current flows into the source's positive node, so a rising
+    # input draws a negative integral.
+    delivered = -integral if input_edge == "rise" else integral
+    return delivered / corner.vdd
+
+
+def retransition(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
+                 folder: Path, state: State, slew: float, load: float, edge: str) -> float:
+    """Output transition between the library's slew thresholds."""
+    deck = transition_deck_text(cell, corner, conventions, models, state, slew, load, edge)
+    label = (f"{cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF "
+             f"{edge} transition")
+    return _run(deck, folder, "transition", label)

@@ -1,7 +1,7 @@
 * yoke second-simulation deck: ${cell} at ${corner}
 * ---------------------------------------------------------------------------
 * meas.sp
-* One crossing measured with .meas in its own deck
+* One input edge measured with .meas in its own deck
 * ---------------------------------------------------------------------------
 
 .lib "${models}" ${process}
@@ -22,6 +22,6 @@ Xdut ${ports} ${cell}
 Cload ${output} 0 ${load}
 
 .tran ${step} ${stop} 0 ${step}
-.meas tran crossing TRIG v(${input}) VAL=${input_level} ${input_edge}=1 TARG v(${output}) VAL=${output_level} ${output_edge}=1
+${measures}
 
 .end
