@@ -34,8 +34,10 @@ def test_rejected_deck_writes_no_value(tmp_path):
         assert list(out.rglob(pattern)) == []
     for path in (out / "cache").glob("*.json"):
         assert json.loads(path.read_text())["points"] == {}
+    # The models were read once before ngspice rejected the cell, and no
+    # transient ran and no max_capacitance was written
     report = (out / "tt_025C_1v80" / "report.md").read_text()
-    assert f"| {CELL} | 0 | 0 | 0 |  |" in report
+    assert f"| {CELL} | 0 | 0 | 1 |  |" in report
     assert "not written, because a cell failed" in report
 
 

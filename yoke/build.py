@@ -5,7 +5,6 @@
 
 from __future__ import annotations
 
-import os
 import shutil
 import sys
 import time
@@ -14,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .cells import CellError, load_cells
+from .cells import CellError, derive_arcs, load_cells
 from .char import CellResult, characterise
 from .liberty import library_name, write_library
 from .merge import write_corner_library
@@ -75,9 +74,12 @@ def run(request: Request) -> int:
     if jobs == 1:
         results = [characterise(*item) for item in arguments]
     else:
+        # Cells with the most side states go first, so the longest deck does
+        # not start last on a small pool
+        order = sorted(range(len(cells)), key=lambda index: -_side_states(cells[index]))
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = [pool.submit(characterise, *item) for item in arguments]
-            results = [future.result() for future in futures]
+            futures = {index: pool.submit(characterise, *arguments[index]) for index in order}
+            results = [futures[index].result() for index in range(len(cells))]
 
     # outputs
     status = 0
@@ -114,5 +116,8 @@ def run(request: Request) -> int:
     return status
 
 
-def default_jobs() -> int:
-    return os.cpu_count() or 1
+def _side_states(cell) -> int:
+    try:
+        return sum(len(arc.side_states) for arc in derive_arcs(cell))
+    except CellError:
+        return 0

@@ -37,6 +37,7 @@ EXTRA_LOADS = 8
 EXTRA_LOAD_FACTOR = 32.0
 
 WINDOW_RETRIES = 3
+WINDOW_GROWTH = 4.0
 MAX_LOAD_ITERATIONS = 8
 MAX_LOAD_TOLERANCE = 0.005
 LEAD_TIME = 20e-12
@@ -214,12 +215,14 @@ class Characteriser:
         self.cache = Cache(cache_folder, cache_key(self.deck, simulator, stamp, LADDER, conventions))
         self.session: Session | None = None
         self.transients = 0
+        self.model_loads = 0
         self.estimates: dict[State, list[tuple[float, float, float, float]]] = {}
 
-    # -- session ------------------------------------------------------------
+    # session
 
     def open(self) -> None:
         if self.session is None:
+            self.model_loads += 1
             self.session = Session(self.folder, self.deck_path).__enter__()
 
     def close(self) -> None:
@@ -231,7 +234,7 @@ class Characteriser:
     def _pwl(self, pin: str, values: list[float]) -> str:
         return f"alter @{source_name(pin)}[pwl] = [ " + " ".join(f"{value:.6e}" for value in values) + " ]"
 
-    # -- truth table ----------------------------------------------------------
+    # truth table
 
     def check_truth_table(self) -> None:
         self.open()
@@ -250,7 +253,7 @@ class Characteriser:
                         f"{self.cell.name}: with {inputs}, {pin} settles at {level:.3f} V "
                         f"where the function gives {value}")
 
-    # -- one transient --------------------------------------------------------
+    # one transient
 
     def _estimate(self, state: State, slew: float, load: float) -> tuple[float, float]:
         """Settling window and output transition expected at a point."""
@@ -260,12 +263,16 @@ class Characteriser:
             return tail, tail / 3.0
         nearest = min(seen, key=lambda item: abs(np.log(item[1] / load)) + abs(np.log(item[0] / slew)))
         ratio = load / nearest[1]
-        window = max(2.0 * nearest[2] * max(ratio, 1.0), 30e-12)
 
         # A lighter load is taken to have a shorter transition, by the square
         # root of the ratio, so the time step stays on the fine side
         transition = nearest[3] * (ratio if ratio >= 1.0 else np.sqrt(ratio))
-        return window, max(transition, 0.05 * slew, 0.5e-12)
+        transition = max(transition, 0.05 * slew, 0.5e-12)
+
+        # The tail after a slow ramp can be near zero at a light load, so the
+        # window also scales with the expected transition
+        window = max(2.0 * nearest[2] * max(ratio, 1.0), 4.0 * transition, 30e-12)
+        return window, transition
 
     def point(self, state: State, slew: float, load: float) -> Point:
         key = f"{state.label}|{slew:.6e}|{load:.6e}"
@@ -281,7 +288,7 @@ class Characteriser:
                 break
             except MeasureError as error:
                 failure = error
-                window *= 2.0
+                window *= WINDOW_GROWTH
         else:
             raise CharacterisationError(
                 f"{self.cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF: "
@@ -309,6 +316,10 @@ class Characteriser:
         wave = self.folder / "point.txt"
         output = node_name(state.pin)
         commands.append(f"wrdata {wave.name} v({output}) i({source_name(state.related_pin)})")
+
+        # ngspice keeps every transient's vectors until told otherwise, and
+        # thousands of them slow the session down and fill the memory
+        commands.append("destroy all")
         if wave.exists():
             wave.unlink()
         self.session.run(commands)
@@ -338,7 +349,7 @@ class Characteriser:
         measured = max(first[_index(0.8)] - first[_index(0.2)], second[_index(0.8)] - second[_index(0.2)])
         return Point(first, second, first_charge, second_charge), tail, measured
 
-    # -- tables ---------------------------------------------------------------
+    # tables
 
     def nldm(self, state: State, slews: np.ndarray, loads: np.ndarray) -> dict[str, np.ndarray]:
         """Delay and transition tables of one state, by output edge."""
@@ -369,7 +380,7 @@ class Characteriser:
         per_state = [self.nldm(state, slews, loads) for state in states]
         return {name: grid.slowest([tables[name] for tables in per_state]) for name in per_state[0]}
 
-    # -- maximum load ---------------------------------------------------------
+    # maximum load
 
     def max_load(self, states: list[State]) -> float:
         """Load at which the slowest output transition reaches the library limit."""
@@ -398,7 +409,7 @@ class Characteriser:
             f"within {MAX_LOAD_ITERATIONS} steps (last {loads[-1] * 1e15:.1f} fF gives "
             f"{values[-1] * 1e9:.3f} ns)")
 
-    # -- refinement -----------------------------------------------------------
+    # refinement
 
     def refine(self, states: list[State], slews: np.ndarray, loads: np.ndarray):
         rounds = 0
@@ -525,24 +536,21 @@ def characterise(cell: CellSpec, corner: Corner, conventions: Conventions, model
         if timing_arcs:
             result.model = CellModel(cell.name, lef_area(cell.name), inputs, outputs, timing_arcs)
             result.thresholds = ThresholdModel(cell.name, corner, LADDER.copy(), threshold_tables)
-        result.stats = {
-            "transients": worker.transients,
-            "cache_hits": worker.cache.hits,
-            "model_loads": 1,
-            "max_capacitance": maximum,
-            "refinement": refinement,
-            "seconds": time.monotonic() - started,
-        }
+        result.stats = {"max_capacitance": maximum, "refinement": refinement}
     except (CharacterisationError, SimulationError, MeasureError) as error:
         if not result.failures:
             text = str(error)
             result.failures.append(text if text.startswith(cell.name) else f"{cell.name}: {text}")
         result.model = None
         result.thresholds = None
-        result.stats.setdefault("transients", worker.transients)
-        result.stats.setdefault("seconds", time.monotonic() - started)
     finally:
         worker.close()
+        result.stats.update({
+            "transients": worker.transients,
+            "cache_hits": worker.cache.hits,
+            "model_loads": worker.model_loads,
+            "seconds": time.monotonic() - started,
+        })
     return result
 
 
