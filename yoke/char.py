@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import grid
-from .cells import ArcSpec, CellSpec, derive_arcs, lef_area, truth_table
+from .cells import ArcSpec, CellError, CellSpec, derive_arcs, lef_area, truth_table
 from .measure import LADDER, MEASURE_VERSION, MeasureError, charge, ladder_times, read_wrdata
 from .model import (CellModel, Conventions, Corner, InputPin, OutputPin, Table,
                     ThresholdModel, ThresholdTable, TimingArc)
@@ -537,7 +537,7 @@ def characterise(cell: CellSpec, corner: Corner, conventions: Conventions, model
             result.model = CellModel(cell.name, lef_area(cell.name), inputs, outputs, timing_arcs)
             result.thresholds = ThresholdModel(cell.name, corner, LADDER.copy(), threshold_tables)
         result.stats = {"max_capacitance": maximum, "refinement": refinement}
-    except (CharacterisationError, SimulationError, MeasureError) as error:
+    except (CharacterisationError, SimulationError, MeasureError, CellError) as error:
         if not result.failures:
             text = str(error)
             result.failures.append(text if text.startswith(cell.name) else f"{cell.name}: {text}")
