@@ -81,22 +81,17 @@ def test_floor_of_one_ps(offset, expected):
 # ---------------------------------------------------------------------------
 
 
-def test_curvature_along_slews_splits_slews():
-    table = on_grid(along_slews, SLEWS, LOADS)
-    centres = on_grid(along_slews, grid.centers(SLEWS), grid.centers(LOADS))
-    new_slews, new_loads = splits(SLEWS, LOADS, table, centres)
-    assert new_loads == []
-    assert new_slews and set(new_slews) <= set(grid.centers(SLEWS))
-    assert pytest.approx(150e-12) in new_slews
-
-
-def test_curvature_along_loads_splits_loads():
-    table = on_grid(along_loads, SLEWS, LOADS)
-    centres = on_grid(along_loads, grid.centers(SLEWS), grid.centers(LOADS))
-    new_slews, new_loads = splits(SLEWS, LOADS, table, centres)
-    assert new_slews == []
-    assert new_loads and set(new_loads) <= set(grid.centers(LOADS))
-    assert pytest.approx(14.5e-15) in new_loads
+@pytest.mark.parametrize("curve, axis, other, point", [
+    (along_slews, 0, 1, 150e-12),
+    (along_loads, 1, 0, 14.5e-15),
+])
+def test_curvature_picks_its_axis(curve, axis, other, point):
+    table = on_grid(curve, SLEWS, LOADS)
+    centres = on_grid(curve, grid.centers(SLEWS), grid.centers(LOADS))
+    chosen = splits(SLEWS, LOADS, table, centres)
+    assert chosen[other] == []
+    assert chosen[axis] and set(chosen[axis]) <= set(grid.centers((SLEWS, LOADS)[axis]))
+    assert pytest.approx(point) in chosen[axis]
 
 
 # ---------------------------------------------------------------------------

@@ -14,9 +14,9 @@ from string import Template
 
 SPICEINIT = "set num_threads=1\n"
 
-# Any of these in ngspice's output voids the command batch
-_FAILURE = re.compile(
-    r"\berror\b|timestep too small|aborted|no such command|interrupted|"
+# Any of these in ngspice's output voids the run
+FAILURE = re.compile(
+    r"\berror\b|timestep too small|aborted|no such|interrupted|could not find|unknown model|"
     r"singular matrix|stepping failed|there aren't any circuits",
     re.IGNORECASE,
 )
@@ -122,7 +122,7 @@ class Session:
         else:
             raise SimulationError(f"ngspice exited during batch {self.batches}: " + " | ".join(lines[-5:]))
 
-        failures = [line for line in lines if _FAILURE.search(line)]
+        failures = [line for line in lines if FAILURE.search(line)]
         if failures:
             raise SimulationError("; ".join(failure.strip() for failure in failures[:3]))
         return lines

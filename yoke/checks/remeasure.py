@@ -12,7 +12,7 @@ from pathlib import Path
 from ..cells import CellSpec
 from ..char import LEAD_TIME, State, node_name, source_name
 from ..model import Conventions, Corner
-from ..ngspice import SimulationError, executable, prepare_folder, template
+from ..ngspice import FAILURE, SimulationError, executable, prepare_folder, template
 
 # A fine fixed step, because the deck runs once and its .meas is the result
 STEP_SHARE   = 0.005
@@ -22,11 +22,6 @@ WINDOW_SHARE = 8.0
 MIN_WINDOW   = 200e-12
 DRIVE_OHMS   = 20e3
 
-_FAILURE = re.compile(
-    r"\berror\b|timestep too small|aborted|singular matrix|stepping failed|"
-    r"could not find|unknown model|no such",
-    re.IGNORECASE,
-)
 _MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s+tran\s+\w+\b.*\bfailed", re.IGNORECASE)
 
 
@@ -60,6 +55,15 @@ def _check_inputs(cell: CellSpec, state: State, slew: float, load: float,
         raise RemeasureError(f"output edge '{edge}' is neither rise nor fall")
 
 
+def _stop(conventions: Conventions, slew: float, load: float) -> float:
+    ramp = slew / conventions.slew_span
+    return LEAD_TIME + ramp + max(WINDOW_SHARE * (ramp + DRIVE_OHMS * load), MIN_WINDOW)
+
+
+def _label(cell: CellSpec, state: State, slew: float, load: float, what: str) -> str:
+    return f"{cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF {what}"
+
+
 def _edge_deck(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
                state: State, slew: float, load: float, input_rising: bool,
                measures: list[str]) -> str:
@@ -74,8 +78,7 @@ def _edge_deck(cell: CellSpec, corner: Corner, conventions: Conventions, models:
         f"V{source_name(state.related_pin)[1:]} {node_name(state.related_pin)} 0 "
         f"pwl(0 {start:g} {LEAD_TIME:.6e} {start:g} {LEAD_TIME + ramp:.6e} {end:g})")
 
-    window = max(WINDOW_SHARE * (ramp + DRIVE_OHMS * load), MIN_WINDOW)
-    stop = LEAD_TIME + ramp + window
+    stop = _stop(conventions, slew, load)
     step = min(max(STEP_SHARE * ramp, MIN_STEP), MAX_STEP)
 
     return template("meas.sp").substitute(
@@ -92,7 +95,7 @@ def _edge_deck(cell: CellSpec, corner: Corner, conventions: Conventions, models:
         load=f"{load:.6e}",
         step=f"{step:.4e}",
         stop=f"{stop:.6e}",
-        measures="\n".join(measures).replace("${stop}", f"{stop:.6e}"),
+        measures="\n".join(measures),
     )
 
 
@@ -124,7 +127,7 @@ def charge_deck_text(cell: CellSpec, corner: Corner, conventions: Conventions, m
     if input_edge not in ("rise", "fall"):
         raise RemeasureError(f"input edge '{input_edge}' is neither rise nor fall")
     measure = (f".meas tran charge INTEG i({source_name(state.related_pin)}) "
-               f"FROM={LEAD_TIME:.6e} TO=${{stop}}")
+               f"FROM={LEAD_TIME:.6e} TO={_stop(conventions, slew, load):.6e}")
     return _edge_deck(cell, corner, conventions, models, state, slew, load,
                       input_edge == "rise", [measure])
 
@@ -136,11 +139,9 @@ def transition_deck_text(cell: CellSpec, corner: Corner, conventions: Convention
     vdd = corner.vdd
     first_output, _ = state.output_edges()
     if edge == "rise":
-        low, high = conventions.slew_lower_rise * vdd, conventions.slew_upper_rise * vdd
-        levels = (low, high)
+        levels = (conventions.slew_lower_rise * vdd, conventions.slew_upper_rise * vdd)
     else:
-        low, high = conventions.slew_lower_fall * vdd, conventions.slew_upper_fall * vdd
-        levels = (high, low)
+        levels = (conventions.slew_upper_fall * vdd, conventions.slew_lower_fall * vdd)
     sense = edge.upper()
     output = node_name(state.pin)
     measure = (f".meas tran transition TRIG v({output}) VAL={levels[0]:.6g} {sense}=1 "
@@ -164,7 +165,7 @@ def _run(deck: str, folder: Path, name: str, label: str) -> float:
     measure_failures = [line.strip() for line in output.splitlines() if _MEASURE_FAILED.search(line)]
     if measure_failures:
         raise RemeasureError(f"{label}: the {name} measure failed ({measure_failures[0]})")
-    failures = [line.strip() for line in output.splitlines() if _FAILURE.search(line)]
+    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or failures:
         detail = "; ".join(failures[:3]) or f"exit status {result.returncode}"
         raise SimulationError(f"{label}: ngspice rejected {path.name} ({detail})")
@@ -188,8 +189,7 @@ def remeasure(cell: CellSpec, corner: Corner, conventions: Conventions, models: 
     the ladder, and the time may be negative.
     """
     deck = deck_text(cell, corner, conventions, models, state, slew, load, share, edge)
-    label = (f"{cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF "
-             f"{edge} {share:.0%}")
+    label = _label(cell, state, slew, load, f"{edge} {share:.0%}")
     return _run(deck, folder, "crossing", label)
 
 
@@ -197,8 +197,7 @@ def recharge(cell: CellSpec, corner: Corner, conventions: Conventions, models: P
              folder: Path, state: State, slew: float, load: float, input_edge: str) -> float:
     """Charge that the input's source delivers over one edge, over the swing."""
     deck = charge_deck_text(cell, corner, conventions, models, state, slew, load, input_edge)
-    label = (f"{cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF "
-             f"input {input_edge}")
+    label = _label(cell, state, slew, load, f"input {input_edge}")
     integral = _run(deck, folder, "charge", label)
 
     # The branch current flows into the source's positive node, so a rising
@@ -211,6 +210,5 @@ def retransition(cell: CellSpec, corner: Corner, conventions: Conventions, model
                  folder: Path, state: State, slew: float, load: float, edge: str) -> float:
     """Output transition between the library's slew thresholds."""
     deck = transition_deck_text(cell, corner, conventions, models, state, slew, load, edge)
-    label = (f"{cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF "
-             f"{edge} transition")
+    label = _label(cell, state, slew, load, f"{edge} transition")
     return _run(deck, folder, "transition", label)
