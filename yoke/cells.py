@@ -13,11 +13,13 @@ from collections.abc import Iterable, Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import YokeError
+
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 KIT_LEF  = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
-class CellError(ValueError):
+class CellError(YokeError, ValueError):
     pass
 
 

@@ -20,6 +20,7 @@ from .measure import LADDER, MEASURE_VERSION, MeasureError, charge, ladder_times
 from .model import (CellModel, Conventions, Corner, InputPin, OutputPin, Table,
                     ThresholdModel, ThresholdTable, TimingArc)
 from .ngspice import SPICEINIT, Session, SimulationError, template
+from .errors import YokeError
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -45,7 +46,7 @@ STEP_SHARE = 0.02
 RAIL_TOLERANCE = 0.1
 
 
-class CharacterisationError(RuntimeError):
+class CharacterisationError(YokeError):
     pass
 
 
@@ -53,7 +54,7 @@ class TruthTableError(CharacterisationError):
     pass
 
 
-class CacheError(ValueError):
+class CacheError(YokeError, ValueError):
     pass
 
 

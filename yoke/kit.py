@@ -13,6 +13,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .model import PROCESSES, Conventions
+from .errors import YokeError
 
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
@@ -45,7 +46,7 @@ SHARED_ATTRIBUTES = (
 )
 
 
-class KitError(ValueError):
+class KitError(YokeError, ValueError):
     pass
 
 

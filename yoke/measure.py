@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .errors import YokeError
+
 # Raised whenever a change alters what a measured number means
 MEASURE_VERSION = 1
 
@@ -20,7 +22,7 @@ LADDER = np.array(
 )
 
 
-class MeasureError(ValueError):
+class MeasureError(YokeError, ValueError):
     pass
 
 

@@ -10,12 +10,13 @@ from pathlib import Path
 
 from .liberty import library_name
 from .model import Conventions, Corner
+from .errors import YokeError
 
 _GROUP = re.compile(r"(lu_table_template|cell)\s*\(\s*\"?([^\")]+)\"?\s*\)\s*\{")
 _LIBRARY = re.compile(r"library\s*\(\s*\"?([^\")]+)\"?\s*\)")
 
 
-class MergeError(ValueError):
+class MergeError(YokeError, ValueError):
     pass
 
 

@@ -12,6 +12,8 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
+from .errors import YokeError
+
 SPICEINIT = "set num_threads=1\n"
 
 # Any of these in ngspice's output voids the run
@@ -22,7 +24,7 @@ FAILURE = re.compile(
 )
 
 
-class SimulationError(RuntimeError):
+class SimulationError(YokeError):
     pass
 
 

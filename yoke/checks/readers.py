@@ -14,6 +14,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from ..errors import YokeError
+
 ROOT = Path(__file__).resolve().parents[2]
 STA_SCRIPT = ROOT / "sta" / "readers.tcl"
 DEFAULT_DESIGN = ROOT / "tests" / "cases" / "readers" / "small.v"
@@ -37,7 +39,7 @@ ASSIGN = re.compile(r"^\s*assign\s+(.+?)\s*=\s*(.+?)\s*;\s*$")
 LOGIC_OPERATOR = re.compile(r"[~&|^?!+*<>%-]")
 
 
-class ReadersError(ValueError):
+class ReadersError(YokeError, ValueError):
     """Arguments that the readers check cannot use."""
 
 

@@ -13,6 +13,7 @@ from ..cells import CellSpec
 from ..char import LEAD_TIME, State, node_name, source_name
 from ..model import Conventions, Corner
 from ..ngspice import FAILURE, SimulationError, executable, prepare_folder, template
+from ..errors import YokeError
 
 # A fine fixed step, because the deck runs once and its .meas is the result
 STEP_SHARE   = 0.005
@@ -25,7 +26,7 @@ DRIVE_OHMS   = 20e3
 _MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s+tran\s+\w+\b.*\bfailed", re.IGNORECASE)
 
 
-class RemeasureError(ValueError):
+class RemeasureError(YokeError, ValueError):
     pass
 
 
