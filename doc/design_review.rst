@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -110,3 +110,28 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - medium
      - Fixed in part in this release. The threshold model's eight extra load columns reach 32 times the maximum load, a change from the eight times that Sec. 3.1 gives.
      - The 32-times axis is written by ``yoke char`` and has no test of its own. Confirming the largest Cd on inv_8 needs ``yoke wave``, which is not built yet; listed in signoff/pending.
+   * - R14
+     - The cache key named the deck and not the arc, so the four arc jobs of a22oi_1 would write one cache file at once. The last writer would win, and B2's crossings would be served as A1's on the next run.
+     - high
+     - One cache file per arc, and one for the maximum-load search, under a folder named by the deck's key (Sec. 3.8).
+     - tests/test_cache.py (sections of one deck write their own files) and tests/test_jobs.py (two arc jobs of nand2_1 write and read back their own files).
+   * - R15
+     - Splitting every cell into arc jobs raised CI's model loads from 31 to 95, and 26,228 transients at 0.05 to 0.15 s each left no margin under 25 minutes on two cores.
+     - medium
+     - A cell is split into arc jobs only while workers outnumber jobs, largest cell first (Sec. 3.8). A measured run showed that this rule alone leaves mux2i_1 (202 s) as the wall time on eight cores after a22oi_1 is split, against a budget of 2 minutes, so a cell whose cost passes an even share of all the work is split too. On two cores no cell passes its share, so no model load is paid twice there.
+     - tests/test_jobs.py (seven cells on two workers make seven whole jobs, a22oi_1 is split first on eight, a cell just over its share is split) and the characterisation benchmark in the closing note, bench/characterise.py on two and eight cores.
+   * - R16
+     - Leaving out a missed arc automatically let playback and wave pass under their planted faults. Under the reversed-ladder patch the named arc missed playback, was left out, and the check exited 0, and the Cf times 1000 and dropped-Cd faults were absorbed the same way.
+     - high
+     - Leaving out is a committed entry in signoff/left_out, changed only with its pending row, and the checks fail on any miss that the file does not list (Sec. 8.2).
+     - Not built yet; listed in signoff/pending.
+   * - R17
+     - A method miss on one arc dropped a whole cell. A wave miss on nand3_1's arc C would remove the Liberty and Verilog that the ring needs through arc A, a miss on nand2_1 would leave a library that ABC cannot map, and inv_8's known near-end miss would remove tables that sign-off passes.
+     - high
+     - Only the arc, output edge and corner that missed is left out of what ``yoke wave`` and ``yoke sdf`` serve, and the Liberty stays written (Sec. 8.2).
+     - Not built yet; listed in signoff/pending.
+   * - R18
+     - A hand calculation recomputed one kit histogram entry from the kit's table, which tests a check that sign-off makes.
+     - medium
+     - The histogram's own binning is tested on a small reference CSV and report.json in tests/cases/, and a report without its reference section fails (Sec. 8.4).
+     - tests/test_sheet.py.

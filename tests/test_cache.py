@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from yoke.cells import load_cells
-from yoke.char import Cache, Point, cache_key, deck_text
+from yoke.cache import Cache, Point, cache_key, section_file
+from yoke.deck import deck_text
 from yoke.measure import LADDER
 from yoke.model import Corner
 
@@ -65,20 +66,51 @@ def test_ladder_changes_the_key(inverter):
     assert key_of(inverter, ladder=LADDER[::-1]) != key_of(inverter)
 
 
-@pytest.mark.parametrize("text", ["{\"points\": {", "{\"other\": {}}"])
+ARC = "A->Y negative_unate"
+
+
+@pytest.mark.parametrize("text", [
+    "{\"points\": {",
+    "{\"section\": \"A->Y negative_unate\"}",
+    "{\"section\": \"B->Y negative_unate\", \"points\": {}}",
+])
 def test_garbled_cache_file_is_refused_by_name(tmp_path, text):
     key = "1" * 64
-    (tmp_path / f"{key}.json").write_text(text)
-    with pytest.raises(ValueError, match=key):
-        Cache(tmp_path, key)
+    path = tmp_path / key / section_file(ARC)
+    path.parent.mkdir()
+    path.write_text(text)
+    with pytest.raises(ValueError, match="remove it or run with --no-cache"):
+        Cache(tmp_path, key, ARC)
 
 
 def test_cache_round_trip(tmp_path, inverter):
     key = key_of(inverter)
-    assert Cache(tmp_path, key).points == {}
-    first = Cache(tmp_path, key)
+    assert Cache(tmp_path, key, ARC).points == {}
+    first = Cache(tmp_path, key, ARC)
     first.points["A->Y|5.0e-11|1.0e-14"] = Point(LADDER * 1e-10, LADDER * 2e-10, 1e-15, 2e-15)
     first.save()
-    again = Cache(tmp_path, key).points["A->Y|5.0e-11|1.0e-14"]
+    again = Cache(tmp_path, key, ARC).points["A->Y|5.0e-11|1.0e-14"]
     assert again.second == pytest.approx(LADDER * 2e-10, rel=1e-15)
     assert again.first_charge == 1e-15
+    assert list(tmp_path.rglob("*.tmp")) == []
+
+
+def test_sections_of_one_deck_write_their_own_files(tmp_path):
+    key = "2" * 64
+    sections = ["A1->Y negative_unate", "A2->Y negative_unate", "max_load",
+                "A->X positive_unate when !B", "A->X negative_unate when B"]
+    names = {section_file(section) for section in sections}
+    assert len(names) == len(sections)
+    for number, section in enumerate(sections):
+        cache = Cache(tmp_path, key, section)
+        cache.points[section] = Point(LADDER * number, LADDER, 0.0, 0.0)
+        cache.save()
+    assert sorted(path.name for path in (tmp_path / key).iterdir()) == sorted(names)
+    for number, section in enumerate(sections):
+        assert list(Cache(tmp_path, key, section).points) == [section]
+        assert Cache(tmp_path, key, section).points[section].first[-1] == pytest.approx(0.99 * number)
+
+
+def test_empty_section_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="section"):
+        Cache(tmp_path, "3" * 64, " ")

@@ -18,8 +18,10 @@ from yoke.cells import (
     CellSpec,
     derive_arcs,
     evaluate,
+    function_pins,
     lef_area,
     load_cells,
+    parse_function,
     resolve_name,
     truth_table,
 )
@@ -214,6 +216,28 @@ def test_evaluate_refuses_missing_pin_and_bad_level():
         evaluate("A&C", {"A": 1, "B": 0})
     with pytest.raises(CellError, match="B"):
         evaluate("A&B", {"A": 1, "B": 2})
+
+
+def test_parse_tree_and_pins():
+    assert parse_function("A ^ B & C") == ("and", ("xor", ("pin", "A"), ("pin", "B")), ("pin", "C"))
+    assert parse_function("A' + 1") == ("or", ("not", ("pin", "A")), ("const", 1))
+    assert function_pins("(!A1&S) | (!A0&!S)") == ["A1", "S", "A0"]
+
+
+@pytest.mark.parametrize(
+    "function, message",
+    [
+        ("A$B", "function 'A$B' has an unsupported character '$' at 1"),
+        ("  ", "function '  ' is empty"),
+        ("!(A", "function '!(A' has an unclosed bracket at 1"),
+        ("(A))", "function '(A))' closes a bracket at 3 that was never opened"),
+        ("(A B)", "function '(A B)' has an unexpected 'B' at 3"),
+        ("A&2", "function 'A&2' has constant 2"),
+    ],
+)
+def test_parse_messages_name_the_function(function, message):
+    with pytest.raises(CellError, match=re.escape(message)):
+        parse_function(function)
 
 
 def test_truth_table_binary_order():

@@ -32,12 +32,12 @@ def test_rejected_deck_writes_no_value(tmp_path):
 
     for pattern in ("*.lib", "*.mvtm.json", "*.v"):
         assert list(out.rglob(pattern)) == []
-    for path in (out / "cache").glob("*.json"):
+    for path in (out / "cache").rglob("*.json"):
         assert json.loads(path.read_text())["points"] == {}
     # The models were read once before ngspice rejected the cell, and no
     # transient ran and no max_capacitance was written
     report = (out / "tt_025C_1v80" / "report.md").read_text()
-    assert f"| {CELL} | 0 | 0 | 1 |  |" in report
+    assert f"| {CELL} | 1 | 0 | 0 | 1 |  |" in report
     assert "not written, because a cell failed" in report
 
 

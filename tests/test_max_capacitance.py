@@ -9,7 +9,8 @@ import pytest
 
 from yoke import kit
 from yoke.cells import derive_arcs, load_cells
-from yoke.char import Characteriser, states_of
+from yoke.char import Characteriser
+from yoke.deck import states_of
 from yoke.checks.remeasure import RemeasureError, retransition, transition_deck_text
 from yoke.model import Corner
 from yoke.ngspice import version

@@ -173,7 +173,7 @@ def test_netlist_census():
 
 
 def test_main_passes_tiny(tmp_path, capsys):
-    assert main([str(TINY), "--work", str(tmp_path)]) == 0
+    assert main([str(TINY), "--design", str(SMALL), "--work", str(tmp_path)]) == 0
     rows = [line for line in capsys.readouterr().out.splitlines() if "tiny.lib" in line]
     assert [row.split()[1:3] for row in rows] == [
         ["opensta", "pass"], ["yosys", "pass"], ["linked", "pass"],
@@ -181,7 +181,7 @@ def test_main_passes_tiny(tmp_path, capsys):
 
 
 def test_main_fails_on_any_bad_library(tmp_path, capsys):
-    assert main([str(TINY), str(BROKEN), "--work", str(tmp_path)]) == 1
+    assert main([str(TINY), str(BROKEN), "--design", str(SMALL), "--work", str(tmp_path)]) == 1
     output = capsys.readouterr().out
     assert "broken.lib  opensta  fail" in output
     assert "tiny.lib    opensta  pass" in output
@@ -189,5 +189,29 @@ def test_main_fails_on_any_bad_library(tmp_path, capsys):
 
 def test_main_names_missing_library(tmp_path, capsys):
     missing = tmp_path / "nothere.lib"
-    assert main([str(TINY), str(missing), "--work", str(tmp_path)]) == 1
+    assert main([str(TINY), str(missing), "--design", str(SMALL), "--work", str(tmp_path)]) == 1
     assert str(missing) in capsys.readouterr().err
+
+
+def test_main_names_missing_design(tmp_path, capsys):
+    missing = tmp_path / "absent.v"
+    assert main([str(TINY), "--design", str(missing), "--work", str(tmp_path)]) == 1
+    assert f"design {missing} does not exist" in capsys.readouterr().err
+
+
+def test_main_refuses_missing_design(tmp_path, capsys):
+    work = tmp_path / "work"
+    with pytest.raises(SystemExit) as caught:
+        main([str(TINY), "--work", str(work)])
+    assert caught.value.code == 2
+    assert "the following arguments are required: --design" in capsys.readouterr().err
+    assert not work.exists()
+
+
+def test_main_refuses_missing_library(tmp_path, capsys):
+    work = tmp_path / "work"
+    with pytest.raises(SystemExit) as caught:
+        main(["--design", str(SMALL), "--work", str(work)])
+    assert caught.value.code == 2
+    assert "the following arguments are required: LIB" in capsys.readouterr().err
+    assert not work.exists()

@@ -10,7 +10,8 @@ import pytest
 
 from yoke import kit
 from yoke.cells import derive_arcs, load_cells
-from yoke.char import Characteriser, State, states_of
+from yoke.char import Characteriser
+from yoke.deck import State, states_of
 from yoke.checks.remeasure import RemeasureError, charge_deck_text, deck_text, recharge, remeasure
 from yoke.measure import LADDER
 from yoke.model import Corner

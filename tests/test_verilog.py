@@ -3,6 +3,7 @@
 # Verilog cell models under Icarus
 # ---------------------------------------------------------------------------
 
+import itertools
 import re
 import shutil
 import subprocess
@@ -10,14 +11,30 @@ import subprocess
 import numpy as np
 import pytest
 
+from yoke.cells import evaluate
+from yoke.errors import YokeError
 from yoke.model import CellModel, Corner, InputPin, OutputPin, Table, TimingArc
-from yoke.verilog import format_verilog, middle_delay, verilog_expression, write_verilog
+from yoke.verilog import VerilogError, format_verilog, middle_delay, verilog_expression, write_verilog
 
 CORNER = Corner("tt", 1.8, 25.0)
 SLEWS = np.array([0.01, 0.1, 1.5]) * 1e-9
 LOADS = np.array([0.5, 3.0, 12.0, 40.0]) * 1e-15
 PATH = re.compile(r"^\s*(?:if \((?P<cond>[^)]*)\) )?\((?P<src>\w+) => (?P<dst>\w+)\) = "
                   r"\((?P<rise>[\d.]+), (?P<fall>[\d.]+)\);$")
+
+# Function and inputs
+FUNCTIONS = [
+    ("(A&!B) | (!A&B)", ["A", "B"]),
+    ("A^B", ["A", "B"]),
+    ("(!A0&!S) | (!A1&S)", ["A0", "A1", "S"]),
+    ("(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)", ["A1", "A2", "B1", "B2"]),
+    ("!(A&B&C)", ["A", "B", "C"]),
+    ("A ^ B & C", ["A", "B", "C"]),
+    ("A & B ^ C", ["A", "B", "C"]),
+    ("A' + B", ["A", "B"]),
+    ("!A' * (B + 0) ^ 1", ["A", "B"]),
+    ("(A | B)' ^ C * B'", ["A", "B", "C"]),
+]
 
 
 # ---------------------------------------------------------------------------
@@ -110,6 +127,102 @@ def test_conditional_paths_use_sdf_cond():
 
 
 # ---------------------------------------------------------------------------
+# Function translation
+# ---------------------------------------------------------------------------
+
+
+def verilog_value(expression, vector):
+    # Python's ~ & ^ | follow Verilog's order of precedence, and bit 0 of the
+    # two's complement result is the value of the one-bit Verilog expression.
+    assert re.fullmatch(r"[\w\s~&^|()']+", expression), expression
+    return eval(expression.replace("1'b", ""), {"__builtins__": {}}, dict(vector)) & 1
+
+
+@pytest.mark.parametrize("function, inputs", FUNCTIONS)
+def test_translation_keeps_truth_table(function, inputs):
+    expression = verilog_expression(function, inputs, "cell test")
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        vector = dict(zip(inputs, bits))
+        assert verilog_value(expression, vector) == evaluate(function, vector), (expression, vector)
+
+
+def test_translation_brackets():
+    cases = {
+        "A ^ B & C":       "(A ^ B) & C",
+        "A & B ^ C":       "A & (B ^ C)",
+        "A' + B":          "~A | B",
+        "!(A&B) | C":      "~(A & B) | C",
+        "(A&!B) | (!A&B)": "(A & ~B) | (~A & B)",
+        "A*B*C + 0":       "(A & B & C) | 1'b0",
+        "!A'":             "~(~A)",
+    }
+    for function, expression in cases.items():
+        assert verilog_expression(function, ["A", "B", "C"], "cell test") == expression
+
+
+@pytest.mark.parametrize(
+    "function, fault",
+    [
+        ("A$B", "has an unsupported character '$' at 1"),
+        ("!D", "names D, which is not an input"),
+        ("(A&B", "has an unclosed bracket at 0"),
+        ("A&B)", "closes a bracket at 3 that was never opened"),
+        ("", "is empty"),
+        ("  ", "is empty"),
+        ("A&", "ends where an operand is expected"),
+    ],
+)
+def test_translation_refuses_bad_function(function, fault):
+    with pytest.raises(VerilogError) as caught:
+        verilog_expression(function, ["A", "B", "C"], "cell test_inv pin Y")
+    message = str(caught.value)
+    assert message.startswith("cell test_inv pin Y: function "), message
+    assert repr(function)[1:-1] in message and fault in message, message
+    assert isinstance(caught.value, YokeError) and isinstance(caught.value, ValueError)
+
+
+def test_model_with_bad_function_refused():
+    cell = inverter()
+    cell.outputs[0].function = "!(A"
+    with pytest.raises(VerilogError, match=re.escape("cell test_inv pin Y: function '!(A' has an unclosed bracket")):
+        format_verilog(cell, CORNER)
+
+
+def test_translation_under_icarus(tmp_path):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog (iverilog, vvp) is not on PATH"
+    names = sorted({name for _, inputs in FUNCTIONS for name in inputs})
+    lines = ["module bench;", f"  reg {', '.join(names)};", f"  wire [{len(FUNCTIONS) - 1}:0] y;"]
+    for index, (function, inputs) in enumerate(FUNCTIONS):
+        lines.append(f"  assign y[{index}] = {verilog_expression(function, inputs, 'cell test')};")
+    lines += [
+        "  integer vector;",
+        "  initial for (vector = 0; vector < %d; vector = vector + 1) begin" % 2 ** len(names),
+        f"    {{{', '.join(names)}}} = vector;",
+        '    #1 $display("out %0d %b", vector, y);',
+        "  end",
+        "endmodule",
+    ]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "sim"
+    compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(bench)], capture_output=True, text=True)
+    assert compiled.returncode == 0 and compiled.stderr == "", compiled.stderr
+    run = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+    rows = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("out ")]
+    assert len(rows) == 2 ** len(names)
+    for number, outputs in rows:
+        bits = format(int(number), f"0{len(names)}b")
+        vector = {name: int(bit) for name, bit in zip(names, bits)}
+        for index, (function, inputs) in enumerate(FUNCTIONS):
+            expected = evaluate(function, {name: vector[name] for name in inputs})
+            assert int(outputs[-1 - index]) == expected, (function, vector)
+
+
+# ---------------------------------------------------------------------------
 # Icarus
 # ---------------------------------------------------------------------------
 
@@ -141,14 +254,6 @@ module bench; reg A = 0, B = 0; wire X; test_xor dut (.X(X), .A(A), .B(B));
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
-
-
-def test_function_translation():
-    assert verilog_expression("!(A&B) | C", ["A", "B", "C"], "cell") == "~(A & B) | C"
-    for function, fault in (("A+B", "unsupported character"), ("!D", "names D"),
-                            ("(A&B", "bracket"), ("A&B)", "bracket"), ("", "empty")):
-        with pytest.raises(ValueError, match=fault):
-            verilog_expression(function, ["A", "B", "C"], "cell")
 
 
 def test_negative_middle_delay_refused():

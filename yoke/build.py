@@ -1,20 +1,24 @@
 # ---------------------------------------------------------------------------
 # build.py
-# The char command: pool, outputs and report
+# The char command: folders, jobs, outputs and report
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
 
+import fcntl
+import os
 import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .cells import CellError, derive_arcs, load_cells
-from .char import CellResult, characterise
+from .cells import CellError, load_cells
+from .char import CellResult, assemble
+from .errors import YokeError
+from .jobs import Interrupted, Setting, plan, run_all
 from .liberty import library_name, write_library
 from .merge import write_corner_library
 from .model import Corner, Library
@@ -36,10 +40,69 @@ class Request:
     pdk_root: str | None = None
 
 
+class OutputError(OSError):
+    pass
+
+
+def _error(text: str) -> None:
+    print(f"yoke char: {text}", file=sys.stderr)
+
+
 def _atomic_write(path: Path, writer) -> None:
-    scratch = path.with_name(path.name + ".tmp")
+    scratch = path.with_name(f"{path.name}.{os.getpid()}.tmp")
     writer(scratch)
     scratch.replace(path)
+
+
+# ---------------------------------------------------------------------------
+# Output folder
+# ---------------------------------------------------------------------------
+
+
+def prepare_output(out: Path, corner: Corner) -> tuple[Path, Path]:
+    """Corner and run folders, refused at once if they cannot be written."""
+    if out.exists() and not out.is_dir():
+        raise OutputError(f"-o {out} names a file, not a folder; give a folder")
+    corner_folder = out / corner.name
+    run_root = out / "run"
+    try:
+        corner_folder.mkdir(parents=True, exist_ok=True)
+        run_root.mkdir(parents=True, exist_ok=True)
+        probe = corner_folder / f".probe.{os.getpid()}"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as error:
+        raise OutputError(f"cannot write to {out} ({error.strerror or error}); "
+                          "give a folder that can be written") from None
+    return corner_folder, run_root
+
+
+def lock_corner(run_root: Path, corner: Corner):
+    """Hold the corner's lock for this run, or refuse a busy folder.
+
+    The lock is an flock on a file beside the run folders, so it ends with
+    the process that holds it, however that process ends.
+    """
+    path = run_root / f"{corner.name}.lock"
+    handle = open(path, "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        owner = handle.read().strip() or "unknown"
+        handle.close()
+        raise OutputError(f"{run_root.parent} is in use by another yoke char run at {corner.name} "
+                          f"(process {owner}); wait for it to end or give another -o") from None
+    handle.seek(0)
+    handle.truncate()
+    handle.write(f"{os.getpid()}\n")
+    handle.flush()
+    return handle
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
 
 
 def run(request: Request) -> int:
@@ -54,39 +117,56 @@ def run(request: Request) -> int:
         cells = load_cells(request.cells_folder, request.names)
         simulator = version()
     except (kit.KitError, CellError, SimulationError) as error:
-        print(f"yoke char: {error}", file=sys.stderr)
+        _error(str(error))
         return 2
 
     corner = request.corner
-    corner_folder = request.out / corner.name
-    run_folder = request.out / "run" / corner.name
-    cache_folder = request.out / "cache" if request.use_cache else None
-    corner_folder.mkdir(parents=True, exist_ok=True)
-    if corner.extrapolated:
-        print(f"yoke char: {corner.temp:g} C lies outside -40 to 125 C; "
-              "the models of this corner are marked as extrapolated", file=sys.stderr)
+    try:
+        corner_folder, run_root = prepare_output(request.out, corner)
+        lock = lock_corner(run_root, corner)
+    except OutputError as error:
+        _error(str(error))
+        return 2
+    try:
+        return _characterise(request, cells, corner, conventions, models, stamp, simulator,
+                             corner_folder, run_root, started)
+    finally:
+        lock.close()
 
-    # one worker and one run folder per cell
-    jobs = max(1, min(request.jobs, len(cells)))
-    arguments = [(cell, corner, conventions, models, run_folder / cell.name, cache_folder,
-                  simulator, stamp, request.keep_going) for cell in cells]
+
+def _characterise(request, cells, corner, conventions, models, stamp, simulator,
+                  corner_folder, run_root, started) -> int:
+    if corner.extrapolated:
+        _error(f"{corner.temp:g} C lies outside -40 to 125 C; "
+               "the models of this corner are marked as extrapolated")
+
+    run_folder = run_root / corner.name
+    cache_folder = request.out / "cache" if request.use_cache else None
+    setting = Setting(corner, conventions, models, run_folder, cache_folder, simulator, stamp,
+                      request.keep_going)
+    jobs = plan(cells, request.jobs)
+    workers = max(1, min(request.jobs, len(jobs)))
+    try:
+        finished = run_all(jobs, setting, workers)
+    except Interrupted as stop:
+        _error(f"stopped by {stop}; every worker and ngspice run was ended and nothing was written")
+        return 128 + stop.number
+    except BrokenProcessPool:
+        _error("a worker process died; every worker and ngspice run was ended and nothing was written")
+        return 1
+
     results: list[CellResult] = []
-    if jobs == 1:
-        results = [characterise(*item) for item in arguments]
-    else:
-        # Cells with the most side states go first, so the longest deck does
-        # not start last on a small pool
-        order = sorted(range(len(cells)), key=lambda index: -_side_states(cells[index]))
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = {index: pool.submit(characterise, *arguments[index]) for index in order}
-            results = [futures[index].result() for index in range(len(cells))]
+    for cell in cells:
+        own = [result for job, result in finished if job.cell.name == cell.name]
+        results.append(assemble(cell, corner, own))
 
     # outputs
     status = 0
     written = []
+    verilog_folder = corner_folder / "verilog"
     for result in results:
         for failure in result.failures:
-            print(f"yoke char: {failure}", file=sys.stderr)
+            _error(failure)
             status = 1
         if result.failures and not request.keep_going:
             continue
@@ -94,30 +174,28 @@ def run(request: Request) -> int:
             continue
         library = Library(library_name(corner, result.cell), corner, conventions, [result.model],
                           extrapolated=corner.extrapolated)
-        _atomic_write(corner_folder / f"{result.cell}.lib", lambda path: write_library(library, path))
-        _atomic_write(corner_folder / f"{result.cell}.mvtm.json",
-                      lambda path: write_model(result.thresholds, path))
-        verilog_folder = request.out / "verilog"
-        verilog_folder.mkdir(parents=True, exist_ok=True)
-        _atomic_write(verilog_folder / f"{result.cell}.v",
-                      lambda path: write_verilog(result.model, corner, path))
+        try:
+            _atomic_write(corner_folder / f"{result.cell}.lib", lambda path: write_library(library, path))
+            _atomic_write(corner_folder / f"{result.cell}.mvtm.json",
+                          lambda path: write_model(result.thresholds, path))
+            verilog_folder.mkdir(parents=True, exist_ok=True)
+            _atomic_write(verilog_folder / f"{result.cell}.v",
+                          lambda path: write_verilog(result.model, corner, path))
+        except (YokeError, ValueError, OSError) as error:
+            _error(f"{result.cell}: its models were not written ({error})")
+            result.failures.append(f"{result.cell}: models not written ({error})")
+            status = 1
+            continue
         written.append(result.cell)
         for miss in result.misses:
-            print(f"yoke char: left out {result.cell} {miss.arc}: {miss.reason}", file=sys.stderr)
+            _error(f"left out {result.cell} {miss.arc}: {miss.reason}")
 
     corner_library = None
     if status == 0 or request.keep_going:
         corner_library = write_corner_library(corner_folder, corner, conventions)
 
     write_report(corner_folder / "report.md", corner, results, written, corner_library,
-                 jobs, time.monotonic() - started, request.use_cache)
+                 finished, workers, time.monotonic() - started, request.use_cache)
     if status == 0:
         shutil.rmtree(run_folder, ignore_errors=True)
     return status
-
-
-def _side_states(cell) -> int:
-    try:
-        return sum(len(arc.side_states) for arc in derive_arcs(cell))
-    except CellError:
-        return 0

@@ -56,19 +56,33 @@ _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9]+)|([!'&*|+^()]))")
 
 def _tokens(text: str) -> list[tuple[str, str, int]]:
     tokens = []
+    opened = []
     position = 0
     while position < len(text):
         if text[position:].strip() == "":
             break
         match = _TOKEN.match(text, position)
         if not match:
-            raise CellError(f"function '{text}' has an unknown character at {position}")
+            start = len(text) - len(text[position:].lstrip())
+            raise CellError(f"function '{text}' has an unsupported character '{text[start]}' at {start}")
         name, number, operator = match.groups()
+        start = match.start(match.lastindex)
         if number is not None and number not in ("0", "1"):
             raise CellError(f"function '{text}' has constant {number}, only 0 and 1 are allowed")
+
+        # Bracket balance
+        if operator == "(":
+            opened.append(start)
+        elif operator == ")":
+            if not opened:
+                raise CellError(f"function '{text}' closes a bracket at {start} that was never opened")
+            opened.pop()
+
         kind = "name" if name else "const" if number else operator
-        tokens.append((kind, name or number or operator, match.start(match.lastindex)))
+        tokens.append((kind, name or number or operator, start))
         position = match.end()
+    if opened:
+        raise CellError(f"function '{text}' has an unclosed bracket at {opened[-1]}")
     return tokens
 
 
@@ -82,12 +96,15 @@ class _Parser:
 
     def parse(self):
         if not self.tokens:
-            raise CellError("function is empty")
+            raise CellError(f"function '{self.text}' is empty")
         tree = self.either()
         if self.index < len(self.tokens):
-            kind, value, position = self.tokens[self.index]
-            raise CellError(f"function '{self.text}' has an unexpected '{value}' at {position}")
+            self.unexpected()
         return tree
+
+    def unexpected(self):
+        kind, value, position = self.tokens[self.index]
+        raise CellError(f"function '{self.text}' has an unexpected '{value}' at {position}")
 
     def peek(self) -> str | None:
         return self.tokens[self.index][0] if self.index < len(self.tokens) else None
@@ -135,13 +152,14 @@ class _Parser:
         if kind == "(":
             tree = self.either()
             if self.peek() != ")":
-                raise CellError(f"function '{self.text}' has an unclosed '(' at {position}")
+                self.unexpected()
             self.index += 1
             return tree
         raise CellError(f"function '{self.text}' has '{value}' at {position} where an operand is expected")
 
 
 def parse_function(function: str):
+    """Tree of ("pin", name), ("const", 0 or 1), ("not", a) and ("and" | "or" | "xor", a, b)."""
     if not isinstance(function, str):
         raise CellError(f"function {function!r} is not a string")
     return _Parser(function).parse()

@@ -5,22 +5,23 @@
 
 from __future__ import annotations
 
-import hashlib
-import json
 import re
 import time
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import grid
+from .cache import MAX_LOAD_SECTION, Cache, Point, cache_key
 from .cells import ArcSpec, CellError, CellSpec, derive_arcs, lef_area, truth_table
-from .measure import LADDER, MEASURE_VERSION, MeasureError, charge, ladder_times, read_wrdata
-from .model import (CellModel, Conventions, Corner, InputPin, OutputPin, Table,
-                    ThresholdModel, ThresholdTable, TimingArc)
-from .ngspice import SPICEINIT, Session, SimulationError, template
+from .deck import State, arc_label, deck_text, node_name, source_name, states_of
 from .errors import YokeError
+from .measure import LADDER, MeasureError, charge, ladder_times, read_wrdata
+from .model import (CellModel, Conventions, Corner, InputPin, OutputPin, Table, ThresholdModel,
+                    ThresholdTable, TimingArc)
+from .ngspice import Session, SimulationError
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -54,33 +55,6 @@ class TruthTableError(CharacterisationError):
     pass
 
 
-class CacheError(YokeError, ValueError):
-    pass
-
-
-@dataclass
-class Point:
-    """Ladder times of both output edges at one slew and load."""
-
-    first: np.ndarray
-    second: np.ndarray
-    first_charge: float
-    second_charge: float
-
-    def to_json(self) -> dict:
-        return {
-            "first": [float(value) for value in self.first],
-            "second": [float(value) for value in self.second],
-            "first_charge": self.first_charge,
-            "second_charge": self.second_charge,
-        }
-
-    @classmethod
-    def from_json(cls, data: dict) -> "Point":
-        return cls(np.array(data["first"]), np.array(data["second"]),
-                   float(data["first_charge"]), float(data["second_charge"]))
-
-
 @dataclass
 class ArcMiss:
     arc: str
@@ -89,108 +63,17 @@ class ArcMiss:
 
 
 @dataclass
-class CellResult:
-    cell: str
-    model: CellModel | None
-    thresholds: ThresholdModel | None
-    misses: list[ArcMiss] = field(default_factory=list)
-    failures: list[str] = field(default_factory=list)
-    stats: dict = field(default_factory=dict)
+class ArcResult:
+    """One arc with all its side states, as written or left out."""
 
-
-# ---------------------------------------------------------------------------
-# Deck and cache key
-# ---------------------------------------------------------------------------
-
-
-def source_name(pin: str) -> str:
-    return f"vin_{pin.lower()}"
-
-
-def node_name(pin: str) -> str:
-    supplies = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
-    return supplies.get(pin, f"n_{pin.lower()}")
-
-
-def deck_text(cell: CellSpec, corner: Corner, models: Path) -> str:
-    sources = "\n".join(f"V{source_name(pin)[1:]} {node_name(pin)} 0 pwl(0 0)" for pin in cell.inputs)
-    loads = "\n".join(f"Cload_{pin.lower()} {node_name(pin)} 0 1f" for pin in cell.outputs)
-    return template("char.sp").substitute(
-        cell=cell.name,
-        corner=corner.name,
-        models=models,
-        process=corner.process,
-        netlist=cell.netlist_text.strip(),
-        temp=f"{corner.temp:g}",
-        vdd=f"{corner.vdd:g}",
-        sources=sources,
-        ports=" ".join(node_name(pin) for pin in cell.ports),
-        loads=loads,
-    )
-
-
-def cache_key(deck: str, simulator: str, stamp: str, ladder: np.ndarray = LADDER,
-              conventions: Conventions | None = None) -> str:
-    digest = hashlib.sha256()
-    for part in (deck, SPICEINIT, simulator, stamp, json.dumps([float(x) for x in ladder]),
-                 str(MEASURE_VERSION), repr(conventions)):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
-
-
-class Cache:
-    """Measured ladder times of one deck, never waveforms."""
-
-    def __init__(self, folder: Path | None, key: str):
-        self.path = None if folder is None else Path(folder) / f"{key}.json"
-        self.points: dict[str, Point] = {}
-        self.hits = 0
-        if self.path is not None and self.path.is_file():
-            try:
-                data = json.loads(self.path.read_text())
-                self.points = {name: Point.from_json(value) for name, value in data["points"].items()}
-            except (ValueError, KeyError, TypeError, AttributeError) as error:
-                raise CacheError(f"cache file {self.path} is garbled ({error!r}); "
-                                 "remove it or run with --no-cache") from None
-
-    def save(self) -> None:
-        if self.path is None:
-            return
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        data = {"points": {name: point.to_json() for name, point in sorted(self.points.items())}}
-        scratch = self.path.with_suffix(".tmp")
-        scratch.write_text(json.dumps(data))
-        scratch.replace(self.path)
-
-
-# ---------------------------------------------------------------------------
-# States
-# ---------------------------------------------------------------------------
-
-
-@dataclass(frozen=True)
-class State:
-    """One side state of one arc: the related pin toggles, the rest are held."""
-
-    related_pin: str
-    pin: str
-    sense: str
-    side: tuple[tuple[str, int], ...]
-
-    @property
-    def label(self) -> str:
-        held = ",".join(f"{name}={value}" for name, value in self.side)
-        return f"{self.related_pin}->{self.pin}" + (f" [{held}]" if held else "")
-
-    def output_edges(self) -> tuple[str, str]:
-        """Output edges for the input's rising and then falling edge."""
-        return ("rise", "fall") if self.sense == "positive_unate" else ("fall", "rise")
-
-
-def arc_label(arc: ArcSpec) -> str:
-    text = f"{arc.related_pin}->{arc.pin} {arc.sense}"
-    return text + (f" when {arc.when}" if arc.when else "")
+    index: int
+    label: str
+    timing: TimingArc | None = None
+    thresholds: list[ThresholdTable] = field(default_factory=list)
+    refinement: dict | None = None
+    miss: ArcMiss | None = None
+    failure: str | None = None
+    capacitances: dict[str, tuple[float, float]] = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------------------
@@ -199,6 +82,8 @@ def arc_label(arc: ArcSpec) -> str:
 
 
 class Characteriser:
+    """One cell at one corner in one live ngspice session."""
+
     def __init__(self, cell: CellSpec, corner: Corner, conventions: Conventions,
                  models: Path, folder: Path, cache_folder: Path | None,
                  simulator: str, stamp: str):
@@ -213,11 +98,26 @@ class Characteriser:
         self.deck = deck_text(cell, corner, models)
         self.deck_path = self.folder / f"{cell.name}.sp"
         self.deck_path.write_text(self.deck)
-        self.cache = Cache(cache_folder, cache_key(self.deck, simulator, stamp, LADDER, conventions))
+        self.cache_folder = cache_folder
+        self.key = cache_key(self.deck, simulator, stamp, LADDER, conventions)
+        self.caches: dict[str, Cache] = {}
+        self.section = "points"
         self.session: Session | None = None
         self.transients = 0
         self.model_loads = 0
         self.estimates: dict[State, list[tuple[float, float, float, float]]] = {}
+
+    # cache sections
+
+    @property
+    def cache(self) -> Cache:
+        if self.section not in self.caches:
+            self.caches[self.section] = Cache(self.cache_folder, self.key, self.section)
+        return self.caches[self.section]
+
+    @property
+    def hits(self) -> int:
+        return sum(cache.hits for cache in self.caches.values())
 
     # session
 
@@ -230,7 +130,14 @@ class Characteriser:
         if self.session is not None:
             self.session.close()
             self.session = None
-        self.cache.save()
+        for cache in self.caches.values():
+            cache.save()
+
+    def abort(self) -> None:
+        """End the session at once and keep no new cache entry."""
+        if self.session is not None:
+            self.session.kill()
+            self.session = None
 
     def _pwl(self, pin: str, values: list[float]) -> str:
         return f"alter @{source_name(pin)}[pwl] = [ " + " ".join(f"{value:.6e}" for value in values) + " ]"
@@ -328,6 +235,14 @@ class Characteriser:
 
         vectors = read_wrdata(wave, ["out", "current"])
         time_axis, out, current = vectors["time"], vectors["out"], vectors["current"]
+
+        # A waveform that does not end at this transient's stop time came
+        # from another run, so it is refused rather than measured
+        if abs(time_axis[-1] - stop) > 1e-6 * stop or time_axis[0] != 0.0:
+            raise SimulationError(
+                f"{self.cell.name} {state.label}: {wave} spans {time_axis[0]:.4g} to "
+                f"{time_axis[-1]:.4g} s, not 0 to {stop:.4g} s; another run may be using "
+                f"{self.folder}")
         first_edge, second_edge = state.output_edges()
 
         start_level = out[0]
@@ -387,6 +302,7 @@ class Characteriser:
         """Load at which the slowest output transition reaches the library limit."""
         target = self.conventions.default_max_transition
         slew = target
+        self.section = MAX_LOAD_SECTION
 
         def slowest_transition(load: float) -> float:
             tables = self.slowest_tables(states, np.array([slew]), np.array([load]))
@@ -413,36 +329,66 @@ class Characteriser:
     # refinement
 
     def refine(self, states: list[State], slews: np.ndarray, loads: np.ndarray):
-        rounds = 0
-        while True:
-            tables = self.slowest_tables(states, slews, loads)
-            middle = self.slowest_tables_at_centres(states, slews, loads)
-            names = list(tables)
-            new_slews, new_loads = grid.choose_splits(
-                slews, loads, [tables[name] for name in names], [middle[name] for name in names])
-            if not new_slews and not new_loads:
-                break
-            slews = grid.merge_axis(slews, new_slews)
-            loads = grid.merge_axis(loads, new_loads)
-            rounds += 1
+        result = grid.refine(slews, loads, lambda s, l: self.slowest_tables(states, s, l))
+        i, j = result.cell
+        result_slews, result_loads = result.slews, result.loads
+        where = (f"{result.table} between slews {result_slews[i] * 1e12:.1f} and "
+                 f"{result_slews[i + 1] * 1e12:.1f} ps, loads {result_loads[j] * 1e15:.2f} and "
+                 f"{result_loads[j + 1] * 1e15:.2f} fF: {result.error * 1e12:+.2f} ps "
+                 f"({100 * result.error / abs(result.value):+.2f}%)")
+        return result_slews, result_loads, result.tables, result.rounds, result.worst, where
 
-        worst = 0.0
-        where = ""
-        for name in names:
-            ratio, (i, j) = grid.worst_ratio(tables[name], middle[name], grid.BOUND_PCT, grid.BOUND_PS)
-            if ratio > worst:
-                error = grid.center_errors(tables[name], middle[name])[i, j]
-                value = middle[name][i, j]
-                worst = ratio
-                where = (f"{name} between slews {slews[i] * 1e12:.1f} and {slews[i + 1] * 1e12:.1f} ps, "
-                         f"loads {loads[j] * 1e15:.2f} and {loads[j + 1] * 1e15:.2f} fF: "
-                         f"{error * 1e12:+.2f} ps ({100 * error / abs(value):+.2f}%)")
-        return slews, loads, tables, rounds, worst, where
+    # one arc
 
-    def slowest_tables_at_centres(self, states, slews, loads) -> dict[str, np.ndarray]:
-        slew_centres = grid.centers(slews)
-        load_centres = grid.centers(loads)
-        return self.slowest_tables(states, slew_centres, load_centres)
+    def characterise_arc(self, index: int, arc: ArcSpec, arcs: list[ArcSpec], base_slews: np.ndarray,
+                         base_loads: np.ndarray, extra_loads: np.ndarray) -> ArcResult:
+        """Refined tables, threshold model and the pin capacitances this arc owns."""
+        label = arc_label(arc)
+        self.section = label
+        result = ArcResult(index, label)
+        states = states_of(arc)
+        slews, loads, tables, rounds, worst, where = self.refine(states, base_slews, base_loads)
+        result.refinement = {"arc": label, "slews": slews.size, "loads": loads.size,
+                             "rounds": rounds, "worst_ratio": worst, "where": where}
+
+        # Each input's capacitance is measured in the first arc that it drives
+        if capacitance_owner(arcs, arc.related_pin) is arc:
+            point = self.point(states[0], base_slews[base_slews.size // 2], base_loads[base_loads.size // 2])
+            vdd = self.corner.vdd
+            result.capacitances[arc.related_pin] = (point.first_charge / vdd, point.second_charge / vdd)
+
+        if worst > 1.0:
+            result.miss = ArcMiss(label, f"misses the bound between grid points at {where}")
+            return result
+        result.timing = TimingArc(
+            related_pin=arc.related_pin, pin=arc.pin, sense=arc.sense,
+            cell_rise=Table(slews, loads, tables["cell_rise"]),
+            cell_fall=Table(slews, loads, tables["cell_fall"]),
+            rise_transition=Table(slews, loads, tables["rise_transition"]),
+            fall_transition=Table(slews, loads, tables["fall_transition"]),
+            when=arc.when, sdf_cond=arc.sdf_cond)
+
+        model_loads = np.concatenate([loads, extra_loads])
+        for state in states:
+            first = np.zeros((slews.size, model_loads.size, LADDER.size))
+            second = np.zeros_like(first)
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(model_loads):
+                    point = self.point(state, slew, load)
+                    first[i, j] = point.first
+                    second[i, j] = point.second
+            for edge, input_edge, times in zip(state.output_edges(), ("rise", "fall"), (first, second)):
+                result.thresholds.append(ThresholdTable(
+                    related_pin=state.related_pin, pin=state.pin, side_state=dict(state.side),
+                    edge=edge, input_edge=input_edge, slews=slews, loads=model_loads, times=times))
+        return result
+
+
+def capacitance_owner(arcs: list[ArcSpec], pin: str) -> ArcSpec:
+    related = [arc for arc in arcs if arc.related_pin == pin]
+    if not related:
+        raise CharacterisationError(f"input {pin} has no arc")
+    return related[0]
 
 
 def _index(share: float) -> int:
@@ -462,106 +408,143 @@ def _printed(lines: list[str], name: str) -> float:
 
 
 # ---------------------------------------------------------------------------
-# One cell, end to end
+# One job, end to end
 # ---------------------------------------------------------------------------
 
 
-def states_of(arc: ArcSpec) -> list[State]:
-    return [State(arc.related_pin, arc.pin, arc.sense, tuple(sorted(side.items())))
-            for side in arc.side_states]
+@dataclass
+class JobResult:
+    cell: str
+    label: str
+    arcs: list[ArcResult] = field(default_factory=list)
+    max_capacitance: float | None = None
+    failures: list[str] = field(default_factory=list)
+    waited: str | None = None
+    stats: dict = field(default_factory=dict)
 
 
-def characterise(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
-                 folder: Path, cache_folder: Path | None, simulator: str, stamp: str,
-                 keep_going: bool = False) -> CellResult:
+@dataclass
+class CellResult:
+    cell: str
+    model: CellModel | None
+    thresholds: ThresholdModel | None
+    misses: list[ArcMiss] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+    stats: dict = field(default_factory=dict)
+
+
+def base_axes(conventions: Conventions, maximum: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    slews = grid.base_axis(MIN_SLEW, conventions.default_max_transition, BASE_SLEWS)
+    loads = grid.base_axis(MIN_LOAD, maximum, BASE_LOADS)
+    extra = maximum * EXTRA_LOAD_FACTOR ** (np.arange(1, EXTRA_LOADS + 1) / EXTRA_LOADS)
+    return slews, loads, extra
+
+
+def run_job(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path, folder: Path,
+            cache_folder: Path | None, simulator: str, stamp: str, keep_going: bool = False,
+            arc_indices: list[int] | None = None,
+            max_load_from: Callable[[], float | None] | None = None,
+            publish: Callable[[float | None], None] | None = None) -> JobResult:
+    """A whole cell, or some of its arcs with all their side states.
+
+    A job without max_load_from searches the maximum load itself and hands
+    it to publish; one with it waits for the search of another job.
+    """
     started = time.monotonic()
-    result = CellResult(cell.name, None, None)
+    arcs = derive_arcs(cell)
+    indices = list(range(len(arcs))) if arc_indices is None else list(arc_indices)
+    label = cell.name if arc_indices is None else \
+        f"{cell.name} {', '.join(arc_label(arcs[index]) for index in indices)}"
+    result = JobResult(cell.name, label)
+    worker = None
+    published = False
     try:
         worker = Characteriser(cell, corner, conventions, models, folder, cache_folder, simulator, stamp)
-    except (CharacterisationError, CacheError) as error:
-        result.failures.append(str(error))
-        return result
-    try:
-        worker.check_truth_table()
-        arcs = derive_arcs(cell)
-        all_states = [state for arc in arcs for state in states_of(arc)]
-        maximum = worker.max_load(all_states)
+        if max_load_from is None:
+            worker.check_truth_table()
+            maximum = worker.max_load([state for arc in arcs for state in states_of(arc)])
+            if publish is not None:
+                publish(maximum)
+                published = True
+        else:
+            worker.open()
+            maximum = max_load_from()
+            if maximum is None:
+                result.waited = "the maximum load search of this cell failed in another job"
+                return result
+        result.max_capacitance = maximum
 
-        base_slews = grid.base_axis(MIN_SLEW, conventions.default_max_transition, BASE_SLEWS)
-        base_loads = grid.base_axis(MIN_LOAD, maximum, BASE_LOADS)
-        extra_loads = maximum * EXTRA_LOAD_FACTOR ** (np.arange(1, EXTRA_LOADS + 1) / EXTRA_LOADS)
-
-        timing_arcs: list[TimingArc] = []
-        threshold_tables: list[ThresholdTable] = []
-        refinement = []
-        for arc in arcs:
-            label = arc_label(arc)
-            states = states_of(arc)
+        base_slews, base_loads, extra_loads = base_axes(conventions, maximum)
+        for index in indices:
+            arc = arcs[index]
             try:
-                slews, loads, tables, rounds, worst, where = worker.refine(states, base_slews, base_loads)
-                refinement.append({"arc": label, "slews": slews.size, "loads": loads.size,
-                                   "rounds": rounds, "worst_ratio": worst, "where": where})
-                if worst > 1.0:
-                    result.misses.append(ArcMiss(label, f"misses the bound between grid points at {where}"))
-                    continue
-                timing_arcs.append(TimingArc(
-                    related_pin=arc.related_pin, pin=arc.pin, sense=arc.sense,
-                    cell_rise=Table(slews, loads, tables["cell_rise"]),
-                    cell_fall=Table(slews, loads, tables["cell_fall"]),
-                    rise_transition=Table(slews, loads, tables["rise_transition"]),
-                    fall_transition=Table(slews, loads, tables["fall_transition"]),
-                    when=arc.when, sdf_cond=arc.sdf_cond))
-
-                model_loads = np.concatenate([loads, extra_loads])
-                for state in states:
-                    first = np.zeros((slews.size, model_loads.size, LADDER.size))
-                    second = np.zeros_like(first)
-                    for i, slew in enumerate(slews):
-                        for j, load in enumerate(model_loads):
-                            point = worker.point(state, slew, load)
-                            first[i, j] = point.first
-                            second[i, j] = point.second
-                    for edge, input_edge, times in zip(state.output_edges(), ("rise", "fall"), (first, second)):
-                        threshold_tables.append(ThresholdTable(
-                            related_pin=state.related_pin, pin=state.pin, side_state=dict(state.side),
-                            edge=edge, input_edge=input_edge, slews=slews, loads=model_loads, times=times))
+                result.arcs.append(worker.characterise_arc(index, arc, arcs, base_slews, base_loads,
+                                                           extra_loads))
             except (CharacterisationError, SimulationError, MeasureError) as error:
-                result.failures.append(f"{cell.name} {label}: {error}")
+                result.failures.append(f"{cell.name} {arc_label(arc)}: {error}")
+                result.arcs.append(ArcResult(index, arc_label(arc), failure=str(error)))
                 if not keep_going:
-                    raise
-        worker.cache.save()
-
-        inputs = [InputPin(pin, *_pin_capacitance(worker, arcs, pin, base_slews, base_loads))
-                  for pin in cell.inputs]
-        outputs = [OutputPin(pin, cell.functions[pin], maximum) for pin in cell.outputs]
-        if timing_arcs:
-            result.model = CellModel(cell.name, lef_area(cell.name), inputs, outputs, timing_arcs)
-            result.thresholds = ThresholdModel(cell.name, corner, LADDER.copy(), threshold_tables)
-        result.stats = {"max_capacitance": maximum, "refinement": refinement}
-    except (CharacterisationError, SimulationError, MeasureError, CellError) as error:
-        if not result.failures:
-            text = str(error)
-            result.failures.append(text if text.startswith(cell.name) else f"{cell.name}: {text}")
-        result.model = None
-        result.thresholds = None
+                    break
+    except YokeError as error:
+        text = str(error)
+        result.failures.append(text if text.startswith(cell.name) else f"{cell.name}: {text}")
+    except BaseException:
+        if worker is not None:
+            worker.abort()
+            worker = None
+        raise
     finally:
-        worker.close()
-        result.stats.update({
-            "transients": worker.transients,
-            "cache_hits": worker.cache.hits,
-            "model_loads": worker.model_loads,
+        if publish is not None and not published:
+            publish(None)
+        if worker is not None:
+            worker.close()
+        result.stats = {
+            "transients": 0 if worker is None else worker.transients,
+            "cache_hits": 0 if worker is None else worker.hits,
+            "model_loads": 0 if worker is None else worker.model_loads,
             "seconds": time.monotonic() - started,
-        })
+        }
     return result
 
 
-def _pin_capacitance(worker: Characteriser, arcs: list[ArcSpec], pin: str,
-                     slews: np.ndarray, loads: np.ndarray) -> tuple[float, float]:
-    """Charge delivered by the pin's source over the swing, rising then falling."""
-    related = [arc for arc in arcs if arc.related_pin == pin]
-    if not related:
-        raise CharacterisationError(f"{worker.cell.name}: input {pin} has no arc")
-    state = states_of(related[0])[0]
-    point = worker.point(state, slews[slews.size // 2], loads[loads.size // 2])
-    vdd = worker.corner.vdd
-    return point.first_charge / vdd, point.second_charge / vdd
+def assemble(cell: CellSpec, corner: Corner, jobs: list[JobResult]) -> CellResult:
+    """The cell's model and threshold model from the results of its jobs."""
+    result = CellResult(cell.name, None, None)
+    result.failures = [failure for job in jobs for failure in job.failures]
+    result.stats = {
+        "transients": sum(job.stats.get("transients", 0) for job in jobs),
+        "cache_hits": sum(job.stats.get("cache_hits", 0) for job in jobs),
+        "model_loads": sum(job.stats.get("model_loads", 0) for job in jobs),
+        "seconds": max((job.stats.get("seconds", 0.0) for job in jobs), default=0.0),
+        "jobs": len(jobs),
+    }
+    maxima = [job.max_capacitance for job in jobs if job.max_capacitance is not None]
+    if not maxima:
+        if not result.failures:
+            result.failures = [f"{cell.name}: {job.waited}" for job in jobs if job.waited]
+        return result
+    result.stats["max_capacitance"] = maxima[0]
+
+    arcs = sorted((arc for job in jobs for arc in job.arcs), key=lambda arc: arc.index)
+    result.stats["refinement"] = [arc.refinement for arc in arcs if arc.refinement]
+    result.misses = [arc.miss for arc in arcs if arc.miss]
+    timing = [arc.timing for arc in arcs if arc.timing is not None]
+    capacitances = {pin: value for arc in arcs for pin, value in arc.capacitances.items()}
+    missing = [pin for pin in cell.inputs if pin not in capacitances]
+    if missing:
+        if not result.failures:
+            result.failures.append(f"{cell.name}: no capacitance was measured for {', '.join(missing)}")
+        return result
+    if timing:
+        inputs = [InputPin(pin, *capacitances[pin]) for pin in cell.inputs]
+        outputs = [OutputPin(pin, cell.functions[pin], maxima[0]) for pin in cell.outputs]
+        try:
+            area = lef_area(cell.name)
+        except CellError as error:
+            result.failures.append(f"{cell.name}: {error}")
+            return result
+        result.model = CellModel(cell.name, area, inputs, outputs, timing)
+        result.thresholds = ThresholdModel(cell.name, corner, LADDER.copy(),
+                                           [table for arc in arcs if arc.timing is not None
+                                            for table in arc.thresholds])
+    return result

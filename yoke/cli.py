@@ -6,9 +6,11 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
+from .jobs import available_cores
 from .model import PROCESSES, Corner
 
 PENDING = {
@@ -18,8 +20,24 @@ PENDING = {
 }
 
 
+ABSOLUTE_ZERO = -273.15
+
+
+def _cell_names(text: str | None) -> list[str] | None:
+    """Names given to --cells, refusing an empty list and repeats."""
+    if text is None:
+        return None
+    names = [name.strip() for name in text.split(",")]
+    if not any(names):
+        raise ValueError("--cells is empty; name at least one cell, or leave the option out for all")
+    if not all(names):
+        raise ValueError(f"--cells '{text}' has an empty name between its commas")
+    return names
+
+
 def _char(arguments) -> int:
     from .build import Request, run
+    from .cells import CellError, resolve_name
 
     if arguments.corner not in PROCESSES:
         print(f"yoke char: unknown corner '{arguments.corner}'; expected one of {', '.join(PROCESSES)}",
@@ -31,13 +49,26 @@ def _char(arguments) -> int:
     if not 0.0 < arguments.vdd <= 5.0:
         print(f"yoke char: --vdd {arguments.vdd:g} V is not a supply this kit can take", file=sys.stderr)
         return 2
+    if not math.isfinite(arguments.temp) or arguments.temp < ABSOLUTE_ZERO:
+        print(f"yoke char: --temp {arguments.temp:g} C is not a temperature; give degrees Celsius "
+              "as a finite number", file=sys.stderr)
+        return 2
+    if arguments.jobs is None:
+        arguments.jobs = available_cores()
     if arguments.jobs < 1:
         print("yoke char: -j needs a positive count", file=sys.stderr)
         return 2
     corner = Corner(arguments.corner, arguments.vdd, arguments.temp)
-    names = None
-    if arguments.cells_list:
-        names = [name for name in arguments.cells_list.split(",") if name]
+    try:
+        names = _cell_names(arguments.cells_list)
+        if names is not None:
+            full = [resolve_name(name, arguments.cells) for name in names]
+            repeated = sorted({name for name in full if full.count(name) > 1})
+            if repeated:
+                raise ValueError(f"--cells names {', '.join(repeated)} more than once")
+    except (ValueError, CellError) as error:
+        print(f"yoke char: {error}", file=sys.stderr)
+        return 2
     request = Request(arguments.cells, corner, arguments.out, names, arguments.jobs,
                       arguments.keep_going, not arguments.no_cache)
     return run(request)
@@ -59,8 +90,9 @@ def parser() -> argparse.ArgumentParser:
     char.add_argument("--vdd", type=float, required=True, help="supply in V")
     char.add_argument("--temp", type=float, required=True, help="temperature in C")
     char.add_argument("-o", "--out", type=Path, default=Path("build"), help="output folder")
-    char.add_argument("--cells", dest="cells_list", default="", help="comma-separated cell names")
-    char.add_argument("-j", "--jobs", type=int, default=1, help="worker processes")
+    char.add_argument("--cells", dest="cells_list", default=None, help="comma-separated cell names")
+    char.add_argument("-j", "--jobs", type=int, default=None,
+                      help="worker processes (default: the cores this process may use)")
     char.add_argument("--keep-going", action="store_true", help="write what succeeded after a failure")
     char.add_argument("--no-cache", action="store_true", help="simulate every point afresh")
     char.set_defaults(handler=_char)

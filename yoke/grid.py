@@ -5,6 +5,9 @@
 
 from __future__ import annotations
 
+from collections.abc import Callable
+from dataclasses import dataclass
+
 import numpy as np
 
 # Refinement targets half the specification's 5% or 2 ps bound
@@ -128,3 +131,55 @@ def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray]
         return [0.5 * (axis[k] + axis[k + 1]) for k in sorted(ranked)]
 
     return pick(slews, slew_votes), pick(loads, load_votes)
+
+
+# ---------------------------------------------------------------------------
+# Refinement loop
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class Refinement:
+    slews: np.ndarray
+    loads: np.ndarray
+    tables: dict[str, np.ndarray]
+    rounds: int
+    worst: float
+    table: str
+    cell: tuple[int, int]
+    error: float
+    value: float
+
+
+def refine(slews: np.ndarray, loads: np.ndarray,
+           simulate: Callable[[np.ndarray, np.ndarray], dict[str, np.ndarray]],
+           pct: float = SPLIT_PCT, ps: float = SPLIT_PS, cap: int = AXIS_CAP,
+           bound_pct: float = BOUND_PCT, bound_ps: float = BOUND_PS) -> Refinement:
+    """Split the grid until every cell centre meets the split limit or the cap.
+
+    simulate(slews, loads) returns the written tables at every pair of its
+    axes. The worst centre is then judged against the full bound.
+    """
+    slews = np.asarray(slews, dtype=float)
+    loads = np.asarray(loads, dtype=float)
+    rounds = 0
+    while True:
+        tables = simulate(slews, loads)
+        middle = simulate(centers(slews), centers(loads))
+        names = list(tables)
+        new_slews, new_loads = choose_splits(slews, loads, [tables[name] for name in names],
+                                             [middle[name] for name in names], pct, ps, cap)
+        if not new_slews and not new_loads:
+            break
+        slews = merge_axis(slews, new_slews)
+        loads = merge_axis(loads, new_loads)
+        rounds += 1
+
+    worst = Refinement(slews, loads, tables, rounds, -1.0, "", (0, 0), 0.0, 0.0)
+    for name in names:
+        ratio, (i, j) = worst_ratio(tables[name], middle[name], bound_pct, bound_ps)
+        if ratio > worst.worst:
+            worst.worst, worst.table, worst.cell = ratio, name, (i, j)
+            worst.error = float(center_errors(tables[name], middle[name])[i, j])
+            worst.value = float(middle[name][i, j])
+    return worst

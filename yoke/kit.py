@@ -12,8 +12,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .model import PROCESSES, Conventions
 from .errors import YokeError
+from .model import PROCESSES, Conventions
 
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"

@@ -8,9 +8,9 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from .errors import YokeError
 from .liberty import library_name
 from .model import Conventions, Corner
-from .errors import YokeError
 
 _GROUP = re.compile(r"(lu_table_template|cell)\s*\(\s*\"?([^\")]+)\"?\s*\)\s*\{")
 _LIBRARY = re.compile(r"library\s*\(\s*\"?([^\")]+)\"?\s*\)")

@@ -1,12 +1,15 @@
 # ---------------------------------------------------------------------------
 # ngspice.py
-# Live ngspice session driven through its pipe mode
+# ngspice sessions, batch runs and process control
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
 
+import ctypes
+import os
 import re
 import shutil
+import signal
 import subprocess
 from importlib import resources
 from pathlib import Path
@@ -14,7 +17,8 @@ from string import Template
 
 from .errors import YokeError
 
-SPICEINIT = "set num_threads=1\n"
+SPICEINIT        = "set num_threads=1\n"
+PR_SET_PDEATHSIG = 1
 
 # Any of these in ngspice's output voids the run
 FAILURE = re.compile(
@@ -23,21 +27,36 @@ FAILURE = re.compile(
     re.IGNORECASE,
 )
 
+# ngspice's account of a netlist it could not expand, quoted when it exits
+NETLIST_FAULT = re.compile(r"expression err|not found|undefined parameter", re.IGNORECASE)
+
+# ngspice's report of a .meas that found no value
+MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s+tran\s+\w+\b.*\bfailed", re.IGNORECASE)
+
 
 class SimulationError(YokeError):
+    pass
+
+
+class MeasureFailure(YokeError, ValueError):
     pass
 
 
 def executable() -> str:
     path = shutil.which("ngspice")
     if path is None:
-        raise SimulationError("ngspice is not on PATH")
+        raise SimulationError("ngspice is not on PATH; install ngspice 45 or add it to PATH")
     return path
 
 
 def version() -> str:
-    result = subprocess.run([executable(), "--version"], capture_output=True, text=True, check=False)
-    for line in result.stdout.splitlines():
+    process = _start([executable(), "--version"], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                     text=True)
+    try:
+        output, _ = process.communicate()
+    finally:
+        _end(process)
+    for line in output.splitlines():
         if "ngspice-" in line:
             return line.strip("* ").strip()
     raise SimulationError("ngspice --version printed no version line")
@@ -59,6 +78,65 @@ def prepare_folder(folder: Path) -> None:
 
 
 # ---------------------------------------------------------------------------
+# Process control
+# ---------------------------------------------------------------------------
+
+# Live ngspice processes of this process, by pid
+_running: dict[int, subprocess.Popen] = {}
+
+# A forked worker starts with its own empty list, so it never kills the
+# runs of the process it was forked from
+os.register_at_fork(after_in_child=_running.clear)
+
+_libc = ctypes.CDLL(None, use_errno=True)
+
+
+def _die_with_parent(parent: int) -> None:
+    # The kernel sends the signal when the thread that forked ends, so a
+    # session must be opened on a thread that outlives it. A parent that
+    # ended before the prctl took effect is caught by the parent pid check.
+    if _libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def _start(arguments: list[str], **options) -> subprocess.Popen:
+    parent = os.getpid()
+    process = subprocess.Popen(arguments, preexec_fn=lambda: _die_with_parent(parent), **options)
+    _running[process.pid] = process
+    return process
+
+
+def _end(process: subprocess.Popen) -> None:
+    """Kill a process unless it has ended, reap it and forget it."""
+    # Popen.wait takes a lock that an interrupted wait may hold, so the
+    # child is reaped with waitpid to stay safe inside a signal handler
+    try:
+        process.kill()
+    except OSError:
+        pass
+    if process.returncode is None:
+        try:
+            _, status = os.waitpid(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        except ChildProcessError:
+            process.returncode = -signal.SIGKILL
+    _running.pop(process.pid, None)
+
+
+def running() -> list[int]:
+    """Process ids of the live ngspice runs that this process started."""
+    return list(_running)
+
+
+def stop_all() -> None:
+    """Kill and reap every ngspice process that this process started."""
+    for process in list(_running.values()):
+        _end(process)
+
+
+# ---------------------------------------------------------------------------
 # Session
 # ---------------------------------------------------------------------------
 
@@ -71,26 +149,41 @@ class Session:
         self.deck = Path(deck)
         self.batches = 0
         self.process: subprocess.Popen | None = None
-        self.log = (self.folder / "session.log").open("w")
+        self.log = None
 
     def __enter__(self) -> "Session":
         prepare_folder(self.folder)
-        self.process = subprocess.Popen(
-            [executable(), "-p"],
-            cwd=self.folder,
-            stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            bufsize=1,
-        )
-        self.run([f"source {self.deck.resolve()}"])
+        self.log = (self.folder / "session.log").open("w")
+        try:
+            self.process = _start(
+                [executable(), "-p"],
+                cwd=self.folder,
+                stdin=subprocess.PIPE,
+                stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT,
+                text=True,
+                bufsize=1,
+            )
+
+            # A netlist error makes an interactive ngspice ask "Run Spice
+            # anyway? y/n" on stdin, which takes the batch's marker as its
+            # answer and then waits for ever. With interactive unset, ngspice
+            # exits with its error instead.
+            self.run(["unset interactive", f"source {self.deck.resolve()}"])
+        except BaseException:
+            self.kill()
+            raise
         return self
 
     def __exit__(self, *details) -> None:
         self.close()
 
+    @property
+    def pid(self) -> int | None:
+        return None if self.process is None else self.process.pid
+
     def close(self) -> None:
+        """Quit ngspice and wait for it to end."""
         if self.process is not None:
             try:
                 self.process.stdin.write("quit\n")
@@ -98,8 +191,27 @@ class Session:
             except (BrokenPipeError, OSError):
                 pass
             self.process.wait()
+            self.process.stdout.close()
+            _running.pop(self.process.pid, None)
             self.process = None
-        self.log.close()
+        self._close_log()
+
+    def kill(self) -> None:
+        """Kill ngspice at once, for a run that is being abandoned."""
+        if self.process is not None:
+            _end(self.process)
+            for stream in (self.process.stdin, self.process.stdout):
+                try:
+                    stream.close()
+                except (BrokenPipeError, OSError):
+                    pass
+            self.process = None
+        self._close_log()
+
+    def _close_log(self) -> None:
+        if self.log is not None:
+            self.log.close()
+            self.log = None
 
     def run(self, commands: list[str]) -> list[str]:
         """Send a batch and return its output; any failure line raises."""
@@ -122,9 +234,70 @@ class Session:
                 break
             lines.append(line.rstrip("\n"))
         else:
-            raise SimulationError(f"ngspice exited during batch {self.batches}: " + " | ".join(lines[-5:]))
+            raise self._ended(lines)
 
         failures = [line for line in lines if FAILURE.search(line)]
         if failures:
             raise SimulationError("; ".join(failure.strip() for failure in failures[:3]))
         return lines
+
+    def _ended(self, lines: list[str]) -> SimulationError:
+        """Reap an ngspice that quit in a batch and describe why it quit."""
+        self.process.wait()
+        status = self.process.returncode
+        self.kill()
+        failures = [line.strip() for line in lines
+                    if FAILURE.search(line) or NETLIST_FAULT.search(line)]
+        if not failures:
+            failures = [line.strip() for line in lines[-3:] if line.strip()]
+        if self.batches == 1:
+            stage = f"while loading {self.deck.name} (correct the netlist line it names)"
+        else:
+            stage = f"in batch {self.batches}"
+        return SimulationError(f"ngspice exited with status {status} {stage}: " + "; ".join(failures[:3]))
+
+
+# ---------------------------------------------------------------------------
+# Batch run
+# ---------------------------------------------------------------------------
+
+
+def run_measure(deck_text: str, folder: Path, name: str, label: str) -> float:
+    """Run a deck with ngspice -b and return the value of its one .meas.
+
+    The deck is written to NAME.meas.sp in the folder and its output to
+    NAME.meas.log. A rejected deck raises SimulationError, and a measure
+    that failed or printed other than one value raises MeasureFailure.
+    """
+    folder = Path(folder)
+    prepare_folder(folder)
+    path = folder / f"{name}.meas.sp"
+    path.write_text(deck_text)
+
+    process = _start([executable(), "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                     stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        _end(process)
+    output = stdout + stderr
+    (folder / f"{name}.meas.log").write_text(output)
+
+    # measure failures first, because ngspice also reports them as errors
+    lines = output.splitlines()
+    measure_failures = [line.strip() for line in lines if MEASURE_FAILED.search(line)]
+    if measure_failures:
+        raise MeasureFailure(f"{label}: the {name} measure failed ({measure_failures[0]})")
+    failures = [line.strip() for line in lines if FAILURE.search(line)]
+    if process.returncode != 0 or failures:
+        detail = "; ".join(failures[:3]) or f"exit status {process.returncode}"
+        raise SimulationError(f"{label}: ngspice rejected {path.name} ({detail})")
+
+    pattern = re.compile(rf"^\s*{name}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(output)
+    if len(found) != 1:
+        raise MeasureFailure(f"{label}: ngspice printed {len(found)} results for the {name}, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureFailure(f"{label}: the {name} measure failed ('{found[0]}')") from None

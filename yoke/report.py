@@ -20,7 +20,8 @@ def peak_memory_mb() -> float:
 
 
 def write_report(path: Path, corner: Corner, results: list[CellResult], written: list[str],
-                 corner_library: Path | None, jobs: int, seconds: float, cached: bool) -> None:
+                 corner_library: Path | None, finished: list, jobs: int, seconds: float,
+                 cached: bool) -> None:
     lines = [f"# Characterisation report, {corner.name}", ""]
     lines.append(
         f"Made by `yoke char` at process {corner.process}, {corner.vdd:g} V and {corner.temp:g} C "
@@ -30,10 +31,11 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
         lines.append("The temperature lies outside -40 to 125 C, so the models are extrapolated.")
     lines.append("")
 
-    # ---- cells
+    # cells
     lines += ["## 1 Cells", "", "The table below gives the work done for each cell.", ""]
-    lines.append("| Cell | Transients | Points reused | Model loads | max_capacitance (fF) | Time (s) | Written |")
-    lines.append("|---|---|---|---|---|---|---|")
+    lines.append("| Cell | Jobs | Transients | Points reused | Model loads | max_capacitance (fF) "
+                 "| Longest job (s) | Written |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     total_transients = 0
     total_loads = 0
     for result in results:
@@ -42,7 +44,8 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
         total_loads += stats.get("model_loads", 0)
         maximum = stats.get("max_capacitance")
         lines.append(
-            f"| {result.cell} | {stats.get('transients', 0)} | {stats.get('cache_hits', 0)} "
+            f"| {result.cell} | {stats.get('jobs', 1)} | {stats.get('transients', 0)} "
+            f"| {stats.get('cache_hits', 0)} "
             f"| {stats.get('model_loads', 0)} | {'' if maximum is None else f'{maximum * 1e15:.2f}'} "
             f"| {stats.get('seconds', 0.0):.1f} | {'yes' if result.cell in written else 'no'} |")
     lines.append("")
@@ -51,8 +54,20 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
                  f"{peak_memory_mb():.0f} MB for one process.")
     lines.append("")
 
-    # ---- refinement
-    lines += ["## 2 Refinement", "",
+    # jobs
+    lines += ["## 2 Jobs", "",
+              "A job is a whole cell, or one arc of a split cell with all its side states. "
+              "The table below gives each job in the order of the plan.", ""]
+    lines.append("| Job | Transients | Points reused | Model loads | Time (s) |")
+    lines.append("|---|---|---|---|---|")
+    for _, job in finished:
+        stats = job.stats
+        lines.append(f"| {job.label} | {stats.get('transients', 0)} | {stats.get('cache_hits', 0)} "
+                     f"| {stats.get('model_loads', 0)} | {stats.get('seconds', 0.0):.1f} |")
+    lines.append("")
+
+    # refinement
+    lines += ["## 3 Refinement", "",
               "The table below gives each arc's final grid and its worst error between grid "
               "points, as a share of the bound of 5% or 2 ps.", ""]
     lines.append("| Cell | Arc | Slews | Loads | Rounds | Worst share of bound | Where |")
@@ -63,8 +78,8 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
                          f"| {item['rounds']} | {item['worst_ratio']:.2f} | {item['where']} |")
     lines.append("")
 
-    # ---- left out
-    lines += ["## 3 Left out", ""]
+    # left out
+    lines += ["## 4 Left out", ""]
     omissions = [(result.cell, miss.arc, miss.reason) for result in results for miss in result.misses]
     omissions += [(result.cell, "", failure) for result in results for failure in result.failures]
     if omissions:

@@ -10,13 +10,18 @@ from pathlib import Path
 
 import numpy as np
 
+from .cells import CellError, function_pins, parse_function
+from .errors import YokeError
 from .model import CellModel, Corner, Table, TimingArc
 
 TIME_SCALE  = 1e-9
 DECIMALS    = 4
-_TOKEN      = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
-_OPERATORS  = {"!": "~", "&": "&", "|": "|", "^": "^", "(": "(", ")": ")"}
+_BINARY     = {"and": "&", "xor": "^", "or": "|"}
 _CONDITION  = re.compile(r"^[A-Za-z0-9_\s!~&|^()=']+$")
+
+
+class VerilogError(YokeError, ValueError):
+    pass
 
 
 # ---------------------------------------------------------------------------
@@ -24,33 +29,38 @@ _CONDITION  = re.compile(r"^[A-Za-z0-9_\s!~&|^()=']+$")
 # ---------------------------------------------------------------------------
 
 
+def _expression_text(tree) -> str:
+    kind = tree[0]
+    if kind == "pin":
+        return tree[1]
+    if kind == "const":
+        return f"1'b{tree[1]}"
+    if kind == "not":
+        # A unary operator takes only a primary in Verilog, so ~~A is written ~(~A)
+        operand = _expression_text(tree[1])
+        return f"~{operand}" if tree[1][0] in ("pin", "const") else f"~({operand})"
+
+    # Mixed operators are always bracketed. Liberty binds ^ tighter than &
+    # and Verilog binds & tighter than ^, so neither order is left implicit.
+    operands = []
+    for branch in tree[1:]:
+        operand = _expression_text(branch)
+        if branch[0] in _BINARY and branch[0] != kind:
+            operand = f"({operand})"
+        operands.append(operand)
+    return f" {_BINARY[kind]} ".join(operands)
+
+
 def verilog_expression(function: str, inputs: list[str], where: str) -> str:
     """Liberty function in Verilog operators, refusing anything else."""
-    words = []
-    position = 0
-    depth = 0
-    text = function.strip()
-    while position < len(text):
-        match = _TOKEN.match(text, position)
-        if match is None or match.end() == position:
-            raise ValueError(f"{where}: function {function!r} has an unsupported character at {position}")
-        name, operator = match.groups()
-        if name is not None:
-            if name not in inputs:
-                raise ValueError(f"{where}: function {function!r} names {name}, which is not an input")
-            words.append(name)
-        else:
-            depth += {"(": 1, ")": -1}.get(operator, 0)
-            if depth < 0:
-                raise ValueError(f"{where}: function {function!r} closes a bracket it never opened")
-            words.append(_OPERATORS[operator])
-        position = match.end()
-        while position < len(text) and text[position].isspace():
-            position += 1
-    if depth != 0 or not words:
-        raise ValueError(f"{where}: function {function!r} is empty or leaves a bracket open")
-
-    return "".join(f" {word} " if word in ("&", "|", "^") else word for word in words)
+    try:
+        tree = parse_function(function)
+    except CellError as error:
+        raise VerilogError(f"{where}: {error}") from None
+    for name in function_pins(function):
+        if name not in inputs:
+            raise VerilogError(f"{where}: function {function!r} names {name}, which is not an input")
+    return _expression_text(tree)
 
 
 # ---------------------------------------------------------------------------
@@ -62,20 +72,20 @@ def middle_delay(table: Table, where: str) -> float:
     """Middle grid entry of a delay table in ns, rounded for the specify block."""
     values = np.asarray(table.values, dtype=float)
     if values.ndim != 2 or values.shape[0] < 1 or values.shape[1] < 1:
-        raise ValueError(f"{where}: table values have shape {values.shape}")
+        raise VerilogError(f"{where}: table values have shape {values.shape}")
     if values.shape != (len(table.slews), len(table.loads)):
-        raise ValueError(f"{where}: table values have shape {values.shape}, axes disagree")
+        raise VerilogError(f"{where}: table values have shape {values.shape}, axes disagree")
     if not np.all(np.isfinite(values)):
-        raise ValueError(f"{where}: table holds a value that is not finite")
+        raise VerilogError(f"{where}: table holds a value that is not finite")
 
     value = values[values.shape[0] // 2, values.shape[1] // 2] / TIME_SCALE
     delay = round(float(value), DECIMALS)
     low = values.min() / TIME_SCALE - 0.5 * 10.0 ** -DECIMALS
     high = values.max() / TIME_SCALE + 0.5 * 10.0 ** -DECIMALS
     if not low <= delay <= high:
-        raise ValueError(f"{where}: delay {delay} ns lies outside the table's range")
+        raise VerilogError(f"{where}: delay {delay} ns lies outside the table's range")
     if delay < 0.0:
-        raise ValueError(f"{where}: delay {delay} ns is negative, which a specify path cannot hold")
+        raise VerilogError(f"{where}: delay {delay} ns is negative, which a specify path cannot hold")
     return delay
 
 
@@ -86,7 +96,7 @@ def _path_line(arc: TimingArc, where: str) -> str:
     if arc.when is None:
         return f"    ({arc.related_pin} => {arc.pin}) = {delays};"
     if not arc.sdf_cond or not _CONDITION.match(arc.sdf_cond):
-        raise ValueError(f"{where}: sdf_cond {arc.sdf_cond!r} is missing or not a plain condition")
+        raise VerilogError(f"{where}: sdf_cond {arc.sdf_cond!r} is missing or not a plain condition")
     return f"    if ({arc.sdf_cond}) ({arc.related_pin} => {arc.pin}) = {delays};"
 
 
@@ -99,9 +109,9 @@ def format_verilog(cell: CellModel, corner: Corner) -> str:
     inputs = [pin.name for pin in cell.inputs]
     outputs = [pin.name for pin in cell.outputs]
     if not inputs or not outputs:
-        raise ValueError(f"cell {cell.name} needs at least one input and one output")
+        raise VerilogError(f"cell {cell.name} needs at least one input and one output")
     if len(set(inputs + outputs)) != len(inputs + outputs):
-        raise ValueError(f"cell {cell.name}: pin names repeat in {inputs + outputs}")
+        raise VerilogError(f"cell {cell.name}: pin names repeat in {inputs + outputs}")
 
     lines = [f"// Generated by yoke char for corner {corner.name}. Do not edit this file."]
     if corner.extrapolated:
@@ -126,14 +136,14 @@ def format_verilog(cell: CellModel, corner: Corner) -> str:
     for arc in sorted(cell.arcs, key=lambda arc: (arc.pin, arc.related_pin, arc.sense, arc.when or "")):
         where = f"cell {cell.name} arc {arc.related_pin}->{arc.pin}"
         if arc.related_pin not in inputs or arc.pin not in outputs:
-            raise ValueError(f"{where}: the arc's pins are not an input and an output of the cell")
+            raise VerilogError(f"{where}: the arc's pins are not an input and an output of the cell")
         key = (arc.related_pin, arc.pin, arc.sdf_cond if arc.when is not None else None)
         if key in seen:
-            raise ValueError(f"{where}: two arcs give the same specify path")
+            raise VerilogError(f"{where}: two arcs give the same specify path")
         seen.add(key)
         paths.append(_path_line(arc, where))
     if not paths:
-        raise ValueError(f"cell {cell.name} has no timing arc")
+        raise VerilogError(f"cell {cell.name} has no timing arc")
     lines += ["  specify", *paths, "  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 

@@ -18,7 +18,6 @@ from ..errors import YokeError
 
 ROOT = Path(__file__).resolve().parents[2]
 STA_SCRIPT = ROOT / "sta" / "readers.tcl"
-DEFAULT_DESIGN = ROOT / "tests" / "cases" / "readers" / "small.v"
 DEFAULT_TOP = "compare_vote"
 DEFAULT_WORK = Path("build") / "readers"
 
@@ -271,7 +270,7 @@ def main(argv=None) -> int:
         description="Read corner libraries with OpenSTA and map a design with Yosys.",
     )
     parser.add_argument("libs", nargs="+", metavar="LIB", help="Liberty file")
-    parser.add_argument("--design", default=str(DEFAULT_DESIGN), help="Verilog design to map")
+    parser.add_argument("--design", required=True, help="Verilog design to map")
     parser.add_argument("--top", default=DEFAULT_TOP, help="top module of the design")
     parser.add_argument("--work", default=str(DEFAULT_WORK), help="folder for logs and netlists")
     arguments = parser.parse_args(argv)

@@ -5,15 +5,14 @@
 
 from __future__ import annotations
 
-import re
-import subprocess
 from pathlib import Path
 
 from ..cells import CellSpec
-from ..char import LEAD_TIME, State, node_name, source_name
-from ..model import Conventions, Corner
-from ..ngspice import FAILURE, SimulationError, executable, prepare_folder, template
+from ..char import LEAD_TIME
+from ..deck import State, node_name, source_name
 from ..errors import YokeError
+from ..model import Conventions, Corner
+from ..ngspice import MeasureFailure, run_measure, template
 
 # A fine fixed step, because the deck runs once and its .meas is the result
 STEP_SHARE   = 0.005
@@ -22,8 +21,6 @@ MIN_STEP     = 0.01e-12
 WINDOW_SHARE = 8.0
 MIN_WINDOW   = 200e-12
 DRIVE_OHMS   = 20e3
-
-_MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s+tran\s+\w+\b.*\bfailed", re.IGNORECASE)
 
 
 class RemeasureError(YokeError, ValueError):
@@ -151,34 +148,11 @@ def transition_deck_text(cell: CellSpec, corner: Corner, conventions: Convention
                       first_output == edge, [measure])
 
 
-def _run(deck: str, folder: Path, name: str, label: str) -> float:
-    """Run a deck with ngspice -b and return its one .meas result."""
-    folder = Path(folder)
-    prepare_folder(folder)
-    path = folder / f"{name}.meas.sp"
-    path.write_text(deck)
-
-    result = subprocess.run([executable(), "-b", path.name], cwd=folder, capture_output=True,
-                            text=True, check=False)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.meas.log").write_text(output)
-
-    measure_failures = [line.strip() for line in output.splitlines() if _MEASURE_FAILED.search(line)]
-    if measure_failures:
-        raise RemeasureError(f"{label}: the {name} measure failed ({measure_failures[0]})")
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        detail = "; ".join(failures[:3]) or f"exit status {result.returncode}"
-        raise SimulationError(f"{label}: ngspice rejected {path.name} ({detail})")
-
-    pattern = re.compile(rf"^\s*{name}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(output)
-    if len(found) != 1:
-        raise RemeasureError(f"{label}: ngspice printed {len(found)} results for the {name}, expected one")
+def _measure(deck: str, folder: Path, name: str, label: str) -> float:
     try:
-        return float(found[0])
-    except ValueError:
-        raise RemeasureError(f"{label}: the {name} measure failed ('{found[0]}')") from None
+        return run_measure(deck, folder, name, label)
+    except MeasureFailure as error:
+        raise RemeasureError(str(error)) from None
 
 
 def remeasure(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
@@ -191,7 +165,7 @@ def remeasure(cell: CellSpec, corner: Corner, conventions: Conventions, models: 
     """
     deck = deck_text(cell, corner, conventions, models, state, slew, load, share, edge)
     label = _label(cell, state, slew, load, f"{edge} {share:.0%}")
-    return _run(deck, folder, "crossing", label)
+    return _measure(deck, folder, "crossing", label)
 
 
 def recharge(cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
@@ -199,7 +173,7 @@ def recharge(cell: CellSpec, corner: Corner, conventions: Conventions, models: P
     """Charge that the input's source delivers over one edge, over the swing."""
     deck = charge_deck_text(cell, corner, conventions, models, state, slew, load, input_edge)
     label = _label(cell, state, slew, load, f"input {input_edge}")
-    integral = _run(deck, folder, "charge", label)
+    integral = _measure(deck, folder, "charge", label)
 
     # The branch current flows into the source's positive node, so a rising
     # input draws a negative integral.
@@ -212,4 +186,4 @@ def retransition(cell: CellSpec, corner: Corner, conventions: Conventions, model
     """Output transition between the library's slew thresholds."""
     deck = transition_deck_text(cell, corner, conventions, models, state, slew, load, edge)
     label = _label(cell, state, slew, load, f"{edge} transition")
-    return _run(deck, folder, "transition", label)
+    return _measure(deck, folder, "transition", label)

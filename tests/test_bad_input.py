@@ -1,0 +1,163 @@
+# ---------------------------------------------------------------------------
+# test_bad_input.py
+# Command lines and folders that yoke char refuses
+# ---------------------------------------------------------------------------
+
+import fcntl
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+
+# Polls of a live run, by count; each waits a tenth of a second
+POLLS = 1200
+
+
+def char(out, *extra, temp="25", cells=CELLS):
+    return subprocess.run(
+        [sys.executable, "-m", "yoke", "char", str(cells), "--corner", "tt", "--vdd", "1.8",
+         "--temp", temp, "-o", str(out), *extra],
+        cwd=ROOT, capture_output=True, text=True)
+
+
+def start(out, *extra):
+    return subprocess.Popen(
+        [sys.executable, "-m", "yoke", "char", str(CELLS), "--corner", "tt", "--vdd", "1.8",
+         "--temp", "25", "-o", str(out), "--no-cache", *extra],
+        cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def processes_in(folder: Path) -> list[int]:
+    """Live processes whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            cwd = Path(os.readlink(entry / "cwd"))
+        except OSError:
+            continue
+        if cwd == folder or folder in cwd.parents:
+            found.append(int(entry.name))
+    return found
+
+
+def wait_for_sessions(out: Path, count: int) -> None:
+    for _ in range(POLLS):
+        if len(list(out.glob("run/*/*/session.log"))) >= count:
+            return
+        time.sleep(0.1)
+    pytest.fail(f"no {count} ngspice sessions started under {out}")
+
+
+# ---------------------------------------------------------------------------
+# Cell list
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("cells, message", [
+    ("", "--cells is empty"),
+    (",", "--cells is empty"),
+    ("inv_1,,nand2_1", "empty name"),
+    ("inv_1,inv_1", "names sky130_fd_sc_hd__inv_1 more than once"),
+    ("inv_1,sky130_fd_sc_hd__inv_1", "names sky130_fd_sc_hd__inv_1 more than once"),
+    ("nokit_inv", "unknown cell 'nokit_inv'"),
+])
+def test_bad_cell_list_exits_2_and_writes_nothing(tmp_path, cells, message):
+    out = tmp_path / "build"
+    result = char(out, "--cells", cells)
+    assert result.returncode == 2, result.stderr
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+# ---------------------------------------------------------------------------
+# Temperature
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("temp", ["nan", "inf", "-inf", "-273.16"])
+def test_temperature_that_is_no_number_exits_2(tmp_path, temp):
+    out = tmp_path / "build"
+    result = char(out, "--cells", "inv_1", temp=temp)
+    assert result.returncode == 2, result.stderr
+    assert "--temp" in result.stderr and "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+# ---------------------------------------------------------------------------
+# Output folder
+# ---------------------------------------------------------------------------
+
+
+def test_output_that_is_a_file_exits_2(tmp_path):
+    out = tmp_path / "build"
+    out.write_text("kept\n")
+    result = char(out, "--cells", "inv_1")
+    assert result.returncode == 2, result.stderr
+    assert "names a file, not a folder" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert out.read_text() == "kept\n"
+
+
+def test_output_that_cannot_be_written_exits_2():
+    # /proc takes no new folder, even for root, who may write to any
+    # folder whose mode forbids it
+    out = Path("/proc/yoke_build")
+    result = char(out, "--cells", "inv_1")
+    assert result.returncode == 2, result.stderr
+    assert f"cannot write to {out}" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_busy_output_folder_is_refused(tmp_path):
+    out = tmp_path / "build"
+    (out / "run").mkdir(parents=True)
+    with open(out / "run" / "tt_025C_1v80.lock", "w") as held:
+        held.write("4242\n")
+        held.flush()
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        result = char(out, "--cells", "inv_1")
+    assert result.returncode == 2, result.stderr
+    assert "in use by another yoke char run at tt_025C_1v80 (process 4242)" in result.stderr
+    assert not (out / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1.lib").exists()
+    assert not (out / "run" / "tt_025C_1v80").exists()
+
+
+def test_lock_of_an_ended_run_does_not_refuse(tmp_path):
+    out = tmp_path / "build"
+    (out / "run").mkdir(parents=True)
+    (out / "run" / "tt_025C_1v80.lock").write_text("4242\n")
+    result = char(out, "--cells", "nokit")
+    assert "in use" not in result.stderr
+    assert "unknown cell 'nokit'" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Signals
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("number, name", [(signal.SIGTERM, "SIGTERM"), (signal.SIGINT, "SIGINT")])
+def test_signal_ends_every_worker_and_ngspice_run(tmp_path, number, name):
+    out = tmp_path / "build"
+    run = start(out, "--cells", "inv_1,nand2_1", "-j", "2")
+    wait_for_sessions(out, 2)
+    assert processes_in(out / "run")
+    run.send_signal(number)
+    stdout, stderr = run.communicate()
+
+    assert run.returncode == 128 + number, stderr
+    lines = [line for line in stderr.splitlines() if line.strip()]
+    assert lines == [f"yoke char: stopped by {name}; every worker and ngspice run was ended "
+                     "and nothing was written"]
+    assert processes_in(out / "run") == []
+    assert list(out.rglob("*.lib")) == []

@@ -1,0 +1,188 @@
+# ---------------------------------------------------------------------------
+# test_jobs.py
+# Job plan, arc jobs and their cache files
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from yoke import char, kit
+from yoke.cache import section_file
+from yoke.cells import derive_arcs, load_cells
+from yoke.deck import arc_label, transistor_count
+from yoke.jobs import plan, side_states
+from yoke.model import Corner
+from yoke.ngspice import version
+
+CELLS  = Path(__file__).resolve().parents[1] / "cells"
+CORNER = Corner("tt", 1.8, 25.0)
+
+
+@pytest.fixture(scope="module")
+def seven():
+    return load_cells(CELLS)
+
+
+def names(jobs):
+    return [(job.cell.short, job.arcs) for job in jobs]
+
+
+# ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
+
+def test_side_states_and_devices_of_the_library(seven):
+    counted = {cell.short: (side_states(cell), transistor_count(cell)) for cell in seven}
+    assert counted["aoi22_1"] == (12, 8)
+    assert counted["inv_1"] == (1, 2)
+    assert counted["inv_8"] == (1, 16)
+
+
+def test_seven_cells_on_two_workers_make_seven_whole_jobs(seven):
+    jobs = plan(seven, 2)
+    assert len(jobs) == 7
+    assert all(job.arcs is None and job.searches for job in jobs)
+    assert sorted(job.cell.short for job in jobs) == sorted(cell.short for cell in seven)
+
+
+def test_eight_workers_split_aoi22_first(seven):
+    jobs = plan(seven, 8)
+    assert jobs[0].cell.short == "aoi22_1" and jobs[0].arcs == (0,) and jobs[0].searches
+    arcs = [job for job in jobs if job.cell.short == "aoi22_1"]
+    assert sorted(job.arcs for job in arcs) == [(0,), (1,), (2,), (3,)]
+    assert [job.searches for job in arcs] == [True, False, False, False]
+
+
+def test_eight_workers_split_every_cell_above_an_even_share(seven):
+    # The whole library costs 240 units, so a share on eight workers is 30
+    jobs = plan(seven, 8)
+    split = {job.cell.short for job in jobs if job.arcs is not None}
+    assert split == {"aoi22_1", "mux2i_1", "xor2_1"}
+    assert len(jobs) == 4 + 4 + 4 + 4
+
+
+@pytest.mark.parametrize("workers, split", [
+    (2, set()),
+    (3, {"aoi22_1"}),
+    (4, {"aoi22_1"}),
+    (5, {"aoi22_1", "mux2i_1"}),
+    (7, {"aoi22_1", "mux2i_1", "xor2_1"}),
+])
+def test_a_cell_is_split_when_it_costs_more_than_a_share(seven, workers, split):
+    # Shares are 120, 80, 60 and 48 units; mux2i_1 costs 60, so four
+    # workers leave it whole and five split it
+    jobs = plan(seven, workers)
+    assert {job.cell.short for job in jobs if job.arcs is not None} == split
+
+
+def test_a_cell_just_over_its_share_is_split(seven):
+    by_name = {cell.short: cell for cell in seven}
+    nand3, inv_8, inv_1 = by_name["nand3_1"], by_name["inv_8"], by_name["inv_1"]
+
+    # 18 + 16 + 2 units on two workers: nand3_1 equals the share of 18
+    assert all(job.arcs is None for job in plan([nand3, inv_8, inv_1], 2))
+
+    # 18 + 16 units: the share is 17, and nand3_1 is split into its three arcs
+    jobs = plan([nand3, inv_8], 2)
+    assert sorted(job.arcs for job in jobs if job.cell is nand3) == [(0,), (1,), (2,)]
+
+
+def test_many_workers_split_every_cell_with_two_arcs(seven):
+    jobs = plan(seven, 64)
+    whole = {job.cell.short for job in jobs if job.arcs is None}
+    assert whole == {"inv_1", "inv_8"}
+
+
+def test_first_arc_job_runs_before_the_jobs_that_wait_for_it(seven):
+    for workers in (8, 11, 64):
+        jobs = plan(seven, workers)
+        for cell in {job.cell.name for job in jobs if job.arcs is not None}:
+            positions = [index for index, job in enumerate(jobs) if job.cell.name == cell]
+            assert jobs[positions[0]].searches
+            assert sum(jobs[index].searches for index in positions) == 1
+
+
+def test_larger_jobs_go_first_in_either_cell_order(seven):
+    forward = plan(seven, 2)
+    backward = plan(list(reversed(seven)), 2)
+    assert names(forward) == names(backward)
+    assert forward[0].cell.short == "aoi22_1"
+    costs = [job.cost for job in forward]
+    assert costs == sorted(costs, reverse=True)
+
+
+def test_no_worker_is_refused(seven):
+    with pytest.raises(ValueError, match="workers"):
+        plan(seven, 0)
+
+
+# ---------------------------------------------------------------------------
+# Two arc jobs of one cell share a cache folder
+# ---------------------------------------------------------------------------
+
+
+@pytest.fixture
+def small_grid(monkeypatch):
+    def unrefined(slews, loads, simulate, **limits):
+        tables = simulate(slews, loads)
+        return char.grid.Refinement(np.asarray(slews), np.asarray(loads), tables, 0, 0.0,
+                                    "cell_rise", (0, 0), 0.0, 1.0)
+
+    monkeypatch.setattr(char, "BASE_SLEWS", 2)
+    monkeypatch.setattr(char, "BASE_LOADS", 2)
+    monkeypatch.setattr(char, "EXTRA_LOADS", 1)
+    monkeypatch.setattr(char.grid, "refine", unrefined)
+    monkeypatch.setattr(char.Characteriser, "max_load", lambda self, states: 20e-15)
+
+
+def test_two_arc_jobs_write_and_read_back_their_own_cache_files(tmp_path, small_grid):
+    root = kit.pdk_root()
+    nand = load_cells(CELLS, ["nand2_1"])[0]
+    conventions = kit.read_conventions("tt", root)
+    models = kit.model_library(root)
+    setting = (CORNER, conventions, models)
+    arcs = derive_arcs(nand)
+    cache = tmp_path / "cache"
+
+    def job(index, folder, **sync):
+        return char.run_job(nand, *setting, tmp_path / folder, cache, version(), kit.kit_stamp(root),
+                            arc_indices=[index], **sync)
+
+    handed = []
+    first = job(0, "first", publish=handed.append)
+    second = job(1, "second", max_load_from=lambda: handed[0])
+    assert handed == [20e-15]
+    assert not first.failures and not second.failures
+    assert first.stats["transients"] > 0 and second.stats["transients"] > 0
+
+    files = sorted(path.name for path in cache.rglob("*.json"))
+    assert files == sorted(section_file(arc_label(arc)) for arc in arcs)
+
+    again_first = job(0, "again_first", publish=handed.append)
+    again_second = job(1, "again_second", max_load_from=lambda: handed[0])
+    assert again_first.stats["transients"] == 0 and again_second.stats["transients"] == 0
+    for before, after in ((first, again_first), (second, again_second)):
+        assert [table.times.tolist() for table in after.arcs[0].thresholds] == \
+            [table.times.tolist() for table in before.arcs[0].thresholds]
+    assert first.arcs[0].thresholds[0].related_pin == "A"
+    assert second.arcs[0].thresholds[0].related_pin == "B"
+
+    cell = char.assemble(nand, CORNER, [first, second])
+    assert cell.failures == []
+    assert [arc.related_pin for arc in cell.model.arcs] == ["A", "B"]
+    assert [pin.name for pin in cell.model.inputs] == ["A", "B"]
+
+
+def test_a_failed_search_stops_the_waiting_job(tmp_path, small_grid):
+    nand = load_cells(CELLS, ["nand2_1"])[0]
+    root = kit.pdk_root()
+    result = char.run_job(nand, CORNER, kit.read_conventions("tt", root), kit.model_library(root),
+                          tmp_path / "waiting", None, version(), kit.kit_stamp(root),
+                          arc_indices=[1], max_load_from=lambda: None)
+    assert result.arcs == [] and result.failures == []
+    cell = char.assemble(nand, CORNER, [result])
+    assert cell.model is None
+    assert cell.failures == [f"{nand.name}: the maximum load search of this cell failed in another job"]

@@ -1,0 +1,254 @@
+# ---------------------------------------------------------------------------
+# test_ngspice.py
+# Session errors, batch runs and process control
+# ---------------------------------------------------------------------------
+
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from yoke import ngspice
+from yoke.ngspice import MeasureFailure, Session, SimulationError, run_measure, stop_all
+
+ROOT    = Path(__file__).resolve().parents[1]
+GARBLED = ROOT / "tests" / "cases" / "garbled"
+CELL    = "sky130_fd_sc_hd__inv_1"
+
+# Polls of /proc, 50 ms apart, and the guard against a hung run in s
+POLLS    = 200
+INTERVAL = 0.05
+GUARD    = 600
+
+DIVIDER = """\
+* divider
+V1 in 0 1
+R1 in out 1k
+R2 out 0 1k
+.end
+"""
+
+GARBLED_DIVIDER = """\
+* divider with an unclosed parenthesis
+V1 in 0 1
+R1 in out r=(1k*
+R2 out 0 1k
+.end
+"""
+
+# A .control loop that never ends and holds its memory steady
+ENDLESS = """\
+* endless loop
+V1 in 0 1
+R1 in 0 1k
+.control
+let count = 0
+while count >= 0
+let count = count + 1
+end
+.endc
+.end
+"""
+
+MEASURED = """\
+* divider with one measure
+V1 in 0 pwl(0 0 1n 1)
+R1 in out 1k
+R2 out 0 1k
+.tran 10p 2n
+.meas tran half FIND v(out) AT=1.5n
+.end
+"""
+
+NEVER_CROSSED = """\
+* divider whose output never reaches the level
+V1 in 0 pwl(0 0 1n 1)
+R1 in out 1k
+R2 out 0 1k
+.tran 10p 2n
+.meas tran half WHEN v(out)=0.9 RISE=1
+.end
+"""
+
+HELPER = """\
+import sys
+from pathlib import Path
+from yoke.ngspice import run_measure
+run_measure(Path(sys.argv[1]).read_text(), Path(sys.argv[2]), "endless", "endless deck")
+"""
+
+
+def alive(pid: int) -> bool:
+    """True while the process exists and is not a zombie."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except FileNotFoundError:
+        return False
+    return fields[0] != "Z"
+
+
+def children(parent: int) -> list[int]:
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            head, tail = (entry / "stat").read_text().rsplit(")", 1)
+        except (FileNotFoundError, ProcessLookupError):
+            continue
+        if head.endswith("(ngspice") and int(tail.split()[1]) == parent:
+            found.append(int(entry.name))
+    return found
+
+
+@pytest.fixture
+def session(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    opened = Session(tmp_path / "run", deck).__enter__()
+    yield opened
+    opened.kill()
+
+
+# ---------------------------------------------------------------------------
+# Garbled netlist
+# ---------------------------------------------------------------------------
+
+
+def test_garbled_netlist_fails_the_cell(tmp_path):
+    # The timeout only guards against a hang, and the test fails when it fires
+    result = subprocess.run(
+        [sys.executable, "-m", "yoke", "char", str(GARBLED), "--corner", "tt", "--vdd", "1.8",
+         "--temp", "25", "-o", str(tmp_path / "build"), "--cells", "inv_1", "--no-cache"],
+        cwd=ROOT, capture_output=True, text=True, timeout=GUARD)
+    assert result.returncode == 1, result.stderr
+    assert f"yoke char: {CELL}: ngspice exited" in result.stderr
+    assert "{(150000u*}" in result.stderr
+
+
+def hung(number, frame):
+    stop_all()
+    raise AssertionError("ngspice hung")
+
+
+def test_session_quotes_the_garbled_expression(tmp_path):
+    deck = tmp_path / "garbled.sp"
+    deck.write_text(GARBLED_DIVIDER)
+
+    # The alarm only guards against a hang, and the test fails when it fires
+    previous = signal.signal(signal.SIGALRM, hung)
+    signal.alarm(GUARD)
+    try:
+        with pytest.raises(SimulationError, match=r"while loading garbled\.sp .*Expression err: \(1k\*"):
+            Session(tmp_path / "run", deck).__enter__()
+    finally:
+        signal.alarm(0)
+        signal.signal(signal.SIGALRM, previous)
+    assert ngspice.running() == []
+
+
+# ---------------------------------------------------------------------------
+# Session
+# ---------------------------------------------------------------------------
+
+
+def test_session_answers_a_batch(session):
+    lines = session.run(["op", "print v(out)"])
+    assert "v(out) = 5.000000e-01" in lines
+
+
+def test_close_quits_ngspice(session):
+    process = session.process
+    session.close()
+    assert process.returncode == 0
+    assert process.pid not in ngspice.running()
+
+
+def test_kill_ends_ngspice_at_once(session):
+    pid = session.pid
+    session.kill()
+    assert not alive(pid)
+    assert pid not in ngspice.running()
+
+
+def test_stop_all_kills_a_live_session(session):
+    pid = session.pid
+    assert alive(pid)
+    assert ngspice.running() == [pid]
+
+    stop_all()
+    with pytest.raises(ProcessLookupError):
+        os.kill(pid, 0)
+    assert ngspice.running() == []
+
+    # a second call and the session's own close find nothing to do
+    stop_all()
+    session.close()
+
+
+def test_stop_all_from_a_signal_handler(session):
+    pid = session.pid
+    previous = signal.signal(signal.SIGUSR1, lambda number, frame: stop_all())
+    try:
+        signal.raise_signal(signal.SIGUSR1)
+    finally:
+        signal.signal(signal.SIGUSR1, previous)
+    assert not alive(pid)
+    with pytest.raises(SimulationError):
+        session.run(["op"])
+
+
+# ---------------------------------------------------------------------------
+# Batch run
+# ---------------------------------------------------------------------------
+
+
+def test_run_measure_returns_the_value(tmp_path):
+    value = run_measure(MEASURED, tmp_path, "half", "divider")
+    assert value == pytest.approx(0.5, rel=1e-3)
+    assert (tmp_path / "half.meas.log").exists()
+    assert ngspice.running() == []
+
+
+def test_run_measure_reports_a_failed_measure(tmp_path):
+    with pytest.raises(MeasureFailure, match="divider: the half measure failed"):
+        run_measure(NEVER_CROSSED, tmp_path, "half", "divider")
+
+
+def test_run_measure_reports_a_rejected_deck(tmp_path):
+    with pytest.raises(SimulationError, match=r"divider: ngspice rejected half\.meas\.sp"):
+        run_measure(GARBLED_DIVIDER, tmp_path, "half", "divider")
+
+
+def test_batch_run_dies_with_its_parent(tmp_path):
+    deck = tmp_path / "endless.sp"
+    deck.write_text(ENDLESS)
+    helper = subprocess.Popen([sys.executable, "-c", HELPER, str(deck), str(tmp_path / "run")],
+                              cwd=ROOT)
+    found = []
+    try:
+        for _ in range(POLLS):
+            found = children(helper.pid)
+            if found:
+                break
+            time.sleep(INTERVAL)
+        assert len(found) == 1, "the helper started no ngspice run"
+        assert alive(found[0])
+
+        helper.kill()
+        helper.wait()
+        for _ in range(POLLS):
+            if not alive(found[0]):
+                break
+            time.sleep(INTERVAL)
+        assert not alive(found[0]), "ngspice outlived the process that started it"
+    finally:
+        helper.kill()
+        helper.wait()
+        for pid in found:
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)

@@ -1,0 +1,250 @@
+# ---------------------------------------------------------------------------
+# jobs.py
+# Job plan and worker pool of yoke char
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+import multiprocessing
+import os
+import signal
+import ctypes
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ngspice
+from .cache import section_file
+from .cells import CellError, CellSpec, derive_arcs
+from .char import JobResult, run_job
+from .deck import arc_label, transistor_count
+from .errors import YokeError
+
+
+class Interrupted(YokeError):
+    def __init__(self, number: int):
+        self.number = number
+        super().__init__(signal.Signals(number).name)
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: CellSpec
+    arcs: tuple[int, ...] | None
+    searches: bool
+    cost: float
+
+    @property
+    def folder_name(self) -> str:
+        if self.arcs is None:
+            return self.cell.name
+        arcs = derive_arcs(self.cell)
+        return self.cell.name + "." + section_file(arc_label(arcs[self.arcs[0]]))[:-len(".json")]
+
+
+@dataclass(frozen=True)
+class Setting:
+    corner: object
+    conventions: object
+    models: Path
+    run_folder: Path
+    cache_folder: Path | None
+    simulator: str
+    stamp: str
+    keep_going: bool
+
+
+def available_cores() -> int:
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return max(1, os.cpu_count() or 1)
+
+
+# ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
+
+def side_states(cell: CellSpec) -> int:
+    try:
+        return sum(len(arc.side_states) for arc in derive_arcs(cell))
+    except CellError:
+        return 0
+
+
+def plan(cells: list[CellSpec], workers: int) -> list[Job]:
+    """One job per cell, with cells split into arc jobs where that pays.
+
+    A cell is split while workers outnumber jobs, and also while its own
+    cost is more than an even share of all the work, because such a cell
+    would set the wall time alone. The cell with the most side states is
+    split first. On two workers no cell costs more than a share, so no
+    model load is paid twice. The first arc job of a split cell searches
+    the maximum load and the others wait for it, so it is placed ahead of
+    them. Jobs are ordered by expected cost, side states times
+    transistors, largest first.
+    """
+    if workers < 1:
+        raise ValueError(f"{workers} workers cannot run a job")
+    costs = {cell.name: side_states(cell) * transistor_count(cell) for cell in cells}
+    share = sum(costs.values()) / workers
+    whole = {cell.name: Job(cell, None, True, costs[cell.name]) for cell in cells}
+    split: dict[str, list[Job]] = {}
+    count = len(whole)
+    for cell in sorted(cells, key=lambda cell: (-side_states(cell), cell.name)):
+        if count >= workers and costs[cell.name] <= share:
+            continue
+        arcs = derive_arcs(cell) if side_states(cell) else []
+        if len(arcs) < 2:
+            continue
+        devices = transistor_count(cell)
+        split[cell.name] = [Job(cell, (index,), index == 0, len(arc.side_states) * devices)
+                            for index, arc in enumerate(arcs)]
+        count += len(arcs) - 1
+
+    jobs = [job for cell in cells for job in split.get(cell.name, [whole[cell.name]])]
+    return sorted(jobs, key=lambda job: (-job.cost, not job.searches, job.cell.name, job.arcs or ()))
+
+
+# ---------------------------------------------------------------------------
+# Workers
+# ---------------------------------------------------------------------------
+
+# Maximum load of each split cell, handed from its first arc job to the rest
+_BOARD: dict[str, tuple] = {}
+
+
+def _start_worker(board: dict[str, tuple]) -> None:
+    _BOARD.update(board)
+
+    # The main process alone answers an interrupt, and it ends the workers
+    # with SIGTERM, on which a worker kills its ngspice runs at once
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _stop_worker)
+    die_with_parent(signal.SIGTERM)
+
+
+def die_with_parent(number: int) -> None:
+    """Have the kernel send a signal to this process when its parent ends."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(1, number, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+
+
+def _stop_worker(number, frame) -> None:
+    ngspice.stop_all()
+    os._exit(128 + number)
+
+
+def _publisher(name: str):
+    def publish(value: float | None) -> None:
+        event, shared = _BOARD[name]
+        shared.value = math.nan if value is None else value
+        event.set()
+    return publish
+
+
+def _waiter(name: str):
+    def wait_for() -> float | None:
+        event, shared = _BOARD[name]
+        event.wait()
+        return None if math.isnan(shared.value) else float(shared.value)
+    return wait_for
+
+
+def execute(job: Job, setting: Setting) -> JobResult:
+    name = job.cell.name
+    split = job.arcs is not None
+    return run_job(job.cell, setting.corner, setting.conventions, setting.models,
+                   setting.run_folder / job.folder_name, setting.cache_folder, setting.simulator,
+                   setting.stamp, setting.keep_going,
+                   arc_indices=None if job.arcs is None else list(job.arcs),
+                   max_load_from=_waiter(name) if split and not job.searches else None,
+                   publish=_publisher(name) if split and job.searches else None)
+
+
+# ---------------------------------------------------------------------------
+# Pool
+# ---------------------------------------------------------------------------
+
+
+def _progress(job: Job, result: JobResult, done: int, total: int) -> None:
+    stats = result.stats
+    print(f"yoke char: {result.label}: {stats.get('transients', 0)} transients, "
+          f"{stats.get('seconds', 0.0):.1f} s ({done} of {total} jobs done)", flush=True)
+
+
+def _raise_interrupt(number, frame) -> None:
+    raise Interrupted(number)
+
+
+def run_all(jobs: list[Job], setting: Setting, workers: int) -> list[tuple[Job, JobResult]]:
+    """Run every job and return the results in the order of the plan.
+
+    SIGINT and SIGTERM end every worker and ngspice process and raise
+    Interrupted.
+    """
+    previous = {number: signal.signal(number, _raise_interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        if workers <= 1 or len(jobs) <= 1:
+            return _serial(jobs, setting)
+        return _pooled(jobs, setting, min(workers, len(jobs)))
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def _serial(jobs: list[Job], setting: Setting) -> list[tuple[Job, JobResult]]:
+    if any(job.arcs is not None and not job.searches for job in jobs):
+        raise ValueError("a split cell needs a pool of workers")
+    results = []
+    try:
+        for job in jobs:
+            result = execute(job, setting)
+            results.append((job, result))
+            _progress(job, result, len(results), len(jobs))
+    except BaseException:
+        ngspice.stop_all()
+        raise
+    return results
+
+
+def _pooled(jobs: list[Job], setting: Setting, workers: int) -> list[tuple[Job, JobResult]]:
+    context = multiprocessing.get_context("fork")
+    board = {job.cell.name: (context.Event(), context.Value("d", math.nan))
+             for job in jobs if job.arcs is not None}
+    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context,
+                               initializer=_start_worker, initargs=(board,))
+    futures = {}
+    results: dict[int, JobResult] = {}
+    try:
+        # Submission order is the plan's, so a first arc job always starts
+        # before the arc jobs that wait for its maximum load
+        for index, job in enumerate(jobs):
+            futures[pool.submit(execute, job, setting)] = index
+        pending = set(futures)
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in finished:
+                index = futures[future]
+                results[index] = future.result()
+                _progress(jobs[index], results[index], len(results), len(jobs))
+    except BaseException:
+        _end_pool(pool)
+        raise
+    pool.shutdown(wait=True)
+    return [(job, results[index]) for index, job in enumerate(jobs)]
+
+
+def _end_pool(pool: ProcessPoolExecutor) -> None:
+    """Stop every worker now; each kills its own ngspice runs on SIGTERM."""
+    processes = list(getattr(pool, "_processes", {}).values())
+    for process in processes:
+        if process.is_alive():
+            process.terminate()
+    for process in processes:
+        process.join()
+    pool.shutdown(wait=False, cancel_futures=True)
+    ngspice.stop_all()

@@ -12,11 +12,11 @@ and the tests with
 
     python3 -m pip install -e ".[test]" && python3 -m pytest -q
 
-`bash .ci/run` runs the tests, characterises the ring cells afresh, runs the readers check and sign-off, and prints the pending list.
+`bash .ci/run` runs the tests, characterises the seven cells afresh, runs the readers check and sign-off, prints the error medians per arc class, and prints the pending list.
 
 ## 2 Characterisation
 
-`yoke char` runs one deck per cell and corner in one live ngspice process, so the device models are loaded once per cell. The deck is made from yoke/decks/char.sp by plain substitution, with the cell's netlist text pasted in. Arcs, side states, slews and loads are selected with `alter`, and each transient applies a rising and a falling input edge.
+`yoke char` runs one deck per cell and corner in one live ngspice process, so the device models are loaded once per cell or arc job. The deck is made from yoke/decks/char.sp by plain substitution, with the cell's netlist text pasted in. Arcs, side states, slews and loads are selected with `alter`, and each transient applies a rising and a falling input edge.
 
 The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% in steps of 5%, 95, 98 and 99% of the swing). The NLDM tables are read at the library's 50%, 20% and 80% points of the same crossings, so the Liberty file and the threshold model cannot disagree. An input slew is the 20 to 80% time of a straight ramp.
 
@@ -30,11 +30,15 @@ The options of `yoke char` are given in the table below.
 | `--vdd`, `--temp` | supply in V and temperature in C; outside -40 to 125 C the models are marked as extrapolated |
 | `-o` | output folder (default build/) |
 | `--cells` | comma-separated cell names, short (inv_1) or full (sky130_fd_sc_hd__inv_1) |
-| `-j` | worker processes, one cell each |
+| `-j` | worker processes (default: the cores that the process may use) |
 | `--keep-going` | write what succeeded after a failed run, and list what was left out |
 | `--no-cache` | simulate every point afresh |
 
-A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the cell is left out and `yoke char` exits with status 1. A missing cells folder, an unknown corner or a kit file that cannot be read is refused with status 2 before anything is written.
+A job is a whole cell, or one arc of a cell with all its side states. Each job has its own run folder and ngspice session. A cell is split into arc jobs while workers outnumber jobs, and also while its expected cost (side states times transistors) is more than an even share of all the work, the cell with the most side states first. On two workers no cell is split, so no model load is paid twice. The first arc job of a split cell searches max_capacitance, and the other arc jobs of that cell wait for it. A line is printed as each job ends.
+
+A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the cell is left out and `yoke char` exits with status 1. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number, and an output folder that is a file or cannot be written are refused with status 2 before anything is written.
+
+Only one `yoke char` run may use a corner of an output folder at a time. A second run is refused with status 2 and the first run's process id, because the two would share run folders. SIGINT or SIGTERM ends every worker and ngspice process, writes nothing, and exits with 128 plus the signal's number.
 
 ## 3 Outputs
 
@@ -45,11 +49,16 @@ The files of one corner are written as the table below shows.
 | CORNER/CELL.lib | a whole Liberty library of one cell, checked by sign-off |
 | CORNER/CELL.mvtm.json | the threshold model: ladder, and per arc, side state and output edge the crossing times on the slew and load axes |
 | CORNER/yoke_CORNER.lib | every cell of the corner in one library, for users and Yosys |
-| CORNER/report.md | transients, model loads, refinement, time taken and anything left out |
-| verilog/CELL.v | Verilog model with the function and a specify block |
-| cache/ | measured crossing times keyed by the deck, simulator, kit stamp, ladder and measurement version |
+| CORNER/report.md | transients, model loads, jobs, refinement, time taken and anything left out |
+| CORNER/verilog/CELL.v | Verilog model with the function and a specify block, one set per corner |
+| cache/KEY/ARC.json | measured crossing times of one arc, or of the max_capacitance search, keyed by the deck, simulator, kit stamp, ladder and measurement version |
+| sheet/ | error histograms per arc class and delay plots, written by `yoke sheet` |
 
-Liberty samples of the ring cells at tt_025C_1v80 are committed in doc/samples/, and sign-off holds them equal to the ones CI rebuilds.
+Liberty samples of the seven cells at tt_025C_1v80 are committed in doc/samples/, and sign-off holds them equal to the ones CI rebuilds.
+
+`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. The ring period table (`--ro`) is not built yet.
+
+The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, transients, model loads and the peak memory of its whole process tree.
 
 ## 4 Tools and packages
 
@@ -59,4 +68,4 @@ Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, wh
 
 ## 5 Status
 
-This release characterises inv_1, nand2_1 and nand3_1 at tt_025C_1v80. The netlists of all seven cells are generated. inv_8, a22oi_1, xor2_1 and mux2i_1, the ring and release corners, `yoke wave`, `yoke sdf`, `yoke sheet`, the playback, wave, ring and paths checks and the planted faults are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80, and `yoke sheet` writes their error histograms. The ring and release corners, `yoke wave`, `yoke sdf`, the ring period table, the playback, wave, ring and paths checks and the planted faults are not built yet, and each stands on signoff/pending with its reason.
