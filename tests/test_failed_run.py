@@ -80,3 +80,18 @@ def test_supply_of_zero_exits_2(earlier):
     assert result.returncode == 2, result.stderr
     assert "--vdd" in result.stderr
     assert_untouched(out, path)
+
+
+@pytest.mark.parametrize("extra", [(), ("--keep-going",)])
+def test_refused_cell_keeps_no_earlier_model(tmp_path, extra):
+    out = tmp_path / "build"
+    corner = out / "tt_025C_1v80"
+    (corner / "verilog").mkdir(parents=True)
+    earlier = [corner / f"{CELL}.lib", corner / f"{CELL}.mvtm.json", corner / "verilog" / f"{CELL}.v",
+               corner / "yoke_tt_025C_1v80.lib"]
+    for path in earlier:
+        path.write_text("earlier\n")
+
+    result = char(REJECTED, out, *extra)
+    assert result.returncode == 1, result.stderr
+    assert [path for path in earlier if path.exists()] == []

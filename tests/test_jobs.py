@@ -3,6 +3,7 @@
 # Job plan, arc jobs and their cache files
 # ---------------------------------------------------------------------------
 
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -56,7 +57,7 @@ def test_eight_workers_split_aoi22_first(seven):
     assert [job.searches for job in arcs] == [True, False, False, False]
 
 
-def test_eight_workers_split_every_cell_above_an_even_share(seven):
+def test_eight_workers_split_every_cell_well_above_an_even_share(seven):
     # The whole library costs 240 units, so a share on eight workers is 30
     jobs = plan(seven, 8)
     split = {job.cell.short for job in jobs if job.arcs is not None}
@@ -69,25 +70,40 @@ def test_eight_workers_split_every_cell_above_an_even_share(seven):
     (3, {"aoi22_1"}),
     (4, {"aoi22_1"}),
     (5, {"aoi22_1", "mux2i_1"}),
-    (7, {"aoi22_1", "mux2i_1", "xor2_1"}),
+    (7, {"aoi22_1", "mux2i_1"}),
 ])
-def test_a_cell_is_split_when_it_costs_more_than_a_share(seven, workers, split):
-    # Shares are 120, 80, 60 and 48 units; mux2i_1 costs 60, so four
-    # workers leave it whole and five split it
+def test_a_cell_is_split_when_it_costs_well_over_a_share(seven, workers, split):
+    # Shares are 120, 80, 60, 48 and 34.3 units, and a split into four arc
+    # jobs adds three model loads of 2 units: mux2i_1 (60) is split from
+    # five workers on, and xor2_1 (40) passes 34.3 by less than 6 on seven
     jobs = plan(seven, workers)
     assert {job.cell.short for job in jobs if job.arcs is not None} == split
 
 
-def test_a_cell_just_over_its_share_is_split(seven):
+def test_a_cell_just_past_its_share_and_loads_is_split(seven):
     by_name = {cell.short: cell for cell in seven}
-    nand3, inv_8, inv_1 = by_name["nand3_1"], by_name["inv_8"], by_name["inv_1"]
+    nand3, nand2, inv_1 = by_name["nand3_1"], by_name["nand2_1"], by_name["inv_1"]
 
-    # 18 + 16 + 2 units on two workers: nand3_1 equals the share of 18
-    assert all(job.arcs is None for job in plan([nand3, inv_8, inv_1], 2))
+    # the ring cells on two workers: 18 + 8 + 2 units, a share of 14, and
+    # nand3_1 passes it by 4, which its two more model loads cost
+    assert all(job.arcs is None for job in plan([nand3, nand2, inv_1], 2))
 
-    # 18 + 16 units: the share is 17, and nand3_1 is split into its three arcs
-    jobs = plan([nand3, inv_8], 2)
+    # 18 + 8 units: a share of 13, passed by 5, so nand3_1 is split
+    jobs = plan([nand3, nand2], 2)
     assert sorted(job.arcs for job in jobs if job.cell is nand3) == [(0,), (1,), (2,)]
+    assert all(job.arcs is None for job in jobs if job.cell is nand2)
+
+
+def test_the_costliest_arc_searches_even_when_it_is_not_the_first(seven):
+    # Y = !((A1&A2)|B1|C1): A1 and A2 have one side state, B1 and C1 three
+    template = next(cell for cell in seven if cell.short == "aoi22_1")
+    cell = dataclasses.replace(
+        template, name="nokit_a211oi_1", short="a211oi_1", inputs=["A1", "A2", "B1", "C1"],
+        functions={"Y": "!((A1&A2)|B1|C1)"})
+    jobs = [job for job in plan([cell], 2) if job.cell is cell]
+    assert [job.arcs for job in jobs if job.searches] == [(2,)]
+    assert jobs[0].searches
+    assert sorted(job.arcs for job in jobs) == [(0,), (1,), (2,), (3,)]
 
 
 def test_many_workers_split_every_cell_with_two_arcs(seven):
@@ -96,7 +112,7 @@ def test_many_workers_split_every_cell_with_two_arcs(seven):
     assert whole == {"inv_1", "inv_8"}
 
 
-def test_first_arc_job_runs_before_the_jobs_that_wait_for_it(seven):
+def test_searching_job_runs_before_the_jobs_that_wait_for_it(seven):
     for workers in (8, 11, 64):
         jobs = plan(seven, workers)
         for cell in {job.cell.name for job in jobs if job.arcs is not None}:

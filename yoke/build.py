@@ -100,6 +100,12 @@ def lock_corner(run_root: Path, corner: Corner):
     return handle
 
 
+def _remove_outputs(corner_folder: Path, cell: str) -> None:
+    for path in (corner_folder / f"{cell}.lib", corner_folder / f"{cell}.mvtm.json",
+                 corner_folder / "verilog" / f"{cell}.v"):
+        path.unlink(missing_ok=True)
+
+
 # ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
@@ -168,9 +174,10 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         for failure in result.failures:
             _error(failure)
             status = 1
-        if result.failures and not request.keep_going:
-            continue
-        if result.model is None:
+        if result.model is None or (result.failures and not request.keep_going):
+            # A cell that this run refused keeps no model of an earlier run,
+            # which the corner library would otherwise take in
+            _remove_outputs(corner_folder, result.cell)
             continue
         library = Library(library_name(corner, result.cell), corner, conventions, [result.model],
                           extrapolated=corner.extrapolated)
@@ -190,9 +197,13 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         for miss in result.misses:
             _error(f"left out {result.cell} {miss.arc}: {miss.reason}")
 
+    # The corner library of an earlier run may hold a cell that this run
+    # refused, so it is removed rather than left stale
     corner_library = None
     if status == 0 or request.keep_going:
         corner_library = write_corner_library(corner_folder, corner, conventions)
+    if corner_library is None:
+        (corner_folder / f"{library_name(corner)}.lib").unlink(missing_ok=True)
 
     write_report(corner_folder / "report.md", corner, results, written, corner_library,
                  finished, workers, time.monotonic() - started, request.use_cache)

@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import functools
 import re
 import time
 from collections.abc import Callable
@@ -391,6 +392,7 @@ def capacitance_owner(arcs: list[ArcSpec], pin: str) -> ArcSpec:
     return related[0]
 
 
+@functools.lru_cache(maxsize=None)
 def _index(share: float) -> int:
     matches = np.nonzero(np.isclose(LADDER, share))[0]
     if matches.size != 1:

@@ -16,7 +16,6 @@ from .model import PROCESSES, Corner
 PENDING = {
     "wave": "driver waveform computation",
     "sdf": "SDF back-annotation",
-    "sheet": "the datasheet",
 }
 
 
@@ -74,6 +73,12 @@ def _char(arguments) -> int:
     return run(request)
 
 
+def _sheet(arguments) -> int:
+    from .sheet import main as sheet
+
+    return sheet(arguments.build, arguments.ro, arguments.out, arguments.corner, arguments.config)
+
+
 def _pending(arguments) -> int:
     print(f"yoke {arguments.command}: {PENDING[arguments.command]} is not built yet "
           "(listed in signoff/pending)", file=sys.stderr)
@@ -96,6 +101,14 @@ def parser() -> argparse.ArgumentParser:
     char.add_argument("--keep-going", action="store_true", help="write what succeeded after a failure")
     char.add_argument("--no-cache", action="store_true", help="simulate every point afresh")
     char.set_defaults(handler=_char)
+
+    sheet = commands.add_parser("sheet", help="datasheet figures from a build folder")
+    sheet.add_argument("build", type=Path, help="build folder that yoke char and signoff wrote")
+    sheet.add_argument("--ro", type=Path, default=None, help="ring oscillator netlist (not built yet)")
+    sheet.add_argument("-o", "--out", type=Path, default=None, help="output folder (default BUILD/sheet)")
+    sheet.add_argument("--corner", default="tt_025C_1v80", help="corner folder name")
+    sheet.add_argument("--config", default="yoke", help="sign-off configuration name")
+    sheet.set_defaults(handler=_sheet)
 
     for name, text in PENDING.items():
         command = commands.add_parser(name, help=f"{text} (not built yet)")

@@ -22,6 +22,11 @@ from .deck import arc_label, transistor_count
 from .errors import YokeError
 
 
+# A model load of about 7 s, in cost units of side states times
+# transistors, of which a22oi_1 took about 3.5 s each at -j 7
+MODEL_LOAD_COST = 2
+
+
 class Interrupted(YokeError):
     def __init__(self, number: int):
         self.number = number
@@ -77,14 +82,13 @@ def side_states(cell: CellSpec) -> int:
 def plan(cells: list[CellSpec], workers: int) -> list[Job]:
     """One job per cell, with cells split into arc jobs where that pays.
 
-    A cell is split while workers outnumber jobs, and also while its own
-    cost is more than an even share of all the work, because such a cell
-    would set the wall time alone. The cell with the most side states is
-    split first. On two workers no cell costs more than a share, so no
-    model load is paid twice. The first arc job of a split cell searches
-    the maximum load and the others wait for it, so it is placed ahead of
-    them. Jobs are ordered by expected cost, side states times
-    transistors, largest first.
+    A cell is split while workers outnumber jobs, and also while its cost
+    passes an even share of all the work by more than the model loads that
+    its split adds, because such a cell would set the wall time alone. The
+    cell with the most side states is split first. The costliest arc job
+    of a split cell searches the maximum load and the others wait for it,
+    so it is placed ahead of them. Jobs are ordered by expected cost, side
+    states times transistors, largest first.
     """
     if workers < 1:
         raise ValueError(f"{workers} workers cannot run a job")
@@ -94,14 +98,17 @@ def plan(cells: list[CellSpec], workers: int) -> list[Job]:
     split: dict[str, list[Job]] = {}
     count = len(whole)
     for cell in sorted(cells, key=lambda cell: (-side_states(cell), cell.name)):
-        if count >= workers and costs[cell.name] <= share:
-            continue
         arcs = derive_arcs(cell) if side_states(cell) else []
         if len(arcs) < 2:
             continue
+        added = (len(arcs) - 1) * MODEL_LOAD_COST
+        if count >= workers and costs[cell.name] - share <= added:
+            continue
         devices = transistor_count(cell)
-        split[cell.name] = [Job(cell, (index,), index == 0, len(arc.side_states) * devices)
-                            for index, arc in enumerate(arcs)]
+        arc_costs = [len(arc.side_states) * devices for arc in arcs]
+        searcher = arc_costs.index(max(arc_costs))
+        split[cell.name] = [Job(cell, (index,), index == searcher, cost)
+                            for index, cost in enumerate(arc_costs)]
         count += len(arcs) - 1
 
     jobs = [job for cell in cells for job in split.get(cell.name, [whole[cell.name]])]

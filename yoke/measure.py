@@ -94,8 +94,25 @@ def ladder_times(time: np.ndarray, voltage: np.ndarray, vdd: float, rising: bool
     threshold crossing.
     """
     levels = ladder_levels(vdd, rising, ladder)
-    times = [crossing(time, voltage, level, rising, start, stop) for level in levels]
-    return np.array(times) - reference
+    window = (time >= start) & (time <= stop)
+    indices = np.nonzero(window)[0]
+    if indices.size < 2:
+        raise MeasureError(f"no time points between {start:.4g} s and {stop:.4g} s")
+    t = time[indices]
+    v = voltage[indices]
+
+    # every level at once, first crossing of each in the edge's direction
+    before, after = v[None, :-1], v[None, 1:]
+    column = levels[:, None]
+    hits = (before < column) & (after >= column) if rising else (before > column) & (after <= column)
+    found = hits.any(axis=1)
+    if not found.all():
+        level = levels[int(np.argmin(found))]
+        sense = "rising" if rising else "falling"
+        raise MeasureError(f"no {sense} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s")
+    k = hits.argmax(axis=1)
+    times = t[k] + (levels - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return times - reference
 
 
 def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:

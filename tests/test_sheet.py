@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# test_sheet.py
+# Datasheet histograms and delay plots on a small case
+# ---------------------------------------------------------------------------
+
+import contextlib
+import csv
+import io
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from yoke.sheet import BIN_WIDTH, bin_index, main, median, summary
+
+# The case holds two made-up Liberty files and a reference CSV and report.json
+# cut down by hand to a few entries, in the formats of sign-off 1.6c.
+CASE = Path(__file__).parent / "cases" / "sheet" / "built"
+REFERENCE = Path("signoff") / "yoke" / "models" / "reference.tt_025C_1v80.csv"
+REPORT = Path("signoff") / "yoke" / "report.json"
+LAST_ITEM = "sky130_fd_sc_hd__xor2_1/tt_025C_1v80/slew/A-X@!B/fall/between"
+KIT_ROWS = 7
+DIRECT_ITEMS = 6
+
+
+def read_rows(path: Path) -> list[dict]:
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# made by yoke sheet")
+    return list(csv.DictReader(lines[1:]))
+
+
+def copy_case(tmp_path: Path) -> Path:
+    build = tmp_path / "built"
+    shutil.copytree(CASE, build)
+    return build
+
+
+@pytest.fixture(scope="module")
+def sheet(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sheet")
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        status = main(CASE, None, out)
+    return status, out, printed.getvalue()
+
+
+# ---------------------------------------------------------------------------
+# Histograms
+# ---------------------------------------------------------------------------
+
+
+def test_known_kit_entry_in_class_and_bin(sheet):
+    status, out, _ = sheet
+    assert status == 0
+
+    # inv_1 A-Y cell_rise at index 0 0: own 57 ps, kit 50 ps, so +14%
+    rows = read_rows(out / "histograms" / "delay_rise_negative_unate.kit.csv")
+    row = next(row for row in rows if row["cell"] == "sky130_fd_sc_hd__inv_1" and row["point"] == "0 0")
+    assert float(row["error_pct"]) == pytest.approx(14.0)
+    assert bin_index(14.0, BIN_WIDTH["kit"]) == 5
+    assert float(row["bin_low_pct"]) == 12.5
+
+
+def test_known_direct_entries(sheet):
+    _, out, _ = sheet
+
+    # inv_1 A-Y rise: table 100.6 ps, ngspice 100 ps, so +0.6%
+    rows = read_rows(out / "histograms" / "delay_rise_negative_unate.ngspice.csv")
+    assert len(rows) == 1
+    assert float(rows[0]["error_pct"]) == pytest.approx(0.6)
+    assert float(rows[0]["bin_low_pct"]) == 0.5
+
+    # xor2_1 A-X@B fall over side states 76.2 to 77.9 ps is held to the slower one
+    rows = read_rows(out / "histograms" / "delay_fall_negative_unate.ngspice.csv")
+    row = next(row for row in rows if row["arc"] == "A-X@B")
+    assert float(row["ngspice_ps"]) == 77.9
+    assert float(row["error_pct"]) == pytest.approx(100.0 * (77.0 - 77.9) / 77.9, abs=1e-4)
+
+
+def test_class_counts_add_up(sheet):
+    _, out, printed = sheet
+    rows = read_rows(out / "classes.csv")
+    counts = {"kit": 0, "ngspice": 0}
+    for row in rows:
+        counts[row["source"]] += int(row["count"])
+    assert counts == {"kit": KIT_ROWS, "ngspice": DIRECT_ITEMS}
+    assert len(printed.splitlines()) == len(rows) + 1
+    assert (out / "histograms" / "transition_fall_positive_unate.kit.png").stat().st_size > 0
+
+
+def test_delay_plot_per_arc_and_table(sheet):
+    _, out, _ = sheet
+    names = {path.name for path in (out / "delay").rglob("*.png")}
+    assert len(names) == 6
+    assert "A-X_when_not_B.cell_fall.png" in names
+
+    rows = read_rows(out / "delay" / "sky130_fd_sc_hd__inv_1" / "A-Y.cell_rise.csv")
+    assert len(rows) == 4
+    assert float(rows[0]["cell_rise_ps"]) == pytest.approx(15.0)
+    assert float(rows[3]["cell_rise_ps"]) == pytest.approx(1380.0)
+
+
+# ---------------------------------------------------------------------------
+# Median and worst
+# ---------------------------------------------------------------------------
+
+
+def test_median_in_both_orders():
+    assert median([1.0, 9.0, 4.0]) == 4.0
+    assert median([4.0, 9.0, 1.0]) == 4.0
+    assert median([2.0, 10.0, 3.0, 4.0]) == 3.5
+    assert median([4.0, 3.0, 10.0, 2.0]) == 3.5
+
+
+def test_worst_in_both_orders():
+    assert summary([-7.0, 5.0])["worst_abs"] == 7.0
+    assert summary([5.0, -7.0])["worst_abs"] == 7.0
+    assert summary([5.0, -7.0, 1.0])["median_abs"] == 5.0
+
+
+# ---------------------------------------------------------------------------
+# Inputs that must fail
+# ---------------------------------------------------------------------------
+
+
+def test_report_without_arcs_fails(tmp_path, capsys):
+    build = copy_case(tmp_path)
+    report = json.loads((build / REPORT).read_text())
+    del report["checks"]["arcs"]
+    (build / REPORT).write_text(json.dumps(report))
+
+    assert main(build, None, tmp_path / "sheet") == 1
+    error = capsys.readouterr().err
+    assert error.startswith("yoke sheet: ")
+    assert "report.json has no arcs check" in error
+
+
+@pytest.mark.parametrize("target, old, new, message", [
+    (REFERENCE, ",80.4,", ",8O.4,", "line 5: own_ps '8O.4' is not a number"),
+    (REFERENCE, ",kit_ps", ",kit", "has no column kit_ps"),
+    (REPORT, '"table_ps": 42.4, ', "", f"arcs item 7 ({LAST_ITEM}) has no table_ps"),
+])
+def test_garbled_input_fails(tmp_path, capsys, target, old, new, message):
+    build = copy_case(tmp_path)
+    text = (build / target).read_text()
+    assert old in text
+    (build / target).write_text(text.replace(old, new, 1))
+
+    assert main(build, None, tmp_path / "sheet") == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_reference_fails(tmp_path, capsys):
+    build = copy_case(tmp_path)
+    (build / REFERENCE).unlink()
+
+    assert main(build, None, tmp_path / "sheet") == 1
+    assert f"reference CSV {build / REFERENCE} not found" in capsys.readouterr().err
+    assert not (tmp_path / "sheet").exists()
+
+
+def test_ring_table_is_not_built(tmp_path, capsys):
+    assert main(CASE, tmp_path / "ro", tmp_path / "sheet") == 2
+    assert capsys.readouterr().err == ("yoke sheet: the ring period table (--ro) is not built yet "
+                                       "(listed in signoff/pending)\n")
