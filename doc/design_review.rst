@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -135,3 +135,48 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - medium
      - The histogram's own binning is tested on a small reference CSV and report.json in tests/cases/, and a report without its reference section fails (Sec. 8.4).
      - tests/test_sheet.py.
+   * - R19
+     - The change of Sec. 3.8 split any cell whose cost passed an even share of the work. On two workers the three ring cells cost 28 units, a share of 14, so nand3_1 (18) was split into three arc jobs: five model loads in place of three, and 92.8 s where whole cells took 82.6 s.
+     - low
+     - A cell is split on cost only when it passes its share by more than the model loads that its split adds, at 2 units a load (about 7 s against about 3.5 s a unit).
+     - tests/test_jobs.py (the ring cells on two workers stay whole, and nand3_1 just past its share and loads is split).
+   * - R20
+     - The first arc of a split cell searched the maximum load. For a cell like a211oi_1, whose first arcs have one side state and later ones three, the cost order put two waiting arc jobs ahead of the searching one, and on two workers both workers blocked for ever.
+     - medium
+     - The costliest arc job of a split cell searches the maximum load, so it sorts ahead of every arc job that waits for it.
+     - tests/test_jobs.py (the costliest arc searches even when it is not the first).
+   * - R21
+     - Under ``--keep-going`` a cell that the run refused kept its earlier .lib, .mvtm.json and Verilog, and the corner library was rebuilt with the stale cell in it.
+     - low
+     - A refused cell's earlier files are removed, and the corner library is removed where it is not rebuilt.
+     - tests/test_failed_run.py (a refused cell keeps no earlier model, with and without ``--keep-going``).
+   * - R22
+     - The seven cells cannot meet 2 minutes on eight cores. The 16 jobs of a measured run add up to 1074 s, more than 8 times 120 s, and the cost of side states times transistors ranks inv_8 (16 units, 102 s) below arc jobs of 24 units (77 to 94 s).
+     - medium
+     - None in this change. The budget stays on signoff/pending with its measured figure until the time per transient falls.
+     - bench/characterise.py, reported in the closing note.
+   * - R23
+     - Leaving out one output edge of a side state removed its table from the threshold model, and the playback check then failed on the state for good ("the model lacks the table of one input edge"), so a listed miss could never pass. The failure also skipped every later side state of the cell.
+     - high
+     - A listed side state and edge stays in the written model, marked ``left_out`` with its reason. The playback check plays it and reports it as listed, and the model's lookup for ``yoke wave`` and ``yoke sdf`` refuses it. A failure of one side state no longer stops the others.
+     - tests/test_playback.py (a listed edge is marked and kept for playback, other corners and checks mark nothing) and tests/test_mvtm.py (a garbled reason is refused).
+   * - R24
+     - Judging every ladder time at half the bound (2.5% or 1 ps) took the seven cells from 8,989 to 25,803 transients and from 140 s to 557 s on eight cores, with 8 of 19 arcs at the 20 by 20 cap, which breaks the characterisation budgets of CI on two cores.
+     - high
+     - Ladder times are split at three quarters of the bound (3.75% or 1.5 ps), which the playback check holds at unseen points, and the Liberty tables keep 2.5% or 1 ps. The budgets stand on signoff/pending with the measured figures.
+     - bench/characterise.py, reported in the closing note.
+   * - R25
+     - At slow slews the forced points began at the edge's start and were spaced by a tenth of the time to the 1% crossing, which is mostly the wait for the input to reach the threshold. At inv_1, 1.5 ns and 273.54 fF the spacing was 114 ps, and a run with a quarter of every step moved the 1% times by 1.11 and 1.10 ps, 1.73 and 1.10 times a quarter of the bound.
+     - medium
+     - The forced points cover the output's own slow start, from half the expected 1% time to twice the 1% to 5% time past it, a tenth of the 1% to 5% time apart.
+     - tests/test_forced.py and tests/test_convergence.py, which adds the slowest slew at 1 and 1.54 times max_capacitance for every cell.
+   * - R26
+     - The extra loads of the threshold model were not refined. At inv_1, 1.49 ns and 227 fF, between the first two extra loads and a point that the draw may take, the 1% times missed by 1.15 and 1.20 of the bound.
+     - medium
+     - The refinement judges every ladder time over every load of the threshold model, with up to 16 loads above max_capacitance.
+     - The playback check in CI, and tests/test_refine.py (loads above the limit have their own cap).
+   * - R27
+     - The second simulation of a crossing took the first crossing in the edge's direction, while the threshold model records the settled one. At xor2_1 A->X [B=0], 23.05 ps and 0.889 fF the falling output dips past 99% of the swing before its edge.
+     - low
+     - The second simulation measures the last crossing (``RISE=LAST``, ``FALL=LAST``).
+     - tests/test_remeasure.py (the settled crossing after a dip agrees with .meas). The same case showed that the falling edge, which follows the rising one in a characterisation transient, starts from internal nodes that have not quite settled (64.1 ps against 65.1 ps from a steady state); this stands on signoff/pending.

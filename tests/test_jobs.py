@@ -144,8 +144,9 @@ def test_no_worker_is_refused(seven):
 def small_grid(monkeypatch):
     def unrefined(slews, loads, simulate, **limits):
         tables = simulate(slews, loads)
-        return char.grid.Refinement(np.asarray(slews), np.asarray(loads), tables, 0, 0.0,
-                                    "cell_rise", (0, 0), 0.0, 1.0)
+        middle = {name: 0.25 * (table[:-1, :-1] + table[1:, :-1] + table[:-1, 1:] + table[1:, 1:])
+                  for name, table in tables.items()}
+        return char.grid.Refinement(np.asarray(slews), np.asarray(loads), tables, middle, 0)
 
     monkeypatch.setattr(char, "BASE_SLEWS", 2)
     monkeypatch.setattr(char, "BASE_LOADS", 2)

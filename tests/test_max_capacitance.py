@@ -52,7 +52,7 @@ def test_slowest_transition_at_max_capacitance(setting, tmp_path):
 def test_transition_deck_orders_thresholds_by_edge(setting):
     deck = transition_deck_text(setting["cell"], CORNER, setting["conventions"], setting["models"],
                                 setting["state"], 1e-10, 1e-14, "fall")
-    assert "TRIG v(n_y) VAL=1.44 FALL=1 TARG v(n_y) VAL=0.36 FALL=1" in deck
+    assert "TRIG v(n_y) VAL=1.44 FALL=LAST TARG v(n_y) VAL=0.36 FALL=LAST" in deck
 
 
 def test_transition_deck_refuses_unknown_edge(setting):

@@ -20,7 +20,41 @@ DIP_VOLTAGE = np.array([0.6, 0.1, 0.1, 0.5, 1.0])
 
 def test_crossing_follows_the_edge_direction():
     assert crossing(DIP_TIME, DIP_VOLTAGE, 0.3, rising=True) == pytest.approx(2.5, abs=1e-12)
-    assert crossing(DIP_TIME, DIP_VOLTAGE, 0.3, rising=False) == pytest.approx(0.6, abs=1e-12)
+    assert crossing(DIP_TIME, DIP_VOLTAGE, 0.3, rising=False, stop=2.0) == pytest.approx(0.6, abs=1e-12)
+
+
+def test_crossing_left_again_before_the_end_raises():
+    with pytest.raises(MeasureError, match="stays past it"):
+        crossing(DIP_TIME, DIP_VOLTAGE, 0.3, rising=False)
+
+
+# A rising output that first bumps up past 5% of 1.8 V (0.09 V), falls
+# back to the rail, and only then switches
+BUMP_TIME    = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
+BUMP_VOLTAGE = np.array([0.0, 0.12, 0.0, 0.0, 0.9, 1.8, 1.8, 1.8])
+
+
+def test_glitch_before_the_edge_gives_the_edges_crossing():
+    level = 0.05 * 1.8
+    assert crossing(BUMP_TIME, BUMP_VOLTAGE, level, rising=True) == pytest.approx(3.1, abs=1e-12)
+    times = ladder_times(BUMP_TIME, BUMP_VOLTAGE, 1.8, True, reference=3.0, start=0.0, stop=7.0)
+    assert times[np.nonzero(LADDER == 0.05)[0][0]] == pytest.approx(0.1, abs=1e-12)
+    assert times[0] == pytest.approx(0.02, abs=1e-12)
+    assert np.all(np.diff(times) > 0.0)
+
+
+def test_glitch_just_short_of_a_level_changes_nothing():
+    level = 0.05 * 1.8
+    for peak in (level - 1e-4, level + 1e-4):
+        voltage = BUMP_VOLTAGE.copy()
+        voltage[1] = peak
+        assert crossing(BUMP_TIME, voltage, level, rising=True) == pytest.approx(3.1, abs=1e-12)
+
+
+def test_falling_edge_after_a_glitch():
+    time = BUMP_TIME
+    voltage = 1.8 - BUMP_VOLTAGE
+    assert crossing(time, voltage, 1.8 - 0.09, rising=False) == pytest.approx(3.1, abs=1e-12)
 
 
 def test_crossing_is_linear_between_uneven_points():

@@ -59,7 +59,8 @@ def test_round_trip(tmp_path):
     path = tmp_path / "model" / "test_nand2.mvtm.json"
     write_model(model, path)
     data = json.loads(path.read_text())
-    assert (data["format"], data["format_version"], data["generator"]) == ("yoke-mvtm", 1, "yoke char")
+    assert (data["format"], data["format_version"], data["generator"]) == ("yoke-mvtm", 2, "yoke char")
+    assert data["crossing"] == "settled"
     assert data["units"] == {"time": "s", "capacitance": "F"}
     assert data["extrapolated"] is False
 
@@ -120,7 +121,9 @@ def test_times_decreasing_along_ladder_refused(tmp_path):
 
 @pytest.mark.parametrize("change, fault", [
     (lambda data: data.__setitem__("format", "other"), "format 'other'"),
-    (lambda data: data.__setitem__("format_version", 2), "format_version 2"),
+    (lambda data: data.__setitem__("format_version", 1), "format_version 1"),
+    (lambda data: data.__setitem__("crossing", "first"), "crossing 'first' is not 'settled'"),
+    (lambda data: data.pop("crossing"), "lacks crossing"),
     (lambda data: data.pop("ladder"), "lacks ladder"),
     (lambda data: [row.pop() for row in data["tables"][0]["times"]], r"times have shape \(3, 2, 3\)"),
     (lambda data: data["tables"][0]["times"][0].pop(), "not a regular nested list"),
@@ -229,3 +232,23 @@ def test_find_table_refuses_to_guess_a_side_state():
     with pytest.raises(ValueError, match="2 rise tables from A to Y"):
         find_table(model, "A", "Y", "rise")
     assert find_table(model, "A", "Y", "rise", {"B": 0}) is extra
+
+
+@pytest.mark.parametrize("value", ["", 3, None])
+def test_garbled_left_out_reason_is_refused(tmp_path, value):
+    path = tmp_path / "left.json"
+    write_model(made_up_model(), path)
+    rewrite(path, lambda data: data["tables"][0].__setitem__("left_out", value))
+    if value is None:
+        assert read_model(path).tables[0].left_out is None
+        return
+    with pytest.raises(ValueError, match="left_out"):
+        read_model(path)
+
+
+def test_unknown_table_key_is_refused(tmp_path):
+    path = tmp_path / "extra.json"
+    write_model(made_up_model(), path)
+    rewrite(path, lambda data: data["tables"][0].__setitem__("leftout", "typo"))
+    with pytest.raises(ValueError, match="unknown keys"):
+        read_model(path)

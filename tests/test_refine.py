@@ -166,3 +166,103 @@ def test_bilinear_table_has_no_centre_error():
     assert len({table[0, 0], table[0, -1], table[-1, 0], table[-1, -1]}) == 4
     centres = on_grid(surface, grid.centers(SLEWS), grid.centers(LOADS))
     assert np.max(np.abs(grid.center_errors(table, centres))) < 1e-24
+
+
+# ---------------------------------------------------------------------------
+# Refinement loop
+# ---------------------------------------------------------------------------
+
+
+def simulator(function, log):
+    def simulate(slews, loads):
+        log.append((len(slews), len(loads)))
+        return {"delay": on_grid(function, np.asarray(slews), np.asarray(loads))}
+    return simulate
+
+
+def test_planar_surface_needs_no_round():
+    log = []
+    result = grid.refine(SLEWS, LOADS, simulator(planar, log))
+    assert result.rounds == 0
+    assert np.array_equal(result.slews, SLEWS) and np.array_equal(result.loads, LOADS)
+    assert log == [(4, 4), (3, 3)]
+    assert result.worst().ratio < 1e-9
+
+
+def test_curved_surface_is_split_until_every_centre_meets_the_limit():
+    result = grid.refine(SLEWS, LOADS, simulator(along_slews, []))
+    assert result.rounds >= 1
+    assert set(SLEWS) <= set(result.slews) and np.array_equal(result.loads, LOADS)
+    assert result.worst(pct=grid.SPLIT_PCT, ps=grid.SPLIT_PS).ratio <= 1.0
+    centres = on_grid(along_slews, grid.centers(result.slews), grid.centers(result.loads))
+    assert np.array_equal(result.middle["delay"], centres)
+
+
+def test_kink_that_no_split_meets_stops_at_the_cap():
+    def kinked(slew, load):
+        return 50e-12 + 1e3 * load + np.where(slew > 123e-12, 200e-12, 0.0) * (slew / 200e-12)
+
+    result = grid.refine(SLEWS, LOADS, simulator(kinked, []))
+    assert result.slews.size == grid.AXIS_CAP
+    worst = result.worst()
+    assert worst.ratio > 1.0 and worst.table == "delay"
+    i, _ = worst.cell
+    assert result.slews[i] <= 123e-12 < result.slews[i + 1]
+
+
+def test_worst_picks_the_larger_of_two_tables_in_either_order():
+    first = {"delay": np.ones((2, 2)), "slew": np.ones((2, 2))}
+    middle = {"delay": np.array([[0.9]]), "slew": np.array([[0.8]])}
+    for names in (["delay", "slew"], ["slew", "delay"]):
+        result = grid.Refinement(SLEWS[:2], LOADS[:2], first, middle, 0)
+        assert result.worst(names).table == "slew"
+    with pytest.raises(ValueError):
+        grid.Refinement(SLEWS[:2], LOADS[:2], first, middle, 0).worst([])
+
+
+# ---------------------------------------------------------------------------
+# Rules per table and loads above a limit
+# ---------------------------------------------------------------------------
+
+WIDE_LOADS = np.array([1e-15, 3e-15, 9e-15, 20e-15, 40e-15, 80e-15])
+
+
+def test_table_is_not_judged_above_its_load_limit():
+    table = on_grid(planar, SLEWS, WIDE_LOADS)
+    centres = bilinear_centres(table)
+    centres[1, 4] *= 0.9
+    loose = grid.Rule(load_limit=20e-15)
+    assert grid.choose_splits(SLEWS, WIDE_LOADS, [table], [centres], rules=[loose]) == ([], [])
+    assert grid.choose_splits(SLEWS, WIDE_LOADS, [table], [centres], rules=[grid.Rule()]) != ([], [])
+
+
+@pytest.mark.parametrize("factor, splits", [(1 / 1.0376, 1), (1 / 1.0374, 0)])
+def test_rule_of_three_quarters_of_the_bound(factor, splits):
+    table = on_grid(planar, SLEWS, LOADS)
+    chosen = grid.choose_splits(SLEWS, LOADS, [table], [one_miss(table, (2, 2), factor)],
+                                rules=[grid.Rule(3.75, 1.5e-12)])
+    assert len(chosen[0]) + len(chosen[1]) == splits
+
+
+def test_loads_above_the_limit_have_their_own_cap():
+    loads = np.concatenate([np.geomspace(1e-15, 20e-15, grid.AXIS_CAP), [40e-15, 80e-15]])
+    table = on_grid(along_loads, SLEWS, loads)
+    centres = bilinear_centres(table)
+    centres[1, loads.size - 2] *= 0.9
+    centres[1, 3] *= 0.9
+    new_slews, new_loads = grid.choose_splits(SLEWS, loads, [table], [centres], load_limit=20e-15,
+                                              extra_cap=3, per_round=2)
+    assert new_loads == [pytest.approx(60e-15)]
+    assert new_slews == [pytest.approx(0.5 * (SLEWS[1] + SLEWS[2]))]
+    full = grid.choose_splits(SLEWS, loads, [table], [centres], load_limit=20e-15, extra_cap=2)
+    assert full[1] == []
+
+
+def test_worst_ignores_cells_above_the_load_limit():
+    table = on_grid(planar, SLEWS, WIDE_LOADS)
+    centres = bilinear_centres(table)
+    centres[0, 4] *= 0.8
+    centres[0, 1] *= 0.99
+    result = grid.Refinement(SLEWS, WIDE_LOADS, {"delay": table}, {"delay": centres}, 0)
+    assert result.worst().cell == (0, 4)
+    assert result.worst(load_limit=20e-15).cell == (0, 1)

@@ -12,9 +12,10 @@ from yoke import kit
 from yoke.cells import derive_arcs, load_cells
 from yoke.char import Characteriser
 from yoke.deck import State, states_of
-from yoke.checks.remeasure import RemeasureError, charge_deck_text, deck_text, recharge, remeasure
+from yoke.checks.playback import estimate_from_model, model_pwl
+from yoke.checks.remeasure import RemeasureError, charge_deck_text, deck_text, recharge, remeasure, replay
 from yoke.measure import LADDER
-from yoke.model import Corner
+from yoke.model import Corner, ThresholdModel
 from yoke.ngspice import SimulationError, version
 
 CELLS     = Path(__file__).resolve().parents[1] / "cells"
@@ -116,7 +117,7 @@ def test_deck_ramps_the_input_from_lead_time(setting):
     deck = deck_text(setting["cell"], CORNER, setting["conventions"], setting["models"],
                      setting["state"], SLEW, LOAD, 0.8, "rise")
     assert "Vin_a n_a 0 pwl(0 1.8 2.000000e-11 1.8 1.033333e-10 0)" in deck
-    assert "VAL=0.9 FALL=1 TARG v(n_y) VAL=1.44 RISE=1" in deck
+    assert "VAL=0.9 FALL=1 TARG v(n_y) VAL=1.44 RISE=LAST" in deck
     assert setting["cell"].netlist_text.strip() in deck
 
 
@@ -148,7 +149,7 @@ def test_unknown_pin_is_refused(setting, state):
 def test_share_just_inside_limits_is_accepted(setting, share):
     deck = deck_text(setting["cell"], CORNER, setting["conventions"], setting["models"],
                      setting["state"], SLEW, LOAD, share, "fall")
-    assert f"VAL={(1.0 - share) * 1.8:.6g} FALL=1" in deck
+    assert f"VAL={(1.0 - share) * 1.8:.6g} FALL=LAST" in deck
 
 
 def test_output_that_never_crosses_raises(setting, tmp_path):
@@ -163,3 +164,60 @@ def test_rejected_deck_raises(setting, tmp_path):
     models.write_text(".lib tt\n.endl tt\n")
     with pytest.raises(SimulationError, match="rejected"):
         again(setting, tmp_path / "run", 0.5, "fall", models=models)
+
+
+# ---------------------------------------------------------------------------
+# Played-back waveform
+# ---------------------------------------------------------------------------
+
+
+def test_played_waveform_crosses_50_percent_where_meas_finds_it(setting, tmp_path):
+    cell, state = setting["cell"], setting["state"]
+    player = Characteriser(cell, CORNER, setting["conventions"], setting["models"], tmp_path / "play",
+                           None, version(), kit.kit_stamp(setting["root"]), deck="playback.sp")
+    try:
+        point = player.point(state, SLEW, LOAD)
+        estimate = estimate_from_model(point.first, point.second, SLEW / setting["conventions"].slew_span)
+        timing = player.timing(SLEW, estimate)
+        edges = state.output_edges()
+        values = model_pwl(ThresholdModel(cell.name, CORNER, LADDER.copy(), []), point.first,
+                           point.second, edges, timing)
+        alter = "alter @vmodel[pwl] = [ " + " ".join(f"{value:.9e}" for value in values) + " ]"
+        vectors = player.simulate(state, LOAD, timing, ["v(nmodel)"], [alter])
+        first, _ = player.edge_times(state, timing, vectors["time"], vectors["v(nmodel)"])
+    finally:
+        player.close()
+
+    middle = int(np.nonzero(LADDER == 0.5)[0][0])
+    again = replay(cell.name, CORNER, tmp_path / "replay", values, 0.5 * CORNER.vdd, edges[0] == "rise")
+    assert again - timing.rise_reference == pytest.approx(first[middle], abs=0.05e-12)
+    assert first[middle] == pytest.approx(point.first[middle], abs=0.05e-12)
+
+
+def test_replay_refuses_a_waveform_whose_time_runs_back(tmp_path):
+    with pytest.raises(RemeasureError, match="do not increase"):
+        replay("test_cell", CORNER, tmp_path, [0.0, 0.0, 2e-12, 1.0, 1e-12, 1.8], 0.9, True)
+
+
+def test_settled_crossing_after_a_dip_agrees_with_meas(tmp_path):
+    # xor2_1's falling output dips past the 1% level of its swing before the
+    # edge itself, and both measures take the crossing after which it stays
+    root = kit.pdk_root()
+    cell = load_cells(CELLS, ["xor2_1"])[0]
+    conventions = kit.read_conventions(CORNER.process, root)
+    models = kit.model_library(root)
+    state = State("A", "X", "positive_unate", (("B", 0),))
+    slew, load = 23.05e-12, 0.889e-15
+    worker = Characteriser(cell, CORNER, conventions, models, tmp_path / "char", None, version(),
+                           kit.kit_stamp(root))
+    try:
+        point = worker.point(state, slew, load)
+    finally:
+        worker.close()
+    again = remeasure(cell, CORNER, conventions, models, tmp_path / "meas", state, slew, load, 0.01, "fall")
+
+    # The falling edge follows the rising one in the characterisation run,
+    # whose internal nodes have not quite settled by then (64.1 ps against
+    # 65.1 ps from a steady state), so the two agree to the bound only. The
+    # dip itself lies about 50 ps before the settled crossing.
+    assert again == pytest.approx(point.second[0], abs=max(0.05 * again, 2e-12))

@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import fcntl
 import os
 import shutil
@@ -14,14 +15,14 @@ from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, leftout
 from .cells import CellError, load_cells
 from .char import CellResult, assemble
 from .errors import YokeError
 from .jobs import Interrupted, Setting, plan, run_all
 from .liberty import library_name, write_library
 from .merge import write_corner_library
-from .model import Corner, Library
+from .model import Corner, Library, ThresholdModel
 from .mvtm import write_model
 from .ngspice import SimulationError, version
 from .report import write_report
@@ -38,6 +39,7 @@ class Request:
     keep_going: bool = False
     use_cache: bool = True
     pdk_root: str | None = None
+    left_out: Path | None = None
 
 
 class OutputError(OSError):
@@ -100,6 +102,26 @@ def lock_corner(run_root: Path, corner: Corner):
     return handle
 
 
+def mark_left_out(model: ThresholdModel, entries: list[leftout.Entry], corner: Corner) -> ThresholdModel:
+    """The threshold model with every side state and edge that left_out names for playback marked.
+
+    A marked table stays in the file, so that the playback check still
+    measures it, and yoke wave and yoke sdf refuse to serve it.
+    """
+    listed = {(entry.state, entry.edge): entry for entry in entries
+              if entry.check == "playback" and entry.corner == corner.name and entry.cell == model.cell}
+    tables = []
+    for table in model.tables:
+        entry = listed.get((leftout.state_key(_label(table)), table.edge))
+        tables.append(dataclasses.replace(table, left_out=None if entry is None else entry.reason))
+    return dataclasses.replace(model, tables=tables)
+
+
+def _label(table) -> str:
+    held = ",".join(f"{name}={value}" for name, value in sorted(table.side_state.items()))
+    return f"{table.related_pin}->{table.pin}" + (f"[{held}]" if held else "")
+
+
 def _remove_outputs(corner_folder: Path, cell: str) -> None:
     for path in (corner_folder / f"{cell}.lib", corner_folder / f"{cell}.mvtm.json",
                  corner_folder / "verilog" / f"{cell}.v"):
@@ -122,7 +144,9 @@ def run(request: Request) -> int:
         stamp = kit.kit_stamp(root)
         cells = load_cells(request.cells_folder, request.names)
         simulator = version()
-    except (kit.KitError, CellError, SimulationError) as error:
+        entries = leftout.read(request.left_out or request.cells_folder.parent / "signoff" / "left_out",
+                               required=request.left_out is not None)
+    except (kit.KitError, CellError, SimulationError, leftout.LeftOutError) as error:
         _error(str(error))
         return 2
 
@@ -135,13 +159,13 @@ def run(request: Request) -> int:
         return 2
     try:
         return _characterise(request, cells, corner, conventions, models, stamp, simulator,
-                             corner_folder, run_root, started)
+                             corner_folder, run_root, started, entries)
     finally:
         lock.close()
 
 
 def _characterise(request, cells, corner, conventions, models, stamp, simulator,
-                  corner_folder, run_root, started) -> int:
+                  corner_folder, run_root, started, entries) -> int:
     if corner.extrapolated:
         _error(f"{corner.temp:g} C lies outside -40 to 125 C; "
                "the models of this corner are marked as extrapolated")
@@ -181,10 +205,10 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
             continue
         library = Library(library_name(corner, result.cell), corner, conventions, [result.model],
                           extrapolated=corner.extrapolated)
+        thresholds = mark_left_out(result.thresholds, entries, corner)
         try:
             _atomic_write(corner_folder / f"{result.cell}.lib", lambda path: write_library(library, path))
-            _atomic_write(corner_folder / f"{result.cell}.mvtm.json",
-                          lambda path: write_model(result.thresholds, path))
+            _atomic_write(corner_folder / f"{result.cell}.mvtm.json", lambda path: write_model(thresholds, path))
             verilog_folder.mkdir(parents=True, exist_ok=True)
             _atomic_write(verilog_folder / f"{result.cell}.v",
                           lambda path: write_verilog(result.model, corner, path))

@@ -63,7 +63,8 @@ def section_file(section: str) -> str:
     """File name of one arc's section, or of the maximum-load search."""
     if not section.strip():
         raise CacheError("a cache section needs a name")
-    return re.sub(r"[^A-Za-z0-9=,.+-]+", "_", section.replace("->", "-to-")).strip("_") + ".json"
+    words = section.replace("->", "-to-").replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return re.sub(r"[^A-Za-z0-9=,.+-]+", "_", words).strip("_") + ".json"
 
 
 class Cache:

@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import functools
 import re
 import time
@@ -39,13 +40,35 @@ MIN_LOAD = 0.5e-15
 EXTRA_LOADS = 8
 EXTRA_LOAD_FACTOR = 32.0
 
+# The threshold model's extra loads are refined too, up to this many points
+# above max_capacitance, and every ladder time to three quarters of the
+# bound, which the playback check holds at unseen points
+EXTRA_CAP = 16
+LADDER_RULE = grid.Rule(0.75 * grid.BOUND_PCT, 0.75 * grid.BOUND_PS)
+
 WINDOW_RETRIES = 3
 WINDOW_GROWTH = 4.0
 MAX_LOAD_ITERATIONS = 8
 MAX_LOAD_TOLERANCE = 0.005
 LEAD_TIME = 20e-12
 STEP_SHARE = 0.02
+MIN_STEP = 0.02e-12
+
+# Forced time points over the slow start of each edge, from half the time
+# to the 1% crossing to twice the 1% to 5% time past it: a tenth of the 1%
+# to 5% time apart, and no more than EARLY_POINTS of them
+EARLY_SHARE = 0.1
+EARLY_POINTS = 50
+
+# Forced points along each input ramp, because a heavy load's maximum step
+# can be longer than the ramp, which moved every crossing of nand2_1 at
+# 650.7 ps and 3.5 pF by 13 ps
+RAMP_POINTS = 20
+MIN_SPACING = 0.05e-12
 RAIL_TOLERANCE = 0.1
+
+
+LIBERTY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class CharacterisationError(YokeError):
@@ -54,6 +77,53 @@ class CharacterisationError(YokeError):
 
 class TruthTableError(CharacterisationError):
     pass
+
+
+@dataclass(frozen=True)
+class Estimate:
+    """Window, output transition and forced points expected at a point.
+
+    The forced points run from begin to end after each input edge's start,
+    spacing apart, and cover the output's slow start from 1% to 5%.
+    """
+
+    window: float
+    transition: float
+    begin: float
+    end: float
+    spacing: float
+
+
+@dataclass(frozen=True)
+class Seen:
+    """What one transient showed, for the estimates of the points after it.
+
+    first is the earliest time from an input edge's start to the output's
+    1% crossing, onset the shortest time from 1% to 5%, and last the latest
+    time from an edge's start to 1% plus twice its onset.
+    """
+
+    slew: float
+    load: float
+    tail: float
+    transition: float
+    first: float
+    onset: float
+    last: float
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Input edges, stop time and time steps of one transient."""
+
+    ramp: float
+    rise_start: float
+    fall_start: float
+    stop: float
+    step: float
+    forced: np.ndarray
+    rise_reference: float
+    fall_reference: float
 
 
 @dataclass
@@ -87,7 +157,7 @@ class Characteriser:
 
     def __init__(self, cell: CellSpec, corner: Corner, conventions: Conventions,
                  models: Path, folder: Path, cache_folder: Path | None,
-                 simulator: str, stamp: str):
+                 simulator: str, stamp: str, deck: str = "char.sp"):
         if conventions.slew_derate != 1.0:
             raise CharacterisationError(
                 f"slew_derate_from_library {conventions.slew_derate} is not supported; 1.0 is")
@@ -96,7 +166,7 @@ class Characteriser:
         self.conventions = conventions
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.deck = deck_text(cell, corner, models)
+        self.deck = deck_text(cell, corner, models, deck)
         self.deck_path = self.folder / f"{cell.name}.sp"
         self.deck_path.write_text(self.deck)
         self.cache_folder = cache_folder
@@ -106,7 +176,7 @@ class Characteriser:
         self.session: Session | None = None
         self.transients = 0
         self.model_loads = 0
-        self.estimates: dict[State, list[tuple[float, float, float, float]]] = {}
+        self.estimates: dict[State, list[Seen]] = {}
 
     # cache sections
 
@@ -143,6 +213,10 @@ class Characteriser:
     def _pwl(self, pin: str, values: list[float]) -> str:
         return f"alter @{source_name(pin)}[pwl] = [ " + " ".join(f"{value:.6e}" for value in values) + " ]"
 
+    def _pwl_times(self, source: str, times: np.ndarray) -> str:
+        pairs = " ".join(f"{value:.9e} 0" for value in times)
+        return f"alter @{source}[pwl] = [ {pairs} ]"
+
     # truth table
 
     def check_truth_table(self) -> None:
@@ -164,24 +238,31 @@ class Characteriser:
 
     # one transient
 
-    def _estimate(self, state: State, slew: float, load: float) -> tuple[float, float]:
-        """Settling window and output transition expected at a point."""
+    def _estimate(self, state: State, slew: float, load: float) -> Estimate:
+        """Settling window, output transition and early crossings expected at a point."""
         seen = self.estimates.get(state, [])
+        ramp = slew / self.conventions.slew_span
         if not seen:
             tail = 100e-12 + 2.0 * 20e3 * load
-            return tail, tail / 3.0
-        nearest = min(seen, key=lambda item: abs(np.log(item[1] / load)) + abs(np.log(item[0] / slew)))
-        ratio = load / nearest[1]
+            transition = tail / 3.0
+            return Estimate(tail, transition, 0.0, ramp + tail, (ramp + tail) / EARLY_POINTS)
+        nearest = min(seen, key=lambda item: abs(np.log(item.load / load)) + abs(np.log(item.slew / slew)))
+        ratio = load / nearest.load
 
         # A lighter load is taken to have a shorter transition, by the square
         # root of the ratio, so the time step stays on the fine side
-        transition = nearest[3] * (ratio if ratio >= 1.0 else np.sqrt(ratio))
+        transition = nearest.transition * (ratio if ratio >= 1.0 else np.sqrt(ratio))
         transition = max(transition, 0.05 * slew, 0.5e-12)
 
         # The tail after a slow ramp can be near zero at a light load, so the
         # window also scales with the expected transition
-        window = max(2.0 * nearest[2] * max(ratio, 1.0), 4.0 * transition, 30e-12)
-        return window, transition
+        window = max(2.0 * nearest.tail * max(ratio, 1.0), 4.0 * transition, 30e-12)
+
+        # The forced points start no later, end no sooner and lie no further
+        # apart than at the nearest point, so they err on the fine side
+        shrink, grow = min(ratio, 1.0), max(ratio, 1.0)
+        return Estimate(window, transition, 0.5 * nearest.first * shrink, nearest.last * grow,
+                        EARLY_SHARE * nearest.onset * shrink)
 
     def point(self, state: State, slew: float, load: float) -> Point:
         key = f"{state.label}|{slew:.6e}|{load:.6e}"
@@ -189,42 +270,59 @@ class Characteriser:
             self.cache.hits += 1
             return self.cache.points[key]
         self.open()
-        window, transition = self._estimate(state, slew, load)
+        estimate = self._estimate(state, slew, load)
         failure = None
         for attempt in range(WINDOW_RETRIES + 1):
             try:
-                point, tail, measured = self._transient(state, slew, load, window, transition)
+                point, seen = self._transient(state, slew, load, estimate)
                 break
             except MeasureError as error:
                 failure = error
-                window *= WINDOW_GROWTH
+                estimate = dataclasses.replace(estimate, window=estimate.window * WINDOW_GROWTH)
         else:
             raise CharacterisationError(
                 f"{self.cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF: "
                 f"{failure} after {WINDOW_RETRIES} longer windows")
-        self.estimates.setdefault(state, []).append((slew, load, tail, measured))
+        self.estimates.setdefault(state, []).append(seen)
         self.cache.points[key] = point
         return point
 
-    def _transient(self, state: State, slew: float, load: float, window: float,
-                   transition: float) -> tuple[Point, float, float]:
-        vdd = self.corner.vdd
-        conventions = self.conventions
-        ramp = slew / conventions.slew_span
+    def timing(self, slew: float, estimate: Estimate, fineness: float = 1.0) -> Timing:
+        ramp = slew / self.conventions.slew_span
         rise_start = LEAD_TIME
-        fall_start = rise_start + ramp + window
-        stop = fall_start + ramp + window
-        step = max(STEP_SHARE * transition, 0.02e-12)
+        fall_start = rise_start + ramp + estimate.window
+        stop = fall_start + ramp + estimate.window
+        step = max(STEP_SHARE * estimate.transition, MIN_STEP) / fineness
 
+        # ngspice takes a time point at every corner of a PWL source, so a
+        # source that drives nothing sets fine points over the slow start
+        # of each edge, where the maximum step alone would be too coarse
+        corners = np.array([rise_start, rise_start + ramp, fall_start, fall_start + ramp, stop])
+        ramp_points = [ramp_times(start, ramp, fineness, corners) for start in (rise_start, fall_start)
+                       if step > ramp / RAMP_POINTS / fineness]
+        forced = np.unique(np.concatenate([forced_times(rise_start, estimate, fineness, corners),
+                                           forced_times(fall_start, estimate, fineness, corners),
+                                           *ramp_points]))
+        forced = forced[np.diff(np.concatenate([[0.0], forced])) > MIN_SPACING]
+        return Timing(ramp, rise_start, fall_start, stop, step, forced,
+                      rise_start + self.conventions.input_threshold_rise * ramp,
+                      fall_start + (1.0 - self.conventions.input_threshold_fall) * ramp)
+
+    def simulate(self, state: State, load: float, timing: Timing, probes: list[str],
+                 extra: list[str] = ()) -> dict[str, np.ndarray]:
+        """One transient with both input edges; returns time and each probe."""
+        self.open()
+        vdd = self.corner.vdd
         commands = [self._pwl(pin, [0.0, vdd * value]) for pin, value in state.side]
         commands.append(self._pwl(state.related_pin, [
-            0.0, 0.0, rise_start, 0.0, rise_start + ramp, vdd,
-            fall_start, vdd, fall_start + ramp, 0.0]))
+            0.0, 0.0, timing.rise_start, 0.0, timing.rise_start + timing.ramp, vdd,
+            timing.fall_start, vdd, timing.fall_start + timing.ramp, 0.0]))
+        commands.append(self._pwl_times("vgrid", np.concatenate([[0.0], timing.forced])))
+        commands += list(extra)
         commands.append(f"alter cload_{state.pin.lower()} {load:.6e}")
-        commands.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+        commands.append(f"tran {timing.step:.4e} {timing.stop:.6e} 0 {timing.step:.4e}")
         wave = self.folder / "point.txt"
-        output = node_name(state.pin)
-        commands.append(f"wrdata {wave.name} v({output}) i({source_name(state.related_pin)})")
+        commands.append(f"wrdata {wave.name} " + " ".join(probes))
 
         # ngspice keeps every transient's vectors until told otherwise, and
         # thousands of them slow the session down and fill the memory
@@ -234,37 +332,58 @@ class Characteriser:
         self.session.run(commands)
         self.transients += 1
 
-        vectors = read_wrdata(wave, ["out", "current"])
-        time_axis, out, current = vectors["time"], vectors["out"], vectors["current"]
+        names = [f"probe{index}" for index in range(len(probes))]
+        vectors = read_wrdata(wave, names)
+        time_axis = vectors["time"]
 
         # A waveform that does not end at this transient's stop time came
         # from another run, so it is refused rather than measured
+        stop = timing.stop
         if abs(time_axis[-1] - stop) > 1e-6 * stop or time_axis[0] != 0.0:
             raise SimulationError(
                 f"{self.cell.name} {state.label}: {wave} spans {time_axis[0]:.4g} to "
                 f"{time_axis[-1]:.4g} s, not 0 to {stop:.4g} s; another run may be using "
                 f"{self.folder}")
+        return {"time": time_axis, **{probe: vectors[name] for probe, name in zip(probes, names)}}
+
+    def edge_times(self, state: State, timing: Timing, time_axis: np.ndarray,
+                   voltage: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """Ladder times of both output edges of one node, from the input's 50% points."""
+        vdd = self.corner.vdd
         first_edge, second_edge = state.output_edges()
+        first = ladder_times(time_axis, voltage, vdd, first_edge == "rise", timing.rise_reference,
+                             timing.rise_start, timing.fall_start)
+        second = ladder_times(time_axis, voltage, vdd, second_edge == "rise", timing.fall_reference,
+                              timing.fall_start, timing.stop)
+        return first, second
 
-        start_level = out[0]
+    def _transient(self, state: State, slew: float, load: float, estimate: Estimate,
+                   fineness: float = 1.0) -> tuple[Point, Seen]:
+        """Both edges at one point; fineness divides every time step."""
+        vdd = self.corner.vdd
+        timing = self.timing(slew, estimate, fineness)
+        output = f"v({node_name(state.pin)})"
+        current = f"i({source_name(state.related_pin)})"
+        vectors = self.simulate(state, load, timing, [output, current])
+        time_axis, out = vectors["time"], vectors[output]
+
+        first_edge = state.output_edges()[0]
         expected = 0.0 if first_edge == "rise" else vdd
-        if abs(start_level - expected) > RAIL_TOLERANCE * vdd:
+        if abs(out[0] - expected) > RAIL_TOLERANCE * vdd:
             raise CharacterisationError(
-                f"{self.cell.name} {state.label}: output starts at {start_level:.3f} V, "
+                f"{self.cell.name} {state.label}: output starts at {out[0]:.3f} V, "
                 f"not at the {'low' if first_edge == 'rise' else 'high'} rail")
+        first, second = self.edge_times(state, timing, time_axis, out)
 
-        rise_reference = rise_start + conventions.input_threshold_rise * ramp
-        fall_reference = fall_start + (1.0 - conventions.input_threshold_fall) * ramp
-        first = ladder_times(time_axis, out, vdd, first_edge == "rise", rise_reference, rise_start, fall_start)
-        second = ladder_times(time_axis, out, vdd, second_edge == "rise", fall_reference, fall_start, stop)
+        first_charge = -charge(time_axis, vectors[current], timing.rise_start, timing.fall_start)
+        second_charge = charge(time_axis, vectors[current], timing.fall_start, timing.stop)
 
-        first_charge = -charge(time_axis, current, rise_start, fall_start)
-        second_charge = charge(time_axis, current, fall_start, stop)
-
-        tail = max(first[-1] + rise_reference - (rise_start + ramp),
-                   second[-1] + fall_reference - (fall_start + ramp), 0.0)
+        rise_offset = timing.rise_reference - timing.rise_start
+        fall_offset = timing.fall_reference - timing.fall_start
+        tail = max(first[-1] + rise_offset - timing.ramp, second[-1] + fall_offset - timing.ramp, 0.0)
         measured = max(first[_index(0.8)] - first[_index(0.2)], second[_index(0.8)] - second[_index(0.2)])
-        return Point(first, second, first_charge, second_charge), tail, measured
+        seen = Seen(slew, load, tail, measured, *onsets(first, second, rise_offset, fall_offset))
+        return Point(first, second, first_charge, second_charge), seen
 
     # tables
 
@@ -329,15 +448,37 @@ class Characteriser:
 
     # refinement
 
-    def refine(self, states: list[State], slews: np.ndarray, loads: np.ndarray):
-        result = grid.refine(slews, loads, lambda s, l: self.slowest_tables(states, s, l))
-        i, j = result.cell
-        result_slews, result_loads = result.slews, result.loads
-        where = (f"{result.table} between slews {result_slews[i] * 1e12:.1f} and "
-                 f"{result_slews[i + 1] * 1e12:.1f} ps, loads {result_loads[j] * 1e15:.2f} and "
-                 f"{result_loads[j + 1] * 1e15:.2f} fF: {result.error * 1e12:+.2f} ps "
-                 f"({100 * result.error / abs(result.value):+.2f}%)")
-        return result_slews, result_loads, result.tables, result.rounds, result.worst, where
+    def judged_tables(self, states: list[State], slews, loads) -> dict[str, np.ndarray]:
+        """The arc's written tables and every ladder time of every state."""
+        tables = self.slowest_tables(states, slews, loads)
+        for state in states:
+            points = [[self.point(state, slew, load) for load in loads] for slew in slews]
+            for edge, field in zip(state.output_edges(), ("first", "second")):
+                times = np.array([[getattr(point, field) for point in row] for row in points])
+                for k, share in enumerate(LADDER):
+                    tables[f"{state.label} {edge} {share:.0%}"] = times[:, :, k]
+        return tables
+
+    def refine(self, states: list[State], slews: np.ndarray, loads: np.ndarray, maximum: float):
+        """Refine over the model's whole load axis; Liberty is judged up to the maximum load."""
+        liberty_rule = grid.Rule(grid.SPLIT_PCT, grid.SPLIT_PS, maximum)
+
+        def rule(name: str) -> grid.Rule:
+            return liberty_rule if name in LIBERTY_TABLES else LADDER_RULE
+
+        result = grid.refine(slews, loads, lambda s, l: self.judged_tables(states, s, l), rules=rule,
+                             load_limit=maximum, extra_cap=EXTRA_CAP)
+        liberty = result.worst(LIBERTY_TABLES, load_limit=maximum)
+        ladder = result.worst([name for name in result.tables if name not in LIBERTY_TABLES])
+        return result, liberty, self._where(result, liberty), ladder, self._where(result, ladder)
+
+    @staticmethod
+    def _where(result: grid.Refinement, worst: grid.Worst) -> str:
+        i, j = worst.cell
+        slews, loads = result.slews, result.loads
+        return (f"{worst.table} between slews {slews[i] * 1e12:.1f} and {slews[i + 1] * 1e12:.1f} ps, "
+                f"loads {loads[j] * 1e15:.2f} and {loads[j + 1] * 1e15:.2f} fF: "
+                f"{worst.error * 1e12:+.2f} ps ({100 * worst.error / max(abs(worst.value), 1e-15):+.2f}%)")
 
     # one arc
 
@@ -348,9 +489,17 @@ class Characteriser:
         self.section = label
         result = ArcResult(index, label)
         states = states_of(arc)
-        slews, loads, tables, rounds, worst, where = self.refine(states, base_slews, base_loads)
+        maximum = base_loads[-1]
+        result_grid, liberty, where, ladder, ladder_where = self.refine(
+            states, base_slews, np.concatenate([base_loads, extra_loads]), maximum)
+        slews, model_loads = result_grid.slews, result_grid.loads
+        columns = model_loads <= maximum * (1.0 + 1e-9)
+        loads = model_loads[columns]
+        tables = {name: result_grid.tables[name][:, columns] for name in LIBERTY_TABLES}
         result.refinement = {"arc": label, "slews": slews.size, "loads": loads.size,
-                             "rounds": rounds, "worst_ratio": worst, "where": where}
+                             "model_loads": model_loads.size,
+                             "rounds": result_grid.rounds, "worst_ratio": liberty.ratio, "where": where,
+                             "ladder_ratio": ladder.ratio, "ladder_where": ladder_where}
 
         # Each input's capacitance is measured in the first arc that it drives
         if capacitance_owner(arcs, arc.related_pin) is arc:
@@ -358,7 +507,7 @@ class Characteriser:
             vdd = self.corner.vdd
             result.capacitances[arc.related_pin] = (point.first_charge / vdd, point.second_charge / vdd)
 
-        if worst > 1.0:
+        if liberty.ratio > 1.0:
             result.miss = ArcMiss(label, f"misses the bound between grid points at {where}")
             return result
         result.timing = TimingArc(
@@ -369,7 +518,6 @@ class Characteriser:
             fall_transition=Table(slews, loads, tables["fall_transition"]),
             when=arc.when, sdf_cond=arc.sdf_cond)
 
-        model_loads = np.concatenate([loads, extra_loads])
         for state in states:
             first = np.zeros((slews.size, model_loads.size, LADDER.size))
             second = np.zeros_like(first)
@@ -383,6 +531,38 @@ class Characteriser:
                     related_pin=state.related_pin, pin=state.pin, side_state=dict(state.side),
                     edge=edge, input_edge=input_edge, slews=slews, loads=model_loads, times=times))
         return result
+
+
+def onsets(first: np.ndarray, second: np.ndarray, rise_offset: float,
+           fall_offset: float) -> tuple[float, float, float]:
+    """Earliest 1% time from an edge's start, shortest 1% to 5% time, latest end of both."""
+    one, five = _index(0.01), _index(0.05)
+    starts = (first[one] + rise_offset, second[one] + fall_offset)
+    widths = (first[five] - first[one], second[five] - second[one])
+    last = max(start + 2.0 * width for start, width in zip(starts, widths))
+    return max(min(starts), 0.0), max(min(widths), MIN_SPACING), max(last, MIN_SPACING)
+
+
+def forced_times(edge_start: float, estimate: Estimate, fineness: float, corners: np.ndarray) -> np.ndarray:
+    """Time points forced over the output's expected slow start after an input edge."""
+    span = max(estimate.end - estimate.begin, 0.0)
+    spacing = max(estimate.spacing, span / EARLY_POINTS, MIN_SPACING) / fineness
+    count = int(np.floor(span / spacing * (1.0 + 1e-9)))
+    times = edge_start + estimate.begin + np.arange(1, count + 1) * spacing
+
+    # A point a hair away from a corner of the input edges makes ngspice
+    # give up with a time step too small, so none is kept within a
+    # quarter of the spacing of a corner or of the stop time
+    distance = np.abs(times[:, None] - corners[None, :]).min(axis=1)
+    return times[(distance > 0.25 * spacing) & (times < corners.max())]
+
+
+def ramp_times(edge_start: float, ramp: float, fineness: float, corners: np.ndarray) -> np.ndarray:
+    """Time points forced along an input ramp, so that a heavy load's long step cannot skip it."""
+    spacing = max(ramp / RAMP_POINTS / fineness, MIN_SPACING)
+    times = edge_start + np.arange(1, int(np.floor(ramp / spacing * (1.0 + 1e-9)))) * spacing
+    distance = np.abs(times[:, None] - corners[None, :]).min(axis=1)
+    return times[(distance > 0.25 * spacing) & (times < corners.max())]
 
 
 def capacitance_owner(arcs: list[ArcSpec], pin: str) -> ArcSpec:

@@ -69,7 +69,7 @@ def _char(arguments) -> int:
         print(f"yoke char: {error}", file=sys.stderr)
         return 2
     request = Request(arguments.cells, corner, arguments.out, names, arguments.jobs,
-                      arguments.keep_going, not arguments.no_cache)
+                      arguments.keep_going, not arguments.no_cache, left_out=arguments.left_out)
     return run(request)
 
 
@@ -100,6 +100,8 @@ def parser() -> argparse.ArgumentParser:
                       help="worker processes (default: the cores this process may use)")
     char.add_argument("--keep-going", action="store_true", help="write what succeeded after a failure")
     char.add_argument("--no-cache", action="store_true", help="simulate every point afresh")
+    char.add_argument("--left-out", type=Path, default=None,
+                      help="committed list of arcs left out (default: CELLS/../signoff/left_out, if present)")
     char.set_defaults(handler=_char)
 
     sheet = commands.add_parser("sheet", help="datasheet figures from a build folder")

@@ -24,21 +24,24 @@ def node_name(pin: str) -> str:
     return SUPPLY_NODES.get(pin, f"n_{pin.lower()}")
 
 
-def deck_text(cell: CellSpec, corner: Corner, models: Path) -> str:
+def cell_fields(cell: CellSpec, corner: Corner, models: Path) -> dict[str, str]:
+    """Substitutions that every deck of a cell at a corner shares."""
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "models": str(models),
+        "process": corner.process,
+        "netlist": cell.netlist_text.strip(),
+        "temp": f"{corner.temp:g}",
+        "vdd": f"{corner.vdd:g}",
+        "ports": " ".join(node_name(pin) for pin in cell.ports),
+    }
+
+
+def deck_text(cell: CellSpec, corner: Corner, models: Path, name: str = "char.sp") -> str:
     sources = "\n".join(f"V{source_name(pin)[1:]} {node_name(pin)} 0 pwl(0 0)" for pin in cell.inputs)
     loads = "\n".join(f"Cload_{pin.lower()} {node_name(pin)} 0 1f" for pin in cell.outputs)
-    return template("char.sp").substitute(
-        cell=cell.name,
-        corner=corner.name,
-        models=models,
-        process=corner.process,
-        netlist=cell.netlist_text.strip(),
-        temp=f"{corner.temp:g}",
-        vdd=f"{corner.vdd:g}",
-        sources=sources,
-        ports=" ".join(node_name(pin) for pin in cell.ports),
-        loads=loads,
-    )
+    return template(name).substitute(**cell_fields(cell, corner, models), sources=sources, loads=loads)
 
 
 def transistor_count(cell: CellSpec) -> int:

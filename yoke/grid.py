@@ -17,6 +17,10 @@ BOUND_PCT = 5.0
 BOUND_PS = 2e-12
 AXIS_CAP = 20
 
+# New points per axis and round, largest misses first, so that the points
+# under the cap go where the misses are worst
+PER_ROUND = 2
+
 
 def base_axis(low: float, high: float, count: int) -> np.ndarray:
     if not 0.0 < low < high or count < 2:
@@ -100,37 +104,75 @@ def axis_errors(slews: np.ndarray, loads: np.ndarray, table: np.ndarray, i: int,
     return slew_error, load_error
 
 
+@dataclass(frozen=True)
+class Rule:
+    """Split limit of one table, and the largest load at which it is judged."""
+
+    pct: float = SPLIT_PCT
+    ps: float = SPLIT_PS
+    load_limit: float | None = None
+
+
+def _judged(loads: np.ndarray, limit: float | None) -> np.ndarray:
+    """Load intervals that lie wholly at or below a limit."""
+    if limit is None:
+        return np.ones(loads.size - 1, dtype=bool)
+    return loads[1:] <= limit * (1.0 + 1e-9)
+
+
 def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray],
                   simulated: list[np.ndarray], pct: float = SPLIT_PCT, ps: float = SPLIT_PS,
-                  cap: int = AXIS_CAP) -> tuple[list[float], list[float]]:
+                  cap: int = AXIS_CAP, per_round: int | None = None, rules: list[Rule] | None = None,
+                  load_limit: float | None = None, extra_cap: int = 0) -> tuple[list[float], list[float]]:
     """New slew and load points for every cell whose centre misses.
 
     Each missing cell is split along the axis whose estimated midpoint error
-    is larger. When an axis would pass the cap, the intervals with the
-    largest misses are split first.
+    is larger. When an axis would pass the cap, or per_round limits the new
+    points of an axis, the intervals with the largest misses are split first.
+    With a load_limit, loads above it are counted against extra_cap and the
+    rest against cap.
     """
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
+    rules = rules or [Rule(pct, ps)] * len(tables)
+    base = _judged(loads, load_limit)
+
+    def load_room(interval: int) -> int:
+        if load_limit is None:
+            return cap - loads.size
+        if base[interval]:
+            return cap - int(np.count_nonzero(loads <= load_limit * (1.0 + 1e-9)))
+        return extra_cap - int(np.count_nonzero(loads > load_limit * (1.0 + 1e-9)))
+
     slew_votes: dict[int, float] = {}
     load_votes: dict[int, float] = {}
-    for table, centre in zip(tables, simulated):
-        ratio = np.abs(center_errors(table, centre)) / allowed_error(centre, pct, ps)
+    for table, centre, rule in zip(tables, simulated, rules):
+        ratio = np.abs(center_errors(table, centre)) / allowed_error(centre, rule.pct, rule.ps)
+        ratio[:, ~_judged(loads, rule.load_limit)] = 0.0
         for i, j in zip(*np.nonzero(ratio > 1.0)):
             slew_error, load_error = axis_errors(slews, loads, table, int(i), int(j))
             split_slew = slew_error > load_error if slew_error != load_error else slews.size <= loads.size
-            if split_slew and slews.size >= cap and loads.size < cap:
+            slews_full = slews.size >= cap
+            loads_full = load_room(int(j)) <= 0
+            if split_slew and slews_full and not loads_full:
                 split_slew = False
-            elif not split_slew and loads.size >= cap and slews.size < cap:
+            elif not split_slew and loads_full and not slews_full:
                 split_slew = True
             votes, key = (slew_votes, int(i)) if split_slew else (load_votes, int(j))
             votes[key] = max(votes.get(key, 0.0), float(ratio[i, j]))
 
-    def pick(axis: np.ndarray, votes: dict[int, float]) -> list[float]:
-        room = max(cap - axis.size, 0)
-        ranked = sorted(votes, key=lambda key: (-votes[key], key))[:room]
-        return [0.5 * (axis[k] + axis[k + 1]) for k in sorted(ranked)]
+    def ranked(votes: dict[int, float], keys: list[int], room: int) -> list[int]:
+        space = max(room, 0) if per_round is None else min(max(room, 0), per_round)
+        return sorted(keys, key=lambda key: (-votes[key], key))[:space]
 
-    return pick(slews, slew_votes), pick(loads, load_votes)
+    chosen_slews = ranked(slew_votes, list(slew_votes), cap - slews.size)
+    chosen_loads = []
+    for in_base in (True, False):
+        keys = [key for key in load_votes if bool(base[key]) == in_base]
+        if keys:
+            chosen_loads += ranked(load_votes, keys, load_room(keys[0]))
+    return ([0.5 * (slews[k] + slews[k + 1]) for k in sorted(chosen_slews)],
+            [0.5 * (loads[k] + loads[k + 1]) for k in sorted(chosen_loads)])
 
 
 # ---------------------------------------------------------------------------
@@ -139,26 +181,55 @@ def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray]
 
 
 @dataclass
-class Refinement:
-    slews: np.ndarray
-    loads: np.ndarray
-    tables: dict[str, np.ndarray]
-    rounds: int
-    worst: float
+class Worst:
+    ratio: float
     table: str
     cell: tuple[int, int]
     error: float
     value: float
 
 
+@dataclass
+class Refinement:
+    slews: np.ndarray
+    loads: np.ndarray
+    tables: dict[str, np.ndarray]
+    middle: dict[str, np.ndarray]
+    rounds: int
+
+    def worst(self, names=None, pct: float = BOUND_PCT, ps: float = BOUND_PS,
+              load_limit: float | None = None) -> Worst:
+        """Greatest centre error among the named tables, as a share of the bound.
+
+        With a load_limit, only the cells at or below it are judged.
+        """
+        names = list(self.tables) if names is None else list(names)
+        if not names:
+            raise ValueError("no table to judge")
+        judged = _judged(self.loads, load_limit)
+        found = Worst(-1.0, "", (0, 0), 0.0, 0.0)
+        for name in names:
+            table, middle = self.tables[name], self.middle[name]
+            ratio = np.abs(center_errors(table, middle)) / allowed_error(middle, pct, ps)
+            ratio[:, ~judged] = -1.0
+            i, j = (int(index) for index in np.unravel_index(int(np.argmax(ratio)), ratio.shape))
+            ratio = float(ratio[i, j])
+            if ratio > found.ratio:
+                error = float(center_errors(self.tables[name], self.middle[name])[i, j])
+                found = Worst(ratio, name, (i, j), error, float(self.middle[name][i, j]))
+        return found
+
+
 def refine(slews: np.ndarray, loads: np.ndarray,
            simulate: Callable[[np.ndarray, np.ndarray], dict[str, np.ndarray]],
            pct: float = SPLIT_PCT, ps: float = SPLIT_PS, cap: int = AXIS_CAP,
-           bound_pct: float = BOUND_PCT, bound_ps: float = BOUND_PS) -> Refinement:
+           per_round: int | None = PER_ROUND, rules: Callable[[str], Rule] | None = None,
+           load_limit: float | None = None, extra_cap: int = 0) -> Refinement:
     """Split the grid until every cell centre meets the split limit or the cap.
 
-    simulate(slews, loads) returns the written tables at every pair of its
-    axes. The worst centre is then judged against the full bound.
+    simulate(slews, loads) returns every judged table at every pair of its
+    axes. The result keeps the centre values, so that the worst centre can
+    be judged against the full bound.
     """
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
@@ -167,19 +238,12 @@ def refine(slews: np.ndarray, loads: np.ndarray,
         tables = simulate(slews, loads)
         middle = simulate(centers(slews), centers(loads))
         names = list(tables)
-        new_slews, new_loads = choose_splits(slews, loads, [tables[name] for name in names],
-                                             [middle[name] for name in names], pct, ps, cap)
+        new_slews, new_loads = choose_splits(
+            slews, loads, [tables[name] for name in names], [middle[name] for name in names], pct, ps,
+            cap, per_round, None if rules is None else [rules(name) for name in names], load_limit,
+            extra_cap)
         if not new_slews and not new_loads:
-            break
+            return Refinement(slews, loads, tables, middle, rounds)
         slews = merge_axis(slews, new_slews)
         loads = merge_axis(loads, new_loads)
         rounds += 1
-
-    worst = Refinement(slews, loads, tables, rounds, -1.0, "", (0, 0), 0.0, 0.0)
-    for name in names:
-        ratio, (i, j) = worst_ratio(tables[name], middle[name], bound_pct, bound_ps)
-        if ratio > worst.worst:
-            worst.worst, worst.table, worst.cell = ratio, name, (i, j)
-            worst.error = float(center_errors(tables[name], middle[name])[i, j])
-            worst.value = float(middle[name][i, j])
-    return worst

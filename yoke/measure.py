@@ -12,7 +12,10 @@ import numpy as np
 from .errors import YokeError
 
 # Raised whenever a change alters what a measured number means
-MEASURE_VERSION = 1
+MEASURE_VERSION = 3
+
+# What a ladder time is, as the threshold model records it
+CROSSING = "settled"
 
 # Shares of the output swing from the starting rail
 LADDER = np.array(
@@ -57,28 +60,47 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
 # ---------------------------------------------------------------------------
 
 
-def crossing(time: np.ndarray, voltage: np.ndarray, level: float, rising: bool,
-             start: float = -np.inf, stop: float = np.inf) -> float:
-    """First crossing of level in the edge's direction within [start, stop].
-
-    The crossing is placed by linear interpolation between time points.
-    A missing crossing raises MeasureError.
-    """
+def _window(time: np.ndarray, voltage: np.ndarray, start: float, stop: float):
     window = (time >= start) & (time <= stop)
     indices = np.nonzero(window)[0]
     if indices.size < 2:
         raise MeasureError(f"no time points between {start:.4g} s and {stop:.4g} s")
-    t = time[indices]
-    v = voltage[indices]
-    if rising:
-        hits = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        hits = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    if hits.size == 0:
-        sense = "rising" if rising else "falling"
-        raise MeasureError(f"no {sense} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s")
-    k = hits[0]
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+    return time[indices], voltage[indices]
+
+
+def settled_crossings(time: np.ndarray, voltage: np.ndarray, levels: np.ndarray, rising: bool,
+                      start: float = -np.inf, stop: float = np.inf) -> np.ndarray:
+    """Time at which each level is crossed for good, in the edge's direction.
+
+    The crossing taken is the last one within [start, stop], after which
+    the waveform stays past the level, so a glitch that touches a level
+    before the edge is not taken for the edge. It is placed by linear
+    interpolation between time points. A level never reached, or left
+    again before stop, raises MeasureError.
+    """
+    t, v = _window(time, voltage, start, stop)
+    levels = np.atleast_1d(np.asarray(levels, dtype=float))
+    short = v[None, :] < levels[:, None] if rising else v[None, :] > levels[:, None]
+    sense = "rising" if rising else "falling"
+
+    never = ~short.any(axis=1)
+    if never.any():
+        level = levels[int(np.argmax(never))]
+        raise MeasureError(f"no {sense} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s, "
+                           "where the waveform starts past it")
+    last = v.size - 1 - np.argmax(short[:, ::-1], axis=1)
+    unsettled = last == v.size - 1
+    if unsettled.any():
+        level = levels[int(np.argmax(unsettled))]
+        raise MeasureError(f"no {sense} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s "
+                           "after which the waveform stays past it")
+    return t[last] + (levels - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])
+
+
+def crossing(time: np.ndarray, voltage: np.ndarray, level: float, rising: bool,
+             start: float = -np.inf, stop: float = np.inf) -> float:
+    """Settled crossing of one level; see settled_crossings."""
+    return float(settled_crossings(time, voltage, np.array([level]), rising, start, stop)[0])
 
 
 def ladder_levels(vdd: float, rising: bool, ladder: np.ndarray = LADDER) -> np.ndarray:
@@ -88,31 +110,13 @@ def ladder_levels(vdd: float, rising: bool, ladder: np.ndarray = LADDER) -> np.n
 def ladder_times(time: np.ndarray, voltage: np.ndarray, vdd: float, rising: bool,
                  reference: float, start: float, stop: float,
                  ladder: np.ndarray = LADDER) -> np.ndarray:
-    """Crossing times of every ladder threshold, from the reference time.
+    """Settled crossing times of every ladder threshold, from the reference time.
 
     Times may be negative where the output moves before the input's
     threshold crossing.
     """
     levels = ladder_levels(vdd, rising, ladder)
-    window = (time >= start) & (time <= stop)
-    indices = np.nonzero(window)[0]
-    if indices.size < 2:
-        raise MeasureError(f"no time points between {start:.4g} s and {stop:.4g} s")
-    t = time[indices]
-    v = voltage[indices]
-
-    # every level at once, first crossing of each in the edge's direction
-    before, after = v[None, :-1], v[None, 1:]
-    column = levels[:, None]
-    hits = (before < column) & (after >= column) if rising else (before > column) & (after <= column)
-    found = hits.any(axis=1)
-    if not found.all():
-        level = levels[int(np.argmin(found))]
-        sense = "rising" if rising else "falling"
-        raise MeasureError(f"no {sense} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s")
-    k = hits.argmax(axis=1)
-    times = t[k] + (levels - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-    return times - reference
+    return settled_crossings(time, voltage, levels, rising, start, stop) - reference
 
 
 def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:

@@ -186,6 +186,7 @@ class ThresholdTable:
     slews: np.ndarray
     loads: np.ndarray
     times: np.ndarray
+    left_out: str | None = None
 
 
 @dataclass
@@ -194,4 +195,5 @@ class ThresholdModel:
     corner: Corner
     ladder: np.ndarray
     tables: list[ThresholdTable] = field(default_factory=list)
-    format_version: int = 1
+    format_version: int = 2
+    crossing: str = "settled"

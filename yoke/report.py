@@ -69,13 +69,17 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
     # refinement
     lines += ["## 3 Refinement", "",
               "The table below gives each arc's final grid and its worst error between grid "
-              "points, as a share of the bound of 5% or 2 ps.", ""]
-    lines.append("| Cell | Arc | Slews | Loads | Rounds | Worst share of bound | Where |")
-    lines.append("|---|---|---|---|---|---|---|")
+              "points, as a share of the bound of 5% or 2 ps, for the Liberty tables (loads up "
+              "to max_capacitance) and for every ladder time of every side state (every load "
+              "of the threshold model).", ""]
+    lines.append("| Cell | Arc | Slews | Loads | Model loads | Rounds | Liberty share | Where "
+                 "| Ladder share | Where |")
+    lines.append("|---|---|---|---|---|---|---|---|---|---|")
     for result in results:
         for item in result.stats.get("refinement", []):
             lines.append(f"| {result.cell} | {item['arc']} | {item['slews']} | {item['loads']} "
-                         f"| {item['rounds']} | {item['worst_ratio']:.2f} | {item['where']} |")
+                         f"| {item['model_loads']} | {item['rounds']} | {item['worst_ratio']:.2f} | {item['where']} "
+                         f"| {item['ladder_ratio']:.2f} | {item['ladder_where']} |")
     lines.append("")
 
     # left out

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..cells import CellSpec
 from ..char import LEAD_TIME
-from ..deck import State, node_name, source_name
+from ..deck import State, cell_fields, node_name, source_name
 from ..errors import YokeError
 from ..model import Conventions, Corner
 from ..ngspice import MeasureFailure, run_measure, template
@@ -80,15 +80,8 @@ def _edge_deck(cell: CellSpec, corner: Corner, conventions: Conventions, models:
     step = min(max(STEP_SHARE * ramp, MIN_STEP), MAX_STEP)
 
     return template("meas.sp").substitute(
-        cell=cell.name,
-        corner=corner.name,
-        models=models,
-        process=corner.process,
-        netlist=cell.netlist_text.strip(),
-        temp=f"{corner.temp:g}",
-        vdd=f"{vdd:g}",
+        **cell_fields(cell, corner, models),
         sources="\n".join(sources),
-        ports=" ".join(node_name(pin) for pin in cell.ports),
         output=node_name(state.pin),
         load=f"{load:.6e}",
         step=f"{step:.4e}",
@@ -114,7 +107,7 @@ def deck_text(cell: CellSpec, corner: Corner, conventions: Conventions, models: 
 
     measure = (f".meas tran crossing TRIG v({node_name(state.related_pin)}) VAL={input_level:.6g} "
                f"{'RISE' if input_rising else 'FALL'}=1 TARG v({node_name(state.pin)}) "
-               f"VAL={output_level:.6g} {edge.upper()}=1")
+               f"VAL={output_level:.6g} {edge.upper()}=LAST")
     return _edge_deck(cell, corner, conventions, models, state, slew, load, input_rising, [measure])
 
 
@@ -142,8 +135,8 @@ def transition_deck_text(cell: CellSpec, corner: Corner, conventions: Convention
         levels = (conventions.slew_upper_fall * vdd, conventions.slew_lower_fall * vdd)
     sense = edge.upper()
     output = node_name(state.pin)
-    measure = (f".meas tran transition TRIG v({output}) VAL={levels[0]:.6g} {sense}=1 "
-               f"TARG v({output}) VAL={levels[1]:.6g} {sense}=1")
+    measure = (f".meas tran transition TRIG v({output}) VAL={levels[0]:.6g} {sense}=LAST "
+               f"TARG v({output}) VAL={levels[1]:.6g} {sense}=LAST")
     return _edge_deck(cell, corner, conventions, models, state, slew, load,
                       first_output == edge, [measure])
 
@@ -187,3 +180,29 @@ def retransition(cell: CellSpec, corner: Corner, conventions: Conventions, model
     deck = transition_deck_text(cell, corner, conventions, models, state, slew, load, edge)
     label = _label(cell, state, slew, load, f"{edge} transition")
     return _measure(deck, folder, "transition", label)
+
+
+def replay(cell: str, corner: Corner, folder: Path, values: list[float], level: float,
+           rising: bool) -> float:
+    """Last crossing of a level by a played-back PWL waveform, by .meas.
+
+    values holds time and voltage pairs as the playback check alters them
+    into its model source.
+    """
+    if len(values) < 4 or len(values) % 2:
+        raise RemeasureError(f"{cell}: a PWL waveform needs time and value pairs, got {len(values)} numbers")
+    times = values[0::2]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise RemeasureError(f"{cell}: the PWL waveform's times do not increase")
+    stop = times[-1]
+    deck = template("replay.sp").substitute(
+        cell=cell,
+        corner=corner.name,
+        values=" ".join(f"{value:.9e}" for value in values),
+        step=f"{min(stop / 1000.0, 1e-12):.4e}",
+        stop=f"{stop:.9e}",
+        level=f"{level:.9g}",
+        sense="RISE" if rising else "FALL",
+    )
+    return _measure(deck, folder, "crossing", f"{cell} played waveform {'rising' if rising else 'falling'} "
+                    f"through {level:.4g} V")

@@ -1,0 +1,392 @@
+# ---------------------------------------------------------------------------
+# playback.py
+# Threshold model played back against the transistor cell
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import math
+import multiprocessing
+import signal
+import sys
+import zlib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit, leftout, ngspice
+from ..cells import CellError, derive_arcs, load_cells
+from ..char import (EARLY_SHARE, MIN_SPACING, WINDOW_GROWTH, WINDOW_RETRIES, Characteriser, Estimate,
+                    Timing, onsets)
+from ..deck import State, node_name, states_of
+from ..errors import YokeError
+from ..grid import centers
+from ..jobs import available_cores, die_with_parent
+from ..measure import LADDER, MeasureError
+from ..model import Corner, ThresholdModel, ThresholdTable
+from ..mvtm import crossing_times, read_model, threshold_voltages
+from ..ngspice import SimulationError
+
+BOUND_PCT  = 5.0
+BOUND_PS   = 2e-12
+POINTS     = 20
+SEED       = 7
+KEEP_OFF   = 0.005
+DRAW_TRIES = 1000
+
+# Cases seen at grid points, where no interpolation is involved
+NAMED = (
+    ("sky130_fd_sc_hd__xor2_1", "A->X [B=0]", 23.05e-12, 0.889e-15,
+     "output dips to about 5% of the swing before the edge"),
+    ("sky130_fd_sc_hd__a22oi_1", "B1->Y [A1=0,A2=0,B2=1]", 650.7e-12, 1.764e-12,
+     "slow start of a heavy load, where the 1% time came early"),
+    ("sky130_fd_sc_hd__inv_1", "A->Y", 190e-12, 0.5e-15,
+     "99% time not monotone in slew"),
+)
+
+
+class PlaybackError(YokeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Item:
+    """Worst ladder time of one output edge at one point."""
+
+    cell: str
+    state: str
+    edge: str
+    slew: float
+    load: float
+    ratio: float
+    share: float
+    model: float
+    ngspice: float
+    case: str = ""
+
+    @property
+    def key(self) -> tuple[str, str]:
+        return leftout.state_key(self.state), self.edge
+
+    def describe(self) -> str:
+        where = f"at {self.slew * 1e12:.2f} ps, {self.load * 1e15:.3f} fF" + \
+            (f" ({self.case})" if self.case else "")
+        if math.isnan(self.model):
+            return f"{self.ratio:.2f} of the bound at {self.share:.0%}, model waveform unusable, {where}"
+        return (f"{self.ratio:.2f} of the bound at {self.share:.0%} (model {self.model * 1e12:.2f} ps, "
+                f"ngspice {self.ngspice * 1e12:.2f} ps) {where}")
+
+
+@dataclass
+class CellReport:
+    cell: str
+    items: list[Item] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+    transients: int = 0
+
+
+# ---------------------------------------------------------------------------
+# Unseen points
+# ---------------------------------------------------------------------------
+
+
+def seed_of(cell: str, state: str) -> int:
+    return SEED * 2**32 + zlib.crc32(f"{cell}|{state}".encode())
+
+
+def _off_grid(low: float, high: float, forbidden: np.ndarray, rng: np.random.Generator) -> float:
+    for _ in range(DRAW_TRIES):
+        value = float(np.exp(rng.uniform(np.log(low), np.log(high))))
+        if np.min(np.abs(value / forbidden - 1.0)) > KEEP_OFF:
+            return value
+    raise PlaybackError(f"no value between {low:.4g} and {high:.4g} keeps {KEEP_OFF:.1%} "
+                        f"off the grid and its midpoints in {DRAW_TRIES} draws")
+
+
+def draw(slews: np.ndarray, loads: np.ndarray, count: int, seed: int) -> list[tuple[float, float]]:
+    """Log-uniform points off every grid value and midpoint of both axes.
+
+    The first point lies in the last slew interval and the second in the
+    last load interval.
+    """
+    if count < 2:
+        raise PlaybackError(f"{count} points cannot cover the last interval of both axes")
+    rng = np.random.default_rng(seed)
+    off_slews = np.concatenate([slews, centers(slews)])
+    off_loads = np.concatenate([loads, centers(loads)])
+    points = []
+    for number in range(count):
+        slew_range = (slews[-2], slews[-1]) if number == 0 else (slews[0], slews[-1])
+        load_range = (loads[-2], loads[-1]) if number == 1 else (loads[0], loads[-1])
+        points.append((_off_grid(*slew_range, off_slews, rng), _off_grid(*load_range, off_loads, rng)))
+    return points
+
+
+def nearest_grid_point(slews: np.ndarray, loads: np.ndarray, slew: float, load: float) -> tuple[float, float]:
+    i = int(np.argmin(np.abs(np.log(slews / slew))))
+    j = int(np.argmin(np.abs(np.log(loads / load))))
+    return float(slews[i]), float(loads[j])
+
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+
+def allowed(ngspice_times: np.ndarray) -> np.ndarray:
+    return np.maximum(np.abs(ngspice_times) * BOUND_PCT / 100.0, BOUND_PS)
+
+
+def worst_ladder_time(model_times: np.ndarray, ngspice_times: np.ndarray) -> tuple[float, int]:
+    """Greatest error as a share of the bound, and its ladder index."""
+    ratio = np.abs(np.asarray(model_times) - np.asarray(ngspice_times)) / allowed(ngspice_times)
+    index = int(np.argmax(ratio))
+    return float(ratio[index]), index
+
+
+def worst_item(items: list[Item]) -> Item:
+    if not items:
+        raise PlaybackError("no item to judge")
+    return max(items, key=lambda item: item.ratio)
+
+
+def model_pwl(model: ThresholdModel, first: np.ndarray, second: np.ndarray, edges: tuple[str, str],
+              timing: Timing) -> list[float] | None:
+    """Time and value pairs of both modelled edges, or None where time runs back."""
+    vdd = model.corner.vdd
+    start = 0.0 if edges[0] == "rise" else vdd
+    end = vdd - start
+    points = [(0.0, start)]
+    for times, edge, reference, rail in ((first, edges[0], timing.rise_reference, end),
+                                         (second, edges[1], timing.fall_reference, start)):
+        absolute = reference + np.asarray(times)
+        levels = threshold_voltages(model, edge)
+        points += list(zip(absolute, levels))
+        hold = max(absolute[-1] - absolute[-2], MIN_SPACING)
+        points.append((absolute[-1] + hold, rail))
+    stamps = np.array([time for time, _ in points])
+    if np.any(np.diff(stamps) <= 0.0):
+        return None
+    return [value for pair in points for value in pair]
+
+
+def estimate_from_model(first: np.ndarray, second: np.ndarray, ramp: float) -> Estimate:
+    """Window and steps of a playback transient, from the modelled times."""
+    low, high = _position(0.2), _position(0.8)
+    half = 0.5 * ramp
+    times = np.concatenate([first, second])
+    transition = max(first[high] - first[low], second[high] - second[low], 0.5e-12)
+    tail = max(float(times.max()) + half - ramp, 0.0)
+    window = max(2.0 * tail, 4.0 * transition, 30e-12)
+    start, onset, last = onsets(first, second, half, half)
+    return Estimate(window, float(transition), 0.5 * start, last, EARLY_SHARE * onset)
+
+
+def _position(share: float) -> int:
+    return int(np.argmin(np.abs(LADDER - share)))
+
+
+# ---------------------------------------------------------------------------
+# One cell
+# ---------------------------------------------------------------------------
+
+
+def _state_groups(model: ThresholdModel, cell) -> list[tuple[State, dict[str, ThresholdTable]]]:
+    states = {(state.related_pin, state.pin, state.side): state
+              for arc in derive_arcs(cell) for state in states_of(arc)}
+    groups: dict[tuple, dict[str, ThresholdTable]] = {}
+    for table in model.tables:
+        key = (table.related_pin, table.pin, tuple(sorted(table.side_state.items())))
+        if key not in states:
+            raise PlaybackError(f"{model.cell}: the model holds {table.related_pin}->{table.pin} "
+                                f"with side state {table.side_state}, which the cell's function has not")
+        groups.setdefault(key, {})[table.input_edge] = table
+    return [(states[key], tables) for key, tables in groups.items()]
+
+
+def _play(player: Characteriser, model: ThresholdModel, state: State, tables: dict[str, ThresholdTable],
+          slew: float, load: float, case: str) -> list[Item]:
+    edges = state.output_edges()
+    first = crossing_times(tables["rise"], slew, load) if "rise" in tables else None
+    second = crossing_times(tables["fall"], slew, load) if "fall" in tables else None
+    if first is None or second is None:
+        raise PlaybackError(f"{model.cell} {state.label}: the model lacks the table of one input edge")
+    estimate = estimate_from_model(first, second, slew / player.conventions.slew_span)
+
+    output = f"v({node_name(state.pin)})"
+    for attempt in range(WINDOW_RETRIES + 1):
+        timing = player.timing(slew, estimate)
+        values = model_pwl(model, first, second, edges, timing)
+        if values is None:
+            return [Item(model.cell, state.label, edge, slew, load, math.inf, float(LADDER[0]),
+                         math.nan, math.nan, case) for edge in edges]
+        alter = "alter @vmodel[pwl] = [ " + " ".join(f"{value:.9e}" for value in values) + " ]"
+        vectors = player.simulate(state, load, timing, [output, "v(nmodel)"], [alter])
+        try:
+            measured = player.edge_times(state, timing, vectors["time"], vectors[output])
+            break
+        except MeasureError as error:
+            failure = error
+            estimate = dataclasses.replace(estimate, window=estimate.window * WINDOW_GROWTH)
+    else:
+        raise PlaybackError(f"{model.cell} {state.label} at {slew * 1e12:.2f} ps, {load * 1e15:.3f} fF: "
+                            f"{failure} after {WINDOW_RETRIES} longer windows")
+
+    try:
+        played = player.edge_times(state, timing, vectors["time"], vectors["v(nmodel)"])
+    except MeasureError:
+        return [Item(model.cell, state.label, edge, slew, load, math.inf, float(LADDER[0]),
+                     math.nan, math.nan, case) for edge in edges]
+
+    items = []
+    for edge, model_times, ngspice_times in zip(edges, played, measured):
+        ratio, index = worst_ladder_time(model_times, ngspice_times)
+        items.append(Item(model.cell, state.label, edge, slew, load, ratio, float(LADDER[index]),
+                          float(model_times[index]), float(ngspice_times[index]), case))
+    return items
+
+
+def play_cell(name: str, setting: dict) -> CellReport:
+    report = CellReport(name)
+    player = None
+    try:
+        cell = load_cells(setting["cells"], [name])[0]
+        model = read_model(setting["build"] / f"{cell.name}.mvtm.json")
+        if model.corner != setting["corner"]:
+            raise PlaybackError(f"{cell.name}: the model is of corner {model.corner.name}, "
+                                f"not {setting['corner'].name}")
+        player = Characteriser(cell, setting["corner"], setting["conventions"], setting["models"],
+                               setting["work"] / cell.name, None, setting["simulator"], setting["stamp"],
+                               deck="playback.sp")
+        for state, tables in _state_groups(model, cell):
+            if setting["arc"] and not state.label.startswith(setting["arc"]):
+                continue
+            any_table = next(iter(tables.values()))
+            points = [(slew, load, "") for slew, load in
+                      draw(any_table.slews, any_table.loads, setting["points"], seed_of(cell.name, state.label))]
+            for named_cell, named_state, slew, load, why in NAMED:
+                if named_cell == cell.name and named_state == state.label:
+                    points.append((*nearest_grid_point(any_table.slews, any_table.loads, slew, load), why))
+            try:
+                for slew, load, case in points:
+                    report.items += _play(player, model, state, tables, slew, load, case)
+            except PlaybackError as error:
+                text = str(error)
+                report.failures.append(text if text.startswith(cell.name) else f"{cell.name} {state.label}: {text}")
+    except (YokeError, ValueError) as error:
+        text = str(error)
+        report.failures.append(text if text.startswith(name) else f"{name}: {text}")
+    finally:
+        if player is not None:
+            report.transients = player.transients
+            player.close()
+    return report
+
+
+# ---------------------------------------------------------------------------
+# Verdict
+# ---------------------------------------------------------------------------
+
+
+def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tuple[list[str], int]:
+    """Lines to print and the exit status; a miss fails unless it is listed."""
+    lines = []
+    status = 0
+    points = 0
+    misses = 0
+    excused = 0
+    for report in reports:
+        for failure in report.failures:
+            lines.append(f"playback: {failure}")
+            status = 1
+        groups: dict[tuple[str, str], list[Item]] = {}
+        for item in report.items:
+            groups.setdefault((item.state, item.edge), []).append(item)
+        points += len(report.items)
+        for (state, edge), items in groups.items():
+            worst = worst_item(items)
+            failing = [item for item in items if item.ratio > 1.0]
+            if not failing:
+                lines.append(f"playback: {report.cell} {state} {edge}: worst {worst.describe()}, "
+                             f"{len(items)} points")
+                continue
+            misses += len(failing)
+            if (report.cell, *worst.key) in listed:
+                excused += len(failing)
+                lines.append(f"playback: {report.cell} {state} {edge} misses, listed in left_out: "
+                             f"{len(failing)} of {len(items)} points, worst {worst.describe()}")
+            else:
+                status = 1
+                lines.append(f"playback: {report.cell} {state} {edge} misses: {len(failing)} of "
+                             f"{len(items)} points, worst {worst.describe()}")
+    lines.append(f"playback: {points} edges at {points // 2} points, {misses} missed the bound of "
+                 f"{BOUND_PCT:g}% or {BOUND_PS * 1e12:g} ps, {excused} of them listed in left_out")
+    return lines, status
+
+
+def _start_worker() -> None:
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    die_with_parent(signal.SIGTERM)
+    signal.signal(signal.SIGTERM, lambda number, frame: (ngspice.stop_all(), sys.exit(128 + number)))
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m yoke.checks.playback",
+                                     description="Play the threshold model back in ngspice")
+    parser.add_argument("build", type=Path, help="corner folder, such as build/tt_025C_1v80")
+    parser.add_argument("--cells", type=Path, required=True, help="folder with cells.toml and netlists")
+    parser.add_argument("--cell", action="append", default=[], help="only this cell (repeatable)")
+    parser.add_argument("--arc", default="", help="only side states whose label starts so, such as A->Y")
+    parser.add_argument("--points", type=int, default=POINTS, help="unseen points per side state")
+    parser.add_argument("--left-out", type=Path, default=Path("signoff/left_out"))
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--work", type=Path, default=Path("build/playback"))
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    arguments = parser.parse_args(argv)
+
+    try:
+        corner = _corner_of(arguments.build)
+        entries = leftout.read(arguments.left_out)
+        stray = leftout.unmatched(entries, leftout.pending_keys(arguments.pending))
+        if stray:
+            raise PlaybackError(f"{stray[0].key} is listed in {arguments.left_out} without its row "
+                                f"left_out:{stray[0].key} in {arguments.pending}")
+        root = kit.pdk_root()
+        cells = load_cells(arguments.cells, arguments.cell or None)
+        setting = {
+            "cells": arguments.cells, "build": arguments.build, "corner": corner,
+            "conventions": kit.read_conventions(corner.process, root), "models": kit.model_library(root),
+            "simulator": ngspice.version(), "stamp": kit.kit_stamp(root), "work": arguments.work,
+            "points": arguments.points, "arc": arguments.arc,
+        }
+    except (YokeError, ValueError) as error:
+        print(f"playback: {error}", file=sys.stderr)
+        return 2
+
+    names = [cell.name for cell in cells]
+    workers = max(1, min(arguments.jobs or available_cores(), len(names)))
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start_worker) as pool:
+        reports = list(pool.map(play_cell, names, [setting] * len(names)))
+
+    listed = {(entry.cell, entry.state, entry.edge) for entry in entries
+              if entry.check == "playback" and entry.corner == corner.name}
+    lines, status = verdict(reports, listed)
+    print("\n".join(lines))
+    print(f"playback: {sum(report.transients for report in reports)} transients")
+    return status
+
+
+def _corner_of(folder: Path) -> Corner:
+    models = sorted(Path(folder).glob("*.mvtm.json"))
+    if not models:
+        raise PlaybackError(f"{folder} holds no threshold model (*.mvtm.json)")
+    return read_model(models[0]).corner
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,15 +12,17 @@ and the tests with
 
     python3 -m pip install -e ".[test]" && python3 -m pytest -q
 
-`bash .ci/run` runs the tests, characterises the seven cells afresh, runs the readers check and sign-off, prints the error medians per arc class, and prints the pending list.
+`bash .ci/run` runs the tests, characterises the seven cells afresh, runs the readers and playback checks and sign-off, prints the error medians per arc class, and prints the pending list.
 
 ## 2 Characterisation
 
 `yoke char` runs one deck per cell and corner in one live ngspice process, so the device models are loaded once per cell or arc job. The deck is made from yoke/decks/char.sp by plain substitution, with the cell's netlist text pasted in. Arcs, side states, slews and loads are selected with `alter`, and each transient applies a rising and a falling input edge.
 
-The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% in steps of 5%, 95, 98 and 99% of the swing). The NLDM tables are read at the library's 50%, 20% and 80% points of the same crossings, so the Liberty file and the threshold model cannot disagree. An input slew is the 20 to 80% time of a straight ramp.
+The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% in steps of 5%, 95, 98 and 99% of the swing). A crossing time is the last crossing of the threshold in the edge's direction, after which the output stays past it, so a glitch before the edge (xor2_1's output touches 5% of the swing before it switches) is not taken for the edge. The threshold model records this definition as `"crossing": "settled"`. The NLDM tables are read at the library's 50%, 20% and 80% points of the same crossings, so the Liberty file and the threshold model cannot disagree. An input slew is the 20 to 80% time of a straight ramp.
 
-The base grid has 7 slews from 10 ps to the header's default_max_transition and 10 loads from 0.5 fF to max_capacitance, which is found by simulation as the load where the slowest output transition reaches default_max_transition. Every cell midpoint is simulated, and an interval is split where bilinear interpolation misses by more than 2.5% or 1 ps, up to 20 points per axis. An arc that still misses 5% or 2 ps at a midpoint is left out and reported. The threshold model carries 8 more loads, up to 32 times max_capacitance.
+The maximum time step is 2% of the expected output transition. Over the output's slow start after each input edge, from half the expected 1% time to twice the expected 1% to 5% time past it, time points are also forced a tenth of the 1% to 5% time apart (50 points at most), through a PWL source in the deck that drives nothing. The expectations come from the nearest point already run in the session. Without them the 1% time of a22oi_1 B1 at 650.7 ps and 1.764 pF came out at 327.6 ps, where a transient of the same deck with a 5 ps step gives 404.0 ps. A test holds every ladder time of each cell, at a heavy, a light and two slow points, to within a quarter of the bound of a second run with a quarter of every step.
+
+The base grid has 7 slews from 10 ps to the header's default_max_transition and 10 loads from 0.5 fF to max_capacitance, which is found by simulation as the load where the slowest output transition reaches default_max_transition. Every cell midpoint is simulated, and an interval is split where bilinear interpolation of the four Liberty tables misses by more than 2.5% or 1 ps, up to 20 points per axis. The threshold model carries 8 more loads, up to 32 times max_capacitance, and the same refinement judges every ladder time of every side state and edge over all its loads, splitting where a ladder time misses by more than 3.75% or 1.5 ps (three quarters of the bound that the playback check holds at unseen points), with up to 16 loads above max_capacitance. Each round splits at most two intervals per axis and region, those with the largest misses first, so that the points under the caps go where the misses are worst. An arc whose Liberty tables still miss 5% or 2 ps at a midpoint is left out and reported.
 
 The options of `yoke char` are given in the table below.
 
@@ -33,6 +35,7 @@ The options of `yoke char` are given in the table below.
 | `-j` | worker processes (default: the cores that the process may use) |
 | `--keep-going` | write what succeeded after a failed run, and list what was left out |
 | `--no-cache` | simulate every point afresh |
+| `--left-out` | committed list of side states and edges left out (default: signoff/left_out beside the cells folder, if present) |
 
 A job is a whole cell, or one arc of a cell with all its side states. Each job has its own run folder and ngspice session. A cell is split into arc jobs while workers outnumber jobs, and also while its expected cost (side states times transistors) is more than an even share of all the work, the cell with the most side states first. On two workers no cell is split, so no model load is paid twice. The first arc job of a split cell searches max_capacitance, and the other arc jobs of that cell wait for it. A line is printed as each job ends.
 
@@ -56,6 +59,18 @@ The files of one corner are written as the table below shows.
 
 Liberty samples of the seven cells at tt_025C_1v80 are committed in doc/samples/, and sign-off holds them equal to the ones CI rebuilds.
 
+The threshold model is checked by playback in ngspice, `python3 -m yoke.checks.playback build/tt_025C_1v80 --cells cells/`. For each side state it draws 20 unseen points (fixed seeds, log-uniform over the model's axes with its extra loads, at least 0.5% off every grid value and midpoint, one in the last interval of each axis) and adds the named cases below at their grid points. At each point the model's 23 interpolated ladder times of both edges are played back as a PWL source in the same deck as the transistor cell, driven by the same input into the same load, and every ladder time of the two nodes must agree within 5% or 2 ps. It prints each side state's and edge's worst item and fails on any miss that signoff/left_out does not list.
+
+The named cases are given in the table below.
+
+| Cell | Side state | Grid point nearest | Case |
+|---|---|---|---|
+| xor2_1 | A->X [B=0] | 23.05 ps, 0.889 fF | output dips to about 5% of the swing before the edge |
+| a22oi_1 | B1->Y [A1=0,A2=0,B2=1] | 650.7 ps, 1.764 pF | slow start of a heavy load |
+| inv_1 | A->Y | 190 ps, 0.5 fF | 99% time not monotone in slew |
+
+signoff/left_out lists every side state and edge left out by a committed decision, with its measured error, and each row has a row `left_out:KEY` in signoff/pending. `yoke char` marks a listed side state and edge as left out in the threshold model it writes, so that the playback check still measures it and the model's lookup refuses to serve it. The list is empty in this release.
+
 `yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. The ring period table (`--ro`) is not built yet.
 
 The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, transients, model loads and the peak memory of its whole process tree.
@@ -68,4 +83,4 @@ Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, wh
 
 ## 5 Status
 
-This release characterises and signs off all seven cells at tt_025C_1v80, and `yoke sheet` writes their error histograms. The ring and release corners, `yoke wave`, `yoke sdf`, the ring period table, the playback, wave, ring and paths checks and the planted faults are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, and `yoke sheet` writes their error histograms. The planted fault of a reversed ladder is caught by the playback check. The ring and release corners, `yoke wave`, `yoke sdf`, the ring period table, the wave, ring and paths checks and the other three planted faults are not built yet, and each stands on signoff/pending with its reason.
