@@ -180,3 +180,8 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - low
      - The second simulation measures the last crossing (``RISE=LAST``, ``FALL=LAST``).
      - tests/test_remeasure.py (the settled crossing after a dip agrees with .meas). The same case showed that the falling edge, which follows the rising one in a characterisation transient, starts from internal nodes that have not quite settled (64.1 ps against 65.1 ps from a steady state); this stands on signoff/pending.
+   * - R28
+     - Found by the wave check on its first run. nand3_1 A into R=1339, Cn=0.15 fF, Cf=1.46 fF at 11.7 ps had no root at the 2% step, because a small near-end capacitance behind a large resistance needs a Cd below the threshold model's least load of 0.5 fF.
+     - medium
+     - The threshold model carries two loads below the Liberty axis, 0.02 fF and 0.1 fF, refined with the ladder rule like the loads above max_capacitance. The cost is about 40% more transients (35,606 where 25,466 were), which stands on signoff/pending with the budgets.
+     - The wave check in CI, where that load is drawn again and passes at 0.59 of the bound.

@@ -44,6 +44,11 @@ EXTRA_LOAD_FACTOR = 32.0
 # above max_capacitance, and every ladder time to three quarters of the
 # bound, which the playback check holds at unseen points
 EXTRA_CAP = 16
+
+# Loads below the Liberty axis for the threshold model only, because the
+# dynamic capacitance of a small near-end capacitance behind a large
+# resistance starts below it
+LOW_LOADS = (0.02e-15, 0.1e-15)
 LADDER_RULE = grid.Rule(0.75 * grid.BOUND_PCT, 0.75 * grid.BOUND_PS)
 
 WINDOW_RETRIES = 3
@@ -157,7 +162,7 @@ class Characteriser:
 
     def __init__(self, cell: CellSpec, corner: Corner, conventions: Conventions,
                  models: Path, folder: Path, cache_folder: Path | None,
-                 simulator: str, stamp: str, deck: str = "char.sp"):
+                 simulator: str, stamp: str, deck: str = "char.sp", loads: str | None = None):
         if conventions.slew_derate != 1.0:
             raise CharacterisationError(
                 f"slew_derate_from_library {conventions.slew_derate} is not supported; 1.0 is")
@@ -166,7 +171,7 @@ class Characteriser:
         self.conventions = conventions
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.deck = deck_text(cell, corner, models, deck)
+        self.deck = deck_text(cell, corner, models, deck, loads)
         self.deck_path = self.folder / f"{cell.name}.sp"
         self.deck_path.write_text(self.deck)
         self.cache_folder = cache_folder
@@ -308,9 +313,12 @@ class Characteriser:
                       rise_start + self.conventions.input_threshold_rise * ramp,
                       fall_start + (1.0 - self.conventions.input_threshold_fall) * ramp)
 
-    def simulate(self, state: State, load: float, timing: Timing, probes: list[str],
+    def simulate(self, state: State, load: float | None, timing: Timing, probes: list[str],
                  extra: list[str] = ()) -> dict[str, np.ndarray]:
-        """One transient with both input edges; returns time and each probe."""
+        """One transient with both input edges; returns time and each probe.
+
+        A load of None leaves the deck's own load as it is.
+        """
         self.open()
         vdd = self.corner.vdd
         commands = [self._pwl(pin, [0.0, vdd * value]) for pin, value in state.side]
@@ -319,7 +327,8 @@ class Characteriser:
             timing.fall_start, vdd, timing.fall_start + timing.ramp, 0.0]))
         commands.append(self._pwl_times("vgrid", np.concatenate([[0.0], timing.forced])))
         commands += list(extra)
-        commands.append(f"alter cload_{state.pin.lower()} {load:.6e}")
+        if load is not None:
+            commands.append(f"alter cload_{state.pin.lower()} {load:.6e}")
         commands.append(f"tran {timing.step:.4e} {timing.stop:.6e} 0 {timing.step:.4e}")
         wave = self.folder / "point.txt"
         commands.append(f"wrdata {wave.name} " + " ".join(probes))
@@ -460,15 +469,16 @@ class Characteriser:
         return tables
 
     def refine(self, states: list[State], slews: np.ndarray, loads: np.ndarray, maximum: float):
-        """Refine over the model's whole load axis; Liberty is judged up to the maximum load."""
-        liberty_rule = grid.Rule(grid.SPLIT_PCT, grid.SPLIT_PS, maximum)
+        """Refine over the model's whole load axis; Liberty is judged on its own loads."""
+        window = (MIN_LOAD, maximum)
+        liberty_rule = grid.Rule(grid.SPLIT_PCT, grid.SPLIT_PS, window)
 
         def rule(name: str) -> grid.Rule:
             return liberty_rule if name in LIBERTY_TABLES else LADDER_RULE
 
         result = grid.refine(slews, loads, lambda s, l: self.judged_tables(states, s, l), rules=rule,
-                             load_limit=maximum, extra_cap=EXTRA_CAP)
-        liberty = result.worst(LIBERTY_TABLES, load_limit=maximum)
+                             load_limit=window, extra_cap=EXTRA_CAP + len(LOW_LOADS))
+        liberty = result.worst(LIBERTY_TABLES, load_limit=window)
         ladder = result.worst([name for name in result.tables if name not in LIBERTY_TABLES])
         return result, liberty, self._where(result, liberty), ladder, self._where(result, ladder)
 
@@ -491,9 +501,9 @@ class Characteriser:
         states = states_of(arc)
         maximum = base_loads[-1]
         result_grid, liberty, where, ladder, ladder_where = self.refine(
-            states, base_slews, np.concatenate([base_loads, extra_loads]), maximum)
+            states, base_slews, np.concatenate([LOW_LOADS, base_loads, extra_loads]), maximum)
         slews, model_loads = result_grid.slews, result_grid.loads
-        columns = model_loads <= maximum * (1.0 + 1e-9)
+        columns = (model_loads >= MIN_LOAD * (1.0 - 1e-9)) & (model_loads <= maximum * (1.0 + 1e-9))
         loads = model_loads[columns]
         tables = {name: result_grid.tables[name][:, columns] for name in LIBERTY_TABLES}
         result.refinement = {"arc": label, "slews": slews.size, "loads": loads.size,

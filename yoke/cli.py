@@ -14,7 +14,6 @@ from .jobs import available_cores
 from .model import PROCESSES, Corner
 
 PENDING = {
-    "wave": "driver waveform computation",
     "sdf": "SDF back-annotation",
 }
 
@@ -73,6 +72,68 @@ def _char(arguments) -> int:
     return run(request)
 
 
+def _wave(arguments) -> int:
+    from . import kit, leftout
+    from .cells import CellError, load_cells
+    from .line import LineError, parse_ladder, parse_line
+    from .mvtm import read_model
+    from .ngspice import SimulationError, version
+    from .reference import Reference, ReferenceError, topology
+    from .wave import WaveError, arc_of, compute, plot, refuse_left_out, report_lines, slowest_state, state_from
+
+    def fail(text: str) -> int:
+        print(f"yoke wave: {text}", file=sys.stderr)
+        return 2
+
+    if (arguments.line is None) == (arguments.ladder is None):
+        return fail("give exactly one load, --line R=...,Cn=...,Cf=... or --ladder N=...,R=...,C=...")
+    try:
+        slew = _seconds(arguments.slew)
+        load = parse_line(arguments.line) if arguments.line is not None else parse_ladder(arguments.ladder)
+        cell = load_cells(arguments.cells, [arguments.cell])[0]
+        path = arguments.build / arguments.corner / f"{cell.name}.mvtm.json"
+        if not (arguments.build / arguments.corner).is_dir():
+            return fail(f"corner {arguments.corner} has no folder {arguments.build / arguments.corner}; "
+                        "run yoke char for it first")
+        if not path.is_file():
+            return fail(f"threshold model {path} not found; run yoke char for {cell.short} first")
+        model = read_model(path)
+        arcs = arc_of(cell, arguments.pin)
+        state = state_from(arcs, arguments.state) if arguments.state else \
+            slowest_state(model, arcs, slew, load.total_capacitance)
+        entries = leftout.read(arguments.left_out or arguments.cells.parent / "signoff" / "left_out",
+                               required=arguments.left_out is not None)
+        refuse_left_out(entries, arguments.corner, cell.name, state)
+        root = kit.pdk_root()
+        reference = Reference(cell, model.corner, kit.read_conventions(model.corner.process, root),
+                              kit.model_library(root), arguments.out / "run", version(), kit.kit_stamp(root),
+                              topology(load), state.pin)
+        try:
+            reports = compute(model, state, slew, load, reference)
+        finally:
+            reference.close()
+    except (LineError, CellError, WaveError, leftout.LeftOutError, kit.KitError) as error:
+        return fail(str(error))
+    except (ValueError, SimulationError, ReferenceError) as error:
+        print(f"yoke wave: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(report_lines(cell.name, state, slew, load, reports, model.corner.vdd)))
+    picture = arguments.out / f"{cell.short}_{arguments.pin}.png"
+    plot(picture, cell.name, state, load, reports, model.corner.vdd)
+    print(f"yoke wave: waveforms in {picture}")
+    return 1 if any(report.method.failed for report in reports) else 0
+
+
+def _seconds(text: str) -> float:
+    from .line import parse_value
+
+    value = parse_value(text.removesuffix("s"), "--slew")
+    if not value > 0.0:
+        raise ValueError(f"--slew {text} must be a positive time, such as 20p")
+    return value
+
+
 def _sheet(arguments) -> int:
     from .sheet import main as sheet
 
@@ -103,6 +164,20 @@ def parser() -> argparse.ArgumentParser:
     char.add_argument("--left-out", type=Path, default=None,
                       help="committed list of arcs left out (default: CELLS/../signoff/left_out, if present)")
     char.set_defaults(handler=_char)
+
+    wave = commands.add_parser("wave", help="driver waveforms into an RC load, three ways")
+    wave.add_argument("cell", help="cell name, short (nand3_1) or full")
+    wave.add_argument("pin", help="input pin whose arc drives the load")
+    wave.add_argument("--slew", required=True, help="input slew, 20 to 80%%, such as 20p")
+    wave.add_argument("--line", default=None, help="pi load, such as R=500,Cn=20f,Cf=480f")
+    wave.add_argument("--ladder", default=None, help="RC ladder, such as N=10,R=2k,C=400f")
+    wave.add_argument("--corner", default="tt_025C_1v80", help="corner folder name")
+    wave.add_argument("--state", default=None, help="side state, such as B=1,C=1 (default: the slowest)")
+    wave.add_argument("--cells", type=Path, default=Path("cells"), help="folder with cells.toml")
+    wave.add_argument("--build", type=Path, default=Path("build"), help="folder that yoke char wrote")
+    wave.add_argument("--left-out", type=Path, default=None, help="committed list of left-out arcs")
+    wave.add_argument("-o", "--out", type=Path, default=Path("build/wave"), help="folder for the picture")
+    wave.set_defaults(handler=_wave)
 
     sheet = commands.add_parser("sheet", help="datasheet figures from a build folder")
     sheet.add_argument("build", type=Path, help="build folder that yoke char and signoff wrote")

@@ -38,9 +38,11 @@ def cell_fields(cell: CellSpec, corner: Corner, models: Path) -> dict[str, str]:
     }
 
 
-def deck_text(cell: CellSpec, corner: Corner, models: Path, name: str = "char.sp") -> str:
+def deck_text(cell: CellSpec, corner: Corner, models: Path, name: str = "char.sp",
+              loads: str | None = None) -> str:
     sources = "\n".join(f"V{source_name(pin)[1:]} {node_name(pin)} 0 pwl(0 0)" for pin in cell.inputs)
-    loads = "\n".join(f"Cload_{pin.lower()} {node_name(pin)} 0 1f" for pin in cell.outputs)
+    if loads is None:
+        loads = "\n".join(f"Cload_{pin.lower()} {node_name(pin)} 0 1f" for pin in cell.outputs)
     return template(name).substitute(**cell_fields(cell, corner, models), sources=sources, loads=loads)
 
 

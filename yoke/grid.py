@@ -110,27 +110,40 @@ class Rule:
 
     pct: float = SPLIT_PCT
     ps: float = SPLIT_PS
-    load_limit: float | None = None
+    load_limit: float | tuple[float, float] | None = None
 
 
-def _judged(loads: np.ndarray, limit: float | None) -> np.ndarray:
-    """Load intervals that lie wholly at or below a limit."""
+def _bounds(limit) -> tuple[float, float]:
+    """A load limit as (floor, ceiling); a single number is a ceiling."""
     if limit is None:
-        return np.ones(loads.size - 1, dtype=bool)
-    return loads[1:] <= limit * (1.0 + 1e-9)
+        return 0.0, np.inf
+    if isinstance(limit, tuple):
+        return float(limit[0]), float(limit[1])
+    return 0.0, float(limit)
+
+
+def _inside(loads: np.ndarray, limit) -> np.ndarray:
+    floor, ceiling = _bounds(limit)
+    return (loads >= floor * (1.0 - 1e-9)) & (loads <= ceiling * (1.0 + 1e-9))
+
+
+def _judged(loads: np.ndarray, limit) -> np.ndarray:
+    """Load intervals that lie wholly within a limit."""
+    inside = _inside(loads, limit)
+    return inside[:-1] & inside[1:]
 
 
 def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray],
                   simulated: list[np.ndarray], pct: float = SPLIT_PCT, ps: float = SPLIT_PS,
                   cap: int = AXIS_CAP, per_round: int | None = None, rules: list[Rule] | None = None,
-                  load_limit: float | None = None, extra_cap: int = 0) -> tuple[list[float], list[float]]:
+                  load_limit: float | tuple[float, float] | None = None, extra_cap: int = 0) -> tuple[list[float], list[float]]:
     """New slew and load points for every cell whose centre misses.
 
     Each missing cell is split along the axis whose estimated midpoint error
     is larger. When an axis would pass the cap, or per_round limits the new
     points of an axis, the intervals with the largest misses are split first.
-    With a load_limit, loads above it are counted against extra_cap and the
-    rest against cap.
+    With a load_limit, a ceiling or a (floor, ceiling) pair, loads outside it
+    are counted against extra_cap and the rest against cap.
     """
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
@@ -140,9 +153,8 @@ def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray]
     def load_room(interval: int) -> int:
         if load_limit is None:
             return cap - loads.size
-        if base[interval]:
-            return cap - int(np.count_nonzero(loads <= load_limit * (1.0 + 1e-9)))
-        return extra_cap - int(np.count_nonzero(loads > load_limit * (1.0 + 1e-9)))
+        inside = int(np.count_nonzero(_inside(loads, load_limit)))
+        return cap - inside if base[interval] else extra_cap - (loads.size - inside)
 
     slew_votes: dict[int, float] = {}
     load_votes: dict[int, float] = {}
@@ -198,7 +210,7 @@ class Refinement:
     rounds: int
 
     def worst(self, names=None, pct: float = BOUND_PCT, ps: float = BOUND_PS,
-              load_limit: float | None = None) -> Worst:
+              load_limit: float | tuple[float, float] | None = None) -> Worst:
         """Greatest centre error among the named tables, as a share of the bound.
 
         With a load_limit, only the cells at or below it are judged.
@@ -224,7 +236,7 @@ def refine(slews: np.ndarray, loads: np.ndarray,
            simulate: Callable[[np.ndarray, np.ndarray], dict[str, np.ndarray]],
            pct: float = SPLIT_PCT, ps: float = SPLIT_PS, cap: int = AXIS_CAP,
            per_round: int | None = PER_ROUND, rules: Callable[[str], Rule] | None = None,
-           load_limit: float | None = None, extra_cap: int = 0) -> Refinement:
+           load_limit: float | tuple[float, float] | None = None, extra_cap: int = 0) -> Refinement:
     """Split the grid until every cell centre meets the split limit or the cap.
 
     simulate(slews, loads) returns every judged table at every pair of its

@@ -1,0 +1,171 @@
+# ---------------------------------------------------------------------------
+# test_wave_check.py
+# Unseen loads, the wave check's verdict and the wave command's refusals
+# ---------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from yoke.checks import wave as check
+from yoke.checks.wave import CellReport, Item, draw_loads, parse, verdict, worst_figure, worst_item
+from yoke.line import Ladder, PiLoad
+from yoke.measure import LADDER
+from yoke.model import Corner, ThresholdModel, ThresholdTable
+from yoke.mvtm import write_model
+
+ROOT  = Path(__file__).resolve().parents[1]
+SLEWS = np.array([10e-12, 1.5e-9])
+
+
+# ---------------------------------------------------------------------------
+# Unseen loads
+# ---------------------------------------------------------------------------
+
+
+def test_drawn_loads_lie_in_their_ranges_and_alternate_in_kind():
+    drawn = draw_loads(30, 100e-15, SLEWS, check.seed_of("inv_1", "A->Y negative_unate"))
+    assert len(drawn) == 30
+    for number, (slew, text) in enumerate(drawn):
+        load = parse(text)
+        assert isinstance(load, PiLoad if number % 2 == 0 else Ladder)
+        assert SLEWS[0] <= slew <= SLEWS[-1]
+        assert 50.0 * 0.999 <= load.resistance <= 2000.0 * 1.001
+        assert load.total_capacitance <= 4.0 * 100e-15 * 1.001
+
+
+def test_draws_repeat_with_their_seed():
+    assert draw_loads(8, 1e-13, SLEWS, 3) == draw_loads(8, 1e-13, SLEWS, 3)
+    assert draw_loads(8, 1e-13, SLEWS, 3) != draw_loads(8, 1e-13, SLEWS, 4)
+
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+
+def figures(**values):
+    base = {"near_delay": 100e-12, "near_slew": 100e-12, "far_delay": 200e-12, "far_slew": 200e-12}
+    base.update(values)
+    return base
+
+
+@pytest.mark.parametrize("name, value, misses", [
+    ("near_delay", 105.01e-12, True), ("near_delay", 104.99e-12, False),
+    ("far_slew", 189.99e-12, True), ("far_slew", 190.01e-12, False),
+])
+def test_just_past_five_percent(name, value, misses):
+    ratio, worst = worst_figure(figures(**{name: value}), figures())
+    assert worst == name
+    assert (ratio > 1.0) is misses
+
+
+@pytest.mark.parametrize("value, misses", [(22.01e-12, True), (21.99e-12, False), (17.99e-12, True)])
+def test_just_past_two_ps(value, misses):
+    reference = figures(near_delay=20e-12)
+    ratio, worst = worst_figure(figures(near_delay=value), reference)
+    assert worst == "near_delay"
+    assert (ratio > 1.0) is misses
+
+
+def item(ratio, edge="fall", gated=True, reason=""):
+    return Item("test_cell", "A->Y", edge, "R=500,Cn=20f,Cf=480f", 20e-12, ratio, "near_delay", 1e-11,
+                1e-11, gated, "", reason)
+
+
+def test_worst_item_in_either_order():
+    low, high = item(0.3), item(0.9)
+    assert worst_item([low, high]) is high and worst_item([high, low]) is high
+    assert worst_figure(figures(near_delay=103e-12, far_delay=212e-12), figures())[1] == "far_delay"
+    assert worst_figure(figures(far_delay=206e-12, near_delay=106e-12), figures())[1] == "near_delay"
+
+
+def test_unlisted_miss_fails_and_listed_miss_passes():
+    report = CellReport("test_cell", [item(0.5), item(1.4), item(0.2, edge="rise")])
+    lines, status = verdict([report], set())
+    assert status == 1 and any("test_cell A->Y fall misses: 1 of 2 loads" in line for line in lines)
+    assert verdict([report], {("test_cell", "A->Y", "fall")})[1] == 0
+    assert verdict([report], {("test_cell", "A->Y", "rise")})[1] == 1
+
+
+def test_failed_result_is_a_miss_and_an_ungated_case_is_only_printed():
+    failed = item(math.inf, reason="Cd beyond the model's load axis at the 35% step")
+    lines, status = verdict([CellReport("test_cell", [failed])], set())
+    assert status == 1 and "method failed" in lines[0]
+    lines, status = verdict([CellReport("test_cell", [item(3.0, gated=False)])], set())
+    assert status == 0 and "not gated" in lines[0]
+
+
+def test_simulation_failure_fails():
+    assert verdict([CellReport("test_cell", failures=["test_cell: ngspice died"])], set())[1] == 1
+
+
+# ---------------------------------------------------------------------------
+# Command lines
+# ---------------------------------------------------------------------------
+
+
+def small_model(folder: Path, cell="sky130_fd_sc_hd__nand3_1"):
+    times = np.broadcast_to(LADDER * 100e-12, (2, 2, LADDER.size)).copy()
+    tables = [ThresholdTable("A", "Y", {"B": 1, "C": 1}, edge, input_edge, SLEWS, np.array([1e-15, 1e-12]), times)
+              for edge, input_edge in (("fall", "rise"), ("rise", "fall"))]
+    write_model(ThresholdModel(cell, Corner("tt", 1.8, 25.0), LADDER.copy(), tables),
+                folder / f"{cell}.mvtm.json")
+
+
+def yoke(*arguments):
+    return subprocess.run([sys.executable, "-m", "yoke", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.fixture
+def build(tmp_path):
+    corner = tmp_path / "build" / "tt_025C_1v80"
+    corner.mkdir(parents=True)
+    small_model(corner)
+    return tmp_path / "build"
+
+
+@pytest.mark.parametrize("extra, message", [
+    (("nokit_cell", "A", "--slew", "20p", "--line", "R=500,Cn=20f,Cf=480f"), "unknown cell 'nokit_cell'"),
+    (("nand3_1", "Q", "--slew", "20p", "--line", "R=500,Cn=20f,Cf=480f"), "no arc from pin Q"),
+    (("nand3_1", "A", "--slew", "20p", "--line", "R=500,Cn=20f,Cf=480f", "--corner", "nokit"), "corner nokit"),
+    (("nand2_1", "A", "--slew", "20p", "--line", "R=500,Cn=20f,Cf=480f"), "threshold model"),
+    (("nand3_1", "A", "--slew", "20p", "--line", "R=500,Cn=20f"), "'Cf'"),
+    (("nand3_1", "A", "--slew", "20p"), "exactly one load"),
+    (("nand3_1", "A", "--slew", "fast", "--line", "R=500,Cn=20f,Cf=480f"), "--slew"),
+    (("nand3_1", "A", "--slew", "20p", "--line", "R=500,Cn=20f,Cf=480f", "--state", "B=1,C=0"),
+     "not a side state"),
+])
+def test_wave_refuses_with_a_clear_message(build, extra, message):
+    result = yoke("wave", *extra, "--build", str(build), "-o", str(build / "wave"))
+    assert result.returncode == 2, result.stderr
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_wave_refuses_a_left_out_arc(build, tmp_path):
+    listed = tmp_path / "left_out"
+    listed.write_text("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall  8.1% in near delay\n")
+    result = yoke("wave", "nand3_1", "A", "--slew", "20p", "--line", "R=500,Cn=20f,Cf=480f",
+                  "--build", str(build), "--left-out", str(listed), "-o", str(build / "wave"))
+    assert result.returncode == 2, result.stderr
+    assert "left out at tt_025C_1v80 by signoff/left_out: 8.1% in near delay" in result.stderr
+
+
+def test_check_without_a_model_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "yoke.checks.wave", str(tmp_path), "--cells",
+                             str(ROOT / "cells"), "--left-out", str(ROOT / "signoff" / "left_out"),
+                             "--pending", str(ROOT / "signoff" / "pending")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2 and "holds no threshold model" in result.stderr
+
+
+def test_check_with_a_garbled_model_fails(tmp_path):
+    (tmp_path / "sky130_fd_sc_hd__inv_1.mvtm.json").write_text("{\"format\": ")
+    result = subprocess.run([sys.executable, "-m", "yoke.checks.wave", str(tmp_path), "--cells",
+                             str(ROOT / "cells"), "--cell", "inv_1"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2 and "not valid JSON" in result.stderr

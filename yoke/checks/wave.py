@@ -1,0 +1,301 @@
+# ---------------------------------------------------------------------------
+# wave.py
+# Threshold method against ngspice on unseen RC loads
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+import math
+import multiprocessing
+import signal
+import sys
+import zlib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit, leftout, ngspice
+from ..cells import load_cells
+from ..deck import State, states_of
+from ..errors import YokeError
+from ..jobs import available_cores, die_with_parent
+from ..liberty import read_tables
+from ..line import Ladder, PiLoad, parse_ladder, parse_line
+from ..mvtm import read_model
+from ..reference import Reference, ReferenceError, topology
+from ..wave import FIGURES, arc_of, compute, slowest_state, wave_key
+
+BOUND_PCT = 5.0
+BOUND_PS  = 2e-12
+LOADS     = 30
+SEED      = 11
+SECTIONS  = 5
+R_RANGE   = (50.0, 2000.0)
+C_LOW     = 1e-15
+C_SPAN    = 4.0
+NEAR_SHARE = (0.05, 0.5)
+
+# The specification's own case, gated, and the strong driver into the same
+# load, printed beside it until the method is closed on inv_8
+NAMED = (
+    ("sky130_fd_sc_hd__nand3_1", "A", 20e-12, "R=500,Cn=20f,Cf=480f", True),
+    ("sky130_fd_sc_hd__inv_8", "A", 20e-12, "R=500,Cn=20f,Cf=480f", False),
+)
+
+
+class WaveCheckError(YokeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Item:
+    """Worst figure of one output edge into one load."""
+
+    cell: str
+    arc: str
+    edge: str
+    load: str
+    slew: float
+    ratio: float
+    figure: str
+    method: float
+    ngspice: float
+    gated: bool = True
+    case: str = ""
+    reason: str = ""
+
+    def describe(self) -> str:
+        where = f"{self.load} at {self.slew * 1e12:.2f} ps" + (f" ({self.case})" if self.case else "")
+        if self.reason:
+            return f"method failed, {self.reason}, {where}"
+        return (f"{self.ratio:.2f} of the bound in {self.figure.replace('_', ' ')} (method "
+                f"{self.method * 1e12:.2f} ps, ngspice {self.ngspice * 1e12:.2f} ps) into {where}")
+
+
+@dataclass
+class CellReport:
+    cell: str
+    items: list[Item] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+
+
+# ---------------------------------------------------------------------------
+# Unseen loads
+# ---------------------------------------------------------------------------
+
+
+def seed_of(cell: str, arc: str) -> int:
+    return SEED * 2**32 + zlib.crc32(f"{cell}|{arc}".encode())
+
+
+def draw_loads(count: int, maximum: float, slews: np.ndarray, seed: int) -> list[tuple[float, str]]:
+    """Input slews and typed loads, pi and ladder in turn, R and total C log-uniform."""
+    rng = np.random.default_rng(seed)
+    drawn = []
+    for number in range(count):
+        slew = float(np.exp(rng.uniform(np.log(slews[0]), np.log(slews[-1]))))
+        resistance = float(np.exp(rng.uniform(*np.log(R_RANGE))))
+        total = float(np.exp(rng.uniform(np.log(C_LOW), np.log(C_SPAN * maximum))))
+        if number % 2 == 0:
+            near = total * rng.uniform(*NEAR_SHARE)
+            text = f"R={resistance:.4g},Cn={near * 1e15:.4g}f,Cf={(total - near) * 1e15:.4g}f"
+        else:
+            text = f"N={SECTIONS},R={resistance:.4g},C={total * 1e15:.4g}f"
+        drawn.append((slew, text))
+    return drawn
+
+
+def parse(text: str) -> PiLoad | Ladder:
+    return parse_line(text) if text.startswith("R=") else parse_ladder(text)
+
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+
+def allowed(reference: float) -> float:
+    return max(abs(reference) * BOUND_PCT / 100.0, BOUND_PS)
+
+
+def worst_figure(method: dict[str, float], reference: dict[str, float]) -> tuple[float, str]:
+    """Greatest error among the four figures as a share of the bound, and its name."""
+    ratios = {name: abs(method[name] - reference[name]) / allowed(reference[name]) for name in FIGURES}
+    name = max(FIGURES, key=lambda key: ratios[key])
+    return ratios[name], name
+
+
+def worst_item(items: list[Item]) -> Item:
+    if not items:
+        raise WaveCheckError("no item to judge")
+    return max(items, key=lambda item: item.ratio)
+
+
+# ---------------------------------------------------------------------------
+# One cell
+# ---------------------------------------------------------------------------
+
+
+def run_cell(name: str, setting: dict) -> CellReport:
+    report = CellReport(name)
+    sessions: dict[tuple, Reference] = {}
+    try:
+        cell = load_cells(setting["cells"], [name])[0]
+        folder = setting["build"]
+        model = read_model(folder / f"{cell.name}.mvtm.json")
+        pins = read_tables(folder / f"{cell.name}.lib")[cell.name]["pins"]
+        vdd = model.corner.vdd
+        cases = []
+        if setting["drawn"]:
+            for arc in arc_of(cell, setting["pin"]) if setting["pin"] else \
+                    [arc for pin in cell.inputs for arc in arc_of(cell, pin)]:
+                maximum = pins[arc.pin]["max_capacitance"]
+                states = states_of(arc)
+                seed = seed_of(cell.name, f"{arc.related_pin}->{arc.pin} {arc.sense}")
+                rng = np.random.default_rng(seed + 1)
+                slews = next(table.slews for table in model.tables if table.related_pin == arc.related_pin)
+                for slew, text in draw_loads(setting["loads"], maximum, slews, seed):
+                    cases.append((states[int(rng.integers(len(states)))], slew, text, True, ""))
+        for named_cell, pin, slew, text, gated in NAMED:
+            if named_cell == cell.name and setting["named"]:
+                arcs = arc_of(cell, pin)
+                state = slowest_state(model, arcs, slew, parse(text).total_capacitance)
+                cases.append((state, slew, text, gated, "named case"))
+
+        for state, slew, text, gated, case in cases:
+            load = parse(text)
+            shape = topology(load)
+            if shape not in sessions:
+                sessions[shape] = Reference(cell, model.corner, setting["conventions"], setting["models"],
+                                            setting["work"] / cell.name / "_".join(map(str, shape)),
+                                            setting["simulator"], setting["stamp"], shape, state.pin)
+            try:
+                reports = compute(model, state, slew, load, sessions[shape])
+            except ReferenceError as error:
+                report.failures.append(str(error))
+                continue
+            for edge_report in reports:
+                arc = wave_key(state)
+                if edge_report.method.failed:
+                    report.items.append(Item(cell.name, arc, edge_report.edge, text, slew, math.inf, "",
+                                             math.nan, math.nan, gated, case, edge_report.method.reason))
+                    continue
+                figures = edge_report.figures("method", vdd)
+                ratio, figure = worst_figure(figures, edge_report.reference)
+                report.items.append(Item(cell.name, arc, edge_report.edge, text, slew, ratio, figure,
+                                         figures[figure], edge_report.reference[figure], gated, case))
+    except (YokeError, ValueError) as error:
+        text = str(error)
+        report.failures.append(text if text.startswith(name) else f"{name}: {text}")
+    finally:
+        for session in sessions.values():
+            session.close()
+    return report
+
+
+# ---------------------------------------------------------------------------
+# Verdict
+# ---------------------------------------------------------------------------
+
+
+def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tuple[list[str], int]:
+    """Lines to print and the exit status; a gated miss fails unless it is listed."""
+    lines = []
+    status = 0
+    count = misses = excused = 0
+    for report in reports:
+        for failure in report.failures:
+            lines.append(f"wave: {failure}")
+            status = 1
+        groups: dict[tuple[str, str, bool], list[Item]] = {}
+        for item in report.items:
+            groups.setdefault((item.arc, item.edge, item.gated), []).append(item)
+        for (arc, edge, gated), items in groups.items():
+            worst = worst_item(items)
+            failing = [item for item in items if item.ratio > 1.0]
+            label = f"wave: {report.cell} {arc} {edge}"
+            if not gated:
+                lines.append(f"{label}, not gated: worst {worst.describe()}")
+                continue
+            count += len(items)
+            if not failing:
+                lines.append(f"{label}: worst {worst.describe()}, {len(items)} loads")
+                continue
+            misses += len(failing)
+            if (report.cell, arc, edge) in listed:
+                excused += len(failing)
+                lines.append(f"{label} misses, listed in left_out: {len(failing)} of {len(items)} loads, "
+                             f"worst {worst.describe()}")
+            else:
+                status = 1
+                lines.append(f"{label} misses: {len(failing)} of {len(items)} loads, worst {worst.describe()}")
+    lines.append(f"wave: {count} gated edges, {misses} missed the bound of {BOUND_PCT:g}% or "
+                 f"{BOUND_PS * 1e12:g} ps, {excused} of them listed in left_out")
+    return lines, status
+
+
+def _start_worker() -> None:
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    die_with_parent(signal.SIGTERM)
+    signal.signal(signal.SIGTERM, lambda number, frame: (ngspice.stop_all(), sys.exit(128 + number)))
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m yoke.checks.wave",
+                                     description="Threshold method against ngspice on unseen RC loads")
+    parser.add_argument("build", type=Path, help="corner folder, such as build/tt_025C_1v80")
+    parser.add_argument("--cells", type=Path, required=True, help="folder with cells.toml and netlists")
+    parser.add_argument("--cell", action="append", default=[], help="cell whose arcs get drawn loads")
+    parser.add_argument("--pin", default="", help="only the arcs from this input pin, such as A")
+    parser.add_argument("--loads", type=int, default=LOADS, help="unseen loads per arc")
+    parser.add_argument("--no-named", action="store_true", help="leave the named cases out")
+    parser.add_argument("--left-out", type=Path, default=Path("signoff/left_out"))
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--work", type=Path, default=Path("build/wave"))
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    arguments = parser.parse_args(argv)
+
+    try:
+        models = sorted(arguments.build.glob("*.mvtm.json"))
+        if not models:
+            raise WaveCheckError(f"{arguments.build} holds no threshold model (*.mvtm.json)")
+        corner = read_model(models[0]).corner
+        entries = leftout.read(arguments.left_out)
+        stray = leftout.unmatched(entries, leftout.pending_keys(arguments.pending))
+        if stray:
+            raise WaveCheckError(f"{stray[0].key} is listed in {arguments.left_out} without its row "
+                                 f"left_out:{stray[0].key} in {arguments.pending}")
+        root = kit.pdk_root()
+        drawn = [cell.name for cell in load_cells(arguments.cells, arguments.cell or None)]
+        named = [] if arguments.no_named else [case[0] for case in NAMED
+                                                if (arguments.build / f"{case[0]}.mvtm.json").is_file()
+                                                or case[0] in drawn]
+        setting = {
+            "cells": arguments.cells, "build": arguments.build,
+            "conventions": kit.read_conventions(corner.process, root), "models": kit.model_library(root),
+            "simulator": ngspice.version(), "stamp": kit.kit_stamp(root), "work": arguments.work,
+            "loads": arguments.loads, "pin": arguments.pin, "named": not arguments.no_named,
+        }
+    except (YokeError, ValueError) as error:
+        print(f"wave: {error}", file=sys.stderr)
+        return 2
+
+    names = list(dict.fromkeys(drawn + named))
+    settings = [dict(setting, drawn=name in drawn) for name in names]
+    workers = max(1, min(arguments.jobs or available_cores(), len(names)))
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start_worker) as pool:
+        reports = list(pool.map(run_cell, names, settings))
+
+    listed = {(entry.cell, entry.state, entry.edge) for entry in entries
+              if entry.check == "wave" and entry.corner == corner.name}
+    lines, status = verdict(reports, listed)
+    print("\n".join(lines))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+# ---------------------------------------------------------------------------
+# reference.py
+# ngspice reference of a cell into an RC load
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from .cells import CellSpec
+from .char import WINDOW_GROWTH, WINDOW_RETRIES, Characteriser, Estimate
+from .deck import State, node_name
+from .driver import DriverError, Waveform
+from .errors import YokeError
+from .line import Ladder, PiLoad
+from .measure import MeasureError
+from .model import Conventions, Corner
+
+FAR_NODE = "n_far"
+
+
+class ReferenceError(YokeError):
+    pass
+
+
+def topology(load: PiLoad | Ladder) -> tuple:
+    return ("pi",) if isinstance(load, PiLoad) else ("ladder", load.sections)
+
+
+def load_lines(output: str, shape: tuple) -> str:
+    """SPICE elements of a load topology, with values set later by alter."""
+    if shape[0] == "pi":
+        return "\n".join([f"Cnear {output} 0 1f", f"Rwire {output} {FAR_NODE} 1", f"Cfar {FAR_NODE} 0 1f"])
+    sections = shape[1]
+    nodes = [output] + [f"n_w{index}" for index in range(1, sections)] + [FAR_NODE]
+    lines = []
+    for index in range(1, sections + 1):
+        lines.append(f"Rw{index} {nodes[index - 1]} {nodes[index]} 1")
+        lines.append(f"Cw{index} {nodes[index]} 0 1f")
+    return "\n".join(lines)
+
+
+def alters(load: PiLoad | Ladder) -> list[str]:
+    """The load's values exactly as typed, for ngspice's own parser to read."""
+    typed = load.typed
+    if isinstance(load, PiLoad):
+        return [f"alter cnear = {typed['Cn']}", f"alter rwire = {typed['R']}", f"alter cfar = {typed['Cf']}"]
+    sections = typed["N"]
+    lines = []
+    for index in range(1, load.sections + 1):
+        lines.append(f"alter rw{index} = {{{typed['R']}/{sections}}}")
+        lines.append(f"alter cw{index} = {{{typed['C']}/{sections}}}")
+    return lines
+
+
+@dataclasses.dataclass
+class Edges:
+    """Near-end and far-end waveforms of both output edges, by output edge."""
+
+    near: dict[str, Waveform]
+    far: dict[str, Waveform]
+
+
+class Reference:
+    """A live ngspice session of one cell driving one load topology."""
+
+    def __init__(self, cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
+                 folder: Path, simulator: str, stamp: str, shape: tuple, pin: str):
+        self.shape = shape
+        self.output = node_name(pin)
+        self.worker = Characteriser(cell, corner, conventions, models, folder, None, simulator, stamp,
+                                    deck="wave.sp", loads=load_lines(self.output, shape))
+
+    def close(self) -> None:
+        self.worker.close()
+
+    def run(self, state: State, slew: float, load: PiLoad | Ladder, settle: float,
+            transition: float) -> Edges:
+        """Both output edges into the load, with windows from an expected settling time."""
+        if topology(load) != self.shape:
+            raise ReferenceError(f"load {load.text} does not fit the session's {self.shape}")
+        worker = self.worker
+        vdd = worker.corner.vdd
+        ramp = slew / worker.conventions.slew_span
+        span = ramp + settle
+        estimate = Estimate(max(3.0 * settle, 4.0 * transition, 30e-12), transition, 0.0, span,
+                            span / 50.0)
+        probes = [f"v({self.output})", f"v({FAR_NODE})"]
+        failure = None
+        for _ in range(WINDOW_RETRIES + 1):
+            timing = worker.timing(slew, estimate)
+            vectors = worker.simulate(state, None, timing, probes, alters(load))
+            try:
+                edges = self._edges(state, timing, vectors, probes, vdd)
+                for wave in (*edges.near.values(), *edges.far.values()):
+                    wave.crossing(0.8, vdd)
+                return edges
+            except (MeasureError, DriverError) as error:
+                failure = error
+                estimate = dataclasses.replace(estimate, window=estimate.window * WINDOW_GROWTH)
+        raise ReferenceError(f"{worker.cell.name} {state.label} into {load.text}: {failure} "
+                             f"after {WINDOW_RETRIES} longer windows")
+
+    @staticmethod
+    def _edges(state: State, timing, vectors: dict, probes: list[str], vdd: float) -> Edges:
+        time = vectors["time"]
+        near, far = {}, {}
+        windows = ((timing.rise_start, timing.fall_start, timing.rise_reference),
+                   (timing.fall_start, timing.stop, timing.fall_reference))
+        for edge, (start, stop, reference) in zip(state.output_edges(), windows):
+            inside = (time >= start) & (time <= stop)
+            for store, probe in ((near, probes[0]), (far, probes[1])):
+                volts = vectors[probe][inside]
+                store[edge] = Waveform(time[inside] - reference, volts if edge == "rise" else vdd - volts)
+        return Edges(near, far)
+
+
+def measured(edges: Edges, edge: str, vdd: float) -> dict[str, float]:
+    out = {}
+    for name, wave in (("near", edges.near[edge]), ("far", edges.far[edge])):
+        out[f"{name}_delay"] = wave.crossing(0.5, vdd)
+        out[f"{name}_slew"] = wave.crossing(0.8, vdd) - wave.crossing(0.2, vdd)
+    return out

@@ -1,0 +1,191 @@
+# ---------------------------------------------------------------------------
+# wave.py
+# The wave command: three methods into one load
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import dataclasses
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import leftout
+from .cells import CellSpec, derive_arcs
+from .deck import State, arc_label, states_of
+from .driver import DriverError, Result, Table, ceff_method, figures, threshold_method
+from .errors import YokeError
+from .line import Ladder, PiLoad
+from .model import ThresholdModel
+from .mvtm import find_table
+from .reference import Edges, Reference, measured
+
+FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")
+
+# The presentation's Ceff errors for its NAND2 into R=500, Cn=20f, Cf=480f
+# ("Driver Waveform Computation", slide 13), shown beside ours, not gated
+PAPER_CEFF = {"delay": 20.0, "slew": 40.0}
+
+
+class WaveError(YokeError):
+    pass
+
+
+@dataclass
+class EdgeReport:
+    """The three methods on one output edge."""
+
+    edge: str
+    method: Result
+    ceff: Result
+    effective: float
+    reference: dict[str, float]
+    spice: tuple = ()
+
+    def figures(self, which: str, vdd: float) -> dict[str, float] | None:
+        result = self.method if which == "method" else self.ceff
+        if result.failed:
+            return None
+        return figures(result, vdd)
+
+
+def arc_of(cell: CellSpec, pin: str, output: str | None = None):
+    arcs = [arc for arc in derive_arcs(cell) if arc.related_pin == pin and (output is None or arc.pin == output)]
+    if not arcs:
+        inputs = ", ".join(cell.inputs)
+        raise WaveError(f"{cell.name} has no arc from pin {pin}; its inputs are {inputs}")
+    return arcs
+
+
+def slowest_state(model: ThresholdModel, arcs, slew: float, load: float) -> State:
+    """The side state whose 50% time is the latest at the slew and total load."""
+    best = None
+    for arc in arcs:
+        for state in states_of(arc):
+            for edge in state.output_edges():
+                table = find_table(model, state.related_pin, state.pin, edge, dict(state.side))
+                middle = Table(table, slew, model.ladder, model.corner.vdd).time(
+                    int(np.argmin(np.abs(model.ladder - 0.5))), load)
+                if best is None or middle > best[0]:
+                    best = (middle, state)
+    return best[1]
+
+
+def state_from(arcs, text: str) -> State:
+    """A side state given as A=1,B=0, checked against the arc's states."""
+    wanted = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if value.strip() not in ("0", "1"):
+            raise WaveError(f"--state item '{item}' is not PIN=0 or PIN=1")
+        wanted[name.strip()] = int(value)
+    for arc in arcs:
+        for state in states_of(arc):
+            if dict(state.side) == wanted:
+                return state
+    choices = "; ".join(",".join(f"{name}={value}" for name, value in state.side)
+                        for arc in arcs for state in states_of(arc))
+    raise WaveError(f"--state {text} is not a side state of the arc; its states are {choices}")
+
+
+def compute(model: ThresholdModel, state: State, slew: float, load: PiLoad | Ladder,
+            reference: Reference) -> list[EdgeReport]:
+    """Threshold method, Ceff baseline and ngspice on both output edges."""
+    vdd = model.corner.vdd
+    network = load.network()
+    results = {}
+    for edge in state.output_edges():
+        table = find_table(model, state.related_pin, state.pin, edge, dict(state.side))
+        at_slew = Table(table, slew, model.ladder, vdd)
+        method = threshold_method(at_slew, network, load.far_node)
+        ceff, effective = ceff_method(at_slew, network, load.far_node)
+        results[edge] = (method, ceff, effective)
+
+    # the reference's window comes from whichever estimate ran through
+    settle, transition = 0.0, 1e-12
+    for method, ceff, _ in results.values():
+        for result in (method, ceff):
+            if not result.failed:
+                settle = max(settle, float(result.far.times[-1]))
+                transition = max(transition, figures(result, vdd)["near_slew"])
+    if settle <= 0.0:
+        settle = 2e-9
+    edges: Edges = reference.run(state, slew, load, settle, transition)
+    return [EdgeReport(edge, *results[edge], measured(edges, edge, vdd), (edges.near[edge], edges.far[edge]))
+            for edge in state.output_edges()]
+
+
+def error(value: float, reference: float) -> float:
+    return 100.0 * (value - reference) / abs(reference)
+
+
+def within(value: float, reference: float, pct: float = 5.0, ps: float = 2e-12) -> bool:
+    return abs(value - reference) <= max(abs(reference) * pct / 100.0, ps)
+
+
+def report_lines(cell: str, state: State, slew: float, load: PiLoad | Ladder,
+                 reports: list[EdgeReport], vdd: float) -> list[str]:
+    lines = [f"{cell} {state.label}, input slew {slew * 1e12:g} ps, load {load.text}", ""]
+    for report in reports:
+        method = report.figures("method", vdd)
+        ceff = report.figures("ceff", vdd)
+        lines.append(f"output {report.edge}")
+        lines.append(f"  {'figure':12s} {'method':>9s} {'Ceff':>9s} {'ngspice':>9s} {'method err':>11s} "
+                     f"{'Ceff err':>9s}")
+        for name in FIGURES:
+            truth = report.reference[name]
+            text = f"  {name.replace('_', ' '):12s} "
+            text += f"{method[name] * 1e12:9.2f} " if method else f"{'failed':>9s} "
+            text += f"{ceff[name] * 1e12:9.2f} " if ceff else f"{'failed':>9s} "
+            text += f"{truth * 1e12:9.2f} "
+            text += f"{error(method[name], truth):+10.2f}% " if method else f"{'':>11s} "
+            text += f"{error(ceff[name], truth):+8.2f}%" if ceff else ""
+            lines.append(text)
+        if report.method.failed:
+            lines.append(f"  threshold method failed: {report.method.reason}")
+        lines.append(f"  Ceff {report.effective * 1e15:.2f} fF; the presentation's Ceff errors for its NAND2 "
+                     f"case are about {PAPER_CEFF['delay']:g}% in delay and {PAPER_CEFF['slew']:g}% in slew "
+                     "(Driver Waveform Computation, slide 13)")
+        lines.append("")
+    return lines
+
+
+def refuse_left_out(entries: list[leftout.Entry], corner: str, cell: str, state: State) -> None:
+    for entry in entries:
+        if entry.check == "wave" and entry.corner == corner and entry.cell == cell \
+                and entry.state in (wave_key(state), leftout.state_key(state.label)):
+            raise WaveError(f"{cell} {state.label} {entry.edge} is left out at {corner} by signoff/left_out: "
+                            f"{entry.reason}")
+
+
+def wave_key(state: State) -> str:
+    """The arc of a side state as a left-out key names it for the wave check."""
+    return f"{state.related_pin}->{state.pin}"
+
+
+def plot(path: Path, cell: str, state: State, load, reports: list[EdgeReport], vdd: float) -> None:
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(10, 4.5 * len(reports)))
+    for row, report in enumerate(reports):
+        for column, end in enumerate(("near", "far")):
+            axes = figure.add_subplot(len(reports), 2, 2 * row + column + 1)
+            for name, result, style in (("threshold method", report.method, "-"),
+                                        ("Ceff", report.ceff, "--")):
+                if not result.failed:
+                    wave = result.near if end == "near" else result.far
+                    axes.plot(wave.times * 1e12, wave.volts, style, label=name)
+            spice = report.spice[0 if end == "near" else 1]
+            axes.plot(spice.times * 1e12, spice.volts, ":", color="black", label="ngspice")
+            right = 1.6 * report.spice[1].crossing(0.8, vdd)
+            axes.set_xlim(min(report.spice[0].times[0], 0.0) * 1e12, right * 1e12)
+            axes.set_title(f"{cell} {state.label}, output {report.edge}, {end} end", fontsize=9)
+            axes.set_xlabel("time from the input's 50% point (ps)")
+            axes.set_ylabel("volts from the starting rail (V)")
+            axes.axhline(0.5 * vdd, color="grey", linewidth=0.5)
+            axes.legend(fontsize=8)
+    figure.suptitle(f"load {load.text}", fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)

@@ -12,7 +12,7 @@ and the tests with
 
     python3 -m pip install -e ".[test]" && python3 -m pytest -q
 
-`bash .ci/run` runs the tests, characterises the seven cells afresh, runs the readers and playback checks and sign-off, prints the error medians per arc class, and prints the pending list.
+`bash .ci/run` runs the tests, characterises the seven cells afresh, runs the readers, playback and wave checks and sign-off, prints the error medians per arc class, and prints the pending list.
 
 ## 2 Characterisation
 
@@ -43,7 +43,28 @@ A failed run is never given a default. When ngspice reports an error or a thresh
 
 Only one `yoke char` run may use a corner of an output folder at a time. A second run is refused with status 2 and the first run's process id, because the two would share run folders. SIGINT or SIGTERM ends every worker and ngspice process, writes nothing, and exits with 128 plus the signal's number.
 
-## 3 Outputs
+## 3 Driver waveforms
+
+`yoke wave` computes the near-end and far-end waveforms of a cell driving an RC load in three ways and prints their delay (from the input's 50% point to the node's 50% point) and slew (20 to 80%) for both output edges, with each method's error against ngspice.
+
+    yoke wave nand3_1 A --slew 20p --line R=500,Cn=20f,Cf=480f
+    yoke wave inv_1 A --slew 50p --ladder N=10,R=2k,C=400f --corner tt_025C_1v80
+
+The three ways are the following.
+
+| Method | How |
+|---|---|
+| threshold method | steps along the ladder ("Driver Waveform Computation", slides 9 and 10). At each threshold the time and the dynamic capacitance Cd are found together: the threshold model gives the time T(V, Cd) directly, the driver's charge over the step is the mean of its currents at both ends (Cd times the table's slope at the new point) times the step's length, and the load's charge comes from the wire solver with the driving point moving linearly. No I(V, C) table is built. |
+| Ceff baseline | one effective capacitance, charge-matched up to 50% of the swing, iterated to 0.1% |
+| ngspice | the transistor netlist with the same input ramp and the load written with its values exactly as typed |
+
+A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched, and clamps nothing. The first threshold takes the driving point's own capacitance as Cd, or the axis's least load where that is smaller, because the far nodes are taken to be still at the rail. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
+
+The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. An arc that signoff/left_out leaves out for the wave check at that corner is refused with its reason. A PNG of the three methods' waveforms is written under `-o` (default build/wave/).
+
+The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/ --cell inv_1 --cell nand2_1 --cell nand3_1`, draws 30 unseen loads for every arc of the named cells (pi and ladder in turn, R from 50 to 2000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. The specification's case, nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, is a named, gated case, and inv_8 into the same load is printed beside it. The check fails on any miss that signoff/left_out does not list.
+
+## 4 Outputs
 
 The files of one corner are written as the table below shows.
 
@@ -73,14 +94,14 @@ signoff/left_out lists every side state and edge left out by a committed decisio
 
 `yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. The ring period table (`--ro`) is not built yet.
 
-The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, transients, model loads and the peak memory of its whole process tree.
+The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, transients, model loads and the peak memory of its whole process tree.
 
-## 4 Tools and packages
+## 5 Tools and packages
 
 Yoke needs ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog and the sky130A kit in $PDK_ROOT. The Python packages are numpy, scipy, matplotlib and liberty-parser, all served by the package registry.
 
 Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, which includes the locked limits in signoff/yoke.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the design not built yet.
 
-## 5 Status
+## 6 Status
 
-This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, and `yoke sheet` writes their error histograms. The planted fault of a reversed ladder is caught by the playback check. The ring and release corners, `yoke wave`, `yoke sdf`, the ring period table, the wave, ring and paths checks and the other three planted faults are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on the three ring cells, and `yoke sheet` writes the error histograms. The four planted faults are caught by the playback and wave checks. The ring and release corners, `yoke sdf`, the ring period table, the wave check on the other four cells, and the ring and paths checks are not built yet, and each stands on signoff/pending with its reason.
