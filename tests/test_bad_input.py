@@ -50,11 +50,12 @@ def processes_in(folder: Path) -> list[int]:
 
 
 def wait_for_sessions(out: Path, count: int) -> None:
+    """Wait until count ngspice processes run in the run folders."""
     for _ in range(POLLS):
-        if len(list(out.glob("run/*/*/session.log"))) >= count:
+        if len(processes_in(out / "run")) >= count:
             return
         time.sleep(0.1)
-    pytest.fail(f"no {count} ngspice sessions started under {out}")
+    pytest.fail(f"no {count} ngspice processes started under {out / 'run'}")
 
 
 # ---------------------------------------------------------------------------
