@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -185,3 +185,23 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - medium
      - The threshold model carries two loads below the Liberty axis, 0.02 fF and 0.1 fF, refined with the ladder rule like the loads above max_capacitance. The cost is about 40% more transients (35,606 where 25,466 were), which stands on signoff/pending with the budgets.
      - The wave check in CI, where that load is drawn again and passes at 0.59 of the bound.
+   * - R29
+     - The threshold method found no root at the 98% or 99% step for light loads on nand3_1 A->Y, even into a lumped 1 fF at 242.35 ps, because the current carried over from the step before and a central-difference slope overstate the driver's charge about twice in the curved tail.
+     - high
+     - None yet. Taking both end currents at the trial Cd still failed at 6 of 600 such points. The miss stands on signoff/pending as design:method-root with its measured extent.
+     - Not covered; the wave check's seeded draws do not meet these loads.
+   * - R30
+     - The threshold method takes a median 120 ms of CPU per output edge on the seeded nand3_1 loads, against a budget of 50 ms a net, because the balance is evaluated at every load of the axis before Brent's method refines the root.
+     - medium
+     - None yet; the budget stands on signoff/pending with the figure of bench/wave.py.
+     - bench/wave.py, reported in the closing note.
+   * - R31
+     - The line parser read 5e-1k as 500 ohm where ngspice, reading the same typed text, takes 0.5 ohm, so a method error would have been reported that was a parser difference.
+     - low
+     - A value with both an exponent and a scale factor is refused.
+     - tests/test_line.py.
+   * - R32
+     - ``yoke wave`` refused both output edges of an arc when signoff/left_out listed one of them.
+     - low
+     - Only a listed edge is withheld, and an arc is refused only when both edges are listed.
+     - tests/test_wave_check.py.

@@ -34,7 +34,6 @@ from yoke.line import LineError, parse_ladder, parse_line, parse_value
     ("4.",     4.0),
     ("1e3",    1e3),
     ("2.5E-15", 2.5e-15),
-    ("1e3k",   1e6),
 ])
 def test_suffixes(text, value):
     assert parse_value(text, "R") == pytest.approx(value, rel=1e-15)
@@ -49,6 +48,13 @@ def test_scaled_value_is_nearest_float():
 def test_malformed_number(text):
     with pytest.raises(LineError, match=r"Cn value .* not a SPICE number"):
         parse_value(text, "Cn")
+
+
+@pytest.mark.parametrize("text", ["1e3k", "5e-1k", "4.8e2f"])
+def test_exponent_and_scale_factor_together_are_refused(text):
+    # ngspice reads 5e-1k as 0.5, so Yoke would read it otherwise
+    with pytest.raises(LineError, match="both an exponent and a scale factor"):
+        parse_value(text, "R")
 
 
 @pytest.mark.parametrize("text", ["1e999", "1e-400"])

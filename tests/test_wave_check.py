@@ -147,13 +147,30 @@ def test_wave_refuses_with_a_clear_message(build, extra, message):
     assert "Traceback" not in result.stderr
 
 
-def test_wave_refuses_a_left_out_arc(build, tmp_path):
+def test_wave_refuses_an_arc_whose_edges_are_both_left_out(build, tmp_path):
     listed = tmp_path / "left_out"
-    listed.write_text("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall  8.1% in near delay\n")
+    listed.write_text("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall  8.1% in near delay\n"
+                      "wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:rise  6.2% in near slew\n")
     result = yoke("wave", "nand3_1", "A", "--slew", "20p", "--line", "R=500,Cn=20f,Cf=480f",
                   "--build", str(build), "--left-out", str(listed), "-o", str(build / "wave"))
     assert result.returncode == 2, result.stderr
-    assert "left out at tt_025C_1v80 by signoff/left_out: 8.1% in near delay" in result.stderr
+    assert f"left out at tt_025C_1v80 by {listed}: 8.1% in near delay" in result.stderr
+
+
+def test_one_left_out_edge_leaves_the_other_served():
+    from yoke.deck import State
+    from yoke.leftout import parse
+    from yoke.wave import WaveError, left_out_edges
+
+    state = State("A", "Y", "negative_unate", (("B", 1), ("C", 1)))
+    fall = parse("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall  8.1% in near delay\n", "left_out")
+    edges = left_out_edges(fall, "tt_025C_1v80", "sky130_fd_sc_hd__nand3_1", state)
+    assert list(edges) == ["fall"] and "8.1% in near delay" in edges["fall"]
+    assert left_out_edges(fall, "ss_100C_1v60", "sky130_fd_sc_hd__nand3_1", state) == {}
+    both = parse("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall  8.1% in near delay\n"
+                 "wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:rise  6.2% in near slew\n", "left_out")
+    with pytest.raises(WaveError, match="left out"):
+        left_out_edges(both, "tt_025C_1v80", "sky130_fd_sc_hd__nand3_1", state)
 
 
 def test_check_without_a_model_fails(tmp_path):

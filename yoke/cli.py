@@ -79,7 +79,7 @@ def _wave(arguments) -> int:
     from .mvtm import read_model
     from .ngspice import SimulationError, version
     from .reference import Reference, ReferenceError, topology
-    from .wave import WaveError, arc_of, compute, plot, refuse_left_out, report_lines, slowest_state, state_from
+    from .wave import WaveError, arc_of, compute, left_out_edges, plot, report_lines, slowest_state, state_from
 
     def fail(text: str) -> int:
         print(f"yoke wave: {text}", file=sys.stderr)
@@ -101,9 +101,9 @@ def _wave(arguments) -> int:
         arcs = arc_of(cell, arguments.pin)
         state = state_from(arcs, arguments.state) if arguments.state else \
             slowest_state(model, arcs, slew, load.total_capacitance)
-        entries = leftout.read(arguments.left_out or arguments.cells.parent / "signoff" / "left_out",
-                               required=arguments.left_out is not None)
-        refuse_left_out(entries, arguments.corner, cell.name, state)
+        listed = arguments.left_out or arguments.cells.parent / "signoff" / "left_out"
+        entries = leftout.read(listed, required=arguments.left_out is not None)
+        left_out = left_out_edges(entries, arguments.corner, cell.name, state, str(listed))
         root = kit.pdk_root()
         reference = Reference(cell, model.corner, kit.read_conventions(model.corner.process, root),
                               kit.model_library(root), arguments.out / "run", version(), kit.kit_stamp(root),
@@ -118,11 +118,11 @@ def _wave(arguments) -> int:
         print(f"yoke wave: {error}", file=sys.stderr)
         return 1
 
-    print("\n".join(report_lines(cell.name, state, slew, load, reports, model.corner.vdd)))
+    print("\n".join(report_lines(cell.name, state, slew, load, reports, model.corner.vdd, left_out)))
     picture = arguments.out / f"{cell.short}_{arguments.pin}.png"
     plot(picture, cell.name, state, load, reports, model.corner.vdd)
     print(f"yoke wave: waveforms in {picture}")
-    return 1 if any(report.method.failed for report in reports) else 0
+    return 1 if any(report.method.failed for report in reports if report.edge not in left_out) else 0
 
 
 def _seconds(text: str) -> float:

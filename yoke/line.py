@@ -117,6 +117,11 @@ def parse_value(text: str, name: str = "value") -> float:
         raise LineError(f"{name} value '{body}' is not a SPICE number (suffixes f, p, n, u, m, k, meg)")
     mantissa, exponent, scale = match.groups()
 
+    # ngspice drops a scale factor that follows an exponent (5e-1k is 0.5),
+    # so such a value is refused rather than read two ways
+    if exponent is not None and scale:
+        raise LineError(f"{name} value '{body}' has both an exponent and a scale factor; give one of them")
+
     # Scaled in the exponent so that 20f gives the float nearest 2e-14
     try:
         shift = int(exponent or 0) + (SCALE[scale.lower()] if scale else 0)

@@ -125,9 +125,12 @@ def within(value: float, reference: float, pct: float = 5.0, ps: float = 2e-12) 
 
 
 def report_lines(cell: str, state: State, slew: float, load: PiLoad | Ladder,
-                 reports: list[EdgeReport], vdd: float) -> list[str]:
+                 reports: list[EdgeReport], vdd: float, left_out: dict[str, str] | None = None) -> list[str]:
     lines = [f"{cell} {state.label}, input slew {slew * 1e12:g} ps, load {load.text}", ""]
     for report in reports:
+        if left_out and report.edge in left_out:
+            lines += [f"output {report.edge} is {left_out[report.edge]}", ""]
+            continue
         method = report.figures("method", vdd)
         ceff = report.figures("ceff", vdd)
         lines.append(f"output {report.edge}")
@@ -151,12 +154,19 @@ def report_lines(cell: str, state: State, slew: float, load: PiLoad | Ladder,
     return lines
 
 
-def refuse_left_out(entries: list[leftout.Entry], corner: str, cell: str, state: State) -> None:
-    for entry in entries:
-        if entry.check == "wave" and entry.corner == corner and entry.cell == cell \
-                and entry.state in (wave_key(state), leftout.state_key(state.label)):
-            raise WaveError(f"{cell} {state.label} {entry.edge} is left out at {corner} by signoff/left_out: "
-                            f"{entry.reason}")
+def left_out_edges(entries: list[leftout.Entry], corner: str, cell: str, state: State,
+                   source: str = "signoff/left_out") -> dict[str, str]:
+    """Output edges of a side state that the left-out list takes from the wave command, with reasons.
+
+    Both edges left out is refused with an error; one edge is served
+    without its figures.
+    """
+    edges = {entry.edge: f"left out at {corner} by {source}: {entry.reason}" for entry in entries
+             if entry.check == "wave" and entry.corner == corner and entry.cell == cell
+             and entry.state in (wave_key(state), leftout.state_key(state.label))}
+    if set(state.output_edges()) <= set(edges):
+        raise WaveError(f"{cell} {state.label} is {edges[state.output_edges()[0]]}")
+    return edges
 
 
 def wave_key(state: State) -> str:
