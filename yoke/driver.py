@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 from .errors import YokeError
 from .measure import settled_crossings
 from .model import ThresholdTable
-from .rc import Network, Solution, State, WireSolver
+from .rc import Network, Solution, WireSolver
 
 CEFF_TOLERANCE  = 1e-3
 CEFF_ROUNDS     = 50

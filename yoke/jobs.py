@@ -9,7 +9,6 @@ import math
 import multiprocessing
 import os
 import signal
-import ctypes
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -119,25 +118,20 @@ def plan(cells: list[CellSpec], workers: int) -> list[Job]:
 # Workers
 # ---------------------------------------------------------------------------
 
-# Maximum load of each split cell, handed from its first arc job to the rest
+# Maximum load of each split cell, handed from its searching arc job to the rest
 _BOARD: dict[str, tuple] = {}
 
 
-def _start_worker(board: dict[str, tuple]) -> None:
-    _BOARD.update(board)
+def start_worker(board: dict[str, tuple] | None = None) -> None:
+    """Set up a pool worker of yoke char or of a check.
 
-    # The main process alone answers an interrupt, and it ends the workers
-    # with SIGTERM, on which a worker kills its ngspice runs at once
+    The main process alone answers an interrupt, and it ends the workers
+    with SIGTERM, on which a worker kills its ngspice runs at once.
+    """
+    _BOARD.update(board or {})
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     signal.signal(signal.SIGTERM, _stop_worker)
-    die_with_parent(signal.SIGTERM)
-
-
-def die_with_parent(number: int) -> None:
-    """Have the kernel send a signal to this process when its parent ends."""
-    libc = ctypes.CDLL(None, use_errno=True)
-    if libc.prctl(1, number, 0, 0, 0) != 0:
-        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    ngspice.die_with_parent(signal.SIGTERM)
 
 
 def _stop_worker(number, frame) -> None:
@@ -223,12 +217,12 @@ def _pooled(jobs: list[Job], setting: Setting, workers: int) -> list[tuple[Job, 
     board = {job.cell.name: (context.Event(), context.Value("d", math.nan))
              for job in jobs if job.arcs is not None}
     pool = ProcessPoolExecutor(max_workers=workers, mp_context=context,
-                               initializer=_start_worker, initargs=(board,))
+                               initializer=start_worker, initargs=(board,))
     futures = {}
     results: dict[int, JobResult] = {}
     try:
-        # Submission order is the plan's, so a first arc job always starts
-        # before the arc jobs that wait for its maximum load
+        # Submission order is the plan's, so a searching arc job always
+        # starts before the arc jobs that wait for its maximum load
         for index, job in enumerate(jobs):
             futures[pool.submit(execute, job, setting)] = index
         pending = set(futures)

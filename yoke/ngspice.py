@@ -91,19 +91,22 @@ os.register_at_fork(after_in_child=_running.clear)
 _libc = ctypes.CDLL(None, use_errno=True)
 
 
-def _die_with_parent(parent: int) -> None:
-    # The kernel sends the signal when the thread that forked ends, so a
-    # session must be opened on a thread that outlives it. A parent that
-    # ended before the prctl took effect is caught by the parent pid check.
-    if _libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+def die_with_parent(number: int = signal.SIGKILL, parent: int | None = None) -> None:
+    """Have the kernel send a signal to this process when its parent ends.
+
+    The kernel sends it when the thread that forked ends, so a session
+    must be opened on a thread that outlives it. A parent that ended
+    before the prctl took effect is caught by the parent pid check.
+    """
+    if _libc.prctl(PR_SET_PDEATHSIG, number, 0, 0, 0) != 0:
         raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
-    if os.getppid() != parent:
+    if parent is not None and os.getppid() != parent:
         os._exit(1)
 
 
 def _start(arguments: list[str], **options) -> subprocess.Popen:
     parent = os.getpid()
-    process = subprocess.Popen(arguments, preexec_fn=lambda: _die_with_parent(parent), **options)
+    process = subprocess.Popen(arguments, preexec_fn=lambda: die_with_parent(signal.SIGKILL, parent), **options)
     _running[process.pid] = process
     return process
 

@@ -8,8 +8,6 @@ from __future__ import annotations
 import dataclasses
 from pathlib import Path
 
-import numpy as np
-
 from .cells import CellSpec
 from .char import WINDOW_GROWTH, WINDOW_RETRIES, Characteriser, Estimate
 from .deck import State, node_name

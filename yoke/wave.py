@@ -5,7 +5,6 @@
 
 from __future__ import annotations
 
-import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,8 +12,8 @@ import numpy as np
 
 from . import leftout
 from .cells import CellSpec, derive_arcs
-from .deck import State, arc_label, states_of
-from .driver import DriverError, Result, Table, ceff_method, figures, threshold_method
+from .deck import State, states_of
+from .driver import Result, Table, ceff_method, figures, threshold_method
 from .errors import YokeError
 from .line import Ladder, PiLoad
 from .model import ThresholdModel

@@ -8,28 +8,24 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import math
-import multiprocessing
-import signal
 import sys
 import zlib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit, leftout, ngspice
-from ..cells import CellError, derive_arcs, load_cells
+from .. import leftout
+from ..cells import derive_arcs, load_cells
 from ..char import (EARLY_SHARE, MIN_SPACING, WINDOW_GROWTH, WINDOW_RETRIES, Characteriser, Estimate,
                     Timing, onsets)
 from ..deck import State, node_name, states_of
 from ..errors import YokeError
+from .common import committed, corner_of, listed, run_cells, simulation
 from ..grid import centers
-from ..jobs import available_cores, die_with_parent
 from ..measure import LADDER, MeasureError
-from ..model import Corner, ThresholdModel, ThresholdTable
+from ..model import ThresholdModel, ThresholdTable
 from ..mvtm import crossing_times, read_model, threshold_voltages
-from ..ngspice import SimulationError
 
 BOUND_PCT  = 5.0
 BOUND_PS   = 2e-12
@@ -328,12 +324,6 @@ def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tup
     return lines, status
 
 
-def _start_worker() -> None:
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
-    die_with_parent(signal.SIGTERM)
-    signal.signal(signal.SIGTERM, lambda number, frame: (ngspice.stop_all(), sys.exit(128 + number)))
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m yoke.checks.playback",
                                      description="Play the threshold model back in ngspice")
@@ -349,43 +339,21 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     try:
-        corner = _corner_of(arguments.build)
-        entries = leftout.read(arguments.left_out)
-        stray = leftout.unmatched(entries, leftout.pending_keys(arguments.pending))
-        if stray:
-            raise PlaybackError(f"{stray[0].key} is listed in {arguments.left_out} without its row "
-                                f"left_out:{stray[0].key} in {arguments.pending}")
-        root = kit.pdk_root()
+        corner = corner_of(arguments.build)
+        entries = committed(arguments.left_out, arguments.pending)
         cells = load_cells(arguments.cells, arguments.cell or None)
-        setting = {
-            "cells": arguments.cells, "build": arguments.build, "corner": corner,
-            "conventions": kit.read_conventions(corner.process, root), "models": kit.model_library(root),
-            "simulator": ngspice.version(), "stamp": kit.kit_stamp(root), "work": arguments.work,
-            "points": arguments.points, "arc": arguments.arc,
-        }
+        setting = {"cells": arguments.cells, "build": arguments.build, "corner": corner, "work": arguments.work,
+                   "points": arguments.points, "arc": arguments.arc, **simulation(corner)}
     except (YokeError, ValueError) as error:
         print(f"playback: {error}", file=sys.stderr)
         return 2
 
     names = [cell.name for cell in cells]
-    workers = max(1, min(arguments.jobs or available_cores(), len(names)))
-    context = multiprocessing.get_context("fork")
-    with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start_worker) as pool:
-        reports = list(pool.map(play_cell, names, [setting] * len(names)))
-
-    listed = {(entry.cell, entry.state, entry.edge) for entry in entries
-              if entry.check == "playback" and entry.corner == corner.name}
-    lines, status = verdict(reports, listed)
+    reports = run_cells(play_cell, names, [setting] * len(names), arguments.jobs)
+    lines, status = verdict(reports, listed(entries, "playback", corner))
     print("\n".join(lines))
     print(f"playback: {sum(report.transients for report in reports)} transients")
     return status
-
-
-def _corner_of(folder: Path) -> Corner:
-    models = sorted(Path(folder).glob("*.mvtm.json"))
-    if not models:
-        raise PlaybackError(f"{folder} holds no threshold model (*.mvtm.json)")
-    return read_model(models[0]).corner
 
 
 if __name__ == "__main__":

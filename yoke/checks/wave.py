@@ -7,21 +7,17 @@ from __future__ import annotations
 
 import argparse
 import math
-import multiprocessing
-import signal
 import sys
 import zlib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit, leftout, ngspice
 from ..cells import load_cells
-from ..deck import State, states_of
+from ..deck import states_of
 from ..errors import YokeError
-from ..jobs import available_cores, die_with_parent
+from .common import committed, corner_of, listed, run_cells, simulation
 from ..liberty import read_tables
 from ..line import Ladder, PiLoad, parse_ladder, parse_line
 from ..mvtm import read_model
@@ -237,12 +233,6 @@ def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tup
     return lines, status
 
 
-def _start_worker() -> None:
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
-    die_with_parent(signal.SIGTERM)
-    signal.signal(signal.SIGTERM, lambda number, frame: (ngspice.stop_all(), sys.exit(128 + number)))
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m yoke.checks.wave",
                                      description="Threshold method against ngspice on unseen RC loads")
@@ -259,40 +249,23 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     try:
-        models = sorted(arguments.build.glob("*.mvtm.json"))
-        if not models:
-            raise WaveCheckError(f"{arguments.build} holds no threshold model (*.mvtm.json)")
-        corner = read_model(models[0]).corner
-        entries = leftout.read(arguments.left_out)
-        stray = leftout.unmatched(entries, leftout.pending_keys(arguments.pending))
-        if stray:
-            raise WaveCheckError(f"{stray[0].key} is listed in {arguments.left_out} without its row "
-                                 f"left_out:{stray[0].key} in {arguments.pending}")
-        root = kit.pdk_root()
+        corner = corner_of(arguments.build)
+        entries = committed(arguments.left_out, arguments.pending)
         drawn = [cell.name for cell in load_cells(arguments.cells, arguments.cell or None)]
         named = [] if arguments.no_named else [case[0] for case in NAMED
                                                 if (arguments.build / f"{case[0]}.mvtm.json").is_file()
                                                 or case[0] in drawn]
-        setting = {
-            "cells": arguments.cells, "build": arguments.build,
-            "conventions": kit.read_conventions(corner.process, root), "models": kit.model_library(root),
-            "simulator": ngspice.version(), "stamp": kit.kit_stamp(root), "work": arguments.work,
-            "loads": arguments.loads, "pin": arguments.pin, "named": not arguments.no_named,
-        }
+        setting = {"cells": arguments.cells, "build": arguments.build, "work": arguments.work,
+                   "loads": arguments.loads, "pin": arguments.pin, "named": not arguments.no_named,
+                   **simulation(corner)}
     except (YokeError, ValueError) as error:
         print(f"wave: {error}", file=sys.stderr)
         return 2
 
     names = list(dict.fromkeys(drawn + named))
     settings = [dict(setting, drawn=name in drawn) for name in names]
-    workers = max(1, min(arguments.jobs or available_cores(), len(names)))
-    context = multiprocessing.get_context("fork")
-    with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start_worker) as pool:
-        reports = list(pool.map(run_cell, names, settings))
-
-    listed = {(entry.cell, entry.state, entry.edge) for entry in entries
-              if entry.check == "wave" and entry.corner == corner.name}
-    lines, status = verdict(reports, listed)
+    reports = run_cells(run_cell, names, settings, arguments.jobs)
+    lines, status = verdict(reports, listed(entries, "wave", corner))
     print("\n".join(lines))
     return status
 
