@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst). Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -28,8 +28,8 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
    * - R0
      - Found in the prototype before the review. On nand3_1 into R=500, Cn=20f, Cf=480f, a step time taken as the difference of two table times at one Cd left no root for Cd in 0.5 to 500 fF at the 5% step, and a charge balance from the rail missed inv_8's near-end slew by 33%.
      - high
-     - Each step's charge is taken from the driver's current at both ends of the step, with the current read from the slope of the table waveform (Sec. 5.3).
-     - Not built yet; listed in signoff/pending.
+     - Each step's charge is taken from the driver's current over the step, with the current read from the slope of the table waveform (Sec. 5.3, and R33 for the form now used).
+     - The wave check in CI, with the specification's case as a named case.
    * - R1
      - With the enable on nand3_1's A and both B and C tied high, nothing carried the tenth inverter's output back. All eleven nets stayed static with the enable high, and the ring, path and datasheet checks had no cycle to measure.
      - high
@@ -188,12 +188,12 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
    * - R29
      - The threshold method found no root at the 98% or 99% step for light loads on nand3_1 A->Y, even into a lumped 1 fF at 242.35 ps, because the current carried over from the step before and a central-difference slope overstate the driver's charge about twice in the curved tail.
      - high
-     - None yet. Taking both end currents at the trial Cd still failed at 6 of 600 such points. The miss stands on signoff/pending as design:method-root with its measured extent.
-     - Not covered; the wave check's seeded draws do not meet these loads.
+     - Fixed with R33. The step's current is read on the table's own segment between the two levels, at the step's start, middle and end. Taking both end currents at the trial Cd had still failed at 6 of 600 such points.
+     - tests/study/root_scan.py, which found no root at some step for 432 of 2,400 light lumped loads on nand3_1 A with the former method and for none with the method of this release (doc/wave_study.rst).
    * - R30
      - The threshold method takes a median 120 ms of CPU per output edge on the seeded nand3_1 loads, against a budget of 50 ms a net, because the balance is evaluated at every load of the axis before Brent's method refines the root.
      - medium
-     - None yet; the budget stands on signoff/pending with the figure of bench/wave.py.
+     - None yet; the budget stands on signoff/pending with the figure of bench/wave.py (160 ms a net on inv_1 with the method of R33).
      - bench/wave.py, reported in the closing note.
    * - R31
      - The line parser read 5e-1k as 500 ohm where ngspice, reading the same typed text, takes 0.5 ohm, so a method error would have been reported that was a parser difference.
@@ -205,3 +205,13 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - low
      - Only a listed edge is withheld, and an arc is refused only when both edges are listed.
      - tests/test_wave_check.py.
+   * - R33
+     - Carried from R5. inv_8 A into R=500, Cn=20f, Cf=480f at 20 ps missed the near-end delay by 8.44% (fall) and 5.99% (rise) against ngspice, and the method missed 8 and 7 of 13 loads of a sweep of R, Cn and Cf about that load. The pin current of the ngspice run exceeds Cd times the table's slope by up to 31% early in the transition, because the table's waveform at Cd also charges the driver's own output capacitance at the table's rate, while the actual rate is lower where Cd rises quickly.
+     - high
+     - The driver's own output capacitance is fitted from the threshold model (the intercept of dT/dV against the load once the input has settled, median over 5% to 50%), the transistors' current is (C + Cown) times the table's slope, and Cown times the step's voltage is subtracted. The current is read on the table's segment at the step's start, middle and end (Simpson's rule). A denser ladder below 60% and the placement of the first step were measured and are not the cause (Sec. 5.3).
+     - The wave check in CI, where inv_8's case is a named, gated case; tests/test_driver.py (a resistive driver with 8 fF of its own against a second simulation, the fit of a known capacitance, and the step's charge on the table's own waveform); doc/wave_study.rst.
+   * - R34
+     - Found by the study once Cown was in the balance. Into nearly lumped loads the near-end delay came out early (mux2i_1 A1 into N=5, R=160.4, C=3.849f at 18.62 ps, -5.03% and 1.01 of the bound in the study's draws), because the first threshold took the near-end capacitance alone as Cd with the far nodes held at the rail, and the table's steep slope at that Cd carried into the next step.
+     - medium
+     - The first threshold balances the whole charge from the rail with the far nodes free to follow, so a load behind a small resistance is seen whole (Sec. 5.3).
+     - The study's draws on all seven cells (doc/wave_study.rst, Sec. 3.5) and the wave check in CI.

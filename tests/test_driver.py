@@ -6,8 +6,8 @@
 import numpy as np
 import pytest
 
-from yoke.driver import (DriverError, Result, Table, Waveform, ceff_method, figures, find_root,
-                         threshold_method)
+from yoke.driver import (DriverError, Result, Table, Waveform, ceff_method, figures,
+                         find_root, own_capacitance, step_charge, threshold_method)
 from yoke.measure import LADDER
 from yoke.model import ThresholdTable
 from yoke.rc import Network, WireSolver
@@ -19,19 +19,19 @@ SLEWS  = np.array([10e-12, 100e-12])
 LOADS  = np.geomspace(0.5e-15, 20e-12, 60)
 
 
-def law(load, slew=10e-12):
+def law(load, slew=10e-12, start=START, own=0.0):
     """Ladder times of a step through 2 kohm into a capacitor, later for a slower input."""
-    return START + 0.1 * (slew - 10e-12) - DRIVE * load * np.log(1.0 - LADDER)
+    return start + 0.1 * (slew - 10e-12) - DRIVE * (load + own) * np.log(1.0 - LADDER)
 
 
-def table_of(loads=LOADS):
-    times = np.array([[law(load, slew) for load in loads] for slew in SLEWS])
+def table_of(loads=LOADS, start=START, own=0.0):
+    times = np.array([[law(load, slew, start, own) for load in loads] for slew in SLEWS])
     return Table(ThresholdTable("A", "Y", {}, "rise", "rise", SLEWS, loads, times), 10e-12, LADDER, VDD)
 
 
-def second_simulation(network: Network, far: int) -> dict[str, float]:
+def second_simulation(network: Network, far: int, own: float = 0.0) -> dict[str, float]:
     """The same driver as a 2 kohm resistor from a step, ahead of the load, in the wire solver."""
-    capacitance = (0.0,) + network.capacitance
+    capacitance = (0.0, network.capacitance[0] + own) + network.capacitance[1:]
     resistors = ((0, 1, DRIVE),) + tuple((a + 1, b + 1, r) for a, b, r in network.resistors)
     times = np.concatenate([[START], START + 1e-15 + np.linspace(0.0, 30e-9, 6000)])
     volts = np.concatenate([[0.0], np.full(6000, VDD)])
@@ -83,6 +83,74 @@ def test_method_agrees_with_a_second_simulation(network, far):
         assert method[name] == pytest.approx(truth[name], rel=0.01), name
 
 
+@pytest.mark.parametrize("network, far", [
+    (Network((20e-15, 480e-15), ((0, 1, 500.0),)), 1),
+    (Network((2e-15, 100e-15), ((0, 1, 2000.0),)), 1),
+])
+def test_method_with_the_drivers_own_capacitance_agrees_with_a_second_simulation(network, far):
+    own = 8e-15
+    result = threshold_method(table_of(own=own), network, far)
+    assert not result.failed, result.reason
+    method = figures(result, VDD)
+    truth = second_simulation(network, far, own)
+    for name in method:
+        assert method[name] == pytest.approx(truth[name], rel=0.01), name
+
+
+# ---------------------------------------------------------------------------
+# Driver's own capacitance and the step's charge
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("own", [0.0, 3e-15, 40e-15])
+def test_own_capacitance_of_a_resistive_driver(own):
+    assert own_capacitance(table_of(own=own)) == pytest.approx(own, abs=1e-3 * max(own, 1e-15))
+
+
+@pytest.mark.parametrize("own, refused", [
+    (-0.9 * LOADS[0], False), (-1.1 * LOADS[0], True),
+])
+def test_own_capacitance_just_below_zero(own, refused):
+    if refused:
+        with pytest.raises(DriverError, match="below zero"):
+            own_capacitance(table_of(own=own))
+    else:
+        assert own_capacitance(table_of(own=own)) == 0.0
+
+
+def test_own_capacitance_needs_loads_that_cross_after_the_input():
+    light = np.geomspace(0.5e-15, 5e-15, 12)
+    with pytest.raises(DriverError, match="fewer than 3"):
+        own_capacitance(table_of(light))
+    result = threshold_method(table_of(light), Network((1e-15,), ()), 0)
+    assert result.failed and "own capacitance" in result.reason
+
+
+@pytest.mark.parametrize("own", [0.0, 10e-15])
+def test_step_charge_on_the_tables_own_waveform_is_c_times_the_step(own):
+    table = table_of()
+    load = LOADS[30]
+    for level in (3, 10, 20, LADDER.size - 1):
+        start, end = table.time(level - 1, load), table.time(level, load)
+        charge = step_charge(table, own, level, load, load, start, end)
+        rise = table.levels[level] - table.levels[level - 1]
+        assert charge == pytest.approx(load * rise, rel=1e-9), level
+
+
+def test_step_charge_takes_the_own_capacitance_at_the_steps_rate():
+    table = table_of()
+    load, own, level = LOADS[30], 10e-15, 10
+    start, end = table.time(level - 1, load), table.time(level, load)
+    rise = table.levels[level] - table.levels[level - 1]
+
+    # the same currents over a step twice as long: the transistors give
+    # twice the charge while the own capacitance still takes own times rise
+    plain = step_charge(table, 0.0, level, load, load, start, start + 2.0 * (end - start))
+    with_own = step_charge(table, own, level, load, load, start, start + 2.0 * (end - start))
+    assert plain == pytest.approx(2.0 * load * rise, rel=1e-3)
+    assert with_own == pytest.approx(2.0 * (load + own) * rise - own * rise, rel=1e-3)
+
+
 def test_figures_of_a_failed_result_are_refused():
     with pytest.raises(DriverError, match="failed"):
         figures(Result(None, None, True, "Cd beyond the model's load axis at the 35% step"), VDD)
@@ -95,7 +163,7 @@ def test_figures_of_a_failed_result_are_refused():
 
 def test_unbracketed_step_is_reported_not_raised():
     short = np.geomspace(0.5e-15, 10e-15, 12)
-    result = threshold_method(table_of(short), Network((20e-15, 480e-15), ((0, 1, 500.0),)), 1)
+    result = threshold_method(table_of(short, start=60e-12), Network((20e-15, 480e-15), ((0, 1, 500.0),)), 1)
     assert result.failed
     assert "Cd beyond the model's load axis at the" in result.reason
     assert "searched" in result.reason and result.near is None
@@ -141,6 +209,44 @@ def test_table_interpolates_off_the_grid_in_both_axes_and_the_last_interval():
     expected = ((1 - u) * (1 - v) * base[1, 1] + u * (1 - v) * base[2, 1]
                 + (1 - u) * v * base[1, 2] + u * v * base[2, 2]) + LADDER[3] * 1e-12
     assert at.time(3, load) == pytest.approx(expected, abs=1e-24)
+
+
+def test_load_at_a_time_interpolates_off_the_grid_and_in_the_last_interval():
+    slews = np.array([10e-12, 100e-12])
+    loads = np.array([1e-15, 5e-15, 20e-15])
+    offset = np.arange(LADDER.size) * 1e-12
+    gain = (1.0 + np.arange(LADDER.size)) * 1e3
+    times = offset[None, None, :] + gain[None, None, :] * loads[None, :, None] + np.array([0.0, 1e-12])[:, None, None]
+    table = Table(ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads, times), 10e-12, LADDER, VDD)
+    assert len({table.times[0, 1], table.times[-1, 1], table.times[0, -1], table.times[-1, -1]}) == 4
+    for level, load in ((5, 3e-15), (LADDER.size - 1, 12e-15)):
+        share = 0.3
+        volts = (1 - share) * table.levels[level - 1] + share * table.levels[level]
+        time = ((1 - share) * (offset[level - 1] + gain[level - 1] * load)
+                + share * (offset[level] + gain[level] * load))
+        assert table.load_at(level, volts, time, 99.0) == pytest.approx(load, rel=1e-12)
+    assert table.load_at(5, table.levels[5], 1.0, 99.0) == 99.0
+    assert table.load_at(5, table.levels[5], -1.0, 99.0) == 99.0
+
+
+def test_load_at_a_time_takes_the_first_load_to_pass_where_times_fall_with_the_load():
+    slews = np.array([10e-12, 100e-12])
+    loads = np.array([1e-15, 2e-15, 3e-15, 4e-15])
+    passing = np.array([10e-12, 14e-12, 12e-12, 16e-12])
+    times = np.broadcast_to(passing[None, :, None] + np.arange(LADDER.size) * 1e-15,
+                            (slews.size, loads.size, LADDER.size)).copy()
+    table = Table(ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads, times), 10e-12, LADDER, VDD)
+    level = 3
+    volts = table.levels[level - 1]
+    assert table.load_at(level, volts, 12e-12 + (level - 1) * 1e-15, 99.0) == pytest.approx(1.5e-15, rel=1e-9)
+
+
+def test_times_that_do_not_rise_between_levels_fail_the_method_without_raising():
+    times = np.array([[law(load, slew) for load in LOADS] for slew in SLEWS])
+    times[:, :, 12] = times[:, :, 11]
+    table = Table(ThresholdTable("A", "Y", {}, "rise", "rise", SLEWS, LOADS, times), 10e-12, LADDER, VDD)
+    result = threshold_method(table, Network((20e-15, 480e-15), ((0, 1, 500.0),)), 1)
+    assert result.failed and "do not increase" in result.reason
 
 
 def test_slew_outside_the_table_is_refused():

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from yoke.checks import wave as check
-from yoke.checks.wave import CellReport, Item, draw_loads, parse, verdict, worst_figure, worst_item
+from yoke.checks.wave import NAMED, CellReport, Item, draw_loads, parse, verdict, worst_figure, worst_item
 from yoke.line import Ladder, PiLoad
 from yoke.measure import LADDER
 from yoke.model import Corner, ThresholdModel, ThresholdTable
@@ -72,9 +72,37 @@ def test_just_past_two_ps(value, misses):
     assert (ratio > 1.0) is misses
 
 
-def item(ratio, edge="fall", gated=True, reason=""):
+# inv_8 A into R=500, Cn=20f, Cf=480f at 20 ps, output fall: ngspice, the
+# method of this release and the former method's near delay (wave check
+# runs); 5% of the near delay is below 2 ps, so 2 ps is its bound
+INV8_NGSPICE = {"near_delay": 31.167e-12, "near_slew": 188.297e-12, "far_delay": 279.793e-12,
+                "far_slew": 476.524e-12}
+INV8_METHOD  = {"near_delay": 31.321e-12, "near_slew": 187.279e-12, "far_delay": 280.014e-12,
+                "far_slew": 479.991e-12}
+INV8_FORMER_NEAR_DELAY = 33.60e-12
+
+
+@pytest.mark.parametrize("near_delay, misses", [
+    (INV8_METHOD["near_delay"], False),
+    (INV8_NGSPICE["near_delay"] + 1.99e-12, False),
+    (INV8_NGSPICE["near_delay"] + 2.01e-12, True),
+    (INV8_FORMER_NEAR_DELAY, True),
+])
+def test_named_inv8_case_on_the_checks_comparison(near_delay, misses):
+    ratio, worst = worst_figure(dict(INV8_METHOD, near_delay=near_delay), INV8_NGSPICE)
+    assert (ratio > 1.0) is misses
+    if misses:
+        assert worst == "near_delay"
+
+
+def test_named_cases_are_the_specifications_and_inv8_into_the_same_load():
+    assert ("sky130_fd_sc_hd__nand3_1", "A", 20e-12, "R=500,Cn=20f,Cf=480f") in NAMED
+    assert ("sky130_fd_sc_hd__inv_8", "A", 20e-12, "R=500,Cn=20f,Cf=480f") in NAMED
+
+
+def item(ratio, edge="fall", reason=""):
     return Item("test_cell", "A->Y", edge, "R=500,Cn=20f,Cf=480f", 20e-12, ratio, "near_delay", 1e-11,
-                1e-11, gated, "", reason)
+                1e-11, "", reason)
 
 
 def test_worst_item_in_either_order():
@@ -92,12 +120,10 @@ def test_unlisted_miss_fails_and_listed_miss_passes():
     assert verdict([report], {("test_cell", "A->Y", "rise")})[1] == 1
 
 
-def test_failed_result_is_a_miss_and_an_ungated_case_is_only_printed():
+def test_failed_result_is_a_miss():
     failed = item(math.inf, reason="Cd beyond the model's load axis at the 35% step")
     lines, status = verdict([CellReport("test_cell", [failed])], set())
     assert status == 1 and "method failed" in lines[0]
-    lines, status = verdict([CellReport("test_cell", [item(3.0, gated=False)])], set())
-    assert status == 0 and "not gated" in lines[0]
 
 
 def test_simulation_failure_fails():

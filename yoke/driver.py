@@ -21,6 +21,13 @@ ROOT_TOLERANCE  = 1e-6
 FAR_EXTENSIONS  = 12
 HOLD_SEGMENTS   = 16
 
+# Fit of the driver's own output capacitance: input slews after the input's
+# 50% point at which it counts as settled, loads per level, share span
+OWN_SETTLED     = 4.0
+OWN_LOADS       = 6
+OWN_SPAN        = (0.05, 0.5)
+OWN_LEVELS      = 3
+
 
 class DriverError(YokeError, ValueError):
     pass
@@ -72,6 +79,7 @@ class Table:
         self.loads = np.asarray(table.loads, dtype=float)
         self.levels = np.asarray(ladder, dtype=float) * vdd
         self.vdd = vdd
+        self.source = table
 
     def time(self, level: int, load: float) -> float:
         return float(np.interp(load, self.loads, self.times[:, level]))
@@ -88,6 +96,24 @@ class Table:
     def share(self, level: int) -> float:
         return self.levels[level] / self.vdd
 
+    def load_at(self, level: int, volts: float, time: float, trial: float) -> float:
+        """The load whose waveform passes a voltage between a level and the one below at a time.
+
+        Outside the times that the axis reaches the trial load is taken.
+        Where the times do not rise with the load, the first load that
+        passes at or after the time bounds the interval.
+        """
+        share = (volts - self.levels[level - 1]) / (self.levels[level] - self.levels[level - 1])
+        passing = (1.0 - share) * self.times[:, level - 1] + share * self.times[:, level]
+        later = np.flatnonzero(passing >= time)
+        if time < passing[0] or later.size == 0:
+            return trial
+        high = int(later[0])
+        if high == 0:
+            return float(self.loads[0])
+        weight = (time - passing[high - 1]) / (passing[high] - passing[high - 1])
+        return float(self.loads[high - 1] + weight * (self.loads[high] - self.loads[high - 1]))
+
     def waveform(self, load: float) -> Waveform:
         times = np.array([self.time(level, load) for level in range(self.levels.size)])
         return _railed(times, self.levels, self.vdd, self.slope(0, load), self.slope(self.levels.size - 1, load))
@@ -99,6 +125,47 @@ def _railed(times: np.ndarray, levels: np.ndarray, vdd: float, first_slope: floa
     start = times[0] - levels[0] / first_slope
     end = times[-1] + (vdd - levels[-1]) / last_slope
     return Waveform(np.concatenate([[start], times, [end]]), np.concatenate([[0.0], levels, [vdd]]))
+
+
+# ---------------------------------------------------------------------------
+# Driver's own output capacitance
+# ---------------------------------------------------------------------------
+
+
+def own_capacitance(table: Table) -> float:
+    """The driver's own output capacitance, fitted from its model at the fastest slew.
+
+    Once the input has settled, the transistor current at a level no longer
+    depends on the load, so dT/dV = (C + Cown) / I is a line in C whose
+    intercept over slope is Cown.  The lightest loads that cross after the
+    input has settled are taken, because the intercept is lost among the
+    heaviest, and the median over the levels of OWN_SPAN is returned.
+    """
+    source = table.source
+    slew = float(np.asarray(source.slews, dtype=float)[0])
+    fastest = Table(source, slew, table.levels / table.vdd, table.vdd)
+    settled = OWN_SETTLED * slew
+    shares = fastest.levels / fastest.vdd
+    values = []
+    for level in np.flatnonzero((shares >= OWN_SPAN[0]) & (shares <= OWN_SPAN[1])):
+        if level == 0:
+            continue
+        loads = np.array([load for load in fastest.loads if fastest.time(level - 1, load) > settled][:OWN_LOADS])
+        if loads.size < 3:
+            continue
+        inverse = np.array([1.0 / fastest.slope(level, load) for load in loads])
+        slope, intercept = np.polyfit(loads, inverse, 1)
+        values.append(intercept / slope)
+    if len(values) < OWN_LEVELS:
+        raise DriverError(f"the model gives the driver's own capacitance at {len(values)} levels, "
+                          f"fewer than {OWN_LEVELS}: too few loads cross after the input has settled "
+                          f"at {slew * 1e12:.2f} ps")
+    # A fit below zero by less than the axis's least load is rounding, and
+    # anything further below is a model the fit cannot read
+    value = float(np.median(values))
+    if not value >= -fastest.loads[0]:
+        raise DriverError(f"the driver's own capacitance fits to {value * 1e15:.3g} fF, below zero")
+    return max(value, 0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -135,27 +202,28 @@ def threshold_method(table: Table, network: Network, far_node: int) -> Result:
 
     At each step the time of the next threshold and the dynamic
     capacitance Cd are found together: the table gives the time at Cd
-    directly, the driver's charge over the step is the mean of the
-    currents at its ends times its length, with the current at the new
-    point Cd times the table's slope there, and the load's charge comes
-    from the wire solver with the driving point moving linearly.
+    directly, the driver's charge over the step comes from the table's
+    current at both ends and the middle, less the share of the driver's own
+    capacitance, and the load's charge comes from the wire solver with the
+    driving point moving linearly.
     """
+    try:
+        return _stepped(table, network, far_node)
+    except DriverError as error:
+        return Result(None, None, True, str(error))
+
+
+def _stepped(table: Table, network: Network, far_node: int) -> Result:
+    own = own_capacitance(table)
     solver = WireSolver(network)
     levels = table.levels
-    loads = table.loads
-    steps: list[float] = []
-
-    # The first threshold balances the whole charge from the rail with the
-    # far nodes still at rest, so Cd is the driving point's own capacitance;
-    # below the axis it is the axis's least load, whose table already holds
-    # the cell's own output capacitance
-    first = float(np.clip(network.capacitance[0], loads[0], loads[-1]))
-    time = table.time(0, first)
-    current = first * table.slope(0, first)
-    steps.append(first)
-    state = solver.rest(time - levels[0] / table.slope(0, first), 0.0)
-    state, _ = solver.advance(state, time, levels[0])
-    times = [time]
+    first, state, failed = first_step(table, solver)
+    if failed:
+        return Result(None, None, True,
+                      f"Cd beyond the model's load axis at the {table.share(0):.0%} step "
+                      f"(searched {table.loads[0] * 1e15:.3g} fF to {table.loads[-1] * 1e15:.3g} fF)")
+    steps = [first]
+    times = [state.time]
 
     for level in range(1, levels.size):
         target = levels[level]
@@ -164,7 +232,7 @@ def threshold_method(table: Table, network: Network, far_node: int) -> Result:
             end = table.time(level, load)
             if end <= state.time:
                 return -np.inf
-            driven = step_charge(table, level, load, current, end - state.time)
+            driven = step_charge(table, own, level, steps[-1], load, state.time, end)
             _, absorbed = solver.advance(state, end, target)
             return driven - absorbed
 
@@ -175,17 +243,41 @@ def threshold_method(table: Table, network: Network, far_node: int) -> Result:
                           f"(searched {searched[0] * 1e15:.3g} fF to {searched[1] * 1e15:.3g} fF)", steps)
         end = table.time(level, root)
         state, _ = solver.advance(state, end, target)
-        current = root * table.slope(level, root)
         times.append(end)
         steps.append(root)
 
-    last = steps[-1]
-    near = _railed(np.array(times), levels, table.vdd, table.slope(0, first), table.slope(levels.size - 1, last))
+    near = _railed(np.array(times), levels, table.vdd, table.slope(0, first),
+                   table.slope(levels.size - 1, steps[-1]))
     try:
         far, _ = far_end(solver, near, far_node, table.vdd)
     except DriverError as error:
         return Result(near, None, True, str(error), steps)
     return Result(near, far, False, "", steps)
+
+
+def first_step(table: Table, solver: WireSolver):
+    """Cd, load state and failed flag at the first threshold.
+
+    The whole charge from the rail is balanced, with the driving point
+    ramping from the rail on the table's first segment and the far nodes
+    free to follow, so that a load behind a small resistance is seen whole.
+    The driver's own capacitance charges at the same rate on both sides and
+    drops out.
+    """
+    level = table.levels[0]
+
+    def start(load: float) -> float:
+        return table.time(0, load) - level / table.slope(0, load)
+
+    def balance(load: float) -> float:
+        _, absorbed = solver.advance(solver.rest(start(load), 0.0), table.time(0, load), level)
+        return load * level - absorbed
+
+    first, failed, _ = find_root(balance, table.loads)
+    if failed:
+        return first, None, True
+    state, _ = solver.advance(solver.rest(start(first), 0.0), table.time(0, first), level)
+    return first, state, False
 
 
 def admissible(table: Table, level: int, after: float) -> np.ndarray:
@@ -209,9 +301,31 @@ def admissible(table: Table, level: int, after: float) -> np.ndarray:
     return np.concatenate([[edge], loads[first:]]) if edge < high else loads[first:]
 
 
-def step_charge(table: Table, level: int, load: float, current: float, length: float) -> float:
-    """Charge that the driver supplies over the step to a ladder level, from its end currents."""
-    return 0.5 * (current + load * table.slope(level, load)) * length
+def segment_current(table: Table, own: float, level: int, load: float) -> float:
+    """Current of the driver's transistors on the table's waveform at a load, below a level."""
+    rise = table.levels[level] - table.levels[level - 1]
+    span = table.time(level, load) - table.time(level - 1, load)
+    if span <= 0.0:
+        raise DriverError(f"the table's times do not increase from the {table.share(level - 1):.0%} "
+                          f"to the {table.share(level):.0%} level at {load * 1e15:.3g} fF")
+    return (load + own) * rise / span
+
+
+def step_charge(table: Table, own: float, level: int, before: float, load: float, start: float,
+                end: float) -> float:
+    """Charge that the driver supplies to its pin over the step to a ladder level.
+
+    The transistors' current is read on the table's waveform between the
+    two levels at the step's start, middle and end (Simpson's rule): at the
+    last Cd, at the load whose waveform passes the middle voltage at the
+    middle time, and at the trial Cd.  The driver's own capacitance takes
+    its share at the step's actual rate, which differs from the table's
+    rate at Cd while Cd is changing.
+    """
+    rise = table.levels[level] - table.levels[level - 1]
+    middle = table.load_at(level, table.levels[level - 1] + 0.5 * rise, 0.5 * (start + end), load)
+    currents = [segment_current(table, own, level, cd) for cd in (before, middle, load)]
+    return (end - start) / 6.0 * (currents[0] + 4.0 * currents[1] + currents[2]) - own * rise
 
 
 def find_root(function, loads: np.ndarray) -> tuple[float, bool, tuple[float, float]]:

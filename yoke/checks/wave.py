@@ -22,7 +22,7 @@ from ..liberty import read_tables
 from ..line import Ladder, PiLoad, parse_ladder, parse_line
 from ..mvtm import read_model
 from ..reference import Reference, ReferenceError, topology
-from ..wave import FIGURES, arc_of, compute, slowest_state, wave_key
+from ..wave import FIGURES, PAPER_CEFF, arc_of, compute, error, slowest_state, wave_key
 
 BOUND_PCT = 5.0
 BOUND_PS  = 2e-12
@@ -34,11 +34,10 @@ C_LOW     = 1e-15
 C_SPAN    = 4.0
 NEAR_SHARE = (0.05, 0.5)
 
-# The specification's own case, gated, and the strong driver into the same
-# load, printed beside it until the method is closed on inv_8
+# The specification's own case and the strong driver into the same load
 NAMED = (
-    ("sky130_fd_sc_hd__nand3_1", "A", 20e-12, "R=500,Cn=20f,Cf=480f", True),
-    ("sky130_fd_sc_hd__inv_8", "A", 20e-12, "R=500,Cn=20f,Cf=480f", False),
+    ("sky130_fd_sc_hd__nand3_1", "A", 20e-12, "R=500,Cn=20f,Cf=480f"),
+    ("sky130_fd_sc_hd__inv_8", "A", 20e-12, "R=500,Cn=20f,Cf=480f"),
 )
 
 
@@ -59,7 +58,6 @@ class Item:
     figure: str
     method: float
     ngspice: float
-    gated: bool = True
     case: str = ""
     reason: str = ""
 
@@ -76,6 +74,7 @@ class CellReport:
     cell: str
     items: list[Item] = field(default_factory=list)
     failures: list[str] = field(default_factory=list)
+    notes: list[str] = field(default_factory=list)
 
 
 # ---------------------------------------------------------------------------
@@ -154,14 +153,14 @@ def run_cell(name: str, setting: dict) -> CellReport:
                 rng = np.random.default_rng(seed + 1)
                 slews = next(table.slews for table in model.tables if table.related_pin == arc.related_pin)
                 for slew, text in draw_loads(setting["loads"], maximum, slews, seed):
-                    cases.append((states[int(rng.integers(len(states)))], slew, text, True, ""))
-        for named_cell, pin, slew, text, gated in NAMED:
+                    cases.append((states[int(rng.integers(len(states)))], slew, text, ""))
+        for named_cell, pin, slew, text in NAMED:
             if named_cell == cell.name and setting["named"]:
                 arcs = arc_of(cell, pin)
                 state = slowest_state(model, arcs, slew, parse(text).total_capacitance)
-                cases.append((state, slew, text, gated, "named case"))
+                cases.append((state, slew, text, "named case"))
 
-        for state, slew, text, gated, case in cases:
+        for state, slew, text, case in cases:
             load = parse(text)
             shape = topology(load)
             if shape not in sessions:
@@ -175,14 +174,16 @@ def run_cell(name: str, setting: dict) -> CellReport:
                 continue
             for edge_report in reports:
                 arc = wave_key(state)
+                if case:
+                    report.notes.append(named_note(cell.name, arc, slew, text, edge_report, vdd))
                 if edge_report.method.failed:
                     report.items.append(Item(cell.name, arc, edge_report.edge, text, slew, math.inf, "",
-                                             math.nan, math.nan, gated, case, edge_report.method.reason))
+                                             math.nan, math.nan, case, edge_report.method.reason))
                     continue
                 figures = edge_report.figures("method", vdd)
                 ratio, figure = worst_figure(figures, edge_report.reference)
                 report.items.append(Item(cell.name, arc, edge_report.edge, text, slew, ratio, figure,
-                                         figures[figure], edge_report.reference[figure], gated, case))
+                                         figures[figure], edge_report.reference[figure], case))
     except (YokeError, ValueError) as error:
         text = str(error)
         report.failures.append(text if text.startswith(name) else f"{name}: {text}")
@@ -192,13 +193,28 @@ def run_cell(name: str, setting: dict) -> CellReport:
     return report
 
 
+def named_note(cell: str, arc: str, slew: float, text: str, edge_report, vdd: float) -> str:
+    """Both methods' errors on a named case, with the presentation's Ceff claim beside them."""
+    def errors(which: str) -> str:
+        values = edge_report.figures(which, vdd)
+        if values is None:
+            return "failed"
+        return ", ".join(f"{name.replace('_', ' ')} {error(values[name], edge_report.reference[name]):+.2f}%"
+                         for name in FIGURES)
+
+    return (f"wave: named case {cell} {arc} {edge_report.edge} into {text} at {slew * 1e12:g} ps: "
+            f"method {errors('method')}; Ceff {edge_report.effective * 1e15:.1f} fF, {errors('ceff')} "
+            f"(not gated; the presentation's NAND2 case: about {PAPER_CEFF['delay']:g}% in delay and "
+            f"{PAPER_CEFF['slew']:g}% in slew, Driver Waveform Computation, slide 13)")
+
+
 # ---------------------------------------------------------------------------
 # Verdict
 # ---------------------------------------------------------------------------
 
 
 def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tuple[list[str], int]:
-    """Lines to print and the exit status; a gated miss fails unless it is listed."""
+    """Lines to print and the exit status; a miss fails unless it is listed."""
     lines = []
     status = 0
     count = misses = excused = 0
@@ -206,16 +222,14 @@ def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tup
         for failure in report.failures:
             lines.append(f"wave: {failure}")
             status = 1
-        groups: dict[tuple[str, str, bool], list[Item]] = {}
+        lines += report.notes
+        groups: dict[tuple[str, str], list[Item]] = {}
         for item in report.items:
-            groups.setdefault((item.arc, item.edge, item.gated), []).append(item)
-        for (arc, edge, gated), items in groups.items():
+            groups.setdefault((item.arc, item.edge), []).append(item)
+        for (arc, edge), items in groups.items():
             worst = worst_item(items)
             failing = [item for item in items if item.ratio > 1.0]
             label = f"wave: {report.cell} {arc} {edge}"
-            if not gated:
-                lines.append(f"{label}, not gated: worst {worst.describe()}")
-                continue
             count += len(items)
             if not failing:
                 lines.append(f"{label}: worst {worst.describe()}, {len(items)} loads")
@@ -228,7 +242,7 @@ def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tup
             else:
                 status = 1
                 lines.append(f"{label} misses: {len(failing)} of {len(items)} loads, worst {worst.describe()}")
-    lines.append(f"wave: {count} gated edges, {misses} missed the bound of {BOUND_PCT:g}% or "
+    lines.append(f"wave: {count} edges, {misses} missed the bound of {BOUND_PCT:g}% or "
                  f"{BOUND_PS * 1e12:g} ps, {excused} of them listed in left_out")
     return lines, status
 

@@ -54,15 +54,15 @@ The three ways are the following.
 
 | Method | How |
 |---|---|
-| threshold method | steps along the ladder ("Driver Waveform Computation", slides 9 and 10). At each threshold the time and the dynamic capacitance Cd are found together: the threshold model gives the time T(V, Cd) directly, the driver's charge over the step is the mean of its currents at both ends (Cd times the table's slope at the new point) times the step's length, and the load's charge comes from the wire solver with the driving point moving linearly. No I(V, C) table is built. |
+| threshold method | steps along the ladder ("Driver Waveform Computation", slides 9 and 10). At each threshold the time and the dynamic capacitance Cd are found together: the threshold model gives the time T(V, Cd) directly, the driver's charge over the step is the table's current between the two levels taken at the step's start, middle and end (Simpson's rule) less the charge of the driver's own output capacitance at the step's actual rate, and the load's charge comes from the wire solver with the driving point moving linearly. No I(V, C) table is built. |
 | Ceff baseline | one effective capacitance, charge-matched up to 50% of the swing, iterated to 0.1% |
 | ngspice | the transistor netlist with the same input ramp and the load written with its values exactly as typed |
 
-A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched, and clamps nothing. The first threshold takes the driving point's own capacitance as Cd, or the axis's least load where that is smaller, because the far nodes are taken to be still at the rail. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
+A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched, and clamps nothing. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
 
 The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. An arc that signoff/left_out leaves out for the wave check at that corner is refused with its reason. A PNG of the three methods' waveforms is written under `-o` (default build/wave/).
 
-The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/ --cell inv_1 --cell nand2_1 --cell nand3_1`, draws 30 unseen loads for every arc of the named cells (pi and ladder in turn, R from 50 to 2000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. The specification's case, nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, is a named, gated case, and inv_8 into the same load is printed beside it. The check fails on any miss that signoff/left_out does not list.
+The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (pi and ladder in turn, R from 50 to 2000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Two named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, and inv_8 A into the same load. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that signoff/left_out does not list.
 
 ## 4 Outputs
 
@@ -104,4 +104,4 @@ Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, wh
 
 ## 6 Status
 
-This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on the three ring cells, and `yoke sheet` writes the error histograms. The four planted faults are caught by the playback and wave checks. The ring and release corners, `yoke sdf`, the ring period table, the wave check on the other four cells, and the ring and paths checks are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on all seven cells, and `yoke sheet` writes the error histograms. The four planted faults are caught by the playback and wave checks. The ring and release corners, `yoke sdf`, the ring period table, the wave check at the ring cells' other corners, and the ring and paths checks are not built yet, and each stands on signoff/pending with its reason.
