@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst). Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -215,3 +215,18 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - medium
      - The first threshold balances the whole charge from the rail with the far nodes free to follow, so a load behind a small resistance is seen whole (Sec. 5.3).
      - The study's draws on all seven cells (doc/wave_study.rst, Sec. 3.5) and the wave check in CI.
+   * - R35
+     - inv_8's near end can stall just short of a threshold while the far end charges, and the figure read there then moves by tens of picoseconds for a few millivolts. Into R=2000, Cn=50f, Cf=950f at 10 ps the rising near end passes 75% at 126 ps and 80% at 276 ps, and the method's 80% time is 240 ps (near slew -14.43%, 2.89 of the bound; 4.07 and 4.18 of the bound with Cn of 10 and 100 fF). Into N=5, R=2000, C=3000f at 10 ps the falling near end stalls at 50% (near delay -34.89%, 4.85 of the bound). The study's sweep, which varies R, Cn and Cf one at a time, and the seeded draws did not meet these loads. Sub-steps within the ladder do not change the figure, and the former method missed both as well.
+     - high
+     - None found. The two loads are named cases of the wave check, and inv_8 A->Y at tt is left out of what yoke wave serves for both output edges, with its measured error in signoff/left_out and its rows on signoff/pending. The Liberty stays written.
+     - The wave check in CI, which prints both misses as listed.
+   * - R36
+     - A near end without capacitance behind a large resistance was refused at the first threshold (inv_8 A fall at 10 ps into R=2000, Cn=0, Cf=1p, and inv_1 fall at 10 ps into R=2000), because the balanced first step needs a Cd below the axis's least load of 0.02 fF. The former method, which clipped, gave a result.
+     - medium
+     - Where the first step's balance is positive already at the least load, the least load is taken, whose table holds the cell's own output capacitance (Sec. 5.3). The same case now gives a near delay of 8.47 ps against ngspice's 8.17 ps.
+     - tests/test_driver.py (a near end without capacitance behind 2 kohm starts at the least load, and behind 500 ohm agrees with a second simulation).
+   * - R37
+     - The light end of some tables is not monotone in the load: on a22oi_1 A1 [A2=1, B1=0, B2=0] and xor2_1 A [B=1] at 10 ps the lightest loads cross the first levels up to 0.3 ps later than heavier ones, so a lumped 0.1 or 0.2 fF finds no Cd at the 2% to 10% step and the method reports a failed result.
+     - low
+     - None yet; these loads lie below the wave check's least total of 1 fF. ``Table.load_at`` takes the first load that passes where the times fall with the load. The refusal stands on signoff/pending.
+     - tests/test_driver.py (load_at with times that fall with the load).

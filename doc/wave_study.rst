@@ -438,4 +438,6 @@ The Ceff baseline is close to the presentation's claim on inv_8 into the shielde
 5 Open points
 -------------
 
+The review of the changed method found two loads inside the wave check's range on which the method still misses, because inv_8's near end stalls just short of a threshold while the far end charges (doc/design_review.rst, R35). Into R=2000, Cn=50f, Cf=950f at 10 ps the rising near end crosses 80% at 240 ps against ngspice's 276 ps (near slew -14.43%), and into N=5, R=2000, C=3000f at 10 ps the falling near end crosses 50% at 18.11 ps against 27.82 ps (near delay -34.89%). Every other figure of both loads is within 3.4%. The sweep of Sec. 2 varies one of R, Cn and Cf at a time and did not meet them. Both loads are named cases of the wave check, and inv_8 A->Y is left out of what ``yoke wave`` serves at tt_025C_1v80 for both output edges.
+
 The ngspice reference's own resolution was not studied. The product's near-end delay for inv_8's named fall, the same waveform in both runs, scored +1.08% against ngspice in the sweep run and +0.49% in the wave check, so two ngspice runs of that case with the windows and steps set from different estimates differ by about 0.6%, an eighth of the bound. The method's speed was not studied either, and the threshold method takes 160 ms a net on the drawn inv_1 nets of bench/wave.py, against a budget of 50 ms. Both stand on signoff/pending.

@@ -97,6 +97,24 @@ def test_method_with_the_drivers_own_capacitance_agrees_with_a_second_simulation
         assert method[name] == pytest.approx(truth[name], rel=0.01), name
 
 
+def test_near_end_without_capacitance_behind_a_large_resistance_starts_at_the_least_load():
+    loads = np.geomspace(0.02e-15, 20e-12, 80)
+    result = threshold_method(table_of(loads, own=2e-15), Network((0.0, 1e-12), ((0, 1, 2000.0),)), 1)
+    assert not result.failed, result.reason
+    assert result.dynamic[0] == loads[0]
+
+
+def test_near_end_without_capacitance_agrees_with_a_second_simulation():
+    loads = np.geomspace(0.02e-15, 20e-12, 80)
+    network = Network((0.0, 100e-15), ((0, 1, 500.0),))
+    result = threshold_method(table_of(loads, own=2e-15), network, 1)
+    assert not result.failed, result.reason
+    method = figures(result, VDD)
+    truth = second_simulation(network, 1, 2e-15)
+    for name in method:
+        assert method[name] == pytest.approx(truth[name], rel=0.01), name
+
+
 # ---------------------------------------------------------------------------
 # Driver's own capacitance and the step's charge
 # ---------------------------------------------------------------------------

@@ -273,7 +273,13 @@ def first_step(table: Table, solver: WireSolver):
         _, absorbed = solver.advance(solver.rest(start(load), 0.0), table.time(0, load), level)
         return load * level - absorbed
 
-    first, failed, _ = find_root(balance, table.loads)
+    # A near end lighter than the axis's least load takes that load, whose
+    # table already holds the cell's own output capacitance, because no
+    # lighter table exists and the first step decides nothing later
+    if balance(table.loads[0]) > 0.0:
+        first, failed = float(table.loads[0]), False
+    else:
+        first, failed, _ = find_root(balance, table.loads)
     if failed:
         return first, None, True
     state, _ = solver.advance(solver.rest(start(first), 0.0), table.time(0, first), level)

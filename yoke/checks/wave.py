@@ -34,10 +34,14 @@ C_LOW     = 1e-15
 C_SPAN    = 4.0
 NEAR_SHARE = (0.05, 0.5)
 
-# The specification's own case and the strong driver into the same load
+# The specification's own case, the strong driver into the same load, and
+# two loads from the review of the method on which inv_8's near end stalls
+# near a threshold (the 80% point rising, the 50% point falling)
 NAMED = (
     ("sky130_fd_sc_hd__nand3_1", "A", 20e-12, "R=500,Cn=20f,Cf=480f"),
-    ("sky130_fd_sc_hd__inv_8", "A", 20e-12, "R=500,Cn=20f,Cf=480f"),
+    ("sky130_fd_sc_hd__inv_8",   "A", 20e-12, "R=500,Cn=20f,Cf=480f"),
+    ("sky130_fd_sc_hd__inv_8",   "A", 10e-12, "R=2000,Cn=50f,Cf=950f"),
+    ("sky130_fd_sc_hd__inv_8",   "A", 10e-12, "N=5,R=2000,C=3000f"),
 )
 
 

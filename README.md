@@ -62,7 +62,7 @@ A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with th
 
 The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. An arc that signoff/left_out leaves out for the wave check at that corner is refused with its reason. A PNG of the three methods' waveforms is written under `-o` (default build/wave/).
 
-The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (pi and ladder in turn, R from 50 to 2000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Two named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, and inv_8 A into the same load. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that signoff/left_out does not list.
+The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (pi and ladder in turn, R from 50 to 2000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Four named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, inv_8 A into the same load, and inv_8 A at 10 ps into R=2000, Cn=50f, Cf=950f and into N=5, R=2000, C=3000f. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. The last two cases miss (doc/design_review.rst, R35), so inv_8 A->Y is left out of what `yoke wave` serves at tt_025C_1v80. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that signoff/left_out does not list.
 
 ## 4 Outputs
 
