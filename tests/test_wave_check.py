@@ -73,8 +73,9 @@ def test_just_past_two_ps(value, misses):
 
 
 # inv_8 A into R=500, Cn=20f, Cf=480f at 20 ps, output fall: ngspice, the
-# method of this release and the former method's near delay (wave check
-# runs); 5% of the near delay is below 2 ps, so 2 ps is its bound
+# method of this release and the former method's near delay, as the wave
+# check computes them on the tt models; 5% of the near delay is below 2 ps,
+# so 2 ps is its bound
 INV8_NGSPICE = {"near_delay": 31.167e-12, "near_slew": 188.297e-12, "far_delay": 279.793e-12,
                 "far_slew": 476.524e-12}
 INV8_METHOD  = {"near_delay": 31.321e-12, "near_slew": 187.279e-12, "far_delay": 280.014e-12,

@@ -148,8 +148,6 @@ def own_capacitance(table: Table) -> float:
     shares = fastest.levels / fastest.vdd
     values = []
     for level in np.flatnonzero((shares >= OWN_SPAN[0]) & (shares <= OWN_SPAN[1])):
-        if level == 0:
-            continue
         loads = np.array([load for load in fastest.loads if fastest.time(level - 1, load) > settled][:OWN_LOADS])
         if loads.size < 3:
             continue
@@ -275,7 +273,7 @@ def first_step(table: Table, solver: WireSolver):
 
     # A near end lighter than the axis's least load takes that load, whose
     # table already holds the cell's own output capacitance, because no
-    # lighter table exists and the first step decides nothing later
+    # lighter table exists to balance against
     if balance(table.loads[0]) > 0.0:
         first, failed = float(table.loads[0]), False
     else:
