@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+from yoke.model import Corner
+
 ROOT  = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 
@@ -70,6 +72,8 @@ def wait_for_sessions(out: Path, count: int) -> None:
     ("inv_1,inv_1", "names sky130_fd_sc_hd__inv_1 more than once"),
     ("inv_1,sky130_fd_sc_hd__inv_1", "names sky130_fd_sc_hd__inv_1 more than once"),
     ("nokit_inv", "unknown cell 'nokit_inv'"),
+    ("a22oi_1", "unknown cell 'a22oi_1'; give a short or full name of one of inv_1 (sky130_fd_sc_hd__inv_1), "),
+    ("a22oi_1", "aoi22_1 (sky130_fd_sc_hd__a22oi_1)"),
 ])
 def test_bad_cell_list_exits_2_and_writes_nothing(tmp_path, cells, message):
     out = tmp_path / "build"
@@ -92,6 +96,40 @@ def test_temperature_that_is_no_number_exits_2(tmp_path, temp):
     assert result.returncode == 2, result.stderr
     assert "--temp" in result.stderr and "Traceback" not in result.stderr
     assert not out.exists()
+
+
+# ---------------------------------------------------------------------------
+# Corner folders
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("temp, vdd, name", [
+    (25.0,   1.8,   "tt_025C_1v80"),
+    (25.4,   1.8,   "tt_025p4C_1v80"),
+    (24.6,   1.8,   "tt_024p6C_1v80"),
+    (25.0,   1.805, "tt_025C_1v805"),
+    (25.0,   1.795, "tt_025C_1v795"),
+    (-40.0,  1.95,  "tt_n40C_1v95"),
+    (-40.5,  1.6,   "tt_n40p5C_1v60"),
+    (-0.0,   1.8,   "tt_000C_1v80"),
+    (125.0,  0.9,   "tt_125C_0v90"),
+])
+def test_corner_name_carries_every_digit(temp, vdd, name):
+    assert Corner("tt", vdd, temp).name == name
+
+
+def test_corners_a_rounding_apart_get_their_own_folders(tmp_path):
+    out = tmp_path / "build"
+    earlier = out / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1.lib"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("library (earlier) { }\n")
+
+    # the rejected netlist fails at once, after the corner folder is made
+    result = char(out, temp="25.4", cells=ROOT / "tests" / "cases" / "rejected")
+    assert result.returncode == 1, result.stderr
+    assert (out / "tt_025p4C_1v80" / "report.md").is_file()
+    assert sorted(path.name for path in earlier.parent.iterdir()) == [earlier.name]
+    assert earlier.read_text() == "library (earlier) { }\n"
 
 
 # ---------------------------------------------------------------------------
@@ -159,6 +197,8 @@ def test_signal_ends_every_worker_and_ngspice_run(tmp_path, number, name):
     assert run.returncode == 128 + number, stderr
     lines = [line for line in stderr.splitlines() if line.strip()]
     assert lines == [f"yoke char: stopped by {name}; every worker and ngspice run was ended "
-                     "and nothing was written"]
+                     f"and no model was written (its run folder was removed; the lock file in {out / 'run'} "
+                     "stays)"]
     assert processes_in(out / "run") == []
     assert list(out.rglob("*.lib")) == []
+    assert sorted(path.name for path in (out / "run").iterdir()) == ["tt_025C_1v80.lock"]

@@ -95,3 +95,7 @@ def test_refused_cell_keeps_no_earlier_model(tmp_path, extra):
     result = char(REJECTED, out, *extra)
     assert result.returncode == 1, result.stderr
     assert [path for path in earlier if path.exists()] == []
+    assert (f"yoke char: removed the earlier models of {CELL}, because this run refused it, so the corner "
+            f"library holds no {CELL}: {earlier[0]}, {earlier[1]}, {earlier[2]}") in result.stderr
+    why = "no cell of the corner has models" if extra else "a cell failed; run again with --keep-going"
+    assert f"yoke char: removed the earlier corner library {earlier[3]}, because {why}" in result.stderr

@@ -91,8 +91,28 @@ def test_pi_network():
     assert parse_line("R=500,Cn=20f,Cf=480f").far_node == 1
 
 
-def test_pi_zero_resistance_accepted():
-    assert parse_line("R=0,Cn=20f,Cf=480f").resistance == 0.0
+def test_pi_zero_resistance_refused_with_the_lumped_load():
+    with pytest.raises(LineError, match=r"R=0, which ngspice cannot simulate.* --line R=1,Cn=500f,Cf=0 "):
+        parse_line("R=0,Cn=20f,Cf=480f")
+    with pytest.raises(LineError, match="R=0"):
+        parse_line("R=0.0e3,Cn=20f,Cf=480f")
+    assert parse_line("R=1e-3,Cn=20f,Cf=480f").resistance == 1e-3
+
+
+def test_ladder_zero_resistance_refused_with_the_lumped_load():
+    with pytest.raises(LineError, match=r"ladder N=4,R=0,C=100f has R=0.* --line R=1,Cn=100f,Cf=0 "):
+        parse_ladder("N=4,R=0,C=100f")
+    assert parse_ladder("N=4,R=1e-3,C=100f").resistance == 1e-3
+
+
+@pytest.mark.parametrize("text", ["R=0,Cn=20f,Cf=480f", "R=0,Cn=0,Cf=1.5p", "R=0,Cn=333f,Cf=0"])
+def test_lumped_load_holds_the_whole_capacitance_at_the_near_end(text):
+    typed = parse_line(text.replace("R=0", "R=1"))
+    with pytest.raises(LineError) as refused:
+        parse_line(text)
+    lumped = parse_line(str(refused.value).split("--line ")[1].split(" ")[0])
+    assert lumped.near_capacitance == pytest.approx(typed.total_capacitance, rel=1e-6)
+    assert lumped.far_capacitance == 0.0
 
 
 @pytest.mark.parametrize("text, message", [
@@ -159,6 +179,7 @@ def test_ladder_network():
     ("N=\u0663,R=2k,C=400f",    "is not a whole number"),
     ("N=101,R=2k,C=400f",       "N value '101' is not a whole number"),
     ("N=10,R=2k,C=0",           "C is zero"),
+    ("N=10,R=0,C=400f",         "R=0, which ngspice cannot simulate"),
 ])
 def test_ladder_refused(text, message):
     with pytest.raises(LineError, match=message):

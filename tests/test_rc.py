@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from yoke.line import parse_ladder, parse_line
+from yoke.line import PiLoad, parse_ladder, parse_line
 from yoke.rc import Network, SolverError, State, WireSolver, solve
 
 RESISTANCE = 1e3
@@ -66,7 +66,8 @@ def test_time_points():
 
 
 def test_pi_without_resistance_absorbs_total_charge():
-    load = parse_line("R=0,Cn=20f,Cf=480f")
+    # the command line refuses R=0 for ngspice's sake, and the solver still takes it
+    load = PiLoad(0.0, 20e-15, 480e-15, "R=0,Cn=20f,Cf=480f", {})
     solution = solve(load.network(), [0.0, 50e-12, 100e-12], [0.0, 1.8, 1.8])
     assert solution.voltages[:, 1] == pytest.approx(solution.voltages[:, 0], abs=1e-15)
     assert solution.charge[-1] == pytest.approx((20e-15 + 480e-15) * 1.8, rel=1e-12)

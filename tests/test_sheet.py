@@ -164,3 +164,43 @@ def test_ring_table_is_not_built(tmp_path, capsys):
     assert main(CASE, tmp_path / "ro", tmp_path / "sheet") == 2
     assert capsys.readouterr().err == ("yoke sheet: the ring period table (--ro) is not built yet "
                                        "(listed in signoff/pending)\n")
+
+
+# ---------------------------------------------------------------------------
+# Output folder
+# ---------------------------------------------------------------------------
+
+
+def run_quietly(out: Path) -> int:
+    with contextlib.redirect_stdout(io.StringIO()):
+        return main(CASE, None, out)
+
+
+def test_second_run_replaces_only_its_own_files(tmp_path):
+    out = tmp_path / "sheet"
+    assert run_quietly(out) == 0
+    stale = out / "delay" / "sky130_fd_sc_hd__gone" / "A-Y.cell_rise.csv"
+    stale.parent.mkdir()
+    shutil.copy(out / "classes.csv", stale)
+    beside = out / "notes.txt"
+    beside.write_text("kept\n")
+
+    assert run_quietly(out) == 0
+    assert not stale.parent.exists()
+    assert beside.read_text() == "kept\n"
+    assert len(list((out / "delay").rglob("*.png"))) == 6
+
+
+@pytest.mark.parametrize("name", ["delay/mine.png", "histograms/mine.csv", "delay/extra/mine.txt", "classes.csv"])
+def test_folder_with_other_files_is_refused_and_kept(tmp_path, capsys, name):
+    out = tmp_path / "sheet"
+    assert run_quietly(out) == 0
+    foreign = out / name
+    foreign.parent.mkdir(parents=True, exist_ok=True)
+    foreign.write_text("a file of somebody else\n")
+    before = sorted(path for path in out.rglob("*"))
+
+    assert main(CASE, None, out) == 1
+    assert f"yoke sheet: {foreign} was not written by yoke sheet" in capsys.readouterr().err
+    assert sorted(path for path in out.rglob("*")) == before
+    assert foreign.read_text() == "a file of somebody else\n"

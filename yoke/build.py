@@ -122,10 +122,24 @@ def _label(table) -> str:
     return f"{table.related_pin}->{table.pin}" + (f"[{held}]" if held else "")
 
 
-def _remove_outputs(corner_folder: Path, cell: str) -> None:
+def _remove_outputs(corner_folder: Path, cell: str) -> list[Path]:
+    """Remove a cell's models of an earlier run, and return those that existed."""
+    removed = []
     for path in (corner_folder / f"{cell}.lib", corner_folder / f"{cell}.mvtm.json",
                  corner_folder / "verilog" / f"{cell}.v"):
-        path.unlink(missing_ok=True)
+        if path.exists():
+            path.unlink()
+            removed.append(path)
+    return removed
+
+
+def _stopped_leaves(request: Request) -> str:
+    """What a stopped run leaves in its output folder."""
+    kept = f"the lock file in {request.out / 'run'} stays"
+    if request.use_cache:
+        kept = f"the lock file in {request.out / 'run'} and the cache entries of finished jobs in " \
+               f"{request.out / 'cache'} stay"
+    return f"its run folder was removed; {kept}"
 
 
 # ---------------------------------------------------------------------------
@@ -179,10 +193,14 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
     try:
         finished = run_all(jobs, setting, workers)
     except Interrupted as stop:
-        _error(f"stopped by {stop}; every worker and ngspice run was ended and nothing was written")
+        shutil.rmtree(run_folder, ignore_errors=True)
+        _error(f"stopped by {stop}; every worker and ngspice run was ended and no model was written "
+               f"({_stopped_leaves(request)})")
         return 128 + stop.number
     except BrokenProcessPool:
-        _error("a worker process died; every worker and ngspice run was ended and nothing was written")
+        shutil.rmtree(run_folder, ignore_errors=True)
+        _error(f"a worker process died; every worker and ngspice run was ended and no model was written "
+               f"({_stopped_leaves(request)})")
         return 1
 
     results: list[CellResult] = []
@@ -201,7 +219,11 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         if result.model is None or (result.failures and not request.keep_going):
             # A cell that this run refused keeps no model of an earlier run,
             # which the corner library would otherwise take in
-            _remove_outputs(corner_folder, result.cell)
+            removed = _remove_outputs(corner_folder, result.cell)
+            if removed:
+                _error(f"removed the earlier models of {result.cell}, because this run refused it, "
+                       f"so the corner library holds no {result.cell}: "
+                       + ", ".join(str(path) for path in removed))
             continue
         library = Library(library_name(corner, result.cell), corner, conventions, [result.model],
                           extrapolated=corner.extrapolated)
@@ -226,8 +248,12 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
     corner_library = None
     if status == 0 or request.keep_going:
         corner_library = write_corner_library(corner_folder, corner, conventions)
-    if corner_library is None:
-        (corner_folder / f"{library_name(corner)}.lib").unlink(missing_ok=True)
+    stale = corner_folder / f"{library_name(corner)}.lib"
+    if corner_library is None and stale.exists():
+        stale.unlink()
+        why = "no cell of the corner has models" if request.keep_going else \
+            "a cell failed; run again with --keep-going to write one without the failed cells"
+        _error(f"removed the earlier corner library {stale}, because {why}")
 
     write_report(corner_folder / "report.md", corner, results, written, corner_library,
                  finished, workers, time.monotonic() - started, request.use_cache)

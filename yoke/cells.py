@@ -308,7 +308,8 @@ def resolve_name(name: str, cells: str | Path | Iterable[Mapping | CellSpec]) ->
     for full, short in pairs:
         if name in (full, short):
             return full
-    raise CellError(f"unknown cell '{name}'")
+    known = ", ".join(f"{short} ({full})" for full, short in pairs)
+    raise CellError(f"unknown cell '{name}'; give a short or full name of one of {known}")
 
 
 def _subckt_line(text: str, path: Path) -> list[str]:

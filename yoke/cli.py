@@ -7,6 +7,9 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -78,8 +81,9 @@ def _wave(arguments) -> int:
     from .line import LineError, parse_ladder, parse_line
     from .mvtm import read_model
     from .ngspice import SimulationError, version
-    from .reference import Reference, ReferenceError, topology
-    from .wave import WaveError, arc_of, compute, left_out_edges, plot, report_lines, slowest_state, state_from
+    from .reference import Reference, ReferenceError, run_folder, topology
+    from .wave import (WaveError, arc_of, check_load, check_slew, compute, left_out_edges, picture_name, plot,
+                       report_lines, slowest_state, state_from)
 
     def fail(text: str) -> int:
         print(f"yoke wave: {text}", file=sys.stderr)
@@ -99,39 +103,74 @@ def _wave(arguments) -> int:
             return fail(f"threshold model {path} not found; run yoke char for {cell.short} first")
         model = read_model(path)
         arcs = arc_of(cell, arguments.pin)
+        check_slew(model, arcs, slew)
+        check_load(model, arcs, load)
         state = state_from(arcs, arguments.state) if arguments.state else \
             slowest_state(model, arcs, slew, load.total_capacitance)
         listed = arguments.left_out or arguments.cells.parent / "signoff" / "left_out"
         entries = leftout.read(listed, required=arguments.left_out is not None)
         left_out = left_out_edges(entries, arguments.corner, cell.name, state, str(listed))
         root = kit.pdk_root()
-        reference = Reference(cell, model.corner, kit.read_conventions(model.corner.process, root),
-                              kit.model_library(root), arguments.out / "run", version(), kit.kit_stamp(root),
+        conventions = kit.read_conventions(model.corner.process, root)
+        library = kit.model_library(root)
+        simulator, stamp = version(), kit.kit_stamp(root)
+    except (LineError, CellError, WaveError, leftout.LeftOutError, kit.KitError) as error:
+        return fail(str(error))
+    except (ValueError, SimulationError) as error:
+        print(f"yoke wave: {error}", file=sys.stderr)
+        return 1
+
+    # Each run simulates in its own folder, so that runs into one -o folder
+    # keep their decks apart; a failed run's folder is kept to be looked at
+    folder = run_folder(arguments.out)
+    try:
+        reference = Reference(cell, model.corner, conventions, library, folder, simulator, stamp,
                               topology(load), state.pin)
         try:
             reports = compute(model, state, slew, load, reference)
         finally:
             reference.close()
-    except (LineError, CellError, WaveError, leftout.LeftOutError, kit.KitError) as error:
-        return fail(str(error))
     except (ValueError, SimulationError, ReferenceError) as error:
-        print(f"yoke wave: {error}", file=sys.stderr)
+        print(f"yoke wave: {error} (run folder {folder} kept)", file=sys.stderr)
         return 1
 
-    print("\n".join(report_lines(cell.name, state, slew, load, reports, model.corner.vdd, left_out)))
-    picture = arguments.out / f"{cell.short}_{arguments.pin}.png"
-    plot(picture, cell.name, state, load, reports, model.corner.vdd)
+    print("\n".join(report_lines(cell.name, state, slew, load, reports, model.corner.vdd, left_out,
+                                 model.corner)))
+
+    # The picture is drawn in the run folder and moved in whole, so that a
+    # run of the same case at the same time never leaves half a file
+    picture = arguments.out / picture_name(cell, state, slew, load)
+    plot(folder / picture.name, cell.name, state, load, reports, model.corner.vdd, model.corner)
+    os.replace(folder / picture.name, picture)
+    shutil.rmtree(folder)
     print(f"yoke wave: waveforms in {picture}")
     return 1 if any(report.method.failed for report in reports if report.edge not in left_out) else 0
 
 
 def _seconds(text: str) -> float:
-    from .line import parse_value
+    from .line import SCALE, LineError, parse_value
 
-    value = parse_value(text.removesuffix("s"), "--slew")
+    number = text.strip()
+    seconds = number[-1:].lower() == "s"
+    if seconds:
+        number = number[:-1]
+    value = parse_value(number, "--slew")
+    if not seconds and not number.lower().endswith(tuple(SCALE)):
+        raise LineError(f"--slew {text} has no unit; give it in seconds with a scale factor, such as 20p")
     if not value > 0.0:
-        raise ValueError(f"--slew {text} must be a positive time, such as 20p")
+        raise LineError(f"--slew {text} must be a positive time, such as 20p")
     return value
+
+
+def _joined_slew(argv: list[str]) -> list[str]:
+    """--slew and a negative value as one word, which argparse would take for an option otherwise."""
+    joined = []
+    for word in argv:
+        if joined and len(joined[-1]) > 3 and "--slew".startswith(joined[-1]) and re.match(r"-\.?\d", word):
+            joined[-1] = f"{joined[-1]}={word}"
+        else:
+            joined.append(word)
+    return joined
 
 
 def _sheet(arguments) -> int:
@@ -168,7 +207,7 @@ def parser() -> argparse.ArgumentParser:
     wave = commands.add_parser("wave", help="driver waveforms into an RC load, three ways")
     wave.add_argument("cell", help="cell name, short (nand3_1) or full")
     wave.add_argument("pin", help="input pin whose arc drives the load")
-    wave.add_argument("--slew", required=True, help="input slew, 20 to 80%%, such as 20p")
+    wave.add_argument("--slew", required=True, help="input slew, 20 to 80%%, with its scale factor, such as 20p")
     wave.add_argument("--line", default=None, help="pi load, such as R=500,Cn=20f,Cf=480f")
     wave.add_argument("--ladder", default=None, help="RC ladder, such as N=10,R=2k,C=400f")
     wave.add_argument("--corner", default="tt_025C_1v80", help="corner folder name")
@@ -195,6 +234,9 @@ def parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["wave"]:
+        argv = _joined_slew(argv)
     arguments = parser().parse_args(argv)
     return arguments.handler(arguments)
 

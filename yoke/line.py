@@ -37,8 +37,19 @@ LADDER_KEYS = ("N", "R", "C")
 MAX_SECTIONS = 100
 
 
+# ngspice takes a zero resistor as 1e-12 ohm, and its reference into such a
+# load rose to 2.29 V on a 1.8 V supply, so R=0 is refused
+_LUMPED_REMEDY = ("which ngspice cannot simulate; give a positive R, or give one lumped load as "
+                  "--line {} (all of it at the near end, where R carries no current)")
+
+
 class LineError(YokeError, ValueError):
     pass
+
+
+def lumped(capacitance: float) -> str:
+    """A pi load that holds a capacitance (F) at the driving point alone."""
+    return f"R=1,Cn={capacitance * 1e15:.6g}f,Cf=0"
 
 
 # ---------------------------------------------------------------------------
@@ -163,6 +174,8 @@ def parse_line(text: str) -> PiLoad:
     values = {key: parse_value(typed[key], key) for key in PI_KEYS}
     if values["Cn"] == 0.0 and values["Cf"] == 0.0:
         raise LineError("Cn and Cf are both zero, so the pi load has no capacitance")
+    if values["R"] == 0.0:
+        raise LineError(f"pi load {text} has R=0, {_LUMPED_REMEDY.format(lumped(values['Cn'] + values['Cf']))}")
     return PiLoad(
         resistance=values["R"],
         near_capacitance=values["Cn"],
@@ -181,6 +194,8 @@ def parse_ladder(text: str) -> Ladder:
     capacitance = parse_value(typed["C"], "C")
     if capacitance == 0.0:
         raise LineError("C is zero, so the ladder has no capacitance")
+    if resistance == 0.0:
+        raise LineError(f"ladder {text} has R=0, {_LUMPED_REMEDY.format(lumped(capacitance))}")
     return Ladder(
         sections=int(typed["N"]),
         resistance=resistance,

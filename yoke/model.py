@@ -29,15 +29,27 @@ class Corner:
 
     @property
     def name(self) -> str:
-        temp = int(round(self.temp))
-        temp_text = f"n{abs(temp):02d}C" if temp < 0 else f"{temp:03d}C"
-        volts = f"{self.vdd:.2f}".replace(".", "v")
-        return f"{self.process}_{temp_text}_{volts}"
+        """The kit's corner name (tt_025C_1v80), with every further digit given.
+
+        A temperature of 25.4 C is tt_025p4C_1v80 and a supply of 1.805 V is
+        tt_025C_1v805, so that no two corners ever share an output folder.
+        """
+        whole, fraction = _digits(abs(self.temp))
+        temp_text = (f"n{whole:02d}" if self.temp < 0 else f"{whole:03d}") + (f"p{fraction}" if fraction else "")
+        whole, fraction = _digits(self.vdd)
+        return f"{self.process}_{temp_text}C_{whole}v{fraction.ljust(2, '0')}"
 
     @property
     def extrapolated(self) -> bool:
         low, high = TEMPERATURE_RANGE
         return not low <= self.temp <= high
+
+
+def _digits(value: float) -> tuple[int, str]:
+    """Whole part and every fractional digit of a value, as typed."""
+    text = np.format_float_positional(float(value), trim="-")
+    whole, _, fraction = text.lstrip("-").partition(".")
+    return int(whole), fraction
 
 
 # ---------------------------------------------------------------------------

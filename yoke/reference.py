@@ -6,7 +6,10 @@
 from __future__ import annotations
 
 import dataclasses
+import tempfile
 from pathlib import Path
+
+import numpy as np
 
 from .cells import CellSpec
 from .char import WINDOW_GROWTH, WINDOW_RETRIES, Characteriser, Estimate
@@ -19,6 +22,13 @@ from .model import Conventions, Corner
 
 FAR_NODE = "n_far"
 
+# Shares of the supply by which a reference node may miss a rail: while the
+# input is still, and at any time. The input's coupling onto a lightly
+# loaded output is real and took inv_8's output 28% of the supply past a
+# rail at 10 ps at ss_n40C_1v60, so only a wild swing is refused.
+STILL_MARGIN = 0.05
+SWING_MARGIN = 0.5
+
 
 class ReferenceError(YokeError):
     pass
@@ -28,12 +38,19 @@ def topology(load: PiLoad | Ladder) -> tuple:
     return ("pi",) if isinstance(load, PiLoad) else ("ladder", load.sections)
 
 
+def load_nodes(output: str, shape: tuple) -> list[str]:
+    """Nodes of a load topology from the driving point to the far end."""
+    if shape[0] == "pi":
+        return [output, FAR_NODE]
+    return [output] + [f"n_w{index}" for index in range(1, shape[1])] + [FAR_NODE]
+
+
 def load_lines(output: str, shape: tuple) -> str:
     """SPICE elements of a load topology, with values set later by alter."""
     if shape[0] == "pi":
         return "\n".join([f"Cnear {output} 0 1f", f"Rwire {output} {FAR_NODE} 1", f"Cfar {FAR_NODE} 0 1f"])
     sections = shape[1]
-    nodes = [output] + [f"n_w{index}" for index in range(1, sections)] + [FAR_NODE]
+    nodes = load_nodes(output, shape)
     lines = []
     for index in range(1, sections + 1):
         lines.append(f"Rw{index} {nodes[index - 1]} {nodes[index]} 1")
@@ -86,11 +103,13 @@ class Reference:
         span = ramp + settle
         estimate = Estimate(max(3.0 * settle, 4.0 * transition, 30e-12), transition, 0.0, span,
                             span / 50.0)
-        probes = [f"v({self.output})", f"v({FAR_NODE})"]
+        probes = [f"v({node})" for node in load_nodes(self.output, self.shape)]
+        label = f"{worker.cell.name} {state.label} into {load.text}"
         failure = None
         for _ in range(WINDOW_RETRIES + 1):
             timing = worker.timing(slew, estimate)
             vectors = worker.simulate(state, None, timing, probes, alters(load))
+            check_rails(vectors, probes, vdd, timing.rise_start, label)
             try:
                 edges = self._edges(state, timing, vectors, probes, vdd)
                 for wave in (*edges.near.values(), *edges.far.values()):
@@ -99,8 +118,7 @@ class Reference:
             except (MeasureError, DriverError) as error:
                 failure = error
                 estimate = dataclasses.replace(estimate, window=estimate.window * WINDOW_GROWTH)
-        raise ReferenceError(f"{worker.cell.name} {state.label} into {load.text}: {failure} "
-                             f"after {WINDOW_RETRIES} longer windows")
+        raise ReferenceError(f"{label}: {failure} after {WINDOW_RETRIES} longer windows")
 
     @staticmethod
     def _edges(state: State, timing, vectors: dict, probes: list[str], vdd: float) -> Edges:
@@ -110,10 +128,52 @@ class Reference:
                    (timing.fall_start, timing.stop, timing.fall_reference))
         for edge, (start, stop, reference) in zip(state.output_edges(), windows):
             inside = (time >= start) & (time <= stop)
-            for store, probe in ((near, probes[0]), (far, probes[1])):
+            for store, probe in ((near, probes[0]), (far, probes[-1])):
                 volts = vectors[probe][inside]
                 store[edge] = Waveform(time[inside] - reference, volts if edge == "rise" else vdd - volts)
         return Edges(near, far)
+
+
+def check_rails(vectors: dict, probes: list[str], vdd: float, still: float, label: str) -> None:
+    """Refuse a reference whose nodes miss the rails, from time zero to still and at any time."""
+    time = np.asarray(vectors["time"], dtype=float)
+    before = time <= still
+    if not before.any():
+        raise ReferenceError(f"{label}: ngspice's waveforms hold no time point before the input moves")
+    still_worst = swing_worst = None
+    for probe in probes:
+        volts = np.asarray(vectors[probe], dtype=float)
+        if volts.shape != time.shape or not np.all(np.isfinite(volts)):
+            raise ReferenceError(f"{label}: ngspice's {probe} does not hold a finite voltage at every "
+                                 "time point, so the reference is wrong and no figures are given")
+        quiet = volts[before]
+        missing = np.minimum(np.abs(quiet), np.abs(quiet - vdd))
+        index = int(np.argmax(missing))
+        if still_worst is None or missing[index] > still_worst[0]:
+            still_worst = (float(missing[index]), probe, float(quiet[index]), float(time[before][index]))
+        for value in (float(volts.min()), float(volts.max())):
+            beyond = max(-value, value - vdd)
+            if swing_worst is None or beyond > swing_worst[0]:
+                swing_worst = (beyond, probe, value)
+
+    missing, probe, value, at = still_worst
+    if missing > STILL_MARGIN * vdd:
+        raise ReferenceError(
+            f"{label}: ngspice's {probe} sits at {value:.3f} V at {at * 1e12:.1f} ps, before the input "
+            f"moves, more than {STILL_MARGIN:.0%} of the {vdd:.2f} V supply from either rail, so the "
+            "reference is wrong and no figures are given")
+    beyond, probe, value = swing_worst
+    if beyond > SWING_MARGIN * vdd:
+        raise ReferenceError(
+            f"{label}: ngspice's {probe} reaches {value:.3f} V, past the {-SWING_MARGIN * vdd:.3f} to "
+            f"{(1.0 + SWING_MARGIN) * vdd:.3f} V that a {vdd:.2f} V supply and a {SWING_MARGIN:.0%} "
+            "margin allow, so the reference is wrong and no figures are given")
+
+
+def run_folder(out: Path) -> Path:
+    """A fresh folder under out for one run's deck and waveforms, so that runs can share out."""
+    out.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="run_", dir=out))
 
 
 def measured(edges: Edges, edge: str, vdd: float) -> dict[str, float]:

@@ -10,7 +10,7 @@ import hashlib
 import json
 import math
 import re
-import shutil
+import struct
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -431,6 +431,61 @@ def _shown(path: Path, build: Path) -> str:
         return str(path)
 
 
+def made_here(path: Path) -> bool:
+    """Whether a file carries the stamp that yoke sheet puts in its CSV and PNG files."""
+    try:
+        if path.suffix == ".csv":
+            with path.open(encoding="utf-8") as stream:
+                return stream.readline().startswith(f"# made by {MADE_BY} ")
+        if path.suffix == ".png":
+            return _png_text(path).get("Software") == MADE_BY
+    except (OSError, UnicodeDecodeError, ValueError):
+        return False
+    return False
+
+
+def _png_text(path: Path) -> dict[str, str]:
+    """The tEXt chunks of a PNG file ahead of its image data."""
+    found = {}
+    with path.open("rb") as stream:
+        if stream.read(8) != b"\x89PNG\r\n\x1a\n":
+            return found
+        while True:
+            head = stream.read(8)
+            if len(head) < 8:
+                return found
+            length, kind = struct.unpack(">I4s", head)
+            if kind in (b"IDAT", b"IEND"):
+                return found
+            body = stream.read(length)
+            stream.read(4)
+            if kind == b"tEXt" and b"\0" in body:
+                key, _, value = body.partition(b"\0")
+                found[key.decode("latin-1")] = value.decode("latin-1")
+
+
+def clear_own_files(out: Path) -> None:
+    """Remove what an earlier yoke sheet wrote under out, and refuse a folder holding other files.
+
+    The check runs over every file before any is removed, so a refused
+    folder is left exactly as it was.
+    """
+    owned = []
+    for path in [out / "classes.csv", *(out / "histograms").rglob("*"), *(out / "delay").rglob("*")]:
+        if path.is_dir() or not (path.exists() or path.is_symlink()):
+            continue
+        if path.is_symlink() or not made_here(path):
+            raise SheetError(f"{path} was not written by yoke sheet, which would remove or overwrite it; "
+                             "move it or give another -o")
+        owned.append(path)
+    for path in owned:
+        path.unlink()
+    for folder in ("histograms", "delay"):
+        for path in sorted((out / folder).rglob("*"), key=lambda path: len(path.parts), reverse=True):
+            if path.is_dir() and not any(path.iterdir()):
+                path.rmdir()
+
+
 # ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
@@ -459,8 +514,7 @@ def build_sheet(build: Path, out: Path, corner: str = DEFAULT_CORNER,
                 raise SheetError(f"class {_class_name(arc_class)} has no entry {SOURCE_TITLE[source]}, "
                                  "though it has some against the other source")
 
-    for folder in ("histograms", "delay"):
-        shutil.rmtree(out / folder, ignore_errors=True)
+    clear_own_files(out)
 
     # Histograms and their entries
     made_from = {

@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,7 +17,7 @@ from .deck import State, states_of
 from .driver import Result, Table, ceff_method, figures, threshold_method
 from .errors import YokeError
 from .line import Ladder, PiLoad
-from .model import ThresholdModel
+from .model import TEMPERATURE_RANGE, Corner, ThresholdModel
 from .mvtm import find_table
 from .reference import Edges, Reference, measured
 
@@ -57,6 +58,39 @@ def arc_of(cell: CellSpec, pin: str, output: str | None = None):
     return arcs
 
 
+def _tables(model: ThresholdModel, arcs) -> list:
+    return [table for arc in arcs for table in model.tables
+            if table.related_pin == arc.related_pin and table.pin == arc.pin and table.left_out is None]
+
+
+def check_load(model: ThresholdModel, arcs, load: PiLoad | Ladder) -> None:
+    """Refuse a load whose total capacitance lies beyond the model's load axis for the arcs."""
+    tables = _tables(model, arcs)
+    if not tables:
+        return
+    largest = min(float(table.loads[-1]) for table in tables)
+    if load.total_capacitance > largest:
+        arc = f"{arcs[0].related_pin}->{arcs[0].pin}"
+        raise WaveError(
+            f"load {load.text} totals {load.total_capacitance * 1e15:.6g} fF, beyond the "
+            f"{largest * 1e15:.6g} fF that the threshold model of {model.cell} {arc} at "
+            f"{model.corner.name} reaches; give a load of at most {largest * 1e15:.6g} fF in total")
+
+
+def check_slew(model: ThresholdModel, arcs, slew: float) -> None:
+    """Refuse an input slew outside the model's slew axis for the arcs."""
+    tables = _tables(model, arcs)
+    if not tables:
+        return
+    low = max(float(table.slews[0]) for table in tables)
+    high = min(float(table.slews[-1]) for table in tables)
+    if not low <= slew <= high:
+        arc = f"{arcs[0].related_pin}->{arcs[0].pin}"
+        raise WaveError(
+            f"input slew {slew * 1e12:.6g} ps lies outside the {low * 1e12:.6g} to {high * 1e12:.6g} ps "
+            f"of the threshold model of {model.cell} {arc} at {model.corner.name}; give a slew in that range")
+
+
 def slowest_state(model: ThresholdModel, arcs, slew: float, load: float) -> State:
     """The side state whose 50% time is the latest at the slew and total load."""
     best = None
@@ -73,6 +107,10 @@ def slowest_state(model: ThresholdModel, arcs, slew: float, load: float) -> Stat
 
 def state_from(arcs, text: str) -> State:
     """A side state given as A=1,B=0, checked against the arc's states."""
+    if not any(state.side for arc in arcs for state in states_of(arc)):
+        arc = arcs[0]
+        raise WaveError(f"--state {text} is not needed, because arc {arc.related_pin}->{arc.pin} has no "
+                        "side state; leave --state out")
     wanted = {}
     for item in text.split(","):
         name, _, value = item.partition("=")
@@ -102,17 +140,39 @@ def compute(model: ThresholdModel, state: State, slew: float, load: PiLoad | Lad
         results[edge] = (method, ceff, effective)
 
     # the reference's window comes from whichever estimate ran through
-    settle, transition = 0.0, 1e-12
+    settle, transition = 0.0, 0.0
     for method, ceff, _ in results.values():
         for result in (method, ceff):
             if not result.failed:
                 settle = max(settle, float(result.far.times[-1]))
                 transition = max(transition, figures(result, vdd)["near_slew"])
     if settle <= 0.0:
-        settle = 2e-9
+        settle, transition = table_estimate(model, state, slew, load)
     edges: Edges = reference.run(state, slew, load, settle, transition)
     return [EdgeReport(edge, *results[edge], measured(edges, edge, vdd), (edges.near[edge], edges.far[edge]))
             for edge in state.output_edges()]
+
+
+def table_estimate(model: ThresholdModel, state: State, slew: float,
+                   load: PiLoad | Ladder) -> tuple[float, float]:
+    """Settling time and near-end transition read from the tables, for loads that both methods failed on.
+
+    The settling time is the last ladder time with the whole load at the
+    driving point, and the transition is the 20% to 80% time with the near
+    end's own capacitance alone, which is the shorter, so the time step
+    errs on the fine side without falling to the femtoseconds of a guess.
+    """
+    vdd = model.corner.vdd
+    near = load.network().capacitance[0]
+    low = int(np.argmin(np.abs(model.ladder - 0.2)))
+    high = int(np.argmin(np.abs(model.ladder - 0.8)))
+    settle, transition = 0.0, 0.0
+    for edge in state.output_edges():
+        table = Table(find_table(model, state.related_pin, state.pin, edge, dict(state.side)), slew,
+                      model.ladder, vdd)
+        settle = max(settle, table.time(model.ladder.size - 1, load.total_capacitance))
+        transition = max(transition, table.time(high, near) - table.time(low, near))
+    return settle, transition
 
 
 def error(value: float, reference: float) -> float:
@@ -123,9 +183,19 @@ def within(value: float, reference: float, pct: float = 5.0, ps: float = 2e-12) 
     return abs(value - reference) <= max(abs(reference) * pct / 100.0, ps)
 
 
+def extrapolation(corner: Corner) -> str:
+    low, high = TEMPERATURE_RANGE
+    return (f"corner {corner.name} lies outside {low:g} to {high:g} C, so its threshold model "
+            "is extrapolated")
+
+
 def report_lines(cell: str, state: State, slew: float, load: PiLoad | Ladder,
-                 reports: list[EdgeReport], vdd: float, left_out: dict[str, str] | None = None) -> list[str]:
-    lines = [f"{cell} {state.label}, input slew {slew * 1e12:g} ps, load {load.text}", ""]
+                 reports: list[EdgeReport], vdd: float, left_out: dict[str, str] | None = None,
+                 corner: Corner | None = None) -> list[str]:
+    lines = [f"{cell} {state.label}, input slew {slew * 1e12:g} ps, load {load.text}"]
+    if corner is not None and corner.extrapolated:
+        lines.append(f"note: {extrapolation(corner)}")
+    lines.append("")
     for report in reports:
         if left_out and report.edge in left_out:
             lines += [f"output {report.edge} is {left_out[report.edge]}", ""]
@@ -133,7 +203,7 @@ def report_lines(cell: str, state: State, slew: float, load: PiLoad | Ladder,
         method = report.figures("method", vdd)
         ceff = report.figures("ceff", vdd)
         lines.append(f"output {report.edge}")
-        lines.append(f"  {'figure':12s} {'method':>9s} {'Ceff':>9s} {'ngspice':>9s} {'method err':>11s} "
+        lines.append(f"  {'figure (ps)':12s} {'method':>9s} {'Ceff':>9s} {'ngspice':>9s} {'method err':>11s} "
                      f"{'Ceff err':>9s}")
         for name in FIGURES:
             truth = report.reference[name]
@@ -173,7 +243,16 @@ def wave_key(state: State) -> str:
     return f"{state.related_pin}->{state.pin}"
 
 
-def plot(path: Path, cell: str, state: State, load, reports: list[EdgeReport], vdd: float) -> None:
+def picture_name(cell: CellSpec, state: State, slew: float, load: PiLoad | Ladder) -> str:
+    """A file name that tells runs of one arc apart, such as nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png."""
+    held = "".join(f"{name}{value}" for name, value in state.side)
+    values = [re.sub(r"[^A-Za-z0-9.+-]", "", item) for item in load.text.split(",")]
+    return "_".join([cell.short, state.related_pin, *([held] if held else []), f"{slew * 1e12:g}ps",
+                     *values]) + ".png"
+
+
+def plot(path: Path, cell: str, state: State, load, reports: list[EdgeReport], vdd: float,
+         corner: Corner | None = None) -> None:
     from matplotlib.figure import Figure
 
     figure = Figure(figsize=(10, 4.5 * len(reports)))
@@ -194,7 +273,10 @@ def plot(path: Path, cell: str, state: State, load, reports: list[EdgeReport], v
             axes.set_ylabel("volts from the starting rail (V)")
             axes.axhline(0.5 * vdd, color="grey", linewidth=0.5)
             axes.legend(fontsize=8)
-    figure.suptitle(f"load {load.text}", fontsize=9)
+    title = f"load {load.text}"
+    if corner is not None and corner.extrapolated:
+        title += f"; {extrapolation(corner)}"
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)

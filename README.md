@@ -41,7 +41,11 @@ A job is a whole cell, or one arc of a cell with all its side states. Each job h
 
 A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the cell is left out and `yoke char` exits with status 1. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number, and an output folder that is a file or cannot be written are refused with status 2 before anything is written.
 
-Only one `yoke char` run may use a corner of an output folder at a time. A second run is refused with status 2 and the first run's process id, because the two would share run folders. SIGINT or SIGTERM ends every worker and ngspice process, writes nothing, and exits with 128 plus the signal's number.
+A corner's folder is named as the kit names its corners (tt_025C_1v80), and a temperature or supply with more digits keeps them all in the name (25.4 C is tt_025p4C_1v80 and 1.805 V is tt_025C_1v805), so that two corners never share a folder. An unknown cell name is refused with the list of short and full names that `--cells` accepts.
+
+When a cell fails over an earlier build, its earlier Liberty, threshold model and Verilog files are removed, so that the corner library cannot take them in, and each removed file is named on stderr. Without `--keep-going` the earlier corner library is removed too, and stderr says so.
+
+Only one `yoke char` run may use a corner of an output folder at a time. A second run is refused with status 2 and the first run's process id, because the two would share run folders. SIGINT or SIGTERM ends every worker and ngspice process, removes the run folder of the corner, writes no model and exits with 128 plus the signal's number. The lock file (OUT/run/CORNER.lock) and, unless `--no-cache` was given, the cache entries of the jobs that had finished are left in place, and the message says so.
 
 ## 3 Driver waveforms
 
@@ -58,9 +62,11 @@ The three ways are the following.
 | Ceff baseline | one effective capacitance, charge-matched up to 50% of the swing, iterated to 0.1% |
 | ngspice | the transistor netlist with the same input ramp and the load written with its values exactly as typed |
 
-A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
+A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. R must be positive, because ngspice replaces a zero resistor by 1e-12 ohm and its reference then leaves the rails. One lumped capacitance is given as `--line R=1,Cn=500f,Cf=0`, where R carries no current. `--slew` needs its scale factor (20p or 20ps), and a negative value is refused with its own message, also when it follows a space. A load whose total capacitance lies beyond the threshold model's load axis, or a slew outside its slew axis, is refused before ngspice runs. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
 
-The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. An arc that signoff/left_out leaves out for the wave check at that corner is refused with its reason. A PNG of the three methods' waveforms is written under `-o` (default build/wave/).
+The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. `--state` on an arc without side states is refused. An arc that signoff/left_out leaves out for the wave check at that corner is refused with its reason. A PNG of the three methods' waveforms is written under `-o` (default build/wave/), named after the cell, pin, side state, slew and load (nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png). Each run simulates in a folder of its own under `-o`, which is removed after a successful run and kept after a failure, so that several runs can share `-o`. At a corner outside -40 to 125 C the report and the picture say that the model is extrapolated.
+
+The ngspice reference is refused, and gives no figure, when a node of the load sits more than 5% of the supply from a rail before the input moves, or swings more than 50% of the supply past a rail at any time. The second margin is wide because the input's coupling onto a lightly loaded output is real (28% past a rail on inv_8 at 10 ps at ss_n40C_1v60).
 
 The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (pi and ladder in turn, R from 50 to 2000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Four named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, inv_8 A into the same load, and inv_8 A at 10 ps into R=2000, Cn=50f, Cf=950f and into N=5, R=2000, C=3000f. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. The last two cases miss (doc/design_review.rst, R35), so inv_8 A->Y is left out of what `yoke wave` serves at tt_025C_1v80. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that signoff/left_out does not list.
 
@@ -90,9 +96,9 @@ The named cases are given in the table below.
 | a22oi_1 | B1->Y [A1=0,A2=0,B2=1] | 650.7 ps, 1.764 pF | slow start of a heavy load |
 | inv_1 | A->Y | 190 ps, 0.5 fF | 99% time not monotone in slew |
 
-signoff/left_out lists every side state and edge left out by a committed decision, with its measured error, and each row has a row `left_out:KEY` in signoff/pending. `yoke char` marks a listed side state and edge as left out in the threshold model it writes, so that the playback check still measures it and the model's lookup refuses to serve it. The list is empty in this release.
+signoff/left_out lists every side state and edge left out by a committed decision, with its measured error, and each row has a row `left_out:KEY` in signoff/pending. `yoke char` marks a listed side state and edge as left out in the threshold model it writes, so that the playback check still measures it and the model's lookup refuses to serve it. In this release it holds the two inv_8 A->Y rows of the wave check (Sec. 3).
 
-`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. The ring period table (`--ro`) is not built yet.
+`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. The ring period table (`--ro`) is not built yet.
 
 The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, transients, model loads and the peak memory of its whole process tree.
 
