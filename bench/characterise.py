@@ -3,18 +3,21 @@
 # characterise.py
 # Wall time and memory of yoke char
 # ---------------------------------------------------------------------------
-"""Run yoke char afresh and print its wall time, work and peak memory.
+"""Run yoke char afresh and print its wall time, CPU time, work and peak memory.
 
     python3 bench/characterise.py -j 8 [--cells inv_1,nand2_1] [-o /tmp/bench]
 
 Memory is the largest sum of resident memory over the command's whole
-process tree (workers and ngspice included), sampled every 0.2 s.
+process tree (workers and ngspice included), sampled every 0.2 s. CPU time
+is user and system time of the whole tree, as the kernel counts it for
+children that were waited for.
 """
 
 from __future__ import annotations
 
 import argparse
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -63,6 +66,7 @@ def main() -> int:
     if arguments.cells:
         command += ["--cells", arguments.cells]
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.DEVNULL)
     peak = 0
@@ -70,6 +74,8 @@ def main() -> int:
         peak = max(peak, tree_rss(process.pid))
         time.sleep(0.2)
     wall = time.monotonic() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if process.returncode != 0:
         print(f"yoke char exited with status {process.returncode}", file=sys.stderr)
         return 1
@@ -82,6 +88,7 @@ def main() -> int:
     print(f"workers      {arguments.jobs}")
     print(f"cells        {arguments.cells or 'all'}")
     print(f"wall time    {wall:.1f} s")
+    print(f"CPU time     {cpu:.1f} s")
     print(f"transients   {totals[1]}")
     print(f"model loads  {totals[2]}")
     print(f"peak memory  {peak / 2**20:.0f} MB over the process tree")

@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 belong to the review of the cost changes, which are not built in this release. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -228,5 +228,15 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
    * - R37
      - The light end of some tables is not monotone in the load: on a22oi_1 A1 [A2=1, B1=0, B2=0] and xor2_1 A [B=1] at 10 ps the lightest loads cross the first levels up to 0.3 ps later than heavier ones, so a lumped 0.1 or 0.2 fF finds no Cd at the 2% to 10% step and the method reports a failed result.
      - low
-     - None yet; these loads lie below the wave check's least total of 1 fF. ``Table.load_at`` takes the first load that passes where the times fall with the load. The refusal stands on signoff/pending.
-     - tests/test_driver.py (load_at with times that fall with the load).
+     - Fixed with R43. The light end fell with the load because the rising output carried the first edge's history. From DC the first levels rise with the load at both cells, and the method gives all four lumped loads (0.1 and 0.2 fF) within 0.11% of ngspice. ``Table.load_at`` still takes the first load that passes where the times fall with the load.
+     - tests/test_driver.py (load_at with times that fall with the load), and ``yoke wave`` on the four lumped loads at 10 ps on the models of one transient per edge.
+   * - R42
+     - The reference of the wave check kept both edges in one transient and rested for a time taken from the method's own far-end estimate before the second edge. At a22oi_1 A1 [A2=1, B1=0, B2=0] into R=50, Cn=0.25f, Cf=0.75f at 200 ps the rising near-end slew was 66.10 ps after a 400 ps rest and 63.49 ps from DC, 0.82 of the bound apart, so the reference counted its own history as the method's error and moved with the method under test.
+     - medium
+     - Each output edge of the reference runs in a transient of its own from the DC operating point of its initial input vector, as in characterisation (Sec. 5.5).
+     - tests/test_dc_start.py (the reference's rising near-end slew at that load, 63.50 ps, against a batch deck of the one edge with the load as SPICE elements, 63.50 ps, to 0.05 ps).
+   * - R43
+     - The threshold models carried the first input edge's history. A probe drew 464 unseen points at tt and ran each edge from DC in a testbench of its own. With both edges in one transient the models missed at 130 of 10,672 ladder times, all on rising outputs of a22oi_1, xor2_1 and mux2i_1: up to 7.5 times the bound at 1% (a22oi_1 A1 [A2=1, B1=0, B2=0] at 700.2 ps and 0.114 fF, model -24.33 ps against -9.30 ps) and 1.09 at 50% (xor2_1 B [A=1] at 62.7 ps and 0.234 fF). Halving every step moved none of these times by more than 0.001 ps. The playback check could not see it, because it played the model back after the same history.
+     - high
+     - Each output edge is simulated in a transient of its own from the DC operating point of its initial input vector, for the grid, the refinement, the maximum-load search, the pin capacitance and the playback check (Sec. 3.3). The two points are named cases of the playback check.
+     - tests/test_dc_start.py (the floating pull-up midpoint of a22oi_1 starts at its operating point, the 1% time from DC against a deck of its own, a short rest moving it past the bound, and the named cases just inside and outside the bound), and the playback check in CI.

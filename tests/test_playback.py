@@ -69,8 +69,8 @@ def test_named_case_goes_to_the_nearest_grid_point():
 # ---------------------------------------------------------------------------
 
 RAMP = 100e-12
-TIMING = Timing(ramp=RAMP, rise_start=20e-12, fall_start=1020e-12, stop=2020e-12, step=0.1e-12,
-                forced=np.array([]), rise_reference=70e-12, fall_reference=1070e-12)
+TIMINGS = {edge: Timing(input_edge=edge, ramp=RAMP, start=20e-12, stop=1020e-12, step=0.1e-12,
+                        forced=np.array([]), reference=70e-12) for edge in ("rise", "fall")}
 
 
 def ngspice_like(edge_first: str):
@@ -83,18 +83,20 @@ def model_of(ladder=LADDER):
     return ThresholdModel("test_cell", CORNER, np.asarray(ladder), [])
 
 
-def played(model, first, second, edges):
-    """Settled crossings of the PWL node, measured as the check measures the cell."""
-    values = model_pwl(model, first, second, edges, TIMING)
+def played_edge(model, times, edge, timing):
+    """Settled crossings of the PWL node of one edge, measured as the check measures the cell."""
+    values = model_pwl(model, times, edge, timing)
     assert values is not None
     time = np.array(values[0::2])
     voltage = np.array(values[1::2])
-    dense = np.linspace(0.0, TIMING.stop, 400001)
+    dense = np.linspace(0.0, timing.stop, 400001)
     wave = np.interp(dense, time, voltage)
-    rising = edges[0] == "rise"
-    a = ladder_times(dense, wave, 1.8, rising, TIMING.rise_reference, TIMING.rise_start, TIMING.fall_start)
-    b = ladder_times(dense, wave, 1.8, not rising, TIMING.fall_reference, TIMING.fall_start, TIMING.stop)
-    return a, b
+    return ladder_times(dense, wave, 1.8, edge == "rise", timing.reference, timing.start, timing.stop)
+
+
+def played(model, first, second, edges):
+    return (played_edge(model, first, edges[0], TIMINGS["rise"]),
+            played_edge(model, second, edges[1], TIMINGS["fall"]))
 
 
 @pytest.mark.parametrize("edges", [("rise", "fall"), ("fall", "rise")])
@@ -151,7 +153,17 @@ def test_model_whose_time_runs_back_gives_no_waveform():
     first, second = ngspice_like("rise")
     first = first.copy()
     first[5] = first[4] - 1e-12
-    assert model_pwl(model_of(), first, second, ("rise", "fall"), TIMING) is None
+    assert model_pwl(model_of(), first, "rise", TIMINGS["rise"]) is None
+    assert model_pwl(model_of(), second, "fall", TIMINGS["fall"]) is not None
+
+
+@pytest.mark.parametrize("edge, start, end", [("rise", 0.0, 1.8), ("fall", 1.8, 0.0)])
+def test_played_edge_starts_and_ends_on_its_rails(edge, start, end):
+    first, _ = ngspice_like(edge)
+    values = model_pwl(model_of(), first, edge, TIMINGS[edge])
+    assert values[:2] == [0.0, start]
+    assert values[-1] == end
+    assert values[2] == pytest.approx(TIMINGS[edge].reference + first[0], abs=1e-18)
 
 
 # ---------------------------------------------------------------------------

@@ -178,19 +178,18 @@ def test_played_waveform_crosses_50_percent_where_meas_finds_it(setting, tmp_pat
     try:
         point = player.point(state, SLEW, LOAD)
         estimate = estimate_from_model(point.first, point.second, SLEW / setting["conventions"].slew_span)
-        timing = player.timing(SLEW, estimate)
+        timing = player.timing(SLEW, estimate, "rise")
         edges = state.output_edges()
-        values = model_pwl(ThresholdModel(cell.name, CORNER, LADDER.copy(), []), point.first,
-                           point.second, edges, timing)
+        values = model_pwl(ThresholdModel(cell.name, CORNER, LADDER.copy(), []), point.first, edges[0], timing)
         alter = "alter @vmodel[pwl] = [ " + " ".join(f"{value:.9e}" for value in values) + " ]"
         vectors = player.simulate(state, LOAD, timing, ["v(nmodel)"], [alter])
-        first, _ = player.edge_times(state, timing, vectors["time"], vectors["v(nmodel)"])
+        first = player.edge_times(state, timing, vectors["time"], vectors["v(nmodel)"])
     finally:
         player.close()
 
     middle = int(np.nonzero(LADDER == 0.5)[0][0])
     again = replay(cell.name, CORNER, tmp_path / "replay", values, 0.5 * CORNER.vdd, edges[0] == "rise")
-    assert again - timing.rise_reference == pytest.approx(first[middle], abs=0.05e-12)
+    assert again - timing.reference == pytest.approx(first[middle], abs=0.05e-12)
     assert first[middle] == pytest.approx(point.first[middle], abs=0.05e-12)
 
 
@@ -216,8 +215,7 @@ def test_settled_crossing_after_a_dip_agrees_with_meas(tmp_path):
         worker.close()
     again = remeasure(cell, CORNER, conventions, models, tmp_path / "meas", state, slew, load, 0.01, "fall")
 
-    # The falling edge follows the rising one in the characterisation run,
-    # whose internal nodes have not quite settled by then (64.1 ps against
-    # 65.1 ps from a steady state), so the two agree to the bound only. The
-    # dip itself lies about 50 ps before the settled crossing.
-    assert again == pytest.approx(point.second[0], abs=max(0.05 * again, 2e-12))
+    # Both start the falling edge from the DC operating point, so they agree
+    # to a tenth of a picosecond (65.10 ps). The dip itself lies about 50 ps
+    # before the settled crossing.
+    assert again == pytest.approx(point.second[0], abs=0.1e-12)

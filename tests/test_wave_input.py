@@ -248,11 +248,9 @@ class FakeWorker:
         self.far = far
         self.windows = []
 
-    def timing(self, slew, estimate):
+    def timing(self, slew, estimate, input_edge):
         self.windows.append(estimate.window)
-        stop = 20e-12 + 2.0 * estimate.window
-        return Timing(1e-12, 20e-12, 20e-12 + estimate.window, stop, 1e-12, np.array([]), 20e-12,
-                      20e-12 + estimate.window)
+        return Timing(input_edge, 1e-12, 20e-12, 21e-12 + estimate.window, 1e-12, np.array([]), 20.5e-12)
 
     def simulate(self, state, load, timing, probes, extra):
         time = np.linspace(0.0, timing.stop, 50)

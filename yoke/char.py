@@ -119,16 +119,23 @@ class Seen:
 
 @dataclass(frozen=True)
 class Timing:
-    """Input edges, stop time and time steps of one transient."""
+    """The input edge, stop time and time steps of one transient.
 
+    Each transient holds one input edge and starts from the DC operating
+    point of the edge's initial input vector.
+    """
+
+    input_edge: str
     ramp: float
-    rise_start: float
-    fall_start: float
+    start: float
     stop: float
     step: float
     forced: np.ndarray
-    rise_reference: float
-    fall_reference: float
+    reference: float
+
+    @property
+    def rising(self) -> bool:
+        return self.input_edge == "rise"
 
 
 @dataclass
@@ -292,39 +299,39 @@ class Characteriser:
         self.cache.points[key] = point
         return point
 
-    def timing(self, slew: float, estimate: Estimate, fineness: float = 1.0) -> Timing:
+    def timing(self, slew: float, estimate: Estimate, input_edge: str, fineness: float = 1.0) -> Timing:
+        if input_edge not in ("rise", "fall"):
+            raise CharacterisationError(f"input edge '{input_edge}' is neither rise nor fall")
         ramp = slew / self.conventions.slew_span
-        rise_start = LEAD_TIME
-        fall_start = rise_start + ramp + estimate.window
-        stop = fall_start + ramp + estimate.window
+        start = LEAD_TIME
+        stop = start + ramp + estimate.window
         step = max(STEP_SHARE * estimate.transition, MIN_STEP) / fineness
 
         # ngspice takes a time point at every corner of a PWL source, so a
         # source that drives nothing sets fine points over the slow start
-        # of each edge, where the maximum step alone would be too coarse
-        corners = np.array([rise_start, rise_start + ramp, fall_start, fall_start + ramp, stop])
-        ramp_points = [ramp_times(start, ramp, fineness, corners) for start in (rise_start, fall_start)
-                       if step > ramp / RAMP_POINTS / fineness]
-        forced = np.unique(np.concatenate([forced_times(rise_start, estimate, fineness, corners),
-                                           forced_times(fall_start, estimate, fineness, corners),
-                                           *ramp_points]))
+        # of the edge, where the maximum step alone would be too coarse
+        corners = np.array([start, start + ramp, stop])
+        ramp_points = [ramp_times(start, ramp, fineness, corners)] if step > ramp / RAMP_POINTS / fineness else []
+        forced = np.unique(np.concatenate([forced_times(start, estimate, fineness, corners), *ramp_points]))
         forced = forced[np.diff(np.concatenate([[0.0], forced])) > MIN_SPACING]
-        return Timing(ramp, rise_start, fall_start, stop, step, forced,
-                      rise_start + self.conventions.input_threshold_rise * ramp,
-                      fall_start + (1.0 - self.conventions.input_threshold_fall) * ramp)
+        threshold = self.conventions.input_threshold_rise if input_edge == "rise" else \
+            1.0 - self.conventions.input_threshold_fall
+        return Timing(input_edge, ramp, start, stop, step, forced, start + threshold * ramp)
 
     def simulate(self, state: State, load: float | None, timing: Timing, probes: list[str],
                  extra: list[str] = ()) -> dict[str, np.ndarray]:
-        """One transient with both input edges; returns time and each probe.
+        """One transient of one input edge; returns time and each probe.
 
-        A load of None leaves the deck's own load as it is.
+        The input is held at its starting level up to the edge, so the run
+        begins at the DC operating point of the edge's initial vector. A
+        load of None leaves the deck's own load as it is.
         """
         self.open()
         vdd = self.corner.vdd
+        low, high = (0.0, vdd) if timing.rising else (vdd, 0.0)
         commands = [self._pwl(pin, [0.0, vdd * value]) for pin, value in state.side]
         commands.append(self._pwl(state.related_pin, [
-            0.0, 0.0, timing.rise_start, 0.0, timing.rise_start + timing.ramp, vdd,
-            timing.fall_start, vdd, timing.fall_start + timing.ramp, 0.0]))
+            0.0, low, timing.start, low, timing.start + timing.ramp, high]))
         commands.append(self._pwl_times("vgrid", np.concatenate([[0.0], timing.forced])))
         commands += list(extra)
         if load is not None:
@@ -355,43 +362,45 @@ class Characteriser:
                 f"{self.folder}")
         return {"time": time_axis, **{probe: vectors[name] for probe, name in zip(probes, names)}}
 
-    def edge_times(self, state: State, timing: Timing, time_axis: np.ndarray,
-                   voltage: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-        """Ladder times of both output edges of one node, from the input's 50% points."""
-        vdd = self.corner.vdd
-        first_edge, second_edge = state.output_edges()
-        first = ladder_times(time_axis, voltage, vdd, first_edge == "rise", timing.rise_reference,
-                             timing.rise_start, timing.fall_start)
-        second = ladder_times(time_axis, voltage, vdd, second_edge == "rise", timing.fall_reference,
-                              timing.fall_start, timing.stop)
-        return first, second
+    def output_edge(self, state: State, timing: Timing) -> str:
+        return state.output_edges()[0 if timing.rising else 1]
 
-    def _transient(self, state: State, slew: float, load: float, estimate: Estimate,
-                   fineness: float = 1.0) -> tuple[Point, Seen]:
-        """Both edges at one point; fineness divides every time step."""
+    def edge_times(self, state: State, timing: Timing, time_axis: np.ndarray,
+                   voltage: np.ndarray) -> np.ndarray:
+        """Ladder times of the output edge of one node, from the input's 50% point."""
+        rising = self.output_edge(state, timing) == "rise"
+        return ladder_times(time_axis, voltage, self.corner.vdd, rising, timing.reference,
+                            timing.start, timing.stop)
+
+    def _edge(self, state: State, load: float, timing: Timing) -> tuple[np.ndarray, float]:
+        """Ladder times and input charge of one input edge."""
         vdd = self.corner.vdd
-        timing = self.timing(slew, estimate, fineness)
         output = f"v({node_name(state.pin)})"
         current = f"i({source_name(state.related_pin)})"
         vectors = self.simulate(state, load, timing, [output, current])
         time_axis, out = vectors["time"], vectors[output]
 
-        first_edge = state.output_edges()[0]
-        expected = 0.0 if first_edge == "rise" else vdd
+        edge = self.output_edge(state, timing)
+        expected = 0.0 if edge == "rise" else vdd
         if abs(out[0] - expected) > RAIL_TOLERANCE * vdd:
             raise CharacterisationError(
-                f"{self.cell.name} {state.label}: output starts at {out[0]:.3f} V, "
-                f"not at the {'low' if first_edge == 'rise' else 'high'} rail")
-        first, second = self.edge_times(state, timing, time_axis, out)
+                f"{self.cell.name} {state.label}: output starts at {out[0]:.3f} V before the input "
+                f"{timing.input_edge}s, not at the {'low' if edge == 'rise' else 'high'} rail")
+        times = self.edge_times(state, timing, time_axis, out)
+        delivered = charge(time_axis, vectors[current], timing.start, timing.stop)
+        return times, -delivered if timing.rising else delivered
 
-        first_charge = -charge(time_axis, vectors[current], timing.rise_start, timing.fall_start)
-        second_charge = charge(time_axis, vectors[current], timing.fall_start, timing.stop)
+    def _transient(self, state: State, slew: float, load: float, estimate: Estimate,
+                   fineness: float = 1.0) -> tuple[Point, Seen]:
+        """Both edges at one point, each in a transient of its own; fineness divides every time step."""
+        first, first_charge = self._edge(state, load, self.timing(slew, estimate, "rise", fineness))
+        timing = self.timing(slew, estimate, "fall", fineness)
+        second, second_charge = self._edge(state, load, timing)
 
-        rise_offset = timing.rise_reference - timing.rise_start
-        fall_offset = timing.fall_reference - timing.fall_start
-        tail = max(first[-1] + rise_offset - timing.ramp, second[-1] + fall_offset - timing.ramp, 0.0)
+        offset = timing.reference - timing.start
+        tail = max(first[-1] + offset - timing.ramp, second[-1] + offset - timing.ramp, 0.0)
         measured = max(first[_index(0.8)] - first[_index(0.2)], second[_index(0.8)] - second[_index(0.2)])
-        seen = Seen(slew, load, tail, measured, *onsets(first, second, rise_offset, fall_offset))
+        seen = Seen(slew, load, tail, measured, *onsets(first, second, offset, offset))
         return Point(first, second, first_charge, second_charge), seen
 
     # tables

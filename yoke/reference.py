@@ -94,44 +94,46 @@ class Reference:
 
     def run(self, state: State, slew: float, load: PiLoad | Ladder, settle: float,
             transition: float) -> Edges:
-        """Both output edges into the load, with windows from an expected settling time."""
+        """Both output edges into the load, each from DC, with windows from an expected settling time."""
         if topology(load) != self.shape:
             raise ReferenceError(f"load {load.text} does not fit the session's {self.shape}")
         worker = self.worker
         vdd = worker.corner.vdd
         ramp = slew / worker.conventions.slew_span
         span = ramp + settle
-        estimate = Estimate(max(3.0 * settle, 4.0 * transition, 30e-12), transition, 0.0, span,
-                            span / 50.0)
+        first_estimate = Estimate(max(3.0 * settle, 4.0 * transition, 30e-12), transition, 0.0, span,
+                                  span / 50.0)
         probes = [f"v({node})" for node in load_nodes(self.output, self.shape)]
         label = f"{worker.cell.name} {state.label} into {load.text}"
-        failure = None
-        for _ in range(WINDOW_RETRIES + 1):
-            timing = worker.timing(slew, estimate)
-            vectors = worker.simulate(state, None, timing, probes, alters(load))
-            check_rails(vectors, probes, vdd, timing.rise_start, label)
-            try:
-                edges = self._edges(state, timing, vectors, probes, vdd)
-                for wave in (*edges.near.values(), *edges.far.values()):
-                    wave.crossing(0.8, vdd)
-                return edges
-            except (MeasureError, DriverError) as error:
-                failure = error
-                estimate = dataclasses.replace(estimate, window=estimate.window * WINDOW_GROWTH)
-        raise ReferenceError(f"{label}: {failure} after {WINDOW_RETRIES} longer windows")
+        near, far = {}, {}
+        for input_edge, edge in zip(("rise", "fall"), state.output_edges()):
+            estimate, failure = first_estimate, None
+            for _ in range(WINDOW_RETRIES + 1):
+                timing = worker.timing(slew, estimate, input_edge)
+                vectors = worker.simulate(state, None, timing, probes, alters(load))
+                check_rails(vectors, probes, vdd, timing.start, label)
+                try:
+                    near[edge], far[edge] = self._edge(timing, vectors, probes, edge, vdd)
+                    near[edge].crossing(0.8, vdd)
+                    far[edge].crossing(0.8, vdd)
+                    break
+                except (MeasureError, DriverError) as error:
+                    failure = error
+                    estimate = dataclasses.replace(estimate, window=estimate.window * WINDOW_GROWTH)
+            else:
+                raise ReferenceError(f"{label}: {failure} after {WINDOW_RETRIES} longer windows")
+        return Edges(near, far)
 
     @staticmethod
-    def _edges(state: State, timing, vectors: dict, probes: list[str], vdd: float) -> Edges:
+    def _edge(timing, vectors: dict, probes: list[str], edge: str, vdd: float) -> tuple[Waveform, Waveform]:
+        """Near-end and far-end waveforms of one output edge, from its input's threshold crossing."""
         time = vectors["time"]
-        near, far = {}, {}
-        windows = ((timing.rise_start, timing.fall_start, timing.rise_reference),
-                   (timing.fall_start, timing.stop, timing.fall_reference))
-        for edge, (start, stop, reference) in zip(state.output_edges(), windows):
-            inside = (time >= start) & (time <= stop)
-            for store, probe in ((near, probes[0]), (far, probes[-1])):
-                volts = vectors[probe][inside]
-                store[edge] = Waveform(time[inside] - reference, volts if edge == "rise" else vdd - volts)
-        return Edges(near, far)
+        inside = time >= timing.start
+        waves = []
+        for probe in (probes[0], probes[-1]):
+            volts = vectors[probe][inside]
+            waves.append(Waveform(time[inside] - timing.reference, volts if edge == "rise" else vdd - volts))
+        return waves[0], waves[1]
 
 
 def check_rails(vectors: dict, probes: list[str], vdd: float, still: float, label: str) -> None:

@@ -284,13 +284,11 @@ def measured_table(worker: Characteriser, state, edge: str, source, ladder: np.n
     probe = f"v({node_name(state.pin)})"
     rows = []
     for load in source.loads:
-        timing = worker.timing(SLEW, worker._estimate(state, SLEW, load))
+        input_edge = "rise" if edge == state.output_edges()[0] else "fall"
+        timing = worker.timing(SLEW, worker._estimate(state, SLEW, load), input_edge)
         vectors = worker.simulate(state, load, timing, [probe])
-        if edge == state.output_edges()[0]:
-            window = (timing.rise_reference, timing.rise_start, timing.fall_start)
-        else:
-            window = (timing.fall_reference, timing.fall_start, timing.stop)
-        rows.append(ladder_times(vectors["time"], vectors[probe], vdd, edge == "rise", *window, ladder))
+        rows.append(ladder_times(vectors["time"], vectors[probe], vdd, edge == "rise", timing.reference,
+                                 timing.start, timing.stop, ladder))
     table = object.__new__(Table)
     table.loads = np.asarray(source.loads, dtype=float)
     table.vdd = vdd

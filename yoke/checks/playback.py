@@ -34,14 +34,19 @@ SEED       = 7
 KEEP_OFF   = 0.005
 DRAW_TRIES = 1000
 
-# Cases seen at grid points, where no interpolation is involved
+# Named cases, played at the nearest grid point (where no interpolation is
+# involved) or at the point itself
 NAMED = (
-    ("sky130_fd_sc_hd__xor2_1", "A->X [B=0]", 23.05e-12, 0.889e-15,
+    ("sky130_fd_sc_hd__xor2_1", "A->X [B=0]", 23.05e-12, 0.889e-15, "grid",
      "output dips to about 5% of the swing before the edge"),
-    ("sky130_fd_sc_hd__a22oi_1", "B1->Y [A1=0,A2=0,B2=1]", 650.7e-12, 1.764e-12,
+    ("sky130_fd_sc_hd__a22oi_1", "B1->Y [A1=0,A2=0,B2=1]", 650.7e-12, 1.764e-12, "grid",
      "slow start of a heavy load, where the 1% time came early"),
-    ("sky130_fd_sc_hd__inv_1", "A->Y", 190e-12, 0.5e-15,
+    ("sky130_fd_sc_hd__inv_1", "A->Y", 190e-12, 0.5e-15, "grid",
      "99% time not monotone in slew"),
+    ("sky130_fd_sc_hd__a22oi_1", "A1->Y [A2=1,B1=0,B2=0]", 700.2e-12, 0.114e-15, "point",
+     "rising output's 1% time carried the first edge's history"),
+    ("sky130_fd_sc_hd__xor2_1", "B->X [A=1]", 62.7e-12, 0.234e-15, "point",
+     "rising output's early times carried the first edge's history"),
 )
 
 
@@ -150,24 +155,17 @@ def worst_item(items: list[Item]) -> Item:
     return max(items, key=lambda item: item.ratio)
 
 
-def model_pwl(model: ThresholdModel, first: np.ndarray, second: np.ndarray, edges: tuple[str, str],
-              timing: Timing) -> list[float] | None:
-    """Time and value pairs of both modelled edges, or None where time runs back."""
+def model_pwl(model: ThresholdModel, times: np.ndarray, edge: str, timing: Timing) -> list[float] | None:
+    """Time and value pairs of one modelled output edge, or None where time runs back."""
     vdd = model.corner.vdd
-    start = 0.0 if edges[0] == "rise" else vdd
-    end = vdd - start
-    points = [(0.0, start)]
-    for times, edge, reference, rail in ((first, edges[0], timing.rise_reference, end),
-                                         (second, edges[1], timing.fall_reference, start)):
-        absolute = reference + np.asarray(times)
-        levels = threshold_voltages(model, edge)
-        points += list(zip(absolute, levels))
-        hold = max(absolute[-1] - absolute[-2], MIN_SPACING)
-        points.append((absolute[-1] + hold, rail))
+    start = 0.0 if edge == "rise" else vdd
+    absolute = timing.reference + np.asarray(times)
+    hold = max(absolute[-1] - absolute[-2], MIN_SPACING)
+    points = [(0.0, start), *zip(absolute, threshold_voltages(model, edge)), (absolute[-1] + hold, vdd - start)]
     stamps = np.array([time for time, _ in points])
     if np.any(np.diff(stamps) <= 0.0):
         return None
-    return [value for pair in points for value in pair]
+    return [float(value) for pair in points for value in pair]
 
 
 def estimate_from_model(first: np.ndarray, second: np.ndarray, ramp: float) -> Estimate:
@@ -213,13 +211,23 @@ def _play(player: Characteriser, model: ThresholdModel, state: State, tables: di
         raise PlaybackError(f"{model.cell} {state.label}: the model lacks the table of one input edge")
     estimate = estimate_from_model(first, second, slew / player.conventions.slew_span)
 
+    items = []
+    for input_edge, edge, times in zip(("rise", "fall"), edges, (first, second)):
+        items.append(_play_edge(player, model, state, input_edge, edge, times, slew, load, estimate, case))
+    return items
+
+
+def _play_edge(player: Characteriser, model: ThresholdModel, state: State, input_edge: str, edge: str,
+               times: np.ndarray, slew: float, load: float, estimate: Estimate, case: str) -> Item:
+    """One input edge from DC, with the model's edge played beside the cell."""
+    missed = Item(model.cell, state.label, edge, slew, load, math.inf, float(LADDER[0]), math.nan, math.nan,
+                  case)
     output = f"v({node_name(state.pin)})"
     for attempt in range(WINDOW_RETRIES + 1):
-        timing = player.timing(slew, estimate)
-        values = model_pwl(model, first, second, edges, timing)
+        timing = player.timing(slew, estimate, input_edge)
+        values = model_pwl(model, times, edge, timing)
         if values is None:
-            return [Item(model.cell, state.label, edge, slew, load, math.inf, float(LADDER[0]),
-                         math.nan, math.nan, case) for edge in edges]
+            return missed
         alter = "alter @vmodel[pwl] = [ " + " ".join(f"{value:.9e}" for value in values) + " ]"
         vectors = player.simulate(state, load, timing, [output, "v(nmodel)"], [alter])
         try:
@@ -229,21 +237,16 @@ def _play(player: Characteriser, model: ThresholdModel, state: State, tables: di
             failure = error
             estimate = dataclasses.replace(estimate, window=estimate.window * WINDOW_GROWTH)
     else:
-        raise PlaybackError(f"{model.cell} {state.label} at {slew * 1e12:.2f} ps, {load * 1e15:.3f} fF: "
+        raise PlaybackError(f"{model.cell} {state.label} {edge} at {slew * 1e12:.2f} ps, {load * 1e15:.3f} fF: "
                             f"{failure} after {WINDOW_RETRIES} longer windows")
 
     try:
         played = player.edge_times(state, timing, vectors["time"], vectors["v(nmodel)"])
     except MeasureError:
-        return [Item(model.cell, state.label, edge, slew, load, math.inf, float(LADDER[0]),
-                     math.nan, math.nan, case) for edge in edges]
-
-    items = []
-    for edge, model_times, ngspice_times in zip(edges, played, measured):
-        ratio, index = worst_ladder_time(model_times, ngspice_times)
-        items.append(Item(model.cell, state.label, edge, slew, load, ratio, float(LADDER[index]),
-                          float(model_times[index]), float(ngspice_times[index]), case))
-    return items
+        return missed
+    ratio, index = worst_ladder_time(played, measured)
+    return Item(model.cell, state.label, edge, slew, load, ratio, float(LADDER[index]),
+                float(played[index]), float(measured[index]), case)
 
 
 def play_cell(name: str, setting: dict) -> CellReport:
@@ -264,9 +267,11 @@ def play_cell(name: str, setting: dict) -> CellReport:
             any_table = next(iter(tables.values()))
             points = [(slew, load, "") for slew, load in
                       draw(any_table.slews, any_table.loads, setting["points"], seed_of(cell.name, state.label))]
-            for named_cell, named_state, slew, load, why in NAMED:
+            for named_cell, named_state, slew, load, where, why in NAMED:
                 if named_cell == cell.name and named_state == state.label:
-                    points.append((*nearest_grid_point(any_table.slews, any_table.loads, slew, load), why))
+                    if where == "grid":
+                        slew, load = nearest_grid_point(any_table.slews, any_table.loads, slew, load)
+                    points.append((slew, load, why))
             try:
                 for slew, load, case in points:
                     report.items += _play(player, model, state, tables, slew, load, case)

@@ -16,7 +16,7 @@ and the tests with
 
 ## 2 Characterisation
 
-`yoke char` runs one deck per cell and corner in one live ngspice process, so the device models are loaded once per cell or arc job. The deck is made from yoke/decks/char.sp by plain substitution, with the cell's netlist text pasted in. Arcs, side states, slews and loads are selected with `alter`, and each transient applies a rising and a falling input edge.
+`yoke char` runs one deck per cell and corner in one live ngspice process, so the device models are loaded once per cell or arc job. The deck is made from yoke/decks/char.sp by plain substitution, with the cell's netlist text pasted in. Arcs, side states, slews and loads are selected with `alter`. Each output edge is simulated in a transient of its own, which starts from the DC operating point of the edge's initial input vector, as a direct run does. An edge that followed another in one transient would inherit the charge left on the cell's internal nodes: a22oi_1's 1% time at A1->Y [A2=1,B1=0,B2=0], 650.7 ps and 0.1 fF is -2.96 ps from DC, and was -18.71, -14.05 and -7.76 ps after rests of a tenth of, one and ten settling windows.
 
 The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% in steps of 5%, 95, 98 and 99% of the swing). A crossing time is the last crossing of the threshold in the edge's direction, after which the output stays past it, so a glitch before the edge (xor2_1's output touches 5% of the swing before it switches) is not taken for the edge. The threshold model records this definition as `"crossing": "settled"`. The NLDM tables are read at the library's 50%, 20% and 80% points of the same crossings, so the Liberty file and the threshold model cannot disagree. An input slew is the 20 to 80% time of a straight ramp.
 
@@ -60,7 +60,7 @@ The three ways are the following.
 |---|---|
 | threshold method | steps along the ladder ("Driver Waveform Computation", slides 9 and 10). At each threshold the time and the dynamic capacitance Cd are found together: the threshold model gives the time T(V, Cd) directly, the driver's charge over the step is the table's current between the two levels taken at the step's start, middle and end (Simpson's rule) less the charge of the driver's own output capacitance at the step's actual rate, and the load's charge comes from the wire solver with the driving point moving linearly. No I(V, C) table is built. |
 | Ceff baseline | one effective capacitance, charge-matched up to 50% of the swing, iterated to 0.1% |
-| ngspice | the transistor netlist with the same input ramp and the load written with its values exactly as typed |
+| ngspice | the transistor netlist with the same input ramp and the load written with its values exactly as typed, each output edge in a transient of its own from DC |
 
 A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. R must be positive, because ngspice replaces a zero resistor by 1e-12 ohm and its reference then leaves the rails. One lumped capacitance is given as `--line R=1,Cn=500f,Cf=0`, where R carries no current. `--slew` needs its scale factor (20p or 20ps), and a negative value is refused with its own message, also when it follows a space. A load whose total capacitance lies beyond the threshold model's load axis, or a slew outside its slew axis, is refused before ngspice runs. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
 
@@ -86,15 +86,17 @@ The files of one corner are written as the table below shows.
 
 Liberty samples of the seven cells at tt_025C_1v80 are committed in doc/samples/, and sign-off holds them equal to the ones CI rebuilds.
 
-The threshold model is checked by playback in ngspice, `python3 -m yoke.checks.playback build/tt_025C_1v80 --cells cells/`. For each side state it draws 20 unseen points (fixed seeds, log-uniform over the model's axes with its extra loads, at least 0.5% off every grid value and midpoint, one in the last interval of each axis) and adds the named cases below at their grid points. At each point the model's 23 interpolated ladder times of both edges are played back as a PWL source in the same deck as the transistor cell, driven by the same input into the same load, and every ladder time of the two nodes must agree within 5% or 2 ps. It prints each side state's and edge's worst item and fails on any miss that signoff/left_out does not list.
+The threshold model is checked by playback in ngspice, `python3 -m yoke.checks.playback build/tt_025C_1v80 --cells cells/`. For each side state it draws 20 unseen points (fixed seeds, log-uniform over the model's axes with its extra loads, at least 0.5% off every grid value and midpoint, one in the last interval of each axis) and adds the named cases below. At each point the model's 23 interpolated ladder times of each edge are played back as a PWL source in the same deck as the transistor cell, driven by the same input into the same load, in a transient of each input edge from DC, and every ladder time of the two nodes must agree within 5% or 2 ps. It prints each side state's and edge's worst item and fails on any miss that signoff/left_out does not list.
 
 The named cases are given in the table below.
 
-| Cell | Side state | Grid point nearest | Case |
+| Cell | Side state | Point | Case |
 |---|---|---|---|
-| xor2_1 | A->X [B=0] | 23.05 ps, 0.889 fF | output dips to about 5% of the swing before the edge |
-| a22oi_1 | B1->Y [A1=0,A2=0,B2=1] | 650.7 ps, 1.764 pF | slow start of a heavy load |
-| inv_1 | A->Y | 190 ps, 0.5 fF | 99% time not monotone in slew |
+| xor2_1 | A->X [B=0] | grid point nearest 23.05 ps, 0.889 fF | output dips to about 5% of the swing before the edge |
+| a22oi_1 | B1->Y [A1=0,A2=0,B2=1] | grid point nearest 650.7 ps, 1.764 pF | slow start of a heavy load |
+| inv_1 | A->Y | grid point nearest 190 ps, 0.5 fF | 99% time not monotone in slew |
+| a22oi_1 | A1->Y [A2=1,B1=0,B2=0] | 700.2 ps, 0.114 fF | rising output's 1% time, 7.5 times the bound off while the model carried the first edge's history |
+| xor2_1 | B->X [A=1] | 62.7 ps, 0.234 fF | rising output's early times, 2.1 times the bound off while the model carried the first edge's history |
 
 signoff/left_out lists every side state and edge left out by a committed decision, with its measured error, and each row has a row `left_out:KEY` in signoff/pending. `yoke char` marks a listed side state and edge as left out in the threshold model it writes, so that the playback check still measures it and the model's lookup refuses to serve it. In this release it holds the two inv_8 A->Y rows of the wave check (Sec. 3).
 
