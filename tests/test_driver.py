@@ -6,10 +6,11 @@
 import numpy as np
 import pytest
 
-from yoke.driver import (DriverError, Result, Table, Waveform, ceff_method, figures,
+from yoke.driver import (DriverError, Result, Table, Waveform, admissible, ceff_method, figures,
                          find_root, own_capacitance, step_charge, threshold_method)
 from yoke.measure import LADDER
 from yoke.model import ThresholdTable
+from yoke.mvtm import crossing_times
 from yoke.rc import Network, WireSolver
 
 VDD    = 1.8
@@ -212,37 +213,42 @@ def test_first_sign_change_is_taken_in_either_direction():
 
 
 def test_table_interpolates_off_the_grid_in_both_axes_and_the_last_interval():
+    # Linear in slew and in log load, so the model's lookup gives it exactly
     slews = np.array([10e-12, 50e-12, 100e-12])
     loads = np.array([1e-15, 5e-15, 20e-15])
-    corner = {(0, 0): 1.0, (0, 2): 3.0, (2, 0): 5.0, (2, 2): 11.0}
-    base = np.array([[1.0, 2.0, 3.0], [2.0, 4.0, 7.0], [5.0, 8.0, 11.0]]) * 1e-12
-    assert len({base[i, j] for i, j in corner}) == 4
-    times = base[:, :, None] + LADDER[None, None, :] * 1e-12
-    table = ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads, times)
 
-    slew, load = 80e-12, 15e-15
-    at = Table(table, slew, LADDER, VDD)
-    u = (slew - 50e-12) / 50e-12
-    v = (load - 5e-15) / 15e-15
-    expected = ((1 - u) * (1 - v) * base[1, 1] + u * (1 - v) * base[2, 1]
-                + (1 - u) * v * base[1, 2] + u * v * base[2, 2]) + LADDER[3] * 1e-12
-    assert at.time(3, load) == pytest.approx(expected, abs=1e-24)
+    def base(slew, load):
+        return 1e-12 + 0.05 * slew + 2e-12 * np.log(load / 1e-15) + 0.03 * slew * np.log(load / 1e-15)
+
+    table = ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads,
+                           base(slews[:, None, None], loads[None, :, None]) + LADDER * 1e-12)
+    assert len({float(table.times[i, j, 0]) for i in (0, -1) for j in (0, -1)}) == 4
+    for slew, load in ((30e-12, 2e-15), (80e-12, 15e-15), (80e-12, 2e-15), (30e-12, 15e-15)):
+        at = Table(table, slew, LADDER, VDD)
+        for level in (0, 3, LADDER.size - 1):
+            expected = base(slew, load) + LADDER[level] * 1e-12
+            assert at.time(level, load) == pytest.approx(expected, rel=1e-12, abs=0.0)
 
 
 def test_load_at_a_time_interpolates_off_the_grid_and_in_the_last_interval():
     slews = np.array([10e-12, 100e-12])
     loads = np.array([1e-15, 5e-15, 20e-15])
     offset = np.arange(LADDER.size) * 1e-12
-    gain = (1.0 + np.arange(LADDER.size)) * 1e3
-    times = offset[None, None, :] + gain[None, None, :] * loads[None, :, None] + np.array([0.0, 1e-12])[:, None, None]
+    gain = (1.0 + np.arange(LADDER.size)) * 1e-12
+
+    def passing(level, share, load):
+        return ((1 - share) * (offset[level - 1] + gain[level - 1] * np.log(load / 1e-15))
+                + share * (offset[level] + gain[level] * np.log(load / 1e-15)))
+
+    times = (offset[None, None, :] + gain[None, None, :] * np.log(loads / 1e-15)[None, :, None]
+             + np.array([0.0, 1e-12])[:, None, None])
     table = Table(ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads, times), 10e-12, LADDER, VDD)
     assert len({table.times[0, 1], table.times[-1, 1], table.times[0, -1], table.times[-1, -1]}) == 4
     for level, load in ((5, 3e-15), (LADDER.size - 1, 12e-15)):
         share = 0.3
         volts = (1 - share) * table.levels[level - 1] + share * table.levels[level]
-        time = ((1 - share) * (offset[level - 1] + gain[level - 1] * load)
-                + share * (offset[level] + gain[level] * load))
-        assert table.load_at(level, volts, time, 99.0) == pytest.approx(load, rel=1e-12)
+        found = table.load_at(level, volts, passing(level, share, load), 99.0)
+        assert found == pytest.approx(load, rel=1e-12, abs=0.0)
     assert table.load_at(5, table.levels[5], 1.0, 99.0) == 99.0
     assert table.load_at(5, table.levels[5], -1.0, 99.0) == 99.0
 
@@ -256,7 +262,9 @@ def test_load_at_a_time_takes_the_first_load_to_pass_where_times_fall_with_the_l
     table = Table(ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads, times), 10e-12, LADDER, VDD)
     level = 3
     volts = table.levels[level - 1]
-    assert table.load_at(level, volts, 12e-12 + (level - 1) * 1e-15, 99.0) == pytest.approx(1.5e-15, rel=1e-9)
+    found = table.load_at(level, volts, 12e-12 + (level - 1) * 1e-15, 99.0)
+    assert 1e-15 < found < 2e-15
+    assert table.time(level - 1, found) == pytest.approx(12e-12 + (level - 1) * 1e-15, rel=1e-12, abs=0.0)
 
 
 def test_times_that_do_not_rise_between_levels_fail_the_method_without_raising():
@@ -272,3 +280,74 @@ def test_slew_outside_the_table_is_refused():
     table = ThresholdTable("A", "Y", {}, "rise", "rise", SLEWS, LOADS, times)
     with pytest.raises(DriverError, match="outside"):
         Table(table, 200e-12, LADDER, VDD)
+
+
+def test_table_reads_the_models_lookup_in_every_slew_interval():
+    # Unequal, rising along slew, load and ladder, on more rows than the table's cut of four
+    rng = np.random.default_rng(8)
+    slews = np.array([10e-12, 20e-12, 45e-12, 90e-12, 200e-12, 700e-12])
+    loads = np.geomspace(0.02e-15, 50e-15, 7)
+    steps = rng.uniform(0.1, 1.0, (slews.size, loads.size, LADDER.size)) * 1e-12
+    times = np.cumsum(steps, axis=2) + np.cumsum(rng.uniform(0.0, 5e-12, slews.size))[:, None, None] \
+        + np.cumsum(rng.uniform(0.0, 5e-12, loads.size))[None, :, None]
+    source = ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads, times)
+    for slew in (10e-12, 15e-12, 30e-12, 60e-12, 150e-12, 650e-12, 700e-12):
+        at = Table(source, slew, LADDER, VDD)
+        for load in (0.02e-15, 0.05e-15, 3e-15, 49e-15, 50e-15):
+            np.testing.assert_allclose(at.times_at(load), crossing_times(source, slew, load), rtol=1e-12, atol=0.0)
+
+
+def test_load_off_the_tables_axis_is_refused():
+    table = table_of()
+    assert table.time(5, LOADS[-1]) == pytest.approx(law(LOADS[-1])[5], rel=1e-12, abs=0.0)
+    for load in (LOADS[0] * (1.0 - 1e-9), LOADS[-1] * (1.0 + 1e-9)):
+        with pytest.raises(DriverError, match="load .* fF lies outside the model's"):
+            table.time(5, load)
+
+
+# ---------------------------------------------------------------------------
+# Root search where a time falls with the load
+# ---------------------------------------------------------------------------
+
+
+def falling_between_rows():
+    """A table whose rows each rise with the load, but whose 50% time falls with it between them.
+
+    Along slew, the 2 fF column is concave and the 4 fF column nearly
+    straight, so at 18 ps the 2 fF time lies above the 4 fF time.
+    """
+    slews = np.array([10e-12, 20e-12, 40e-12])
+    loads = np.array([1e-15, 2e-15, 4e-15, 8e-15, 16e-15])
+    middle = np.array([[5.0, 10.0, 11.0, 12.0, 13.0],
+                       [6.0, 30.0, 31.0, 32.0, 33.0],
+                       [7.0, 30.5, 80.0, 81.0, 82.0]]) * 1e-12
+    times = middle[:, :, None] + (LADDER - 0.5)[None, None, :] * 2e-12
+    return ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads, times)
+
+
+def test_root_search_takes_the_first_sign_change_where_the_time_falls_with_the_load():
+    source = falling_between_rows()
+    assert np.all(np.diff(source.times, axis=1) > 0.0)
+    table = Table(source, 18e-12, LADDER, VDD)
+    level = int(np.argmin(np.abs(LADDER - 0.5)))
+    dense = np.geomspace(1e-15, 16e-15, 4001)
+    times = np.array([table.time(level, load) for load in dense])
+
+    # A target that the time passes upward, then downward, then upward again
+    target = 0.5 * (times[dense <= 2e-15].max() + times[(dense >= 2e-15) & (dense <= 4e-15)].min())
+    above = times > target
+    assert np.count_nonzero(np.diff(above.astype(int))) == 3
+    first = dense[int(np.argmax(above))]
+
+    for sign in (1.0, -1.0):
+        root, failed, _ = find_root(lambda load: sign * (table.time(level, load) - target), table.loads)
+        assert not failed
+        assert root == pytest.approx(first, rel=2e-3, abs=0.0)
+        # Brent's method stops at ROOT_TOLERANCE of the load
+        assert table.time(level, root) == pytest.approx(target, rel=1e-6, abs=0.0)
+        assert crossing_times(source, 18e-12, root)[level] == pytest.approx(table.time(level, root), rel=1e-12, abs=0.0)
+
+    # The admissible loads open where the time first passes the target
+    opened = admissible(table, level, target)
+    assert opened[0] == pytest.approx(first, rel=2e-3, abs=0.0)
+    assert np.array_equal(opened[1:], table.loads[1:])

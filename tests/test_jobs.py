@@ -142,7 +142,11 @@ def test_no_worker_is_refused(seven):
 
 @pytest.fixture
 def small_grid(monkeypatch):
-    def unrefined(slews, loads, simulate, **limits):
+    def unrefined(slews, loads, simulate, on_round=None, **limits):
+        origins = char.grid.Origins({float(value): char.grid.Origin(0) for value in slews},
+                                    {float(value): char.grid.Origin(0) for value in loads})
+        if on_round is not None:
+            on_round(origins)
         tables = simulate(slews, loads)
         middle = {name: 0.25 * (table[:-1, :-1] + table[1:, :-1] + table[:-1, 1:] + table[1:, 1:])
                   for name, table in tables.items()}

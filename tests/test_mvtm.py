@@ -8,10 +8,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import PchipInterpolator
 
+from yoke.driver import Table
 from yoke.model import Corner, ThresholdModel, ThresholdTable
 from yoke.mvtm import (crossing_times, find_table, read_model, threshold_voltages,
                        write_model)
+from yoke.table import monotone_grid
 
 CASES = Path(__file__).parent / "cases"
 LADDER = np.array([0.2, 0.5, 0.8])
@@ -59,8 +62,9 @@ def test_round_trip(tmp_path):
     path = tmp_path / "model" / "test_nand2.mvtm.json"
     write_model(model, path)
     data = json.loads(path.read_text())
-    assert (data["format"], data["format_version"], data["generator"]) == ("yoke-mvtm", 2, "yoke char")
+    assert (data["format"], data["format_version"], data["generator"]) == ("yoke-mvtm", 3, "yoke char")
     assert data["crossing"] == "settled"
+    assert data["lookup"] == "pchip-increments"
     assert data["units"] == {"time": "s", "capacitance": "F"}
     assert data["extrapolated"] is False
 
@@ -122,6 +126,9 @@ def test_times_decreasing_along_ladder_refused(tmp_path):
 @pytest.mark.parametrize("change, fault", [
     (lambda data: data.__setitem__("format", "other"), "format 'other'"),
     (lambda data: data.__setitem__("format_version", 1), "format_version 1"),
+    (lambda data: data.__setitem__("format_version", 2), "format_version 2 is not 3; run yoke char again"),
+    (lambda data: data.__setitem__("lookup", "bilinear"), "lookup 'bilinear' .*run yoke char again"),
+    (lambda data: data.pop("lookup"), "lacks lookup"),
     (lambda data: data.__setitem__("crossing", "first"), "crossing 'first' is not 'settled'"),
     (lambda data: data.pop("crossing"), "lacks crossing"),
     (lambda data: data.pop("ladder"), "lacks ladder"),
@@ -172,24 +179,60 @@ def test_writer_refuses_a_decreasing_point(tmp_path):
 # ---------------------------------------------------------------------------
 
 
-def test_crossing_times_off_grid_in_both_axes():
+def linear_times(scale):
+    # Linear in slew and in log load with a cross term, so that the corners
+    # all differ, and rising along the ladder by unequal steps
+    slews, loads = SLEWS[:, None, None], LOADS[None, :, None]
+    base = 10e-12 + 0.3 * slews + 6e-12 * np.log(loads / 1e-15) + 40.0 * slews * np.log(loads / 1e-15)
+    return (base + np.array([0.0, 7.0e-12, 19.0e-12])) * scale
+
+
+def linear_table(scale=1.0):
+    return ThresholdTable("A", "Y", {"B": 1}, "rise", "fall", SLEWS, LOADS, linear_times(scale))
+
+
+@pytest.mark.parametrize("slew, load", [(32.5e-12, 2.5e-15), (1150e-12, 13e-15), (40e-12, 13e-15)])
+def test_crossing_times_off_grid_of_a_table_linear_in_each_coordinate(slew, load):
+    table = linear_table(0.8)
+    corners = table.times[[0, 0, -1, -1], [0, -1, 0, -1], 0]
+    assert len(set(corners)) == 4
+    expected = (10e-12 + 0.3 * slew + 6e-12 * np.log(load / 1e-15) + 40.0 * slew * np.log(load / 1e-15)
+                + np.array([0.0, 7.0e-12, 19.0e-12])) * 0.8
+    np.testing.assert_allclose(crossing_times(table, slew, load), expected, rtol=1e-12, atol=0.0)
+
+
+@pytest.mark.parametrize("slew, load", [(32.5e-12, 2.5e-15), (1150e-12, 13e-15)])
+def test_crossing_times_sum_cubics_of_the_increments(slew, load):
     table = made_up_model().tables[0]
-    # slew 32.5 ps: u = 0.25 in the first slew interval; load 2.5 fF: v = 0.5
-    low = 0.5 * 10.0 + 0.5 * 14.0
-    high = 0.5 * 22.0 + 0.5 * 27.0
-    base = (0.75 * low + 0.25 * high) * 1e-12
-    expected = base + np.array([0.0, 7.0e-12, 19.0e-12])
-    np.testing.assert_allclose(crossing_times(table, 32.5e-12, 2.5e-15), expected, rtol=1e-12)
+    parts = np.concatenate([table.times[:, :, :1], np.diff(table.times, axis=2)], axis=2)
+    along_slew = PchipInterpolator(SLEWS, parts, axis=0)(slew)
+    expected = np.cumsum(PchipInterpolator(np.log(LOADS), along_slew, axis=0)(np.log(load)))
+    np.testing.assert_allclose(crossing_times(table, slew, load), expected, rtol=1e-12, atol=0.0)
 
 
-def test_crossing_times_in_last_interval():
+@pytest.mark.parametrize("slew, load", [(32.5e-12, 2.5e-15), (1150e-12, 13e-15), (1500e-12, 16e-15)])
+def test_driver_table_reads_the_same_times(slew, load):
     table = made_up_model().tables[1]
-    # slew 1150 ps: u = 0.75 in the last slew interval; load 13 fF: v = 0.75
-    low = 0.25 * 27.0 + 0.75 * 45.0
-    high = 0.25 * 103.0 + 0.75 * 130.0
-    base = (0.25 * low + 0.75 * high) * 1e-12
-    expected = (base + np.array([0.0, 7.0e-12, 19.0e-12])) * 0.8
-    np.testing.assert_allclose(crossing_times(table, 1150e-12, 13e-15), expected, rtol=1e-12)
+    at_slew = Table(table, slew, LADDER, 1.8)
+    expected = crossing_times(table, slew, load)
+    for level in range(LADDER.size):
+        assert at_slew.time(level, load) == pytest.approx(expected[level], rel=1e-12, abs=0.0)
+
+
+def test_inv_8_fall_keeps_its_ladder_in_order_at_17_ps():
+    # A cut of inv_8's tt model (its first three slews and seven loads),
+    # which gives the same lookup on 10 to 23 ps and 0.02 to 0.06 fF
+    table = read_model(CASES / "inv_8_fall_cut.mvtm.json").tables[0]
+    assert table.edge == "fall"
+    loads = np.linspace(0.02e-15, 0.06e-15, 81)
+    ladder = np.array([crossing_times(table, 17e-12, load) for load in loads])
+    assert np.all(np.diff(ladder, axis=1) > 0.0)
+
+    # A cubic of the times themselves puts 99% before 98% here
+    direct = monotone_grid(table.slews, table.loads, table.times, [17e-12], loads, log_y=True)[0]
+    assert np.diff(direct, axis=1).min() < -0.05e-12
+    at_slew = Table(table, 17e-12, np.array(read_model(CASES / "inv_8_fall_cut.mvtm.json").ladder), 1.8)
+    assert all(np.all(np.diff(at_slew.times_at(load)) > 0.0) for load in loads)
 
 
 def test_crossing_times_exact_on_grid():

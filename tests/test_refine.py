@@ -3,10 +3,22 @@
 # Grid refinement and side-state merge on synthetic tables
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from yoke import grid
+from yoke import grid, leftout
+from yoke.build import mark_left_out, unlisted
+from yoke.cache import Point
+from yoke.cells import derive_arcs, load_cells
+from yoke.char import ArcMiss, Characteriser, Ledger, base_axes, ladder_misses, ladder_name
+from yoke.deck import State
+from yoke.measure import LADDER
+from yoke.model import Conventions, Corner, ThresholdModel, ThresholdTable
+from yoke.table import ladder_grid
+
+CORNER = Corner("tt", 1.8, 25.0)
 
 SLEWS = np.array([10e-12, 40e-12, 100e-12, 200e-12])
 LOADS = np.array([1e-15, 3e-15, 9e-15, 20e-15])
@@ -266,3 +278,223 @@ def test_worst_ignores_cells_above_the_load_limit():
     result = grid.Refinement(SLEWS, WIDE_LOADS, {"delay": table}, {"delay": centres}, 0)
     assert result.worst().cell == (0, 4)
     assert result.worst(load_limit=20e-15).cell == (0, 1)
+
+
+# ---------------------------------------------------------------------------
+# Ladder times judged by the threshold model's lookup
+# ---------------------------------------------------------------------------
+
+LADDER_SHARES = np.array([0.2, 0.5, 0.8])
+
+
+def ladder_table(slews=SLEWS, loads=LOADS):
+    # Linear in slew and in log load, with unequal steps along the ladder
+    base = 60e-12 + 0.4 * slews[:, None] + 9e-12 * np.log(loads[None, :] / 1e-15)
+    return base[:, :, None] + np.array([0.0, 20e-12, 55e-12])[None, None, :]
+
+
+def ladder_centres(table, slews=SLEWS, loads=LOADS):
+    return ladder_grid(slews, loads, table, grid.centers(slews), grid.centers(loads))
+
+
+def test_ladder_lookup_has_no_centre_error_on_a_table_linear_in_its_coordinates():
+    table = ladder_table()
+    exact = 60e-12 + 0.4 * grid.centers(SLEWS)[:, None] + 9e-12 * np.log(grid.centers(LOADS)[None, :] / 1e-15)
+    centres = exact[:, :, None] + np.array([0.0, 20e-12, 55e-12])[None, None, :]
+    errors = grid.center_errors(table, centres, grid.LADDER_LOOKUP, SLEWS, LOADS)
+    assert np.max(np.abs(errors)) < 1e-24
+    assert np.max(np.abs(grid.center_errors(table, centres))) > 1e-13
+
+
+@pytest.mark.parametrize("factor, splits", [(1 / 1.0376, 1), (1 / 1.0374, 0), (1 / 0.9624, 1), (1 / 0.9626, 0)])
+def test_ladder_rule_just_past_and_inside_three_quarters_of_the_bound(factor, splits):
+    table = ladder_table()
+    centres = ladder_centres(table)
+    centres[1, 2, 2] *= factor
+    rule = grid.Rule(3.75, 1.5e-12, lookup=grid.LADDER_LOOKUP)
+    chosen = grid.choose_splits(SLEWS, LOADS, [table], [centres], rules=[rule])
+    assert len(chosen[0]) + len(chosen[1]) == splits
+
+
+def test_ladder_worst_names_its_time():
+    table = ladder_table()
+    centres = ladder_centres(table)
+    centres[0, 1, 1] *= 1 / 1.03
+    centres[2, 0, 2] *= 1 / 1.04
+    result = grid.Refinement(SLEWS, LOADS, {"A->Y fall": table}, {"A->Y fall": centres}, 0)
+    worst = result.worst(lookup=grid.LADDER_LOOKUP)
+    assert (worst.cell, worst.level) == ((2, 0), 2)
+    assert worst.ratio == pytest.approx(0.8, rel=1e-9, abs=0.0)
+
+
+def test_lookup_refuses_an_unknown_name_and_a_flat_ladder():
+    table = ladder_table()
+    with pytest.raises(ValueError, match="lookup 'cubic' is not one of"):
+        grid.center_errors(table, ladder_centres(table), "cubic", SLEWS, LOADS)
+    with pytest.raises(ValueError, match="needs a \\(slews, loads, ladder\\) table"):
+        grid.center_errors(table[:, :, 0], ladder_centres(table)[:, :, 0], grid.LADDER_LOOKUP, SLEWS, LOADS)
+    with pytest.raises(ValueError, match="needs the slew and load axes"):
+        grid.center_errors(table, ladder_centres(table), grid.LADDER_LOOKUP)
+
+
+# ---------------------------------------------------------------------------
+# A ladder time that misses the full bound at the cap
+# ---------------------------------------------------------------------------
+
+STATE = State("A", "Y", "negative_unate", (("B", 1),))
+
+
+def capped(fall_factor, rise_factor):
+    tables = {ladder_name(STATE, "fall"): ladder_table(), ladder_name(STATE, "rise"): 1.1 * ladder_table()}
+    middle = {name: ladder_centres(table) for name, table in tables.items()}
+    middle[ladder_name(STATE, "fall")][2, 1, 2] *= fall_factor
+    middle[ladder_name(STATE, "rise")][0, 2, 1] *= rise_factor
+    return grid.Refinement(SLEWS, LOADS, tables, middle, 3)
+
+
+@pytest.mark.parametrize("fall, rise, left_out", [
+    (1 / 1.0501, 1 / 1.0499, ["fall"]),
+    (1 / 1.0499, 1 / 1.0501, ["rise"]),
+    (1 / 0.9499, 1.0, ["fall"]),
+    (1 / 1.0499, 1 / 0.9501, []),
+])
+def test_ladder_midpoint_just_past_the_bound_at_the_cap_leaves_its_edge_out(fall, rise, left_out):
+    misses = ladder_misses(capped(fall, rise), [STATE])
+    assert [miss.edge for miss in misses] == left_out
+    for miss in misses:
+        assert miss.arc == "A->Y [B=1]"
+        assert abs(miss.error_pct) == pytest.approx(5.01, rel=1e-6, abs=0.0)
+        assert "misses the bound between grid points at A->Y [B=1] " in miss.reason
+        assert "of the bound" in miss.reason
+
+
+def test_refinement_mark_stays_unless_left_out_gives_a_reason():
+    tables = [ThresholdTable("A", "Y", {"B": 1}, edge, input_edge, SLEWS, LOADS, ladder_table(),
+                             left_out="misses the bound" if edge == "fall" else None)
+              for edge, input_edge in (("fall", "rise"), ("rise", "fall"))]
+    model = ThresholdModel("sky130_fd_sc_hd__nand2_1", CORNER, LADDER_SHARES.copy(), tables)
+    assert [table.left_out for table in mark_left_out(model, [], CORNER).tables] == ["misses the bound", None]
+
+    row = "playback:tt_025C_1v80:sky130_fd_sc_hd__nand2_1:A->Y[B=1]:fall  5.01% at the 80% time"
+    entries = leftout.parse(row, "left_out")
+    marked = mark_left_out(model, entries, CORNER)
+    assert [table.left_out for table in marked.tables] == ["5.01% at the 80% time", None]
+
+    fall = ArcMiss("A->Y [B=1]", "misses", 5.01, "fall")
+    rise = ArcMiss("A->Y [B=1]", "misses", 5.01, "rise")
+    assert not unlisted(fall, entries, CORNER, "sky130_fd_sc_hd__nand2_1")
+    assert unlisted(rise, entries, CORNER, "sky130_fd_sc_hd__nand2_1")
+    assert unlisted(fall, entries, Corner("ss", 1.6, 100.0), "sky130_fd_sc_hd__nand2_1")
+    wave = leftout.parse(row.replace("playback:", "wave:"), "left_out")
+    assert unlisted(fall, wave, CORNER, "sky130_fd_sc_hd__nand2_1")
+
+
+# ---------------------------------------------------------------------------
+# Transients by cause
+# ---------------------------------------------------------------------------
+
+
+def test_origin_of_a_centre_is_its_later_end_and_the_slew_wins_a_tie():
+    base, second, third = grid.Origin(0), grid.Origin(2, "cell_rise"), grid.Origin(3, "A->Y fall 5%")
+    origins = grid.Origins({10.0: base, 20.0: third, 40.0: second}, {1.0: base, 2.0: second, 4.0: third})
+    assert origins.of_slew(15.0) is third and origins.of_slew(30.0) is third
+    assert origins.of_load(1.5) is second and origins.of_load(3.0) is third
+    assert origins.of_slew(40.0) is second
+    assert grid.later(second, third) is third and grid.later(third, second) is third
+    tied = grid.Origin(2, "A->Y fall 5%")
+    assert grid.later(second, tied) is second and grid.later(tied, second) is tied
+    with pytest.raises(ValueError, match="neither an axis point nor the centre"):
+        origins.of_slew(12.0)
+
+
+@pytest.mark.parametrize("table, loads, cause", [
+    ("", (0.0, 0.0), "base"),
+    ("cell_fall", (0.02e-15, 0.1e-15), "liberty"),
+    ("A->Y fall", (0.1e-15, 0.5e-15), "below"),
+    ("A->Y fall", (0.1e-15, 0.5e-15 * 1.001), "ladder"),
+    ("A->Y fall", (20e-15, 40e-15), "above"),
+    ("A->Y fall", (20e-15 * 0.999, 40e-15), "ladder"),
+])
+def test_ledger_names_the_cause_of_a_split(table, loads, cause):
+    origin = grid.Origin(0 if not table else 1, table, loads)
+    assert Ledger(20e-15).cause(origin) == cause
+
+
+def test_refinement_counts_every_new_point_once_for_the_cause_of_its_split():
+    slews = np.array([10e-12, 40e-12, 100e-12, 200e-12])
+    loads = np.array([0.02e-15, 0.1e-15, 0.5e-15, 3e-15, 20e-15, 40e-15])
+    ledger = Ledger(20e-15)
+    seen = set()
+
+    def surface(slew, load):
+        # Curved along slew for the Liberty table, curved in load below 0.5 fF for the ladder
+        return 50e-12 + 400e-12 * (slew / 200e-12) ** 2 + 1e3 * load
+
+    def ladder(slew, load):
+        bend = 100e-12 * np.exp(-load / 0.05e-15)
+        return (60e-12 + 0.1 * slew + 1e3 * load + bend)[..., None] + np.array([0.0, 20e-12])
+
+    def simulate(slew_axis, load_axis):
+        for slew in slew_axis:
+            for load in load_axis:
+                if (slew, load) not in seen:
+                    seen.add((slew, load))
+                    origin = grid.later(ledger.origins.of_slew(slew), ledger.origins.of_load(load))
+                    ledger.spent[ledger.cause(origin)] += 2
+        return {"cell_rise": surface(slew_axis[:, None], load_axis[None, :]),
+                "A->Y fall": ladder(slew_axis[:, None], load_axis[None, :])}
+
+    def watch(origins):
+        ledger.origins = origins
+
+    rules = {"cell_rise": grid.Rule(load_limit=(0.5e-15, 20e-15)),
+             "A->Y fall": grid.Rule(3.75, 1.5e-12, lookup=grid.LADDER_LOOKUP)}
+    result = grid.refine(slews, loads, simulate, rules=rules.get, load_limit=(0.5e-15, 20e-15), extra_cap=6,
+                         on_round=watch)
+    assert result.rounds >= 1
+    assert sum(ledger.spent.values()) == 2 * len(seen)
+    assert ledger.spent["base"] == 2 * (slews.size * loads.size + (slews.size - 1) * (loads.size - 1))
+    assert ledger.spent["liberty"] > 0 and ledger.spent["below"] > 0
+    assert ledger.spent["above"] == 0
+    splits = [origin for origin in result.origins.loads.values() if origin.round]
+    assert splits and all(origin.table == "A->Y fall" for origin in splits)
+
+
+# ---------------------------------------------------------------------------
+# One arc, refined on made-up times until a cap stops it
+# ---------------------------------------------------------------------------
+
+CONVENTIONS = Conventions(
+    input_threshold_rise=0.5, input_threshold_fall=0.5,
+    output_threshold_rise=0.5, output_threshold_fall=0.5,
+    slew_lower_rise=0.2, slew_lower_fall=0.2, slew_upper_rise=0.8, slew_upper_fall=0.8,
+    slew_derate=1.0, time_unit="1ns", voltage_unit="1V", current_unit="1mA",
+    pulling_resistance_unit="1kohm", leakage_power_unit="1nW",
+    capacitive_load_unit=(1.0, "pf"), default_max_transition=1.5e-9,
+)
+
+
+class MadeUp(Characteriser):
+    """Ladder times of a resistive driver, where the fall's 98% and 99% times jump at 123 ps."""
+
+    def point(self, state, slew, load):
+        shares = -np.log(1.0 - LADDER)
+        smooth = 5e-12 + 0.3 * slew + 2e3 * (load + 1e-15) * shares
+        jump = np.where(LADDER >= 0.98, 0.2 * smooth, 0.0) if slew > 123e-12 else 0.0
+        return Point(smooth + jump, smooth, 1e-15, 1e-15)
+
+
+def test_ladder_miss_at_the_slew_cap_is_marked_in_the_written_model(tmp_path):
+    cell = load_cells(Path(__file__).parents[1] / "cells", ["inv_1"])[0]
+    worker = MadeUp(cell, CORNER, CONVENTIONS, Path("/nokit/models.lib"), tmp_path, None, "ngspice-0", "stamp")
+    arcs = derive_arcs(cell)
+    slews, loads, extra = base_axes(CONVENTIONS, 20e-15)
+    result = worker.characterise_arc(0, arcs[0], arcs, slews, loads, extra)
+
+    assert result.timing is not None and result.miss is None
+    assert result.refinement["slews"] == grid.AXIS_CAP
+    assert [(miss.arc, miss.edge) for miss in result.ladder_misses] == [("A->Y", "fall")]
+    marks = {table.edge: table.left_out for table in result.thresholds}
+    assert marks["rise"] is None
+    assert "misses the bound between grid points at A->Y fall 9" in marks["fall"]
+    assert result.ladder_misses[0].error_pct is not None and abs(result.ladder_misses[0].error_pct) > 5.0

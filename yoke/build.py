@@ -106,15 +106,22 @@ def mark_left_out(model: ThresholdModel, entries: list[leftout.Entry], corner: C
     """The threshold model with every side state and edge that left_out names for playback marked.
 
     A marked table stays in the file, so that the playback check still
-    measures it, and yoke wave and yoke sdf refuse to serve it.
+    measures it, and yoke wave and yoke sdf refuse to serve it. A table
+    that the refinement marked keeps its mark unless a listed reason
+    replaces it.
     """
     listed = {(entry.state, entry.edge): entry for entry in entries
               if entry.check == "playback" and entry.corner == corner.name and entry.cell == model.cell}
     tables = []
     for table in model.tables:
         entry = listed.get((leftout.state_key(_label(table)), table.edge))
-        tables.append(dataclasses.replace(table, left_out=None if entry is None else entry.reason))
+        tables.append(dataclasses.replace(table, left_out=table.left_out if entry is None else entry.reason))
     return dataclasses.replace(model, tables=tables)
+
+
+def unlisted(miss, entries: list[leftout.Entry], corner: Corner, cell: str) -> bool:
+    """A threshold model miss of the refinement that no playback row of left_out accepts."""
+    return (leftout.state_key(miss.arc), miss.edge) not in leftout.keys(entries, "playback", corner.name, cell)
 
 
 def _label(table) -> str:
@@ -210,6 +217,7 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
 
     # outputs
     status = 0
+    missed = False
     written = []
     verilog_folder = corner_folder / "verilog"
     for result in results:
@@ -241,7 +249,16 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
             continue
         written.append(result.cell)
         for miss in result.misses:
-            _error(f"left out {result.cell} {miss.arc}: {miss.reason}")
+            if miss.edge is None:
+                _error(f"left out {result.cell} {miss.arc}: {miss.reason}")
+            elif not unlisted(miss, entries, corner, result.cell):
+                _error(f"left out {result.cell} {miss.arc} {miss.edge} of the threshold model, as left_out "
+                       f"lists: {miss.reason}")
+            else:
+                missed = True
+                key = f"playback:{corner.name}:{result.cell}:{leftout.state_key(miss.arc)}:{miss.edge}"
+                _error(f"left out {result.cell} {miss.arc} {miss.edge} of the threshold model: {miss.reason}; "
+                       f"this fails the run until signoff/left_out lists {key} with its row in signoff/pending")
 
     # The corner library of an earlier run may hold a cell that this run
     # refused, so it is removed rather than left stale
@@ -259,4 +276,4 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
                  finished, workers, time.monotonic() - started, request.use_cache)
     if status == 0:
         shutil.rmtree(run_folder, ignore_errors=True)
-    return status
+    return status or int(missed)

@@ -24,6 +24,7 @@ from .measure import LADDER, MeasureError, charge, ladder_times, read_wrdata
 from .model import (CellModel, Conventions, Corner, InputPin, OutputPin, Table, ThresholdModel,
                     ThresholdTable, TimingArc)
 from .ngspice import Session, SimulationError
+from .table import LADDER_LOOKUP
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -49,7 +50,7 @@ EXTRA_CAP = 16
 # dynamic capacitance of a small near-end capacitance behind a large
 # resistance starts below it
 LOW_LOADS = (0.02e-15, 0.1e-15)
-LADDER_RULE = grid.Rule(0.75 * grid.BOUND_PCT, 0.75 * grid.BOUND_PS)
+LADDER_RULE = grid.Rule(0.75 * grid.BOUND_PCT, 0.75 * grid.BOUND_PS, lookup=LADDER_LOOKUP)
 
 WINDOW_RETRIES = 3
 WINDOW_GROWTH = 4.0
@@ -74,6 +75,11 @@ RAIL_TOLERANCE = 0.1
 
 
 LIBERTY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Causes of the refinement's transients: the base grid and its midpoints,
+# splits for the Liberty tables, and splits for ladder times on, below and
+# above the Liberty load axis
+CAUSES = ("base", "liberty", "ladder", "below", "above")
 
 
 class CharacterisationError(YokeError):
@@ -140,9 +146,33 @@ class Timing:
 
 @dataclass
 class ArcMiss:
+    """An arc left out of the Liberty or, where edge is given, one side state and edge left out of the threshold model."""
+
     arc: str
     reason: str
     error_pct: float | None = None
+    edge: str | None = None
+
+
+@dataclass
+class Ledger:
+    """Transients of one arc's refinement, each counted for the cause of the point that ran it."""
+
+    maximum: float
+    origins: grid.Origins | None = None
+    spent: dict[str, int] = field(default_factory=lambda: dict.fromkeys(CAUSES, 0))
+
+    def cause(self, origin: grid.Origin) -> str:
+        if origin.round == 0:
+            return "base"
+        if origin.table in LIBERTY_TABLES:
+            return "liberty"
+        low, high = origin.loads
+        if high <= MIN_LOAD * (1.0 + 1e-9):
+            return "below"
+        if low >= self.maximum * (1.0 - 1e-9):
+            return "above"
+        return "ladder"
 
 
 @dataclass
@@ -155,6 +185,7 @@ class ArcResult:
     thresholds: list[ThresholdTable] = field(default_factory=list)
     refinement: dict | None = None
     miss: ArcMiss | None = None
+    ladder_misses: list[ArcMiss] = field(default_factory=list)
     failure: str | None = None
     capacitances: dict[str, tuple[float, float]] = field(default_factory=dict)
 
@@ -466,38 +497,46 @@ class Characteriser:
 
     # refinement
 
-    def judged_tables(self, states: list[State], slews, loads) -> dict[str, np.ndarray]:
+    def judged_tables(self, states: list[State], slews, loads, ledger: Ledger | None = None) -> dict[str, np.ndarray]:
         """The arc's written tables and every ladder time of every state."""
+        if ledger is not None:
+            self._run_points(states, slews, loads, ledger)
         tables = self.slowest_tables(states, slews, loads)
         for state in states:
             points = [[self.point(state, slew, load) for load in loads] for slew in slews]
             for edge, field in zip(state.output_edges(), ("first", "second")):
-                times = np.array([[getattr(point, field) for point in row] for row in points])
-                for k, share in enumerate(LADDER):
-                    tables[f"{state.label} {edge} {share:.0%}"] = times[:, :, k]
+                tables[ladder_name(state, edge)] = np.array([[getattr(point, field) for point in row]
+                                                            for row in points])
         return tables
+
+    def _run_points(self, states: list[State], slews, loads, ledger: Ledger) -> None:
+        """Simulate every point not yet known, and count its transients for its cause."""
+        rows = [ledger.origins.of_slew(slew) for slew in slews]
+        columns = [ledger.origins.of_load(load) for load in loads]
+        for state in states:
+            for slew, row in zip(slews, rows):
+                for load, column in zip(loads, columns):
+                    before = self.transients
+                    self.point(state, slew, load)
+                    ledger.spent[ledger.cause(grid.later(row, column))] += self.transients - before
 
     def refine(self, states: list[State], slews: np.ndarray, loads: np.ndarray, maximum: float):
         """Refine over the model's whole load axis; Liberty is judged on its own loads."""
         window = (MIN_LOAD, maximum)
         liberty_rule = grid.Rule(grid.SPLIT_PCT, grid.SPLIT_PS, window)
+        ledger = Ledger(maximum)
 
         def rule(name: str) -> grid.Rule:
             return liberty_rule if name in LIBERTY_TABLES else LADDER_RULE
 
-        result = grid.refine(slews, loads, lambda s, l: self.judged_tables(states, s, l), rules=rule,
-                             load_limit=window, extra_cap=EXTRA_CAP + len(LOW_LOADS))
-        liberty = result.worst(LIBERTY_TABLES, load_limit=window)
-        ladder = result.worst([name for name in result.tables if name not in LIBERTY_TABLES])
-        return result, liberty, self._where(result, liberty), ladder, self._where(result, ladder)
+        def watch(origins: grid.Origins) -> None:
+            ledger.origins = origins
 
-    @staticmethod
-    def _where(result: grid.Refinement, worst: grid.Worst) -> str:
-        i, j = worst.cell
-        slews, loads = result.slews, result.loads
-        return (f"{worst.table} between slews {slews[i] * 1e12:.1f} and {slews[i + 1] * 1e12:.1f} ps, "
-                f"loads {loads[j] * 1e15:.2f} and {loads[j + 1] * 1e15:.2f} fF: "
-                f"{worst.error * 1e12:+.2f} ps ({100 * worst.error / max(abs(worst.value), 1e-15):+.2f}%)")
+        result = grid.refine(slews, loads, lambda s, l: self.judged_tables(states, s, l, ledger), rules=rule,
+                             load_limit=window, extra_cap=EXTRA_CAP + len(LOW_LOADS), on_round=watch)
+        liberty = result.worst(LIBERTY_TABLES, load_limit=window)
+        ladder = result.worst([name for name in result.tables if name not in LIBERTY_TABLES], lookup=LADDER_LOOKUP)
+        return result, liberty, describe(result, liberty), ladder, describe(result, ladder), ledger
 
     # one arc
 
@@ -509,7 +548,7 @@ class Characteriser:
         result = ArcResult(index, label)
         states = states_of(arc)
         maximum = base_loads[-1]
-        result_grid, liberty, where, ladder, ladder_where = self.refine(
+        result_grid, liberty, where, ladder, ladder_where, ledger = self.refine(
             states, base_slews, np.concatenate([LOW_LOADS, base_loads, extra_loads]), maximum)
         slews, model_loads = result_grid.slews, result_grid.loads
         columns = (model_loads >= MIN_LOAD * (1.0 - 1e-9)) & (model_loads <= maximum * (1.0 + 1e-9))
@@ -518,7 +557,8 @@ class Characteriser:
         result.refinement = {"arc": label, "slews": slews.size, "loads": loads.size,
                              "model_loads": model_loads.size,
                              "rounds": result_grid.rounds, "worst_ratio": liberty.ratio, "where": where,
-                             "ladder_ratio": ladder.ratio, "ladder_where": ladder_where}
+                             "ladder_ratio": ladder.ratio, "ladder_where": ladder_where,
+                             "transients": dict(ledger.spent)}
 
         # Each input's capacitance is measured in the first arc that it drives
         if capacitance_owner(arcs, arc.related_pin) is arc:
@@ -537,6 +577,8 @@ class Characteriser:
             fall_transition=Table(slews, loads, tables["fall_transition"]),
             when=arc.when, sdf_cond=arc.sdf_cond)
 
+        result.ladder_misses = ladder_misses(result_grid, states)
+        left_out = {(miss.arc, miss.edge): miss.reason for miss in result.ladder_misses}
         for state in states:
             first = np.zeros((slews.size, model_loads.size, LADDER.size))
             second = np.zeros_like(first)
@@ -548,8 +590,39 @@ class Characteriser:
             for edge, input_edge, times in zip(state.output_edges(), ("rise", "fall"), (first, second)):
                 result.thresholds.append(ThresholdTable(
                     related_pin=state.related_pin, pin=state.pin, side_state=dict(state.side),
-                    edge=edge, input_edge=input_edge, slews=slews, loads=model_loads, times=times))
+                    edge=edge, input_edge=input_edge, slews=slews, loads=model_loads, times=times,
+                    left_out=left_out.get((state.label, edge))))
         return result
+
+
+def ladder_name(state: State, edge: str) -> str:
+    return f"{state.label} {edge}"
+
+
+def describe(result: grid.Refinement, worst: grid.Worst) -> str:
+    """The cell, table and error of a worst centre, in words."""
+    i, j = worst.cell
+    slews, loads = result.slews, result.loads
+    share = "" if worst.level is None else f" {LADDER[worst.level]:.0%}"
+    return (f"{worst.table}{share} between slews {slews[i] * 1e12:.1f} and {slews[i + 1] * 1e12:.1f} ps, "
+            f"loads {loads[j] * 1e15:.2f} and {loads[j + 1] * 1e15:.2f} fF: "
+            f"{worst.error * 1e12:+.2f} ps ({100 * worst.error / max(abs(worst.value), 1e-15):+.2f}%)")
+
+
+def ladder_misses(result: grid.Refinement, states: list[State]) -> list[ArcMiss]:
+    """Side states and edges whose ladder times miss the full bound at a centre, judged by the model's lookup.
+
+    Refinement ends with such a miss only where a cap stopped it.
+    """
+    found = []
+    for state in states:
+        for edge in state.output_edges():
+            worst = result.worst([ladder_name(state, edge)], lookup=LADDER_LOOKUP)
+            if worst.ratio > 1.0:
+                error_pct = 100.0 * worst.error / max(abs(worst.value), 1e-15)
+                reason = f"misses the bound between grid points at {describe(result, worst)}, {worst.ratio:.2f} of the bound"
+                found.append(ArcMiss(state.label, reason, error_pct, edge))
+    return found
 
 
 def onsets(first: np.ndarray, second: np.ndarray, rise_offset: float,
@@ -728,7 +801,8 @@ def assemble(cell: CellSpec, corner: Corner, jobs: list[JobResult]) -> CellResul
 
     arcs = sorted((arc for job in jobs for arc in job.arcs), key=lambda arc: arc.index)
     result.stats["refinement"] = [arc.refinement for arc in arcs if arc.refinement]
-    result.misses = [arc.miss for arc in arcs if arc.miss]
+    result.misses = [arc.miss for arc in arcs if arc.miss] + \
+        [miss for arc in arcs if arc.timing is not None for miss in arc.ladder_misses]
     timing = [arc.timing for arc in arcs if arc.timing is not None]
     capacitances = {pin: value for arc in arcs for pin, value in arc.capacitances.items()}
     missing = [pin for pin in cell.inputs if pin not in capacitances]

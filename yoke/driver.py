@@ -5,6 +5,8 @@
 
 from __future__ import annotations
 
+import bisect
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -14,12 +16,14 @@ from .errors import YokeError
 from .measure import settled_crossings
 from .model import ThresholdTable
 from .rc import Network, Solution, WireSolver
+from .table import along, increments, slopes
 
 CEFF_TOLERANCE  = 1e-3
 CEFF_ROUNDS     = 50
 ROOT_TOLERANCE  = 1e-6
 FAR_EXTENSIONS  = 12
 HOLD_SEGMENTS   = 16
+UNIT_STEPS      = 60
 
 # Fit of the driver's own output capacitance: input slews after the input's
 # 50% point at which it counts as settled, loads per level, share span
@@ -65,24 +69,57 @@ class Result:
 
 
 class Table:
-    """Ladder times against load at one input slew, T(V, C) read directly."""
+    """Ladder times against load at one input slew, T(V, C) read directly.
+
+    The times come from the threshold model's own lookup: monotone cubics
+    of the first time and of the increments along slew, then along log
+    load, summed.  times and gradients hold the ladder times and their
+    derivatives in log load at the model's loads, for this slew.
+    """
 
     def __init__(self, table: ThresholdTable, slew: float, ladder: np.ndarray, vdd: float):
         slews = np.asarray(table.slews, dtype=float)
         if not slews[0] <= slew <= slews[-1]:
             raise DriverError(f"input slew {slew * 1e12:.2f} ps lies outside the model's "
                               f"{slews[0] * 1e12:.2f} to {slews[-1] * 1e12:.2f} ps")
+        # The cubic on one slew interval depends on no row beyond the next on each side
         i = min(int(np.searchsorted(slews, slew, side="right")) - 1, slews.size - 2)
-        weight = (slew - slews[i]) / (slews[i + 1] - slews[i])
-        times = np.asarray(table.times, dtype=float)
-        self.times = (1.0 - weight) * times[i] + weight * times[i + 1]
+        rows = slice(max(i - 1, 0), min(i + 3, slews.size))
+        parts = along(slews[rows], increments(np.asarray(table.times, dtype=float)[rows]), [slew], name="slew")[0]
         self.loads = np.asarray(table.loads, dtype=float)
+        self.coordinates = np.log(self.loads)
+        self.times = np.cumsum(parts, axis=1)
+        self.gradients = np.cumsum(slopes(self.coordinates, parts), axis=1)
         self.levels = np.asarray(ladder, dtype=float) * vdd
         self.vdd = vdd
         self.source = table
+        self._edges = self.coordinates.tolist()
+        self._rows = self.times.T.tolist()
+        self._slopes = self.gradients.T.tolist()
+
+    def _place(self, load: float) -> tuple[int, float, float]:
+        """Interval, weight and width in log load of a load on the axis."""
+        if not self.loads[0] <= load <= self.loads[-1]:
+            raise DriverError(f"load {load * 1e15:.6g} fF lies outside the model's "
+                              f"{self.loads[0] * 1e15:.6g} to {self.loads[-1] * 1e15:.6g} fF")
+        x = math.log(load)
+        i = min(bisect.bisect_right(self._edges, x) - 1, len(self._edges) - 2)
+        width = self._edges[i + 1] - self._edges[i]
+        return i, (x - self._edges[i]) / width, width
+
+    def _cubic(self, i: int, t: float, width: float, values: np.ndarray, gradients: np.ndarray):
+        rest = 1.0 - t
+        return ((1.0 + 2.0 * t) * rest * rest * values[i] + t * rest * rest * width * gradients[i]
+                + t * t * (3.0 - 2.0 * t) * values[i + 1] - t * t * rest * width * gradients[i + 1])
 
     def time(self, level: int, load: float) -> float:
-        return float(np.interp(load, self.loads, self.times[:, level]))
+        i, t, width = self._place(load)
+        return float(self._cubic(i, t, width, self._rows[level], self._slopes[level]))
+
+    def times_at(self, load: float) -> np.ndarray:
+        """Every ladder time at one load."""
+        i, t, width = self._place(load)
+        return self._cubic(i, t, width, self.times, self.gradients)
 
     def slope(self, level: int, load: float) -> float:
         """dV/dt of the table's waveform at a ladder level, at one load."""
@@ -100,10 +137,10 @@ class Table:
         """The load whose waveform passes a voltage between a level and the one below at a time.
 
         Outside the times that the axis reaches the trial load is taken.
-        Where the times do not rise with the load, the first load that
-        passes at or after the time bounds the interval.
+        Where the times do not rise with the load, the first model load that
+        passes at or after the time closes the interval searched.
         """
-        share = (volts - self.levels[level - 1]) / (self.levels[level] - self.levels[level - 1])
+        share = float((volts - self.levels[level - 1]) / (self.levels[level] - self.levels[level - 1]))
         passing = (1.0 - share) * self.times[:, level - 1] + share * self.times[:, level]
         later = np.flatnonzero(passing >= time)
         if time < passing[0] or later.size == 0:
@@ -111,12 +148,45 @@ class Table:
         high = int(later[0])
         if high == 0:
             return float(self.loads[0])
-        weight = (time - passing[high - 1]) / (passing[high] - passing[high - 1])
-        return float(self.loads[high - 1] + weight * (self.loads[high] - self.loads[high - 1]))
+        i = high - 1
+        width = self._edges[high] - self._edges[i]
+        gradients = [(1.0 - share) * self._slopes[level - 1][k] + share * self._slopes[level][k] for k in (i, high)]
+        t = _unit_root((float(passing[i]) - time, float(passing[high]) - time),
+                       (gradients[0] * width, gradients[1] * width))
+        return float(math.exp(self._edges[i] + t * width))
 
     def waveform(self, load: float) -> Waveform:
-        times = np.array([self.time(level, load) for level in range(self.levels.size)])
+        times = self.times_at(load)
         return _railed(times, self.levels, self.vdd, self.slope(0, load), self.slope(self.levels.size - 1, load))
+
+
+def _unit_root(values: tuple[float, float], gradients: tuple[float, float]) -> float:
+    """Root in [0, 1] of a cubic Hermite piece below zero at 0 and at or above it at 1.
+
+    Newton steps are kept inside the bracket, falling back to halving, and
+    stop once a step moves less than rounding or after UNIT_STEPS.
+    """
+    (y0, y1), (m0, m1) = values, gradients
+    c2 = 3.0 * (y1 - y0) - 2.0 * m0 - m1
+    c3 = 2.0 * (y0 - y1) + m0 + m1
+    low, high = 0.0, 1.0
+    t = -y0 / (y1 - y0)
+    for _ in range(UNIT_STEPS):
+        value = y0 + t * (m0 + t * (c2 + t * c3))
+        if value == 0.0:
+            break
+        if value < 0.0:
+            low = t
+        else:
+            high = t
+        derivative = m0 + t * (2.0 * c2 + 3.0 * t * c3)
+        step = t - value / derivative if derivative != 0.0 else -1.0
+        if not low < step < high:
+            step = 0.5 * (low + high)
+        if abs(step - t) <= 1e-15:
+            return step
+        t = step
+    return t
 
 
 def _railed(times: np.ndarray, levels: np.ndarray, vdd: float, first_slope: float,

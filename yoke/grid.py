@@ -10,6 +10,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .table import LADDER_LOOKUP, ladder_grid
+
+BILINEAR = "bilinear"
+LOOKUPS = (BILINEAR, LADDER_LOOKUP)
+
 # Refinement targets half the specification's 5% or 2 ps bound
 SPLIT_PCT = 2.5
 SPLIT_PS = 1e-12
@@ -52,14 +57,45 @@ def allowed_error(value, pct: float, ps: float):
     return np.maximum(np.abs(value) * pct / 100.0, ps)
 
 
-def center_errors(table: np.ndarray, simulated: np.ndarray) -> np.ndarray:
-    """Bilinear estimate at each cell's arithmetic centre less the simulated value."""
+def center_errors(table: np.ndarray, simulated: np.ndarray, lookup: str = BILINEAR,
+                  slews: np.ndarray | None = None, loads: np.ndarray | None = None) -> np.ndarray:
+    """Estimate at each cell's arithmetic centre less the simulated value.
+
+    The bilinear estimate is the mean of the four corners. The threshold
+    model's lookup needs the axes and a (slews, loads, ladder) table, and
+    gives one error for every ladder time.
+    """
     table = np.asarray(table, dtype=float)
-    estimate = 0.25 * (table[:-1, :-1] + table[1:, :-1] + table[:-1, 1:] + table[1:, 1:])
+    if lookup == BILINEAR:
+        estimate = 0.25 * (table[:-1, :-1] + table[1:, :-1] + table[:-1, 1:] + table[1:, 1:])
+    elif lookup == LADDER_LOOKUP:
+        if slews is None or loads is None:
+            raise ValueError(f"the {lookup} lookup needs the slew and load axes")
+        if table.ndim != 3:
+            raise ValueError(f"the {lookup} lookup needs a (slews, loads, ladder) table, got shape {table.shape}")
+        estimate = ladder_grid(slews, loads, table, centers(slews), centers(loads))
+    else:
+        raise ValueError(f"lookup {lookup!r} is not one of {', '.join(LOOKUPS)}")
     simulated = np.asarray(simulated, dtype=float)
     if simulated.shape != estimate.shape:
         raise ValueError(f"centre values have shape {simulated.shape}, expected {estimate.shape}")
     return estimate - simulated
+
+
+def center_ratios(table: np.ndarray, simulated: np.ndarray, pct: float, ps: float, lookup: str = BILINEAR,
+                  slews: np.ndarray | None = None,
+                  loads: np.ndarray | None = None) -> tuple[np.ndarray, np.ndarray | None]:
+    """Centre error as a share of the allowed error per cell, and the ladder index of each cell's worst.
+
+    A table of ladder times gives the worst of its times in each cell; a
+    flat table gives no index.
+    """
+    errors = center_errors(table, simulated, lookup, slews, loads)
+    ratio = np.abs(errors) / allowed_error(simulated, pct, ps)
+    if ratio.ndim == 2:
+        return ratio, None
+    level = np.argmax(ratio, axis=2)
+    return np.take_along_axis(ratio, level[:, :, None], axis=2)[:, :, 0], level
 
 
 def misses(table: np.ndarray, simulated: np.ndarray, pct: float, ps: float) -> np.ndarray:
@@ -111,6 +147,7 @@ class Rule:
     pct: float = SPLIT_PCT
     ps: float = SPLIT_PS
     load_limit: float | tuple[float, float] | None = None
+    lookup: str = BILINEAR
 
 
 def _bounds(limit) -> tuple[float, float]:
@@ -145,6 +182,26 @@ def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray]
     With a load_limit, a ceiling or a (floor, ceiling) pair, loads outside it
     are counted against extra_cap and the rest against cap.
     """
+    chosen = plan_splits(slews, loads, tables, simulated, pct, ps, cap, per_round, rules, load_limit, extra_cap)
+    return [split.value for split in chosen if split.axis == "slew"], \
+        [split.value for split in chosen if split.axis == "load"]
+
+
+@dataclass(frozen=True)
+class Split:
+    """One new axis point, the table whose miss asked for it and that miss's load interval."""
+
+    axis: str
+    value: float
+    table: int
+    loads: tuple[float, float]
+
+
+def plan_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray],
+                simulated: list[np.ndarray], pct: float = SPLIT_PCT, ps: float = SPLIT_PS,
+                cap: int = AXIS_CAP, per_round: int | None = None, rules: list[Rule] | None = None,
+                load_limit: float | tuple[float, float] | None = None, extra_cap: int = 0) -> list[Split]:
+    """The splits of choose_splits, in axis order, each with the miss that decided it."""
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
     rules = rules or [Rule(pct, ps)] * len(tables)
@@ -158,11 +215,14 @@ def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray]
 
     slew_votes: dict[int, float] = {}
     load_votes: dict[int, float] = {}
-    for table, centre, rule in zip(tables, simulated, rules):
-        ratio = np.abs(center_errors(table, centre)) / allowed_error(centre, rule.pct, rule.ps)
+    voters: dict[tuple[str, int], tuple[int, int]] = {}
+    for number, (table, centre, rule) in enumerate(zip(tables, simulated, rules)):
+        ratio, level = center_ratios(table, centre, rule.pct, rule.ps, rule.lookup, slews, loads)
         ratio[:, ~_judged(loads, rule.load_limit)] = 0.0
         for i, j in zip(*np.nonzero(ratio > 1.0)):
-            slew_error, load_error = axis_errors(slews, loads, table, int(i), int(j))
+            # A table of ladder times chooses its axis by its worst time in the cell
+            values = table if level is None else np.asarray(table)[:, :, level[i, j]]
+            slew_error, load_error = axis_errors(slews, loads, values, int(i), int(j))
             split_slew = slew_error > load_error if slew_error != load_error else slews.size <= loads.size
             slews_full = slews.size >= cap
             loads_full = load_room(int(j)) <= 0
@@ -171,7 +231,9 @@ def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray]
             elif not split_slew and loads_full and not slews_full:
                 split_slew = True
             votes, key = (slew_votes, int(i)) if split_slew else (load_votes, int(j))
-            votes[key] = max(votes.get(key, 0.0), float(ratio[i, j]))
+            if float(ratio[i, j]) > votes.get(key, 0.0):
+                votes[key] = float(ratio[i, j])
+                voters["slew" if split_slew else "load", key] = (number, int(j))
 
     def ranked(votes: dict[int, float], keys: list[int], room: int) -> list[int]:
         space = max(room, 0) if per_round is None else min(max(room, 0), per_round)
@@ -183,8 +245,13 @@ def choose_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray]
         keys = [key for key in load_votes if bool(base[key]) == in_base]
         if keys:
             chosen_loads += ranked(load_votes, keys, load_room(keys[0]))
-    return ([0.5 * (slews[k] + slews[k + 1]) for k in sorted(chosen_slews)],
-            [0.5 * (loads[k] + loads[k + 1]) for k in sorted(chosen_loads)])
+
+    def split(axis: str, values: np.ndarray, key: int) -> Split:
+        number, j = voters[axis, key]
+        return Split(axis, 0.5 * (values[key] + values[key + 1]), number, (float(loads[j]), float(loads[j + 1])))
+
+    return [split("slew", slews, key) for key in sorted(chosen_slews)] + \
+        [split("load", loads, key) for key in sorted(chosen_loads)]
 
 
 # ---------------------------------------------------------------------------
@@ -199,6 +266,51 @@ class Worst:
     cell: tuple[int, int]
     error: float
     value: float
+    level: int | None = None
+
+
+@dataclass(frozen=True)
+class Origin:
+    """Round in which an axis point was added, with the table and load interval of its miss.
+
+    Round 0 is the base grid, which has no table.
+    """
+
+    round: int
+    table: str = ""
+    loads: tuple[float, float] = (0.0, 0.0)
+
+
+@dataclass
+class Origins:
+    """Where every point of the slew and load axes came from."""
+
+    slews: dict[float, Origin]
+    loads: dict[float, Origin]
+
+    @staticmethod
+    def _of(value: float, points: dict[float, Origin]) -> Origin:
+        # A value that is not an axis point is the centre of an interval,
+        # and belongs with the later of the interval's two ends
+        if value in points:
+            return points[value]
+        axis = np.array(sorted(points))
+        middle = centers(axis)
+        index = int(np.argmin(np.abs(middle - value)))
+        if middle[index] != value:
+            raise ValueError(f"{value!r} is neither an axis point nor the centre of an interval")
+        return later(points[float(axis[index])], points[float(axis[index + 1])])
+
+    def of_slew(self, value: float) -> Origin:
+        return self._of(float(value), self.slews)
+
+    def of_load(self, value: float) -> Origin:
+        return self._of(float(value), self.loads)
+
+
+def later(first: Origin, second: Origin) -> Origin:
+    """The origin of the later round, the first on a tie."""
+    return second if second.round > first.round else first
 
 
 @dataclass
@@ -208,12 +320,15 @@ class Refinement:
     tables: dict[str, np.ndarray]
     middle: dict[str, np.ndarray]
     rounds: int
+    origins: Origins | None = None
 
     def worst(self, names=None, pct: float = BOUND_PCT, ps: float = BOUND_PS,
-              load_limit: float | tuple[float, float] | None = None) -> Worst:
+              load_limit: float | tuple[float, float] | None = None, lookup: str = BILINEAR) -> Worst:
         """Greatest centre error among the named tables, as a share of the bound.
 
-        With a load_limit, only the cells at or below it are judged.
+        With a load_limit, only the cells at or below it are judged. A table
+        of ladder times is judged at every time, and the worst names its
+        ladder index.
         """
         names = list(self.tables) if names is None else list(names)
         if not names:
@@ -222,13 +337,14 @@ class Refinement:
         found = Worst(-1.0, "", (0, 0), 0.0, 0.0)
         for name in names:
             table, middle = self.tables[name], self.middle[name]
-            ratio = np.abs(center_errors(table, middle)) / allowed_error(middle, pct, ps)
+            ratio, level = center_ratios(table, middle, pct, ps, lookup, self.slews, self.loads)
             ratio[:, ~judged] = -1.0
             i, j = (int(index) for index in np.unravel_index(int(np.argmax(ratio)), ratio.shape))
-            ratio = float(ratio[i, j])
-            if ratio > found.ratio:
-                error = float(center_errors(self.tables[name], self.middle[name])[i, j])
-                found = Worst(ratio, name, (i, j), error, float(self.middle[name][i, j]))
+            if float(ratio[i, j]) > found.ratio:
+                errors = center_errors(table, middle, lookup, self.slews, self.loads)
+                at = (i, j) if level is None else (i, j, int(level[i, j]))
+                found = Worst(float(ratio[i, j]), name, (i, j), float(errors[at]), float(middle[at]),
+                              None if level is None else int(level[i, j]))
         return found
 
 
@@ -236,26 +352,34 @@ def refine(slews: np.ndarray, loads: np.ndarray,
            simulate: Callable[[np.ndarray, np.ndarray], dict[str, np.ndarray]],
            pct: float = SPLIT_PCT, ps: float = SPLIT_PS, cap: int = AXIS_CAP,
            per_round: int | None = PER_ROUND, rules: Callable[[str], Rule] | None = None,
-           load_limit: float | tuple[float, float] | None = None, extra_cap: int = 0) -> Refinement:
+           load_limit: float | tuple[float, float] | None = None, extra_cap: int = 0,
+           on_round: Callable[[Origins], None] | None = None) -> Refinement:
     """Split the grid until every cell centre meets the split limit or the cap.
 
     simulate(slews, loads) returns every judged table at every pair of its
     axes. The result keeps the centre values, so that the worst centre can
-    be judged against the full bound.
+    be judged against the full bound. on_round, if given, sees the origins
+    of the round's axes before the round is simulated.
     """
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
+    origins = Origins({float(value): Origin(0) for value in slews}, {float(value): Origin(0) for value in loads})
     rounds = 0
     while True:
+        if on_round is not None:
+            on_round(origins)
         tables = simulate(slews, loads)
         middle = simulate(centers(slews), centers(loads))
         names = list(tables)
-        new_slews, new_loads = choose_splits(
+        chosen = plan_splits(
             slews, loads, [tables[name] for name in names], [middle[name] for name in names], pct, ps,
             cap, per_round, None if rules is None else [rules(name) for name in names], load_limit,
             extra_cap)
-        if not new_slews and not new_loads:
-            return Refinement(slews, loads, tables, middle, rounds)
-        slews = merge_axis(slews, new_slews)
-        loads = merge_axis(loads, new_loads)
+        if not chosen:
+            return Refinement(slews, loads, tables, middle, rounds, origins)
         rounds += 1
+        for split in chosen:
+            points = origins.slews if split.axis == "slew" else origins.loads
+            points[float(split.value)] = Origin(rounds, names[split.table], split.loads)
+        slews = merge_axis(slews, [split.value for split in chosen if split.axis == "slew"])
+        loads = merge_axis(loads, [split.value for split in chosen if split.axis == "load"])

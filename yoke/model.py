@@ -207,5 +207,5 @@ class ThresholdModel:
     corner: Corner
     ladder: np.ndarray
     tables: list[ThresholdTable] = field(default_factory=list)
-    format_version: int = 2
+    format_version: int = 3
     crossing: str = "settled"

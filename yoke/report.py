@@ -8,8 +8,16 @@ from __future__ import annotations
 import resource
 from pathlib import Path
 
-from .char import CellResult
+from .char import CAUSES, CellResult
 from .model import Corner
+
+CAUSE_TITLES = {
+    "base":    "Base grid and midpoints",
+    "liberty": "Liberty tables",
+    "ladder":  "Ladder times on the Liberty loads",
+    "below":   "Ladder times below the Liberty loads",
+    "above":   "Ladder times above the Liberty loads",
+}
 
 
 def peak_memory_mb() -> float:
@@ -82,9 +90,28 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
                          f"| {item['ladder_ratio']:.2f} | {item['ladder_where']} |")
     lines.append("")
 
+    # cost by cause
+    lines += ["## 4 Transients by cause", "",
+              "The table below counts the transients that each cell's refinement ran, by the cause of "
+              "the point that needed them. A point of a split row or column counts for the table and "
+              "load interval whose miss asked for the split. Other transients are those of the maximum "
+              "load search, and points taken from the cache are not counted.", ""]
+    lines.append("| Cell | " + " | ".join(CAUSE_TITLES[cause] for cause in CAUSES) + " | Other | Total |")
+    lines.append("|---|" + "---|" * (len(CAUSES) + 2))
+    for result in results:
+        spent = dict.fromkeys(CAUSES, 0)
+        for item in result.stats.get("refinement", []):
+            for cause in CAUSES:
+                spent[cause] += item.get("transients", {}).get(cause, 0)
+        total = result.stats.get("transients", 0)
+        lines.append(f"| {result.cell} | " + " | ".join(str(spent[cause]) for cause in CAUSES)
+                     + f" | {total - sum(spent.values())} | {total} |")
+    lines.append("")
+
     # left out
-    lines += ["## 4 Left out", ""]
-    omissions = [(result.cell, miss.arc, miss.reason) for result in results for miss in result.misses]
+    lines += ["## 5 Left out", ""]
+    omissions = [(result.cell, miss.arc if miss.edge is None else f"{miss.arc} {miss.edge}, threshold model only",
+                  miss.reason) for result in results for miss in result.misses]
     omissions += [(result.cell, "", failure) for result in results for failure in result.failures]
     if omissions:
         lines += ["The cells and arcs below were left out of the written files.", "",

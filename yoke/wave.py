@@ -99,7 +99,7 @@ def slowest_state(model: ThresholdModel, arcs, slew: float, load: float) -> Stat
             for edge in state.output_edges():
                 table = find_table(model, state.related_pin, state.pin, edge, dict(state.side))
                 middle = Table(table, slew, model.ladder, model.corner.vdd).time(
-                    int(np.argmin(np.abs(model.ladder - 0.5))), load)
+                    int(np.argmin(np.abs(model.ladder - 0.5))), _on_axis(table, load))
                 if best is None or middle > best[0]:
                     best = (middle, state)
     return best[1]
@@ -170,9 +170,15 @@ def table_estimate(model: ThresholdModel, state: State, slew: float,
     for edge in state.output_edges():
         table = Table(find_table(model, state.related_pin, state.pin, edge, dict(state.side)), slew,
                       model.ladder, vdd)
-        settle = max(settle, table.time(model.ladder.size - 1, load.total_capacitance))
-        transition = max(transition, table.time(high, near) - table.time(low, near))
+        settle = max(settle, table.time(model.ladder.size - 1, _on_axis(table.source, load.total_capacitance)))
+        near_load = _on_axis(table.source, near)
+        transition = max(transition, table.time(high, near_load) - table.time(low, near_load))
     return settle, transition
+
+
+def _on_axis(table, load: float) -> float:
+    """A load moved onto the model's load axis, for estimates that the lookup would refuse off it."""
+    return float(np.clip(load, table.loads[0], table.loads[-1]))
 
 
 def error(value: float, reference: float) -> float:
