@@ -5,9 +5,12 @@
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from yoke.driver import (DriverError, Result, Table, Waveform, admissible, ceff_method, figures,
-                         find_root, own_capacitance, step_charge, threshold_method)
+from yoke import driver
+from yoke.driver import (DriverError, Result, Table, Waveform, admissible, brent, ceff_method, figures,
+                         find_root, first_step, own_capacitance, step_balance, step_charge,
+                         threshold_method)
 from yoke.measure import LADDER
 from yoke.model import ThresholdTable
 from yoke.mvtm import crossing_times
@@ -205,6 +208,112 @@ def test_bracket_search_just_past_each_end_of_the_axis(root, found):
 def test_first_sign_change_is_taken_in_either_direction():
     assert find_root(lambda load: 1e-15 - load, LOADS)[0] == pytest.approx(1e-15, rel=1e-5)
     assert find_root(lambda load: load - 1e-15, LOADS)[0] == pytest.approx(1e-15, rel=1e-5)
+
+
+@pytest.mark.parametrize("roots", [(2e-15, 7e-15), (7e-15, 2e-15)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_first_of_two_sign_changes_is_taken(roots, sign):
+    def function(loads):
+        return sign * (loads - roots[0]) * (loads - roots[1])
+
+    assert find_root(function, LOADS)[0] == pytest.approx(min(roots), rel=1e-5)
+
+
+def test_sign_change_across_loads_that_are_no_root_is_skipped():
+    # minus infinity stands for loads whose time falls at or before the step's
+    # start, which can lie between two admissible loads when the times fall
+    # with the load
+    def function(loads):
+        values = loads - 5e-15
+        values[(loads > 1e-15) & (loads < 3e-15)] = -np.inf
+        values[(loads > 3e-15) & (loads < 4e-15)] = 1.0
+        return values
+
+    assert find_root(function, LOADS)[0] == pytest.approx(5e-15, rel=1e-5)
+
+
+def test_axis_is_evaluated_in_one_call_and_brent_keeps_its_ends():
+    calls = []
+
+    def function(loads):
+        calls.append(np.array(loads, dtype=float))
+        return np.asarray(loads) - 3e-15
+
+    root, failed, _ = find_root(function, LOADS)
+    assert not failed and root == pytest.approx(3e-15, rel=1e-5)
+    assert calls[0].tolist() == LOADS.tolist()
+    refined = calls[1:]
+    assert refined and all(call.size == 1 for call in refined)
+    assert not set(float(call[0]) for call in refined) & set(LOADS.tolist())
+
+
+@pytest.mark.parametrize("function, low, high", [
+    (lambda x: x - 3e-15,                         1e-15, 5e-15),
+    (lambda x: 1.0 - np.exp((x - 2.2e-15) * 1e15), 1e-15, 9e-15),
+    (lambda x: (x - 4.1e-15) ** 3 * 1e45,          1e-15, 5e-15),
+    (lambda x: -np.inf if 2e-15 < x < 3e-15 else x - 3.5e-15, 1e-15, 5e-15),
+], ids=["line", "exponential", "cubic", "inadmissible inside"])
+def test_brent_steps_as_scipys_brentq(function, low, high):
+    ours, theirs = [], []
+
+    def record(into):
+        def wrapped(x):
+            into.append(float(x))
+            return float(function(x))
+        return wrapped
+
+    expected = brentq(record(theirs), low, high, xtol=1e-6 * low, rtol=1e-6)
+    found = brent(record(ours), low, high, float(function(low)), float(function(high)), 1e-6 * low, 1e-6)
+    assert found == expected
+    assert ours == theirs[2:]
+
+
+def test_brent_that_does_not_settle_fails_the_method_without_raising(monkeypatch):
+    monkeypatch.setattr(driver, "ROOT_ROUNDS", 1)
+    result = threshold_method(table_of(), Network((20e-15, 480e-15), ((0, 1, 500.0),)), 1)
+    assert result.failed and "did not settle in 1 rounds" in result.reason
+
+
+# ---------------------------------------------------------------------------
+# Balance of a step
+# ---------------------------------------------------------------------------
+
+
+def dipped_table(start=20e-12, depth=15e-12, dip=slice(18, 20)):
+    """The resistive driver with a few loads whose whole ladder comes early, so times fall with the load."""
+    times = np.array([[law(load, slew, start) for load in LOADS] for slew in SLEWS])
+    times[:, dip, :] -= depth
+    return Table(ThresholdTable("A", "Y", {}, "rise", "rise", SLEWS, LOADS, times), 10e-12, LADDER, VDD)
+
+
+def test_balance_of_all_trials_in_one_call_equals_each_trial_alone():
+    table = dipped_table()
+    network = Network((20e-15, 480e-15), ((0, 1, 500.0),))
+    solver = WireSolver(network)
+    own = own_capacitance(table)
+    first, state, failed = first_step(table, solver)
+    assert not failed
+    level = 1
+    loads = admissible(table, level, state.time)
+    balance = step_balance(table, solver, own, level, state, first)
+    together = balance(loads)
+    alone = np.array([balance(np.array([load]))[0] for load in loads])
+
+    # the dip leaves loads whose time lies before the step's start between admissible ones
+    inadmissible = np.isneginf(together)
+    assert inadmissible.any() and np.isfinite(together[: int(np.argmax(inadmissible))]).all()
+    assert np.isfinite(together[int(np.flatnonzero(inadmissible)[-1]) + 1:]).all()
+    assert np.array_equal(np.isneginf(alone), inadmissible)
+    scale = VDD * network.total_capacitance
+    assert np.abs(together[~inadmissible] - alone[~inadmissible]).max() <= 1e-12 * scale
+
+    root, failed, _ = find_root(balance, loads)
+    assert not failed
+    index = int(np.searchsorted(loads, root)) - 1
+    signs = np.sign(together[: index + 1])
+    assert np.all(signs[np.isfinite(together[: index + 1])] == signs[0])
+    assert np.sign(together[index + 1]) != signs[0]
+    assert abs(balance(np.array([root]))[0]) <= 1e-6 * scale
 
 
 # ---------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import pytest
 from scipy.linalg import expm
 
 from yoke.line import PiLoad, parse_ladder, parse_line
-from yoke.rc import Network, SolverError, State, WireSolver, solve
+from yoke.rc import SCALAR_MODES, Network, SolverError, State, WireSolver, solve, solve_direct
 
 RESISTANCE = 1e3
 CAPACITANCE = 1e-12
@@ -158,6 +158,78 @@ def test_node_without_capacitance():
 
 
 # ---------------------------------------------------------------------------
+# Eigenbasis against the direct form
+# ---------------------------------------------------------------------------
+
+SWING = 1.8
+
+# Short and long segments, a fall and a hold, so that modes far faster and
+# far slower than a substep are both stepped
+CORNERS = [0.0, 0.7e-12, 9e-12, 30e-12, 41e-12, 400e-12, 3e-9]
+DRIVER  = [0.0, 0.02, 0.9, 1.75, 1.8, 1.8, 1.8]
+
+EIGEN_CASES = {
+    "unequal ladder": LADDER,
+    "pi with Cf=0":   parse_line("R=500,Cn=20f,Cf=0").network(),
+    "pi":             parse_line("R=500,Cn=20f,Cf=480f").network(),
+    "mixed":          Network(capacitance=(0.0, 0.0, 3e-15, 0.0, 1e-12, 0.0, 2e-15),
+                              resistors=((0, 1, 10.0), (1, 2, 300.0), (2, 3, 0.0), (3, 4, 2000.0),
+                                         (1, 5, 40.0), (5, 6, 900.0), (4, 6, 1e4))),
+    "floating pair":  Network(capacitance=(0.0, 1e-15, 2e-15, 3e-15), resistors=((0, 1, 100.0), (2, 3, 500.0))),
+}
+
+
+@pytest.mark.parametrize("network", EIGEN_CASES.values(), ids=EIGEN_CASES.keys())
+def test_eigenbasis_agrees_with_the_direct_form(network):
+    eigen = solve(network, CORNERS, DRIVER)
+    direct = solve_direct(network, CORNERS, DRIVER)
+    assert eigen.times == pytest.approx(direct.times, rel=1e-15)
+    assert np.abs(eigen.voltages - direct.voltages).max() <= 1e-9 * SWING
+    assert np.abs(eigen.charge - direct.charge).max() <= 1e-9 * SWING * network.total_capacitance
+
+
+@pytest.mark.parametrize("network", EIGEN_CASES.values(), ids=EIGEN_CASES.keys())
+def test_eigenbasis_from_a_given_state_agrees_with_the_direct_form(network):
+    # The uncharged nodes of this state do not follow the others, which the
+    # first substep must settle as the direct form does
+    voltages = np.linspace(0.9, 0.1, network.nodes)
+    start = State(5e-12, voltages)
+    eigen = WireSolver(network).run([5e-12, 8e-12, 60e-12], [0.9, 1.3, 1.8], start=start)
+    direct = solve_direct(network, [5e-12, 8e-12, 60e-12], [0.9, 1.3, 1.8], start=start)
+    assert np.abs(eigen.voltages - direct.voltages).max() <= 1e-9 * SWING
+    assert np.abs(eigen.charge - direct.charge).max() <= 1e-9 * SWING * network.total_capacitance
+
+
+# Ladders with as many modes as the scalar path takes and one more
+EDGE_LADDERS = {
+    f"{SCALAR_MODES} sections": parse_ladder(f"N={SCALAR_MODES},R=2k,C=400f").network(),
+    f"{SCALAR_MODES + 1} sections": parse_ladder(f"N={SCALAR_MODES + 1},R=2k,C=400f").network(),
+}
+
+
+@pytest.mark.parametrize("network", [*EIGEN_CASES.values(), *EDGE_LADDERS.values()],
+                         ids=[*EIGEN_CASES.keys(), *EDGE_LADDERS.keys()])
+def test_charges_at_several_ends_match_each_advance(network):
+    solver = WireSolver(network)
+    start, _ = solver.advance(solver.rest(0.0, 0.0), 6e-12, 0.4)
+    ends = np.array([6.001e-12, 9e-12, 25e-12, 300e-12])
+    together = solver.charges(start, ends, 1.1)
+    one_by_one = [solver.charge(start, end, 1.1) for end in ends]
+    advanced = [solver.advance(start, end, 1.1)[1] for end in ends]
+    scale = SWING * network.total_capacitance
+    assert np.abs(together - advanced).max() <= 1e-12 * scale
+    assert np.abs(np.array(one_by_one) - advanced).max() <= 1e-12 * scale
+
+    direct = [solve_direct(network, [6e-12, end], [0.4, 1.1], start=start).charge[-1] for end in ends]
+    assert np.abs(together - direct).max() <= 1e-9 * scale
+
+
+def test_edge_ladders_take_both_paths():
+    short, long = (WireSolver(network) for network in EDGE_LADDERS.values())
+    assert short._scalar and not long._scalar
+
+
+# ---------------------------------------------------------------------------
 # Continuation
 # ---------------------------------------------------------------------------
 
@@ -206,10 +278,20 @@ def test_advance_from_any_state():
     ((0.0, 1e-15, 0.0),   ((0, 1, 100.0),),                    "node 2 has no capacitance and no resistive path"),
     ((0.0, 1e-15, 0.0, 0.0), ((0, 1, 100.0), (2, 3, 50.0)),    "node 2, 3 has no capacitance"),
     ((),                  (),                                  "no nodes"),
+    ((0.0,),              (),                                  "has no capacitance .0 F at every node"),
+    ((0.0, 0.0),          ((0, 1, 100.0),),                    "has no capacitance .0 F at every node"),
 ])
 def test_bad_network(capacitance, resistors, message):
     with pytest.raises(SolverError, match=message):
         WireSolver(Network(capacitance=capacitance, resistors=resistors))
+    with pytest.raises(SolverError, match=message):
+        solve_direct(Network(capacitance=capacitance, resistors=resistors), [0.0, 1e-12], [0.0, 1.0])
+
+
+def test_capacitance_at_the_driving_point_alone_is_taken():
+    solution = solve(Network(capacitance=(1e-15, 0.0), resistors=((0, 1, 100.0),)), [0.0, 1e-11], [0.0, 1.8])
+    assert solution.voltages[:, 1] == pytest.approx(solution.voltages[:, 0], abs=1e-15)
+    assert solution.charge[-1] == pytest.approx(1.8e-15, rel=1e-12)
 
 
 def test_floating_capacitor_holds_its_voltage():
@@ -229,5 +311,11 @@ def test_bad_driver_and_state():
         solver.run([0.0, 1e-9], [0.5, 1.0], start=solver.rest(0.0, 0.0))
     with pytest.raises(SolverError, match="not after the state"):
         solver.advance(solver.rest(1e-9, 0.0), 1e-9, 1.0)
+    with pytest.raises(SolverError, match="2e-09 s is not after the state"):
+        solver.charges(solver.rest(2e-9, 0.0), [3e-9, 2e-9], 1.0)
+    with pytest.raises(SolverError, match="finite"):
+        solver.charges(solver.rest(0.0, 0.0), [1e-9, np.nan], 1.0)
+    with pytest.raises(SolverError, match="not after the state"):
+        solver.charge(solver.rest(2e-9, 0.0), 1e-9, 1.0)
     with pytest.raises(SolverError, match="substeps"):
         WireSolver(SINGLE, substeps=0)

@@ -21,6 +21,7 @@ from .table import along, increments, slopes
 CEFF_TOLERANCE  = 1e-3
 CEFF_ROUNDS     = 50
 ROOT_TOLERANCE  = 1e-6
+ROOT_ROUNDS     = 100
 FAR_EXTENSIONS  = 12
 HOLD_SEGMENTS   = 16
 UNIT_STEPS      = 60
@@ -284,6 +285,7 @@ def threshold_method(table: Table, network: Network, far_node: int) -> Result:
 def _stepped(table: Table, network: Network, far_node: int) -> Result:
     own = own_capacitance(table)
     solver = WireSolver(network)
+    table = _Remembered(table)
     levels = table.levels
     first, state, failed = first_step(table, solver)
     if failed:
@@ -295,15 +297,7 @@ def _stepped(table: Table, network: Network, far_node: int) -> Result:
 
     for level in range(1, levels.size):
         target = levels[level]
-
-        def balance(load: float) -> float:
-            end = table.time(level, load)
-            if end <= state.time:
-                return -np.inf
-            driven = step_charge(table, own, level, steps[-1], load, state.time, end)
-            _, absorbed = solver.advance(state, end, target)
-            return driven - absorbed
-
+        balance = step_balance(table, solver, own, level, state, steps[-1])
         root, failed, searched = find_root(balance, admissible(table, level, state.time))
         if failed:
             return Result(None, None, True,
@@ -323,6 +317,29 @@ def _stepped(table: Table, network: Network, far_node: int) -> Result:
     return Result(near, far, False, "", steps)
 
 
+class _Remembered:
+    """A table whose times are kept once read, for the steps of one net.
+
+    Neighbouring steps and their trials read the same times many times over.
+    """
+
+    def __init__(self, table: Table):
+        self._table = table
+        self._known: dict[tuple[int, float], float] = {}
+        self.levels = table.levels
+        self.load_at = table.load_at
+
+    def __getattr__(self, name: str):
+        return getattr(self._table, name)
+
+    def time(self, level: int, load: float) -> float:
+        key = (level, float(load))
+        value = self._known.get(key)
+        if value is None:
+            value = self._known[key] = self._table.time(level, load)
+        return value
+
+
 def first_step(table: Table, solver: WireSolver):
     """Cd, load state and failed flag at the first threshold.
 
@@ -333,21 +350,23 @@ def first_step(table: Table, solver: WireSolver):
     drops out.
     """
     level = table.levels[0]
+    rest = solver.rest(0.0, 0.0)
 
     def start(load: float) -> float:
         return table.time(0, load) - level / table.slope(0, load)
 
-    def balance(load: float) -> float:
-        _, absorbed = solver.advance(solver.rest(start(load), 0.0), table.time(0, load), level)
-        return load * level - absorbed
+    def balance(loads: np.ndarray) -> np.ndarray:
+        durations = level / np.array([table.slope(0, load) for load in loads])
+        return loads * level - solver.charges(rest, durations, level)
 
     # A near end lighter than the axis's least load takes that load, whose
     # table already holds the cell's own output capacitance, because no
     # lighter table exists to balance against
-    if balance(table.loads[0]) > 0.0:
+    values = balance(table.loads)
+    if values[0] > 0.0:
         first, failed = float(table.loads[0]), False
     else:
-        first, failed, _ = find_root(balance, table.loads)
+        first, failed, _ = find_root(balance, table.loads, values)
     if failed:
         return first, None, True
     state, _ = solver.advance(solver.rest(start(first), 0.0), table.time(0, first), level)
@@ -377,7 +396,8 @@ def admissible(table: Table, level: int, after: float) -> np.ndarray:
 
 def segment_current(table: Table, own: float, level: int, load: float) -> float:
     """Current of the driver's transistors on the table's waveform at a load, below a level."""
-    rise = table.levels[level] - table.levels[level - 1]
+    levels = table.levels
+    rise = levels[level] - levels[level - 1]
     span = table.time(level, load) - table.time(level - 1, load)
     if span <= 0.0:
         raise DriverError(f"the table's times do not increase from the {table.share(level - 1):.0%} "
@@ -396,33 +416,144 @@ def step_charge(table: Table, own: float, level: int, before: float, load: float
     its share at the step's actual rate, which differs from the table's
     rate at Cd while Cd is changing.
     """
-    rise = table.levels[level] - table.levels[level - 1]
-    middle = table.load_at(level, table.levels[level - 1] + 0.5 * rise, 0.5 * (start + end), load)
-    currents = [segment_current(table, own, level, cd) for cd in (before, middle, load)]
+    return _simpson(table, own, level, segment_current(table, own, level, before), load, start, end)
+
+
+def _simpson(table: Table, own: float, level: int, first: float, load: float, start: float, end: float) -> float:
+    levels = table.levels
+    rise = float(levels[level] - levels[level - 1])
+    middle = table.load_at(level, float(levels[level - 1]) + 0.5 * rise, 0.5 * (start + end), load)
+    currents = (first, segment_current(table, own, level, middle), segment_current(table, own, level, load))
     return (end - start) / 6.0 * (currents[0] + 4.0 * currents[1] + currents[2]) - own * rise
 
 
-def find_root(function, loads: np.ndarray) -> tuple[float, bool, tuple[float, float]]:
+def step_balance(table: Table, solver: WireSolver, own: float, level: int, state, before: float):
+    """Driven less absorbed charge over the step from a state to a level, as a function of trial loads.
+
+    The function takes an array of loads and gives minus infinity where a
+    load's time for the level falls at or before the state, which is no root.
+    """
+    target = float(table.levels[level])
+    start = state.time
+    first = None
+
+    def driven(load: float, end: float) -> float:
+        # The current at the last Cd is read once a trial needs it, so that a
+        # step without an admissible trial fails as it did
+        nonlocal first
+        if first is None:
+            first = segment_current(table, own, level, before)
+        return _simpson(table, own, level, first, load, start, end)
+
+    def balance(loads: np.ndarray) -> np.ndarray:
+        loads = np.asarray(loads, dtype=float)
+
+        # One trial, as Brent's method asks, in plain floats
+        if loads.size == 1:
+            load = float(loads[0])
+            end = table.time(level, load)
+            if end <= start:
+                return np.array([-np.inf])
+            return np.array([driven(load, end) - solver.charge(state, end, target)])
+
+        ends = np.array([table.time(level, load) for load in loads.tolist()])
+        values = np.full(loads.size, -np.inf)
+        later = np.flatnonzero(ends > start)
+        if later.size:
+            supplied = [driven(load, end) for load, end in zip(loads[later].tolist(), ends[later].tolist())]
+            values[later] = np.array(supplied) - solver.charges(state, ends[later], target)
+        return values
+
+    return balance
+
+
+def find_root(function, loads: np.ndarray,
+              values: np.ndarray | None = None) -> tuple[float, bool, tuple[float, float]]:
     """First sign change of function over the load axis, refined by Brent's method.
 
-    Returns the root, a failed flag and the bracket searched, and never
-    raises for a function with no root on the axis.
+    The function takes an array of loads and returns an array, so that the
+    whole axis is evaluated in one call, and values already found on the
+    axis may be given.  The times need not rise with the load, so the
+    first sign change in the order of the axis is taken.  Returns the root,
+    a failed flag and the bracket searched, and never raises for a
+    function with no root on the axis.
     """
-    values = [function(load) for load in loads]
+    loads = np.asarray(loads, dtype=float)
+    values = np.asarray(function(loads) if values is None else values, dtype=float)
+    searched = (float(loads[0]), float(loads[-1]))
     for index in range(len(loads) - 1):
         low, high = values[index], values[index + 1]
         if not (np.isfinite(low) and np.isfinite(high)):
             continue
         if low == 0.0:
-            return float(loads[index]), False, (float(loads[0]), float(loads[-1]))
+            return float(loads[index]), False, searched
         if low < 0.0 < high or high < 0.0 < low:
-            # brentq's absolute tolerance defaults to 2e-12, far above a load in farads
-            root = brentq(function, loads[index], loads[index + 1], rtol=ROOT_TOLERANCE,
-                          xtol=ROOT_TOLERANCE * loads[index])
-            return float(root), False, (float(loads[0]), float(loads[-1]))
-    if values and values[-1] == 0.0:
-        return float(loads[-1]), False, (float(loads[0]), float(loads[-1]))
-    return float("nan"), True, (float(loads[0]), float(loads[-1]))
+            root = brent(lambda load: float(function(np.array([load]))[0]), loads[index], loads[index + 1],
+                         low, high, ROOT_TOLERANCE * loads[index], ROOT_TOLERANCE)
+            return float(root), False, searched
+    if values.size and values[-1] == 0.0:
+        return float(loads[-1]), False, searched
+    return float("nan"), True, searched
+
+
+def brent(function, low: float, high: float, f_low: float, f_high: float, xtol: float, rtol: float) -> float:
+    """Root of function in a bracket whose end values are known, by Brent's method.
+
+    The iterates are those of scipy's brentq on the same bracket, which
+    would spend two calls on the ends again.
+    """
+    previous, current = float(low), float(high)
+    f_previous, f_current = float(f_low), float(f_high)
+    if f_previous == 0.0:
+        return previous
+    if f_current == 0.0:
+        return current
+    block = f_block = 0.0
+    step_previous = step_current = 0.0
+    for _ in range(ROOT_ROUNDS):
+        if f_previous != 0.0 and f_current != 0.0 and _negative(f_previous) != _negative(f_current):
+            block, f_block = previous, f_previous
+            step_previous = step_current = current - previous
+        if abs(f_block) < abs(f_current):
+            previous, current, block = current, block, current
+            f_previous, f_current, f_block = f_current, f_block, f_current
+
+        tolerance = (xtol + rtol * abs(current)) / 2.0
+        bisection = (block - current) / 2.0
+        if f_current == 0.0 or abs(bisection) < tolerance:
+            return current
+
+        # Interpolation or inverse quadratic extrapolation where it is short
+        # enough, and bisection otherwise. A zero divisor, an infinity in C,
+        # also bisects.
+        trial = math.nan
+        if abs(step_previous) > tolerance and abs(f_current) < abs(f_previous):
+            if previous == block:
+                trial = -f_current * (current - previous) / (f_current - f_previous)
+            else:
+                slope_previous = (f_previous - f_current) / (previous - current)
+                slope_block = (f_block - f_current) / (block - current)
+                divisor = slope_block * slope_previous * (f_block - f_previous)
+                if divisor != 0.0:
+                    trial = -f_current * (f_block * slope_block - f_previous * slope_previous) / divisor
+        bound = 3.0 * abs(bisection) - tolerance
+        if 2.0 * abs(trial) < (abs(step_previous) if abs(step_previous) < bound else bound):
+            step_previous, step_current = step_current, trial
+        else:
+            step_previous = step_current = bisection
+
+        previous, f_previous = current, f_current
+        if abs(step_current) > tolerance:
+            current += step_current
+        else:
+            current += tolerance if bisection > 0.0 else -tolerance
+        f_current = float(function(current))
+    raise DriverError(f"Brent's method did not settle in {ROOT_ROUNDS} rounds between "
+                      f"{low * 1e15:.6g} fF and {high * 1e15:.6g} fF")
+
+
+def _negative(value: float) -> bool:
+    return math.copysign(1.0, value) < 0.0
 
 
 # ---------------------------------------------------------------------------

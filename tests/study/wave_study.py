@@ -222,7 +222,7 @@ def run_variant(variant: Variant, table: Table, network, far_node: int) -> Resul
             start = table.time(0, load) - levels[0] / table.slope(0, load)
             _, absorbed = solver.advance(solver.rest(start, 0.0), table.time(0, load), levels[0])
             return load * levels[0] - absorbed
-        first, failed, _ = find_root(whole, loads)
+        first, failed, _ = find_root(np.vectorize(whole, otypes=[float]), loads)
         if failed:
             return Result(None, None, True, "no root at the first step")
     time = table.time(0, first)
@@ -259,7 +259,7 @@ def run_variant(variant: Variant, table: Table, network, far_node: int) -> Resul
             _, absorbed = solver.advance(state, end, target)
             return driven - share * rise - absorbed
 
-        root, failed, _ = find_root(balance, admissible(table, level, state.time))
+        root, failed, _ = find_root(np.vectorize(balance, otypes=[float]), admissible(table, level, state.time))
         if failed:
             return Result(None, None, True, f"no root at the {levels[level] / table.vdd:.0%} step", steps)
         end = table.time(level, root)
