@@ -449,7 +449,8 @@ def test_root_search_takes_the_first_sign_change_where_the_time_falls_with_the_l
     first = dense[int(np.argmax(above))]
 
     for sign in (1.0, -1.0):
-        root, failed, _ = find_root(lambda load: sign * (table.time(level, load) - target), table.loads)
+        balance = np.vectorize(lambda load: sign * (table.time(level, load) - target), otypes=[float])
+        root, failed, _ = find_root(balance, table.loads)
         assert not failed
         assert root == pytest.approx(first, rel=2e-3, abs=0.0)
         # Brent's method stops at ROOT_TOLERANCE of the load
