@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 belong to the review of the cost changes, which are not built in this release. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9). Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -240,3 +240,18 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - high
      - Each output edge is simulated in a transient of its own from the DC operating point of its initial input vector, for the grid, the refinement, the maximum-load search, the pin capacitance and the playback check (Sec. 3.3). The two points are named cases of the playback check.
      - tests/test_dc_start.py (the floating pull-up midpoint of a22oi_1 starts at its operating point, the 1% time from DC against a deck of its own, a short rest moving it past the bound, and the named cases just inside and outside the bound), and the playback check in CI.
+   * - R39
+     - A monotone cubic of the ladder times themselves broke the ladder's order and its monotonicity in load. At inv_8 A fall, 17 ps and 0.02 to 0.06 fF, the cubic along slew put the 99% time 0.054 ps before the 98% time, so a playback waveform would hold times that run back. In 25 of 58 tables a time fell with the load between two slew rows that were each monotone (a22oi_1 B2 rise at 498.8 ps, 1.70 ps from 0.5 to 0.885 fF).
+     - medium
+     - The lookup interpolates the first ladder time and the positive increments between successive times, and sums them (Sec. 3.6). The method's root search takes the first sign change over the admissible loads and assumes no time monotone in the load. On inv_1 and nand3_1 the refinement with this lookup ran 5,844 transients where bilinear judgement ran 10,926, with playback holding at 0.38 and 0.60 of the bound.
+     - tests/test_mvtm.py (inv_8's fall at 17 ps keeps its ladder in order on a cut of its table in tests/cases/), tests/test_table.py (the lookup against a table linear in each axis's coordinate and against scipy on unequal data), tests/test_driver.py (first sign change where the 50% time rises, falls and rises with the load).
+   * - R40
+     - The eigenbasis fails on a node without capacitance. ``--line R=500,Cn=20f,Cf=0``, or a SPEF pin node with a zero capacitor and no pin capacitance, makes the capacitance matrix singular, and the pencil's decomposition raises where the direct solver copes.
+     - medium
+     - Nodes without capacitance are condensed into the conductance matrix by a Schur complement before the decomposition (Sec. 5.2). The direct solve is kept as the tests' second source.
+     - tests/test_rc.py (the eigenbasis step against the direct solve to 1e-9 of the swing on a ladder with unequal sections, a pi load with Cf=0 and a mixed net; a network without capacitance refused).
+   * - R41
+     - The eigenbasis alone cannot meet 20 ms a net, because about a third of the method's time goes to some 26 balance evaluations a step.
+     - low
+     - Every admissible trial load of a step is balanced in one vectorised call before Brent's method refines the root, with Brent's iterates those of scipy's brentq from the scan's end values (Sec. 5.2). On the wave check's loads of all seven cells the method's results moved by at most 1.1e-10 ps, and bench/wave.py on inv_1 went from 169.2 to 44.0 ms a net on a shared machine.
+     - tests/test_driver.py (the whole axis in one call, Brent against brentq call for call, a Brent that does not settle returned as a failed result), and bench/wave.py in the closing note.

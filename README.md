@@ -22,7 +22,7 @@ The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% 
 
 The maximum time step is 2% of the expected output transition. Over the output's slow start after each input edge, from half the expected 1% time to twice the expected 1% to 5% time past it, time points are also forced a tenth of the 1% to 5% time apart (50 points at most), through a PWL source in the deck that drives nothing. The expectations come from the nearest point already run in the session. Without them the 1% time of a22oi_1 B1 at 650.7 ps and 1.764 pF came out at 327.6 ps, where a transient of the same deck with a 5 ps step gives 404.0 ps. A test holds every ladder time of each cell, at a heavy, a light and two slow points, to within a quarter of the bound of a second run with a quarter of every step.
 
-The base grid has 7 slews from 10 ps to the header's default_max_transition and 10 loads from 0.5 fF to max_capacitance, which is found by simulation as the load where the slowest output transition reaches default_max_transition. Every cell midpoint is simulated, and an interval is split where bilinear interpolation of the four Liberty tables misses by more than 2.5% or 1 ps, up to 20 points per axis. The threshold model carries 8 more loads, up to 32 times max_capacitance, and the same refinement judges every ladder time of every side state and edge over all its loads, splitting where a ladder time misses by more than 3.75% or 1.5 ps (three quarters of the bound that the playback check holds at unseen points), with up to 16 loads above max_capacitance. Each round splits at most two intervals per axis and region, those with the largest misses first, so that the points under the caps go where the misses are worst. An arc whose Liberty tables still miss 5% or 2 ps at a midpoint is left out and reported.
+The base grid has 7 slews from 10 ps to the header's default_max_transition and 10 loads from 0.5 fF to max_capacitance, which is found by simulation as the load where the slowest output transition reaches default_max_transition. Every cell midpoint is simulated, and an interval is split where bilinear interpolation of the four Liberty tables misses by more than 2.5% or 1 ps, up to 20 points per axis. The threshold model carries 8 more loads, up to 32 times max_capacitance, and the same refinement judges every ladder time of every side state and edge over all its loads, splitting where a ladder time misses by more than 3.75% or 1.5 ps (three quarters of the bound that the playback check holds at unseen points), with up to 16 loads above max_capacitance. Each table is judged with the lookup of its reader: the Liberty tables with bilinear interpolation, as OpenSTA reads them, and the ladder times with the threshold model's own lookup (Sec. 4). Each round splits at most two intervals per axis and region, those with the largest misses first, so that the points under the caps go where the misses are worst. An arc whose Liberty tables still miss 5% or 2 ps at a midpoint is left out and reported. A side state and edge whose ladder times still miss 5% or 2 ps at a midpoint when a cap stops the refinement is marked as left out of the threshold model and reported with its error, and `yoke char` exits with status 1 unless signoff/left_out lists it as a playback row. report.md counts the transients by cause: the base grid and its midpoints, splits asked for by the Liberty tables, and splits asked for by ladder times on, below and above the Liberty loads.
 
 The options of `yoke char` are given in the table below.
 
@@ -62,7 +62,7 @@ The three ways are the following.
 | Ceff baseline | one effective capacitance, charge-matched up to 50% of the swing, iterated to 0.1% |
 | ngspice | the transistor netlist with the same input ramp and the load written with its values exactly as typed, each output edge in a transient of its own from DC |
 
-A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. R must be positive, because ngspice replaces a zero resistor by 1e-12 ohm and its reference then leaves the rails. One lumped capacitance is given as `--line R=1,Cn=500f,Cf=0`, where R carries no current. `--slew` needs its scale factor (20p or 20ps), and a negative value is refused with its own message, also when it follows a space. A load whose total capacitance lies beyond the threshold model's load axis, or a slew outside its slew axis, is refused before ngspice runs. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
+A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. R must be positive, because ngspice replaces a zero resistor by 1e-12 ohm and its reference then leaves the rails. One lumped capacitance is given as `--line R=1,Cn=500f,Cf=0`, where R carries no current. `--slew` needs its scale factor (20p or 20ps), and a negative value is refused with its own message, also when it follows a space. A load whose total capacitance lies beyond the threshold model's load axis, or a slew outside its slew axis, is refused before ngspice runs. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Its step is taken in the eigenbasis of the net's conductance and capacitance, computed once per net after the nodes without capacitance are condensed by a Schur complement, so that a step of any length costs a diagonal scaling and two small products, and every admissible trial load of a step is balanced in one call before Brent's method refines the root. A load without any capacitance is refused. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
 
 The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. `--state` on an arc without side states is refused. An arc that signoff/left_out leaves out for the wave check at that corner is refused with its reason. A PNG of the three methods' waveforms is written under `-o` (default build/wave/), named after the cell, pin, side state, slew and load (nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png). Each run simulates in a folder of its own under `-o`, which is removed after a successful run and kept after a failure, so that several runs can share `-o`. At a corner outside -40 to 125 C the report and the picture say that the model is extrapolated.
 
@@ -77,16 +77,18 @@ The files of one corner are written as the table below shows.
 | File | Contents |
 |---|---|
 | CORNER/CELL.lib | a whole Liberty library of one cell, checked by sign-off |
-| CORNER/CELL.mvtm.json | the threshold model: ladder, and per arc, side state and output edge the crossing times on the slew and load axes |
+| CORNER/CELL.mvtm.json | the threshold model: ladder, lookup, and per arc, side state and output edge the crossing times on the slew and load axes |
 | CORNER/yoke_CORNER.lib | every cell of the corner in one library, for users and Yosys |
-| CORNER/report.md | transients, model loads, jobs, refinement, time taken and anything left out |
+| CORNER/report.md | transients, model loads, jobs, refinement, transients by cause, time taken and anything left out |
 | CORNER/verilog/CELL.v | Verilog model with the function and a specify block, one set per corner |
 | cache/KEY/ARC.json | measured crossing times of one arc, or of the max_capacitance search, keyed by the deck, simulator, kit stamp, ladder and measurement version |
 | sheet/ | error histograms per arc class and delay plots, written by `yoke sheet` |
 
 Liberty samples of the seven cells at tt_025C_1v80 are committed in doc/samples/, and sign-off holds them equal to the ones CI rebuilds.
 
-The threshold model is checked by playback in ngspice, `python3 -m yoke.checks.playback build/tt_025C_1v80 --cells cells/`. For each side state it draws 20 unseen points (fixed seeds, log-uniform over the model's axes with its extra loads, at least 0.5% off every grid value and midpoint, one in the last interval of each axis) and adds the named cases below. At each point the model's 23 interpolated ladder times of each edge are played back as a PWL source in the same deck as the transistor cell, driven by the same input into the same load, in a transient of each input edge from DC, and every ladder time of the two nodes must agree within 5% or 2 ps. It prints each side state's and edge's worst item and fails on any miss that signoff/left_out does not list.
+The threshold model is read with monotone piecewise cubics (Fritsch and Carlson, as scipy's PchipInterpolator) along the slew axis and then along log load, applied to the first ladder time and to the increments between successive ladder times, which are summed. The cubic stays between an interval's end values, so positive increments stay positive and the ladder keeps its order at every point, which a cubic of the times themselves does not (inv_8 A's 99% fall time came 0.054 ps before its 98% time at 17 ps and 0.02 to 0.06 fF). A slew or load off the axes is refused, never extrapolated. The file names its lookup ("pchip-increments"), and a file of an earlier format version is refused with a request to run `yoke char` again. The Liberty tables stay bilinear.
+
+The threshold model is checked by playback in ngspice, `python3 -m yoke.checks.playback build/tt_025C_1v80 --cells cells/`. For each side state it draws 20 unseen points (fixed seeds, log-uniform over the model's axes with its extra loads, at least 0.5% off every grid value and midpoint, one in the last interval of each axis) and adds the named cases below. At each point the model's 23 ladder times of each edge, read with its own lookup, are played back as a PWL source in the same deck as the transistor cell, driven by the same input into the same load, in a transient of each input edge from DC, and every ladder time of the two nodes must agree within 5% or 2 ps. It prints each side state's and edge's worst item and fails on any miss that signoff/left_out does not list.
 
 The named cases are given in the table below.
 
