@@ -12,8 +12,9 @@ from yoke import grid, leftout
 from yoke.build import mark_left_out, unlisted
 from yoke.cache import Point
 from yoke.cells import derive_arcs, load_cells
-from yoke.char import ArcMiss, Characteriser, Ledger, base_axes, ladder_misses, ladder_name
-from yoke.deck import State
+from yoke.char import (EXTRA_CAP, EXTRA_LOAD_FACTOR, EXTRA_LOADS, LADDER_RULE, LOW_LOADS, ArcMiss,
+                       Characteriser, Ledger, base_axes, ladder_misses, ladder_name)
+from yoke.deck import State, states_of
 from yoke.measure import LADDER
 from yoke.model import Conventions, Corner, ThresholdModel, ThresholdTable
 from yoke.table import ladder_grid
@@ -461,6 +462,148 @@ def test_refinement_counts_every_new_point_once_for_the_cause_of_its_split():
 
 
 # ---------------------------------------------------------------------------
+# Settled cells
+# ---------------------------------------------------------------------------
+
+
+def light_curve(slew, load):
+    return 50e-12 + 2e3 * load + 600e-12 * (slew / 200e-12) ** 2 * np.exp(-load / 2e-15)
+
+
+def hidden_bump(slew, load):
+    # The bump at 55 ps lies between the centres that the first two rounds see in row 40 to 100 ps
+    bump = 20e-12 * np.exp(-0.5 * ((slew - 55e-12) / 5e-12) ** 2)
+    return 50e-12 + 0.2 * slew + 2e3 * load + bump + 300e-12 * (slew / 200e-12) ** 2 * (load / 20e-15) ** 4
+
+
+def counting(function, asked):
+    def simulate(slews, loads, where=None):
+        values = on_grid(function, np.asarray(slews), np.asarray(loads))
+        if where is not None:
+            values = np.where(where, values, np.nan)
+        asked.append(values.size if where is None else int(np.count_nonzero(where)))
+        return {"delay": values}
+    return simulate
+
+
+def refined_both_ways(function):
+    full_asked, cut_asked = [], []
+    full = grid.refine(SLEWS, LOADS, counting(function, full_asked))
+    cut = grid.refine(SLEWS, LOADS, counting(function, cut_asked), settled=grid.SETTLED)
+    return full, cut, sum(full_asked[1::2]), sum(cut_asked[1::2])
+
+
+def hidden_ratios(result, function):
+    real = on_grid(function, grid.centers(result.slews), grid.centers(result.loads))
+    ratio, _ = grid.center_ratios(result.tables["delay"], real, grid.SPLIT_PCT, grid.SPLIT_PS)
+    return ratio[result.skipped] if result.skipped is not None else np.zeros(0)
+
+
+def test_settled_cells_save_centres_and_keep_every_split():
+    full, cut, full_centres, cut_centres = refined_both_ways(light_curve)
+    assert np.array_equal(cut.slews, full.slews) and np.array_equal(cut.loads, full.loads)
+    assert cut.rounds == full.rounds
+    assert cut_centres < full_centres and cut.skipped.any()
+    assert hidden_ratios(cut, light_curve).max() <= 1.0
+    assert cut.worst(pct=grid.SPLIT_PCT, ps=grid.SPLIT_PS).ratio <= 1.0
+
+
+@pytest.mark.parametrize("function", [hidden_bump, along_slews])
+def test_cell_that_met_only_across_the_split_axis_is_simulated(function):
+    full, cut, full_centres, cut_centres = refined_both_ways(function)
+    assert np.array_equal(cut.slews, full.slews) and np.array_equal(cut.loads, full.loads)
+    assert not (hidden_ratios(cut, function) > 1.0).any()
+
+
+@pytest.mark.parametrize("inherited, moved, skipped", [
+    ([1, 2], [True, False], False),
+    ([2, 1], [True, False], True),
+    ([2, 1], [False, True], False),
+    ([1, 2], [False, True], True),
+    ([2, 1], [True, True], False),
+    ([1, 2], [True, True], False),
+    ([2, 2], [True, True], True),
+    ([0, 0], [True, True], False),
+])
+def test_skip_needs_the_streak_on_every_moved_axis(inherited, moved, skipped):
+    streaks = grid.Streaks(np.array([[inherited]]), np.array([[moved]]))
+    assert bool(streaks.skipped(2)[0, 0]) is skipped
+
+
+def test_streak_ends_at_a_miss_and_counts_only_moved_axes():
+    slews, loads = np.array([1.0, 2.0, 4.0]), np.array([1.0, 2.0])
+    streaks = grid.Streaks.base(slews, loads)
+    met = np.array([[True], [False]])
+    after = streaks.split((slews, loads), (slews, np.array([1.0, 1.5, 2.0])), met, np.zeros((2, 1), dtype=bool))
+    assert after.inherited[:, :, 0].tolist() == [[1, 1], [0, 0]]
+    assert after.moved[0, 0].tolist() == [False, True]
+
+    again = after.split((slews, np.array([1.0, 1.5, 2.0])), (slews, np.array([1.0, 1.25, 1.5, 2.0])),
+                        np.ones((2, 2), dtype=bool), np.zeros((2, 2), dtype=bool))
+    assert again.inherited[0, 0].tolist() == [1, 2] and again.skipped(2)[0, :2].tolist() == [True, True]
+    assert not again.skipped(2)[1].any() and not again.skipped(2)[0, 2]
+
+
+def test_centre_without_a_value_where_one_was_asked_is_refused():
+    def broken(slews, loads, where=None):
+        values = on_grid(along_slews, np.asarray(slews), np.asarray(loads))
+        if len(slews) == SLEWS.size - 1:
+            values[1, 1] = np.nan
+        return {"delay": values}
+    with pytest.raises(ValueError, match="no value at a point that was asked for"):
+        grid.refine(SLEWS, LOADS, broken, settled=grid.SETTLED)
+
+
+# ---------------------------------------------------------------------------
+# Base loads above the Liberty axis
+# ---------------------------------------------------------------------------
+
+MAXIMUM = 20e-15
+
+
+def resistive(slew, load):
+    shares = -np.log(1.0 - LADDER)
+    return 5e-12 + 0.3 * slew[..., None] + 2e3 * (load[..., None] + 1e-15) * shares
+
+
+def knee(slew, load):
+    bend = 3e3 * np.maximum(load - 4 * MAXIMUM, 0.0) ** 2 / (4 * MAXIMUM)
+    return resistive(slew, load) + bend[..., None] * -np.log(1.0 - LADDER)
+
+
+def refined_ladder(function):
+    slews, loads, extra = base_axes(CONVENTIONS, MAXIMUM)
+    model_loads = np.concatenate([LOW_LOADS, loads, extra])
+
+    def simulate(slew_axis, load_axis, where=None):
+        return {"A->Y fall": function(np.asarray(slew_axis)[:, None], np.asarray(load_axis)[None, :])}
+
+    result = grid.refine(slews, model_loads, simulate, rules=lambda name: LADDER_RULE,
+                         load_limit=(loads[0], MAXIMUM), extra_cap=EXTRA_CAP + len(LOW_LOADS),
+                         settled=grid.SETTLED)
+    return result, model_loads
+
+
+def test_extra_loads_reach_32_times_the_maximum_in_even_steps():
+    _, _, extra = base_axes(CONVENTIONS, MAXIMUM)
+    assert extra.size == EXTRA_LOADS == 6
+    assert extra[-1] == pytest.approx(EXTRA_LOAD_FACTOR * MAXIMUM, rel=1e-12)
+    assert np.allclose(np.diff(np.log(np.concatenate([[MAXIMUM], extra]))), np.log(EXTRA_LOAD_FACTOR) / 6)
+
+
+def test_resistive_ladder_needs_no_load_above_the_base():
+    result, model_loads = refined_ladder(resistive)
+    assert np.array_equal(result.loads, model_loads) and result.rounds == 0
+
+
+def test_knee_above_the_base_loads_is_still_split():
+    result, model_loads = refined_ladder(knee)
+    above = result.loads[result.loads > MAXIMUM * (1.0 + 1e-9)]
+    assert above.size > EXTRA_LOADS and above.size <= EXTRA_CAP
+    assert result.worst(lookup=grid.LADDER_LOOKUP, pct=LADDER_RULE.pct, ps=LADDER_RULE.ps).ratio <= 1.0
+
+
+# ---------------------------------------------------------------------------
 # One arc, refined on made-up times until a cap stops it
 # ---------------------------------------------------------------------------
 
@@ -498,3 +641,25 @@ def test_ladder_miss_at_the_slew_cap_is_marked_in_the_written_model(tmp_path):
     assert marks["rise"] is None
     assert "misses the bound between grid points at A->Y fall 9" in marks["fall"]
     assert result.ladder_misses[0].error_pct is not None and abs(result.ladder_misses[0].error_pct) > 5.0
+
+
+class Counted(MadeUp):
+    def __init__(self, *args):
+        super().__init__(*args)
+        self.asked = []
+
+    def point(self, state, slew, load):
+        self.asked.append((slew, load))
+        return super().point(state, slew, load)
+
+
+def test_judged_tables_ask_only_for_the_centres_in_where(tmp_path):
+    cell = load_cells(Path(__file__).parents[1] / "cells", ["inv_1"])[0]
+    worker = Counted(cell, CORNER, CONVENTIONS, Path("/nokit/models.lib"), tmp_path, None, "ngspice-0", "stamp")
+    states = [state for arc in derive_arcs(cell) for state in states_of(arc)]
+    slews, loads = np.array([20e-12, 60e-12]), np.array([1e-15, 4e-15, 9e-15])
+    where = np.array([[True, False, True], [False, False, True]])
+    tables = worker.judged_tables(states, slews, loads, where=where)
+    assert set(worker.asked) == {(20e-12, 1e-15), (20e-12, 9e-15), (60e-12, 9e-15)}
+    for name, table in tables.items():
+        assert np.isnan(table[~where]).all() and not np.isnan(table[where]).any(), name

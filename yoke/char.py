@@ -37,8 +37,10 @@ MIN_LOAD = 0.5e-15
 
 # The threshold model reaches far past the Liberty load axis, because the
 # dynamic capacitance of a resistive load late in a transition can be tens
-# of times the load's total capacitance.
-EXTRA_LOADS = 8
+# of times the load's total capacitance. Six base loads cover it where the
+# model's cubic lookup meets the ladder rule, and the refinement adds the
+# rest.
+EXTRA_LOADS = 6
 EXTRA_LOAD_FACTOR = 32.0
 
 # The threshold model's extra loads are refined too, up to this many points
@@ -50,6 +52,7 @@ EXTRA_CAP = 16
 # dynamic capacitance of a small near-end capacitance behind a large
 # resistance starts below it
 LOW_LOADS = (0.02e-15, 0.1e-15)
+SETTLED = grid.SETTLED
 LADDER_RULE = grid.Rule(0.75 * grid.BOUND_PCT, 0.75 * grid.BOUND_PS, lookup=LADDER_LOOKUP)
 
 WINDOW_RETRIES = 3
@@ -497,28 +500,45 @@ class Characteriser:
 
     # refinement
 
-    def judged_tables(self, states: list[State], slews, loads, ledger: Ledger | None = None) -> dict[str, np.ndarray]:
-        """The arc's written tables and every ladder time of every state."""
+    def judged_tables(self, states: list[State], slews, loads, ledger: Ledger | None = None,
+                      where: np.ndarray | None = None) -> dict[str, np.ndarray]:
+        """The arc's written tables and every ladder time of every state, NaN at points outside where."""
+        if where is None:
+            where = np.ones((len(slews), len(loads)), dtype=bool)
         if ledger is not None:
-            self._run_points(states, slews, loads, ledger)
-        tables = self.slowest_tables(states, slews, loads)
+            self._run_points(states, slews, loads, ledger, where)
+        if where.all():
+            tables = self.slowest_tables(states, slews, loads)
+        else:
+            per_state = [self._masked_nldm(state, slews, loads, where) for state in states]
+            tables = {name: grid.slowest([state_tables[name] for state_tables in per_state])
+                      for name in LIBERTY_TABLES}
         for state in states:
-            points = [[self.point(state, slew, load) for load in loads] for slew in slews]
             for edge, field in zip(state.output_edges(), ("first", "second")):
-                tables[ladder_name(state, edge)] = np.array([[getattr(point, field) for point in row]
-                                                            for row in points])
+                times = np.full((len(slews), len(loads), LADDER.size), np.nan)
+                for i, j in zip(*np.nonzero(where)):
+                    times[i, j] = getattr(self.point(state, slews[i], loads[j]), field)
+                tables[ladder_name(state, edge)] = times
         return tables
 
-    def _run_points(self, states: list[State], slews, loads, ledger: Ledger) -> None:
-        """Simulate every point not yet known, and count its transients for its cause."""
+    def _masked_nldm(self, state: State, slews, loads, where: np.ndarray) -> dict[str, np.ndarray]:
+        tables = {name: np.full((len(slews), len(loads)), np.nan) for name in LIBERTY_TABLES}
+        for i, j in zip(*np.nonzero(where)):
+            point = self.point(state, slews[i], loads[j])
+            for edge, times in zip(state.output_edges(), (point.first, point.second)):
+                tables[f"cell_{edge}"][i, j] = times[_index(self._output_threshold(edge))]
+                tables[f"{edge}_transition"][i, j] = self._transition(edge, times)
+        return tables
+
+    def _run_points(self, states: list[State], slews, loads, ledger: Ledger, where: np.ndarray) -> None:
+        """Simulate every point in where not yet known, and count its transients for its cause."""
         rows = [ledger.origins.of_slew(slew) for slew in slews]
         columns = [ledger.origins.of_load(load) for load in loads]
         for state in states:
-            for slew, row in zip(slews, rows):
-                for load, column in zip(loads, columns):
-                    before = self.transients
-                    self.point(state, slew, load)
-                    ledger.spent[ledger.cause(grid.later(row, column))] += self.transients - before
+            for i, j in zip(*np.nonzero(where)):
+                before = self.transients
+                self.point(state, slews[i], loads[j])
+                ledger.spent[ledger.cause(grid.later(rows[i], columns[j]))] += self.transients - before
 
     def refine(self, states: list[State], slews: np.ndarray, loads: np.ndarray, maximum: float):
         """Refine over the model's whole load axis; Liberty is judged on its own loads."""
@@ -532,8 +552,11 @@ class Characteriser:
         def watch(origins: grid.Origins) -> None:
             ledger.origins = origins
 
-        result = grid.refine(slews, loads, lambda s, l: self.judged_tables(states, s, l, ledger), rules=rule,
-                             load_limit=window, extra_cap=EXTRA_CAP + len(LOW_LOADS), on_round=watch)
+        def simulate(slews, loads, where=None):
+            return self.judged_tables(states, slews, loads, ledger, where)
+
+        result = grid.refine(slews, loads, simulate, rules=rule, load_limit=window,
+                             extra_cap=EXTRA_CAP + len(LOW_LOADS), on_round=watch, settled=SETTLED)
         liberty = result.worst(LIBERTY_TABLES, load_limit=window)
         ladder = result.worst([name for name in result.tables if name not in LIBERTY_TABLES], lookup=LADDER_LOOKUP)
         return result, liberty, describe(result, liberty), ladder, describe(result, ladder), ledger
@@ -558,7 +581,9 @@ class Characteriser:
                              "model_loads": model_loads.size,
                              "rounds": result_grid.rounds, "worst_ratio": liberty.ratio, "where": where,
                              "ladder_ratio": ladder.ratio, "ladder_where": ladder_where,
-                             "transients": dict(ledger.spent)}
+                             "transients": dict(ledger.spent),
+                             "skipped_centres": 0 if result_grid.skipped is None else
+                             len(states) * int(np.count_nonzero(result_grid.skipped))}
 
         # Each input's capacitance is measured in the first arc that it drives
         if capacitance_owner(arcs, arc.related_pin) is arc:

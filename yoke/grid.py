@@ -26,6 +26,10 @@ AXIS_CAP = 20
 # under the cap go where the misses are worst
 PER_ROUND = 2
 
+# A new cell is not simulated at its centre once its line has met the rule
+# this many times along every axis that its split moved
+SETTLED = 2
+
 
 def base_axis(low: float, high: float, count: int) -> np.ndarray:
     if not 0.0 < low < high or count < 2:
@@ -200,8 +204,12 @@ class Split:
 def plan_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray],
                 simulated: list[np.ndarray], pct: float = SPLIT_PCT, ps: float = SPLIT_PS,
                 cap: int = AXIS_CAP, per_round: int | None = None, rules: list[Rule] | None = None,
-                load_limit: float | tuple[float, float] | None = None, extra_cap: int = 0) -> list[Split]:
-    """The splits of choose_splits, in axis order, each with the miss that decided it."""
+                load_limit: float | tuple[float, float] | None = None, extra_cap: int = 0,
+                skipped: np.ndarray | None = None) -> list[Split]:
+    """The splits of choose_splits, in axis order, each with the miss that decided it.
+
+    Cells marked in skipped have no simulated centre and ask for no split.
+    """
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
     rules = rules or [Rule(pct, ps)] * len(tables)
@@ -219,6 +227,8 @@ def plan_splits(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray],
     for number, (table, centre, rule) in enumerate(zip(tables, simulated, rules)):
         ratio, level = center_ratios(table, centre, rule.pct, rule.ps, rule.lookup, slews, loads)
         ratio[:, ~_judged(loads, rule.load_limit)] = 0.0
+        if skipped is not None:
+            ratio[skipped] = 0.0
         for i, j in zip(*np.nonzero(ratio > 1.0)):
             # A table of ladder times chooses its axis by its worst time in the cell
             values = table if level is None else np.asarray(table)[:, :, level[i, j]]
@@ -321,6 +331,7 @@ class Refinement:
     middle: dict[str, np.ndarray]
     rounds: int
     origins: Origins | None = None
+    skipped: np.ndarray | None = None
 
     def worst(self, names=None, pct: float = BOUND_PCT, ps: float = BOUND_PS,
               load_limit: float | tuple[float, float] | None = None, lookup: str = BILINEAR) -> Worst:
@@ -328,7 +339,7 @@ class Refinement:
 
         With a load_limit, only the cells at or below it are judged. A table
         of ladder times is judged at every time, and the worst names its
-        ladder index.
+        ladder index. Cells without a simulated centre are not judged.
         """
         names = list(self.tables) if names is None else list(names)
         if not names:
@@ -339,6 +350,8 @@ class Refinement:
             table, middle = self.tables[name], self.middle[name]
             ratio, level = center_ratios(table, middle, pct, ps, lookup, self.slews, self.loads)
             ratio[:, ~judged] = -1.0
+            if self.skipped is not None:
+                ratio[self.skipped] = -1.0
             i, j = (int(index) for index in np.unravel_index(int(np.argmax(ratio)), ratio.shape))
             if float(ratio[i, j]) > found.ratio:
                 errors = center_errors(table, middle, lookup, self.slews, self.loads)
@@ -348,38 +361,113 @@ class Refinement:
         return found
 
 
+def met_rule(slews: np.ndarray, loads: np.ndarray, tables: list[np.ndarray], simulated: list[np.ndarray],
+             rules: list[Rule]) -> np.ndarray:
+    """Cells whose centre meets every table's rule where that table is judged."""
+    met = np.ones((slews.size - 1, loads.size - 1), dtype=bool)
+    for table, centre, rule in zip(tables, simulated, rules):
+        ratio, _ = center_ratios(table, centre, rule.pct, rule.ps, rule.lookup, slews, loads)
+        ratio[:, ~_judged(loads, rule.load_limit)] = 0.0
+        met &= ~(ratio > 1.0)
+    return met
+
+
+@dataclass
+class Streaks:
+    """Generations of each cell's line that met the rule, counted per axis.
+
+    A generation counts on an axis only where its centre moved along that
+    axis. A load split keeps the slew of the centre, so it says nothing
+    new about the slew direction. inherited and moved have shape
+    (slews - 1, loads - 1, 2), slew first.
+    """
+
+    inherited: np.ndarray
+    moved: np.ndarray
+
+    @staticmethod
+    def base(slews: np.ndarray, loads: np.ndarray) -> Streaks:
+        shape = (slews.size - 1, loads.size - 1, 2)
+        return Streaks(np.zeros(shape, dtype=int), np.ones(shape, dtype=bool))
+
+    def skipped(self, settled: int) -> np.ndarray:
+        """Cells whose every moved axis inherits at least settled generations."""
+        return np.all((self.inherited >= settled) | ~self.moved, axis=2) & self.moved.any(axis=2)
+
+    def split(self, before: tuple[np.ndarray, np.ndarray], after: tuple[np.ndarray, np.ndarray],
+              met: np.ndarray, skipped: np.ndarray) -> Streaks:
+        """The streaks of the grid after a round's splits."""
+        ended = np.where(skipped[:, :, None], self.inherited,
+                         np.where(met[:, :, None], self.inherited + self.moved, 0))
+        parents, changed = [], []
+        for old, new in zip(before, after):
+            parents.append(np.searchsorted(old, new[:-1], side="right") - 1)
+            changed.append(~(np.isin(new[:-1], old[:-1]) & np.isin(new[1:], old[1:])))
+        rows, columns = np.ix_(*parents)
+        fresh = np.stack(np.broadcast_arrays(changed[0][:, None], changed[1][None, :]), axis=2)
+        kept = ~fresh.any(axis=2, keepdims=True)
+        return Streaks(np.where(kept, self.inherited[rows, columns], ended[rows, columns]),
+                       np.where(kept, self.moved[rows, columns], fresh))
+
+
 def refine(slews: np.ndarray, loads: np.ndarray,
-           simulate: Callable[[np.ndarray, np.ndarray], dict[str, np.ndarray]],
+           simulate: Callable[..., dict[str, np.ndarray]],
            pct: float = SPLIT_PCT, ps: float = SPLIT_PS, cap: int = AXIS_CAP,
            per_round: int | None = PER_ROUND, rules: Callable[[str], Rule] | None = None,
            load_limit: float | tuple[float, float] | None = None, extra_cap: int = 0,
-           on_round: Callable[[Origins], None] | None = None) -> Refinement:
+           on_round: Callable[[Origins], None] | None = None, settled: int | None = None) -> Refinement:
     """Split the grid until every cell centre meets the split limit or the cap.
 
     simulate(slews, loads) returns every judged table at every pair of its
     axes. The result keeps the centre values, so that the worst centre can
     be judged against the full bound. on_round, if given, sees the origins
     of the round's axes before the round is simulated.
+
+    With settled, a new cell is not simulated at its centre when its line
+    has met the rule settled times along each axis that its split moved.
+    simulate(slews, loads, where) is then asked only for the centres in
+    where, and gives NaN at the others.
     """
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
     origins = Origins({float(value): Origin(0) for value in slews}, {float(value): Origin(0) for value in loads})
+    streaks = Streaks.base(slews, loads)
     rounds = 0
     while True:
         if on_round is not None:
             on_round(origins)
         tables = simulate(slews, loads)
-        middle = simulate(centers(slews), centers(loads))
+        skipped = None if settled is None else streaks.skipped(settled)
+        if skipped is None or not skipped.any():
+            middle = simulate(centers(slews), centers(loads))
+        else:
+            middle = simulate(centers(slews), centers(loads), ~skipped)
         names = list(tables)
+        _check_simulated(names, tables, middle, skipped)
+        judged = [Rule(pct, ps)] * len(names) if rules is None else [rules(name) for name in names]
         chosen = plan_splits(
             slews, loads, [tables[name] for name in names], [middle[name] for name in names], pct, ps,
-            cap, per_round, None if rules is None else [rules(name) for name in names], load_limit,
-            extra_cap)
+            cap, per_round, judged, load_limit, extra_cap, skipped)
         if not chosen:
-            return Refinement(slews, loads, tables, middle, rounds, origins)
+            return Refinement(slews, loads, tables, middle, rounds, origins, skipped)
         rounds += 1
         for split in chosen:
             points = origins.slews if split.axis == "slew" else origins.loads
             points[float(split.value)] = Origin(rounds, names[split.table], split.loads)
+        before = (slews, loads)
         slews = merge_axis(slews, [split.value for split in chosen if split.axis == "slew"])
         loads = merge_axis(loads, [split.value for split in chosen if split.axis == "load"])
+        if settled is not None:
+            met = met_rule(before[0], before[1], [tables[name] for name in names],
+                           [middle[name] for name in names], judged)
+            streaks = streaks.split(before, (slews, loads), met, skipped)
+
+
+def _check_simulated(names: list[str], tables: dict[str, np.ndarray], middle: dict[str, np.ndarray],
+                     skipped: np.ndarray | None) -> None:
+    for name in names:
+        centre = np.asarray(middle[name], dtype=float)
+        asked = centre if skipped is None else centre[~skipped]
+        if np.isnan(np.asarray(tables[name], dtype=float)).any() or np.isnan(asked).any():
+            raise ValueError(f"table {name!r} has no value at a point that was asked for; "
+                             f"the simulation of that point gave no result")
