@@ -4,16 +4,19 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import signal
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from yoke import ngspice
-from yoke.ngspice import MeasureFailure, Session, SimulationError, run_measure, stop_all
+from yoke.ngspice import (MeasureFailure, Session, SimulationError, read_raw, run_measure, stop_all,
+                          write_vector)
 
 ROOT    = Path(__file__).resolve().parents[1]
 GARBLED = ROOT / "tests" / "cases" / "garbled"
@@ -200,6 +203,87 @@ def test_stop_all_from_a_signal_handler(session):
     assert not alive(pid)
     with pytest.raises(SimulationError):
         session.run(["op"])
+
+
+def test_session_keeps_no_history_and_leaves_home_alone(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+
+    # readline numbers the prompt by the history's length
+    with Session(tmp_path / "run", deck) as session:
+        lines = [line for _ in range(5) for line in session.run(["op", "print v(out)"])]
+    prompts = {int(number) for number in re.findall(r"ngspice (\d+) ->", "\n".join(lines))}
+    assert prompts == {1}
+    assert list(home.iterdir()) == []
+
+
+# ---------------------------------------------------------------------------
+# Rawfiles
+# ---------------------------------------------------------------------------
+
+RAW_HEADER = ("Title: divider\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\n")
+RAW_VALUES = np.array([[0.0, 0.5], [1e-12, 0.25], [2e-12, 0.125]])
+
+
+def raw_file(path: Path, header: str = RAW_HEADER, values: np.ndarray = RAW_VALUES) -> Path:
+    path.write_bytes((header + "Binary:\n").encode() + values.tobytes())
+    return path
+
+
+def test_read_raw_splits_the_vectors(tmp_path):
+    names, table = read_raw(raw_file(tmp_path / "point.raw"))
+    assert names == ["time", "v(out)"]
+    assert np.array_equal(table, RAW_VALUES)
+
+
+def test_read_raw_reads_what_the_session_writes(session):
+    session.run(["set filetype=binary", "tran 10p 1n", "write point.raw v(out) v(in)"])
+    names, table = read_raw(session.folder / "point.raw")
+    assert names == ["time", "v(out)", "v(in)"]
+    assert table[0, 0] == 0.0 and table[-1, 0] == pytest.approx(1e-9)
+    assert np.all(np.diff(table[:, 0]) > 0.0)
+    assert table[:, 1] == pytest.approx(np.full(table.shape[0], 0.5))
+    assert table[:, 2] == pytest.approx(np.ones(table.shape[0]))
+
+
+def test_session_loads_a_written_vector(session):
+    values = np.array([1.25e-12, 0.0, 3.5e-11, 1.8])
+    write_vector(session.folder / "corners.raw", "corners", values)
+    lines = session.run(["load corners.raw", "print corners"])
+    printed = [float(line.split()[1]) for line in lines if re.match(r"^\d+\s+\S+$", line.strip())]
+    assert printed == pytest.approx(values.tolist(), rel=1e-6)
+
+
+@pytest.mark.parametrize("cut", [-8, 8])
+def test_read_raw_refuses_one_value_too_few_or_too_many(tmp_path, cut):
+    path = raw_file(tmp_path / "point.raw")
+    data = path.read_bytes()
+    path.write_bytes(data[:cut] if cut < 0 else data + bytes(cut))
+    with pytest.raises(SimulationError, match="bytes of values where 2 variables at 3 points take 48"):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("header, message", [
+    (RAW_HEADER.replace("\t1\tv(out)\tvoltage\n", ""), "lists 1 variables where its header gives 2"),
+    (RAW_HEADER.replace("No. Points: 3\n", ""), "garbled header"),
+    (RAW_HEADER.replace("Flags: real", "Flags: complex"), "holds complex data, not real"),
+])
+def test_read_raw_refuses_a_garbled_header(tmp_path, header, message):
+    with pytest.raises(SimulationError, match=message):
+        read_raw(raw_file(tmp_path / "point.raw", header))
+
+
+def test_read_raw_refuses_an_ascii_or_missing_file(tmp_path):
+    path = tmp_path / "point.raw"
+    path.write_text(RAW_HEADER + "Values:\n 0\t0.0\n\t0.5\n")
+    with pytest.raises(SimulationError, match="not a binary rawfile"):
+        read_raw(path)
+    with pytest.raises(SimulationError, match="ngspice wrote no"):
+        read_raw(tmp_path / "absent.raw")
 
 
 # ---------------------------------------------------------------------------

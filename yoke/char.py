@@ -20,10 +20,10 @@ from .cache import MAX_LOAD_SECTION, Cache, Point, cache_key
 from .cells import ArcSpec, CellError, CellSpec, derive_arcs, lef_area, truth_table
 from .deck import State, arc_label, deck_text, node_name, source_name, states_of
 from .errors import YokeError
-from .measure import LADDER, MeasureError, charge, ladder_times, read_wrdata
+from .measure import LADDER, MeasureError, charge, ladder_times
 from .model import (CellModel, Conventions, Corner, InputPin, OutputPin, Table, ThresholdModel,
                     ThresholdTable, TimingArc)
-from .ngspice import Session, SimulationError
+from .ngspice import Session, SimulationError, read_raw, write_vector
 from .table import LADDER_LOOKUP
 
 # ---------------------------------------------------------------------------
@@ -242,6 +242,7 @@ class Characteriser:
         if self.session is None:
             self.model_loads += 1
             self.session = Session(self.folder, self.deck_path).__enter__()
+            self.session.run(["set filetype=binary"])
 
     def close(self) -> None:
         if self.session is not None:
@@ -259,9 +260,22 @@ class Characteriser:
     def _pwl(self, pin: str, values: list[float]) -> str:
         return f"alter @{source_name(pin)}[pwl] = [ " + " ".join(f"{value:.6e}" for value in values) + " ]"
 
-    def _pwl_times(self, source: str, times: np.ndarray) -> str:
-        pairs = " ".join(f"{value:.9e} 0" for value in times)
-        return f"alter @{source}[pwl] = [ {pairs} ]"
+    def _pwl_times(self, source: str, times: np.ndarray) -> list[str]:
+        """Commands that set a source's PWL corners to the given times, all at 0 V.
+
+        ngspice reads typed commands a character at a time, at about 4 us
+        each, so the times go through a rawfile rather than the pipe.
+        """
+        name = f"{source}_times"
+
+        # Rounded to the ten digits that the typed alter carried, to keep the
+        # results of earlier runs and their cache. A breakpoint moved by its
+        # last bits changes the step sequence, which moved ladder times of
+        # aoi22_1 at 650.7 ps and 1.7 pF by up to 6 ps.
+        times = np.array([float(f"{value:.9e}") for value in times])
+        pairs = np.column_stack([times, np.zeros_like(times)]).ravel()
+        write_vector(self.folder / f"{name}.raw", name, pairs)
+        return [f"load {name}.raw", f"alter @{source}[pwl] = {name}"]
 
     # truth table
 
@@ -366,13 +380,13 @@ class Characteriser:
         commands = [self._pwl(pin, [0.0, vdd * value]) for pin, value in state.side]
         commands.append(self._pwl(state.related_pin, [
             0.0, low, timing.start, low, timing.start + timing.ramp, high]))
-        commands.append(self._pwl_times("vgrid", np.concatenate([[0.0], timing.forced])))
+        commands += self._pwl_times("vgrid", np.concatenate([[0.0], timing.forced]))
         commands += list(extra)
         if load is not None:
             commands.append(f"alter cload_{state.pin.lower()} {load:.6e}")
         commands.append(f"tran {timing.step:.4e} {timing.stop:.6e} 0 {timing.step:.4e}")
-        wave = self.folder / "point.txt"
-        commands.append(f"wrdata {wave.name} " + " ".join(probes))
+        wave = self.folder / "point.raw"
+        commands.append(f"write {wave.name} " + " ".join(probes))
 
         # ngspice keeps every transient's vectors until told otherwise, and
         # thousands of them slow the session down and fill the memory
@@ -382,9 +396,14 @@ class Characteriser:
         self.session.run(commands)
         self.transients += 1
 
-        names = [f"probe{index}" for index in range(len(probes))]
-        vectors = read_wrdata(wave, names)
-        time_axis = vectors["time"]
+        names, table = read_raw(wave)
+        if len(names) != len(probes) + 1 or names[0] != "time":
+            raise SimulationError(f"{self.cell.name} {state.label}: {wave} holds {', '.join(names)}, "
+                                  f"not time and the {len(probes)} probes asked for")
+        time_axis = table[:, 0]
+        if time_axis.size < 2 or np.any(np.diff(time_axis) < 0.0):
+            raise SimulationError(f"{self.cell.name} {state.label}: {wave} holds {time_axis.size} time points "
+                                  f"that do not run forward from 0 to {timing.stop:.4g} s")
 
         # A waveform that does not end at this transient's stop time came
         # from another run, so it is refused rather than measured
@@ -394,7 +413,7 @@ class Characteriser:
                 f"{self.cell.name} {state.label}: {wave} spans {time_axis[0]:.4g} to "
                 f"{time_axis[-1]:.4g} s, not 0 to {stop:.4g} s; another run may be using "
                 f"{self.folder}")
-        return {"time": time_axis, **{probe: vectors[name] for probe, name in zip(probes, names)}}
+        return {"time": time_axis, **{probe: table[:, index + 1] for index, probe in enumerate(probes)}}
 
     def output_edge(self, state: State, timing: Timing) -> str:
         return state.output_edges()[0 if timing.rising else 1]

@@ -15,9 +15,12 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
+import numpy as np
+
 from .errors import YokeError
 
 SPICEINIT        = "set num_threads=1\n"
+INPUTRC          = "set history-size 0\n"
 PR_SET_PDEATHSIG = 1
 
 # Any of these in ngspice's output voids the run
@@ -156,11 +159,20 @@ class Session:
 
     def __enter__(self) -> "Session":
         prepare_folder(self.folder)
+        home = self.folder.resolve()
+        (home / ".inputrc").write_text(INPUTRC)
         self.log = (self.folder / "session.log").open("w")
+
+        # ngspice reads commands through readline, which scans its whole
+        # history for each new line and starts from ~/.ngspice_history, a
+        # file that every session rewrites when it quits. Each session
+        # keeps no history and has the run folder as its home.
+        environment = {**os.environ, "HOME": str(home), "INPUTRC": str(home / ".inputrc")}
         try:
             self.process = _start(
                 [executable(), "-p"],
                 cwd=self.folder,
+                env=environment,
                 stdin=subprocess.PIPE,
                 stdout=subprocess.PIPE,
                 stderr=subprocess.STDOUT,
@@ -258,6 +270,56 @@ class Session:
         else:
             stage = f"in batch {self.batches}"
         return SimulationError(f"ngspice exited with status {status} {stage}: " + "; ".join(failures[:3]))
+
+
+# ---------------------------------------------------------------------------
+# Rawfiles
+# ---------------------------------------------------------------------------
+
+
+def write_vector(path: Path, name: str, values: np.ndarray) -> None:
+    """A binary rawfile of one real vector, for ngspice's load command."""
+    values = np.ascontiguousarray(values, dtype=np.float64)
+    header = (f"Title: {name}\nDate: none\nPlotname: {name}\nFlags: real\n"
+              f"No. Variables: 1\nNo. Points: {values.size}\nVariables:\n\t0\t{name}\tnotype\nBinary:\n")
+    Path(path).write_bytes(header.encode("ascii") + values.tobytes())
+
+
+def read_raw(path: Path) -> tuple[list[str], np.ndarray]:
+    """Names and values of a real binary rawfile from ngspice's write, one column a vector."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise SimulationError(f"ngspice wrote no {path}") from None
+    end = data.find(b"\nBinary:\n")
+    if end < 0:
+        raise SimulationError(f"{path} is not a binary rawfile (no Binary: line); set filetype=binary "
+                              f"before write")
+    lines = data[:end].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    for line in lines:
+        key, colon, value = line.partition(":")
+        if colon and not line.startswith(("\t", " ")):
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+        listed = lines[lines.index("Variables:") + 1:]
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path} has a garbled header (variables, points or their list missing)") from None
+    if "real" not in fields.get("flags", "").lower().split():
+        raise SimulationError(f"{path} holds {fields.get('flags', 'unflagged')} data, not real")
+    names = [line.split()[1] for line in listed if len(line.split()) >= 3]
+    if count < 1 or points < 0 or len(names) != count:
+        raise SimulationError(f"{path} lists {len(names)} variables where its header gives {count}")
+
+    body = len(data) - end - len("\nBinary:\n")
+    if body != 8 * count * points:
+        raise SimulationError(f"{path} holds {body} bytes of values where {count} variables at {points} "
+                              f"points take {8 * count * points}; another run may have written it")
+    table = np.frombuffer(data, dtype=np.float64, offset=len(data) - body).reshape(points, count)
+    return names, table.copy()
 
 
 # ---------------------------------------------------------------------------
