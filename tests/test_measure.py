@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from yoke.measure import LADDER, MeasureError, crossing, ladder_levels, ladder_times, read_wrdata
+from yoke.measure import LADDER, MeasureError, crossing, ladder_levels, ladder_times
 
 # Dips from 0.6 V to 0.1 V, then rises to 1.0 V
 DIP_TIME    = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
@@ -113,54 +113,3 @@ def test_ladder_has_23_ascending_thresholds():
         assert np.count_nonzero(LADDER == share) == 1
     assert LADDER[0] == 0.01 and LADDER[-1] == 0.99
 
-
-# ---------------------------------------------------------------------------
-# Waveform files
-# ---------------------------------------------------------------------------
-
-
-def test_read_wrdata_splits_columns(tmp_path):
-    path = tmp_path / "point.txt"
-    path.write_text("0 0.1 0 -1e-6\n1e-12 0.2 1e-12 -2e-6\n2e-12 0.4 2e-12 -3e-6\n")
-    vectors = read_wrdata(path, ["out", "current"])
-    assert vectors["time"] == pytest.approx([0.0, 1e-12, 2e-12])
-    assert vectors["out"] == pytest.approx([0.1, 0.2, 0.4])
-    assert vectors["current"] == pytest.approx([-1e-6, -2e-6, -3e-6])
-
-
-def test_read_wrdata_refuses_missing_file(tmp_path):
-    with pytest.raises(MeasureError, match="not found"):
-        read_wrdata(tmp_path / "absent.txt", ["out"])
-
-
-def test_read_wrdata_refuses_garbled_file(tmp_path):
-    path = tmp_path / "point.txt"
-    path.write_text("0 0.1\n1e-12 abc\n")
-    with pytest.raises(MeasureError, match="garbled"):
-        read_wrdata(path, ["out"])
-
-
-@pytest.mark.filterwarnings("ignore:loadtxt")
-def test_read_wrdata_refuses_empty_and_one_row_files(tmp_path):
-    path = tmp_path / "point.txt"
-    path.write_text("")
-    with pytest.raises(MeasureError):
-        read_wrdata(path, ["out"])
-    path.write_text("0 0.1\n")
-    with pytest.raises(MeasureError, match="1 rows"):
-        read_wrdata(path, ["out"])
-
-
-@pytest.mark.parametrize("names", [["out"], ["out", "current", "extra"]])
-def test_read_wrdata_refuses_wrong_column_count(tmp_path, names):
-    path = tmp_path / "point.txt"
-    path.write_text("0 0.1 0 -1e-6\n1e-12 0.2 1e-12 -2e-6\n")
-    with pytest.raises(MeasureError, match="4 columns"):
-        read_wrdata(path, names)
-
-
-def test_read_wrdata_refuses_time_running_backwards(tmp_path):
-    path = tmp_path / "point.txt"
-    path.write_text("0 0.1\n2e-12 0.2\n1e-12 0.3\n")
-    with pytest.raises(MeasureError, match="backwards"):
-        read_wrdata(path, ["out"])

@@ -5,8 +5,6 @@
 
 from __future__ import annotations
 
-from pathlib import Path
-
 import numpy as np
 
 from .errors import YokeError
@@ -27,32 +25,6 @@ LADDER = np.array(
 
 class MeasureError(YokeError, ValueError):
     pass
-
-
-# ---------------------------------------------------------------------------
-# Waveforms
-# ---------------------------------------------------------------------------
-
-
-def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
-    """Vectors written by ngspice's wrdata, each with its own time column."""
-    if not Path(path).is_file():
-        raise MeasureError(f"waveform file {path} not found")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"waveform file {path} is garbled ({error})") from None
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
-        raise MeasureError(
-            f"waveform file {path} has {data.shape[1]} columns and {data.shape[0]} rows; "
-            f"expected {2 * len(names)} columns"
-        )
-    vectors = {"time": data[:, 0]}
-    for index, name in enumerate(names):
-        vectors[name] = data[:, 2 * index + 1]
-    if np.any(np.diff(vectors["time"]) < 0.0):
-        raise MeasureError(f"waveform file {path} has time running backwards")
-    return vectors
 
 
 # ---------------------------------------------------------------------------

@@ -79,14 +79,16 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
               "The table below gives each arc's final grid and its worst error between grid "
               "points, as a share of the bound of 5% or 2 ps, for the Liberty tables (loads up "
               "to max_capacitance) and for every ladder time of every side state (every load "
-              "of the threshold model).", ""]
-    lines.append("| Cell | Arc | Slews | Loads | Model loads | Rounds | Liberty share | Where "
-                 "| Ladder share | Where |")
-    lines.append("|---|---|---|---|---|---|---|---|---|---|")
+              "of the threshold model). Skipped midpoints are those of cells that had met the rule "
+              "twice along every axis that their splits moved, which were not simulated.", ""]
+    lines.append("| Cell | Arc | Slews | Loads | Model loads | Rounds | Skipped midpoints | Liberty share "
+                 "| Where | Ladder share | Where |")
+    lines.append("|---|---|---|---|---|---|---|---|---|---|---|")
     for result in results:
         for item in result.stats.get("refinement", []):
             lines.append(f"| {result.cell} | {item['arc']} | {item['slews']} | {item['loads']} "
-                         f"| {item['model_loads']} | {item['rounds']} | {item['worst_ratio']:.2f} | {item['where']} "
+                         f"| {item['model_loads']} | {item['rounds']} | {item.get('skipped_centres', 0)} "
+                         f"| {item['worst_ratio']:.2f} | {item['where']} "
                          f"| {item['ladder_ratio']:.2f} | {item['ladder_where']} |")
     lines.append("")
 
