@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9). Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -255,3 +255,18 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - low
      - Every admissible trial load of a step is balanced in one vectorised call before Brent's method refines the root, with Brent's iterates those of scipy's brentq from the scan's end values (Sec. 5.2). On the wave check's loads of all seven cells the method's results moved by at most 1.1e-10 ps, and bench/wave.py on inv_1 went from 169.2 to 44.0 ms a net on a shared machine.
      - tests/test_driver.py (the whole axis in one call, Brent against brentq call for call, a Brent that does not settle returned as a failed result), and bench/wave.py in the closing note.
+   * - R38
+     - The CI budget leaned on copies of the cell in one transient, which share the finest step and the longest window: eight copies of inv_1 cost 297 ms against 374 ms for eight single runs at 0.02 to 0.1 fF, but 755 against 437 ms at 3.5 to 31 fF and 2,407 against 313 ms at 0.27 to 5.7 pF.
+     - high
+     - Copies are not used. The session's own cost was measured instead: a transient of inv_1 at 23 ps and 58 fF cost 44.3 ms of CPU in the session against 23.1 to 23.6 ms for tran in a bare batch deck. The alter itself costs nothing; readline in ngspice's pipe mode handles every typed character, and the forced points' alter of about 1,300 characters cost 7.7 ms, the shared readline history 1.3 ms and wrdata 3.3 ms. The forced points now go to ngspice as a binary vector (load and alter), the waveform comes back as a binary rawfile, and the session keeps no history, which brought the transient to 30.7 ms (nand3_1 from 73.1 to 57.4 ms) with the step and forced points unchanged. Given the same timing, no ladder time moved by more than 0.023 ps. The ring cells' ss and ff corners join CI only once the tt corner is near 1,500 CPU-seconds (Sec. 9).
+     - tests/test_transient.py (a transient in the session against the same transient in a batch deck, to 0.01 ps), tests/test_ngspice.py (no history and nothing written to HOME, the rawfile reader refusing garbled files), bench/characterise.py in the closing note.
+   * - R44
+     - Every midpoint of every new cell was simulated, also in regions that had met the rule in round after round, and each slew split adds a row across the model's loads for every side state.
+     - low
+     - A midpoint is not simulated once the line of cells that a split made it from has met the rule in two generations along every axis that those splits moved (Sec. 3.6). Counting any two passes skipped midpoints that missed by nine times the split limit on a synthetic surface, because a load split says nothing new along the slew axis, so the count is kept per axis. On inv_1 and nand3_1 it saved 9.7% and 12.5% of the transients and changed no split: the final axes of every table are those of the run that simulated every midpoint, and that run found none over the split limit.
+     - tests/test_refine.py (fewer midpoints with every split kept, a cell met only across the split axis still simulated, the streak just under and at the limit on each axis in both orders).
+   * - R45
+     - The threshold model's eight base loads above max_capacitance were more than the monotone cubic lookup needs, and each is simulated on every slew row for every side state.
+     - low
+     - Six base loads reach the same 32 times max_capacitance, and the refinement still adds loads above the Liberty axis where a ladder time misses (Sec. 3.1). On inv_1 and nand3_1 it saved 8.4% and 10.0% of the transients alone, and 16.7% and 20.7% with R44, with the worst Liberty and ladder shares unchanged and no playback miss.
+     - tests/test_refine.py (six loads in even steps to 32 times the maximum, a knee above the base loads still split), and the playback and wave checks in CI.
