@@ -12,7 +12,7 @@ and the tests with
 
     python3 -m pip install -e ".[test]" && python3 -m pytest -q
 
-`bash .ci/run` runs the tests, characterises the seven cells afresh, runs the readers, playback and wave checks and sign-off, prints the error medians per arc class, and prints the pending list.
+The tests are spread over the cores that the process may use (pytest-xdist, one worker a core). `bash .ci/run` runs the tests, characterises the seven cells afresh, runs the readers, playback and wave checks and sign-off, prints the error medians per arc class, and prints the pending list.
 
 ## 2 Characterisation
 
@@ -104,7 +104,7 @@ signoff/left_out lists every side state and edge left out by a committed decisio
 
 `yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. The ring period table (`--ro`) is not built yet.
 
-The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, transients, model loads and the peak memory of its whole process tree.
+The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, the CPU time of its whole process tree (ngspice included), transients, model loads and the peak memory of the tree.
 
 ## 5 Tools and packages
 
@@ -114,4 +114,4 @@ Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, wh
 
 ## 6 Status
 
-This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on all seven cells, and `yoke sheet` writes the error histograms. The four planted faults are caught by the playback and wave checks. The ring and release corners, `yoke sdf`, the ring period table, the wave check at the ring cells' other corners, and the ring and paths checks are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on all seven cells, and `yoke sheet` writes the error histograms. The four planted faults are caught by the playback and wave checks. The characterisation of the seven cells at tt is still above its budgets of CPU time and wall time (signoff/pending). The ring and release corners, `yoke sdf`, the ring period table, the wave check at the ring cells' other corners, and the ring and paths checks are not built yet, and each stands on signoff/pending with its reason.
