@@ -45,13 +45,15 @@ def main() -> int:
     nets = [(slew, parse(text)) for slew, text in draw_loads(arguments.nets, maximum, slews, 1)]
 
     method_seconds = []
+    method_cpu = 0.0
     failed = 0
     for slew, load in nets:
         state = slowest_state(model, arcs, slew, load.total_capacitance)
         table = find_table(model, state.related_pin, state.pin, state.output_edges()[0], dict(state.side))
-        started = time.perf_counter()
+        started, cpu = time.perf_counter(), time.process_time()
         result = threshold_method(Table(table, slew, model.ladder, model.corner.vdd), load.network(), load.far_node)
         method_seconds.append(time.perf_counter() - started)
+        method_cpu += time.process_time() - cpu
         failed += result.failed
 
     root = kit.pdk_root()
@@ -77,7 +79,8 @@ def main() -> int:
 
     print(f"cell            {cell.name}")
     print(f"method          {len(nets)} nets, {1e3 * sum(method_seconds) / len(nets):.1f} ms a net, "
-          f"slowest {1e3 * max(method_seconds):.1f} ms, {failed} failed")
+          f"slowest {1e3 * max(method_seconds):.1f} ms, {failed} failed, "
+          f"{1e3 * method_cpu / len(nets):.1f} ms of CPU a net")
     print(f"ngspice         {len(spice_seconds)} nets, {1e3 * sum(spice_seconds) / max(len(spice_seconds), 1):.0f} ms "
           f"a net in a live session, and {sum(loads_seconds) / max(len(loads_seconds), 1):.1f} s to load the models")
     return 0

@@ -461,3 +461,134 @@ def test_root_search_takes_the_first_sign_change_where_the_time_falls_with_the_l
     opened = admissible(table, level, target)
     assert opened[0] == pytest.approx(first, rel=2e-3, abs=0.0)
     assert np.array_equal(opened[1:], table.loads[1:])
+
+
+# ---------------------------------------------------------------------------
+# Lookups over many loads and kept results
+# ---------------------------------------------------------------------------
+
+
+def unequal_source():
+    """Times that rise along slew, load and ladder by unequal steps, so that no two corners agree."""
+    rng = np.random.default_rng(21)
+    slews = np.array([10e-12, 40e-12, 150e-12])
+    loads = np.array([1e-15, 3e-15, 9e-15, 30e-15])
+    steps = rng.uniform(0.1, 1.0, (slews.size, loads.size, LADDER.size)) * 1e-12
+    times = (np.cumsum(steps, axis=2) + np.cumsum(rng.uniform(1e-12, 5e-12, slews.size))[:, None, None]
+             + np.cumsum(rng.uniform(1e-12, 5e-12, loads.size))[None, :, None])
+    return ThresholdTable("A", "Y", {}, "rise", "rise", slews, loads, times)
+
+
+@pytest.mark.parametrize("slew", [25e-12, 120e-12])
+def test_lookups_over_many_loads_equal_the_single_lookup(slew):
+    source = unequal_source()
+    assert len({float(source.times[i, j, k]) for i in (0, -1) for j in (0, -1) for k in (0, -1)}) == 8
+    table = Table(source, slew, LADDER, VDD)
+
+    # Off the grid in the first and the last interval, and both ends of the axis
+    loads = np.array([1e-15, 1.7e-15, 20e-15, 29.9e-15, 30e-15])
+    for level in (1, 7, LADDER.size - 1):
+        for load in loads:
+            assert table.pair(level, load) == (table.time(level - 1, load), table.time(level, load))
+    for level in (0, 7, LADDER.size - 1):
+        assert table.slopes_of(level, loads).tolist() == [table.slope(level, load) for load in loads]
+        assert table.axis_times(level).tolist() == [table.time(level, load) for load in source.loads]
+
+
+def test_lookups_over_many_loads_refuse_a_load_just_off_the_axis():
+    table = Table(unequal_source(), 25e-12, LADDER, VDD)
+    for load in (1e-15 * (1.0 - 1e-9), 30e-15 * (1.0 + 1e-9)):
+        with pytest.raises(DriverError, match="load .* fF lies outside the model's"):
+            table.pair(5, load)
+        with pytest.raises(DriverError, match="load .* fF lies outside the model's"):
+            table.slopes_of(5, np.array([2e-15, load]))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_load_at_keeps_each_level_and_voltage_apart(reverse):
+    source = unequal_source()
+    table = Table(source, 25e-12, LADDER, VDD)
+    cases = []
+    for level, share in ((6, 0.3), (6, 0.7), (7, 0.3)):
+        volts = (1.0 - share) * table.levels[level - 1] + share * table.levels[level]
+        passing = (1.0 - share) * table.times[:, level - 1] + share * table.times[:, level]
+        cases.append((level, volts, 0.6 * passing[1] + 0.4 * passing[2]))
+
+    found = {}
+    for case in reversed(cases) if reverse else cases:
+        found[case] = table.load_at(*case, 99.0)
+    for case in cases:
+        assert found[case] == Table(source, 25e-12, LADDER, VDD).load_at(*case, 99.0)
+    assert len(set(found.values())) == 3
+
+
+@pytest.mark.parametrize("order", [(3e-15, 40e-15), (40e-15, 3e-15)])
+def test_kept_own_capacitance_never_serves_another_table(monkeypatch, order):
+    monkeypatch.setattr(driver, "_own_known", {})
+    fits = []
+    fit = driver._fit_own
+    monkeypatch.setattr(driver, "_fit_own", lambda table: fits.append(table) or fit(table))
+
+    # Fresh tables each time, so that a hit comes from equal contents alone
+    for own in order + order:
+        assert own_capacitance(table_of(own=own)) == fit(table_of(own=own))
+    assert len(fits) == 2
+    assert own_capacitance(table_of(own=order[0])) != own_capacitance(table_of(own=order[1]))
+
+
+def test_kept_own_capacitance_follows_a_table_changed_in_place(monkeypatch):
+    monkeypatch.setattr(driver, "_own_known", {})
+    table = table_of(own=3e-15)
+    before = own_capacitance(table)
+    table.source.times[...] = table_of(own=40e-15).source.times
+    assert own_capacitance(table) == own_capacitance(table_of(own=40e-15)) != before
+
+
+@pytest.mark.parametrize("kept, refits", [(2, 2), (1, 4)])
+def test_kept_own_capacitance_at_and_just_past_its_bound(monkeypatch, kept, refits):
+    monkeypatch.setattr(driver, "_own_known", {})
+    monkeypatch.setattr(driver, "OWN_REMEMBERED", kept)
+    fits = []
+    fit = driver._fit_own
+    monkeypatch.setattr(driver, "_fit_own", lambda table: fits.append(table) or fit(table))
+    for own in (3e-15, 40e-15, 3e-15, 40e-15):
+        assert own_capacitance(table_of(own=own)) == pytest.approx(own, rel=1e-3)
+    assert len(fits) == refits
+    assert len(driver._own_known) == kept
+
+
+def test_admissible_edge_is_the_one_brentq_finds():
+    table = Table(unequal_source(), 25e-12, LADDER, VDD)
+    level = 7
+    times = [table.time(level, load) for load in table.loads]
+    for first in (1, 2, 3):
+        after = 0.5 * (times[first - 1] + times[first])
+        low, high = table.loads[first - 1], table.loads[first]
+        edge = brentq(lambda load: table.time(level, load) - after, low, high, xtol=driver.ROOT_TOLERANCE * low)
+        opened = admissible(table, level, after)
+        assert opened[0] == min(edge * (1.0 + driver.ROOT_TOLERANCE), high)
+        assert opened[1:].tolist() == table.loads[first:].tolist()
+
+
+def test_balance_of_all_trials_fails_at_the_load_that_one_trial_at_a_time_names():
+    # Level 12 stalls only from the 40th load on, so some trials pass and later ones fail
+    times = np.array([[law(load, slew) for load in LOADS] for slew in SLEWS])
+    times[:, 40:, 12] = times[:, 40:, 11]
+    table = Table(ThresholdTable("A", "Y", {}, "rise", "rise", SLEWS, LOADS, times), 10e-12, LADDER, VDD)
+    solver = WireSolver(Network((20e-15, 480e-15), ((0, 1, 500.0),)))
+    level = 12
+    state = solver.rest(table.time(level - 1, LOADS[5]), table.levels[level - 1])
+    balance = step_balance(table, solver, 0.0, level, state, LOADS[5])
+    assert np.isfinite(balance(LOADS[:40])[6:]).all()
+
+    alone = None
+    for load in LOADS:
+        try:
+            balance(np.array([load]))
+        except DriverError as error:
+            alone = str(error)
+            break
+    assert alone is not None and "do not increase" in alone
+    with pytest.raises(DriverError) as together:
+        balance(LOADS)
+    assert str(together.value) == alone

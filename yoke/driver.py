@@ -10,7 +10,6 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq
 
 from .errors import YokeError
 from .measure import settled_crossings
@@ -22,6 +21,7 @@ CEFF_TOLERANCE  = 1e-3
 CEFF_ROUNDS     = 50
 ROOT_TOLERANCE  = 1e-6
 ROOT_ROUNDS     = 100
+BRENTQ_RTOL     = 4.0 * np.finfo(float).eps
 FAR_EXTENSIONS  = 12
 HOLD_SEGMENTS   = 16
 UNIT_STEPS      = 60
@@ -32,6 +32,7 @@ OWN_SETTLED     = 4.0
 OWN_LOADS       = 6
 OWN_SPAN        = (0.05, 0.5)
 OWN_LEVELS      = 3
+OWN_REMEMBERED  = 256
 
 
 class DriverError(YokeError, ValueError):
@@ -97,12 +98,19 @@ class Table:
         self._edges = self.coordinates.tolist()
         self._rows = self.times.T.tolist()
         self._slopes = self.gradients.T.tolist()
+        self._least = float(self.loads[0])
+        self._most = float(self.loads[-1])
+        self._passing: dict[tuple[int, float], tuple] = {}
+        self._axis_times: np.ndarray | None = None
+
+    def _outside(self, load: float) -> DriverError:
+        return DriverError(f"load {load * 1e15:.6g} fF lies outside the model's "
+                           f"{self.loads[0] * 1e15:.6g} to {self.loads[-1] * 1e15:.6g} fF")
 
     def _place(self, load: float) -> tuple[int, float, float]:
         """Interval, weight and width in log load of a load on the axis."""
-        if not self.loads[0] <= load <= self.loads[-1]:
-            raise DriverError(f"load {load * 1e15:.6g} fF lies outside the model's "
-                              f"{self.loads[0] * 1e15:.6g} to {self.loads[-1] * 1e15:.6g} fF")
+        if not self._least <= load <= self._most:
+            raise self._outside(load)
         x = math.log(load)
         i = min(bisect.bisect_right(self._edges, x) - 1, len(self._edges) - 2)
         width = self._edges[i + 1] - self._edges[i]
@@ -113,9 +121,58 @@ class Table:
         return ((1.0 + 2.0 * t) * rest * rest * values[i] + t * rest * rest * width * gradients[i]
                 + t * t * (3.0 - 2.0 * t) * values[i + 1] - t * t * rest * width * gradients[i + 1])
 
+    def _weights(self, loads) -> tuple:
+        """Intervals and Hermite weights of an array of loads, as _place and _cubic form them for each."""
+        logs = []
+        for load in np.asarray(loads, dtype=float).ravel().tolist():
+            if not self._least <= load <= self._most:
+                raise self._outside(load)
+            logs.append(math.log(load))
+
+        # The products keep _cubic's order, so every load gets the very float that time gives it
+        x = np.array(logs)
+        i = np.minimum(np.searchsorted(self.coordinates, x, side="right") - 1, self.loads.size - 2)
+        low = self.coordinates[i]
+        width = self.coordinates[i + 1] - low
+        t = ((x - low) / width)[:, None]
+        width = width[:, None]
+        rest = 1.0 - t
+        square = t * t
+        return i, ((1.0 + 2.0 * t) * rest * rest, t * rest * rest * width, square * (3.0 - 2.0 * t),
+                   square * rest * width)
+
+    def _columns(self, weights: tuple, columns) -> np.ndarray:
+        """Times of some ladder levels at weighted loads, one row a load."""
+        i, (value_low, gradient_low, value_high, gradient_high) = weights
+        values, gradients = self.times[:, columns], self.gradients[:, columns]
+        return (value_low * values[i] + gradient_low * gradients[i] + value_high * values[i + 1]
+                - gradient_high * gradients[i + 1])
+
     def time(self, level: int, load: float) -> float:
         i, t, width = self._place(load)
         return float(self._cubic(i, t, width, self._rows[level], self._slopes[level]))
+
+    def pair(self, level: int, load: float) -> tuple[float, float]:
+        """Times of the level below and of a level at one load, as time gives them."""
+        i, t, width = self._place(load)
+        rest = 1.0 - t
+        square = t * t
+        value_low = (1.0 + 2.0 * t) * rest * rest
+        gradient_low = t * rest * rest * width
+        value_high = square * (3.0 - 2.0 * t)
+        gradient_high = square * rest * width
+        below, above, slope_below, slope_above = (self._rows[level - 1], self._rows[level],
+                                                  self._slopes[level - 1], self._slopes[level])
+        return (value_low * below[i] + gradient_low * slope_below[i] + value_high * below[i + 1]
+                - gradient_high * slope_below[i + 1],
+                value_low * above[i] + gradient_low * slope_above[i] + value_high * above[i + 1]
+                - gradient_high * slope_above[i + 1])
+
+    def axis_times(self, level: int) -> np.ndarray:
+        """The time of one level at every model load, as time gives it, worked out once a table."""
+        if self._axis_times is None:
+            self._axis_times = self._columns(self._weights(self.loads), slice(None))
+        return self._axis_times[:, level]
 
     def times_at(self, load: float) -> np.ndarray:
         """Every ladder time at one load."""
@@ -131,8 +188,29 @@ class Table:
             raise DriverError(f"the table's times do not increase around the {self.share(level):.0%} level")
         return (self.levels[high] - self.levels[low]) / span
 
+    def slopes_of(self, level: int, loads) -> np.ndarray:
+        """dV/dt at a ladder level at every load of an array."""
+        low = max(level - 1, 0)
+        high = min(level + 1, self.levels.size - 1)
+        both = self._columns(self._weights(loads), [low, high])
+        span = both[:, 1] - both[:, 0]
+        if np.any(span <= 0.0):
+            raise DriverError(f"the table's times do not increase around the {self.share(level):.0%} level")
+        return (self.levels[high] - self.levels[low]) / span
+
     def share(self, level: int) -> float:
         return self.levels[level] / self.vdd
+
+    def _passing_at(self, level: int, volts: float) -> tuple:
+        """Times and log-load derivatives at the model's loads of a voltage between a level and the one below."""
+        key = (level, float(volts))
+        known = self._passing.get(key)
+        if known is None:
+            share = float((volts - self.levels[level - 1]) / (self.levels[level] - self.levels[level - 1]))
+            passing = (1.0 - share) * self.times[:, level - 1] + share * self.times[:, level]
+            gradients = (1.0 - share) * self.gradients[:, level - 1] + share * self.gradients[:, level]
+            known = self._passing[key] = (passing.tolist(), gradients.tolist())
+        return known
 
     def load_at(self, level: int, volts: float, time: float, trial: float) -> float:
         """The load whose waveform passes a voltage between a level and the one below at a time.
@@ -141,20 +219,22 @@ class Table:
         Where the times do not rise with the load, the first model load that
         passes at or after the time closes the interval searched.
         """
-        share = float((volts - self.levels[level - 1]) / (self.levels[level] - self.levels[level - 1]))
-        passing = (1.0 - share) * self.times[:, level - 1] + share * self.times[:, level]
-        later = np.flatnonzero(passing >= time)
-        if time < passing[0] or later.size == 0:
+        passing, gradients = self._passing_at(level, volts)
+        if time < passing[0]:
             return trial
-        high = int(later[0])
+        for high, value in enumerate(passing):
+            if value >= time:
+                return self._load_in(passing, gradients, high, time)
+        return trial
+
+    def _load_in(self, passing: list, gradients: list, high: int, time: float) -> float:
+        """Root of the passing time less a time on the interval below the first model load that reaches it."""
         if high == 0:
-            return float(self.loads[0])
+            return self._least
         i = high - 1
         width = self._edges[high] - self._edges[i]
-        gradients = [(1.0 - share) * self._slopes[level - 1][k] + share * self._slopes[level][k] for k in (i, high)]
-        t = _unit_root((float(passing[i]) - time, float(passing[high]) - time),
-                       (gradients[0] * width, gradients[1] * width))
-        return float(math.exp(self._edges[i] + t * width))
+        t = _unit_root((passing[i] - time, passing[high] - time), (gradients[i] * width, gradients[high] * width))
+        return math.exp(self._edges[i] + t * width)
 
     def waveform(self, load: float) -> Waveform:
         times = self.times_at(load)
@@ -203,6 +283,9 @@ def _railed(times: np.ndarray, levels: np.ndarray, vdd: float, first_slope: floa
 # ---------------------------------------------------------------------------
 
 
+_own_known: dict[tuple, float] = {}
+
+
 def own_capacitance(table: Table) -> float:
     """The driver's own output capacitance, fitted from its model at the fastest slew.
 
@@ -212,6 +295,22 @@ def own_capacitance(table: Table) -> float:
     input has settled are taken, because the intercept is lost among the
     heaviest, and the median over the levels of OWN_SPAN is returned.
     """
+    # The fit reads only the model table at its fastest slew, so it is kept
+    # across nets. The key holds the table's contents, never its identity,
+    # because a table can be changed in place or freed and its id reused.
+    source = table.source
+    key = tuple(np.ascontiguousarray(values, dtype=float).tobytes() + repr(np.shape(values)).encode()
+                for values in (source.slews, source.loads, source.times, table.levels)) + (float(table.vdd),)
+    value = _own_known.get(key)
+    if value is None:
+        value = _fit_own(table)
+        if len(_own_known) >= OWN_REMEMBERED:
+            del _own_known[next(iter(_own_known))]
+        _own_known[key] = value
+    return value
+
+
+def _fit_own(table: Table) -> float:
     source = table.source
     slew = float(np.asarray(source.slews, dtype=float)[0])
     fastest = Table(source, slew, table.levels / table.vdd, table.vdd)
@@ -219,10 +318,10 @@ def own_capacitance(table: Table) -> float:
     shares = fastest.levels / fastest.vdd
     values = []
     for level in np.flatnonzero((shares >= OWN_SPAN[0]) & (shares <= OWN_SPAN[1])):
-        loads = np.array([load for load in fastest.loads if fastest.time(level - 1, load) > settled][:OWN_LOADS])
+        loads = fastest.loads[fastest.axis_times(level - 1) > settled][:OWN_LOADS]
         if loads.size < 3:
             continue
-        inverse = np.array([1.0 / fastest.slope(level, load) for load in loads])
+        inverse = 1.0 / fastest.slopes_of(level, loads)
         slope, intercept = np.polyfit(loads, inverse, 1)
         values.append(intercept / slope)
     if len(values) < OWN_LEVELS:
@@ -285,7 +384,6 @@ def threshold_method(table: Table, network: Network, far_node: int) -> Result:
 def _stepped(table: Table, network: Network, far_node: int) -> Result:
     own = own_capacitance(table)
     solver = WireSolver(network)
-    table = _Remembered(table)
     levels = table.levels
     first, state, failed = first_step(table, solver)
     if failed:
@@ -317,29 +415,6 @@ def _stepped(table: Table, network: Network, far_node: int) -> Result:
     return Result(near, far, False, "", steps)
 
 
-class _Remembered:
-    """A table whose times are kept once read, for the steps of one net.
-
-    Neighbouring steps and their trials read the same times many times over.
-    """
-
-    def __init__(self, table: Table):
-        self._table = table
-        self._known: dict[tuple[int, float], float] = {}
-        self.levels = table.levels
-        self.load_at = table.load_at
-
-    def __getattr__(self, name: str):
-        return getattr(self._table, name)
-
-    def time(self, level: int, load: float) -> float:
-        key = (level, float(load))
-        value = self._known.get(key)
-        if value is None:
-            value = self._known[key] = self._table.time(level, load)
-        return value
-
-
 def first_step(table: Table, solver: WireSolver):
     """Cd, load state and failed flag at the first threshold.
 
@@ -356,7 +431,11 @@ def first_step(table: Table, solver: WireSolver):
         return table.time(0, load) - level / table.slope(0, load)
 
     def balance(loads: np.ndarray) -> np.ndarray:
-        durations = level / np.array([table.slope(0, load) for load in loads])
+        # One trial, as Brent's method asks
+        if loads.size == 1:
+            durations = np.array([level / table.slope(0, float(loads[0]))])
+        else:
+            durations = level / table.slopes_of(0, loads)
         return loads * level - solver.charges(rest, durations, level)
 
     # A near end lighter than the axis's least load takes that load, whose
@@ -381,7 +460,7 @@ def admissible(table: Table, level: int, after: float) -> np.ndarray:
     load, so that load opens the axis.
     """
     loads = table.loads
-    times = np.array([table.time(level, load) for load in loads])
+    times = table.axis_times(level)
     later = np.flatnonzero(times > after)
     if later.size == 0:
         return loads[-1:]
@@ -389,16 +468,21 @@ def admissible(table: Table, level: int, after: float) -> np.ndarray:
     if first == 0:
         return loads
     low, high = loads[first - 1], loads[first]
-    edge = brentq(lambda load: table.time(level, load) - after, low, high, xtol=ROOT_TOLERANCE * low)
+
+    # brentq's own rtol, so that the edge is the one it found, without its two calls at the ends
+    edge = brent(lambda load: table.time(level, load) - after, low, high, times[first - 1] - after,
+                 times[first] - after, ROOT_TOLERANCE * low, BRENTQ_RTOL)
     edge = min(edge * (1.0 + ROOT_TOLERANCE), high)
     return np.concatenate([[edge], loads[first:]]) if edge < high else loads[first:]
 
 
 def segment_current(table: Table, own: float, level: int, load: float) -> float:
     """Current of the driver's transistors on the table's waveform at a load, below a level."""
-    levels = table.levels
-    rise = levels[level] - levels[level - 1]
-    span = table.time(level, load) - table.time(level - 1, load)
+    below, above = table.pair(level, load)
+    return _current(table, own, level, load, above - below, float(table.levels[level] - table.levels[level - 1]))
+
+
+def _current(table: Table, own: float, level: int, load: float, span: float, rise: float) -> float:
     if span <= 0.0:
         raise DriverError(f"the table's times do not increase from the {table.share(level - 1):.0%} "
                           f"to the {table.share(level):.0%} level at {load * 1e15:.3g} fF")
@@ -416,14 +500,19 @@ def step_charge(table: Table, own: float, level: int, before: float, load: float
     its share at the step's actual rate, which differs from the table's
     rate at Cd while Cd is changing.
     """
-    return _simpson(table, own, level, segment_current(table, own, level, before), load, start, end)
+    first = segment_current(table, own, level, before)
+    below, above = table.pair(level, load)
+    return _simpson(table, own, level, first, load, above - below, start, end)
 
 
-def _simpson(table: Table, own: float, level: int, first: float, load: float, start: float, end: float) -> float:
+def _simpson(table: Table, own: float, level: int, first: float, load: float, span: float, start: float,
+             end: float) -> float:
     levels = table.levels
     rise = float(levels[level] - levels[level - 1])
     middle = table.load_at(level, float(levels[level - 1]) + 0.5 * rise, 0.5 * (start + end), load)
-    currents = (first, segment_current(table, own, level, middle), segment_current(table, own, level, load))
+    below, above = table.pair(level, middle)
+    currents = (first, _current(table, own, level, middle, above - below, rise),
+                _current(table, own, level, load, span, rise))
     return (end - start) / 6.0 * (currents[0] + 4.0 * currents[1] + currents[2]) - own * rise
 
 
@@ -437,31 +526,39 @@ def step_balance(table: Table, solver: WireSolver, own: float, level: int, state
     start = state.time
     first = None
 
-    def driven(load: float, end: float) -> float:
+    def current_before() -> float:
         # The current at the last Cd is read once a trial needs it, so that a
         # step without an admissible trial fails as it did
         nonlocal first
         if first is None:
             first = segment_current(table, own, level, before)
-        return _simpson(table, own, level, first, load, start, end)
+        return first
 
     def balance(loads: np.ndarray) -> np.ndarray:
         loads = np.asarray(loads, dtype=float)
 
-        # One trial, as Brent's method asks, in plain floats
+        # One trial, as Brent's method asks
         if loads.size == 1:
             load = float(loads[0])
-            end = table.time(level, load)
+            below, end = table.pair(level, load)
             if end <= start:
                 return np.array([-np.inf])
-            return np.array([driven(load, end) - solver.charge(state, end, target)])
+            driven = _simpson(table, own, level, current_before(), load, end - below, start, end)
+            return np.array([driven - solver.charge(state, end, target)])
 
-        ends = np.array([table.time(level, load) for load in loads.tolist()])
+        # Every trial of the axis, with the load's charges in one call. The
+        # table is read in plain floats, because numpy's cost per call
+        # outweighs the arithmetic on arrays this short.
+        trials = loads.tolist()
+        times = [table.pair(level, load) for load in trials]
+        later = [k for k, (_, end) in enumerate(times) if end > start]
         values = np.full(loads.size, -np.inf)
-        later = np.flatnonzero(ends > start)
-        if later.size:
-            supplied = [driven(load, end) for load, end in zip(loads[later].tolist(), ends[later].tolist())]
-            values[later] = np.array(supplied) - solver.charges(state, ends[later], target)
+        if later:
+            initial = current_before()
+            ends = [times[k][1] for k in later]
+            driven = [_simpson(table, own, level, initial, trials[k], times[k][1] - times[k][0], start,
+                               times[k][1]) for k in later]
+            values[later] = np.array(driven) - solver.charges(state, np.array(ends), target)
         return values
 
     return balance
