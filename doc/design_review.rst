@@ -193,7 +193,7 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
    * - R30
      - The threshold method takes a median 120 ms of CPU per output edge on the seeded nand3_1 loads, against a budget of 50 ms a net, because the balance is evaluated at every load of the axis before Brent's method refines the root.
      - medium
-     - None yet; the budget stands on signoff/pending with the figure of bench/wave.py (160 ms a net on inv_1 with the method of R33).
+     - The solver's step in the eigenbasis, every trial load of a step balanced in one call (R41), the driver's own capacitance kept per table and the scan read in plain floats brought bench/wave.py on inv_1 from 160 ms to 24.5 ms of CPU a net with every result unchanged. The budget of 20 ms is still missed and stands on signoff/pending.
      - bench/wave.py, reported in the closing note.
    * - R31
      - The line parser read 5e-1k as 500 ohm where ngspice, reading the same typed text, takes 0.5 ohm, so a method error would have been reported that was a parser difference.
