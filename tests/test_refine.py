@@ -16,8 +16,9 @@ from yoke.char import (EXTRA_CAP, EXTRA_LOAD_FACTOR, EXTRA_LOADS, LADDER_RULE, L
                        Characteriser, Ledger, base_axes, ladder_misses, ladder_name)
 from yoke.deck import State, states_of
 from yoke.measure import LADDER
-from yoke.model import Conventions, Corner, ThresholdModel, ThresholdTable
+from yoke.model import Corner, ThresholdModel, ThresholdTable
 from yoke.table import ladder_grid
+from tests.test_liberty import CONVENTIONS
 
 CORNER = Corner("tt", 1.8, 25.0)
 
@@ -607,14 +608,6 @@ def test_knee_above_the_base_loads_is_still_split():
 # One arc, refined on made-up times until a cap stops it
 # ---------------------------------------------------------------------------
 
-CONVENTIONS = Conventions(
-    input_threshold_rise=0.5, input_threshold_fall=0.5,
-    output_threshold_rise=0.5, output_threshold_fall=0.5,
-    slew_lower_rise=0.2, slew_lower_fall=0.2, slew_upper_rise=0.8, slew_upper_fall=0.8,
-    slew_derate=1.0, time_unit="1ns", voltage_unit="1V", current_unit="1mA",
-    pulling_resistance_unit="1kohm", leakage_power_unit="1nW",
-    capacitive_load_unit=(1.0, "pf"), default_max_transition=1.5e-9,
-)
 
 
 class MadeUp(Characteriser):

@@ -47,18 +47,8 @@ def _grid(x_axis, y_axis, values, names, ndim: int):
 
 
 def _locate(axis: np.ndarray, value: float, name: str) -> tuple[int, float]:
-    value = float(value)
-    if not np.isfinite(value):
-        raise ValueError(f"{name} = {value!r} is not a finite number")
-    if value < axis[0] or value > axis[-1]:
-        raise ValueError(
-            f"{name} = {value!r} lies outside the {name} axis "
-            f"[{float(axis[0])!r}, {float(axis[-1])!r}] and is not extrapolated"
-        )
-    index = int(np.searchsorted(axis, value, side="right")) - 1
-    index = min(index, axis.size - 2)
-    weight = (value - axis[index]) / (axis[index + 1] - axis[index])
-    return index, weight
+    index, weight = _locate_all(axis, [value], name, log=False)
+    return int(index[0]), float(weight[0])
 
 
 # ---------------------------------------------------------------------------
