@@ -458,16 +458,17 @@ class Characteriser:
 
     # tables
 
-    def nldm(self, state: State, slews: np.ndarray, loads: np.ndarray) -> dict[str, np.ndarray]:
-        """Delay and transition tables of one state, by output edge."""
-        tables = {name: np.zeros((slews.size, loads.size))
-                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        for i, slew in enumerate(slews):
-            for j, load in enumerate(loads):
-                point = self.point(state, slew, load)
-                for edge, times in zip(state.output_edges(), (point.first, point.second)):
-                    tables[f"cell_{edge}"][i, j] = times[_index(self._output_threshold(edge))]
-                    tables[f"{edge}_transition"][i, j] = self._transition(edge, times)
+    def nldm(self, state: State, slews: np.ndarray, loads: np.ndarray,
+             where: np.ndarray | None = None) -> dict[str, np.ndarray]:
+        """Delay and transition tables of one state, by output edge, NaN at points outside where."""
+        if where is None:
+            where = np.ones((len(slews), len(loads)), dtype=bool)
+        tables = {name: np.full((len(slews), len(loads)), np.nan) for name in LIBERTY_TABLES}
+        for i, j in zip(*np.nonzero(where)):
+            point = self.point(state, slews[i], loads[j])
+            for edge, times in zip(state.output_edges(), (point.first, point.second)):
+                tables[f"cell_{edge}"][i, j] = times[_index(self._output_threshold(edge))]
+                tables[f"{edge}_transition"][i, j] = self._transition(edge, times)
         return tables
 
     def _output_threshold(self, edge: str) -> float:
@@ -483,8 +484,8 @@ class Characteriser:
         low, high = 1.0 - conventions.slew_upper_fall, 1.0 - conventions.slew_lower_fall
         return times[_index(high)] - times[_index(low)]
 
-    def slowest_tables(self, states: list[State], slews, loads) -> dict[str, np.ndarray]:
-        per_state = [self.nldm(state, slews, loads) for state in states]
+    def slowest_tables(self, states: list[State], slews, loads, where=None) -> dict[str, np.ndarray]:
+        per_state = [self.nldm(state, slews, loads, where) for state in states]
         return {name: grid.slowest([tables[name] for tables in per_state]) for name in per_state[0]}
 
     # maximum load
@@ -526,27 +527,13 @@ class Characteriser:
             where = np.ones((len(slews), len(loads)), dtype=bool)
         if ledger is not None:
             self._run_points(states, slews, loads, ledger, where)
-        if where.all():
-            tables = self.slowest_tables(states, slews, loads)
-        else:
-            per_state = [self._masked_nldm(state, slews, loads, where) for state in states]
-            tables = {name: grid.slowest([state_tables[name] for state_tables in per_state])
-                      for name in LIBERTY_TABLES}
+        tables = self.slowest_tables(states, slews, loads, where)
         for state in states:
             for edge, field in zip(state.output_edges(), ("first", "second")):
                 times = np.full((len(slews), len(loads), LADDER.size), np.nan)
                 for i, j in zip(*np.nonzero(where)):
                     times[i, j] = getattr(self.point(state, slews[i], loads[j]), field)
                 tables[ladder_name(state, edge)] = times
-        return tables
-
-    def _masked_nldm(self, state: State, slews, loads, where: np.ndarray) -> dict[str, np.ndarray]:
-        tables = {name: np.full((len(slews), len(loads)), np.nan) for name in LIBERTY_TABLES}
-        for i, j in zip(*np.nonzero(where)):
-            point = self.point(state, slews[i], loads[j])
-            for edge, times in zip(state.output_edges(), (point.first, point.second)):
-                tables[f"cell_{edge}"][i, j] = times[_index(self._output_threshold(edge))]
-                tables[f"{edge}_transition"][i, j] = self._transition(edge, times)
         return tables
 
     def _run_points(self, states: list[State], slews, loads, ledger: Ledger, where: np.ndarray) -> None:
