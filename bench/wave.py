@@ -21,11 +21,12 @@ sys.path.insert(0, str(ROOT))
 from yoke import kit  # noqa: E402
 from yoke.cells import load_cells  # noqa: E402
 from yoke.checks.wave import draw_loads, parse  # noqa: E402
-from yoke.driver import Table, threshold_method  # noqa: E402
+from yoke.driver import threshold_method  # noqa: E402
 from yoke.liberty import read_tables  # noqa: E402
 from yoke.mvtm import find_table, read_model  # noqa: E402
 from yoke.ngspice import version  # noqa: E402
 from yoke.reference import Reference, topology  # noqa: E402
+from yoke.table import Table  # noqa: E402
 from yoke.wave import arc_of, slowest_state  # noqa: E402
 
 

@@ -8,13 +8,13 @@ import pytest
 from scipy.optimize import brentq
 
 from yoke import driver
-from yoke.driver import (DriverError, Result, Table, Waveform, admissible, brent, ceff_method, figures,
-                         find_root, first_step, own_capacitance, step_balance, step_charge,
-                         threshold_method)
-from yoke.measure import LADDER
+from yoke.driver import (DriverError, Result, admissible, brent, ceff_method, figures, find_root, first_step,
+                         own_capacitance, step_balance, step_charge, threshold_method)
+from yoke.measure import LADDER, Waveform
 from yoke.model import ThresholdTable
 from yoke.mvtm import crossing_times
 from yoke.rc import Network, WireSolver
+from yoke.table import Table, TableError
 
 VDD    = 1.8
 DRIVE  = 2e3
@@ -387,7 +387,7 @@ def test_times_that_do_not_rise_between_levels_fail_the_method_without_raising()
 def test_slew_outside_the_table_is_refused():
     times = np.array([[law(load, slew) for load in LOADS] for slew in SLEWS])
     table = ThresholdTable("A", "Y", {}, "rise", "rise", SLEWS, LOADS, times)
-    with pytest.raises(DriverError, match="outside"):
+    with pytest.raises(TableError, match="outside"):
         Table(table, 200e-12, LADDER, VDD)
 
 
@@ -410,7 +410,7 @@ def test_load_off_the_tables_axis_is_refused():
     table = table_of()
     assert table.time(5, LOADS[-1]) == pytest.approx(law(LOADS[-1])[5], rel=1e-12, abs=0.0)
     for load in (LOADS[0] * (1.0 - 1e-9), LOADS[-1] * (1.0 + 1e-9)):
-        with pytest.raises(DriverError, match="load .* fF lies outside the model's"):
+        with pytest.raises(TableError, match="load .* fF lies outside the model's"):
             table.time(5, load)
 
 
@@ -498,9 +498,9 @@ def test_lookups_over_many_loads_equal_the_single_lookup(slew):
 def test_lookups_over_many_loads_refuse_a_load_just_off_the_axis():
     table = Table(unequal_source(), 25e-12, LADDER, VDD)
     for load in (1e-15 * (1.0 - 1e-9), 30e-15 * (1.0 + 1e-9)):
-        with pytest.raises(DriverError, match="load .* fF lies outside the model's"):
+        with pytest.raises(TableError, match="load .* fF lies outside the model's"):
             table.pair(5, load)
-        with pytest.raises(DriverError, match="load .* fF lies outside the model's"):
+        with pytest.raises(TableError, match="load .* fF lies outside the model's"):
             table.slopes_of(5, np.array([2e-15, load]))
 
 
@@ -585,10 +585,10 @@ def test_balance_of_all_trials_fails_at_the_load_that_one_trial_at_a_time_names(
     for load in LOADS:
         try:
             balance(np.array([load]))
-        except DriverError as error:
+        except TableError as error:
             alone = str(error)
             break
     assert alone is not None and "do not increase" in alone
-    with pytest.raises(DriverError) as together:
+    with pytest.raises(TableError) as together:
         balance(LOADS)
     assert str(together.value) == alone

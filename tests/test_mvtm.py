@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
-from yoke.driver import Table
+from yoke.table import Table
 from yoke.model import Corner, ThresholdModel, ThresholdTable
 from yoke.mvtm import (crossing_times, find_table, read_model, threshold_voltages,
                        write_model)

@@ -15,9 +15,8 @@ from yoke import cli
 from yoke.cells import load_cells
 from yoke.char import WINDOW_GROWTH, WINDOW_RETRIES, Timing
 from yoke.deck import State
-from yoke.driver import Waveform
 from yoke.line import LineError, parse_ladder, parse_line
-from yoke.measure import LADDER
+from yoke.measure import LADDER, Waveform
 from yoke.model import Corner, ThresholdModel, ThresholdTable
 from yoke.mvtm import write_model
 from yoke.reference import STILL_MARGIN, SWING_MARGIN, Edges, Reference, ReferenceError, check_rails, run_folder

@@ -5,17 +5,14 @@
 
 from __future__ import annotations
 
-import bisect
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from .errors import YokeError
-from .measure import settled_crossings
-from .model import ThresholdTable
+from .measure import Waveform
 from .rc import Network, Solution, WireSolver
-from .table import along, increments, slopes
+from .table import Table, TableError, railed
 
 CEFF_TOLERANCE  = 1e-3
 CEFF_ROUNDS     = 50
@@ -24,7 +21,6 @@ ROOT_ROUNDS     = 100
 BRENTQ_RTOL     = 4.0 * np.finfo(float).eps
 FAR_EXTENSIONS  = 12
 HOLD_SEGMENTS   = 16
-UNIT_STEPS      = 60
 
 # Fit of the driver's own output capacitance: input slews after the input's
 # 50% point at which it counts as settled, loads per level, share span
@@ -35,19 +31,8 @@ OWN_LEVELS      = 3
 OWN_REMEMBERED  = 256
 
 
-class DriverError(YokeError, ValueError):
+class DriverError(TableError):
     pass
-
-
-@dataclass
-class Waveform:
-    """Times (s, from the input's 50% point) and voltages (V, from the starting rail)."""
-
-    times: np.ndarray
-    volts: np.ndarray
-
-    def crossing(self, share: float, vdd: float) -> float:
-        return float(settled_crossings(self.times, self.volts, np.array([share * vdd]), True)[0])
 
 
 @dataclass
@@ -63,219 +48,6 @@ class Result:
     failed: bool = False
     reason: str = ""
     dynamic: list[float] = field(default_factory=list)
-
-
-# ---------------------------------------------------------------------------
-# Table at one slew
-# ---------------------------------------------------------------------------
-
-
-class Table:
-    """Ladder times against load at one input slew, T(V, C) read directly.
-
-    The times come from the threshold model's own lookup: monotone cubics
-    of the first time and of the increments along slew, then along log
-    load, summed.  times and gradients hold the ladder times and their
-    derivatives in log load at the model's loads, for this slew.
-    """
-
-    def __init__(self, table: ThresholdTable, slew: float, ladder: np.ndarray, vdd: float):
-        slews = np.asarray(table.slews, dtype=float)
-        if not slews[0] <= slew <= slews[-1]:
-            raise DriverError(f"input slew {slew * 1e12:.2f} ps lies outside the model's "
-                              f"{slews[0] * 1e12:.2f} to {slews[-1] * 1e12:.2f} ps")
-        # The cubic on one slew interval depends on no row beyond the next on each side
-        i = min(int(np.searchsorted(slews, slew, side="right")) - 1, slews.size - 2)
-        rows = slice(max(i - 1, 0), min(i + 3, slews.size))
-        parts = along(slews[rows], increments(np.asarray(table.times, dtype=float)[rows]), [slew], name="slew")[0]
-        self.loads = np.asarray(table.loads, dtype=float)
-        self.coordinates = np.log(self.loads)
-        self.times = np.cumsum(parts, axis=1)
-        self.gradients = np.cumsum(slopes(self.coordinates, parts), axis=1)
-        self.levels = np.asarray(ladder, dtype=float) * vdd
-        self.vdd = vdd
-        self.source = table
-        self._edges = self.coordinates.tolist()
-        self._rows = self.times.T.tolist()
-        self._slopes = self.gradients.T.tolist()
-        self._least = float(self.loads[0])
-        self._most = float(self.loads[-1])
-        self._passing: dict[tuple[int, float], tuple] = {}
-        self._axis_times: np.ndarray | None = None
-
-    def _outside(self, load: float) -> DriverError:
-        return DriverError(f"load {load * 1e15:.6g} fF lies outside the model's "
-                           f"{self.loads[0] * 1e15:.6g} to {self.loads[-1] * 1e15:.6g} fF")
-
-    def _place(self, load: float) -> tuple[int, float, float]:
-        """Interval, weight and width in log load of a load on the axis."""
-        if not self._least <= load <= self._most:
-            raise self._outside(load)
-        x = math.log(load)
-        i = min(bisect.bisect_right(self._edges, x) - 1, len(self._edges) - 2)
-        width = self._edges[i + 1] - self._edges[i]
-        return i, (x - self._edges[i]) / width, width
-
-    def _cubic(self, i: int, t: float, width: float, values: np.ndarray, gradients: np.ndarray):
-        rest = 1.0 - t
-        return ((1.0 + 2.0 * t) * rest * rest * values[i] + t * rest * rest * width * gradients[i]
-                + t * t * (3.0 - 2.0 * t) * values[i + 1] - t * t * rest * width * gradients[i + 1])
-
-    def _weights(self, loads) -> tuple:
-        """Intervals and Hermite weights of an array of loads, as _place and _cubic form them for each."""
-        logs = []
-        for load in np.asarray(loads, dtype=float).ravel().tolist():
-            if not self._least <= load <= self._most:
-                raise self._outside(load)
-            logs.append(math.log(load))
-
-        # The products keep _cubic's order, so every load gets the very float that time gives it
-        x = np.array(logs)
-        i = np.minimum(np.searchsorted(self.coordinates, x, side="right") - 1, self.loads.size - 2)
-        low = self.coordinates[i]
-        width = self.coordinates[i + 1] - low
-        t = ((x - low) / width)[:, None]
-        width = width[:, None]
-        rest = 1.0 - t
-        square = t * t
-        return i, ((1.0 + 2.0 * t) * rest * rest, t * rest * rest * width, square * (3.0 - 2.0 * t),
-                   square * rest * width)
-
-    def _columns(self, weights: tuple, columns) -> np.ndarray:
-        """Times of some ladder levels at weighted loads, one row a load."""
-        i, (value_low, gradient_low, value_high, gradient_high) = weights
-        values, gradients = self.times[:, columns], self.gradients[:, columns]
-        return (value_low * values[i] + gradient_low * gradients[i] + value_high * values[i + 1]
-                - gradient_high * gradients[i + 1])
-
-    def time(self, level: int, load: float) -> float:
-        i, t, width = self._place(load)
-        return float(self._cubic(i, t, width, self._rows[level], self._slopes[level]))
-
-    def pair(self, level: int, load: float) -> tuple[float, float]:
-        """Times of the level below and of a level at one load, as time gives them."""
-        i, t, width = self._place(load)
-        rest = 1.0 - t
-        square = t * t
-        value_low = (1.0 + 2.0 * t) * rest * rest
-        gradient_low = t * rest * rest * width
-        value_high = square * (3.0 - 2.0 * t)
-        gradient_high = square * rest * width
-        below, above, slope_below, slope_above = (self._rows[level - 1], self._rows[level],
-                                                  self._slopes[level - 1], self._slopes[level])
-        return (value_low * below[i] + gradient_low * slope_below[i] + value_high * below[i + 1]
-                - gradient_high * slope_below[i + 1],
-                value_low * above[i] + gradient_low * slope_above[i] + value_high * above[i + 1]
-                - gradient_high * slope_above[i + 1])
-
-    def axis_times(self, level: int) -> np.ndarray:
-        """The time of one level at every model load, as time gives it, worked out once a table."""
-        if self._axis_times is None:
-            self._axis_times = self._columns(self._weights(self.loads), slice(None))
-        return self._axis_times[:, level]
-
-    def times_at(self, load: float) -> np.ndarray:
-        """Every ladder time at one load."""
-        i, t, width = self._place(load)
-        return self._cubic(i, t, width, self.times, self.gradients)
-
-    def slope(self, level: int, load: float) -> float:
-        """dV/dt of the table's waveform at a ladder level, at one load."""
-        low = max(level - 1, 0)
-        high = min(level + 1, self.levels.size - 1)
-        span = self.time(high, load) - self.time(low, load)
-        if span <= 0.0:
-            raise DriverError(f"the table's times do not increase around the {self.share(level):.0%} level")
-        return (self.levels[high] - self.levels[low]) / span
-
-    def slopes_of(self, level: int, loads) -> np.ndarray:
-        """dV/dt at a ladder level at every load of an array."""
-        low = max(level - 1, 0)
-        high = min(level + 1, self.levels.size - 1)
-        both = self._columns(self._weights(loads), [low, high])
-        span = both[:, 1] - both[:, 0]
-        if np.any(span <= 0.0):
-            raise DriverError(f"the table's times do not increase around the {self.share(level):.0%} level")
-        return (self.levels[high] - self.levels[low]) / span
-
-    def share(self, level: int) -> float:
-        return self.levels[level] / self.vdd
-
-    def _passing_at(self, level: int, volts: float) -> tuple:
-        """Times and log-load derivatives at the model's loads of a voltage between a level and the one below."""
-        key = (level, float(volts))
-        known = self._passing.get(key)
-        if known is None:
-            share = float((volts - self.levels[level - 1]) / (self.levels[level] - self.levels[level - 1]))
-            passing = (1.0 - share) * self.times[:, level - 1] + share * self.times[:, level]
-            gradients = (1.0 - share) * self.gradients[:, level - 1] + share * self.gradients[:, level]
-            known = self._passing[key] = (passing.tolist(), gradients.tolist())
-        return known
-
-    def load_at(self, level: int, volts: float, time: float, trial: float) -> float:
-        """The load whose waveform passes a voltage between a level and the one below at a time.
-
-        Outside the times that the axis reaches the trial load is taken.
-        Where the times do not rise with the load, the first model load that
-        passes at or after the time closes the interval searched.
-        """
-        passing, gradients = self._passing_at(level, volts)
-        if time < passing[0]:
-            return trial
-        for high, value in enumerate(passing):
-            if value >= time:
-                return self._load_in(passing, gradients, high, time)
-        return trial
-
-    def _load_in(self, passing: list, gradients: list, high: int, time: float) -> float:
-        """Root of the passing time less a time on the interval below the first model load that reaches it."""
-        if high == 0:
-            return self._least
-        i = high - 1
-        width = self._edges[high] - self._edges[i]
-        t = _unit_root((passing[i] - time, passing[high] - time), (gradients[i] * width, gradients[high] * width))
-        return math.exp(self._edges[i] + t * width)
-
-    def waveform(self, load: float) -> Waveform:
-        times = self.times_at(load)
-        return _railed(times, self.levels, self.vdd, self.slope(0, load), self.slope(self.levels.size - 1, load))
-
-
-def _unit_root(values: tuple[float, float], gradients: tuple[float, float]) -> float:
-    """Root in [0, 1] of a cubic Hermite piece below zero at 0 and at or above it at 1.
-
-    Newton steps are kept inside the bracket, falling back to halving, and
-    stop once a step moves less than rounding or after UNIT_STEPS.
-    """
-    (y0, y1), (m0, m1) = values, gradients
-    c2 = 3.0 * (y1 - y0) - 2.0 * m0 - m1
-    c3 = 2.0 * (y0 - y1) + m0 + m1
-    low, high = 0.0, 1.0
-    t = -y0 / (y1 - y0)
-    for _ in range(UNIT_STEPS):
-        value = y0 + t * (m0 + t * (c2 + t * c3))
-        if value == 0.0:
-            break
-        if value < 0.0:
-            low = t
-        else:
-            high = t
-        derivative = m0 + t * (2.0 * c2 + 3.0 * t * c3)
-        step = t - value / derivative if derivative != 0.0 else -1.0
-        if not low < step < high:
-            step = 0.5 * (low + high)
-        if abs(step - t) <= 1e-15:
-            return step
-        t = step
-    return t
-
-
-def _railed(times: np.ndarray, levels: np.ndarray, vdd: float, first_slope: float,
-            last_slope: float) -> Waveform:
-    """A ladder waveform with its start from the rail and its end to the far rail."""
-    start = times[0] - levels[0] / first_slope
-    end = times[-1] + (vdd - levels[-1]) / last_slope
-    return Waveform(np.concatenate([[start], times, [end]]), np.concatenate([[0.0], levels, [vdd]]))
 
 
 # ---------------------------------------------------------------------------
@@ -377,7 +149,7 @@ def threshold_method(table: Table, network: Network, far_node: int) -> Result:
     """
     try:
         return _stepped(table, network, far_node)
-    except DriverError as error:
+    except TableError as error:
         return Result(None, None, True, str(error))
 
 
@@ -406,11 +178,11 @@ def _stepped(table: Table, network: Network, far_node: int) -> Result:
         times.append(end)
         steps.append(root)
 
-    near = _railed(np.array(times), levels, table.vdd, table.slope(0, first),
+    near = railed(np.array(times), levels, table.vdd, table.slope(0, first),
                    table.slope(levels.size - 1, steps[-1]))
     try:
         far, _ = far_end(solver, near, far_node, table.vdd)
-    except DriverError as error:
+    except TableError as error:
         return Result(near, None, True, str(error), steps)
     return Result(near, far, False, "", steps)
 
@@ -682,7 +454,7 @@ def ceff_method(table: Table, network: Network, far_node: int) -> tuple[Result, 
     near = table.waveform(effective)
     try:
         far, _ = far_end(solver, near, far_node, table.vdd)
-    except DriverError as error:
+    except TableError as error:
         return Result(near, None, True, str(error)), effective
     return Result(near, far, False), effective
 

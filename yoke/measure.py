@@ -5,6 +5,8 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from .errors import YokeError
@@ -30,6 +32,18 @@ class MeasureError(YokeError, ValueError):
 # ---------------------------------------------------------------------------
 # Crossings
 # ---------------------------------------------------------------------------
+
+
+@dataclass
+class Waveform:
+    """Times (s, from the input's 50% point) and voltages (V, from the starting rail)."""
+
+    times: np.ndarray
+    volts: np.ndarray
+
+    def crossing(self, share: float, vdd: float) -> float:
+        return float(settled_crossings(self.times, self.volts, np.array([share * vdd]), True)[0])
+
 
 
 def _window(time: np.ndarray, voltage: np.ndarray, start: float, stop: float):

@@ -14,11 +14,11 @@ import numpy as np
 from .cells import CellSpec
 from .char import WINDOW_GROWTH, WINDOW_RETRIES, Characteriser, Estimate
 from .deck import State, node_name
-from .driver import DriverError, Waveform
 from .errors import YokeError
 from .line import Ladder, PiLoad
-from .measure import MeasureError
+from .measure import MeasureError, Waveform
 from .model import Conventions, Corner
+from .table import TableError
 
 FAR_NODE = "n_far"
 
@@ -117,7 +117,7 @@ class Reference:
                     near[edge].crossing(0.8, vdd)
                     far[edge].crossing(0.8, vdd)
                     break
-                except (MeasureError, DriverError) as error:
+                except (MeasureError, TableError) as error:
                     failure = error
                     estimate = dataclasses.replace(estimate, window=estimate.window * WINDOW_GROWTH)
             else:

@@ -14,12 +14,13 @@ import numpy as np
 from . import leftout
 from .cells import CellSpec, derive_arcs
 from .deck import State, states_of
-from .driver import Result, Table, ceff_method, figures, threshold_method
+from .driver import Result, ceff_method, figures, threshold_method
 from .errors import YokeError
 from .line import Ladder, PiLoad
 from .model import TEMPERATURE_RANGE, Corner, ThresholdModel
 from .mvtm import find_table
 from .reference import Edges, Reference, measured
+from .table import Table
 
 FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")
 

@@ -22,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from wave_study import FORMER, PRODUCT, run_variant                       # noqa: E402
 from yoke.cells import load_cells                                         # noqa: E402
 from yoke.deck import states_of                                           # noqa: E402
-from yoke.driver import Table                                             # noqa: E402
+from yoke.table import Table                                              # noqa: E402
 from yoke.mvtm import find_table, read_model                              # noqa: E402
 from yoke.rc import Network                                               # noqa: E402
 from yoke.wave import arc_of                                              # noqa: E402

@@ -31,13 +31,14 @@ from yoke.char import Characteriser                                       # noqa
 from yoke.checks.common import simulation                                 # noqa: E402
 from yoke.checks.wave import allowed, draw_loads, parse                   # noqa: E402
 from yoke.deck import node_name, states_of                                # noqa: E402
-from yoke.driver import (Result, Table, Waveform, _railed, admissible, ceff_method, far_end,  # noqa: E402
-                         figures, find_root, threshold_method)
+from yoke.driver import (Result, admissible, ceff_method, far_end, figures, find_root,  # noqa: E402
+                         threshold_method)
 from yoke.liberty import read_tables                                      # noqa: E402
-from yoke.measure import LADDER, ladder_times                             # noqa: E402
+from yoke.measure import LADDER, Waveform, ladder_times                   # noqa: E402
 from yoke.mvtm import find_table, read_model                              # noqa: E402
 from yoke.rc import WireSolver                                            # noqa: E402
 from yoke.reference import Reference, measured, topology                  # noqa: E402
+from yoke.table import Table, railed                                       # noqa: E402
 from yoke.wave import FIGURES, arc_of, slowest_state                      # noqa: E402
 
 SLEW        = 20e-12
@@ -268,7 +269,7 @@ def run_variant(variant: Variant, table: Table, network, far_node: int) -> Resul
         times.append(end)
         steps.append(root)
 
-    near = _railed(np.array(times), levels, table.vdd, table.slope(0, first),
+    near = railed(np.array(times), levels, table.vdd, table.slope(0, first),
                    table.slope(levels.size - 1, steps[-1]))
     far, _ = far_end(solver, near, far_node, table.vdd)
     return Result(near, far, False, "", steps)
