@@ -25,7 +25,7 @@ from yoke.driver import threshold_method  # noqa: E402
 from yoke.liberty import read_tables  # noqa: E402
 from yoke.mvtm import find_table, read_model  # noqa: E402
 from yoke.ngspice import version  # noqa: E402
-from yoke.reference import Reference, topology  # noqa: E402
+from yoke.reference import Reference  # noqa: E402
 from yoke.table import Table  # noqa: E402
 from yoke.wave import arc_of, slowest_state  # noqa: E402
 
@@ -61,21 +61,20 @@ def main() -> int:
     conventions = kit.read_conventions(model.corner.process, root)
     spice_seconds = []
     loads_seconds = []
-    sessions = {}
+    session = None
     for slew, load in nets[: arguments.spice]:
         state = slowest_state(model, arcs, slew, load.total_capacitance)
-        shape = topology(load)
-        if shape not in sessions:
+        if session is None:
             started = time.perf_counter()
-            sessions[shape] = Reference(cell, model.corner, conventions, kit.model_library(root),
-                                        Path("/tmp/yoke-bench-wave") / "_".join(map(str, shape)),
-                                        version(), kit.kit_stamp(root), shape, state.pin)
-            sessions[shape].worker.open()
+            session = Reference(cell, model.corner, conventions, kit.model_library(root),
+                                Path("/tmp/yoke-bench-wave") / cell.name, version(), kit.kit_stamp(root),
+                                state.pin)
+            session.worker.open()
             loads_seconds.append(time.perf_counter() - started)
         started = time.perf_counter()
-        sessions[shape].run(state, slew, load, 5e-9, 1e-10)
+        session.run(state, slew, load, 5e-9, 1e-10)
         spice_seconds.append(time.perf_counter() - started)
-    for session in sessions.values():
+    if session is not None:
         session.close()
 
     print(f"cell            {cell.name}")

@@ -14,11 +14,11 @@ from yoke.char import Characteriser, _index
 from yoke.checks.playback import NAMED, worst_ladder_time
 from yoke.checks.remeasure import remeasure, transition_deck_text
 from yoke.deck import State, source_name
-from yoke.line import parse_line
+from yoke.line import parse_ladder, parse_line
 from yoke.measure import LADDER, ladder_times
 from yoke.model import Corner
 from yoke.ngspice import run_measure, version
-from yoke.reference import Reference, measured, topology
+from yoke.reference import Reference, measured
 
 CELLS  = Path(__file__).resolve().parents[1] / "cells"
 CORNER = Corner("tt", 1.8, 25.0)
@@ -144,7 +144,7 @@ def test_reference_edge_agrees_with_a_one_edge_deck_from_dc(worker, tmp_path):
     conventions, models = worker.conventions, kit.model_library(root)
     slew, load = 200e-12, parse_line("R=50,Cn=0.25f,Cf=0.75f")
     reference = Reference(worker.cell, CORNER, conventions, models, tmp_path / "wave", version(),
-                          kit.kit_stamp(root), topology(load), "Y")
+                          kit.kit_stamp(root), "Y")
     try:
         edges = reference.run(STATE, slew, load, 300e-12, 60e-12)
     finally:
@@ -158,5 +158,31 @@ def test_reference_edge_agrees_with_a_one_edge_deck_from_dc(worker, tmp_path):
     again = run_measure(deck, tmp_path / "meas", "transition", "a22oi_1 near-end slew")
 
     print(f"near slew {near_slew * 1e12:.3f} ps, one-edge deck {again * 1e12:.3f} ps")
-    assert near_slew == pytest.approx(again, abs=0.05e-12)
+    assert near_slew * 1e12 == pytest.approx(again * 1e12, abs=0.05)
     assert 62e-12 < near_slew < 65e-12
+
+
+def test_ladder_in_the_general_deck_agrees_with_a_deck_of_its_own_sections(worker, tmp_path):
+    # The reference's one deck holds twenty sections, of which a ladder of
+    # five uses the first five and leaves the rest without capacitance
+    root = kit.pdk_root()
+    conventions, models = worker.conventions, kit.model_library(root)
+    slew, load = 200e-12, parse_ladder("N=5,R=2k,C=50f")
+    reference = Reference(worker.cell, CORNER, conventions, models, tmp_path / "wave", version(),
+                          kit.kit_stamp(root), "Y")
+    try:
+        edges = reference.run(STATE, slew, load, 600e-12, 150e-12)
+    finally:
+        reference.close()
+    near_slew = measured(edges, "rise", CORNER.vdd)["near_slew"]
+
+    deck = transition_deck_text(worker.cell, CORNER, conventions, models, STATE, slew, 1e-15, "rise")
+    lumped = next(line for line in deck.splitlines() if line.startswith("Cload "))
+    nodes = ["n_y"] + [f"n_s{index}" for index in range(1, 6)]
+    sections = [f"R{index} {nodes[index - 1]} {nodes[index]} 400\nC{index} {nodes[index]} 0 10f"
+                for index in range(1, 6)]
+    deck = deck.replace(lumped, "\n".join(sections))
+    again = run_measure(deck, tmp_path / "meas", "transition", "a22oi_1 near-end slew into a ladder")
+
+    print(f"near slew {near_slew * 1e12:.3f} ps, deck of five sections {again * 1e12:.3f} ps")
+    assert near_slew * 1e12 == pytest.approx(again * 1e12, abs=0.05)

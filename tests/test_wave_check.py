@@ -27,15 +27,26 @@ SLEWS = np.array([10e-12, 1.5e-9])
 # ---------------------------------------------------------------------------
 
 
-def test_drawn_loads_lie_in_their_ranges_and_alternate_in_kind():
+def test_drawn_loads_lie_in_their_ranges_and_take_each_shape_in_turn():
     drawn = draw_loads(30, 100e-15, SLEWS, check.seed_of("inv_1", "A->Y negative_unate"))
     assert len(drawn) == 30
     for number, (slew, text) in enumerate(drawn):
         load = parse(text)
-        assert isinstance(load, PiLoad if number % 2 == 0 else Ladder)
+        sections = (None, 5, 10, 20)[number % 4]
+        if sections is None:
+            assert isinstance(load, PiLoad)
+        else:
+            assert isinstance(load, Ladder) and load.sections == sections
         assert SLEWS[0] <= slew <= SLEWS[-1]
-        assert 50.0 * 0.999 <= load.resistance <= 2000.0 * 1.001
-        assert load.total_capacitance <= 4.0 * 100e-15 * 1.001
+        assert 50.0 * 0.999 <= load.resistance <= 5000.0 * 1.001
+        assert load.total_capacitance * 1e15 <= 4.0 * 100.0 * 1.001
+
+
+def test_drawn_resistances_reach_past_two_kohm():
+    resistances = [parse(text).resistance for cell in ("inv_1", "nand3_1", "mux2i_1")
+                   for _, text in draw_loads(30, 100e-15, SLEWS, check.seed_of(cell, "A->Y negative_unate"))]
+    assert max(resistances) > 2000.0
+    assert min(resistances) < 500.0
 
 
 def test_draws_repeat_with_their_seed():
@@ -96,9 +107,10 @@ def test_named_inv8_case_on_the_checks_comparison(near_delay, misses):
         assert worst == "near_delay"
 
 
-def test_named_cases_are_the_specifications_and_inv8_into_the_same_load():
-    assert ("sky130_fd_sc_hd__nand3_1", "A", 20e-12, "R=500,Cn=20f,Cf=480f") in NAMED
-    assert ("sky130_fd_sc_hd__inv_8", "A", 20e-12, "R=500,Cn=20f,Cf=480f") in NAMED
+def test_named_cases_are_the_specifications_inv8_into_the_same_load_and_the_probes_mux2i():
+    assert ("sky130_fd_sc_hd__nand3_1", "A", 20e-12, "R=500,Cn=20f,Cf=480f", None) in NAMED
+    assert ("sky130_fd_sc_hd__inv_8", "A", 20e-12, "R=500,Cn=20f,Cf=480f", None) in NAMED
+    assert ("sky130_fd_sc_hd__mux2i_1", "A0", 37.18e-12, "R=2282,Cn=0.3028f,Cf=2.5f", "A1=1,S=0") in NAMED
 
 
 def item(ratio, edge="fall", reason=""):

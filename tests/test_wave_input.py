@@ -67,14 +67,14 @@ class FakeReference:
     titles: list[str] = []
     fail = False
 
-    def __init__(self, cell, corner, conventions, models, folder, simulator, stamp, shape, pin):
+    def __init__(self, cell, corner, conventions, models, folder, simulator, stamp, pin, sections):
         assert folder.is_dir()
         (folder / f"{cell.name}.sp").write_text("* deck\n")
         FakeReference.folders.append(folder)
 
     def run(self, state, slew, load, settle, transition):
         if FakeReference.fail:
-            raise ReferenceError("ngspice's v(n_far) reaches 2.290 V")
+            raise ReferenceError("ngspice's v(n_w1) reaches 2.290 V")
         edges = state.output_edges()
         return Edges({edge: ramp() for edge in edges}, {edge: ramp() for edge in edges})
 
@@ -258,7 +258,7 @@ class FakeWorker:
 
 def reference_with(worker):
     reference = Reference.__new__(Reference)
-    reference.shape, reference.output, reference.worker = ("pi",), "y", worker
+    reference.sections, reference.output, reference.worker = 1, "y", worker
     return reference
 
 
@@ -267,12 +267,12 @@ def test_windows_are_limited_by_count():
     with pytest.raises(ReferenceError, match=f"after {WINDOW_RETRIES} longer windows"):
         reference_with(worker).run(STATE, 20e-12, parse_line(LOAD), 1e-9, 50e-12)
     assert len(worker.windows) == WINDOW_RETRIES + 1
-    assert worker.windows[-1] == pytest.approx(worker.windows[0] * WINDOW_GROWTH ** WINDOW_RETRIES)
+    assert worker.windows[-1] == pytest.approx(worker.windows[0] * WINDOW_GROWTH ** WINDOW_RETRIES, abs=1e-18)
 
 
 def test_reference_off_the_rails_is_not_retried():
     worker = FakeWorker(far=2.29)
-    with pytest.raises(ReferenceError, match="v\\(n_far\\) sits at 2.290 V at 0.0 ps"):
+    with pytest.raises(ReferenceError, match="v\\(n_w1\\) sits at 2.290 V at 0.0 ps"):
         reference_with(worker).run(STATE, 20e-12, parse_line(LOAD), 1e-9, 50e-12)
     assert len(worker.windows) == 1
 
@@ -313,13 +313,13 @@ def test_failed_methods_leave_the_reference_a_table_estimate():
 
     reports = compute(model, STATE, 20e-12, parse_line("R=500,Cn=20f,Cf=1"), Recorder())
     assert all(report.method.failed and report.ceff.failed for report in reports)
-    assert seen["transition"] == pytest.approx(DRIVE * 20e-15 * np.log(4.0), rel=1e-6)
-    assert seen["settle"] == pytest.approx(law(20e-12, 1e-12)[-1], rel=1e-6)
+    assert seen["transition"] == pytest.approx(DRIVE * 20e-15 * np.log(4.0), rel=1e-6, abs=1e-18)
+    assert seen["settle"] == pytest.approx(law(20e-12, 1e-12)[-1], rel=1e-6, abs=1e-18)
 
     # a ladder holds nothing at its driving point, so the axis's least load is taken
     settle, transition = table_estimate(model, STATE, 20e-12, parse_ladder("N=4,R=2k,C=400f"))
-    assert settle == pytest.approx(law(20e-12, 400e-15)[-1], rel=1e-6)
-    assert transition == pytest.approx(DRIVE * 0.5e-15 * np.log(4.0), rel=1e-6)
+    assert settle == pytest.approx(law(20e-12, 400e-15)[-1], rel=1e-6, abs=1e-18)
+    assert transition == pytest.approx(DRIVE * 0.5e-15 * np.log(4.0), rel=1e-6, abs=1e-18)
 
 
 # ---------------------------------------------------------------------------
@@ -353,7 +353,7 @@ def test_slew_without_a_unit_is_refused(text):
 @pytest.mark.parametrize("text, value", [("20p", 20e-12), ("20ps", 20e-12), ("20PS", 20e-12),
                                          ("2e-11s", 2e-11), ("0.02n", 20e-12)])
 def test_slew_with_a_unit(text, value):
-    assert cli._seconds(text) == pytest.approx(value, rel=1e-12)
+    assert cli._seconds(text) == pytest.approx(value, rel=1e-12, abs=0.0)
 
 
 @pytest.mark.parametrize("text, message", [("fast", "not a SPICE number"), ("0p", "must be a positive time"),

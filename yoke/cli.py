@@ -81,7 +81,7 @@ def _wave(arguments) -> int:
     from .line import LineError, parse_ladder, parse_line
     from .mvtm import read_model
     from .ngspice import SimulationError, version
-    from .reference import Reference, ReferenceError, run_folder, topology
+    from .reference import Reference, ReferenceError, run_folder, sections_of
     from .wave import (WaveError, arc_of, check_load, check_slew, compute, left_out_edges, picture_name, plot,
                        report_lines, slowest_state, state_from)
 
@@ -125,7 +125,7 @@ def _wave(arguments) -> int:
     folder = run_folder(arguments.out)
     try:
         reference = Reference(cell, model.corner, conventions, library, folder, simulator, stamp,
-                              topology(load), state.pin)
+                              state.pin, sections_of(load))
         try:
             reports = compute(model, state, slew, load, reference)
         finally:

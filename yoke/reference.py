@@ -20,7 +20,9 @@ from .measure import MeasureError, Waveform
 from .model import Conventions, Corner
 from .table import TableError
 
-FAR_NODE = "n_far"
+# Sections of the reference deck's general load: a ladder this long also
+# holds a pi load and every shorter ladder, so one session serves them all
+SECTIONS = 20
 
 # Shares of the supply by which a reference node may miss a rail: while the
 # input is still, and at any time. The input's coupling onto a lightly
@@ -38,36 +40,41 @@ def topology(load: PiLoad | Ladder) -> tuple:
     return ("pi",) if isinstance(load, PiLoad) else ("ladder", load.sections)
 
 
-def load_nodes(output: str, shape: tuple) -> list[str]:
-    """Nodes of a load topology from the driving point to the far end."""
-    if shape[0] == "pi":
-        return [output, FAR_NODE]
-    return [output] + [f"n_w{index}" for index in range(1, shape[1])] + [FAR_NODE]
+def sections_of(load: PiLoad | Ladder) -> int:
+    return 1 if isinstance(load, PiLoad) else load.sections
 
 
-def load_lines(output: str, shape: tuple) -> str:
-    """SPICE elements of a load topology, with values set later by alter."""
-    if shape[0] == "pi":
-        return "\n".join([f"Cnear {output} 0 1f", f"Rwire {output} {FAR_NODE} 1", f"Cfar {FAR_NODE} 0 1f"])
-    sections = shape[1]
-    nodes = load_nodes(output, shape)
-    lines = []
+def load_nodes(output: str, load: PiLoad | Ladder) -> list[str]:
+    """Nodes of a load from the driving point to the far end."""
+    return [output] + [f"n_w{index}" for index in range(1, sections_of(load) + 1)]
+
+
+def load_lines(output: str, sections: int) -> str:
+    """SPICE elements of the general load, a near capacitor and a ladder, with values set later by alter."""
+    lines = [f"Cnear {output} 0 0"]
     for index in range(1, sections + 1):
-        lines.append(f"Rw{index} {nodes[index - 1]} {nodes[index]} 1")
-        lines.append(f"Cw{index} {nodes[index]} 0 1f")
+        before = output if index == 1 else f"n_w{index - 1}"
+        lines.append(f"Rw{index} {before} n_w{index} 1")
+        lines.append(f"Cw{index} n_w{index} 0 0")
     return "\n".join(lines)
 
 
-def alters(load: PiLoad | Ladder) -> list[str]:
-    """The load's values exactly as typed, for ngspice's own parser to read."""
+def alters(load: PiLoad | Ladder, sections: int) -> list[str]:
+    """The load's values exactly as typed, for ngspice's own parser to read.
+
+    Sections past the load's own keep no capacitance, so they carry no
+    current and hang off its far end at its voltage.
+    """
     typed = load.typed
     if isinstance(load, PiLoad):
-        return [f"alter cnear = {typed['Cn']}", f"alter rwire = {typed['R']}", f"alter cfar = {typed['Cf']}"]
-    sections = typed["N"]
-    lines = []
-    for index in range(1, load.sections + 1):
-        lines.append(f"alter rw{index} = {{{typed['R']}/{sections}}}")
-        lines.append(f"alter cw{index} = {{{typed['C']}/{sections}}}")
+        lines = [f"alter cnear = {typed['Cn']}", f"alter rw1 = {typed['R']}", f"alter cw1 = {typed['Cf']}"]
+    else:
+        lines = ["alter cnear = 0"]
+        for index in range(1, load.sections + 1):
+            lines.append(f"alter rw{index} = {{{typed['R']}/{typed['N']}}}")
+            lines.append(f"alter cw{index} = {{{typed['C']}/{typed['N']}}}")
+    for index in range(sections_of(load) + 1, sections + 1):
+        lines += [f"alter rw{index} = 1", f"alter cw{index} = 0"]
     return lines
 
 
@@ -80,14 +87,14 @@ class Edges:
 
 
 class Reference:
-    """A live ngspice session of one cell driving one load topology."""
+    """A live ngspice session of one cell driving pi loads and ladders of up to sections sections."""
 
     def __init__(self, cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
-                 folder: Path, simulator: str, stamp: str, shape: tuple, pin: str):
-        self.shape = shape
+                 folder: Path, simulator: str, stamp: str, pin: str, sections: int = SECTIONS):
+        self.sections = sections
         self.output = node_name(pin)
         self.worker = Characteriser(cell, corner, conventions, models, folder, None, simulator, stamp,
-                                    deck="wave.sp", loads=load_lines(self.output, shape))
+                                    deck="wave.sp", loads=load_lines(self.output, sections))
 
     def close(self) -> None:
         self.worker.close()
@@ -95,22 +102,23 @@ class Reference:
     def run(self, state: State, slew: float, load: PiLoad | Ladder, settle: float,
             transition: float) -> Edges:
         """Both output edges into the load, each from DC, with windows from an expected settling time."""
-        if topology(load) != self.shape:
-            raise ReferenceError(f"load {load.text} does not fit the session's {self.shape}")
+        if sections_of(load) > self.sections:
+            raise ReferenceError(f"load {load.text} has {sections_of(load)} sections, more than the "
+                                 f"{self.sections} of the session's deck")
         worker = self.worker
         vdd = worker.corner.vdd
         ramp = slew / worker.conventions.slew_span
         span = ramp + settle
         first_estimate = Estimate(max(3.0 * settle, 4.0 * transition, 30e-12), transition, 0.0, span,
                                   span / 50.0)
-        probes = [f"v({node})" for node in load_nodes(self.output, self.shape)]
+        probes = [f"v({node})" for node in load_nodes(self.output, load)]
         label = f"{worker.cell.name} {state.label} into {load.text}"
         near, far = {}, {}
         for input_edge, edge in zip(("rise", "fall"), state.output_edges()):
             estimate, failure = first_estimate, None
             for _ in range(WINDOW_RETRIES + 1):
                 timing = worker.timing(slew, estimate, input_edge)
-                vectors = worker.simulate(state, None, timing, probes, alters(load))
+                vectors = worker.simulate(state, None, timing, probes, alters(load, self.sections))
                 check_rails(vectors, probes, vdd, timing.start, label)
                 try:
                     near[edge], far[edge] = self._edge(timing, vectors, probes, edge, vdd)

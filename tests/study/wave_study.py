@@ -37,7 +37,7 @@ from yoke.liberty import read_tables                                      # noqa
 from yoke.measure import LADDER, Waveform, ladder_times                   # noqa: E402
 from yoke.mvtm import find_table, read_model                              # noqa: E402
 from yoke.rc import WireSolver                                            # noqa: E402
-from yoke.reference import Reference, measured, topology                  # noqa: E402
+from yoke.reference import Reference, measured                            # noqa: E402
 from yoke.table import Table, railed                                       # noqa: E402
 from yoke.wave import FIGURES, arc_of, slowest_state                      # noqa: E402
 
@@ -383,7 +383,7 @@ def swept_cell(task: tuple) -> tuple[list[dict], list[dict], list[str]]:
 
     session = Reference(cell, model.corner, simulated["conventions"], simulated["models"],
                         setting["work"] / cell.name / "pi", simulated["simulator"], simulated["stamp"],
-                        ("pi",), state.pin)
+                        state.pin)
     rows, pins = [], []
     try:
         for key, values in SWEEP.items():
@@ -460,12 +460,11 @@ def drawn_cell(task: tuple) -> list[dict]:
                 for slew, text in draw_loads(setting["count"], pins[arc.pin]["max_capacitance"], slews, seed):
                     state = states[int(rng.integers(len(states)))]
                     load = parse(text)
-                    shape = topology(load)
+                    shape = "session"
                     if shape not in sessions:
                         sessions[shape] = Reference(cell, model.corner, simulated["conventions"],
-                                                    simulated["models"],
-                                                    setting["work"] / cell.name / "_".join(map(str, shape)),
-                                                    simulated["simulator"], simulated["stamp"], shape, state.pin)
+                                                    simulated["models"], setting["work"] / cell.name,
+                                                    simulated["simulator"], simulated["stamp"], state.pin)
                     tables = {edge: Table(find_table(model, state.related_pin, state.pin, edge, dict(state.side)),
                                           slew, model.ladder, vdd) for edge in state.output_edges()}
                     results = {(edge, variant.name): run_variant(variant, table, load.network(), load.far_node)

@@ -21,27 +21,29 @@ from .common import committed, corner_of, listed, run_cells, simulation
 from ..liberty import read_tables
 from ..line import Ladder, PiLoad, parse_ladder, parse_line
 from ..mvtm import read_model
-from ..reference import Reference, ReferenceError, topology
-from ..wave import FIGURES, PAPER_CEFF, arc_of, compute, error, slowest_state, wave_key
+from ..reference import Reference, ReferenceError
+from ..wave import FIGURES, PAPER_CEFF, arc_of, compute, error, slowest_state, state_from, wave_key
 
 BOUND_PCT = 5.0
 BOUND_PS  = 2e-12
-LOADS     = 30
-SEED      = 11
-SECTIONS  = 5
-R_RANGE   = (50.0, 2000.0)
-C_LOW     = 1e-15
-C_SPAN    = 4.0
+LOADS      = 30
+SEED       = 11
+SHAPES     = (None, 5, 10, 20)
+R_RANGE    = (50.0, 5000.0)
+C_LOW      = 1e-15
+C_SPAN     = 4.0
 NEAR_SHARE = (0.05, 0.5)
 
-# The specification's own case, the strong driver into the same load, and
-# two loads from the review of the method on which inv_8's near end stalls
-# near a threshold (the 80% point rising, the 50% point falling)
+# The specification's own case, the strong driver into the same load, two
+# loads from the review of the method on which inv_8's near end stalls near
+# a threshold (the 80% point rising, the 50% point falling), and a load past
+# 2 kohm from a probe at review, on which mux2i_1's falling slews missed
 NAMED = (
-    ("sky130_fd_sc_hd__nand3_1", "A", 20e-12, "R=500,Cn=20f,Cf=480f"),
-    ("sky130_fd_sc_hd__inv_8",   "A", 20e-12, "R=500,Cn=20f,Cf=480f"),
-    ("sky130_fd_sc_hd__inv_8",   "A", 10e-12, "R=2000,Cn=50f,Cf=950f"),
-    ("sky130_fd_sc_hd__inv_8",   "A", 10e-12, "N=5,R=2000,C=3000f"),
+    ("sky130_fd_sc_hd__nand3_1", "A",  20e-12,   "R=500,Cn=20f,Cf=480f",        None),
+    ("sky130_fd_sc_hd__inv_8",   "A",  20e-12,   "R=500,Cn=20f,Cf=480f",        None),
+    ("sky130_fd_sc_hd__inv_8",   "A",  10e-12,   "R=2000,Cn=50f,Cf=950f",       None),
+    ("sky130_fd_sc_hd__inv_8",   "A",  10e-12,   "N=5,R=2000,C=3000f",          None),
+    ("sky130_fd_sc_hd__mux2i_1", "A0", 37.18e-12, "R=2282,Cn=0.3028f,Cf=2.5f", "A1=1,S=0"),
 )
 
 
@@ -91,18 +93,19 @@ def seed_of(cell: str, arc: str) -> int:
 
 
 def draw_loads(count: int, maximum: float, slews: np.ndarray, seed: int) -> list[tuple[float, str]]:
-    """Input slews and typed loads, pi and ladder in turn, R and total C log-uniform."""
+    """Input slews and typed loads, a pi load and ladders of 5, 10 and 20 sections in turn, R and total C log-uniform."""
     rng = np.random.default_rng(seed)
     drawn = []
     for number in range(count):
         slew = float(np.exp(rng.uniform(np.log(slews[0]), np.log(slews[-1]))))
         resistance = float(np.exp(rng.uniform(*np.log(R_RANGE))))
         total = float(np.exp(rng.uniform(np.log(C_LOW), np.log(C_SPAN * maximum))))
-        if number % 2 == 0:
+        sections = SHAPES[number % len(SHAPES)]
+        if sections is None:
             near = total * rng.uniform(*NEAR_SHARE)
             text = f"R={resistance:.4g},Cn={near * 1e15:.4g}f,Cf={(total - near) * 1e15:.4g}f"
         else:
-            text = f"N={SECTIONS},R={resistance:.4g},C={total * 1e15:.4g}f"
+            text = f"N={sections},R={resistance:.4g},C={total * 1e15:.4g}f"
         drawn.append((slew, text))
     return drawn
 
@@ -140,7 +143,7 @@ def worst_item(items: list[Item]) -> Item:
 
 def run_cell(name: str, setting: dict) -> CellReport:
     report = CellReport(name)
-    sessions: dict[tuple, Reference] = {}
+    session: Reference | None = None
     try:
         cell = load_cells(setting["cells"], [name])[0]
         folder = setting["build"]
@@ -158,21 +161,23 @@ def run_cell(name: str, setting: dict) -> CellReport:
                 slews = next(table.slews for table in model.tables if table.related_pin == arc.related_pin)
                 for slew, text in draw_loads(setting["loads"], maximum, slews, seed):
                     cases.append((states[int(rng.integers(len(states)))], slew, text, ""))
-        for named_cell, pin, slew, text in NAMED:
+        for named_cell, pin, slew, text, held in NAMED:
             if named_cell == cell.name and setting["named"]:
                 arcs = arc_of(cell, pin)
-                state = slowest_state(model, arcs, slew, parse(text).total_capacitance)
+                state = state_from(arcs, held) if held else \
+                    slowest_state(model, arcs, slew, parse(text).total_capacitance)
                 cases.append((state, slew, text, "named case"))
 
+        # One session serves every load shape, so the device models are
+        # loaded once per cell
         for state, slew, text, case in cases:
             load = parse(text)
-            shape = topology(load)
-            if shape not in sessions:
-                sessions[shape] = Reference(cell, model.corner, setting["conventions"], setting["models"],
-                                            setting["work"] / cell.name / "_".join(map(str, shape)),
-                                            setting["simulator"], setting["stamp"], shape, state.pin)
+            if session is None:
+                session = Reference(cell, model.corner, setting["conventions"], setting["models"],
+                                    setting["work"] / cell.name, setting["simulator"], setting["stamp"],
+                                    state.pin)
             try:
-                reports = compute(model, state, slew, load, sessions[shape])
+                reports = compute(model, state, slew, load, session)
             except ReferenceError as error:
                 report.failures.append(str(error))
                 continue
@@ -192,7 +197,7 @@ def run_cell(name: str, setting: dict) -> CellReport:
         text = str(error)
         report.failures.append(text if text.startswith(name) else f"{name}: {text}")
     finally:
-        for session in sessions.values():
+        if session is not None:
             session.close()
     return report
 
