@@ -3,17 +3,22 @@
 # Readers check on small hand-written libraries
 # ---------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
 import pytest
 
+from yoke import kit
 from yoke.checks.readers import (
     ReadersError,
+    liberty_cells,
     main,
     mapped_cells,
     run_opensta,
     run_yosys_map,
 )
+from yoke.merge import write_corner_library
+from yoke.model import Corner
 
 CASES = Path(__file__).parent / "cases" / "readers"
 TINY = CASES / "tiny.lib"
@@ -22,6 +27,8 @@ WARNS = CASES / "warns.lib"
 INV_ONLY = CASES / "inv_only.lib"
 SMALL = CASES / "small.v"
 TOP = "compare_vote"
+SAMPLES = Path(__file__).parents[1] / "doc" / "samples" / "tt_025C_1v80"
+LEFT_OUT = "sky130_fd_sc_hd__xor2_1"
 THREE_CELLS = {
     "sky130_fd_sc_hd__inv_1",
     "sky130_fd_sc_hd__nand2_1",
@@ -165,6 +172,53 @@ def test_netlist_census():
 
     counts, leftovers = mapped_cells(text.replace("  assign w = a;", "  assign w = ~a;"))
     assert leftovers == ["unmapped logic left in netlist: assign w = ~a;"]
+
+
+# ---------------------------------------------------------------------------
+# Corner library with a cell left out
+# ---------------------------------------------------------------------------
+
+
+def corner_library(folder: Path, leave_out: str, cut: str | None = None) -> Path:
+    """The corner library of the Liberty samples without one cell, and one cell without its B arc if cut is given."""
+    folder.mkdir()
+    for path in SAMPLES.glob("*.lib"):
+        if path.stem != leave_out:
+            shutil.copy(path, folder)
+    if cut is not None:
+        path = folder / f"{cut}.lib"
+        text = path.read_text()
+        start = text.rfind("timing ()", 0, text.index('related_pin : "B"'))
+        depth, end = 0, text.index("{", start)
+        for end in range(end, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[end], 0)
+            if depth == 0:
+                break
+        path.write_text(text[:start] + text[end + 1:])
+        assert text.count("timing ()") - path.read_text().count("timing ()") == 1
+    corner = Corner("tt", 1.8, 25.0)
+    return write_corner_library(folder, corner, kit.read_conventions("tt", kit.pdk_root()))
+
+
+def test_corner_library_without_a_left_out_cell_maps_and_links(tmp_path, capsys):
+    library = corner_library(tmp_path / "tt_025C_1v80", LEFT_OUT)
+    present = set(liberty_cells(library))
+    assert LEFT_OUT not in present and len(present) == 6
+
+    problems, counts = run_yosys_map(library, SMALL, TOP, tmp_path / "map")
+    assert problems == []
+    assert counts and set(counts) <= present
+
+    assert main([str(library), "--design", str(SMALL), "--work", str(tmp_path / "work")]) == 0
+    assert [line.split()[2] for line in capsys.readouterr().out.splitlines()[1:]] == ["pass"] * 3
+
+
+def test_cell_without_one_of_its_arcs_aborts_abc(tmp_path):
+    library = corner_library(tmp_path / "tt_025C_1v80", LEFT_OUT, cut="sky130_fd_sc_hd__nand2_1")
+    assert run_opensta([library], tmp_path) == []
+    problems, counts = run_yosys_map(library, SMALL, TOP, tmp_path / "map")
+    assert any("ABC failed" in problem for problem in problems)
+    assert counts == {}
 
 
 # ---------------------------------------------------------------------------

@@ -120,8 +120,24 @@ def mark_left_out(model: ThresholdModel, entries: list[leftout.Entry], corner: C
 
 
 def unlisted(miss, entries: list[leftout.Entry], corner: Corner, cell: str) -> bool:
-    """A threshold model miss of the refinement that no playback row of left_out accepts."""
+    """A miss of the refinement that no row of left_out accepts.
+
+    A Liberty miss (no edge) needs a liberty row on its arc, and a
+    threshold model miss a playback row on its side state and edge.
+    """
+    if miss.edge is None:
+        return (liberty_arc(miss), "") not in leftout.keys(entries, "liberty", corner.name, cell)
     return (leftout.state_key(miss.arc), miss.edge) not in leftout.keys(entries, "playback", corner.name, cell)
+
+
+def liberty_arc(miss) -> str:
+    """The arc of a Liberty miss as a liberty row names it, such as A->Y."""
+    return miss.arc.split()[0]
+
+
+def pending_row(cell: str, corner: Corner) -> str:
+    """Sign-off's pending row for a cell left out of a corner."""
+    return f"yoke:liberty:{cell}/{corner.name}/present"
 
 
 def _label(table) -> str:
@@ -224,12 +240,28 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         for failure in result.failures:
             _error(failure)
             status = 1
-        if result.model is None or (result.failures and not request.keep_going):
-            # A cell that this run refused keeps no model of an earlier run,
-            # which the corner library would otherwise take in
+        dropped = [miss for miss in result.misses if miss.edge is None]
+        for miss in dropped:
+            key = f"liberty:{corner.name}:{result.cell}:{liberty_arc(miss)}"
+            text = (f"left out {result.cell} at {corner.name} whole, because its arc {miss.arc} {miss.reason}; "
+                    f"the pending list must hold {pending_row(result.cell, corner)}")
+            if unlisted(miss, entries, corner, result.cell):
+                missed = True
+                _error(f"{text}, and this fails the run until signoff/left_out lists {key} with its row in "
+                       "signoff/pending")
+            else:
+                _error(f"{text}, as signoff/left_out lists {key}")
+        if result.failures:
+            _error(f"left out {result.cell} at {corner.name} whole, because a run failed; the pending list must "
+                   f"hold {pending_row(result.cell, corner)} until it passes")
+
+        # A cell left out keeps no model of an earlier run, which the corner
+        # library would otherwise take in. ABC aborts on a library cell that
+        # lacks one of its arcs, so a cell is never written in part.
+        if result.model is None or result.failures or dropped:
             removed = _remove_outputs(corner_folder, result.cell)
             if removed:
-                _error(f"removed the earlier models of {result.cell}, because this run refused it, "
+                _error(f"removed the earlier models of {result.cell}, because this run left it out, "
                        f"so the corner library holds no {result.cell}: "
                        + ", ".join(str(path) for path in removed))
             continue
@@ -249,9 +281,7 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
             continue
         written.append(result.cell)
         for miss in result.misses:
-            if miss.edge is None:
-                _error(f"left out {result.cell} {miss.arc}: {miss.reason}")
-            elif not unlisted(miss, entries, corner, result.cell):
+            if not unlisted(miss, entries, corner, result.cell):
                 _error(f"left out {result.cell} {miss.arc} {miss.edge} of the threshold model, as left_out "
                        f"lists: {miss.reason}")
             else:

@@ -11,10 +11,11 @@ from pathlib import Path
 
 from .errors import YokeError
 
-CHECKS = ("playback", "wave")
+CHECKS = ("playback", "wave", "liberty")
 EDGES = ("rise", "fall")
 _ERROR = re.compile(r"[-+]?\d+(?:\.\d+)?\s*(?:%|ps\b)")
 _CORNER = re.compile(r"^(tt|ss|ff)_(n?\d{2,3})C_(\d)v(\d{2})$")
+_ARC = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*->[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class LeftOutError(YokeError, ValueError):
@@ -23,7 +24,11 @@ class LeftOutError(YokeError, ValueError):
 
 @dataclass(frozen=True)
 class Entry:
-    """One arc, side state and output edge left out by one check at one corner."""
+    """One side state or arc and output edge left out by one check at one corner.
+
+    A liberty row names an arc whose miss leaves its cell out of the
+    corner, and has no edge.
+    """
 
     check: str
     corner: str
@@ -34,6 +39,8 @@ class Entry:
 
     @property
     def key(self) -> str:
+        if self.check == "liberty":
+            return f"{self.check}:{self.corner}:{self.cell}:{self.state}"
         return f"{self.check}:{self.corner}:{self.cell}:{self.state}:{self.edge}"
 
 
@@ -52,14 +59,20 @@ def parse(text: str, where: str) -> list[Entry]:
         words = body.split(None, 1)
         fields = words[0].split(":")
         place = f"{where} line {number}"
-        if len(fields) != 5:
+        if fields[0] == "liberty":
+            if len(fields) != 4:
+                raise LeftOutError(f"{place}: key '{words[0]}' is not liberty:CORNER:CELL:ARC")
+            fields.append("")
+        elif len(fields) != 5:
             raise LeftOutError(f"{place}: key '{words[0]}' is not CHECK:CORNER:CELL:STATE:EDGE")
         check, corner, cell, state, edge = fields
         if check not in CHECKS:
             raise LeftOutError(f"{place}: check '{check}' is not one of {', '.join(CHECKS)}")
         if not _CORNER.match(corner):
             raise LeftOutError(f"{place}: '{corner}' is not a corner name such as tt_025C_1v80")
-        if edge not in EDGES:
+        if check == "liberty" and not _ARC.match(state):
+            raise LeftOutError(f"{place}: '{state}' is not an arc such as A->Y")
+        if check != "liberty" and edge not in EDGES:
             raise LeftOutError(f"{place}: edge '{edge}' is neither rise nor fall")
         if not cell or not state:
             raise LeftOutError(f"{place}: key '{words[0]}' names no cell or side state")
@@ -84,7 +97,7 @@ def read(path: Path, required: bool = True) -> list[Entry]:
 
 
 def keys(entries: list[Entry], check: str, corner: str, cell: str) -> set[tuple[str, str]]:
-    """(side state key, edge) of every entry of one check, corner and cell."""
+    """(side state or arc key, edge) of every entry of one check, corner and cell."""
     return {(entry.state, entry.edge) for entry in entries
             if entry.check == check and entry.corner == corner and entry.cell == cell}
 

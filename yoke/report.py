@@ -112,16 +112,27 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
 
     # left out
     lines += ["## 5 Left out", ""]
-    omissions = [(result.cell, miss.arc if miss.edge is None else f"{miss.arc} {miss.edge}, threshold model only",
-                  miss.reason) for result in results for miss in result.misses]
-    omissions += [(result.cell, "", failure) for result in results for failure in result.failures]
-    if omissions:
-        lines += ["The cells and arcs below were left out of the written files.", "",
-                  "| Cell | Arc | Reason |", "|---|---|---|"]
-        lines += [f"| {cell} | {arc} | {reason} |" for cell, arc, reason in omissions]
-    else:
-        lines.append("Nothing was left out.")
-    lines.append("")
+    whole = [(result.cell, miss.arc, miss.reason) for result in results if result.cell not in written
+             for miss in result.misses if miss.edge is None]
+    whole += [(result.cell, "", failure) for result in results if result.cell not in written
+              for failure in result.failures]
+    ladders = [(result.cell, miss.arc, miss.edge, miss.reason) for result in results if result.cell in written
+               for miss in result.misses if miss.edge is not None]
+    if whole:
+        lines += ["The cells below were left out of the corner whole, with no Liberty file, threshold model or "
+                  "Verilog model, so the corner library does not hold them. Sign-off needs the pending row "
+                  "given for each.", "",
+                  "| Cell | Arc | Reason | Pending row |", "|---|---|---|---|"]
+        lines += [f"| {cell} | {arc} | {reason} | yoke:liberty:{cell}/{corner.name}/present |"
+                  for cell, arc, reason in whole]
+        lines.append("")
+    if ladders:
+        lines += ["The side states and edges below were marked as left out of the threshold model.", "",
+                  "| Cell | Side state | Edge | Reason |", "|---|---|---|---|"]
+        lines += [f"| {cell} | {arc} | {edge} | {reason} |" for cell, arc, edge, reason in ladders]
+        lines.append("")
+    if not whole and not ladders:
+        lines += ["Nothing was left out.", ""]
     lines.append("The corner library was " + (f"written to {corner_library.name}." if corner_library
                                               else "not written, because a cell failed."))
     path.write_text("\n".join(lines) + "\n")

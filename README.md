@@ -22,7 +22,7 @@ The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% 
 
 The maximum time step is 2% of the expected output transition. Over the output's slow start after each input edge, from half the expected 1% time to twice the expected 1% to 5% time past it, time points are also forced a tenth of the 1% to 5% time apart (50 points at most), through a PWL source in the deck that drives nothing. The expectations come from the nearest point already run in the session. Without them the 1% time of a22oi_1 B1 at 650.7 ps and 1.764 pF came out at 327.6 ps, where a transient of the same deck with a 5 ps step gives 404.0 ps. A test holds every ladder time of each cell, at a heavy, a light and two slow points, to within a quarter of the bound of a second run with a quarter of every step.
 
-The base grid has 7 slews from 10 ps to the header's default_max_transition and 10 loads from 0.5 fF to max_capacitance, which is found by simulation as the load where the slowest output transition reaches default_max_transition. Every cell midpoint is simulated, and an interval is split where bilinear interpolation of the four Liberty tables misses by more than 2.5% or 1 ps, up to 20 points per axis. A midpoint is not simulated once the line of cells that a split made it from has met the rule in two generations along every axis that those splits moved, because such a cell has twice been shown to need no split there. The threshold model carries 6 more loads, up to 32 times max_capacitance, and the same refinement judges every ladder time of every side state and edge over all its loads, splitting where a ladder time misses by more than 3.75% or 1.5 ps (three quarters of the bound that the playback check holds at unseen points), with up to 16 loads above max_capacitance. Each table is judged with the lookup of its reader: the Liberty tables with bilinear interpolation, as OpenSTA reads them, and the ladder times with the threshold model's own lookup (Sec. 4). Each round splits at most two intervals per axis and region, those with the largest misses first, so that the points under the caps go where the misses are worst. An arc whose Liberty tables still miss 5% or 2 ps at a midpoint is left out and reported. A side state and edge whose ladder times still miss 5% or 2 ps at a midpoint when a cap stops the refinement is marked as left out of the threshold model and reported with its error, and `yoke char` exits with status 1 unless signoff/left_out lists it as a playback row. report.md counts the transients by cause: the base grid and its midpoints, splits asked for by the Liberty tables, and splits asked for by ladder times on, below and above the Liberty loads.
+The base grid has 7 slews from 10 ps to the header's default_max_transition and 10 loads from 0.5 fF to max_capacitance, which is found by simulation as the load where the slowest output transition reaches default_max_transition. Every cell midpoint is simulated, and an interval is split where bilinear interpolation of the four Liberty tables misses by more than 2.5% or 1 ps, up to 20 points per axis. A midpoint is not simulated once the line of cells that a split made it from has met the rule in two generations along every axis that those splits moved, because such a cell has twice been shown to need no split there. The threshold model carries 6 more loads, up to 32 times max_capacitance, and the same refinement judges every ladder time of every side state and edge over all its loads, splitting where a ladder time misses by more than 3.75% or 1.5 ps (three quarters of the bound that the playback check holds at unseen points), with up to 16 loads above max_capacitance. Each table is judged with the lookup of its reader: the Liberty tables with bilinear interpolation, as OpenSTA reads them, and the ladder times with the threshold model's own lookup (Sec. 4). Each round splits at most two intervals per axis and region, those with the largest misses first, so that the points under the caps go where the misses are worst. An arc whose Liberty tables still miss 5% or 2 ps at a midpoint when a cap stops the refinement leaves its whole cell out of the corner, because ABC aborts on a library cell that lacks one of its arcs (`Assertion 'Delay > 0' failed`). No Liberty file, threshold model or Verilog model of the cell is written, its files of an earlier run are removed, and the corner library does not hold it. report.md and stderr name the cell, the arc and its measured error, and say that sign-off's pending list must hold `yoke:liberty:CELL/CORNER/present`. `yoke char` then exits with status 1 unless signoff/left_out lists the arc as a liberty row, and a listed miss still leaves the cell out. A side state and edge whose ladder times still miss 5% or 2 ps at a midpoint when a cap stops the refinement is marked as left out of the threshold model and reported with its error, and `yoke char` exits with status 1 unless signoff/left_out lists it as a playback row. report.md counts the transients by cause: the base grid and its midpoints, splits asked for by the Liberty tables, and splits asked for by ladder times on, below and above the Liberty loads.
 
 The options of `yoke char` are given in the table below.
 
@@ -33,13 +33,13 @@ The options of `yoke char` are given in the table below.
 | `-o` | output folder (default build/) |
 | `--cells` | comma-separated cell names, short (inv_1) or full (sky130_fd_sc_hd__inv_1) |
 | `-j` | worker processes (default: the cores that the process may use) |
-| `--keep-going` | write what succeeded after a failed run, and list what was left out |
+| `--keep-going` | write the cells that succeeded and the corner library after a failed run, and list the cells left out |
 | `--no-cache` | simulate every point afresh |
 | `--left-out` | committed list of side states and edges left out (default: signoff/left_out beside the cells folder, if present) |
 
 A job is a whole cell, or one arc of a cell with all its side states. Each job has its own run folder and ngspice session. A cell is split into arc jobs while workers outnumber jobs, and also while its expected cost (side states times transistors) is more than an even share of all the work, the cell with the most side states first. On two workers no cell is split, so no model load is paid twice. The first arc job of a split cell searches max_capacitance, and the other arc jobs of that cell wait for it. A line is printed as each job ends.
 
-A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the cell is left out and `yoke char` exits with status 1. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number, and an output folder that is a file or cannot be written are refused with status 2 before anything is written.
+A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the whole cell is left out as for a Liberty miss, also with `--keep-going`, and `yoke char` exits with status 1, which no row of signoff/left_out can change. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number, and an output folder that is a file or cannot be written are refused with status 2 before anything is written.
 
 A corner's folder is named as the kit names its corners (tt_025C_1v80), and a temperature or supply with more digits keeps them all in the name (25.4 C is tt_025p4C_1v80 and 1.805 V is tt_025C_1v805), so that two corners never share a folder. An unknown cell name is refused with the list of short and full names that `--cells` accepts.
 
