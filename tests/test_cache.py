@@ -90,7 +90,7 @@ def test_cache_round_trip(tmp_path, inverter):
     first.points["A->Y|5.0e-11|1.0e-14"] = Point(LADDER * 1e-10, LADDER * 2e-10, 1e-15, 2e-15)
     first.save()
     again = Cache(tmp_path, key, ARC).points["A->Y|5.0e-11|1.0e-14"]
-    assert again.second == pytest.approx(LADDER * 2e-10, rel=1e-15)
+    assert again.second == pytest.approx(LADDER * 2e-10, rel=1e-15, abs=0.0)
     assert again.first_charge == 1e-15
     assert list(tmp_path.rglob("*.tmp")) == []
 
@@ -108,7 +108,7 @@ def test_sections_of_one_deck_write_their_own_files(tmp_path):
     assert sorted(path.name for path in (tmp_path / key).iterdir()) == sorted(names)
     for number, section in enumerate(sections):
         assert list(Cache(tmp_path, key, section).points) == [section]
-        assert Cache(tmp_path, key, section).points[section].first[-1] == pytest.approx(0.99 * number)
+        assert Cache(tmp_path, key, section).points[section].first[-1] == pytest.approx(0.99 * number, abs=1e-18)
 
 
 def test_empty_section_is_refused(tmp_path):

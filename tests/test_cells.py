@@ -419,15 +419,15 @@ def test_kit_area_of_inv_1():
     width, height = map(float, re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block).groups())
     area = lef_area("sky130_fd_sc_hd__inv_1", pdk_root())
     assert area > 0
-    assert area == pytest.approx(width * height, rel=1e-12)
+    assert area == pytest.approx(width * height, rel=1e-12, abs=0.0)
 
 
 def test_area_picks_exact_macro():
     case_root = str(BAD / "pdk")
-    assert lef_area("sky130_fd_sc_hd__inv_1", case_root) == pytest.approx(1.38 * 2.72)
-    assert lef_area("sky130_fd_sc_hd__inv_12", case_root) == pytest.approx(5.52 * 2.72)
-    assert lef_area("sky130_fd_sc_hd__inv_2", case_root) == pytest.approx(1.84 * 2.72)
-    assert lef_area("case_thin", case_root) == pytest.approx(0.001 * 2.72)
+    assert lef_area("sky130_fd_sc_hd__inv_1", case_root) == pytest.approx(1.38 * 2.72, abs=1e-9)
+    assert lef_area("sky130_fd_sc_hd__inv_12", case_root) == pytest.approx(5.52 * 2.72, abs=1e-9)
+    assert lef_area("sky130_fd_sc_hd__inv_2", case_root) == pytest.approx(1.84 * 2.72, abs=1e-9)
+    assert lef_area("case_thin", case_root) == pytest.approx(0.001 * 2.72, abs=1e-9)
 
 
 @pytest.mark.parametrize(

@@ -56,21 +56,21 @@ def second_simulation(network: Network, far: int, own: float = 0.0) -> dict[str,
 def test_ceff_of_a_pure_capacitor_is_the_capacitor():
     result, effective = ceff_method(table_of(), Network((50e-15,), ()), 0)
     assert not result.failed
-    assert effective == pytest.approx(50e-15, rel=1e-3)
+    assert effective == pytest.approx(50e-15, rel=1e-3, abs=1e-18)
 
 
 def test_ceff_of_a_pi_load_without_resistance_is_the_sum():
     result, effective = ceff_method(table_of(), Network((20e-15, 480e-15), ((0, 1, 0.0),)), 1)
     assert not result.failed
-    assert effective == pytest.approx(500e-15, rel=1e-3)
+    assert effective == pytest.approx(500e-15, rel=1e-3, abs=1e-18)
 
 
 def test_method_into_a_pure_capacitor_gives_the_tables_times():
     result = threshold_method(table_of(), Network((50e-15,), ()), 0)
     assert not result.failed
     middle = int(np.nonzero(LADDER == 0.5)[0][0])
-    assert result.near.crossing(0.5, VDD) == pytest.approx(law(50e-15)[middle], rel=0.005)
-    assert result.dynamic[0] == pytest.approx(50e-15, rel=1e-6)
+    assert result.near.crossing(0.5, VDD) == pytest.approx(law(50e-15)[middle], rel=0.005, abs=1e-15)
+    assert result.dynamic[0] == pytest.approx(50e-15, rel=1e-6, abs=1e-21)
 
 
 @pytest.mark.parametrize("network, far", [
@@ -84,7 +84,7 @@ def test_method_agrees_with_a_second_simulation(network, far):
     method = figures(result, VDD)
     truth = second_simulation(network, far)
     for name in method:
-        assert method[name] == pytest.approx(truth[name], rel=0.01), name
+        assert method[name] == pytest.approx(truth[name], rel=0.01, abs=1e-15), name
 
 
 @pytest.mark.parametrize("network, far", [
@@ -98,7 +98,7 @@ def test_method_with_the_drivers_own_capacitance_agrees_with_a_second_simulation
     method = figures(result, VDD)
     truth = second_simulation(network, far, own)
     for name in method:
-        assert method[name] == pytest.approx(truth[name], rel=0.01), name
+        assert method[name] == pytest.approx(truth[name], rel=0.01, abs=1e-15), name
 
 
 def test_near_end_without_capacitance_behind_a_large_resistance_starts_at_the_least_load():
@@ -116,7 +116,7 @@ def test_near_end_without_capacitance_agrees_with_a_second_simulation():
     method = figures(result, VDD)
     truth = second_simulation(network, 1, 2e-15)
     for name in method:
-        assert method[name] == pytest.approx(truth[name], rel=0.01), name
+        assert method[name] == pytest.approx(truth[name], rel=0.01, abs=1e-15), name
 
 
 # ---------------------------------------------------------------------------
@@ -156,7 +156,7 @@ def test_step_charge_on_the_tables_own_waveform_is_c_times_the_step(own):
         start, end = table.time(level - 1, load), table.time(level, load)
         charge = step_charge(table, own, level, load, load, start, end)
         rise = table.levels[level] - table.levels[level - 1]
-        assert charge == pytest.approx(load * rise, rel=1e-9), level
+        assert charge == pytest.approx(load * rise, rel=1e-9, abs=0.0), level
 
 
 def test_step_charge_takes_the_own_capacitance_at_the_steps_rate():
@@ -169,8 +169,8 @@ def test_step_charge_takes_the_own_capacitance_at_the_steps_rate():
     # twice the charge while the own capacitance still takes own times rise
     plain = step_charge(table, 0.0, level, load, load, start, start + 2.0 * (end - start))
     with_own = step_charge(table, own, level, load, load, start, start + 2.0 * (end - start))
-    assert plain == pytest.approx(2.0 * load * rise, rel=1e-3)
-    assert with_own == pytest.approx(2.0 * (load + own) * rise - own * rise, rel=1e-3)
+    assert plain == pytest.approx(2.0 * load * rise, rel=1e-3, abs=1e-18)
+    assert with_own == pytest.approx(2.0 * (load + own) * rise - own * rise, rel=1e-3, abs=1e-18)
 
 
 def test_figures_of_a_failed_result_are_refused():
@@ -200,14 +200,14 @@ def test_bracket_search_just_past_each_end_of_the_axis(root, found):
     assert failed is not found
     assert searched == (LOADS[0], LOADS[-1])
     if found:
-        assert value == pytest.approx(root, rel=1e-5)
+        assert value == pytest.approx(root, rel=1e-5, abs=1e-21)
     else:
         assert np.isnan(value)
 
 
 def test_first_sign_change_is_taken_in_either_direction():
-    assert find_root(lambda load: 1e-15 - load, LOADS)[0] == pytest.approx(1e-15, rel=1e-5)
-    assert find_root(lambda load: load - 1e-15, LOADS)[0] == pytest.approx(1e-15, rel=1e-5)
+    assert find_root(lambda load: 1e-15 - load, LOADS)[0] == pytest.approx(1e-15, rel=1e-5, abs=1e-21)
+    assert find_root(lambda load: load - 1e-15, LOADS)[0] == pytest.approx(1e-15, rel=1e-5, abs=1e-21)
 
 
 @pytest.mark.parametrize("roots", [(2e-15, 7e-15), (7e-15, 2e-15)])
@@ -216,7 +216,7 @@ def test_first_of_two_sign_changes_is_taken(roots, sign):
     def function(loads):
         return sign * (loads - roots[0]) * (loads - roots[1])
 
-    assert find_root(function, LOADS)[0] == pytest.approx(min(roots), rel=1e-5)
+    assert find_root(function, LOADS)[0] == pytest.approx(min(roots), rel=1e-5, abs=1e-21)
 
 
 def test_sign_change_across_loads_that_are_no_root_is_skipped():
@@ -229,7 +229,7 @@ def test_sign_change_across_loads_that_are_no_root_is_skipped():
         values[(loads > 3e-15) & (loads < 4e-15)] = 1.0
         return values
 
-    assert find_root(function, LOADS)[0] == pytest.approx(5e-15, rel=1e-5)
+    assert find_root(function, LOADS)[0] == pytest.approx(5e-15, rel=1e-5, abs=1e-21)
 
 
 def test_axis_is_evaluated_in_one_call_and_brent_keeps_its_ends():
@@ -240,7 +240,7 @@ def test_axis_is_evaluated_in_one_call_and_brent_keeps_its_ends():
         return np.asarray(loads) - 3e-15
 
     root, failed, _ = find_root(function, LOADS)
-    assert not failed and root == pytest.approx(3e-15, rel=1e-5)
+    assert not failed and root == pytest.approx(3e-15, rel=1e-5, abs=1e-21)
     assert calls[0].tolist() == LOADS.tolist()
     refined = calls[1:]
     assert refined and all(call.size == 1 for call in refined)
@@ -552,7 +552,7 @@ def test_kept_own_capacitance_at_and_just_past_its_bound(monkeypatch, kept, refi
     fit = driver._fit_own
     monkeypatch.setattr(driver, "_fit_own", lambda table: fits.append(table) or fit(table))
     for own in (3e-15, 40e-15, 3e-15, 40e-15):
-        assert own_capacitance(table_of(own=own)) == pytest.approx(own, rel=1e-3)
+        assert own_capacitance(table_of(own=own)) == pytest.approx(own, rel=1e-3, abs=1e-18)
     assert len(fits) == refits
     assert len(driver._own_known) == kept
 

@@ -18,19 +18,19 @@ def estimate(begin, end, spacing):
 
 def test_points_run_from_begin_to_end_at_the_spacing():
     times = forced_times(20e-12, estimate(100e-12, 400e-12, 10e-12), 1.0, FAR)
-    assert np.diff(times) == pytest.approx(np.full(times.size - 1, 10e-12))
-    assert times[0] == pytest.approx(130e-12) and times[-1] == pytest.approx(420e-12)
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, 10e-12), abs=1e-18)
+    assert times[0] == pytest.approx(130e-12, abs=1e-18) and times[-1] == pytest.approx(420e-12, abs=1e-18)
 
 
 def test_points_are_capped_by_count():
     times = forced_times(0.0, estimate(0.0, 10e-9, 1e-12), 1.0, FAR)
     assert times.size == EARLY_POINTS
-    assert times[-1] == pytest.approx(10e-9)
+    assert times[-1] == pytest.approx(10e-9, abs=1e-18)
 
 
 def test_spacing_has_a_floor_and_a_quarter_step_has_four_times_the_points():
     times = forced_times(0.0, estimate(0.0, 1e-12, 1e-18), 1.0, FAR)
-    assert np.min(np.diff(times)) == pytest.approx(MIN_SPACING)
+    assert np.min(np.diff(times)) == pytest.approx(MIN_SPACING, abs=1e-21)
     finer = forced_times(0.0, estimate(0.0, 300e-12, 10e-12), 4.0, FAR)
     assert finer.size == 4 * forced_times(0.0, estimate(0.0, 300e-12, 10e-12), 1.0, FAR).size
 
@@ -54,10 +54,10 @@ def test_onsets_take_the_earliest_start_and_shortest_rise_in_either_order():
     fast = -10e-12 + LADDER * 100e-12
     for first, second in ((slow, fast), (fast, slow)):
         start, onset, last = onsets(first, second, 50e-12, 50e-12)
-        assert start == pytest.approx(min(slow[0], fast[0]) + 50e-12)
-        assert onset == pytest.approx(0.04 * 100e-12)
+        assert start == pytest.approx(min(slow[0], fast[0]) + 50e-12, abs=1e-18)
+        assert onset == pytest.approx(0.04 * 100e-12, abs=1e-18)
         assert last == pytest.approx(max(slow[0] + 50e-12 + 2 * 0.04 * 400e-12,
-                                         fast[0] + 50e-12 + 2 * 0.04 * 100e-12))
+                                         fast[0] + 50e-12 + 2 * 0.04 * 100e-12), abs=1e-18)
 
 
 def test_ramp_points_are_evenly_spread_along_the_ramp():
@@ -65,5 +65,5 @@ def test_ramp_points_are_evenly_spread_along_the_ramp():
 
     times = ramp_times(20e-12, 1e-9, 1.0, FAR)
     assert times.size == RAMP_POINTS - 1
-    assert times[0] == pytest.approx(20e-12 + 1e-9 / RAMP_POINTS)
+    assert times[0] == pytest.approx(20e-12 + 1e-9 / RAMP_POINTS, abs=1e-18)
     assert times[-1] < 20e-12 + 1e-9

@@ -58,9 +58,9 @@ def test_three_headers_agree_on_library_conventions():
         assert found.slew_derate == 1.0
         assert found.time_unit == "1ns"
         assert found.capacitive_load_unit == (1.0, "pf")
-        assert found.time_scale == pytest.approx(1e-9, rel=1e-12)
-        assert found.capacitance_scale == pytest.approx(1e-12, rel=1e-12)
-        assert found.default_max_transition == pytest.approx(1.5e-9, rel=1e-12)
+        assert found.time_scale == pytest.approx(1e-9, rel=1e-12, abs=0.0)
+        assert found.capacitance_scale == pytest.approx(1e-12, rel=1e-12, abs=0.0)
+        assert found.default_max_transition == pytest.approx(1.5e-9, rel=1e-12, abs=0.0)
     assert conventions["ss"].source.endswith("sky130_fd_sc_hd__ss_100C_1v60.lib")
 
 
@@ -93,7 +93,7 @@ def test_threshold_past_limit_names_the_attribute(tmp_path):
 def test_threshold_just_inside_limit_is_accepted(tmp_path, value, share):
     header = changed(real_header("tt"), "input_threshold_pct_rise", value)
     path = write_library(tmp_path / "edge.lib", header)
-    assert kit.read_header(path).input_threshold_rise == pytest.approx(share, rel=1e-12)
+    assert kit.read_header(path).input_threshold_rise == pytest.approx(share, rel=1e-12, abs=0.0)
 
 
 def test_missing_header_file_is_refused(tmp_path):

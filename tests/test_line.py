@@ -36,7 +36,7 @@ from yoke.line import LineError, parse_ladder, parse_line, parse_value
     ("2.5E-15", 2.5e-15),
 ])
 def test_suffixes(text, value):
-    assert parse_value(text, "R") == pytest.approx(value, rel=1e-15)
+    assert parse_value(text, "R") == pytest.approx(value, rel=1e-15, abs=0.0)
 
 
 def test_scaled_value_is_nearest_float():
@@ -73,7 +73,7 @@ def test_pi_load():
     assert load.resistance == 500.0
     assert load.near_capacitance == 20e-15
     assert load.far_capacitance == 480e-15
-    assert load.total_capacitance == pytest.approx(500e-15, rel=1e-15)
+    assert load.total_capacitance == pytest.approx(500e-15, rel=1e-15, abs=0.0)
     assert load.typed == {"R": "500", "Cn": "20f", "Cf": "480f"}
     assert load.text == "R=500,Cn=20f,Cf=480f"
 
@@ -111,7 +111,7 @@ def test_lumped_load_holds_the_whole_capacitance_at_the_near_end(text):
     with pytest.raises(LineError) as refused:
         parse_line(text)
     lumped = parse_line(str(refused.value).split("--line ")[1].split(" ")[0])
-    assert lumped.near_capacitance == pytest.approx(typed.total_capacitance, rel=1e-6)
+    assert lumped.near_capacitance == pytest.approx(typed.total_capacitance, rel=1e-6, abs=1e-21)
     assert lumped.far_capacitance == 0.0
 
 
@@ -158,10 +158,10 @@ def test_ladder():
 def test_ladder_network():
     network = parse_ladder("N=4,R=2k,C=400f").network()
     assert network.capacitance[0] == 0.0
-    assert network.capacitance[1:] == pytest.approx([100e-15] * 4, rel=1e-15)
+    assert network.capacitance[1:] == pytest.approx([100e-15] * 4, rel=1e-15, abs=0.0)
     assert [(first, second) for first, second, _ in network.resistors] == [(0, 1), (1, 2), (2, 3), (3, 4)]
-    assert [value for _, _, value in network.resistors] == pytest.approx([500.0] * 4, rel=1e-15)
-    assert sum(network.capacitance) == pytest.approx(400e-15, rel=1e-12)
+    assert [value for _, _, value in network.resistors] == pytest.approx([500.0] * 4, rel=1e-15, abs=0.0)
+    assert sum(network.capacitance) == pytest.approx(400e-15, rel=1e-12, abs=0.0)
 
 
 @pytest.mark.parametrize("text, message", [

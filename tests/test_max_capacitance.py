@@ -46,7 +46,7 @@ def test_slowest_transition_at_max_capacitance(setting, tmp_path):
 
     # The weaker pull-up sets the limit, and it lands on default_max_transition
     assert transitions["rise"] > transitions["fall"]
-    assert max(transitions.values()) == pytest.approx(limit, rel=0.01)
+    assert max(transitions.values()) == pytest.approx(limit, rel=0.01, abs=1e-15)
 
 
 def test_transition_deck_orders_thresholds_by_edge(setting):

@@ -60,10 +60,10 @@ def test_falling_edge_after_a_glitch():
 def test_crossing_is_linear_between_uneven_points():
     time = np.array([0.0, 1e-12, 4e-12, 4.5e-12])
     voltage = np.array([0.0, 0.2, 1.4, 1.8])
-    assert crossing(time, voltage, 0.9, rising=True) == pytest.approx(2.75e-12, rel=1e-12)
-    assert crossing(time, voltage, 1.6, rising=True) == pytest.approx(4.25e-12, rel=1e-12)
+    assert crossing(time, voltage, 0.9, rising=True) == pytest.approx(2.75e-12, rel=1e-12, abs=0.0)
+    assert crossing(time, voltage, 1.6, rising=True) == pytest.approx(4.25e-12, rel=1e-12, abs=0.0)
     falling = 1.8 - voltage
-    assert crossing(time, falling, 0.9, rising=False) == pytest.approx(2.75e-12, rel=1e-12)
+    assert crossing(time, falling, 0.9, rising=False) == pytest.approx(2.75e-12, rel=1e-12, abs=0.0)
 
 
 def test_missing_crossing_raises():

@@ -244,10 +244,10 @@ def test_read_raw_reads_what_the_session_writes(session):
     session.run(["set filetype=binary", "tran 10p 1n", "write point.raw v(out) v(in)"])
     names, table = read_raw(session.folder / "point.raw")
     assert names == ["time", "v(out)", "v(in)"]
-    assert table[0, 0] == 0.0 and table[-1, 0] == pytest.approx(1e-9)
+    assert table[0, 0] == 0.0 and table[-1, 0] == pytest.approx(1e-9, abs=1e-15)
     assert np.all(np.diff(table[:, 0]) > 0.0)
-    assert table[:, 1] == pytest.approx(np.full(table.shape[0], 0.5))
-    assert table[:, 2] == pytest.approx(np.ones(table.shape[0]))
+    assert table[:, 1] == pytest.approx(np.full(table.shape[0], 0.5), abs=1e-7)
+    assert table[:, 2] == pytest.approx(np.ones(table.shape[0]), abs=1e-7)
 
 
 def test_session_loads_a_written_vector(session):
@@ -255,7 +255,7 @@ def test_session_loads_a_written_vector(session):
     write_vector(session.folder / "corners.raw", "corners", values)
     lines = session.run(["load corners.raw", "print corners"])
     printed = [float(line.split()[1]) for line in lines if re.match(r"^\d+\s+\S+$", line.strip())]
-    assert printed == pytest.approx(values.tolist(), rel=1e-6)
+    assert printed == pytest.approx(values.tolist(), rel=1e-6, abs=0.0)
 
 
 @pytest.mark.parametrize("cut", [-8, 8])
@@ -293,7 +293,7 @@ def test_read_raw_refuses_an_ascii_or_missing_file(tmp_path):
 
 def test_run_measure_returns_the_value(tmp_path):
     value = run_measure(MEASURED, tmp_path, "half", "divider")
-    assert value == pytest.approx(0.5, rel=1e-3)
+    assert value == pytest.approx(0.5, rel=1e-3, abs=1e-6)
     assert (tmp_path / "half.meas.log").exists()
     assert ngspice.running() == []
 

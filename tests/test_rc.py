@@ -42,7 +42,7 @@ def test_step_response():
     solution = solve(SINGLE, corners, [0.0, 1.0, 1.0, 1.0, 1.0])
     for time in corners[2:]:
         index = int(np.flatnonzero(solution.times == time)[0])
-        assert solution.voltages[index, 1] == pytest.approx(1.0 - math.exp(-time / TAU), rel=1e-3)
+        assert solution.voltages[index, 1] == pytest.approx(1.0 - math.exp(-time / TAU), rel=1e-3, abs=1e-6)
 
 
 def test_slow_ramp_delays_by_rc():
@@ -50,13 +50,13 @@ def test_slow_ramp_delays_by_rc():
     solution = solve(SINGLE, [0.0, ramp, ramp + 10 * TAU], [0.0, 1.0, 1.0], substeps=400)
     assert solution.voltages[-1, 1] == pytest.approx(1.0, abs=1e-4)
     delay = crossing(solution.times, solution.voltages[:, 1], 0.5) - ramp / 2
-    assert delay == pytest.approx(TAU, rel=1e-2)
+    assert delay == pytest.approx(TAU, rel=1e-2, abs=1e-15)
 
 
 def test_time_points():
     solution = WireSolver(SINGLE, substeps=4).run([0.0, 1e-9, 3e-9], [0.0, 1.0, 1.0])
-    assert solution.times == pytest.approx([0, 0.25e-9, 0.5e-9, 0.75e-9, 1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9], rel=1e-12)
-    assert solution.voltages[:, 0] == pytest.approx([0, 0.25, 0.5, 0.75, 1, 1, 1, 1, 1], rel=1e-12)
+    assert solution.times == pytest.approx([0, 0.25e-9, 0.5e-9, 0.75e-9, 1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9], rel=1e-12, abs=0.0)
+    assert solution.voltages[:, 0] == pytest.approx([0, 0.25, 0.5, 0.75, 1, 1, 1, 1, 1], rel=1e-12, abs=0.0)
     assert solution.voltages.shape == (9, 2)
 
 
@@ -70,13 +70,13 @@ def test_pi_without_resistance_absorbs_total_charge():
     load = PiLoad(0.0, 20e-15, 480e-15, "R=0,Cn=20f,Cf=480f", {})
     solution = solve(load.network(), [0.0, 50e-12, 100e-12], [0.0, 1.8, 1.8])
     assert solution.voltages[:, 1] == pytest.approx(solution.voltages[:, 0], abs=1e-15)
-    assert solution.charge[-1] == pytest.approx((20e-15 + 480e-15) * 1.8, rel=1e-12)
+    assert solution.charge[-1] == pytest.approx((20e-15 + 480e-15) * 1.8, rel=1e-12, abs=0.0)
     assert solution.charge == pytest.approx(500e-15 * solution.voltages[:, 0], rel=1e-12, abs=1e-30)
 
 
 def test_pure_capacitor():
     solution = solve(Network(capacitance=(2e-15,), resistors=()), [0.0, 1e-11], [1.8, 0.0])
-    assert solution.charge[-1] == pytest.approx(-3.6e-15, rel=1e-12)
+    assert solution.charge[-1] == pytest.approx(-3.6e-15, rel=1e-12, abs=0.0)
 
 
 def test_settled_ladder_charge():
@@ -84,8 +84,8 @@ def test_settled_ladder_charge():
     # steps far longer than a mode's time constant leave that mode ringing
     corners = [0.0, 20e-12, *np.geomspace(40e-12, 20e-9, 10)]
     solution = solve(parse_ladder("N=10,R=2k,C=400f").network(), corners, [0.0] + [1.8] * 11)
-    assert solution.voltages[-1] == pytest.approx(1.8, rel=1e-9)
-    assert solution.charge[-1] == pytest.approx(400e-15 * 1.8, rel=1e-9)
+    assert solution.voltages[-1] == pytest.approx(1.8, rel=1e-9, abs=0.0)
+    assert solution.charge[-1] == pytest.approx(400e-15 * 1.8, rel=1e-9, abs=0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -139,11 +139,11 @@ def test_unequal_ladder_against_expm():
 def test_unequal_ladder_dc():
     corners = [0.0, 30e-12, *np.geomspace(60e-12, 20e-9, 8)]
     solution = solve(LADDER, corners, [0.0] + [1.8] * 9)
-    assert solution.voltages[-1] == pytest.approx(1.8, rel=1e-12)
-    assert solution.charge[-1] == pytest.approx(sum(LADDER.capacitance) * 1.8, rel=1e-12)
+    assert solution.voltages[-1] == pytest.approx(1.8, rel=1e-12, abs=0.0)
+    assert solution.charge[-1] == pytest.approx(sum(LADDER.capacitance) * 1.8, rel=1e-12, abs=0.0)
 
     steady = WireSolver(LADDER).run([0.0, 1e-9], [1.8, 1.8], start=State(0.0, np.full(5, 1.8)))
-    assert steady.voltages == pytest.approx(1.8, rel=1e-14)
+    assert steady.voltages == pytest.approx(1.8, rel=1e-14, abs=0.0)
     assert steady.charge == pytest.approx(0.0, abs=1e-27)
 
 
@@ -183,7 +183,7 @@ EIGEN_CASES = {
 def test_eigenbasis_agrees_with_the_direct_form(network):
     eigen = solve(network, CORNERS, DRIVER)
     direct = solve_direct(network, CORNERS, DRIVER)
-    assert eigen.times == pytest.approx(direct.times, rel=1e-15)
+    assert eigen.times == pytest.approx(direct.times, rel=1e-15, abs=0.0)
     assert np.abs(eigen.voltages - direct.voltages).max() <= 1e-9 * SWING
     assert np.abs(eigen.charge - direct.charge).max() <= 1e-9 * SWING * network.total_capacitance
 
@@ -247,7 +247,7 @@ def test_continuation_matches_one_run(network):
         charge += step_charge
         index = int(np.flatnonzero(whole.times == time)[0])
         assert state.voltages == pytest.approx(whole.voltages[index], abs=1e-12)
-        assert charge == pytest.approx(whole.charge[index], rel=1e-9)
+        assert charge == pytest.approx(whole.charge[index], rel=1e-9, abs=0.0)
 
     middle = int(np.flatnonzero(whole.times == corners[2])[0])
     rest = solver.run(corners[2:], driver[2:], start=whole.state(middle))
@@ -261,8 +261,8 @@ def test_advance_from_any_state():
     state, charge = solver.advance(start, 25e-12, 1.2)
     whole = solver.run([5e-12, 25e-12], [0.9, 1.2], start=start)
     assert state.voltages == pytest.approx(whole.voltages[-1], abs=1e-12)
-    assert charge == pytest.approx(whole.charge[-1], rel=1e-12)
-    assert charge == pytest.approx(np.dot(state.voltages - start.voltages, LADDER.capacitance), rel=1e-12)
+    assert charge == pytest.approx(whole.charge[-1], rel=1e-12, abs=0.0)
+    assert charge == pytest.approx(np.dot(state.voltages - start.voltages, LADDER.capacitance), rel=1e-12, abs=0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -291,14 +291,14 @@ def test_bad_network(capacitance, resistors, message):
 def test_capacitance_at_the_driving_point_alone_is_taken():
     solution = solve(Network(capacitance=(1e-15, 0.0), resistors=((0, 1, 100.0),)), [0.0, 1e-11], [0.0, 1.8])
     assert solution.voltages[:, 1] == pytest.approx(solution.voltages[:, 0], abs=1e-15)
-    assert solution.charge[-1] == pytest.approx(1.8e-15, rel=1e-12)
+    assert solution.charge[-1] == pytest.approx(1.8e-15, rel=1e-12, abs=0.0)
 
 
 def test_floating_capacitor_holds_its_voltage():
     network = Network(capacitance=(0.0, 1e-15, 2e-15), resistors=((0, 1, 100.0),))
     solver = WireSolver(network)
     solution = solver.run([0.0, 1e-11], [0.0, 1.0], start=State(0.0, np.array([0.0, 0.0, 0.6])))
-    assert solution.voltages[:, 2] == pytest.approx(0.6, rel=1e-12)
+    assert solution.voltages[:, 2] == pytest.approx(0.6, rel=1e-12, abs=0.0)
 
 
 def test_bad_driver_and_state():

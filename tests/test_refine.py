@@ -105,7 +105,7 @@ def test_curvature_picks_its_axis(curve, axis, other, point):
     chosen = splits(SLEWS, LOADS, table, centres)
     assert chosen[other] == []
     assert chosen[axis] and set(chosen[axis]) <= set(grid.centers((SLEWS, LOADS)[axis]))
-    assert pytest.approx(point) in chosen[axis]
+    assert pytest.approx(point, abs=1e-21) in chosen[axis]
 
 
 # ---------------------------------------------------------------------------
@@ -118,7 +118,7 @@ def test_full_slew_axis_gets_no_point():
     table = on_grid(along_slews, slews, LOADS)
     new_slews, new_loads = splits(slews, LOADS, table, one_miss(table, (5, 1), 0.9))
     assert new_slews == []
-    assert new_loads == [pytest.approx(6e-15)]
+    assert new_loads == [pytest.approx(6e-15, abs=1e-21)]
 
 
 def test_both_axes_full_get_no_point():
@@ -143,7 +143,7 @@ def test_largest_misses_fill_the_room(count, errors, chosen):
         centres[interval, 1] *= 1.0 - error
     new_slews, new_loads = splits(slews, LOADS, table, centres)
     assert new_loads == []
-    assert new_slews == [pytest.approx(0.5 * (slews[k] + slews[k + 1])) for k in chosen]
+    assert new_slews == [pytest.approx(0.5 * (slews[k] + slews[k + 1]), abs=1e-18) for k in chosen]
 
 
 def test_centre_values_of_wrong_shape_are_refused():
@@ -266,8 +266,8 @@ def test_loads_above_the_limit_have_their_own_cap():
     centres[1, 3] *= 0.9
     new_slews, new_loads = grid.choose_splits(SLEWS, loads, [table], [centres], load_limit=20e-15,
                                               extra_cap=3, per_round=2)
-    assert new_loads == [pytest.approx(60e-15)]
-    assert new_slews == [pytest.approx(0.5 * (SLEWS[1] + SLEWS[2]))]
+    assert new_loads == [pytest.approx(60e-15, abs=1e-21)]
+    assert new_slews == [pytest.approx(0.5 * (SLEWS[1] + SLEWS[2]), abs=1e-18)]
     full = grid.choose_splits(SLEWS, loads, [table], [centres], load_limit=20e-15, extra_cap=2)
     assert full[1] == []
 
@@ -588,7 +588,7 @@ def refined_ladder(function):
 def test_extra_loads_reach_32_times_the_maximum_in_even_steps():
     _, _, extra = base_axes(CONVENTIONS, MAXIMUM)
     assert extra.size == EXTRA_LOADS == 6
-    assert extra[-1] == pytest.approx(EXTRA_LOAD_FACTOR * MAXIMUM, rel=1e-12)
+    assert extra[-1] == pytest.approx(EXTRA_LOAD_FACTOR * MAXIMUM, rel=1e-12, abs=0.0)
     assert np.allclose(np.diff(np.log(np.concatenate([[MAXIMUM], extra]))), np.log(EXTRA_LOAD_FACTOR) / 6)
 
 

@@ -99,7 +99,7 @@ def test_pin_capacitance_against_integral(setting, point, tmp_path, input_edge, 
                         tmp_path, setting["state"], SLEW, LOAD, input_edge)
     characterised = getattr(point, which) / CORNER.vdd
     assert characterised > 1e-15
-    assert measured == pytest.approx(characterised, rel=0.01)
+    assert measured == pytest.approx(characterised, rel=0.01, abs=1e-18)
 
 
 def test_charge_deck_refuses_unknown_edge(setting):

@@ -57,7 +57,7 @@ def test_known_kit_entry_in_class_and_bin(sheet):
     # inv_1 A-Y cell_rise at index 0 0: own 57 ps, kit 50 ps, so +14%
     rows = read_rows(out / "histograms" / "delay_rise_negative_unate.kit.csv")
     row = next(row for row in rows if row["cell"] == "sky130_fd_sc_hd__inv_1" and row["point"] == "0 0")
-    assert float(row["error_pct"]) == pytest.approx(14.0)
+    assert float(row["error_pct"]) == pytest.approx(14.0, abs=1e-7)
     assert bin_index(14.0, BIN_WIDTH["kit"]) == 5
     assert float(row["bin_low_pct"]) == 12.5
 
@@ -68,7 +68,7 @@ def test_known_direct_entries(sheet):
     # inv_1 A-Y rise: table 100.6 ps, ngspice 100 ps, so +0.6%
     rows = read_rows(out / "histograms" / "delay_rise_negative_unate.ngspice.csv")
     assert len(rows) == 1
-    assert float(rows[0]["error_pct"]) == pytest.approx(0.6)
+    assert float(rows[0]["error_pct"]) == pytest.approx(0.6, abs=1e-7)
     assert float(rows[0]["bin_low_pct"]) == 0.5
 
     # xor2_1 A-X@B fall over side states 76.2 to 77.9 ps is held to the slower one
@@ -97,8 +97,8 @@ def test_delay_plot_per_arc_and_table(sheet):
 
     rows = read_rows(out / "delay" / "sky130_fd_sc_hd__inv_1" / "A-Y.cell_rise.csv")
     assert len(rows) == 4
-    assert float(rows[0]["cell_rise_ps"]) == pytest.approx(15.0)
-    assert float(rows[3]["cell_rise_ps"]) == pytest.approx(1380.0)
+    assert float(rows[0]["cell_rise_ps"]) == pytest.approx(15.0, abs=1e-6)
+    assert float(rows[3]["cell_rise_ps"]) == pytest.approx(1380.0, abs=1e-6)
 
 
 # ---------------------------------------------------------------------------

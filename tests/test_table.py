@@ -24,19 +24,19 @@ def test_exact_on_every_grid_point():
 
 def test_off_grid_in_both_axes_first_interval():
     # u = 0.25, v = 0.2 on corners 1, 2, 3, 5
-    assert bilinear(X_AXIS, Y_AXIS, VALUES, 1.25, 12.0) == pytest.approx(1.75, rel=1e-12)
+    assert bilinear(X_AXIS, Y_AXIS, VALUES, 1.25, 12.0) == pytest.approx(1.75, rel=1e-12, abs=0.0)
 
 
 def test_last_interval_of_both_axes():
     # u = 0.75, v = 0.2 on corners 5, 11, 13, 17
-    assert bilinear(X_AXIS, Y_AXIS, VALUES, 3.5, 26.0) == pytest.approx(11.9, rel=1e-12)
+    assert bilinear(X_AXIS, Y_AXIS, VALUES, 3.5, 26.0) == pytest.approx(11.9, rel=1e-12, abs=0.0)
 
 
 def test_last_interval_of_one_axis_at_a_time():
     # x last interval (u = 0.5), y first (v = 0.5): corners 3, 5, 6, 13
-    assert bilinear(X_AXIS, Y_AXIS, VALUES, 3.0, 15.0) == pytest.approx(6.75, rel=1e-12)
+    assert bilinear(X_AXIS, Y_AXIS, VALUES, 3.0, 15.0) == pytest.approx(6.75, rel=1e-12, abs=0.0)
     # x first (u = 0.5), y last (v = 0.5): corners 2, 4, 5, 11
-    assert bilinear(X_AXIS, Y_AXIS, VALUES, 1.5, 35.0) == pytest.approx(5.5, rel=1e-12)
+    assert bilinear(X_AXIS, Y_AXIS, VALUES, 1.5, 35.0) == pytest.approx(5.5, rel=1e-12, abs=0.0)
 
 
 def test_two_by_two_with_distinct_corners():
@@ -45,15 +45,15 @@ def test_two_by_two_with_distinct_corners():
     high = 0.25 * 5.0 + 0.75 * 19.0
     expected = 0.75 * low + 0.25 * high
     value = bilinear([0.0, 4.0], [1.0, 3.0], [[2.0, 7.0], [5.0, 19.0]], 1.0, 2.5)
-    assert value == pytest.approx(expected, rel=1e-12)
-    assert value == pytest.approx(8.1875, rel=1e-12)
+    assert value == pytest.approx(expected, rel=1e-12, abs=0.0)
+    assert value == pytest.approx(8.1875, rel=1e-12, abs=0.0)
 
 
 def test_many_matches_single_lookups():
     stacked = np.stack([np.array(VALUES), 2.0 * np.array(VALUES) + 1.0], axis=2)
     result = bilinear_many(X_AXIS, Y_AXIS, stacked, 3.5, 26.0)
     assert result.shape == (2,)
-    assert result == pytest.approx([11.9, 24.8], rel=1e-12)
+    assert result == pytest.approx([11.9, 24.8], rel=1e-12, abs=0.0)
 
 
 @pytest.mark.parametrize("x, y, axis", [
