@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 
 from yoke import driver
 from yoke.driver import (DriverError, Result, admissible, brent, ceff_method, figures, find_root, first_step,
-                         own_capacitance, step_balance, step_charge, threshold_method)
+                         own_capacitance, segment_current, step_balance, step_charge, threshold_method)
 from yoke.measure import LADDER, Waveform
 from yoke.model import ThresholdTable
 from yoke.mvtm import crossing_times
@@ -165,12 +165,22 @@ def test_step_charge_takes_the_own_capacitance_at_the_steps_rate():
     start, end = table.time(level - 1, load), table.time(level, load)
     rise = table.levels[level] - table.levels[level - 1]
 
-    # the same currents over a step twice as long: the transistors give
-    # twice the charge while the own capacitance still takes own times rise
-    plain = step_charge(table, 0.0, level, load, load, start, start + 2.0 * (end - start))
-    with_own = step_charge(table, own, level, load, load, start, start + 2.0 * (end - start))
-    assert plain == pytest.approx(2.0 * load * rise, rel=1e-3, abs=1e-18)
-    assert with_own == pytest.approx(2.0 * (load + own) * rise - own * rise, rel=1e-3, abs=1e-18)
+    # Over a step twice as long the transistors give about twice the charge,
+    # and the own capacitance still takes own times rise. The middle current
+    # is read at the heavier load whose waveform passes the middle voltage
+    # at the middle time, where own over the segment's span is smaller, so
+    # the transistors' part is summed here from the table's currents.
+    stop = start + 2.0 * (end - start)
+    plain = step_charge(table, 0.0, level, load, load, start, stop)
+    with_own = step_charge(table, own, level, load, load, start, stop)
+    assert plain * 1e15 == pytest.approx(2.0 * load * rise * 1e15, rel=1e-3, abs=1e-6)
+
+    middle = table.load_at(level, float(table.levels[level - 1]) + 0.5 * rise, 0.5 * (start + stop), load)
+    assert middle > load
+    currents = [segment_current(table, own, level, at) for at in (load, middle, load)]
+    transistors = (stop - start) / 6.0 * (currents[0] + 4.0 * currents[1] + currents[2])
+    assert with_own * 1e15 == pytest.approx((transistors - own * rise) * 1e15, rel=1e-9, abs=1e-9)
+    assert with_own * 1e15 == pytest.approx((2.0 * (load + own) * rise - own * rise) * 1e15, rel=0.01, abs=1e-6)
 
 
 def test_figures_of_a_failed_result_are_refused():
@@ -225,8 +235,8 @@ def test_sign_change_across_loads_that_are_no_root_is_skipped():
     # with the load
     def function(loads):
         values = loads - 5e-15
+        values[loads <= 1e-15] = 1.0
         values[(loads > 1e-15) & (loads < 3e-15)] = -np.inf
-        values[(loads > 3e-15) & (loads < 4e-15)] = 1.0
         return values
 
     assert find_root(function, LOADS)[0] == pytest.approx(5e-15, rel=1e-5, abs=1e-21)

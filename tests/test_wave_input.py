@@ -37,11 +37,11 @@ def law(slew, load):
     return 5e-12 + 0.1 * (slew - 10e-12) - DRIVE * load * np.log(1.0 - LADDER)
 
 
-def model_of(corner=Corner("tt", VDD, 25.0), ends=(1e-12, 1e-12)):
-    """nand3_1 A->Y driving as the law, up to the given load for each output edge."""
+def model_of(corner=Corner("tt", VDD, 25.0), ends=(1e-12, 1e-12), held=()):
+    """nand3_1 A->Y driving as the law, up to the given load for each output edge, with held loads on the axis."""
     tables = []
     for (edge, input_edge), end in zip((("fall", "rise"), ("rise", "fall")), ends):
-        loads = np.geomspace(0.5e-15, end, 40)
+        loads = np.unique(np.concatenate([np.geomspace(0.5e-15, end, 40), held]))
         times = np.array([[law(slew, load) for load in loads] for slew in SLEWS])
         tables.append(ThresholdTable("A", "Y", {"B": 1, "C": 1}, edge, input_edge, SLEWS, loads, times))
     return ThresholdModel(NAND3, corner, LADDER.copy(), tables)
@@ -302,7 +302,9 @@ def test_huge_load_is_refused_before_ngspice(build, tmp_path, fake, capsys, load
 def test_failed_methods_leave_the_reference_a_table_estimate():
     # both methods fail past the axis end, where the former fallback gave
     # the reference a 1 ps transition and so a 20 fs step
-    model = model_of(ends=(1e-12, 1e-12))
+    # The near end and the ladder's total lie on the load axis, where the
+    # lookup gives the law's own times
+    model = model_of(ends=(1e-12, 1e-12), held=(20e-15, 400e-15))
     seen = {}
 
     class Recorder:
