@@ -222,7 +222,7 @@ class Characteriser:
         self.session: Session | None = None
         self.transients = 0
         self.model_loads = 0
-        self.estimates: dict[State, list[Seen]] = {}
+        self.estimates: dict[State, dict[str, Seen]] = {}
 
     # cache sections
 
@@ -300,7 +300,7 @@ class Characteriser:
 
     def _estimate(self, state: State, slew: float, load: float) -> Estimate:
         """Settling window, output transition and early crossings expected at a point."""
-        seen = self.estimates.get(state, [])
+        seen = list(self.estimates.get(state, {}).values())
         ramp = slew / self.conventions.slew_span
         if not seen:
             tail = 100e-12 + 2.0 * 20e3 * load
@@ -328,7 +328,14 @@ class Characteriser:
         key = f"{state.label}|{slew:.6e}|{load:.6e}"
         if key in self.cache.points:
             self.cache.hits += 1
-            return self.cache.points[key]
+            point = self.cache.points[key]
+
+            # A point from the cache counts for the estimates as it would have
+            # when simulated, so that a partly cached arc runs the same steps
+            known = self.estimates.setdefault(state, {})
+            if key not in known:
+                known[key] = self._seen(slew, load, point)
+            return point
         self.open()
         estimate = self._estimate(state, slew, load)
         failure = None
@@ -343,9 +350,18 @@ class Characteriser:
             raise CharacterisationError(
                 f"{self.cell.name} {state.label} slew {slew * 1e12:.2f} ps load {load * 1e15:.3f} fF: "
                 f"{failure} after {WINDOW_RETRIES} longer windows")
-        self.estimates.setdefault(state, []).append(seen)
+        self.estimates.setdefault(state, {})[key] = seen
         self.cache.points[key] = point
         return point
+
+    def _seen(self, slew: float, load: float, point: Point) -> Seen:
+        """What a point showed, for the estimates of the points after it."""
+        ramp = slew / self.conventions.slew_span
+        offset = (1.0 - self.conventions.input_threshold_fall) * ramp
+        first, second = point.first, point.second
+        tail = max(first[-1] + offset - ramp, second[-1] + offset - ramp, 0.0)
+        measured = max(first[_index(0.8)] - first[_index(0.2)], second[_index(0.8)] - second[_index(0.2)])
+        return Seen(slew, load, tail, measured, *onsets(first, second, offset, offset))
 
     def timing(self, slew: float, estimate: Estimate, input_edge: str, fineness: float = 1.0) -> Timing:
         if input_edge not in ("rise", "fall"):
@@ -447,14 +463,9 @@ class Characteriser:
                    fineness: float = 1.0) -> tuple[Point, Seen]:
         """Both edges at one point, each in a transient of its own; fineness divides every time step."""
         first, first_charge = self._edge(state, load, self.timing(slew, estimate, "rise", fineness))
-        timing = self.timing(slew, estimate, "fall", fineness)
-        second, second_charge = self._edge(state, load, timing)
-
-        offset = timing.reference - timing.start
-        tail = max(first[-1] + offset - timing.ramp, second[-1] + offset - timing.ramp, 0.0)
-        measured = max(first[_index(0.8)] - first[_index(0.2)], second[_index(0.8)] - second[_index(0.2)])
-        seen = Seen(slew, load, tail, measured, *onsets(first, second, offset, offset))
-        return Point(first, second, first_charge, second_charge), seen
+        second, second_charge = self._edge(state, load, self.timing(slew, estimate, "fall", fineness))
+        point = Point(first, second, first_charge, second_charge)
+        return point, self._seen(slew, load, point)
 
     # tables
 
@@ -574,6 +585,11 @@ class Characteriser:
         """Refined tables, threshold model and the pin capacitances this arc owns."""
         label = arc_label(arc)
         self.section = label
+
+        # Every arc starts without estimates, neither from the maximum load
+        # search nor from arcs before it, so that its points run the same
+        # steps whichever job holds it and however many workers there are
+        self.estimates = {}
         result = ArcResult(index, label)
         states = states_of(arc)
         maximum = base_loads[-1]
