@@ -13,7 +13,8 @@ from yoke.cells import derive_arcs, load_cells
 from yoke.char import Characteriser
 from yoke.deck import State, states_of
 from yoke.checks.playback import estimate_from_model, model_pwl
-from yoke.checks.remeasure import RemeasureError, charge_deck_text, deck_text, recharge, remeasure, replay
+from yoke.checks.remeasure import (MAX_STEP, RemeasureError, charge_deck_text, deck_text, edge_timing, recharge,
+                                   remeasure, replay)
 from yoke.measure import LADDER
 from yoke.model import Corner, ThresholdModel
 from yoke.ngspice import SimulationError, version
@@ -100,6 +101,58 @@ def test_pin_capacitance_against_integral(setting, point, tmp_path, input_edge, 
     characterised = getattr(point, which) / CORNER.vdd
     assert characterised > 1e-15
     assert measured == pytest.approx(characterised, rel=0.01, abs=1e-18)
+
+
+def test_rising_one_percent_of_a22oi_1_at_its_slow_point(tmp_path):
+    # The deck stopped here with a time step too small, while its 1084.5 ps
+    # ramp was 5422.5 steps of 0.2 ps
+    root = kit.pdk_root()
+    cell = load_cells(CELLS, ["aoi22_1"])[0]
+    conventions, models = kit.read_conventions(CORNER.process, root), kit.model_library(root)
+    state = State("A1", "Y", "negative_unate", (("A2", 1), ("B1", 0), ("B2", 0)))
+    slew, load = 650.7e-12, 0.1e-15
+    worker = Characteriser(cell, CORNER, conventions, models, tmp_path / "char", None, version(),
+                           kit.kit_stamp(root))
+    try:
+        characterised = worker.point(state, slew, load).second[0]
+    finally:
+        worker.close()
+    assert state.output_edges()[1] == "rise"
+
+    measured = remeasure(cell, CORNER, conventions, models, tmp_path / "meas", state, slew, load, 0.01, "rise")
+    bound = max(0.05 * abs(characterised), 2e-12)
+    print(f"1% rise {measured * 1e12:.4f} ps against {characterised * 1e12:.4f} ps")
+    assert measured * 1e12 == pytest.approx(characterised * 1e12, abs=bound * 1e12)
+    assert -4.0 < measured * 1e12 < -2.0
+
+
+def whole_steps(span: float, step: float) -> float:
+    """How far a span lies from a whole number of steps, in steps."""
+    count = span / step
+    return abs(count - round(count))
+
+
+@pytest.mark.parametrize("slew, load", [(650.7e-12, 0.1e-15), (700.2e-12, 0.114e-15), (SLEW, LOAD),
+                                        (1500e-12, 85e-15), (10e-12, 0.5e-15)])
+def test_ramp_and_window_are_whole_numbers_of_steps(setting, slew, load):
+    timing = edge_timing(setting["conventions"], slew, load)
+    assert whole_steps(timing.end - timing.start, timing.step) < 1e-6
+    assert whole_steps(timing.stop - timing.end, timing.step) < 1e-6
+    assert timing.step * 1e12 <= MAX_STEP * 1e12 + 1e-9
+    assert timing.start * 1e12 == pytest.approx(20.0, abs=1e-9)
+
+
+def test_step_is_shortened_to_fit_the_ramp(setting):
+    # a 40 ps ramp holds exactly 200 steps of 0.2 ps, and one just longer takes a 201st
+    span = setting["conventions"].slew_span
+    exact = edge_timing(setting["conventions"], 40e-12 * span, LOAD)
+    assert (exact.end - exact.start) / exact.step == pytest.approx(200.0, abs=1e-6)
+    assert exact.step * 1e12 == pytest.approx(0.2, abs=1e-9)
+    longer = edge_timing(setting["conventions"], 40.1e-12 * span, LOAD)
+    assert (longer.end - longer.start) / longer.step == pytest.approx(201.0, abs=1e-6)
+    assert longer.step * 1e12 == pytest.approx(40.1 / 201.0, abs=1e-9)
+    slow = edge_timing(setting["conventions"], 650.7e-12, 0.1e-15)
+    assert (slow.end - slow.start) / slow.step == pytest.approx(5423.0, abs=1e-6)
 
 
 def test_charge_deck_refuses_unknown_edge(setting):

@@ -5,6 +5,8 @@
 
 from __future__ import annotations
 
+import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import CellSpec
@@ -53,9 +55,35 @@ def _check_inputs(cell: CellSpec, state: State, slew: float, load: float,
         raise RemeasureError(f"output edge '{edge}' is neither rise nor fall")
 
 
-def _stop(conventions: Conventions, slew: float, load: float) -> float:
+@dataclass(frozen=True)
+class EdgeTiming:
+    """Input ramp, step and stop time of one edge's deck, as the deck prints them (s)."""
+
+    start: float
+    end: float
+    step: float
+    stop: float
+
+
+def edge_timing(conventions: Conventions, slew: float, load: float) -> EdgeTiming:
+    """Ramp, step and stop, with the ramp and the window after it each a whole number of steps.
+
+    After each corner of the input ngspice starts with a tenth of the step
+    and doubles it, so its grid runs one and a half steps past the corner.
+    A whole number of steps puts the next corner half a step off that grid.
+    A corner that the grid meets but for round-off (138 ULPs short at
+    1.1 ns) makes ngspice cut its step to nothing and stop, as it did at
+    a22oi_1 A1->Y [A2=1,B1=0,B2=0], 650.7 ps and 0.1 fF, whose 1084.5 ps
+    ramp was 5422.5 steps of 0.2 ps.
+    """
     ramp = slew / conventions.slew_span
-    return LEAD_TIME + ramp + max(WINDOW_SHARE * (ramp + DRIVE_OHMS * load), MIN_WINDOW)
+    start = float(f"{LEAD_TIME:.6e}")
+    end = float(f"{LEAD_TIME + ramp:.6e}")
+    target = min(max(STEP_SHARE * ramp, MIN_STEP), MAX_STEP)
+    step = (end - start) / math.ceil((end - start) / target * (1.0 - 1e-9))
+    window = max(WINDOW_SHARE * (ramp + DRIVE_OHMS * load), MIN_WINDOW)
+    stop = end + math.ceil(window / step * (1.0 - 1e-9)) * step
+    return EdgeTiming(start, end, float(f"{step:.12e}"), float(f"{stop:.12e}"))
 
 
 def _label(cell: CellSpec, state: State, slew: float, load: float, what: str) -> str:
@@ -66,7 +94,7 @@ def _edge_deck(cell: CellSpec, corner: Corner, conventions: Conventions, models:
                state: State, slew: float, load: float, input_rising: bool,
                measures: list[str]) -> str:
     vdd = corner.vdd
-    ramp = slew / conventions.slew_span
+    timing = edge_timing(conventions, slew, load)
     start, end = (0.0, vdd) if input_rising else (vdd, 0.0)
 
     # held inputs and the ramp
@@ -74,18 +102,15 @@ def _edge_deck(cell: CellSpec, corner: Corner, conventions: Conventions, models:
                for pin, value in state.side]
     sources.append(
         f"V{source_name(state.related_pin)[1:]} {node_name(state.related_pin)} 0 "
-        f"pwl(0 {start:g} {LEAD_TIME:.6e} {start:g} {LEAD_TIME + ramp:.6e} {end:g})")
-
-    stop = _stop(conventions, slew, load)
-    step = min(max(STEP_SHARE * ramp, MIN_STEP), MAX_STEP)
+        f"pwl(0 {start:g} {timing.start:.6e} {start:g} {timing.end:.6e} {end:g})")
 
     return template("meas.sp").substitute(
         **cell_fields(cell, corner, models),
         sources="\n".join(sources),
         output=node_name(state.pin),
         load=f"{load:.6e}",
-        step=f"{step:.4e}",
-        stop=f"{stop:.6e}",
+        step=f"{timing.step:.12e}",
+        stop=f"{timing.stop:.12e}",
         measures="\n".join(measures),
     )
 
@@ -118,7 +143,7 @@ def charge_deck_text(cell: CellSpec, corner: Corner, conventions: Conventions, m
     if input_edge not in ("rise", "fall"):
         raise RemeasureError(f"input edge '{input_edge}' is neither rise nor fall")
     measure = (f".meas tran charge INTEG i({source_name(state.related_pin)}) "
-               f"FROM={LEAD_TIME:.6e} TO={_stop(conventions, slew, load):.6e}")
+               f"FROM={LEAD_TIME:.6e} TO={edge_timing(conventions, slew, load).stop:.12e}")
     return _edge_deck(cell, corner, conventions, models, state, slew, load,
                       input_edge == "rise", [measure])
 
