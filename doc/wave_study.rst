@@ -114,6 +114,8 @@ The ladder's density was tested in two ways on the former method. Sub-steps inte
 
 A denser ladder changes the inv_8 named case by less than 1% of its near delay (8.19% against 7.26% for the measured tables, output fall) and leaves most misses in place, as the second prototype of the architecture found. The candidate is rejected.
 
+The figures of this section were measured while the threshold model was read with its earlier lookup. The study script now builds the sub-step and measured tables through the current lookup, monotone cubics of the first time and of the increments along slew and log load. Because that lookup splits an increment into equal parts, a sub-step table gives the model's own times at the model's levels, which was checked to within 1e-11 ps on the four tables of a nand2_1 threshold model at 20 ps. The sweep has not been run again with the current lookup.
+
 3.3 Placement of the first step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

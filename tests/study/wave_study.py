@@ -114,8 +114,23 @@ DRAWN = ("former method", "product", "charge: middle current", "own C, one per t
 # ---------------------------------------------------------------------------
 
 
+def held_table(source, times: np.ndarray, ladder: np.ndarray, vdd: float) -> Table:
+    """A table of ladder times at the source's loads, read through the model's own lookup.
+
+    The times are set alike at the source's first two slews, so that the
+    lookup along slew gives them unchanged at the first.
+    """
+    slews = np.asarray(source.slews, dtype=float)[:2]
+    held = dataclasses.replace(source, slews=slews, times=np.stack([times, times]))
+    return Table(held, float(slews[0]), ladder, vdd)
+
+
 def densified(table: Table, parts: int, top: float = DENSE_TOP) -> Table:
-    """The same table with each ladder step below top cut into parts, times linear in V."""
+    """The same table with each ladder step below top cut into parts, times linear in V.
+
+    The model's lookup splits each increment into equal parts, so the
+    denser table gives the same times as the table at the model's levels.
+    """
     if parts == 1:
         return table
     shares = table.levels / table.vdd
@@ -123,11 +138,8 @@ def densified(table: Table, parts: int, top: float = DENSE_TOP) -> Table:
     for low, high in zip(shares[:-1], shares[1:]):
         count = parts if high <= top + 1e-9 else 1
         levels += list(np.linspace(low, high, count + 1)[1:])
-    dense = object.__new__(Table)
-    dense.__dict__.update(table.__dict__)
-    dense.levels = np.array(levels) * table.vdd
-    dense.times = np.array([np.interp(levels, shares, row) for row in table.times])
-    return dense
+    times = np.array([np.interp(levels, shares, row) for row in table.times])
+    return held_table(table.source, times, np.array(levels), table.vdd)
 
 
 class QuadraticTable(Table):
@@ -290,13 +302,7 @@ def measured_table(worker: Characteriser, state, edge: str, source, ladder: np.n
         vectors = worker.simulate(state, load, timing, [probe])
         rows.append(ladder_times(vectors["time"], vectors[probe], vdd, edge == "rise", timing.reference,
                                  timing.start, timing.stop, ladder))
-    table = object.__new__(Table)
-    table.loads = np.asarray(source.loads, dtype=float)
-    table.vdd = vdd
-    table.source = source
-    table.levels = ladder * vdd
-    table.times = np.array(rows)
-    return table
+    return held_table(source, np.array(rows), ladder, vdd)
 
 
 # ---------------------------------------------------------------------------
