@@ -332,6 +332,6 @@ def test_other_corner_or_check_marks_nothing():
     from yoke.build import mark_left_out
 
     rows = ("playback:ss_100C_1v60:sky130_fd_sc_hd__inv_1:A->Y:fall  7.3% at the 1% time\n"
-            "wave:tt_025C_1v80:sky130_fd_sc_hd__inv_1:A->Y:fall  8.3% near-end delay\n")
+            "wave:tt_025C_1v80:sky130_fd_sc_hd__inv_1:A->Y:fall:10ps:R=500,Cn=20f,Cf=480f  8.3% near-end delay\n")
     marked = mark_left_out(two_edge_model(), leftout.parse(rows, "left_out"), CORNER)
     assert [table.left_out for table in marked.tables] == [None, None]

@@ -387,7 +387,8 @@ def test_refinement_mark_stays_unless_left_out_gives_a_reason():
     assert not unlisted(fall, entries, CORNER, "sky130_fd_sc_hd__nand2_1")
     assert unlisted(rise, entries, CORNER, "sky130_fd_sc_hd__nand2_1")
     assert unlisted(fall, entries, Corner("ss", 1.6, 100.0), "sky130_fd_sc_hd__nand2_1")
-    wave = leftout.parse(row.replace("playback:", "wave:"), "left_out")
+    wave = leftout.parse("wave:tt_025C_1v80:sky130_fd_sc_hd__nand2_1:A->Y:fall:10ps:R=500,Cn=20f,Cf=480f  5.01% at "
+                         "the 80% time", "left_out")
     assert unlisted(fall, wave, CORNER, "sky130_fd_sc_hd__nand2_1")
 
 

@@ -125,22 +125,30 @@ def test_worst_item_in_either_order():
     assert worst_figure(figures(far_delay=206e-12, near_delay=106e-12), figures())[1] == "near_delay"
 
 
+def rows(text: str):
+    from yoke.leftout import parse
+
+    return parse(text, "left_out")
+
+
 def test_unlisted_miss_fails_and_listed_miss_passes():
     report = CellReport("test_cell", [item(0.5), item(1.4), item(0.2, edge="rise")])
-    lines, status = verdict([report], set())
+    lines, status = verdict([report], [])
     assert status == 1 and any("test_cell A->Y fall misses: 1 of 2 loads" in line for line in lines)
-    assert verdict([report], {("test_cell", "A->Y", "fall")})[1] == 0
-    assert verdict([report], {("test_cell", "A->Y", "rise")})[1] == 1
+    fall = rows("wave:tt_025C_1v80:test_cell:A->Y:fall:20ps:R=500,Cn=20f,Cf=480f  8.1% in near delay\n")
+    assert verdict([report], fall)[1] == 0
+    rise = rows("wave:tt_025C_1v80:test_cell:A->Y:rise:20ps:R=500,Cn=20f,Cf=480f  8.1% in near delay\n")
+    assert verdict([report], rise)[1] == 1
 
 
 def test_failed_result_is_a_miss():
     failed = item(math.inf, reason="Cd beyond the model's load axis at the 35% step")
-    lines, status = verdict([CellReport("test_cell", [failed])], set())
+    lines, status = verdict([CellReport("test_cell", [failed])], [])
     assert status == 1 and "method failed" in lines[0]
 
 
 def test_simulation_failure_fails():
-    assert verdict([CellReport("test_cell", failures=["test_cell: ngspice died"])], set())[1] == 1
+    assert verdict([CellReport("test_cell", failures=["test_cell: ngspice died"])], [])[1] == 1
 
 
 # ---------------------------------------------------------------------------
@@ -188,28 +196,32 @@ def test_wave_refuses_with_a_clear_message(build, extra, message):
 
 def test_wave_refuses_an_arc_whose_edges_are_both_left_out(build, tmp_path):
     listed = tmp_path / "left_out"
-    listed.write_text("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall  8.1% in near delay\n"
-                      "wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:rise  6.2% in near slew\n")
+    listed.write_text("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall:20ps:R=500,Cn=20f,Cf=480f  8.1% in near "
+                      "delay\n"
+                      "wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:rise:20ps:R=500,Cn=20f,Cf=480f  6.2% in near "
+                      "slew\n")
     result = yoke("wave", "nand3_1", "A", "--slew", "20p", "--line", "R=500,Cn=20f,Cf=480f",
                   "--build", str(build), "--left-out", str(listed), "-o", str(build / "wave"))
     assert result.returncode == 2, result.stderr
-    assert f"left out at tt_025C_1v80 by {listed}: 8.1% in near delay" in result.stderr
+    assert (f"fall left out at tt_025C_1v80 for loads of 500 ohm and above to a sink by {listed}, whose row lists "
+            "R=500,Cn=20f,Cf=480f at 20ps in the band 500 to 2000 ohm: 8.1% in near delay") in result.stderr
 
 
 def test_one_left_out_edge_leaves_the_other_served():
     from yoke.deck import State
-    from yoke.leftout import parse
+    from yoke.line import parse_line
     from yoke.wave import WaveError, left_out_edges
 
     state = State("A", "Y", "negative_unate", (("B", 1), ("C", 1)))
-    fall = parse("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall  8.1% in near delay\n", "left_out")
-    edges = left_out_edges(fall, "tt_025C_1v80", "sky130_fd_sc_hd__nand3_1", state)
+    load = parse_line("R=500,Cn=20f,Cf=480f")
+    fall = rows("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall:20ps:R=500,Cn=20f,Cf=480f  8.1% in near delay\n")
+    edges = left_out_edges(fall, "tt_025C_1v80", "sky130_fd_sc_hd__nand3_1", state, load)
     assert list(edges) == ["fall"] and "8.1% in near delay" in edges["fall"]
-    assert left_out_edges(fall, "ss_100C_1v60", "sky130_fd_sc_hd__nand3_1", state) == {}
-    both = parse("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall  8.1% in near delay\n"
-                 "wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:rise  6.2% in near slew\n", "left_out")
-    with pytest.raises(WaveError, match="left out"):
-        left_out_edges(both, "tt_025C_1v80", "sky130_fd_sc_hd__nand3_1", state)
+    assert left_out_edges(fall, "ss_100C_1v60", "sky130_fd_sc_hd__nand3_1", state, load) == {}
+    both = rows("wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:fall:20ps:R=500,Cn=20f,Cf=480f  8.1% in near delay\n"
+                "wave:tt_025C_1v80:sky130_fd_sc_hd__nand3_1:A->Y:rise:20ps:R=500,Cn=20f,Cf=480f  6.2% in near slew\n")
+    with pytest.raises(WaveError, match="served on neither output edge"):
+        left_out_edges(both, "tt_025C_1v80", "sky130_fd_sc_hd__nand3_1", state, load)
 
 
 def test_check_without_a_model_fails(tmp_path):

@@ -109,7 +109,7 @@ def _wave(arguments) -> int:
             slowest_state(model, arcs, slew, load.total_capacitance)
         listed = arguments.left_out or arguments.cells.parent / "signoff" / "left_out"
         entries = leftout.read(listed, required=arguments.left_out is not None)
-        left_out = left_out_edges(entries, arguments.corner, cell.name, state, str(listed))
+        left_out = left_out_edges(entries, arguments.corner, cell.name, state, load, str(listed))
         root = kit.pdk_root()
         conventions = kit.read_conventions(model.corner.process, root)
         library = kit.model_library(root)

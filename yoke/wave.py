@@ -5,6 +5,9 @@
 
 from __future__ import annotations
 
+import bisect
+import heapq
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,6 +22,7 @@ from .errors import YokeError
 from .line import Ladder, PiLoad
 from .model import TEMPERATURE_RANGE, Corner, ThresholdModel
 from .mvtm import find_table
+from .rc import Network
 from .reference import Edges, Reference, measured
 from .table import Table
 
@@ -230,18 +234,76 @@ def report_lines(cell: str, state: State, slew: float, load: PiLoad | Ladder,
     return lines
 
 
-def left_out_edges(entries: list[leftout.Entry], corner: str, cell: str, state: State,
-                   source: str = "signoff/left_out") -> dict[str, str]:
-    """Output edges of a side state that the left-out list takes from the wave command, with reasons.
+# ---------------------------------------------------------------------------
+# Left-out rows
+# ---------------------------------------------------------------------------
 
-    Both edges left out is refused with an error; one edge is served
-    without its figures.
+# Lower edges of the resistance bands (ohm) in which a wave row leaves its
+# arc and edge out, with the names used in messages
+BAND_EDGES = (500.0, 2000.0)
+BAND_NAMES = ("below 500 ohm", "500 to 2000 ohm", "2000 ohm and above")
+BAND_REACH = ("loads of any resistance", "loads of 500 ohm and above", "loads of 2000 ohm and above")
+
+
+def sink_resistance(load: PiLoad | Ladder | Network) -> float:
+    """Largest resistance (ohm) from the driving point to a node of the load.
+
+    A pi load and a ladder give their typed R, because the sections of a
+    ladder's network would sum to a value off a band edge by rounding. A
+    network gives the resistance of its path to each node, which on a net
+    with loops is the least path and never below the effective resistance.
     """
-    edges = {entry.edge: f"left out at {corner} by {source}: {entry.reason}" for entry in entries
+    if isinstance(load, (PiLoad, Ladder)):
+        return load.resistance
+    neighbours: dict[int, list[tuple[int, float]]] = {}
+    for first, second, value in load.resistors:
+        neighbours.setdefault(first, []).append((second, value))
+        neighbours.setdefault(second, []).append((first, value))
+    distance = {0: 0.0}
+    queue = [(0.0, 0)]
+    while queue:
+        here, node = heapq.heappop(queue)
+        if here > distance[node]:
+            continue
+        for other, value in neighbours.get(node, []):
+            there = here + value
+            if there < distance.get(other, math.inf):
+                distance[other] = there
+                heapq.heappush(queue, (there, other))
+    stranded = [node for node in range(load.nodes) if node not in distance]
+    if stranded:
+        raise WaveError(f"node {stranded[0]} of the net has no resistive path to the driving point, so its "
+                        "resistance to a sink is not defined")
+    return max(distance.values())
+
+
+def resistance_band(resistance: float) -> int:
+    """Index of a resistance's band in BAND_NAMES."""
+    return bisect.bisect_right(BAND_EDGES, resistance)
+
+
+def left_out_edges(entries: list[leftout.Entry], corner: str, cell: str, state: State,
+                   load: PiLoad | Ladder, source: str = "signoff/left_out") -> dict[str, str]:
+    """Output edges of a side state that the left-out list takes from the wave command into a load, with reasons.
+
+    A wave row leaves its arc and edge out for loads in the resistance
+    band of its own load and in the bands above it. Both edges left out
+    is refused with an error; one edge is served without its figures.
+    """
+    band = resistance_band(sink_resistance(load))
+    found = [(resistance_band(sink_resistance(entry.shape())), entry) for entry in entries
              if entry.check == "wave" and entry.corner == corner and entry.cell == cell
-             and entry.state in (wave_key(state), leftout.state_key(state.label))}
+             and entry.state == wave_key(state)]
+    edges: dict[str, str] = {}
+    for listed, entry in sorted(found, key=lambda pair: pair[0]):
+        if listed <= band and entry.edge not in edges:
+            edges[entry.edge] = (f"left out at {corner} for {BAND_REACH[listed]} to a sink by {source}, whose "
+                                 f"row lists {entry.load} at {entry.slew} in the band {BAND_NAMES[listed]}: "
+                                 f"{entry.reason}")
     if set(state.output_edges()) <= set(edges):
-        raise WaveError(f"{cell} {state.label} is {edges[state.output_edges()[0]]}")
+        raise WaveError(f"{cell} {state.label} into {load.text}, {sink_resistance(load):g} ohm to a sink, is "
+                        "served on neither output edge: "
+                        + "; ".join(f"{edge} {edges[edge]}" for edge in state.output_edges()))
     return edges
 
 

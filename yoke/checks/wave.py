@@ -14,10 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import leftout
 from ..cells import load_cells
 from ..deck import states_of
 from ..errors import YokeError
-from .common import committed, corner_of, listed, run_cells, simulation
+from .common import committed, corner_of, run_cells, simulation
 from ..liberty import read_tables
 from ..line import Ladder, PiLoad, parse_ladder, parse_line
 from ..mvtm import read_model
@@ -67,12 +68,21 @@ class Item:
     case: str = ""
     reason: str = ""
 
+    @property
+    def where(self) -> str:
+        return f"{self.load}, {self.slew * 1e12:.2f} ps"
+
+    def outcome(self) -> str:
+        if self.reason:
+            return f"method failed, {self.reason}"
+        return (f"{self.ratio:.2f} of the bound in {self.figure.replace('_', ' ')} (method "
+                f"{self.method * 1e12:.2f} ps, ngspice {self.ngspice * 1e12:.2f} ps)")
+
     def describe(self) -> str:
         where = f"{self.load} at {self.slew * 1e12:.2f} ps" + (f" ({self.case})" if self.case else "")
         if self.reason:
-            return f"method failed, {self.reason}, {where}"
-        return (f"{self.ratio:.2f} of the bound in {self.figure.replace('_', ' ')} (method "
-                f"{self.method * 1e12:.2f} ps, ngspice {self.ngspice * 1e12:.2f} ps) into {where}")
+            return f"{self.outcome()}, {where}"
+        return f"{self.outcome()} into {where}"
 
 
 @dataclass
@@ -222,8 +232,9 @@ def named_note(cell: str, arc: str, slew: float, text: str, edge_report, vdd: fl
 # ---------------------------------------------------------------------------
 
 
-def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tuple[list[str], int]:
-    """Lines to print and the exit status; a miss fails unless it is listed."""
+def verdict(reports: list[CellReport], rows: list[leftout.Entry],
+            source: str = "signoff/left_out") -> tuple[list[str], int]:
+    """Lines to print and the exit status; a miss fails unless a wave row lists its load and slew."""
     lines = []
     status = 0
     count = misses = excused = 0
@@ -236,23 +247,41 @@ def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tup
         for item in report.items:
             groups.setdefault((item.arc, item.edge), []).append(item)
         for (arc, edge), items in groups.items():
-            worst = worst_item(items)
-            failing = [item for item in items if item.ratio > 1.0]
+            own = [row for row in rows if row.cell == report.cell and row.state == arc and row.edge == edge]
+            matched = [[row for row in own if row.excuses(report.cell, arc, edge, item.slew, item.load)]
+                       for item in items]
+            failing = [item for item, found in zip(items, matched) if item.ratio > 1.0 and not found]
+            forgiven = [item for item, found in zip(items, matched) if item.ratio > 1.0 and found]
+            judged = [item for item, found in zip(items, matched) if not (item.ratio > 1.0 and found)]
             label = f"wave: {report.cell} {arc} {edge}"
             count += len(items)
-            if not failing:
-                lines.append(f"{label}: worst {worst.describe()}, {len(items)} loads")
-                continue
-            misses += len(failing)
-            if (report.cell, arc, edge) in listed:
-                excused += len(failing)
-                lines.append(f"{label} misses, listed in left_out: {len(failing)} of {len(items)} loads, "
-                             f"worst {worst.describe()}")
-            else:
+            misses += len(failing) + len(forgiven)
+            excused += len(forgiven)
+            if failing:
                 status = 1
-                lines.append(f"{label} misses: {len(failing)} of {len(items)} loads, worst {worst.describe()}")
+                lines.append(f"{label} misses: {len(failing)} of {len(items)} loads, "
+                             f"worst {worst_item(failing).describe()}")
+            else:
+                lines.append(f"{label}: " + (f"worst {worst_item(judged).describe()}, " if judged else "")
+                             + f"{len(items)} loads" + (f", {len(forgiven)} excused" if forgiven else ""))
+            for item in forgiven:
+                lines.append(f"{label}: excused by {source} at {item.where}: {item.outcome()}")
+
+            # A row whose load was judged within the bound can go
+            for row in own:
+                within = [item for item, found in zip(items, matched) if row in found]
+                if within and all(item.ratio <= 1.0 for item in within):
+                    lines.append(f"wave: note: {row.key} is within the bound now, "
+                                 f"{worst_item(within).outcome()}; remove it from {source} and its row "
+                                 "from the pending list")
+
+        # Rows that this run did not judge, which excuse nothing here
+        for row in rows:
+            if row.cell == report.cell and not any(row.excuses(item.cell, item.arc, item.edge, item.slew, item.load)
+                                                   for item in report.items):
+                lines.append(f"wave: note: {row.key} names a load that this run did not judge")
     lines.append(f"wave: {count} edges, {misses} missed the bound of {BOUND_PCT:g}% or "
-                 f"{BOUND_PS * 1e12:g} ps, {excused} of them listed in left_out")
+                 f"{BOUND_PS * 1e12:g} ps, {excused} of them excused by {source}")
     return lines, status
 
 
@@ -288,7 +317,7 @@ def main(argv: list[str] | None = None) -> int:
     names = list(dict.fromkeys(drawn + named))
     settings = [dict(setting, drawn=name in drawn) for name in names]
     reports = run_cells(run_cell, names, settings, arguments.jobs)
-    lines, status = verdict(reports, listed(entries, "wave", corner))
+    lines, status = verdict(reports, leftout.rows(entries, "wave", corner.name), str(arguments.left_out))
     print("\n".join(lines))
     return status
 
