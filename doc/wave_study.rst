@@ -443,3 +443,294 @@ The Ceff baseline is close to the presentation's claim on inv_8 into the shielde
 The review of the changed method found two loads inside the wave check's range on which the method still misses, because inv_8's near end stalls just short of a threshold while the far end charges (doc/design_review.rst, R35). Into R=2000, Cn=50f, Cf=950f at 10 ps the rising near end crosses 80% at 240 ps against ngspice's 276 ps (near slew -14.43%), and into N=5, R=2000, C=3000f at 10 ps the falling near end crosses 50% at 18.11 ps against 27.82 ps (near delay -34.89%). Every other figure of both loads is within 3.4%. The sweep of Sec. 2 varies one of R, Cn and Cf at a time and did not meet them. Both loads are named cases of the wave check, and inv_8 A->Y is left out of what ``yoke wave`` serves at tt_025C_1v80 for both output edges.
 
 The ngspice reference's own resolution was not studied. The product's near-end delay for inv_8's named fall, the same waveform in both runs, scored +1.08% against ngspice in the sweep run and +0.49% in the wave check, so two ngspice runs of that case with the windows and steps set from different estimates differ by about 0.6%, an eighth of the bound. The method's speed was not studied either, and the threshold method takes 160 ms a net on the drawn inv_1 nets of bench/wave.py, against a budget of 50 ms. Both stand on signoff/pending.
+
+6 Light near ends behind large resistances
+------------------------------------------
+
+6.1 The case
+~~~~~~~~~~~~
+
+A probe of 180 loads drawn apart from the wave check, with R from 50 ohm to 5 kohm, found one load on which the method misses: mux2i_1 A0->Y with A1=1 and S=0 at 37.18 ps into R=2282, Cn=0.3028f, Cf=2.5f. The near end carries 0.3 fF in front of 2282 ohm, and the whole load of 2.8 fF is of the size of the driver's own output capacitance (1.06 fF on the falling output and 2.23 fF on the rising output). The load is a named case of the wave check. The table below gives the product's figures against ngspice, from the study run of Sec. 6.5, with the error as a share of the bound in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 21 14 14 21
+
+   * - Figure
+     - fall, method
+     - fall, ngspice
+     - fall, error
+     - rise, method
+     - rise, ngspice
+     - rise, error
+   * - near delay
+     - 35.43 ps
+     - 37.07 ps
+     - -4.41% (0.82)
+     - 74.67 ps
+     - 76.85 ps
+     - -2.84% (0.57)
+   * - near slew
+     - 39.66 ps
+     - 37.62 ps
+     - +5.40% (1.02)
+     - 79.85 ps
+     - 80.45 ps
+     - -0.75% (0.15)
+   * - far delay
+     - 41.59 ps
+     - 43.29 ps
+     - -3.92% (0.78)
+     - 80.32 ps
+     - 82.51 ps
+     - -2.66% (0.53)
+   * - far slew
+     - 41.01 ps
+     - 38.70 ps
+     - +5.97% (1.16)
+     - 80.53 ps
+     - 80.75 ps
+     - -0.28% (0.06)
+
+In the wave check's run of Sec. 6.5 the Ceff baseline gives -3.18%, -17.04%, -3.34% and -15.76% on the falling output and -1.15%, -7.58%, -1.07% and -7.08% on the rising output, in the order of the table.
+
+The wave check's own draw on the same build missed on two further loads of this kind, each with a near end below 1.2 fF behind more than 3.5 kohm. On xor2_1 B->X with A=0 at 35.35 ps into R=4107, Cn=1.134f, Cf=6.943f the falling near slew is 7.77% short (1.55 of the bound), and on mux2i_1 S->Y with A0=1 and A1=0 at 12.36 ps into R=3554, Cn=0.4963f, Cf=4.635f it is 5.37% short (1.07). The study takes both loads as further cases. Unlike the named case, their near slew comes out short rather than long.
+
+6.2 Where the error arises
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ngspice run shows what happens before the ladder's first level. The input's coupling takes the output 142 mV past its starting rail at -2.51 ps (falling output, against the swing), and the far end follows through R to 132 mV past the rail at 2.28 ps. When the near end crosses 1% at 13.19 ps the far end is still 63 mV past the rail, 81 mV behind the near end, so the pin already carries the current of a load well above Cn. The rising output shows the same at half the size (67 mV past the rail). The method starts the load at rest on the rail. Its first Cd is 0.393 fF, where the model's time for the first level matches ngspice's at 0.943 fF, and it reaches 1% at 12.00 ps. The table below gives the product's Cd on the falling output at some levels beside the load at which the model's time for the level matches ngspice's crossing, and the model loads on either side of the product's Cd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Level
+     - product's Cd
+     - Cd matching ngspice's time
+     - model loads either side
+   * - 1%
+     - 0.393 fF
+     - 0.943 fF
+     - 0.100 and 0.500 fF
+   * - 5%
+     - 0.577 fF
+     - 1.264 fF
+     - 0.500 and 0.885 fF
+   * - 20%
+     - 1.305 fF
+     - 1.889 fF
+     - 0.885 and 1.565 fF
+   * - 50%
+     - 2.010 fF
+     - 2.210 fF
+     - 1.565 and 2.768 fF
+   * - 80%
+     - 2.676 fF
+     - 2.673 fF
+     - 1.565 and 2.768 fF
+   * - 99%
+     - 3.334 fF
+     - 3.066 fF
+     - 2.768 and 4.897 fF
+
+Cd stays below the matching load up to 70%, which gives the early delay and the long slew. Above 85% it lies above the matching load and above the net's total of 2.8 fF. Every Cd lies on the model's axis, which holds five loads from 0.1 to 2.77 fF.
+
+6.3 Candidates
+~~~~~~~~~~~~~~
+
+Each candidate was varied alone, with the rest of the product unchanged. The table below gives the worst error over both output edges as a share of the bound on the named cases of the wave check and the two drawn loads: N1 nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, N2 inv_8 A at 20 ps into the same load, N3 inv_8 A at 10 ps into R=2000, Cn=50f, Cf=950f, N4 inv_8 A at 10 ps into N=5, R=2000, C=3000f, N5 the mux2i_1 case of Sec. 6.1, D1 the xor2_1 load and D2 the mux2i_1 S->Y load. N3 and N4 are the misses of Sec. 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 37 9 9 9 9 9 9 9
+
+   * - Variant (worst share)
+     - N1
+     - N2
+     - N3
+     - N4
+     - N5
+     - D1
+     - D2
+   * - product
+     - 0.07
+     - 0.22
+     - 2.70
+     - 4.94
+     - 1.16
+     - 1.55
+     - 1.07
+   * - wire solver, 5 substeps a segment (product 20)
+     - 0.07
+     - 0.22
+     - 2.70
+     - 4.94
+     - 1.16
+     - 1.55
+     - 1.07
+   * - wire solver, 80 substeps a segment
+     - 0.07
+     - 0.22
+     - 2.70
+     - 4.94
+     - 1.16
+     - 1.55
+     - 1.07
+   * - Cown none
+     - 0.06
+     - 1.28
+     - 0.50
+     - 6.09
+     - 1.57
+     - 1.18
+     - 1.39
+   * - Cown half the fit
+     - 0.06
+     - 0.68
+     - 1.61
+     - 2.84
+     - 1.41
+     - 0.70
+     - 0.49
+   * - Cown twice the fit
+     - 0.07
+     - 0.86
+     - 4.72
+     - 9.08
+     - 1.91
+     - 4.33
+     - 4.05
+   * - Cown fitted per level
+     - 0.07
+     - 0.27
+     - 4.85
+     - 4.23
+     - 0.98
+     - 1.50
+     - 0.56
+   * - Cown fitted per level above 60%, one per table below
+     - 0.07
+     - 0.27
+     - 4.85
+     - 4.94
+     - 0.82
+     - 1.50
+     - 0.87
+   * - step's charge by the mean of the end currents
+     - 0.07
+     - 0.17
+     - 2.87
+     - 4.51
+     - 1.16
+     - 1.55
+     - 1.08
+   * - step's charge by the current at the trial Cd
+     - 0.07
+     - 0.16
+     - 3.47
+     - 4.37
+     - 1.13
+     - 1.61
+     - 1.04
+   * - first step at Cd = Cn
+     - 0.07
+     - 0.23
+     - 2.70
+     - 4.95
+     - 1.17
+     - 1.54
+     - 1.08
+   * - first step at the axis's least load
+     - 0.07
+     - 0.39
+     - 2.65
+     - 4.95
+     - 1.23
+     - 1.34
+     - 1.10
+   * - first step with the far nodes lagging as under a settled ramp
+     - failed
+     - failed
+     - failed
+     - failed
+     - 0.85
+     - 7.40
+     - 4.00
+   * - first step with ngspice's far-node voltages (diagnostic)
+     - 0.07
+     - 0.29
+     - 2.67
+     - 4.00
+     - 1.01
+     - 1.46
+     - 0.85
+   * - first step with ngspice's Cd, time and node voltages (diagnostic)
+     - 0.07
+     - 0.17
+     - 2.67
+     - off axis
+     - 0.92
+     - off axis
+     - off axis
+   * - 4 sub-steps per step above 60%
+     - 0.13
+     - 1.05
+     - 2.78
+     - 4.94
+     - 1.20
+     - 1.56
+     - 1.09
+   * - 16 sub-steps per step above 60%
+     - 0.11
+     - 1.21
+     - 2.79
+     - 4.94
+     - 1.20
+     - 1.56
+     - 1.10
+   * - table measured at the case's slew
+     - 0.07
+     - 0.26
+     - 2.69
+     - 4.95
+     - 0.98
+     - 1.50
+     - 1.06
+   * - table measured at the case's slew, load axis doubled
+     - 0.05
+     - 0.15
+     - 2.92
+     - 4.90
+     - 0.98
+     - 1.50
+     - 1.07
+
+The wire solver's substeps change no figure by more than 0.01 of the bound, so the solver's resolution is no cause. Neither rule of the step's charge at its end points changes the named mux2i_1 case by more than 0.03, and both move N3 further out (2.87 and 3.47), so Simpson's rule is kept.
+
+The first step placed at Cn or at the axis's least load leaves N5 where it is. Far nodes that lag as under a settled ramp at the table's first slope close N5 (0.85), but on the heavier loads that lag puts the far nodes volts past the rail, so the method finds no root at the 2% step on N1 to N4 and misses D1 and D2 by 7.40 and 4.00. The candidate is rejected. Two diagnostics put ngspice's own state into the first step and are no candidates for the product. ngspice's far-node voltages at its 1% crossing, with the product's first Cd and time, take N5's near delay from -4.41% to -1.96% (worst 1.01). ngspice's Cd, time and node voltages there take it to -0.68% (worst 0.92), with the slews still +4.14% near and +4.74% far. So most of the delay error lies in the load's state at the first level. The model does not hold that state, because its ladder starts at 1% and the excursion past the rail comes before.
+
+No scale on Cown closes every case. The fit per level on N5's falling output stays near 1.1 fF up to 45% and lies between 3.1 and 3.7 fF from 60% on. Taken per level, or per level above 60% only, it brings N5 inside (0.98 and 0.82) by shortening the slew, but moves N3 from 2.70 to 4.85, where the near end stalls below 80% as in Sec. 3.4. Half the fit closes D1 and D2 (0.70 and 0.49) but leaves N5 at 1.41 and takes N2 from 0.22 to 0.68. A factor picked per case would be tuning, and every Cown candidate is rejected.
+
+Four or sixteen sub-steps per step above 60%, with times linear in V, move N5 to 1.20 and N2 to 1.05 and 1.21, so the ladder's density near the top is no cause. Tables measured afresh at the case's slew, one pair of transients per model load, place the falling ladder times of the mux2i_1 case 0.01 to 1.11 ps later than the model's lookup at 37.18 ps, for loads up to four times the net's total, and bring N5 to 0.98 (near delay -3.24%). The lookup in slew thus holds about a quarter of the delay error. Adding the geometric midpoints of the load axis up to four times the net's total gives the same 0.98, so the load axis's resolution is no cause. A table measured at every slew is not a change to the method.
+
+6.4 Decision
+~~~~~~~~~~~~
+
+No candidate brings every named case and both drawn loads inside the bound, and the method is unchanged. N3 and N4 stay outside as in Sec. 5, and N5, D1 and D2 stay misses of the wave check at 1.16, 1.55 and 1.07 of the bound. Most of N5's delay error comes from the load's state at the first level, which follows from the output's excursion past its rail before that level. A method that reads only the present model cannot see it, and closing it would need the model to hold the output's course before its first level.
+
+6.5 Runs
+~~~~~~~~
+
+The figures of this section come from the runs below, on one characterisation of the seven cells at tt_025C_1v80 by ``yoke char``, with the threshold method of commit fd7ca7e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - Command and content
+   * - study
+     - ``python3 tests/study/mux2i_study.py build/tt_025C_1v80 --cells cells/``, on the tree of commit b080716 with the script added. N1 to N5 and the two drawn loads, both output edges, every variant of Sec. 6.3. Each ngspice reference runs once from DC with the product's windows, as the wave check sets them, and the measured tables take one pair of transients per load at the case's slew.
+   * - wave check
+     - ``python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/ -j 6``, the product on 30 loads per arc (R from 50 ohm to 5 kohm, pi loads and ladders of 5, 10 and 20 sections) and on the named cases, 1,150 edges with 6 misses: three on inv_8 A->Y (N3 rising, N4 falling and one drawn load falling), N5 falling, D1 and D2.
