@@ -254,6 +254,10 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         if result.failures:
             _error(f"left out {result.cell} at {corner.name} whole, because a run failed; the pending list must "
                    f"hold {pending_row(result.cell, corner)} until it passes")
+        if result.model is None and not result.failures and not dropped:
+            status = 1
+            _error(f"{result.cell}: no model was made, because no arc of it has tables; the pending list must "
+                   f"hold {pending_row(result.cell, corner)} until it passes")
 
         # A cell left out keeps no model of an earlier run, which the corner
         # library would otherwise take in. ABC aborts on a library cell that

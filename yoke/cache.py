@@ -7,8 +7,10 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,8 +23,15 @@ from .ngspice import SPICEINIT
 
 MAX_LOAD_SECTION = "max_load"
 
+# Discarded entries named in the message of one file
+NAMED_ENTRIES = 5
+
 
 class CacheError(YokeError, ValueError):
+    pass
+
+
+class EntryError(ValueError):
     pass
 
 
@@ -35,18 +44,51 @@ class Point:
     first_charge: float
     second_charge: float
 
+    def checksum(self) -> str:
+        values = np.concatenate([self.first, self.second, [self.first_charge, self.second_charge]])
+        return hashlib.sha256(np.asarray(values, dtype="<f8").tobytes()).hexdigest()
+
     def to_json(self) -> dict:
         return {
             "first": [float(value) for value in self.first],
             "second": [float(value) for value in self.second],
-            "first_charge": self.first_charge,
-            "second_charge": self.second_charge,
+            "first_charge": float(self.first_charge),
+            "second_charge": float(self.second_charge),
+            "sha256": self.checksum(),
         }
 
     @classmethod
-    def from_json(cls, data: dict) -> "Point":
-        return cls(np.array(data["first"]), np.array(data["second"]),
-                   float(data["first_charge"]), float(data["second_charge"]))
+    def from_json(cls, data) -> "Point":
+        """A point read back, checked for shape, type and checksum; EntryError names what failed."""
+        if not isinstance(data, dict):
+            raise EntryError("is not an object")
+        for name in ("first", "second", "first_charge", "second_charge", "sha256"):
+            if name not in data:
+                raise EntryError(f"has no {name}")
+        times = {name: _ladder(data[name], name) for name in ("first", "second")}
+        charges = {name: _number(data[name], f"{name} is not") for name in ("first_charge", "second_charge")}
+        point = cls(times["first"], times["second"], charges["first_charge"], charges["second_charge"])
+        if not isinstance(data["sha256"], str):
+            raise EntryError("has no sha256 string")
+        if data["sha256"] != point.checksum():
+            raise EntryError("its sha256 does not match its values")
+        return point
+
+
+def _number(value, what: str) -> float:
+    # JSON gives every written time as a float, so an int, a bool or a
+    # string was not written by save
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise EntryError(f"{what} a finite number ({value!r})")
+    return value
+
+
+def _ladder(values, name: str) -> np.ndarray:
+    if not isinstance(values, list):
+        raise EntryError(f"{name} is not a list of ladder times")
+    if len(values) != LADDER.size:
+        raise EntryError(f"{name} holds {len(values)} ladder times, not {LADDER.size}")
+    return np.array([_number(value, f"{name} holds a value that is not") for value in values])
 
 
 def cache_key(deck: str, simulator: str, stamp: str, ladder: np.ndarray = LADDER,
@@ -80,23 +122,62 @@ class Cache:
         self.points: dict[str, Point] = {}
         self.hits = 0
         if self.path is not None and self.path.is_file():
+            self._read()
+
+    def _read(self) -> None:
+        """Every entry that passes its check; the rest are discarded, named and simulated afresh.
+
+        A garbled file is discarded whole rather than refused, because it is
+        read only when a job reaches its section, and a refusal there would
+        leave the cell out after its other arcs had run.
+        """
+        try:
+            data = json.loads(self.path.read_text())
+            if not isinstance(data, dict):
+                raise ValueError("it holds no object")
+            if data.get("section") != self.section:
+                raise ValueError(f"it holds section {data.get('section')!r}")
+            if not isinstance(data.get("points"), dict):
+                raise ValueError("it holds no points object")
+        except (OSError, ValueError) as error:
+            _warn(f"cache file {self.path} is garbled ({error}); discarded it, and its points are "
+                  "simulated afresh")
+            return
+
+        failed = []
+        for name, value in data["points"].items():
             try:
-                data = json.loads(self.path.read_text())
-                if data.get("section") != section:
-                    raise ValueError(f"it holds section {data.get('section')!r}")
-                self.points = {name: Point.from_json(value) for name, value in data["points"].items()}
-            except (ValueError, KeyError, TypeError, AttributeError) as error:
-                raise CacheError(f"cache file {self.path} is garbled ({error}); "
-                                 "remove it or run with --no-cache") from None
+                self.points[name] = Point.from_json(value)
+            except EntryError as error:
+                failed.append(f"entry {name} {error}")
+        if failed:
+            what = "1 entry that failed its check, which is" if len(failed) == 1 else \
+                f"{len(failed)} entries that failed their check, which are"
+            named = "; ".join(failed[:NAMED_ENTRIES])
+            if len(failed) > NAMED_ENTRIES:
+                named += f"; and {len(failed) - NAMED_ENTRIES} more"
+            _warn(f"cache file {self.path}: discarded {what} simulated afresh: {named}")
 
     def save(self) -> None:
         if self.path is None:
             return
-        self.path.parent.mkdir(parents=True, exist_ok=True)
         data = {"section": self.section,
                 "points": {name: point.to_json() for name, point in sorted(self.points.items())}}
 
         # The scratch name carries the process, so two writers never share it
         scratch = self.path.with_name(f"{self.path.name}.{os.getpid()}.tmp")
-        scratch.write_text(json.dumps(data))
-        scratch.replace(self.path)
+        try:
+            self.path.parent.mkdir(parents=True, exist_ok=True)
+            scratch.write_text(json.dumps(data))
+            scratch.replace(self.path)
+        except OSError as error:
+            try:
+                scratch.unlink(missing_ok=True)
+            except OSError:
+                pass
+            raise CacheError(f"cannot write cache file {self.path} ({error.strerror or error}); "
+                             "give another -o or run with --no-cache") from None
+
+
+def _warn(text: str) -> None:
+    print(f"yoke char: {text}", file=sys.stderr, flush=True)

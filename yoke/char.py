@@ -8,6 +8,7 @@ from __future__ import annotations
 import dataclasses
 import functools
 import re
+import sys
 import time
 from collections.abc import Callable
 from dataclasses import dataclass, field
@@ -16,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import grid
-from .cache import MAX_LOAD_SECTION, Cache, Point, cache_key
+from .cache import MAX_LOAD_SECTION, Cache, CacheError, Point, cache_key
 from .cells import ArcSpec, CellError, CellSpec, derive_arcs, lef_area, truth_table
 from .deck import State, arc_label, deck_text, node_name, source_name, states_of
 from .errors import YokeError
@@ -248,8 +249,14 @@ class Characteriser:
         if self.session is not None:
             self.session.close()
             self.session = None
+
+        # A cache file that cannot be written costs the next run its time,
+        # never this run its models
         for cache in self.caches.values():
-            cache.save()
+            try:
+                cache.save()
+            except CacheError as error:
+                print(f"yoke char: {error}; this run's models are not affected", file=sys.stderr, flush=True)
 
     def abort(self) -> None:
         """End the session at once and keep no new cache entry."""

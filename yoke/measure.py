@@ -12,7 +12,7 @@ import numpy as np
 from .errors import YokeError
 
 # Raised whenever a change alters what a measured number means
-MEASURE_VERSION = 5
+MEASURE_VERSION = 6
 
 # What a ladder time is, as the threshold model records it
 CROSSING = "settled"

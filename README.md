@@ -84,6 +84,8 @@ The files of one corner are written as the table below shows.
 | cache/KEY/ARC.json | measured crossing times of one arc, or of the max_capacitance search, keyed by the deck, simulator, kit stamp, ladder and measurement version |
 | sheet/ | error histograms per arc class and delay plots, written by `yoke sheet` |
 
+Each cache entry holds the SHA-256 of its numbers beside them. On reading, an entry whose ladders do not hold 23 finite times each, whose charges are not finite numbers or whose checksum does not match is discarded and simulated afresh, and stderr names the cache file and the entry. A cache file that does not parse is discarded whole in the same way. It is not refused, because it is read only when a job reaches its arc, and the cache holds nothing that a run cannot make again.
+
 Liberty samples of the seven cells at tt_025C_1v80 are committed in doc/samples/, and sign-off holds them equal to the ones CI rebuilds.
 
 The threshold model is read with monotone piecewise cubics (Fritsch and Carlson, as scipy's PchipInterpolator) along the slew axis and then along log load, applied to the first ladder time and to the increments between successive ladder times, which are summed. The cubic stays between an interval's end values, so positive increments stay positive and the ladder keeps its order at every point, which a cubic of the times themselves does not (inv_8 A's 99% fall time came 0.054 ps before its 98% time at 17 ps and 0.02 to 0.06 fF). A slew or load off the axes is refused, never extrapolated. The file names its lookup ("pchip-increments"), and a file of an earlier format version is refused with a request to run `yoke char` again. The Liberty tables stay bilinear.
