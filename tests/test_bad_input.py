@@ -202,3 +202,51 @@ def test_signal_ends_every_worker_and_ngspice_run(tmp_path, number, name):
     assert processes_in(out / "run") == []
     assert list(out.rglob("*.lib")) == []
     assert sorted(path.name for path in (out / "run").iterdir()) == ["tt_025C_1v80.lock"]
+
+
+# ---------------------------------------------------------------------------
+# Cache folder
+# ---------------------------------------------------------------------------
+
+
+def cache_run(monkeypatch, out, *, use_cache=True):
+    """yoke char on inv_1 in this process, with the jobs recorded instead of run."""
+    from yoke import build
+
+    ran = []
+    monkeypatch.setattr(build, "run_all", lambda jobs, setting, workers: ran.append(setting.cache_folder) or [])
+    status = build.run(build.Request(CELLS, Corner("tt", 1.8, 25.0), out, ["inv_1"], use_cache=use_cache,
+                                     left_out=ROOT / "tests" / "cases" / "left_out_none"))
+    return status, ran
+
+
+def test_cache_folder_that_cannot_be_made_exits_2_before_any_run(monkeypatch, tmp_path, capsys):
+    # A file where the cache folder goes stops root too, whom a folder's
+    # mode does not stop
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "cache").write_text("kept\n")
+    status, ran = cache_run(monkeypatch, out)
+    error = capsys.readouterr().err
+    assert (status, ran) == (2, [])
+    assert f"yoke char: cannot write the cache folder {out / 'cache'} (" in error
+    assert "give another -o, or run with --no-cache" in error
+    assert (out / "cache").read_text() == "kept\n"
+    assert list(out.rglob("*.lib")) == [] and not (out / "tt_025C_1v80" / "report.md").exists()
+
+
+def test_no_cache_run_does_not_check_the_cache_folder(monkeypatch, tmp_path, capsys):
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "cache").write_text("kept\n")
+    status, ran = cache_run(monkeypatch, out, use_cache=False)
+    assert ran == [None]
+    assert "cache folder" not in capsys.readouterr().err
+
+
+def test_writable_cache_folder_runs(monkeypatch, tmp_path, capsys):
+    out = tmp_path / "build"
+    status, ran = cache_run(monkeypatch, out)
+    assert ran == [out / "cache"]
+    assert "cache folder" not in capsys.readouterr().err
+    assert list((out / "cache").iterdir()) == []

@@ -79,6 +79,18 @@ def prepare_output(out: Path, corner: Corner) -> tuple[Path, Path]:
     return corner_folder, run_root
 
 
+def prepare_cache(folder: Path) -> None:
+    """Refuse a cache folder that cannot be written, before any simulation fills it."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe = folder / f".probe.{os.getpid()}"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as error:
+        raise OutputError(f"cannot write the cache folder {folder} ({error.strerror or error}); "
+                          "give another -o, or run with --no-cache") from None
+
+
 def lock_corner(run_root: Path, corner: Corner):
     """Hold the corner's lock for this run, or refuse a busy folder.
 
@@ -190,6 +202,8 @@ def run(request: Request) -> int:
     corner = request.corner
     try:
         corner_folder, run_root = prepare_output(request.out, corner)
+        if request.use_cache:
+            prepare_cache(request.out / "cache")
         lock = lock_corner(run_root, corner)
     except OutputError as error:
         _error(str(error))
