@@ -11,6 +11,7 @@ import os
 import shutil
 import sys
 import time
+from collections.abc import Callable
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from pathlib import Path
@@ -50,10 +51,27 @@ def _error(text: str) -> None:
     print(f"yoke char: {text}", file=sys.stderr)
 
 
-def _atomic_write(path: Path, writer) -> None:
-    scratch = path.with_name(f"{path.name}.{os.getpid()}.tmp")
-    writer(scratch)
-    scratch.replace(path)
+def _write_set(files: list[tuple[Path, Callable[[Path], None]]]) -> None:
+    """Write each file to a scratch name, then rename them all, so that a cell's files change together.
+
+    On a failure every scratch file is removed before the error is raised.
+    """
+    scratches = []
+    try:
+        for path, writer in files:
+            scratch = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+            scratches.append(scratch)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            writer(scratch)
+        for (path, _), scratch in zip(files, scratches):
+            scratch.replace(path)
+    except BaseException:
+        for scratch in scratches:
+            try:
+                scratch.unlink(missing_ok=True)
+            except OSError:
+                pass
+        raise
 
 
 # ---------------------------------------------------------------------------
@@ -287,13 +305,18 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
                           extrapolated=corner.extrapolated)
         thresholds = mark_left_out(result.thresholds, entries, corner)
         try:
-            _atomic_write(corner_folder / f"{result.cell}.lib", lambda path: write_library(library, path))
-            _atomic_write(corner_folder / f"{result.cell}.mvtm.json", lambda path: write_model(thresholds, path))
-            verilog_folder.mkdir(parents=True, exist_ok=True)
-            _atomic_write(verilog_folder / f"{result.cell}.v",
-                          lambda path: write_verilog(result.model, corner, path))
+            _write_set([
+                (corner_folder / f"{result.cell}.lib", lambda path: write_library(library, path)),
+                (corner_folder / f"{result.cell}.mvtm.json", lambda path: write_model(thresholds, path)),
+                (verilog_folder / f"{result.cell}.v", lambda path: write_verilog(result.model, corner, path)),
+            ])
         except (YokeError, ValueError, OSError) as error:
-            _error(f"{result.cell}: its models were not written ({error})")
+            # A rename that failed part way may have left a mixed set, and the
+            # corner library would take in an earlier one, so none is kept
+            removed = _remove_outputs(corner_folder, result.cell)
+            _error(f"{result.cell}: its models were not written ({error})"
+                   + (", so no file of it is left in the corner folder: removed "
+                      + ", ".join(str(path) for path in removed) if removed else ""))
             result.failures.append(f"{result.cell}: models not written ({error})")
             status = 1
             continue
