@@ -127,3 +127,63 @@ def test_rename_that_fails_part_way_leaves_no_file_of_the_cell(monkeypatch, tmp_
     assert [path for path in earlier if path.exists()] == []
     assert list(corner.rglob("*.tmp")) == []
     assert f"{NAND2}: its models were not written ([Errno 5] Input/output error)" in error
+
+
+# ---------------------------------------------------------------------------
+# Corner library
+# ---------------------------------------------------------------------------
+
+
+def cut_in_half(text: str) -> str:
+    return text[: len(text) // 2]
+
+
+def without_last_brace(text: str) -> str:
+    return text.rstrip()[:-1]
+
+
+@pytest.mark.parametrize("keep_going", [False, True])
+@pytest.mark.parametrize("garble, reason", [
+    (cut_in_half, "group is not closed"),
+    (without_last_brace, "group is not closed"),
+    (lambda text: without_last_brace(text) + "  cell (extra) {\n}\n", "group is not closed"),
+    (lambda text: text + "cell (extra) {\n", "text follows the library group"),
+    (lambda text: text + "}\n", "text follows the library group"),
+    (lambda text: "", "no library group"),
+])
+def test_garbled_liberty_file_of_another_cell_is_refused_by_name(monkeypatch, tmp_path, capsys, keep_going,
+                                                                 garble, reason):
+    monkeypatch.setattr(build, "run_all", lambda jobs, setting, workers: [(job, whole_nand2()) for job in jobs])
+    out = tmp_path / "build"
+    corner, earlier = earlier_corner(out)
+    other = corner / f"{INV}.lib"
+    garbled = garble(other.read_text())
+    other.write_text(garbled)
+
+    request = build.Request(ROOT / "cells", CORNER, out, ["nand2_1"], 1, keep_going, left_out=LEFT_OUT)
+    status = build.run(request)
+    error = capsys.readouterr().err
+    assert status == 1
+    assert (f"yoke char: the corner library was not written, because {other}: {reason}; remove that file, "
+            "or run yoke char again on its cell") in error
+    assert (f"yoke char: removed the earlier corner library {corner / LIBRARY}, because "
+            f"{other.name} could not be merged") in error
+    assert not (corner / LIBRARY).exists()
+    assert list(corner.glob("*.tmp")) == []
+    assert other.read_text() == garbled
+    assert all(path.exists() for path in earlier)
+    report = (corner / "report.md").read_text()
+    assert f"The corner library was not written, because {other}: {reason}." in report
+
+
+def test_liberty_file_that_is_not_text_is_refused_by_name(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(build, "run_all", lambda jobs, setting, workers: [(job, whole_nand2()) for job in jobs])
+    out = tmp_path / "build"
+    corner, _ = earlier_corner(out)
+    other = corner / f"{INV}.lib"
+    other.write_bytes(b"library (x) {\xff\xfe}\n")
+    status = build.run(build.Request(ROOT / "cells", CORNER, out, ["nand2_1"], 1, left_out=LEFT_OUT))
+    error = capsys.readouterr().err
+    assert status == 1
+    assert f"the corner library was not written, because {other} cannot be read as text (" in error
+    assert not (corner / LIBRARY).exists()

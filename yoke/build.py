@@ -22,7 +22,7 @@ from .char import CellResult, assemble
 from .errors import YokeError
 from .jobs import Interrupted, Setting, plan, run_all
 from .liberty import library_name, write_library
-from .merge import write_corner_library
+from .merge import MergeError, write_corner_library
 from .model import Corner, Library, ThresholdModel
 from .mvtm import write_model
 from .ngspice import SimulationError, version
@@ -334,17 +334,27 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
     # The corner library of an earlier run may hold a cell that this run
     # refused, so it is removed rather than left stale
     corner_library = None
+    refused = None
     if status == 0 or request.keep_going:
-        corner_library = write_corner_library(corner_folder, corner, conventions)
+        try:
+            corner_library = write_corner_library(corner_folder, corner, conventions)
+        except MergeError as error:
+            refused = error
+            status = 1
+            _error(f"the corner library was not written, because {error}; remove that file, or run yoke char "
+                   "again on its cell")
     stale = corner_folder / f"{library_name(corner)}.lib"
     if corner_library is None and stale.exists():
         stale.unlink()
         why = "no cell of the corner has models" if request.keep_going else \
             "a cell failed; run again with --keep-going to write one without the failed cells"
+        if refused is not None:
+            why = f"{refused.path.name} could not be merged"
         _error(f"removed the earlier corner library {stale}, because {why}")
 
     write_report(corner_folder / "report.md", corner, results, written, corner_library,
-                 finished, workers, time.monotonic() - started, request.use_cache)
+                 finished, workers, time.monotonic() - started, request.use_cache,
+                 library_reason="a cell failed" if refused is None else str(refused))
     if status == 0:
         shutil.rmtree(run_folder, ignore_errors=True)
     return status or int(missed)

@@ -29,7 +29,7 @@ def peak_memory_mb() -> float:
 
 def write_report(path: Path, corner: Corner, results: list[CellResult], written: list[str],
                  corner_library: Path | None, finished: list, jobs: int, seconds: float,
-                 cached: bool) -> None:
+                 cached: bool, library_reason: str = "a cell failed") -> None:
     lines = [f"# Characterisation report, {corner.name}", ""]
     lines.append(
         f"Made by `yoke char` at process {corner.process}, {corner.vdd:g} V and {corner.temp:g} C "
@@ -134,5 +134,5 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
     if not whole and not ladders:
         lines += ["Nothing was left out.", ""]
     lines.append("The corner library was " + (f"written to {corner_library.name}." if corner_library
-                                              else "not written, because a cell failed."))
+                                              else f"not written, because {library_reason}."))
     path.write_text("\n".join(lines) + "\n")
