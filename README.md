@@ -20,7 +20,7 @@ The tests are spread over the cores that the process may use (pytest-xdist, one 
 
 The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% in steps of 5%, 95, 98 and 99% of the swing). A crossing time is the last crossing of the threshold in the edge's direction, after which the output stays past it, so a glitch before the edge (xor2_1's output touches 5% of the swing before it switches) is not taken for the edge. The threshold model records this definition as `"crossing": "settled"`. The NLDM tables are read at the library's 50%, 20% and 80% points of the same crossings, so the Liberty file and the threshold model cannot disagree. An input slew is the 20 to 80% time of a straight ramp.
 
-The maximum time step is 2% of the expected output transition. Over the output's slow start after each input edge, from half the expected 1% time to twice the expected 1% to 5% time past it, time points are also forced a tenth of the 1% to 5% time apart (50 points at most), through a PWL source in the deck that drives nothing. The expectations come from the nearest point already run in the session. Without them the 1% time of a22oi_1 B1 at 650.7 ps and 1.764 pF came out at 327.6 ps, where a transient of the same deck with a 5 ps step gives 404.0 ps. A test holds every ladder time of each cell, at a heavy, a light and two slow points, to within a quarter of the bound of a second run with a quarter of every step.
+The maximum time step is 2% of the expected output transition. Over the output's slow start after each input edge, from half the expected 1% time to twice the expected 1% to 5% time past it, time points are also forced a tenth of the 1% to 5% time apart (50 points at most), through a PWL source in the deck that drives nothing. The expectations come from the nearest point of the same side state already run, or read from the cache, within the same arc's refinement or maximum load search, so that every `-j` writes the same files. Without them the 1% time of a22oi_1 B1 at 650.7 ps and 1.764 pF came out at 327.6 ps, where a transient of the same deck with a 5 ps step gives 404.0 ps. A test holds every ladder time of each cell, at a heavy, a light and two slow points, to within a quarter of the bound of a second run with a quarter of every step.
 
 The base grid has 7 slews from 10 ps to the header's default_max_transition and 10 loads from 0.5 fF to max_capacitance, which is found by simulation as the load where the slowest output transition reaches default_max_transition. Every cell midpoint is simulated, and an interval is split where bilinear interpolation of the four Liberty tables misses by more than 2.5% or 1 ps, up to 20 points per axis. A midpoint is not simulated once the line of cells that a split made it from has met the rule in two generations along every axis that those splits moved, because such a cell has twice been shown to need no split there. The threshold model carries 6 more loads, up to 32 times max_capacitance, and the same refinement judges every ladder time of every side state and edge over all its loads, splitting where a ladder time misses by more than 3.75% or 1.5 ps (three quarters of the bound that the playback check holds at unseen points), with up to 16 loads above max_capacitance. Each table is judged with the lookup of its reader: the Liberty tables with bilinear interpolation, as OpenSTA reads them, and the ladder times with the threshold model's own lookup (Sec. 4). Each round splits at most two intervals per axis and region, those with the largest misses first, so that the points under the caps go where the misses are worst. An arc whose Liberty tables still miss 5% or 2 ps at a midpoint when a cap stops the refinement leaves its whole cell out of the corner, because ABC aborts on a library cell that lacks one of its arcs (`Assertion 'Delay > 0' failed`). No Liberty file, threshold model or Verilog model of the cell is written, its files of an earlier run are removed, and the corner library does not hold it. report.md and stderr name the cell, the arc and its measured error, and say that sign-off's pending list must hold `yoke:liberty:CELL/CORNER/present`. `yoke char` then exits with status 1 unless signoff/left_out lists the arc as a liberty row, and a listed miss still leaves the cell out. A side state and edge whose ladder times still miss 5% or 2 ps at a midpoint when a cap stops the refinement is marked as left out of the threshold model and reported with its error, and `yoke char` exits with status 1 unless signoff/left_out lists it as a playback row. report.md counts the transients by cause: the base grid and its midpoints, splits asked for by the Liberty tables, and splits asked for by ladder times on, below and above the Liberty loads.
 
