@@ -250,3 +250,23 @@ def test_writable_cache_folder_runs(monkeypatch, tmp_path, capsys):
     assert ran == [out / "cache"]
     assert "cache folder" not in capsys.readouterr().err
     assert list((out / "cache").iterdir()) == []
+
+
+# ---------------------------------------------------------------------------
+# Paths that ngspice cannot read
+# ---------------------------------------------------------------------------
+
+
+def test_pdk_root_with_a_space_exits_2_before_anything_is_written(tmp_path):
+    link = tmp_path / "pdk space"
+    link.symlink_to(os.environ["PDK_ROOT"], target_is_directory=True)
+    out = tmp_path / "build"
+    result = subprocess.run(
+        [sys.executable, "-m", "yoke", "char", str(CELLS), "--corner", "tt", "--vdd", "1.8", "--temp", "25",
+         "-o", str(out), "--cells", "inv_1"],
+        cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PDK_ROOT": str(link)})
+    assert result.returncode == 2, result.stderr
+    assert f"yoke char: the device model library {link}/sky130A/" in result.stderr
+    assert "holds a space, which ngspice's .lib cannot read" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not out.exists()

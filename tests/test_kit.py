@@ -150,3 +150,37 @@ def test_missing_header_in_kit_is_refused(tmp_path):
     (root / LIB_PATH / kit.HEADER_FILES["ff"]).unlink()
     with pytest.raises(kit.KitError, match="ff_n40C_1v95.lib not found"):
         kit.read_conventions("tt", root)
+
+
+# ---------------------------------------------------------------------------
+# Path of the model library
+# ---------------------------------------------------------------------------
+
+
+def linked_root(tmp_path: Path, name: str) -> Path:
+    link = tmp_path / name
+    link.symlink_to(ROOT, target_is_directory=True)
+    return link
+
+
+@pytest.mark.parametrize("name, what", [
+    ("pdk space", "a space"),
+    ("pdk\ttab", "a tab"),
+    ("pdk'quote", "a single quote"),
+    ('pdk"quote', "a double quote"),
+])
+def test_model_library_path_that_ngspice_cannot_read_is_refused(tmp_path, name, what):
+    root = linked_root(tmp_path, name)
+    with pytest.raises(kit.KitError) as caught:
+        kit.model_library(kit.pdk_root(str(root)))
+    text = str(caught.value)
+    assert f"device model library {root}/sky130A/libs.tech/combined/sky130.lib.spice holds {what}" in text
+    assert "which ngspice's .lib cannot read" in text
+    assert "point PDK_ROOT at a link without spaces or quotes" in text
+
+
+@pytest.mark.parametrize("name", ["pdk;semicolon", "pdk(parens)", "pdk,comma", "pdk$dollar", "pdk_plain"])
+def test_model_library_path_that_ngspice_reads_is_accepted(tmp_path, name):
+    root = linked_root(tmp_path, name)
+    assert kit.model_library(kit.pdk_root(str(root))) == root / "sky130A" / "libs.tech" / "combined" / \
+        "sky130.lib.spice"

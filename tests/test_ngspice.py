@@ -15,8 +15,8 @@ import numpy as np
 import pytest
 
 from yoke import ngspice
-from yoke.ngspice import (MeasureFailure, Session, SimulationError, read_raw, run_measure, stop_all,
-                          write_vector)
+from yoke.ngspice import (MeasureFailure, Session, SessionError, SimulationError, read_raw, run_measure,
+                          stop_all, write_vector)
 
 ROOT    = Path(__file__).resolve().parents[1]
 GARBLED = ROOT / "tests" / "cases" / "garbled"
@@ -218,6 +218,64 @@ def test_session_keeps_no_history_and_leaves_home_alone(tmp_path, monkeypatch):
     prompts = {int(number) for number in re.findall(r"ngspice (\d+) ->", "\n".join(lines))}
     assert prompts == {1}
     assert list(home.iterdir()) == []
+
+
+# ---------------------------------------------------------------------------
+# Run folder
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_session_in_a_folder_with_a_space_reads_writes_and_loads(tmp_path, inside):
+    folder = tmp_path / "B space" / "run"
+    deck = (folder if inside else tmp_path / "B space") / "divider.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(DIVIDER)
+    values = np.array([1.25e-12, 0.0, 3.5e-11, 1.8])
+    with Session(folder, deck) as session:
+        assert "v(out) = 5.000000e-01" in session.run(["op", "print v(out)"])
+        write_vector(folder / "corners.raw", "corners", values)
+        lines = session.run(["load corners.raw", "print corners"])
+        session.run(["set filetype=binary", "tran 10p 1n", "write point.raw v(out)"])
+    printed = [float(line.split()[1]) for line in lines if re.match(r"^\d+\s+\S+$", line.strip())]
+    assert printed == pytest.approx(values.tolist(), rel=1e-6, abs=0.0)
+    names, table = read_raw(folder / "point.raw")
+    assert names == ["time", "v(out)"] and table[-1, 0] * 1e12 == pytest.approx(1000.0, abs=1e-3)
+
+
+def test_deck_that_ngspice_cannot_read_is_a_fault_of_the_run_folder(tmp_path):
+    deck = tmp_path / "run" / "divider.sp"
+    with pytest.raises(SessionError, match=r"ngspice could not read its deck divider\.sp in .*run "
+                                           r"\(.*No such file or directory\); the run folder "):
+        Session(tmp_path / "run", deck).__enter__()
+    assert ngspice.running() == []
+
+
+def test_run_folder_that_cannot_be_made_is_a_fault_of_the_run_folder(tmp_path):
+    (tmp_path / "run").write_text("")
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    with pytest.raises(SessionError, match=r"ngspice cannot start in .*run/cell \(Not a directory\); give an output folder"):
+        Session(tmp_path / "run" / "cell", deck).__enter__()
+    assert ngspice.running() == []
+
+
+@pytest.mark.parametrize("name", ["d space", "d'quote", 'd"quote', "d\ttab"])
+def test_deck_name_that_ngspice_cannot_read_is_refused(tmp_path, name):
+    deck = tmp_path / name / "divider.sp"
+    deck.parent.mkdir()
+    deck.write_text(DIVIDER)
+    with pytest.raises(SessionError, match="give the deck a name without spaces or quotes"):
+        Session(tmp_path / "run", deck).__enter__()
+    assert ngspice.running() == []
+
+
+def test_garbled_netlist_is_no_fault_of_the_run_folder(tmp_path):
+    deck = tmp_path / "garbled.sp"
+    deck.write_text(GARBLED_DIVIDER)
+    with pytest.raises(SimulationError) as caught:
+        Session(tmp_path / "run", deck).__enter__()
+    assert not isinstance(caught.value, SessionError)
 
 
 # ---------------------------------------------------------------------------

@@ -175,11 +175,15 @@ def _label(table) -> str:
     return f"{table.related_pin}->{table.pin}" + (f"[{held}]" if held else "")
 
 
+def _outputs(corner_folder: Path, cell: str) -> list[Path]:
+    return [corner_folder / f"{cell}.lib", corner_folder / f"{cell}.mvtm.json",
+            corner_folder / "verilog" / f"{cell}.v"]
+
+
 def _remove_outputs(corner_folder: Path, cell: str) -> list[Path]:
     """Remove a cell's models of an earlier run, and return those that existed."""
     removed = []
-    for path in (corner_folder / f"{cell}.lib", corner_folder / f"{cell}.mvtm.json",
-                 corner_folder / "verilog" / f"{cell}.v"):
+    for path in _outputs(corner_folder, cell):
         if path.exists():
             path.unlink()
             removed.append(path)
@@ -283,13 +287,26 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
                        "signoff/pending")
             else:
                 _error(f"{text}, as signoff/left_out lists {key}")
-        if result.failures:
+        folder_fault = bool(result.failures) and not dropped and set(result.failures) <= set(result.folder_faults)
+        if result.failures and not folder_fault:
             _error(f"left out {result.cell} at {corner.name} whole, because a run failed; the pending list must "
                    f"hold {pending_row(result.cell, corner)} until it passes")
         if result.model is None and not result.failures and not dropped:
             status = 1
             _error(f"{result.cell}: no model was made, because no arc of it has tables; the pending list must "
                    f"hold {pending_row(result.cell, corner)} until it passes")
+
+        # A run that failed in its run folder says nothing of the cell, so
+        # the cell keeps the models of an earlier run
+        if folder_fault:
+            kept = [path for path in _outputs(corner_folder, result.cell) if path.exists()]
+            if kept:
+                _error(f"kept the earlier models of {result.cell}, because its run failed in the run folder, not "
+                       "in the cell: " + ", ".join(str(path) for path in kept))
+            else:
+                _error(f"{result.cell} has no models at {corner.name}, because its run failed in the run folder, "
+                       "not in the cell; run yoke char on it again")
+            continue
 
         # A cell left out keeps no model of an earlier run, which the corner
         # library would otherwise take in. ABC aborts on a library cell that

@@ -24,7 +24,7 @@ from .errors import YokeError
 from .measure import LADDER, MeasureError, charge, ladder_times
 from .model import (CellModel, Conventions, Corner, InputPin, OutputPin, Table, ThresholdModel,
                     ThresholdTable, TimingArc)
-from .ngspice import Session, SimulationError, read_raw, write_vector
+from .ngspice import Session, SessionError, SimulationError, read_raw, write_vector
 from .table import LADDER_LOOKUP
 
 # ---------------------------------------------------------------------------
@@ -212,10 +212,14 @@ class Characteriser:
         self.corner = corner
         self.conventions = conventions
         self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = deck_text(cell, corner, models, deck, loads)
         self.deck_path = self.folder / f"{cell.name}.sp"
-        self.deck_path.write_text(self.deck)
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.deck_path.write_text(self.deck)
+        except OSError as error:
+            raise SessionError(f"cannot write the deck {self.deck_path} ({error.strerror or error}); "
+                               "give an output folder that can be written") from None
         self.cache_folder = cache_folder
         self.key = cache_key(self.deck, simulator, stamp, LADDER, conventions)
         self.caches: dict[str, Cache] = {}
@@ -750,6 +754,9 @@ class JobResult:
     waited: str | None = None
     stats: dict = field(default_factory=dict)
 
+    # failures of the run folder or of ngspice's start, not of the cell
+    folder_faults: list[str] = field(default_factory=list)
+
 
 @dataclass
 class CellResult:
@@ -759,6 +766,7 @@ class CellResult:
     misses: list[ArcMiss] = field(default_factory=list)
     failures: list[str] = field(default_factory=list)
     stats: dict = field(default_factory=dict)
+    folder_faults: list[str] = field(default_factory=list)
 
 
 def base_axes(conventions: Conventions, maximum: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -810,12 +818,16 @@ def run_job(cell: CellSpec, corner: Corner, conventions: Conventions, models: Pa
                                                            extra_loads))
             except (CharacterisationError, SimulationError, MeasureError) as error:
                 result.failures.append(f"{cell.name} {arc_label(arc)}: {error}")
+                if isinstance(error, SessionError):
+                    result.folder_faults.append(result.failures[-1])
                 result.arcs.append(ArcResult(index, arc_label(arc), failure=str(error)))
                 if not keep_going:
                     break
     except YokeError as error:
         text = str(error)
         result.failures.append(text if text.startswith(cell.name) else f"{cell.name}: {text}")
+        if isinstance(error, SessionError):
+            result.folder_faults.append(result.failures[-1])
     except BaseException:
         if worker is not None:
             worker.abort()
@@ -839,6 +851,7 @@ def assemble(cell: CellSpec, corner: Corner, jobs: list[JobResult]) -> CellResul
     """The cell's model and threshold model from the results of its jobs."""
     result = CellResult(cell.name, None, None)
     result.failures = [failure for job in jobs for failure in job.failures]
+    result.folder_faults = [failure for job in jobs for failure in job.folder_faults]
     result.stats = {
         "transients": sum(job.stats.get("transients", 0) for job in jobs),
         "cache_hits": sum(job.stats.get("cache_hits", 0) for job in jobs),

@@ -76,7 +76,25 @@ def model_library(root: Path, kit: str = KIT) -> Path:
     path = kit_folder(root, kit) / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise KitError(f"device model library {path} not found")
+    unreadable = _unreadable(str(path))
+    if unreadable:
+        raise KitError(f"the device model library {path} holds {unreadable}, which ngspice's .lib cannot read "
+                       f"even when quoted; point PDK_ROOT at a link without spaces or quotes to {root}")
     return path
+
+
+# ngspice's .lib ends its file name at white space or a quote, whether the
+# name is quoted in double or single quotes or not at all
+UNREADABLE = {" ": "a space", "\t": "a tab", "'": "a single quote", '"': "a double quote"}
+
+
+def _unreadable(text: str) -> str | None:
+    for char in text:
+        if char in UNREADABLE:
+            return UNREADABLE[char]
+        if char.isspace():
+            return f"white space ({char!r})"
+    return None
 
 
 def header_path(process: str, root: Path, kit: str = KIT) -> Path:

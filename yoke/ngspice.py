@@ -36,9 +36,19 @@ NETLIST_FAULT = re.compile(r"expression err|not found|undefined parameter", re.I
 # ngspice's report of a .meas that found no value
 MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s+tran\s+\w+\b.*\bfailed", re.IGNORECASE)
 
+# ngspice's report of a deck that its source command could not open
+SOURCE_FAILED = re.compile(r"command 'source' failed", re.IGNORECASE)
+
+# ngspice's source splits a file name at white space, and a quote ends it
+UNREADABLE = re.compile(r"[\s'\"]")
+
 
 class SimulationError(YokeError):
     pass
+
+
+class SessionError(SimulationError):
+    """A fault of the run folder or of ngspice's start, which says nothing of the cell."""
 
 
 class MeasureFailure(YokeError, ValueError):
@@ -158,10 +168,21 @@ class Session:
         self.log = None
 
     def __enter__(self) -> "Session":
-        prepare_folder(self.folder)
+        # The deck is named relative to the run folder, which is ngspice's
+        # working folder, so that a space above the run folder never
+        # reaches the source command
         home = self.folder.resolve()
-        (home / ".inputrc").write_text(INPUTRC)
-        self.log = (self.folder / "session.log").open("w")
+        name = os.path.relpath(self.deck.resolve(), home)
+        if UNREADABLE.search(name):
+            raise SessionError(f"ngspice's source cannot read the deck name {name!r} from {self.folder}; "
+                               "give the deck a name without spaces or quotes")
+        try:
+            prepare_folder(self.folder)
+            (home / ".inputrc").write_text(INPUTRC)
+            self.log = (self.folder / "session.log").open("w")
+        except OSError as error:
+            raise SessionError(f"ngspice cannot start in {self.folder} ({error.strerror or error}); "
+                               "give an output folder that can be written") from None
 
         # ngspice reads commands through readline, which scans its whole
         # history for each new line and starts from ~/.ngspice_history, a
@@ -179,12 +200,15 @@ class Session:
                 text=True,
                 bufsize=1,
             )
-
+        except OSError as error:
+            self._close_log()
+            raise SessionError(f"ngspice cannot start in {self.folder} ({error.strerror or error})") from None
+        try:
             # A netlist error makes an interactive ngspice ask "Run Spice
             # anyway? y/n" on stdin, which takes the batch's marker as its
             # answer and then waits for ever. With interactive unset, ngspice
             # exits with its error instead.
-            self.run(["unset interactive", f"source {self.deck.resolve()}"])
+            self.run(["unset interactive", f"source {name}"])
         except BaseException:
             self.kill()
             raise
@@ -261,6 +285,12 @@ class Session:
         self.process.wait()
         status = self.process.returncode
         self.kill()
+        opened = [index for index, line in enumerate(lines) if SOURCE_FAILED.search(line)]
+        if self.batches == 1 and opened:
+            detail = "; ".join(line.strip() for line in lines[opened[0] + 1:opened[0] + 2] if line.strip())
+            return SessionError(f"ngspice could not read its deck {self.deck.name} in {self.folder} "
+                                f"({detail or lines[opened[0]].strip()}); the run folder may have been removed "
+                                "or cleared by another process, which is no fault of the cell")
         failures = [line.strip() for line in lines
                     if FAILURE.search(line) or NETLIST_FAULT.search(line)]
         if not failures:

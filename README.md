@@ -43,7 +43,7 @@ A failed run is never given a default. When ngspice reports an error or a thresh
 
 A corner's folder is named as the kit names its corners (tt_025C_1v80), and a temperature or supply with more digits keeps them all in the name (25.4 C is tt_025p4C_1v80 and 1.805 V is tt_025C_1v805), so that two corners never share a folder. An unknown cell name is refused with the list of short and full names that `--cells` accepts.
 
-When a cell fails over an earlier build, its earlier Liberty, threshold model and Verilog files are removed, so that the corner library cannot take them in, and each removed file is named on stderr. Without `--keep-going` the earlier corner library is removed too, and stderr says so. A cell's three files are written under scratch names and renamed together once all three are written. When one of them cannot be written or renamed, the cell fails, and no file of it, new or earlier, is left in the corner folder. A Liberty file in the corner folder that the corner library cannot take in, such as one cut short, is named on stderr with the reason, and it is left as it is. The corner library is then not written, an earlier one is removed and named, report.md gives the reason, and `yoke char` exits with status 1.
+When a cell fails over an earlier build, its earlier Liberty, threshold model and Verilog files are removed, so that the corner library cannot take them in, and each removed file is named on stderr. Without `--keep-going` the earlier corner library is removed too, and stderr says so. A cell's three files are written under scratch names and renamed together once all three are written. When one of them cannot be written or renamed, the cell fails, and no file of it, new or earlier, is left in the corner folder. A Liberty file in the corner folder that the corner library cannot take in, such as one cut short, is named on stderr with the reason, and it is left as it is. The corner library is then not written, an earlier one is removed and named, report.md gives the reason, and `yoke char` exits with status 1. A run that fails in its run folder, where ngspice cannot start or cannot read its deck, says nothing of the cell, so the cell keeps its earlier files, stderr names them, and `yoke char` exits with status 1. The output folder may hold spaces, because ngspice is given the files of its run folder by names relative to that folder. A model library path (under PDK_ROOT) that holds a space, a tab or a quote is refused with status 2 before anything runs, because ngspice's `.lib` cannot read it even when it is quoted, and a link without them can be given as PDK_ROOT instead.
 
 Only one `yoke char` run may use a corner of an output folder at a time. A second run is refused with status 2 and the first run's process id, because the two would share run folders. SIGINT or SIGTERM ends every worker and ngspice process, removes the run folder of the corner, writes no model and exits with 128 plus the signal's number. The lock file (OUT/run/CORNER.lock) and, unless `--no-cache` was given, the cache entries of the jobs that had finished are left in place, and the message says so.
 
