@@ -12,7 +12,7 @@ from scipy.interpolate import PchipInterpolator
 
 from yoke.table import Table
 from yoke.model import Corner, ThresholdModel, ThresholdTable
-from yoke.mvtm import (crossing_times, find_table, read_model, threshold_voltages,
+from yoke.mvtm import (crossing_times, find_table, netlist_digest, read_model, threshold_voltages,
                        write_model)
 from yoke.table import monotone_grid
 
@@ -20,6 +20,7 @@ CASES = Path(__file__).parent / "cases"
 LADDER = np.array([0.2, 0.5, 0.8])
 SLEWS = np.array([10e-12, 100e-12, 1500e-12])
 LOADS = np.array([1e-15, 4e-15, 16e-15])
+NETLIST = ".subckt test_nand2 A B VGND VNB VPB VPWR Y\n.ends\n"
 
 
 # ---------------------------------------------------------------------------
@@ -43,7 +44,7 @@ def made_up_model(temp=25.0):
         ThresholdTable("B", "Y", {"A": 1}, "rise", "fall", SLEWS, LOADS, made_up_times(1.1)),
     ]
     return ThresholdModel(cell="test_nand2", corner=Corner("tt", 1.8, temp),
-                          ladder=LADDER.copy(), tables=tables)
+                          ladder=LADDER.copy(), tables=tables, netlist=netlist_digest(NETLIST))
 
 
 def rewrite(path, change):
@@ -62,7 +63,9 @@ def test_round_trip(tmp_path):
     path = tmp_path / "model" / "test_nand2.mvtm.json"
     write_model(model, path)
     data = json.loads(path.read_text())
-    assert (data["format"], data["format_version"], data["generator"]) == ("yoke-mvtm", 3, "yoke char")
+    assert (data["format"], data["format_version"], data["generator"]) == ("yoke-mvtm", 4, "yoke char")
+    assert data["netlist"] == netlist_digest(NETLIST)
+    assert data["left_out"] == []
     assert data["crossing"] == "settled"
     assert data["lookup"] == "pchip-increments"
     assert data["units"] == {"time": "s", "capacitance": "F"}
@@ -126,7 +129,8 @@ def test_times_decreasing_along_ladder_refused(tmp_path):
 @pytest.mark.parametrize("change, fault", [
     (lambda data: data.__setitem__("format", "other"), "format 'other'"),
     (lambda data: data.__setitem__("format_version", 1), "format_version 1"),
-    (lambda data: data.__setitem__("format_version", 2), "format_version 2 is not 3; run yoke char again"),
+    (lambda data: data.__setitem__("format_version", 2), "format_version 2 is not 4; run yoke char again"),
+    (lambda data: data.__setitem__("format_version", 3), "format_version 3 is not 4; run yoke char again"),
     (lambda data: data.__setitem__("lookup", "bilinear"), "lookup 'bilinear' .*run yoke char again"),
     (lambda data: data.pop("lookup"), "lacks lookup"),
     (lambda data: data.__setitem__("crossing", "first"), "crossing 'first' is not 'settled'"),

@@ -12,18 +12,20 @@ import numpy as np
 import pytest
 
 from yoke import leftout
+from yoke.cells import load_cells
 from yoke.char import Timing
 from yoke.checks import playback
 from yoke.checks.playback import CellReport, Item, draw, model_pwl, verdict, worst_item, worst_ladder_time
 from yoke.grid import centers
 from yoke.measure import LADDER, MeasureError, ladder_times
 from yoke.model import Corner, ThresholdModel, ThresholdTable
-from yoke.mvtm import write_model
+from yoke.mvtm import netlist_digest, write_model
 
 ROOT   = Path(__file__).resolve().parents[1]
 CORNER = Corner("tt", 1.8, 25.0)
 SLEWS  = np.array([10e-12, 23e-12, 53e-12, 122e-12, 282e-12, 650e-12, 1500e-12])
 LOADS  = np.array([0.5e-15, 1.2e-15, 3e-15, 8e-15, 20e-15, 60e-15, 170e-15, 500e-15, 5.4e-12])
+NETLIST = netlist_digest(load_cells(ROOT / "cells", ["inv_1"])[0].netlist_text)
 
 
 # ---------------------------------------------------------------------------
@@ -288,7 +290,7 @@ def test_missing_model_of_a_cell_fails(tmp_path):
     times = np.broadcast_to(LADDER * 100e-12, (2, 2, LADDER.size)).copy()
     tables = [ThresholdTable("A", "Y", {}, edge, input_edge, SLEWS[:2], LOADS[:2], times)
               for edge, input_edge in (("fall", "rise"), ("rise", "fall"))]
-    write_model(ThresholdModel("sky130_fd_sc_hd__inv_1", CORNER, LADDER.copy(), tables),
+    write_model(ThresholdModel("sky130_fd_sc_hd__inv_1", CORNER, LADDER.copy(), tables, netlist=NETLIST),
                 tmp_path / "sky130_fd_sc_hd__inv_1.mvtm.json")
     result = run_check(tmp_path, "--cell", "inv_8", "-j", "1", "--work", str(tmp_path / "work"))
     assert result.returncode == 1
@@ -304,7 +306,7 @@ def two_edge_model():
     times = np.broadcast_to(LADDER * 100e-12, (2, 2, LADDER.size)).copy()
     tables = [ThresholdTable("A", "Y", {}, edge, input_edge, SLEWS[:2], LOADS[:2], times)
               for edge, input_edge in (("fall", "rise"), ("rise", "fall"))]
-    return ThresholdModel("sky130_fd_sc_hd__inv_1", CORNER, LADDER.copy(), tables)
+    return ThresholdModel("sky130_fd_sc_hd__inv_1", CORNER, LADDER.copy(), tables, netlist=NETLIST)
 
 
 def test_listed_edge_is_marked_and_kept_for_playback(tmp_path):

@@ -11,12 +11,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from yoke.cells import load_cells
 from yoke.checks import wave as check
 from yoke.checks.wave import NAMED, CellReport, Item, draw_loads, parse, verdict, worst_figure, worst_item
 from yoke.line import Ladder, PiLoad
 from yoke.measure import LADDER
 from yoke.model import Corner, ThresholdModel, ThresholdTable
-from yoke.mvtm import write_model
+from yoke.mvtm import netlist_digest, write_model
 
 ROOT  = Path(__file__).resolve().parents[1]
 SLEWS = np.array([10e-12, 1.5e-9])
@@ -160,7 +161,8 @@ def small_model(folder: Path, cell="sky130_fd_sc_hd__nand3_1"):
     times = np.broadcast_to(LADDER * 100e-12, (2, 2, LADDER.size)).copy()
     tables = [ThresholdTable("A", "Y", {"B": 1, "C": 1}, edge, input_edge, SLEWS, np.array([1e-15, 1e-12]), times)
               for edge, input_edge in (("fall", "rise"), ("rise", "fall"))]
-    write_model(ThresholdModel(cell, Corner("tt", 1.8, 25.0), LADDER.copy(), tables),
+    netlist = netlist_digest(load_cells(ROOT / "cells", [cell])[0].netlist_text)
+    write_model(ThresholdModel(cell, Corner("tt", 1.8, 25.0), LADDER.copy(), tables, netlist=netlist),
                 folder / f"{cell}.mvtm.json")
 
 

@@ -18,7 +18,7 @@ from yoke.deck import State
 from yoke.line import LineError, parse_ladder, parse_line
 from yoke.measure import LADDER, Waveform
 from yoke.model import Corner, ThresholdModel, ThresholdTable
-from yoke.mvtm import write_model
+from yoke.mvtm import netlist_digest, write_model
 from yoke.reference import STILL_MARGIN, SWING_MARGIN, Edges, Reference, ReferenceError, check_rails, run_folder
 from yoke.wave import WaveError, arc_of, check_load, check_slew, compute, report_lines, state_from, table_estimate
 
@@ -44,7 +44,8 @@ def model_of(corner=Corner("tt", VDD, 25.0), ends=(1e-12, 1e-12), held=()):
         loads = np.unique(np.concatenate([np.geomspace(0.5e-15, end, 40), held]))
         times = np.array([[law(slew, load) for load in loads] for slew in SLEWS])
         tables.append(ThresholdTable("A", "Y", {"B": 1, "C": 1}, edge, input_edge, SLEWS, loads, times))
-    return ThresholdModel(NAND3, corner, LADDER.copy(), tables)
+    return ThresholdModel(NAND3, corner, LADDER.copy(), tables,
+                          netlist=netlist_digest(load_cells(CELLS, ["nand3_1"])[0].netlist_text))
 
 
 def build_of(tmp_path, corner=Corner("tt", VDD, 25.0)):

@@ -24,7 +24,7 @@ from .jobs import Interrupted, Setting, plan, run_all
 from .liberty import library_name, write_library
 from .merge import MergeError, write_corner_library
 from .model import Corner, Library, ThresholdModel
-from .mvtm import write_model
+from .mvtm import netlist_digest, write_model
 from .ngspice import SimulationError, version
 from .report import write_report
 from .verilog import write_verilog
@@ -138,15 +138,22 @@ def mark_left_out(model: ThresholdModel, entries: list[leftout.Entry], corner: C
     A marked table stays in the file, so that the playback check still
     measures it, and yoke wave and yoke sdf refuse to serve it. A table
     that the refinement marked keeps its mark unless a listed reason
-    replaces it.
+    replaces it. Every playback and wave row of the cell and corner also
+    goes into the model, so that it travels with the file.
     """
-    listed = {(entry.state, entry.edge): entry for entry in entries
-              if entry.check == "playback" and entry.corner == corner.name and entry.cell == model.cell}
+    own = [entry for entry in entries if entry.check in ("playback", "wave")
+           and entry.corner == corner.name and entry.cell == model.cell]
+    listed = {(entry.state, entry.edge): entry for entry in own if entry.check == "playback"}
     tables = []
     for table in model.tables:
         entry = listed.get((leftout.state_key(_label(table)), table.edge))
         tables.append(dataclasses.replace(table, left_out=table.left_out if entry is None else entry.reason))
-    return dataclasses.replace(model, tables=tables)
+    return dataclasses.replace(model, tables=tables, left_out=own)
+
+
+def left_out_list(request: Request) -> Path:
+    """The left-out list that a run reads, given or beside the cells folder."""
+    return request.left_out or request.cells_folder.parent / "signoff" / "left_out"
 
 
 def unlisted(miss, entries: list[leftout.Entry], corner: Corner, cell: str) -> bool:
@@ -215,8 +222,7 @@ def run(request: Request) -> int:
         stamp = kit.kit_stamp(root)
         cells = load_cells(request.cells_folder, request.names)
         simulator = version()
-        entries = leftout.read(request.left_out or request.cells_folder.parent / "signoff" / "left_out",
-                               required=request.left_out is not None)
+        entries = leftout.read(left_out_list(request), required=request.left_out is not None)
     except (kit.KitError, CellError, SimulationError, leftout.LeftOutError) as error:
         _error(str(error))
         return 2
@@ -321,6 +327,7 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         library = Library(library_name(corner, result.cell), corner, conventions, [result.model],
                           extrapolated=corner.extrapolated)
         thresholds = mark_left_out(result.thresholds, entries, corner)
+        thresholds.netlist = netlist_digest(next(cell.netlist_text for cell in cells if cell.name == result.cell))
         try:
             _write_set([
                 (corner_folder / f"{result.cell}.lib", lambda path: write_library(library, path)),
@@ -369,8 +376,10 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
             why = f"{refused.path.name} could not be merged"
         _error(f"removed the earlier corner library {stale}, because {why}")
 
+    listed = left_out_list(request)
     write_report(corner_folder / "report.md", corner, results, written, corner_library,
                  finished, workers, time.monotonic() - started, request.use_cache,
+                 left_out=listed if listed.is_file() else None,
                  library_reason="a cell failed" if refused is None else str(refused))
     if status == 0:
         shutil.rmtree(run_folder, ignore_errors=True)

@@ -79,7 +79,7 @@ def _wave(arguments) -> int:
     from . import kit, leftout
     from .cells import CellError, load_cells
     from .line import LineError, parse_ladder, parse_line
-    from .mvtm import read_model
+    from .mvtm import ModelError, served_model
     from .ngspice import SimulationError, version
     from .reference import Reference, ReferenceError, run_folder, sections_of
     from .wave import (WaveError, arc_of, check_load, check_slew, compute, left_out_edges, picture_name, plot,
@@ -95,26 +95,24 @@ def _wave(arguments) -> int:
         slew = _seconds(arguments.slew)
         load = parse_line(arguments.line) if arguments.line is not None else parse_ladder(arguments.ladder)
         cell = load_cells(arguments.cells, [arguments.cell])[0]
-        path = arguments.build / arguments.corner / f"{cell.name}.mvtm.json"
-        if not (arguments.build / arguments.corner).is_dir():
-            return fail(f"corner {arguments.corner} has no folder {arguments.build / arguments.corner}; "
-                        "run yoke char for it first")
-        if not path.is_file():
-            return fail(f"threshold model {path} not found; run yoke char for {cell.short} first")
-        model = read_model(path)
+        model = served_model(arguments.build, arguments.corner, cell)
         arcs = arc_of(cell, arguments.pin)
         check_slew(model, arcs, slew)
         check_load(model, arcs, load)
         state = state_from(arcs, arguments.state) if arguments.state else \
             slowest_state(model, arcs, slew, load.total_capacitance)
+
+        # The model's own rows apply wherever it is read, and a list given
+        # or found beside the cells folder adds its rows to them
         listed = arguments.left_out or arguments.cells.parent / "signoff" / "left_out"
         entries = leftout.read(listed, required=arguments.left_out is not None)
-        left_out = left_out_edges(entries, arguments.corner, cell.name, state, load, str(listed))
+        own = (model.left_out, f"the threshold model {arguments.build / arguments.corner / cell.name}.mvtm.json")
+        left_out = left_out_edges(entries, arguments.corner, cell.name, state, load, str(listed), also=(own,))
         root = kit.pdk_root()
         conventions = kit.read_conventions(model.corner.process, root)
         library = kit.model_library(root)
         simulator, stamp = version(), kit.kit_stamp(root)
-    except (LineError, CellError, WaveError, leftout.LeftOutError, kit.KitError) as error:
+    except (LineError, CellError, ModelError, WaveError, leftout.LeftOutError, kit.KitError) as error:
         return fail(str(error))
     except (ValueError, SimulationError) as error:
         print(f"yoke wave: {error}", file=sys.stderr)

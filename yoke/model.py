@@ -203,9 +203,19 @@ class ThresholdTable:
 
 @dataclass
 class ThresholdModel:
+    """Threshold tables of one cell at one corner, with what they were built from.
+
+    netlist is the SHA-256 of the cell's netlist text, and left_out holds
+    the rows of the left-out list (leftout.Entry) that name this cell and
+    corner, so that the model refuses what they leave out wherever it is
+    read.
+    """
+
     cell: str
     corner: Corner
     ladder: np.ndarray
     tables: list[ThresholdTable] = field(default_factory=list)
-    format_version: int = 3
+    format_version: int = 4
     crossing: str = "settled"
+    netlist: str = ""
+    left_out: list = field(default_factory=list)

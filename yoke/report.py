@@ -29,7 +29,8 @@ def peak_memory_mb() -> float:
 
 def write_report(path: Path, corner: Corner, results: list[CellResult], written: list[str],
                  corner_library: Path | None, finished: list, jobs: int, seconds: float,
-                 cached: bool, library_reason: str = "a cell failed") -> None:
+                 cached: bool, left_out: Path | None = None,
+                 library_reason: str = "a cell failed") -> None:
     lines = [f"# Characterisation report, {corner.name}", ""]
     lines.append(
         f"Made by `yoke char` at process {corner.process}, {corner.vdd:g} V and {corner.temp:g} C "
@@ -112,6 +113,11 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
 
     # left out
     lines += ["## 5 Left out", ""]
+    if left_out is None:
+        lines += ["No left-out list was read, so the threshold models carry no left-out rows.", ""]
+    else:
+        lines += [f"The left-out list {left_out} was read, and its playback and wave rows of each cell at "
+                  f"{corner.name} are written into that cell's threshold model.", ""]
     whole = [(result.cell, miss.arc, miss.reason) for result in results if result.cell not in written
              for miss in result.misses if miss.edge is None]
     whole += [(result.cell, "", failure) for result in results if result.cell not in written

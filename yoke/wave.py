@@ -203,7 +203,8 @@ def extrapolation(corner: Corner) -> str:
 def report_lines(cell: str, state: State, slew: float, load: PiLoad | Ladder,
                  reports: list[EdgeReport], vdd: float, left_out: dict[str, str] | None = None,
                  corner: Corner | None = None) -> list[str]:
-    lines = [f"{cell} {state.label}, input slew {slew * 1e12:g} ps, load {load.text}"]
+    where = "" if corner is None else f" at {corner.name}"
+    lines = [f"{cell} {state.label}{where}, input slew {slew * 1e12:g} ps, load {load.text}"]
     if corner is not None and corner.extrapolated:
         lines.append(f"note: {extrapolation(corner)}")
     lines.append("")
@@ -283,21 +284,25 @@ def resistance_band(resistance: float) -> int:
 
 
 def left_out_edges(entries: list[leftout.Entry], corner: str, cell: str, state: State,
-                   load: PiLoad | Ladder, source: str = "signoff/left_out") -> dict[str, str]:
-    """Output edges of a side state that the left-out list takes from the wave command into a load, with reasons.
+                   load: PiLoad | Ladder, source: str = "signoff/left_out",
+                   also: tuple[tuple[list[leftout.Entry], str], ...] = ()) -> dict[str, str]:
+    """Output edges of a side state that the left-out rows take from the wave command into a load, with reasons.
 
     A wave row leaves its arc and edge out for loads in the resistance
-    band of its own load and in the bands above it. Both edges left out
-    is refused with an error; one edge is served without its figures.
+    band of its own load and in the bands above it. The rows of also,
+    such as those that a threshold model carries, apply with those of
+    the list, each named by its own source. Both edges left out is
+    refused with an error; one edge is served without its figures.
     """
     band = resistance_band(sink_resistance(load))
-    found = [(resistance_band(sink_resistance(entry.shape())), entry) for entry in entries
+    found = [(resistance_band(sink_resistance(entry.shape())), order, entry, named)
+             for order, (rows, named) in enumerate(((entries, source), *also)) for entry in rows
              if entry.check == "wave" and entry.corner == corner and entry.cell == cell
              and entry.state == wave_key(state)]
     edges: dict[str, str] = {}
-    for listed, entry in sorted(found, key=lambda pair: pair[0]):
+    for listed, _, entry, named in sorted(found, key=lambda item: item[:2]):
         if listed <= band and entry.edge not in edges:
-            edges[entry.edge] = (f"left out at {corner} for {BAND_REACH[listed]} to a sink by {source}, whose "
+            edges[entry.edge] = (f"left out at {corner} for {BAND_REACH[listed]} to a sink by {named}, whose "
                                  f"row lists {entry.load} at {entry.slew} in the band {BAND_NAMES[listed]}: "
                                  f"{entry.reason}")
     if set(state.output_edges()) <= set(edges):

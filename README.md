@@ -64,7 +64,7 @@ The three ways are the following.
 
 A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. R must be positive, because ngspice replaces a zero resistor by 1e-12 ohm and its reference then leaves the rails. One lumped capacitance is given as `--line R=1,Cn=500f,Cf=0`, where R carries no current. `--slew` needs its scale factor (20p or 20ps), and a negative value is refused with its own message, also when it follows a space. A load whose total capacitance lies beyond the threshold model's load axis, or a slew outside its slew axis, is refused before ngspice runs. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Its step is taken in the eigenbasis of the net's conductance and capacitance, computed once per net after the nodes without capacitance are condensed by a Schur complement, so that a step of any length costs a diagonal scaling and two small products, and every admissible trial load of a step is balanced in one call before Brent's method refines the root. A load without any capacitance is refused. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
 
-The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. `--state` on an arc without side states is refused. A wave row of signoff/left_out (Sec. 4) leaves its arc and output edge out of what `yoke wave` serves at its corner for loads in the resistance band of the row's own load and in the bands above it. The bands are below 500 ohm, 500 to 2000 ohm, and 2000 ohm and above, and a load's resistance is the largest from the driver to a sink (R of a pi load, the total R of a ladder). One edge left out is reported without its figures, and an arc with both edges left out is refused with the band and the listed load. The two inv_8 A->Y rows list loads of 2000 ohm, so inv_8 A->Y is served below 2 kohm. A PNG of the three methods' waveforms is written under `-o` (default build/wave/), named after the cell, pin, side state, slew and load (nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png). Each run simulates in a folder of its own under `-o`, which is removed after a successful run and kept after a failure, so that several runs can share `-o`. At a corner outside -40 to 125 C the report and the picture say that the model is extrapolated.
+The threshold model is read from the corner's folder under `--build`, and a model whose cell, corner or netlist differs from the one asked for is refused with both values named. The corner is the folder's name, and the netlist is compared by the SHA-256 of its text, which `yoke char` records in the model. The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. `--state` on an arc without side states is refused. A wave row of signoff/left_out (Sec. 4) leaves its arc and output edge out of what `yoke wave` serves at its corner for loads in the resistance band of the row's own load and in the bands above it. The bands are below 500 ohm, 500 to 2000 ohm, and 2000 ohm and above, and a load's resistance is the largest from the driver to a sink (R of a pi load, the total R of a ladder). One edge left out is reported without its figures, and an arc with both edges left out is refused with the band and the listed load. `yoke char` writes the playback and wave rows of a cell and corner into the cell's threshold model, and `yoke wave` applies the model's own rows together with those of the list given with `--left-out` or found beside the cells folder, naming the source of each row. A list that disagrees with the model is no error, because both apply. The two inv_8 A->Y rows list loads of 2000 ohm, so inv_8 A->Y is served below 2 kohm. A PNG of the three methods' waveforms is written under `-o` (default build/wave/), named after the cell, pin, side state, slew and load (nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png). Each run simulates in a folder of its own under `-o`, which is removed after a successful run and kept after a failure, so that several runs can share `-o`. At a corner outside -40 to 125 C the report and the picture say that the model is extrapolated.
 
 The ngspice reference is refused, and gives no figure, when a node of the load sits more than 5% of the supply from a rail before the input moves, or swings more than 50% of the supply past a rail at any time. The second margin is wide because the input's coupling onto a lightly loaded output is real (28% past a rail on inv_8 at 10 ps at ss_n40C_1v60).
 
@@ -77,9 +77,9 @@ The files of one corner are written as the table below shows.
 | File | Contents |
 |---|---|
 | CORNER/CELL.lib | a whole Liberty library of one cell, checked by sign-off |
-| CORNER/CELL.mvtm.json | the threshold model: ladder, lookup, and per arc, side state and output edge the crossing times on the slew and load axes |
+| CORNER/CELL.mvtm.json | the threshold model: cell, corner, SHA-256 of the cell's netlist, ladder, lookup, the left-out rows of the cell and corner, and per arc, side state and output edge the crossing times on the slew and load axes |
 | CORNER/yoke_CORNER.lib | every cell of the corner in one library, for users and Yosys |
-| CORNER/report.md | transients, model loads, jobs, refinement, transients by cause, time taken and anything left out |
+| CORNER/report.md | transients, model loads, jobs, refinement, transients by cause, time taken, the left-out list read and anything left out |
 | CORNER/verilog/CELL.v | Verilog model with the function and a specify block, one set per corner |
 | cache/KEY/ARC.json | measured crossing times of one arc, or of the max_capacitance search, keyed by the deck, simulator, kit stamp, ladder and measurement version |
 | sheet/ | error histograms per arc class and delay plots, written by `yoke sheet` |
@@ -106,8 +106,8 @@ signoff/left_out lists what is left out by a committed decision, one row each wi
 
 | Key | Effect |
 |---|---|
-| `playback:CORNER:CELL:STATE:EDGE` | `yoke char` marks the side state (as in A->X[B=0]) and output edge as left out in the threshold model it writes, so that the playback check still measures it and the model's lookup refuses to serve it |
-| `wave:CORNER:CELL:ARC:EDGE:SLEW:LOAD` | the wave check excuses a miss into the load (as the check prints it) at the input slew (in ps, such as 10ps), and `yoke wave` leaves the arc and edge out from the load's resistance band up (Sec. 3) |
+| `playback:CORNER:CELL:STATE:EDGE` | `yoke char` marks the side state (as in A->X[B=0]) and output edge as left out in the threshold model it writes and copies the row into it, so that the playback check still measures it and the model's lookup refuses to serve it |
+| `wave:CORNER:CELL:ARC:EDGE:SLEW:LOAD` | the wave check excuses a miss into the load (as the check prints it) at the input slew (in ps, such as 10ps), `yoke char` copies the row into the cell's threshold model, and `yoke wave` leaves the arc and edge out from the load's resistance band up (Sec. 3) |
 | `liberty:CORNER:CELL:ARC` | `yoke char` exits with status 0 after a Liberty miss on the arc (as in A->Y) at a cap, and still leaves the cell out (Sec. 2) |
 
 A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. In this release the list holds the two inv_8 A->Y rows of the wave check (Sec. 3).
