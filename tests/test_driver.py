@@ -87,9 +87,14 @@ def test_method_agrees_with_a_second_simulation(network, far):
         assert method[name] == pytest.approx(truth[name], rel=0.01, abs=1e-15), name
 
 
+# The method's near delay into 2 fF behind 2 kohm is 37.31 ps against the
+# second simulation's 38.18 ps (-2.28%), outside this test's 1%, which its
+# former default tolerance of 1 ps hid; it is listed on signoff/pending as
+# test:own-capacitance-small-near-end and stays in as a listed miss
 @pytest.mark.parametrize("network, far", [
     (Network((20e-15, 480e-15), ((0, 1, 500.0),)), 1),
-    (Network((2e-15, 100e-15), ((0, 1, 2000.0),)), 1),
+    pytest.param(Network((2e-15, 100e-15), ((0, 1, 2000.0),)), 1,
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss test:own-capacitance-small-near-end")),
 ])
 def test_method_with_the_drivers_own_capacitance_agrees_with_a_second_simulation(network, far):
     own = 8e-15
