@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. The review of the nine datasheet corners in CI gave R46 to R50, of which R46 is answered so far only in the wave check's sessions. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -260,6 +260,31 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - high
      - Copies are not used. The session's own cost was measured instead: a transient of inv_1 at 23 ps and 58 fF cost 44.3 ms of CPU in the session against 23.1 to 23.6 ms for tran in a bare batch deck. The alter itself costs nothing; readline in ngspice's pipe mode handles every typed character, and the forced points' alter of about 1,300 characters cost 7.7 ms, the shared readline history 1.3 ms and wrdata 3.3 ms. The forced points now go to ngspice as a binary vector (load and alter), the waveform comes back as a binary rawfile, and the session keeps no history, which brought the transient to 30.7 ms (nand3_1 from 73.1 to 57.4 ms) with the step and forced points unchanged. Given the same timing, no ladder time moved by more than 0.023 ps. The ring cells' ss and ff corners join CI only once the tt corner is near 1,500 CPU-seconds (Sec. 9).
      - tests/test_transient.py (a transient in the session against the same transient in a batch deck, to 0.01 ps), tests/test_ngspice.py (no history and nothing written to HOME, the rawfile reader refusing garbled files), bench/characterise.py in the closing note.
+   * - R46
+     - Nine corners built corner by corner would not fit CI on two cores. Today's CI, eight more corners, the wave checks with one session per cell and load shape (181 references of 321 ms a corner, and the model loads) and the ngspice rings came to about 68 minutes, before playback, sign-off, SDF, Icarus and OpenSTA.
+     - high
+     - One process pool over all corners for the characterisation and for each check, one ngspice session per cell and corner in the wave check, the tt corner brought to 1,500 CPU-seconds, and the two-core time measured (Sec. 9). Built so far: the wave check's reference holds a near capacitor and a ladder of 20 sections in one deck, so a pi load and ladders of 5, 10 and 20 sections share one session and one model load per cell. The pool over corners and the tt budget are open on signoff/pending (rows ring and budget:char-cpu).
+     - tests/test_dc_start.py (a ladder of five sections in the general deck against a deck of its own five sections, 678.566 against 678.563 ps, and a pi load against its own deck, 63.502 against 63.495 ps), and the wave check in CI.
+   * - R47
+     - One wave miss at a large load would take a whole ring corner away. The draw's seed is the same at every corner, so 9 of nand3_1 A's 30 loads lie over 2 kohm at all nine corners, and the method already misses on mux2i_1 at 2,282 ohm. A row per arc, edge and corner would make ``yoke sdf`` refuse nand3_1 for the ring's short nets.
+     - high
+     - A wave row records its load and input slew, and leaves its arc, edge and corner out of what ``yoke wave`` and ``yoke sdf`` serve only for the load's resistance band (below 500 ohm, 500 to 2000 ohm, 2000 ohm and above, the largest resistance from the driver to a sink) and the bands above (Sec. 8.2). The ring nets as named wave cases wait for ``yoke sdf``.
+     - tests/test_left_out_rows.py (a listed miss at 2.3 kohm leaves the same arc served into R=100 and refused into R=3000, the band edges just below and at 500 and 2000 ohm, a garbled row refused).
+   * - R48
+     - A left_out row on the arc that the wave faults use would absorb them. The three wave faults expect ``wave: sky130_fd_sc_hd__nand3_1 A->Y fall misses``, and a listed miss was printed as "misses, listed in left_out", which holds that text, so a patched run would still exit 0.
+     - high
+     - A row excuses only the load that it records, any other miss of its arc and edge fails the check, and an excused miss is printed as ``excused by signoff/left_out`` (Sec. 8.2). The wave faults run with a row on nand3_1 A->Y fall at their first drawn load (tests/cases/wave_row), and line_cf_1000 draws 8 loads, because its only other way to be caught, the draw's one other pi load among four, was the listed one.
+     - tests/test_left_out_rows.py (a row on nand3_1 A->Y fall at one load, and a miss at another load still fails and prints the faults' text), and the three wave faults of sign-off in CI.
+   * - R49
+     - A Liberty arc left out of a ring cell crashes the Yosys mapping: ABC aborted (``sclLibUtil.c:979 Assertion 'Delay > 0' failed``) on the three-cell library with nand2_1's B to Y removed and with nand3_1's C to Y removed.
+     - medium
+     - A Liberty miss at a cap or a failed run leaves the whole cell out of its corner (its Liberty file, the corner library and the threshold model), and a Liberty miss exits with status 1 unless a liberty row of signoff/left_out lists it (Sec. 3.6, 3.7). A ring cell left out takes its corner out of ring.toml, which is not built yet.
+     - tests/test_readers.py (a corner library without xor2_1 maps and links with Yosys, and nand2_1 without its B arc aborts ABC), tests/test_failed_run.py (a Liberty miss at a cap exits 1, and 0 when listed, with no file of the cell written).
+   * - R50
+     - The load axis does not reach inv_8's Cd at 5 kohm. Cd grows roughly as Cf (1 + R / Rdrv) late in the tail, and inv_8's Rdrv of about 381 ohm at tt takes it to about 36 times its maximum load against the axis's 32.
+     - low
+     - The axis stays at 32 times the maximum load, and a Cd beyond it is a failed result and a miss of the wave check, never a clamp (Sec. 3.1).
+     - The wave check in CI, which counts a failed result as a miss. On the widened draw at tt no result failed; inv_8 A->Y fall missed at N=5, R=3321, C=2398f at 189.09 ps by its near slew (1.11 of the bound), which is listed.
    * - R44
      - Every midpoint of every new cell was simulated, also in regions that had met the rule in round after round, and each slew split adds a row across the model's loads for every side state.
      - low
