@@ -82,6 +82,9 @@ class FakeReference:
     def close(self):
         pass
 
+    def kill(self):
+        pass
+
 
 @pytest.fixture
 def fake(monkeypatch):
@@ -421,6 +424,51 @@ def test_table_header_gives_the_unit(build, tmp_path, fake, capsys):
 # ---------------------------------------------------------------------------
 # Run folders
 # ---------------------------------------------------------------------------
+
+
+def test_output_that_is_a_file_is_refused_before_anything_runs(build, tmp_path, fake, capsys):
+    # -o FILE ended in a FileExistsError traceback
+    out = tmp_path / "picture.png"
+    out.write_text("kept")
+    assert wave(build, out) == 2
+    error = capsys.readouterr().err
+    assert f"-o {out} names a file, not a folder; give a folder" in error
+    assert out.read_text() == "kept" and fake.folders == []
+
+
+def test_output_under_a_file_is_refused_before_anything_runs(build, tmp_path, fake, capsys):
+    # Root may write into a folder whose mode forbids it, so the parent is a file
+    (tmp_path / "plain").write_text("kept")
+    out = tmp_path / "plain" / "wave"
+    assert wave(build, out) == 2
+    assert f"-o {out} cannot be made, because {tmp_path / 'plain'} is not a folder" in capsys.readouterr().err
+    assert (tmp_path / "plain").read_text() == "kept" and fake.folders == []
+
+
+def test_output_that_cannot_be_written_is_refused(build, tmp_path, fake, capsys, monkeypatch):
+    from yoke import wave as command
+
+    monkeypatch.setattr(command.os, "access", lambda path, mode: False)
+    assert wave(build, tmp_path / "wave") == 2
+    assert "cannot be written, because" in capsys.readouterr().err
+    assert fake.folders == [] and not (tmp_path / "wave").exists()
+
+
+def test_output_that_the_system_refuses_exits_2(build, tmp_path, fake, capsys):
+    # /proc takes no new folder, even for root
+    out = Path("/proc/yoke_wave")
+    assert cli.main(["wave", "nand3_1", "A", "--slew", "20p", "--line", LOAD, "--cells", str(CELLS), "--build",
+                     str(build), "-o", str(out), "--left-out", str(tmp_path / "left_out")]) == 2
+    error = capsys.readouterr().err
+    assert f"cannot write to -o {out}" in error and "give a folder that can be written" in error
+    assert fake.folders == []
+
+
+def test_output_folder_is_not_made_by_a_refused_run(build, tmp_path, fake, capsys):
+    out = tmp_path / "new" / "wave"
+    assert wave(build, out, "--state", "B=0,C=1") == 2
+    assert "not a side state" in capsys.readouterr().err
+    assert not (tmp_path / "new").exists()
 
 
 def test_run_folders_in_one_out_are_distinct(tmp_path):

@@ -76,14 +76,27 @@ def _char(arguments) -> int:
 
 
 def _wave(arguments) -> int:
+    from .jobs import Interrupted
+    from .wave import interruptible
+
+    try:
+        with interruptible():
+            return _wave_run(arguments)
+    except Interrupted as stop:
+        print(f"yoke wave: stopped by {stop} before ngspice ran; nothing was written", file=sys.stderr)
+        return 128 + stop.number
+
+
+def _wave_run(arguments) -> int:
     from . import kit, leftout
     from .cells import CellError, load_cells
+    from .jobs import Interrupted
     from .line import LineError, parse_ladder, parse_line
     from .mvtm import ModelError, served_model
     from .ngspice import SimulationError, version
     from .reference import Reference, ReferenceError, run_folder, sections_of
-    from .wave import (WaveError, arc_of, check_load, check_slew, compute, left_out_edges, picture_name, plot,
-                       report_lines, slowest_state, state_from)
+    from .wave import (WaveError, arc_of, check_load, check_out, check_slew, compute, left_out_edges,
+                       picture_name, plot, report_lines, slowest_state, state_from)
 
     def fail(text: str) -> int:
         print(f"yoke wave: {text}", file=sys.stderr)
@@ -94,6 +107,7 @@ def _wave(arguments) -> int:
     try:
         slew = _seconds(arguments.slew)
         load = parse_line(arguments.line) if arguments.line is not None else parse_ladder(arguments.ladder)
+        check_out(arguments.out)
         cell = load_cells(arguments.cells, [arguments.cell])[0]
         model = served_model(arguments.build, arguments.corner, cell)
         arcs = arc_of(cell, arguments.pin)
@@ -120,27 +134,39 @@ def _wave(arguments) -> int:
 
     # Each run simulates in its own folder, so that runs into one -o folder
     # keep their decks apart; a failed run's folder is kept to be looked at
-    folder = run_folder(arguments.out)
+    try:
+        folder = run_folder(arguments.out)
+    except OSError as error:
+        return fail(f"cannot write to -o {arguments.out} ({error.strerror or error}); give a folder that can "
+                    "be written")
     try:
         reference = Reference(cell, model.corner, conventions, library, folder, simulator, stamp,
                               state.pin, sections_of(load))
         try:
             reports = compute(model, state, slew, load, reference)
+        except BaseException:
+            reference.kill()
+            raise
         finally:
             reference.close()
+
+        print("\n".join(report_lines(cell.name, state, slew, load, reports, model.corner.vdd, left_out,
+                                     model.corner)))
+
+        # The picture is drawn in the run folder and moved in whole, so that
+        # a run of the same case at the same time never leaves half a file
+        picture = arguments.out / picture_name(cell, state, slew, load)
+        plot(folder / picture.name, cell.name, state, load, reports, model.corner.vdd, model.corner)
+        os.replace(folder / picture.name, picture)
+        shutil.rmtree(folder)
     except (ValueError, SimulationError, ReferenceError) as error:
         print(f"yoke wave: {error} (run folder {folder} kept)", file=sys.stderr)
         return 1
-
-    print("\n".join(report_lines(cell.name, state, slew, load, reports, model.corner.vdd, left_out,
-                                 model.corner)))
-
-    # The picture is drawn in the run folder and moved in whole, so that a
-    # run of the same case at the same time never leaves half a file
-    picture = arguments.out / picture_name(cell, state, slew, load)
-    plot(folder / picture.name, cell.name, state, load, reports, model.corner.vdd, model.corner)
-    os.replace(folder / picture.name, picture)
-    shutil.rmtree(folder)
+    except Interrupted as stop:
+        shutil.rmtree(folder, ignore_errors=True)
+        print(f"yoke wave: stopped by {stop}; its ngspice run was ended and its run folder {folder} was removed",
+              file=sys.stderr)
+        return 128 + stop.number
     print(f"yoke wave: waveforms in {picture}")
     return 1 if any(report.method.failed for report in reports if report.edge not in left_out) else 0
 

@@ -99,6 +99,12 @@ class Reference:
     def close(self) -> None:
         self.worker.close()
 
+    def kill(self) -> None:
+        """End the ngspice run at once, for a run that is being abandoned."""
+        if self.worker.session is not None:
+            self.worker.session.kill()
+            self.worker.session = None
+
     def run(self, state: State, slew: float, load: PiLoad | Ladder, settle: float,
             transition: float) -> Edges:
         """Both output edges into the load, each from DC, with windows from an expected settling time."""

@@ -8,7 +8,10 @@ from __future__ import annotations
 import bisect
 import heapq
 import math
+import os
 import re
+import signal
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +22,7 @@ from .cells import CellSpec, derive_arcs
 from .deck import State, states_of
 from .driver import Result, ceff_method, figures, threshold_method
 from .errors import YokeError
+from .jobs import Interrupted
 from .line import Ladder, PiLoad
 from .model import TEMPERATURE_RANGE, Corner, ThresholdModel
 from .mvtm import find_table
@@ -53,6 +57,35 @@ class EdgeReport:
         if result.failed:
             return None
         return figures(result, vdd)
+
+
+def check_out(out: Path) -> None:
+    """Refuse an output folder that is a file or cannot be made or written, without making it."""
+    if os.path.lexists(out) and not out.is_dir():
+        raise WaveError(f"-o {out} names a file, not a folder; give a folder for the picture and run folders")
+    existing = out
+    while not os.path.lexists(existing) and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise WaveError(f"-o {out} cannot be made, because {existing} is not a folder; give a folder whose "
+                        "parents are folders")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise WaveError(f"-o {out} cannot be written, because {existing} is not writable; give a folder that "
+                        "can be written")
+
+
+@contextmanager
+def interruptible():
+    """SIGINT and SIGTERM raise Interrupted in the body, so that its ngspice run can be ended at once."""
+    def interrupt(number, frame):
+        raise Interrupted(number)
+
+    previous = {number: signal.signal(number, interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
 
 
 def arc_of(cell: CellSpec, pin: str, output: str | None = None):

@@ -64,11 +64,11 @@ The three ways are the following.
 
 A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. R must be positive, because ngspice replaces a zero resistor by 1e-12 ohm and its reference then leaves the rails. One lumped capacitance is given as `--line R=1,Cn=500f,Cf=0`, where R carries no current. `--slew` needs its scale factor (20p or 20ps), and a negative value is refused with its own message, also when it follows a space. A load whose total capacitance lies beyond the threshold model's load axis, or a slew outside its slew axis, is refused before ngspice runs. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Its step is taken in the eigenbasis of the net's conductance and capacitance, computed once per net after the nodes without capacitance are condensed by a Schur complement, so that a step of any length costs a diagonal scaling and two small products, and every admissible trial load of a step is balanced in one call before Brent's method refines the root. A load without any capacitance is refused. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
 
-The threshold model is read from the corner's folder under `--build`, and a model whose cell, corner or netlist differs from the one asked for is refused with both values named. The corner is the folder's name, and the netlist is compared by the SHA-256 of its text, which `yoke char` records in the model. The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. `--state` on an arc without side states is refused. A wave row of signoff/left_out (Sec. 4) leaves its arc and output edge out of what `yoke wave` serves at its corner for loads in the resistance band of the row's own load and in the bands above it. The bands are below 500 ohm, 500 to 2000 ohm, and 2000 ohm and above, and a load's resistance is the largest from the driver to a sink (R of a pi load, the total R of a ladder). One edge left out is reported without its figures, and an arc with both edges left out is refused with the band and the listed load. `yoke char` writes the playback and wave rows of a cell and corner into the cell's threshold model, and `yoke wave` applies the model's own rows together with those of the list given with `--left-out` or found beside the cells folder, naming the source of each row. A list that disagrees with the model is no error, because both apply. The two inv_8 A->Y rows list loads of 2000 ohm, so inv_8 A->Y is served below 2 kohm. A PNG of the three methods' waveforms is written under `-o` (default build/wave/), named after the cell, pin, side state, slew and load (nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png). Each run simulates in a folder of its own under `-o`, which is removed after a successful run and kept after a failure, so that several runs can share `-o`. At a corner outside -40 to 125 C the report and the picture say that the model is extrapolated.
+The threshold model is read from the corner's folder under `--build`, and a model whose cell, corner or netlist differs from the one asked for is refused with both values named. The corner is the folder's name, and the netlist is compared by the SHA-256 of its text, which `yoke char` records in the model. The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. `--state` on an arc without side states is refused. A wave row of signoff/left_out (Sec. 4) leaves its arc and output edge out of what `yoke wave` serves at its corner for loads in the resistance band of the row's own load and in the bands above it. The bands are below 500 ohm, 500 to 2000 ohm, and 2000 ohm and above, and a load's resistance is the largest from the driver to a sink (R of a pi load, the total R of a ladder). One edge left out is reported without its figures, and an arc with both edges left out is refused with the band and the listed load. `yoke char` writes the playback and wave rows of a cell and corner into the cell's threshold model, and `yoke wave` applies the model's own rows together with those of the list given with `--left-out` or found beside the cells folder, naming the source of each row. A list that disagrees with the model is no error, because both apply. The two inv_8 A->Y rows list loads of 2000 ohm, so inv_8 A->Y is served below 2 kohm. A PNG of the three methods' waveforms is written under `-o` (default build/wave/), named after the cell, pin, side state, slew and load (nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png). Each run simulates in a folder of its own under `-o`, which is removed after a successful run and kept after a failure, so that several runs can share `-o`. An `-o` that names a file, or that cannot be made or written, is refused with status 2 before anything runs. SIGINT or SIGTERM ends the ngspice run at once, removes the run folder, says so and exits with 128 plus the signal's number. At a corner outside -40 to 125 C the report and the picture say that the model is extrapolated.
 
 The ngspice reference is refused, and gives no figure, when a node of the load sits more than 5% of the supply from a rail before the input moves, or swings more than 50% of the supply past a rail at any time. The second margin is wide because the input's coupling onto a lightly loaded output is real (28% past a rail on inv_8 at 10 ps at ss_n40C_1v60).
 
-The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (a pi load and ladders of 5, 10 and 20 sections in turn, R from 50 to 5000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Five named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, inv_8 A into the same load, inv_8 A at 10 ps into R=2000, Cn=50f, Cf=950f and into N=5, R=2000, C=3000f, and mux2i_1 A0 [A1=1,S=0] at 37.18 ps into R=2282, Cn=0.3028f, Cf=2.5f. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. The two inv_8 cases at 10 ps miss (doc/design_review.rst, R35), and so does the mux2i_1 case, whose load starts the method from the rail while ngspice's far end still lags the input's coupling (doc/wave_study.rst, Sec. 6). These and the three drawn loads that miss, all behind 2 kohm or more, are listed in signoff/left_out. The reference runs every load shape of a cell in one ngspice session, whose deck holds a near capacitor and a ladder of 20 sections; a pi load or a shorter ladder leaves the sections past its own without capacitance. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that no wave row of signoff/left_out lists. A wave row names one load and input slew, and excuses a miss into that load alone, of the same cell, arc, output edge and corner, with the same load values and the slew equal at the row's printed digits, so every other miss of the arc still fails. An excused miss is printed as excused by signoff/left_out with its error, and a listed load that is within the bound is printed as a note, so that its row can be removed. The three planted wave faults run with a row on the first load that they draw (tests/cases/wave_row), so each must be caught on another load.
+The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (a pi load and ladders of 5, 10 and 20 sections in turn, R from 50 to 5000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Five named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, inv_8 A into the same load, inv_8 A at 10 ps into R=2000, Cn=50f, Cf=950f and into N=5, R=2000, C=3000f, and mux2i_1 A0 [A1=1,S=0] at 37.18 ps into R=2282, Cn=0.3028f, Cf=2.5f. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. The two inv_8 cases at 10 ps miss (doc/design_review.rst, R35) and are listed in signoff/left_out. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that no wave row of signoff/left_out lists. A wave row names one load and input slew, and excuses a miss into that load alone, of the same cell, arc, output edge and corner, with the same load values and the slew equal at the row's printed digits, so every other miss of the arc still fails. An excused miss is printed as excused by signoff/left_out with its error, and a listed load that is within the bound is printed as a note, so that its row can be removed. The three planted wave faults run with a row on the first load that they draw (tests/cases/wave_row), so each must be caught on another load.
 
 ## 4 Outputs
 
@@ -110,7 +110,7 @@ signoff/left_out lists what is left out by a committed decision, one row each wi
 | `wave:CORNER:CELL:ARC:EDGE:SLEW:LOAD` | the wave check excuses a miss into the load (as the check prints it) at the input slew (in ps, such as 10ps), `yoke char` copies the row into the cell's threshold model, and `yoke wave` leaves the arc and edge out from the load's resistance band up (Sec. 3) |
 | `liberty:CORNER:CELL:ARC` | `yoke char` exits with status 0 after a Liberty miss on the arc (as in A->Y) at a cap, and still leaves the cell out (Sec. 2) |
 
-A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. In this release the list holds six wave rows at tt_025C_1v80, all into loads of 2 kohm or more: inv_8 A->Y fall at two loads and rise at one, xor2_1 B->X fall, mux2i_1 S->Y fall and mux2i_1 A0->Y fall (Sec. 3).
+A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. In this release the list holds the two inv_8 A->Y rows of the wave check (Sec. 3).
 
 `yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. The ring period table (`--ro`) is not built yet.
 
