@@ -68,7 +68,7 @@ The threshold model is read from the corner's folder under `--build`, and a mode
 
 The ngspice reference is refused, and gives no figure, when a node of the load sits more than 5% of the supply from a rail before the input moves, or swings more than 50% of the supply past a rail at any time. The second margin is wide because the input's coupling onto a lightly loaded output is real (28% past a rail on inv_8 at 10 ps at ss_n40C_1v60).
 
-The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (a pi load and ladders of 5, 10 and 20 sections in turn, R from 50 to 5000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Five named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, inv_8 A into the same load, inv_8 A at 10 ps into R=2000, Cn=50f, Cf=950f and into N=5, R=2000, C=3000f, and mux2i_1 A0 [A1=1,S=0] at 37.18 ps into R=2282, Cn=0.3028f, Cf=2.5f. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. The two inv_8 cases at 10 ps miss (doc/design_review.rst, R35) and are listed in signoff/left_out. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that no wave row of signoff/left_out lists. A wave row names one load and input slew, and excuses a miss into that load alone, of the same cell, arc, output edge and corner, with the same load values and the slew equal at the row's printed digits, so every other miss of the arc still fails. An excused miss is printed as excused by signoff/left_out with its error, and a listed load that is within the bound is printed as a note, so that its row can be removed. The three planted wave faults run with a row on the first load that they draw (tests/cases/wave_row), so each must be caught on another load.
+The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (a pi load and ladders of 5, 10 and 20 sections in turn, R from 50 to 5000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Five named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, inv_8 A into the same load, inv_8 A at 10 ps into R=2000, Cn=50f, Cf=950f and into N=5, R=2000, C=3000f, and mux2i_1 A0 [A1=1,S=0] at 37.18 ps into R=2282, Cn=0.3028f, Cf=2.5f. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. The two inv_8 cases at 10 ps miss (doc/design_review.rst, R35), and so does the mux2i_1 case, whose load starts the method from the rail while ngspice's far end still lags the input's coupling (doc/wave_study.rst, Sec. 6). These and the three drawn loads that miss, all behind 2 kohm or more, are listed in signoff/left_out. The reference runs every load shape of a cell in one ngspice session, whose deck holds a near capacitor and a ladder of 20 sections; a pi load or a shorter ladder leaves the sections past its own without capacitance. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that no wave row of signoff/left_out lists. A wave row names one load and input slew, and excuses a miss into that load alone, of the same cell, arc, output edge and corner, with the same load values and the slew equal at the row's printed digits, so every other miss of the arc still fails. An excused miss is printed as excused by signoff/left_out with its error, and a listed load that is within the bound is printed as a note, so that its row can be removed. The three planted wave faults run with a row on the first load that they draw (tests/cases/wave_row), so each must be caught on another load.
 
 ## 4 Outputs
 
@@ -110,7 +110,7 @@ signoff/left_out lists what is left out by a committed decision, one row each wi
 | `wave:CORNER:CELL:ARC:EDGE:SLEW:LOAD` | the wave check excuses a miss into the load (as the check prints it) at the input slew (in ps, such as 10ps), `yoke char` copies the row into the cell's threshold model, and `yoke wave` leaves the arc and edge out from the load's resistance band up (Sec. 3) |
 | `liberty:CORNER:CELL:ARC` | `yoke char` exits with status 0 after a Liberty miss on the arc (as in A->Y) at a cap, and still leaves the cell out (Sec. 2) |
 
-A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. In this release the list holds the two inv_8 A->Y rows of the wave check (Sec. 3).
+A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. In this release the list holds six wave rows at tt_025C_1v80, all into loads of 2 kohm or more: inv_8 A->Y fall at two loads and rise at one, xor2_1 B->X fall, mux2i_1 S->Y fall and mux2i_1 A0->Y fall (Sec. 3).
 
 `yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. The ring period table (`--ro`) is not built yet.
 
