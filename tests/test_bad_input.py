@@ -89,13 +89,67 @@ def test_bad_cell_list_exits_2_and_writes_nothing(tmp_path, cells, message):
 # ---------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("temp", ["nan", "inf", "-inf", "-273.16"])
+@pytest.mark.parametrize("temp", ["nan", "inf", "-inf"])
 def test_temperature_that_is_no_number_exits_2(tmp_path, temp):
     out = tmp_path / "build"
     result = char(out, "--cells", "inv_1", temp=temp)
     assert result.returncode == 2, result.stderr
     assert "--temp" in result.stderr and "Traceback" not in result.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("temp, shown", [
+    ("1e300",   "1e+300"),
+    ("1e6",     "1e+06"),
+    ("348.3",   "348.3"),
+    ("-273.15", "-273.15"),
+    ("-273.01", "-273.01"),
+    ("-300",    "-300"),
+])
+def test_temperature_beyond_the_device_models_exits_2(tmp_path, temp, shown):
+    out = tmp_path / "build"
+    result = char(out, "--cells", "inv_1", temp=temp)
+    assert result.returncode == 2, result.stderr
+    assert result.stderr == (f"yoke char: --temp {shown} C lies outside -273 to 348.2 C, the temperatures "
+                             "that the sky130 device models take; give one in that range\n")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("temp, name", [("-273", "tt_n273C_1v80"), ("348.2", "tt_348p2C_1v80")])
+def test_temperature_at_the_limits_is_taken(tmp_path, temp, name):
+    # the rejected netlist fails at once, after the corner folder is made
+    out = tmp_path / "build"
+    result = char(out, temp=temp, cells=ROOT / "tests" / "cases" / "rejected")
+    assert result.returncode == 1, result.stderr
+    assert "lies outside -273" not in result.stderr
+    assert (out / name / "report.md").is_file()
+
+
+@pytest.mark.parametrize("temp, vdd, length", [
+    ("1e-230", "1.8",    256),
+    ("1e-300", "1.8",    326),
+    ("25",     "1e-233", 256),
+    ("25",     "1e-300", 323),
+])
+def test_value_whose_file_names_are_too_long_exits_2(tmp_path, temp, vdd, length):
+    out = tmp_path / "build"
+    result = subprocess.run(
+        [sys.executable, "-m", "yoke", "char", str(CELLS), "--corner", "tt", "--vdd", vdd, "--temp", temp,
+         "-o", str(out), "--cells", "inv_1"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2, result.stderr
+    assert f"would need names of {length} characters, more than the 255 that a file name may have" \
+        in result.stderr
+    assert "give both with fewer digits" in result.stderr and "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+def test_value_whose_file_names_just_fit_is_taken(tmp_path):
+    # yoke_tt_000p...1C_1v80.lib.tmp has exactly 255 characters
+    out = tmp_path / "build"
+    result = char(out, temp="1e-229", cells=ROOT / "tests" / "cases" / "rejected")
+    assert result.returncode == 1, result.stderr
+    assert "file name may have" not in result.stderr
+    assert [len(path.name) for path in out.iterdir() if path.name.startswith("tt_")] == [242]
 
 
 # ---------------------------------------------------------------------------
