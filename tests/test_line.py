@@ -184,3 +184,35 @@ def test_ladder_network():
 def test_ladder_refused(text, message):
     with pytest.raises(LineError, match=message):
         parse_ladder(text)
+
+
+# ---------------------------------------------------------------------------
+# Spaces in place of commas
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("parse, text, example", [
+    (parse_line,   "R=500 Cn=20f Cf=480f",   "R=500,Cn=20f,Cf=480f"),
+    (parse_line,   "R=500,Cn=20f Cf=480f",   "R=500,Cn=20f,Cf=480f"),
+    (parse_ladder, "N=10 R=2k C=400f",       "N=10,R=2k,C=400f"),
+])
+def test_items_apart_by_spaces_name_the_comma(parse, text, example):
+    # R=500 Cn=20f Cf=480f was said to lack Cn and Cf
+    kind = "pi load" if parse is parse_line else "ladder"
+    with pytest.raises(LineError, match=f"{kind} '{text}' separates its items with spaces; separate them with "
+                                        f"commas, such as {example}"):
+        parse(text)
+
+
+@pytest.mark.parametrize("text, key, value", [("R=500,Cn=20 f,Cf=480f", "Cn", "20 f"),
+                                              ("R=5 00,Cn=20f,Cf=480f", "R", "5 00")])
+def test_value_with_a_space_names_the_space(text, key, value):
+    with pytest.raises(LineError, match=f"{key} value '{value}' of pi load holds a space; write the number and its "
+                                        "scale factor together"):
+        parse_line(text)
+
+
+def test_spaces_around_items_are_still_accepted():
+    load = parse_line(" R = 500 , Cn=20f ,Cf= 480f ")
+    assert (load.resistance, load.near_capacitance * 1e15, load.far_capacitance * 1e15) == \
+        pytest.approx((500.0, 20.0, 480.0), abs=1e-9)

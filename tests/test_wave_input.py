@@ -15,7 +15,7 @@ from yoke import cli
 from yoke.cells import load_cells
 from yoke.char import WINDOW_GROWTH, WINDOW_RETRIES, Timing
 from yoke.deck import State
-from yoke.line import LineError, parse_ladder, parse_line
+from yoke.line import Ladder, LineError, parse_ladder, parse_line
 from yoke.measure import LADDER, Waveform
 from yoke.model import Corner, ThresholdModel, ThresholdTable
 from yoke.mvtm import netlist_digest, write_model
@@ -37,11 +37,11 @@ def law(slew, load):
     return 5e-12 + 0.1 * (slew - 10e-12) - DRIVE * load * np.log(1.0 - LADDER)
 
 
-def model_of(corner=Corner("tt", VDD, 25.0), ends=(1e-12, 1e-12), held=()):
-    """nand3_1 A->Y driving as the law, up to the given load for each output edge, with held loads on the axis."""
+def model_of(corner=Corner("tt", VDD, 25.0), ends=(1e-12, 1e-12), held=(), starts=(0.5e-15, 0.5e-15)):
+    """nand3_1 A->Y driving as the law, over the given loads for each output edge, with held loads on the axis."""
     tables = []
-    for (edge, input_edge), end in zip((("fall", "rise"), ("rise", "fall")), ends):
-        loads = np.unique(np.concatenate([np.geomspace(0.5e-15, end, 40), held]))
+    for (edge, input_edge), start, end in zip((("fall", "rise"), ("rise", "fall")), starts, ends):
+        loads = np.unique(np.concatenate([np.geomspace(start, end, 40), held]))
         times = np.array([[law(slew, load) for load in loads] for slew in SLEWS])
         tables.append(ThresholdTable("A", "Y", {"B": 1, "C": 1}, edge, input_edge, SLEWS, loads, times))
     return ThresholdModel(NAND3, corner, LADDER.copy(), tables,
@@ -296,6 +296,24 @@ def test_load_just_past_the_least_axis_end_is_refused(ends):
         check_load(model, arcs, parse_line("R=500,Cn=20f,Cf=980.1f"))
 
 
+@pytest.mark.parametrize("starts", [(0.5e-15, 1e-15), (1e-15, 0.5e-15)])
+def test_load_just_below_the_greatest_axis_start_is_refused(starts):
+    model = model_of(starts=starts)
+    arcs = arc_of(load_cells(CELLS, ["nand3_1"])[0], "A")
+    check_load(model, arcs, parse_line("R=500,Cn=1f,Cf=0"))
+    with pytest.raises(WaveError, match="totals 0.999 fF, below the 1 fF where the threshold model of "
+                                        f"{NAND3} A->Y at tt_025C_1v80 starts; give a load of at least 1 fF"):
+        check_load(model, arcs, parse_line("R=500,Cn=0.999f,Cf=0"))
+
+
+@pytest.mark.parametrize("load", [("--line", "R=500,Cn=0.001f,Cf=0"), ("--ladder", "N=4,R=2k,C=0.4f")])
+def test_tiny_load_is_refused_before_ngspice(build, tmp_path, fake, capsys, load):
+    # R=500,Cn=0.001f,Cf=0 ran ngspice, and the Ceff baseline was printed at the axis's 0.02 fF
+    assert wave(build, tmp_path / "wave", load=load) == 2
+    assert "below the 0.5 fF where the threshold model" in capsys.readouterr().err
+    assert fake.folders == []
+
+
 @pytest.mark.parametrize("load", [("--line", "R=500,Cn=20f,Cf=1"), ("--ladder", "N=4,R=2k,C=100p")])
 def test_huge_load_is_refused_before_ngspice(build, tmp_path, fake, capsys, load):
     assert wave(build, tmp_path / "wave", load=load) == 2
@@ -326,6 +344,79 @@ def test_failed_methods_leave_the_reference_a_table_estimate():
     settle, transition = table_estimate(model, STATE, 20e-12, parse_ladder("N=4,R=2k,C=400f"))
     assert settle == pytest.approx(law(20e-12, 400e-15)[-1], rel=1e-6, abs=1e-18)
     assert transition == pytest.approx(DRIVE * 0.5e-15 * np.log(4.0), rel=1e-6, abs=1e-18)
+
+
+# ---------------------------------------------------------------------------
+# Resistance the reference can resolve
+# ---------------------------------------------------------------------------
+
+
+def far_limit(model, state, slew, shape):
+    """The capacitance (fF) in the shape at which the far end's 80% time reaches the reference's longest window.
+
+    The window grows with the total capacitance, so the two are balanced by
+    Brent's method.
+    """
+    from scipy.optimize import brentq
+
+    from yoke.reference import longest_window
+    from yoke.wave import FAR_SHARE
+
+    def excess(femtofarads):
+        load = (parse_ladder if shape.startswith("N") else parse_line)(shape.format(f"{femtofarads!r}f"))
+        if isinstance(load, Ladder):
+            constant = load.resistance * load.capacitance * (load.sections + 1) / (2 * load.sections)
+        else:
+            constant = load.resistance * load.far_capacitance
+        needed = constant * np.log(1.0 / (1.0 - FAR_SHARE))
+        return needed - longest_window(*table_estimate(model, state, slew, load))
+
+    return brentq(excess, 1e-3, 1e3, xtol=1e-12)
+
+
+@pytest.mark.parametrize("value, refused", [("0.999m", True), ("1m", False), ("1e-15", True)])
+def test_resistance_just_below_the_least_is_refused(value, refused):
+    from yoke.wave import check_resistance
+
+    load = parse_line(f"R={value},Cn=20f,Cf=480f")
+    if refused:
+        with pytest.raises(WaveError, match="below the 1 mohm that the ngspice reference resolves.* give R of at "
+                                            "least 1 mohm, or one lumped load as --line R=1,Cn=500f,Cf=0"):
+            check_resistance(model_of(), STATE, 20e-12, load)
+    else:
+        check_resistance(model_of(), STATE, 20e-12, load)
+
+
+@pytest.mark.parametrize("shape", ["R=10meg,Cn=1f,Cf={}", "N=10,R=3meg,C={}"])
+def test_far_end_just_past_the_longest_window_is_refused(shape):
+    from yoke.wave import check_resistance
+
+    model = model_of()
+    limit = far_limit(model, STATE, 20e-12, shape)
+    within, past = (f"{limit * factor:.9g}f" for factor in (0.999, 1.001))
+    parse = parse_line if shape.startswith("R") else parse_ladder
+    check_resistance(model, STATE, 20e-12, parse(shape.format(within)))
+    how = "R times the far capacitance" if shape.startswith("R") else r"R times C times \(N\+1\)/2N"
+    with pytest.raises(WaveError, match=f"{how}.* past the .* of the longest window that the ngspice reference "
+                                        "runs; give a smaller R or far capacitance"):
+        check_resistance(model, STATE, 20e-12, parse(shape.format(past)))
+
+
+@pytest.mark.parametrize("text, picoseconds", [("R=1k,Cn=5f,Cf=40f", 40.0), ("N=1,R=1k,C=40f", 40.0),
+                                               ("N=4,R=1k,C=40f", 25.0), ("N=100,R=1k,C=40f", 20.2)])
+def test_far_time_constant_is_the_elmore_delay(text, picoseconds):
+    from yoke.wave import far_time_constant
+
+    load = parse_ladder(text) if text.startswith("N") else parse_line(text)
+    assert far_time_constant(load) * 1e12 == pytest.approx(picoseconds, abs=1e-9)
+
+
+@pytest.mark.parametrize("load", ["R=1e-15,Cn=20f,Cf=480f", "R=1e9,Cn=20f,Cf=480f"])
+def test_resistance_the_reference_cannot_resolve_is_refused_before_ngspice(build, tmp_path, fake, capsys, load):
+    # R=1e-15 failed the rail check after 10 s, and R=1e9 gave "between -inf s and inf s" after 47 s
+    assert wave(build, tmp_path / "wave", load=("--line", load)) == 2
+    assert "ngspice reference" in capsys.readouterr().err
+    assert fake.folders == []
 
 
 # ---------------------------------------------------------------------------
@@ -369,6 +460,13 @@ def test_garbled_slew_is_refused(text, message):
         cli._seconds(text)
 
 
+@pytest.mark.parametrize("text", ["20 ps", "20 p", "2 0p"])
+def test_slew_with_a_space_names_the_space(text):
+    with pytest.raises(LineError, match=f"--slew '{text}' holds a space; write the number and its scale factor "
+                                        "together, such as 20p or 20ps"):
+        cli._seconds(text)
+
+
 def test_slew_without_a_unit_exits_before_ngspice(build, tmp_path, fake, capsys):
     assert wave(build, tmp_path / "wave", slew=("--slew", "20")) == 2
     assert "--slew 20 has no unit" in capsys.readouterr().err
@@ -385,6 +483,15 @@ def test_state_on_an_arc_without_side_states():
     with pytest.raises(WaveError, match="--state B=1 is not needed, because arc A->Y has no side state; "
                                         "leave --state out"):
         state_from(arcs, "B=1")
+
+
+@pytest.mark.parametrize("text, pin", [("B=0,B=1,C=1", "B"), ("B=1,C=1,B=0", "B"), ("B=1,B=1,C=1", "B"),
+                                       ("B=1, C=1,C =1", "C")])
+def test_state_with_a_repeated_pin_is_refused(text, pin):
+    # B=0,B=1,C=1 took the last value of B
+    arcs = arc_of(load_cells(CELLS, ["nand3_1"])[0], "A")
+    with pytest.raises(WaveError, match=f"--state {text} gives pin {pin} more than once; give each pin once"):
+        state_from(arcs, text)
 
 
 def test_wrong_state_on_an_arc_with_side_states_lists_them():
@@ -414,6 +521,25 @@ def test_corner_in_range_has_no_note():
     assert not any("extrapolated" in line for line in lines)
     lines = report_lines(NAND3, STATE, 20e-12, parse_line(LOAD), reports, VDD, None, Corner("tt", VDD, -41.0))
     assert "extrapolated" in lines[1]
+
+
+@pytest.mark.parametrize("text, echo", [
+    ("R=1M,Cn=20f,Cf=480f",       "read as R 1 mohm, Cn 20 fF, Cf 480 fF"),
+    ("R=1meg,Cn=0.5p,Cf=0",       "read as R 1 Mohm, Cn 500 fF, Cf 0 F"),
+    ("R=2.5k,Cn=1e-14,Cf=480F",   "read as R 2.5 kohm, Cn 10 fF, Cf 480 fF"),
+    ("N=5,R=2000,C=3000f",        "read as N 5, R 2 kohm, C 3 pF"),
+    ("N=10,R=50,C=0.25n",         "read as N 10, R 50 ohm, C 250 pF"),
+])
+def test_header_echoes_each_load_value_as_read(text, echo):
+    # R=1M is one milliohm, as SPICE reads it, and was not echoed
+    load = parse_ladder(text) if text.startswith("N") else parse_line(text)
+    header = report_lines(NAND3, STATE, 20e-12, load, [], VDD, None, Corner("tt", VDD, 25.0))[0]
+    assert header == f"{NAND3} A->Y [B=1,C=1] at tt_025C_1v80, input slew 20 ps, load {text} {echo}"
+
+
+def test_milliohm_load_is_echoed_by_the_command(build, tmp_path, fake, capsys):
+    assert wave(build, tmp_path / "wave", load=("--line", "R=1M,Cn=20f,Cf=480f")) == 0
+    assert "load R=1M,Cn=20f,Cf=480f read as R 1 mohm, Cn 20 fF, Cf 480 fF" in capsys.readouterr().out
 
 
 def test_table_header_gives_the_unit(build, tmp_path, fake, capsys):

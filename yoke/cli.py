@@ -21,14 +21,7 @@ PENDING = {
 }
 
 
-# Temperatures (C) that the sky130 device models take. inv_1 at tt runs from
-# -273 C up, and its operating point fails at 0 K. Above 348.2 C BSIM4 clamps
-# the junction potential of pfet_01v8, PBS - TPB * (T - TNOM) = 0.6587 V -
-# 2.0386 mV/K * (T - 30 C), at 0.01 V, which ngspice reports from 348.3 C on.
-MODEL_TEMPERATURES = (-273.0, 348.2)
-
-# Longest file name that Linux file systems take (NAME_MAX)
-NAME_LIMIT = 255
+ABSOLUTE_ZERO = -273.15
 
 
 def _cell_names(text: str | None) -> list[str] | None:
@@ -57,14 +50,9 @@ def _char(arguments) -> int:
     if not 0.0 < arguments.vdd <= 5.0:
         print(f"yoke char: --vdd {arguments.vdd:g} V is not a supply this kit can take", file=sys.stderr)
         return 2
-    if not math.isfinite(arguments.temp):
+    if not math.isfinite(arguments.temp) or arguments.temp < ABSOLUTE_ZERO:
         print(f"yoke char: --temp {arguments.temp:g} C is not a temperature; give degrees Celsius "
               "as a finite number", file=sys.stderr)
-        return 2
-    low, high = MODEL_TEMPERATURES
-    if not low <= arguments.temp <= high:
-        print(f"yoke char: --temp {arguments.temp:g} C lies outside {low:g} to {high:g} C, the temperatures "
-              "that the sky130 device models take; give one in that range", file=sys.stderr)
         return 2
     if arguments.jobs is None:
         arguments.jobs = available_cores()
@@ -72,15 +60,6 @@ def _char(arguments) -> int:
         print("yoke char: -j needs a positive count", file=sys.stderr)
         return 2
     corner = Corner(arguments.corner, arguments.vdd, arguments.temp)
-
-    # The corner library's scratch file, yoke_CORNER.lib.tmp, is the longest
-    # name that a run builds on the corner's name
-    longest = len(f"yoke_{corner.name}.lib.tmp")
-    if longest > NAME_LIMIT:
-        print(f"yoke char: --temp {arguments.temp:g} C and --vdd {arguments.vdd:g} V name the corner "
-              f"{corner.name[:20]}... with every digit, and its files would need names of {longest} characters, "
-              f"more than the {NAME_LIMIT} that a file name may have; give both with fewer digits", file=sys.stderr)
-        return 2
     try:
         names = _cell_names(arguments.cells_list)
         if names is not None:
@@ -116,8 +95,8 @@ def _wave_run(arguments) -> int:
     from .mvtm import ModelError, served_model
     from .ngspice import SimulationError, version
     from .reference import Reference, ReferenceError, run_folder, sections_of
-    from .wave import (WaveError, arc_of, check_load, check_out, check_slew, compute, left_out_edges,
-                       picture_name, plot, report_lines, slowest_state, state_from)
+    from .wave import (WaveError, arc_of, check_load, check_out, check_resistance, check_slew, compute,
+                       left_out_edges, picture_name, plot, report_lines, slowest_state, state_from)
 
     def fail(text: str) -> int:
         print(f"yoke wave: {text}", file=sys.stderr)
@@ -136,6 +115,7 @@ def _wave_run(arguments) -> int:
         check_load(model, arcs, load)
         state = state_from(arcs, arguments.state) if arguments.state else \
             slowest_state(model, arcs, slew, load.total_capacitance)
+        check_resistance(model, state, slew, load)
 
         # The model's own rows apply wherever it is read, and a list given
         # or found beside the cells folder adds its rows to them
@@ -196,6 +176,9 @@ def _seconds(text: str) -> float:
     from .line import SCALE, LineError, parse_value
 
     number = text.strip()
+    if re.search(r"\s", number):
+        raise LineError(f"--slew '{text}' holds a space; write the number and its scale factor together, "
+                        "such as 20p or 20ps")
     seconds = number[-1:].lower() == "s"
     if seconds:
         number = number[:-1]

@@ -32,6 +32,7 @@ _WHOLE = re.compile(r"\d+", re.ASCII)
 
 PI_KEYS = ("R", "Cn", "Cf")
 LADDER_KEYS = ("N", "R", "C")
+EXAMPLES = {"pi load": "R=500,Cn=20f,Cf=480f", "ladder": "N=10,R=2k,C=400f"}
 
 # Sections of a ladder, a bound on the solver's dense matrices
 MAX_SECTIONS = 100
@@ -156,6 +157,12 @@ def _items(text: str, kind: str, keys: tuple[str, ...]) -> dict[str, str]:
         if "=" not in item:
             raise LineError(f"item '{item.strip()}' of {kind} is not KEY=VALUE")
         key, value = (part.strip() for part in item.split("=", 1))
+        if re.search(r"\s", value) and "=" in value:
+            raise LineError(f"{kind} '{text}' separates its items with spaces; separate them with commas, "
+                            f"such as {EXAMPLES[kind]}")
+        if re.search(r"\s", value):
+            raise LineError(f"{key} value '{value}' of {kind} holds a space; write the number and its scale "
+                            "factor together, such as 20f")
         if key not in keys:
             raise LineError(f"unknown key '{key}' in {kind}, expected {', '.join(keys)}")
         if key in typed:

@@ -115,8 +115,7 @@ class Reference:
         vdd = worker.corner.vdd
         ramp = slew / worker.conventions.slew_span
         span = ramp + settle
-        first_estimate = Estimate(max(3.0 * settle, 4.0 * transition, 30e-12), transition, 0.0, span,
-                                  span / 50.0)
+        first_estimate = Estimate(first_window(settle, transition), transition, 0.0, span, span / 50.0)
         probes = [f"v({node})" for node in load_nodes(self.output, load)]
         label = f"{worker.cell.name} {state.label} into {load.text}"
         near, far = {}, {}
@@ -148,6 +147,16 @@ class Reference:
             volts = vectors[probe][inside]
             waves.append(Waveform(time[inside] - timing.reference, volts if edge == "rise" else vdd - volts))
         return waves[0], waves[1]
+
+
+def first_window(settle: float, transition: float) -> float:
+    """The window (s) of a reference's first transient, from the expected settling time and transition."""
+    return max(3.0 * settle, 4.0 * transition, 30e-12)
+
+
+def longest_window(settle: float, transition: float) -> float:
+    """The window (s) of a reference's last transient, after every longer window was tried."""
+    return first_window(settle, transition) * WINDOW_GROWTH ** WINDOW_RETRIES
 
 
 def check_rails(vectors: dict, probes: list[str], vdd: float, still: float, label: str) -> None:

@@ -23,14 +23,26 @@ from .deck import State, states_of
 from .driver import Result, ceff_method, figures, threshold_method
 from .errors import YokeError
 from .jobs import Interrupted
-from .line import Ladder, PiLoad
+from .line import Ladder, PiLoad, lumped
 from .model import TEMPERATURE_RANGE, Corner, ThresholdModel
 from .mvtm import find_table
 from .rc import Network
-from .reference import Edges, Reference, measured
+from .reference import Edges, Reference, longest_window, measured
 from .table import Table
 
 FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")
+
+# Least resistance of a load (ohm). Beside a smaller one, ngspice's matrix
+# loses the driver's currents whatever the capacitance: nand3_1 A at 20 ps
+# into R, Cn=20f, Cf=480f gave the same delays to 0.01 ps at 1 mohm and
+# 1 uohm, delays 0.8 ps and slews 4 ps off at 1 nohm, delays 244 ps off at
+# 10 pohm (857 ps with the whole 500 fF at the near end), and left the
+# rails at 1 pohm.
+LEAST_RESISTANCE = 1e-3
+
+# Share of the swing that the far end must pass within the reference's
+# longest window, which its slew (20 to 80%) needs
+FAR_SHARE = 0.8
 
 # The presentation's Ceff errors for its NAND2 into R=500, Cn=20f, Cf=480f
 # ("Driver Waveform Computation", slide 13), shown beside ours, not gated
@@ -102,17 +114,23 @@ def _tables(model: ThresholdModel, arcs) -> list:
 
 
 def check_load(model: ThresholdModel, arcs, load: PiLoad | Ladder) -> None:
-    """Refuse a load whose total capacitance lies beyond the model's load axis for the arcs."""
+    """Refuse a load whose total capacitance lies off the model's load axis for the arcs."""
     tables = _tables(model, arcs)
     if not tables:
         return
+    least = max(float(table.loads[0]) for table in tables)
     largest = min(float(table.loads[-1]) for table in tables)
+    arc = f"{arcs[0].related_pin}->{arcs[0].pin}"
     if load.total_capacitance > largest:
-        arc = f"{arcs[0].related_pin}->{arcs[0].pin}"
         raise WaveError(
             f"load {load.text} totals {load.total_capacitance * 1e15:.6g} fF, beyond the "
             f"{largest * 1e15:.6g} fF that the threshold model of {model.cell} {arc} at "
             f"{model.corner.name} reaches; give a load of at most {largest * 1e15:.6g} fF in total")
+    if load.total_capacitance < least:
+        raise WaveError(
+            f"load {load.text} totals {load.total_capacitance * 1e15:.6g} fF, below the "
+            f"{least * 1e15:.6g} fF where the threshold model of {model.cell} {arc} at "
+            f"{model.corner.name} starts; give a load of at least {least * 1e15:.6g} fF in total")
 
 
 def check_slew(model: ThresholdModel, arcs, slew: float) -> None:
@@ -154,6 +172,8 @@ def state_from(arcs, text: str) -> State:
         name, _, value = item.partition("=")
         if value.strip() not in ("0", "1"):
             raise WaveError(f"--state item '{item}' is not PIN=0 or PIN=1")
+        if name.strip() in wanted:
+            raise WaveError(f"--state {text} gives pin {name.strip()} more than once; give each pin once")
         wanted[name.strip()] = int(value)
     for arc in arcs:
         for state in states_of(arc):
@@ -214,6 +234,47 @@ def table_estimate(model: ThresholdModel, state: State, slew: float,
     return settle, transition
 
 
+def far_time_constant(load: PiLoad | Ladder) -> float:
+    """Elmore time constant (s) from the driving point to the far end of the load."""
+    if isinstance(load, PiLoad):
+        return load.resistance * load.far_capacitance
+    return load.resistance * load.capacitance * (load.sections + 1) / (2 * load.sections)
+
+
+def check_resistance(model: ThresholdModel, state: State, slew: float, load: PiLoad | Ladder) -> None:
+    """Refuse a load resistance that the ngspice reference cannot resolve, before it runs.
+
+    Below LEAST_RESISTANCE the reference is wrong. Above it, the far end
+    must pass FAR_SHARE of the swing, at the time that a single pole of
+    its Elmore time constant takes, within the longest window that the
+    reference runs from the table estimate, on which it falls back when
+    both methods fail. nand3_1 A at 20 ps with Cn=20f, Cf=480f passes at
+    R=3meg, where the reference gave the far end in 125 s and the
+    threshold method failed, and is refused at R=10meg, where the
+    reference found no 80% crossing after 59 s. The wave check's draws
+    and named cases on the seven cells at tt reach at most 1.5% of that
+    window.
+    """
+    if load.resistance < LEAST_RESISTANCE:
+        raise WaveError(
+            f"load {load.text} has R {engineering(load.resistance, 'ohm')}, below the "
+            f"{engineering(LEAST_RESISTANCE, 'ohm')} that the ngspice reference resolves, because ngspice's "
+            f"matrix then loses the driver's currents beside the wire's conductance; give R of at least "
+            f"{engineering(LEAST_RESISTANCE, 'ohm')}, or one lumped load as --line "
+            f"{lumped(load.total_capacitance)}")
+    settle, transition = table_estimate(model, state, slew, load)
+    window = longest_window(settle, transition)
+    constant = far_time_constant(load)
+    needed = constant * math.log(1.0 / (1.0 - FAR_SHARE))
+    if needed > window:
+        how = "R times the far capacitance" if isinstance(load, PiLoad) else "R times C times (N+1)/2N"
+        raise WaveError(
+            f"load {load.text} gives its far end a time constant of {engineering(constant, 's', 3)} ({how}), "
+            f"so the far end passes {FAR_SHARE:.0%} of the swing about "
+            f"{engineering(needed, 's', 3)} after the near end, past the {engineering(window, 's', 3)} of the "
+            f"longest window that the ngspice reference runs; give a smaller R or far capacitance")
+
+
 def _on_axis(table, load: float) -> float:
     """A load moved onto the model's load axis, for estimates that the lookup would refuse off it."""
     return float(np.clip(load, table.loads[0], table.loads[-1]))
@@ -233,11 +294,33 @@ def extrapolation(corner: Corner) -> str:
             "is extrapolated")
 
 
+# SI prefixes by power of ten, for values echoed in their own units
+PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G", 12: "T"}
+
+
+def engineering(value: float, unit: str, digits: int = 6) -> str:
+    """A value with an SI prefix, such as 1 mohm, 500 ohm or 20 fF."""
+    if value == 0.0 or not math.isfinite(value):
+        return f"{value:g} {unit}"
+    power = min(max(3 * math.floor(math.log10(abs(value)) / 3), min(PREFIXES)), max(PREFIXES))
+    return f"{value / 10.0 ** power:.{digits}g} {PREFIXES[power]}{unit}"
+
+
+def read_as(load: PiLoad | Ladder) -> str:
+    """The load's values as they were read, so that a scale factor read another way shows."""
+    if isinstance(load, PiLoad):
+        return (f"R {engineering(load.resistance, 'ohm')}, Cn {engineering(load.near_capacitance, 'F')}, "
+                f"Cf {engineering(load.far_capacitance, 'F')}")
+    return (f"N {load.sections}, R {engineering(load.resistance, 'ohm')}, "
+            f"C {engineering(load.capacitance, 'F')}")
+
+
 def report_lines(cell: str, state: State, slew: float, load: PiLoad | Ladder,
                  reports: list[EdgeReport], vdd: float, left_out: dict[str, str] | None = None,
                  corner: Corner | None = None) -> list[str]:
     where = "" if corner is None else f" at {corner.name}"
-    lines = [f"{cell} {state.label}{where}, input slew {slew * 1e12:g} ps, load {load.text}"]
+    lines = [f"{cell} {state.label}{where}, input slew {slew * 1e12:g} ps, load {load.text} read as "
+             f"{read_as(load)}"]
     if corner is not None and corner.extrapolated:
         lines.append(f"note: {extrapolation(corner)}")
     lines.append("")

@@ -29,7 +29,7 @@ The options of `yoke char` are given in the table below.
 | Option | Meaning |
 |---|---|
 | `--corner` | process corner: tt, ss or ff |
-| `--vdd`, `--temp` | supply in V and temperature in C, from -273 to 348.2 C; outside -40 to 125 C the models are marked as extrapolated |
+| `--vdd`, `--temp` | supply in V and temperature in C; outside -40 to 125 C the models are marked as extrapolated |
 | `-o` | output folder (default build/) |
 | `--cells` | comma-separated cell names, short (inv_1) or full (sky130_fd_sc_hd__inv_1) |
 | `-j` | worker processes (default: the cores that the process may use) |
@@ -39,7 +39,7 @@ The options of `yoke char` are given in the table below.
 
 A job is a whole cell, or one arc of a cell with all its side states. Each job has its own run folder and ngspice session. A cell is split into arc jobs while workers outnumber jobs, and also while its expected cost (side states times transistors) is more than an even share of all the work, the cell with the most side states first. On two workers no cell is split, so no model load is paid twice. The first arc job of a split cell searches max_capacitance, and the other arc jobs of that cell wait for it. A line is printed as each job ends.
 
-A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the whole cell is left out as for a Liberty miss, also with `--keep-going`, and `yoke char` exits with status 1, which no row of signoff/left_out can change. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number or lies outside -273 to 348.2 C, a temperature or supply with so many digits that a file named after its corner would pass 255 characters, an output folder that is a file or cannot be written, and a cache folder (OUT/cache) that cannot be written unless `--no-cache` is given, are refused with status 2 before anything is written. The device models run on inv_1 from -273 C up and fail at 0 K, and above 348.2 C BSIM4 clamps the junction potential of pfet_01v8 at 0.01 V.
+A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the whole cell is left out as for a Liberty miss, also with `--keep-going`, and `yoke char` exits with status 1, which no row of signoff/left_out can change. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number, an output folder that is a file or cannot be written, and a cache folder (OUT/cache) that cannot be written unless `--no-cache` is given, are refused with status 2 before anything is written.
 
 A corner's folder is named as the kit names its corners (tt_025C_1v80), and a temperature or supply with more digits keeps them all in the name (25.4 C is tt_025p4C_1v80 and 1.805 V is tt_025C_1v805), so that two corners never share a folder. An unknown cell name is refused with the list of short and full names that `--cells` accepts.
 
@@ -62,9 +62,9 @@ The three ways are the following.
 | Ceff baseline | one effective capacitance, charge-matched up to 50% of the swing, iterated to 0.1% |
 | ngspice | the transistor netlist with the same input ramp and the load written with its values exactly as typed, each output edge in a transient of its own from DC |
 
-A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them. R must be positive, because ngspice replaces a zero resistor by 1e-12 ohm and its reference then leaves the rails. One lumped capacitance is given as `--line R=1,Cn=500f,Cf=0`, where R carries no current. `--slew` needs its scale factor (20p or 20ps), and a negative value is refused with its own message, also when it follows a space. A load whose total capacitance lies beyond the threshold model's load axis, or a slew outside its slew axis, is refused before ngspice runs. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Its step is taken in the eigenbasis of the net's conductance and capacitance, computed once per net after the nodes without capacitance are condensed by a Schur complement, so that a step of any length costs a diagonal scaling and two small products, and every admissible trial load of a step is balanced in one call before Brent's method refines the root. A load without any capacitance is refused. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
+A pi load is `R=...,Cn=...,Cf=...` and an RC ladder `N=...,R=...,C=...`, with the total R and C split into N equal sections and the far end at the last node. Values take SPICE suffixes (f, p, n, u, m, k, meg) and nothing after them, and items are separated by commas. Items separated by spaces, or a value with a space inside, are refused with a message that says so. The first line of the report names the model's corner and gives each load value in ohms and farads as it was read, so that R=1M shows as 1 mohm, as SPICE reads it. R must be at least 1 mohm, because beside a smaller resistance ngspice's matrix loses the driver's currents (a zero resistor becomes 1e-12 ohm there, and its reference leaves the rails). One lumped capacitance is given as `--line R=1,Cn=500f,Cf=0`, where R carries no current. `--slew` needs its scale factor next to the number (20p or 20ps), and a negative value is refused with its own message, also when it follows a space. A load whose total capacitance lies off the threshold model's load axis (below its least load or above its largest), or a slew outside its slew axis, is refused before ngspice runs. So is a load whose far end would pass 80% of the swing, at its Elmore time constant (R times the far capacitance of a pi load), later than the longest window that the reference runs from the table estimate, because the reference would then find no 80% crossing. The wire solver is Yoke's own modified nodal analysis with trapezoidal companion models for RC trees with grounded capacitors. Its step is taken in the eigenbasis of the net's conductance and capacitance, computed once per net after the nodes without capacitance are condensed by a Schur complement, so that a step of any length costs a diagonal scaling and two small products, and every admissible trial load of a step is balanced in one call before Brent's method refines the root. A load without any capacitance is refused. Where no Cd on the threshold model's load axis balances a step, the method reports which step failed and the bracket it searched. The first threshold balances the whole charge from the rail, with the far nodes free to follow, so a load behind a small resistance is seen whole, and a near end lighter than the axis's least load (0.02 fF) takes that load, the one clamp of the method. The driver's own output capacitance is fitted from the threshold model at its fastest slew: once the input has settled, dT/dV at a level is a line in the load whose intercept over slope is that capacitance. doc/wave_study.rst gives the measurements that chose this form. The threshold model's loads reach from 0.02 fF, below the Liberty axis, because a small near-end capacitance behind a large resistance starts with a Cd below 0.5 fF.
 
-The threshold model is read from the corner's folder under `--build`, and a model whose cell, corner or netlist differs from the one asked for is refused with both values named. The corner is the folder's name, and the netlist is compared by the SHA-256 of its text, which `yoke char` records in the model. The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another. `--state` on an arc without side states is refused. A wave row of signoff/left_out (Sec. 4) leaves its arc and output edge out of what `yoke wave` serves at its corner for loads in the resistance band of the row's own load and in the bands above it. The bands are below 500 ohm, 500 to 2000 ohm, and 2000 ohm and above, and a load's resistance is the largest from the driver to a sink (R of a pi load, the total R of a ladder). One edge left out is reported without its figures, and an arc with both edges left out is refused with the band and the listed load. `yoke char` writes the playback and wave rows of a cell and corner into the cell's threshold model, and `yoke wave` applies the model's own rows together with those of the list given with `--left-out` or found beside the cells folder, naming the source of each row. A list that disagrees with the model is no error, because both apply. The two inv_8 A->Y rows list loads of 2000 ohm, so inv_8 A->Y is served below 2 kohm. A PNG of the three methods' waveforms is written under `-o` (default build/wave/), named after the cell, pin, side state, slew and load (nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png). Each run simulates in a folder of its own under `-o`, which is removed after a successful run and kept after a failure, so that several runs can share `-o`. An `-o` that names a file, or that cannot be made or written, is refused with status 2 before anything runs. SIGINT or SIGTERM ends the ngspice run at once, removes the run folder, says so and exits with 128 plus the signal's number. At a corner outside -40 to 125 C the report and the picture say that the model is extrapolated.
+The threshold model is read from the corner's folder under `--build`, and a model whose cell, corner or netlist differs from the one asked for is refused with both values named. The corner is the folder's name, and the netlist is compared by the SHA-256 of its text, which `yoke char` records in the model. The default side state is the arc's slowest at the given slew and total load, and `--state B=1,C=1` names another, with each pin once. `--state` on an arc without side states is refused. A wave row of signoff/left_out (Sec. 4) leaves its arc and output edge out of what `yoke wave` serves at its corner for loads in the resistance band of the row's own load and in the bands above it. The bands are below 500 ohm, 500 to 2000 ohm, and 2000 ohm and above, and a load's resistance is the largest from the driver to a sink (R of a pi load, the total R of a ladder). One edge left out is reported without its figures, and an arc with both edges left out is refused with the band and the listed load. `yoke char` writes the playback and wave rows of a cell and corner into the cell's threshold model, and `yoke wave` applies the model's own rows together with those of the list given with `--left-out` or found beside the cells folder, naming the source of each row. A list that disagrees with the model is no error, because both apply. The two inv_8 A->Y rows list loads of 2000 ohm, so inv_8 A->Y is served below 2 kohm. A PNG of the three methods' waveforms is written under `-o` (default build/wave/), named after the cell, pin, side state, slew and load (nand3_1_A_B1C1_20ps_R500_Cn20f_Cf480f.png). Each run simulates in a folder of its own under `-o`, which is removed after a successful run and kept after a failure, so that several runs can share `-o`. An `-o` that names a file, or that cannot be made or written, is refused with status 2 before anything runs. SIGINT or SIGTERM ends the ngspice run at once, removes the run folder, says so and exits with 128 plus the signal's number. At a corner outside -40 to 125 C the report and the picture say that the model is extrapolated.
 
 The ngspice reference is refused, and gives no figure, when a node of the load sits more than 5% of the supply from a rail before the input moves, or swings more than 50% of the supply past a rail at any time. The second margin is wide because the input's coupling onto a lightly loaded output is real (28% past a rail on inv_8 at 10 ps at ss_n40C_1v60).
 
