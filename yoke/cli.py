@@ -21,7 +21,14 @@ PENDING = {
 }
 
 
-ABSOLUTE_ZERO = -273.15
+# Temperatures (C) that the sky130 device models take. inv_1 at tt runs from
+# -273 C up, and its operating point fails at 0 K. Above 348.2 C BSIM4 clamps
+# the junction potential of pfet_01v8, PBS - TPB * (T - TNOM) = 0.6587 V -
+# 2.0386 mV/K * (T - 30 C), at 0.01 V, which ngspice reports from 348.3 C on.
+MODEL_TEMPERATURES = (-273.0, 348.2)
+
+# Longest file name that Linux file systems take (NAME_MAX)
+NAME_LIMIT = 255
 
 
 def _cell_names(text: str | None) -> list[str] | None:
@@ -50,9 +57,14 @@ def _char(arguments) -> int:
     if not 0.0 < arguments.vdd <= 5.0:
         print(f"yoke char: --vdd {arguments.vdd:g} V is not a supply this kit can take", file=sys.stderr)
         return 2
-    if not math.isfinite(arguments.temp) or arguments.temp < ABSOLUTE_ZERO:
+    if not math.isfinite(arguments.temp):
         print(f"yoke char: --temp {arguments.temp:g} C is not a temperature; give degrees Celsius "
               "as a finite number", file=sys.stderr)
+        return 2
+    low, high = MODEL_TEMPERATURES
+    if not low <= arguments.temp <= high:
+        print(f"yoke char: --temp {arguments.temp:g} C lies outside {low:g} to {high:g} C, the temperatures "
+              "that the sky130 device models take; give one in that range", file=sys.stderr)
         return 2
     if arguments.jobs is None:
         arguments.jobs = available_cores()
@@ -60,6 +72,15 @@ def _char(arguments) -> int:
         print("yoke char: -j needs a positive count", file=sys.stderr)
         return 2
     corner = Corner(arguments.corner, arguments.vdd, arguments.temp)
+
+    # The corner library's scratch file, yoke_CORNER.lib.tmp, is the longest
+    # name that a run builds on the corner's name
+    longest = len(f"yoke_{corner.name}.lib.tmp")
+    if longest > NAME_LIMIT:
+        print(f"yoke char: --temp {arguments.temp:g} C and --vdd {arguments.vdd:g} V name the corner "
+              f"{corner.name[:20]}... with every digit, and its files would need names of {longest} characters, "
+              f"more than the {NAME_LIMIT} that a file name may have; give both with fewer digits", file=sys.stderr)
+        return 2
     try:
         names = _cell_names(arguments.cells_list)
         if names is not None:

@@ -29,7 +29,7 @@ The options of `yoke char` are given in the table below.
 | Option | Meaning |
 |---|---|
 | `--corner` | process corner: tt, ss or ff |
-| `--vdd`, `--temp` | supply in V and temperature in C; outside -40 to 125 C the models are marked as extrapolated |
+| `--vdd`, `--temp` | supply in V and temperature in C, from -273 to 348.2 C; outside -40 to 125 C the models are marked as extrapolated |
 | `-o` | output folder (default build/) |
 | `--cells` | comma-separated cell names, short (inv_1) or full (sky130_fd_sc_hd__inv_1) |
 | `-j` | worker processes (default: the cores that the process may use) |
@@ -39,7 +39,7 @@ The options of `yoke char` are given in the table below.
 
 A job is a whole cell, or one arc of a cell with all its side states. Each job has its own run folder and ngspice session. A cell is split into arc jobs while workers outnumber jobs, and also while its expected cost (side states times transistors) is more than an even share of all the work, the cell with the most side states first. On two workers no cell is split, so no model load is paid twice. The first arc job of a split cell searches max_capacitance, and the other arc jobs of that cell wait for it. A line is printed as each job ends.
 
-A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the whole cell is left out as for a Liberty miss, also with `--keep-going`, and `yoke char` exits with status 1, which no row of signoff/left_out can change. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number, an output folder that is a file or cannot be written, and a cache folder (OUT/cache) that cannot be written unless `--no-cache` is given, are refused with status 2 before anything is written.
+A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the whole cell is left out as for a Liberty miss, also with `--keep-going`, and `yoke char` exits with status 1, which no row of signoff/left_out can change. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number or lies outside -273 to 348.2 C, a temperature or supply with so many digits that a file named after its corner would pass 255 characters, an output folder that is a file or cannot be written, and a cache folder (OUT/cache) that cannot be written unless `--no-cache` is given, are refused with status 2 before anything is written. The device models run on inv_1 from -273 C up and fail at 0 K, and above 348.2 C BSIM4 clamps the junction potential of pfet_01v8 at 0.01 V.
 
 A corner's folder is named as the kit names its corners (tt_025C_1v80), and a temperature or supply with more digits keeps them all in the name (25.4 C is tt_025p4C_1v80 and 1.805 V is tt_025C_1v805), so that two corners never share a folder. An unknown cell name is refused with the list of short and full names that `--cells` accepts.
 
