@@ -5,6 +5,7 @@
 
 import fcntl
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -81,6 +82,61 @@ def test_bad_cell_list_exits_2_and_writes_nothing(tmp_path, cells, message):
     assert result.returncode == 2, result.stderr
     assert message in result.stderr
     assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+# ---------------------------------------------------------------------------
+# Cells folder and left-out list
+# ---------------------------------------------------------------------------
+
+
+def test_cells_argument_that_is_a_file_exits_2(tmp_path):
+    out = tmp_path / "build"
+    result = char(out, "--cells", "inv_1", cells=CELLS / "cells.toml")
+    assert result.returncode == 2, result.stderr
+    assert result.stderr == (f"yoke char: {CELLS / 'cells.toml'} is a file, not a folder; give the folder that "
+                             "holds cells.toml\n")
+    assert not out.exists()
+
+
+def test_missing_cells_folder_exits_2(tmp_path):
+    out = tmp_path / "build"
+    result = char(out, "--cells", "inv_1", cells=tmp_path / "nokit")
+    assert result.returncode == 2, result.stderr
+    assert result.stderr == f"yoke char: cells folder {tmp_path / 'nokit'} not found\n"
+    assert not out.exists()
+
+
+def test_left_out_that_is_a_folder_exits_2(tmp_path):
+    out = tmp_path / "build"
+    listed = tmp_path / "left_out"
+    listed.mkdir()
+    result = char(out, "--cells", "inv_1", "--left-out", str(listed))
+    assert result.returncode == 2, result.stderr
+    assert result.stderr == (f"yoke char: {listed} is a folder, not a left-out list file; give the file that "
+                             "lists the rows, such as signoff/left_out\n")
+    assert not out.exists()
+
+
+def test_left_out_beside_the_cells_that_is_a_folder_exits_2(tmp_path):
+    # the rejected netlist would fail at once if the list were passed over
+    cells = tmp_path / "library" / "cells"
+    shutil.copytree(ROOT / "tests" / "cases" / "rejected", cells)
+    listed = tmp_path / "library" / "signoff" / "left_out"
+    listed.mkdir(parents=True)
+    out = tmp_path / "build"
+    result = char(out, cells=cells)
+    assert result.returncode == 2, result.stderr
+    assert result.stderr == (f"yoke char: {listed} is a folder, not a left-out list file; give the file that "
+                             "lists the rows, such as signoff/left_out\n")
+    assert not out.exists()
+
+
+def test_missing_left_out_list_exits_2(tmp_path):
+    out = tmp_path / "build"
+    result = char(out, "--cells", "inv_1", "--left-out", str(tmp_path / "left_out"))
+    assert result.returncode == 2, result.stderr
+    assert result.stderr == f"yoke char: left-out list {tmp_path / 'left_out'} not found\n"
     assert not out.exists()
 
 

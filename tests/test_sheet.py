@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from yoke import cli
 from yoke.sheet import BIN_WIDTH, bin_index, main, median, summary
 
 # The case holds two made-up Liberty files and a reference CSV and report.json
@@ -204,3 +205,76 @@ def test_folder_with_other_files_is_refused_and_kept(tmp_path, capsys, name):
     assert f"yoke sheet: {foreign} was not written by yoke sheet" in capsys.readouterr().err
     assert sorted(path for path in out.rglob("*")) == before
     assert foreign.read_text() == "a file of somebody else\n"
+
+
+def test_output_that_is_a_file_is_refused_and_kept(tmp_path, capsys):
+    out = tmp_path / "sheet"
+    out.write_text("kept\n")
+
+    assert main(CASE, None, out) == 2
+    assert capsys.readouterr().err == (f"yoke sheet: -o {out} names a file, not a folder; give a folder for the "
+                                       f"histograms and delay plots (the default is {CASE / 'sheet'})\n")
+    assert out.read_text() == "kept\n"
+
+
+def test_output_under_a_file_is_refused(tmp_path, capsys):
+    holder = tmp_path / "notes.txt"
+    holder.write_text("kept\n")
+    out = holder / "sheet"
+
+    assert main(CASE, None, out) == 2
+    assert capsys.readouterr().err == (f"yoke sheet: -o {out} cannot be made, because {holder} is a file, not a "
+                                       "folder; give a folder whose parents are folders\n")
+    assert holder.read_text() == "kept\n"
+
+
+def test_output_that_cannot_be_written_is_refused(capsys):
+    # /proc takes no new folder, even for root
+    out = Path("/proc/yoke_sheet/sheet")
+    assert main(CASE, None, out) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"yoke sheet: -o {out} cannot be written (")
+    assert error.endswith("); give a folder that can be written\n")
+
+
+def test_folders_made_for_a_failed_probe_are_removed(tmp_path, monkeypatch, capsys):
+    write_text = Path.write_text
+
+    def refuse_probe(self, *arguments, **options):
+        if self.name.startswith(".probe."):
+            raise PermissionError(13, "Permission denied")
+        return write_text(self, *arguments, **options)
+
+    monkeypatch.setattr(Path, "write_text", refuse_probe)
+    out = tmp_path / "made" / "sheet"
+    assert main(CASE, None, out) == 2
+    assert capsys.readouterr().err == (f"yoke sheet: -o {out} cannot be written (Permission denied); give a "
+                                       "folder that can be written\n")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name, kind", [("histograms", "file"), ("delay", "file"), ("classes.csv", "folder")])
+def test_file_or_folder_in_the_place_of_an_output_is_refused(tmp_path, capsys, name, kind):
+    out = tmp_path / "sheet"
+    out.mkdir()
+    if kind == "file":
+        (out / name).write_text("kept\n")
+        expected = f"{out / name} is not a folder, where yoke sheet writes its {name} folder"
+    else:
+        (out / name).mkdir()
+        expected = f"{out / name} is a folder, where yoke sheet writes classes.csv"
+    before = sorted(out.rglob("*"))
+
+    assert main(CASE, None, out) == 2
+    assert capsys.readouterr().err == f"yoke sheet: {expected}; move it or give another -o\n"
+    assert sorted(out.rglob("*")) == before
+
+
+def test_command_line_refuses_an_output_file(tmp_path, capsys):
+    out = tmp_path / "sheet.png"
+    out.write_text("kept\n")
+    assert cli.main(["sheet", str(CASE), "-o", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"yoke sheet: -o {out} names a file, not a folder")
+    assert "Not a directory" not in error
+    assert out.read_text() == "kept\n"

@@ -51,6 +51,10 @@ def _char(arguments) -> int:
         print(f"yoke char: unknown corner '{arguments.corner}'; expected one of {', '.join(PROCESSES)}",
               file=sys.stderr)
         return 2
+    if arguments.cells.exists() and not arguments.cells.is_dir():
+        print(f"yoke char: {arguments.cells} is a file, not a folder; give the folder that holds cells.toml",
+              file=sys.stderr)
+        return 2
     if not arguments.cells.is_dir():
         print(f"yoke char: cells folder {arguments.cells} not found", file=sys.stderr)
         return 2

@@ -181,6 +181,9 @@ def parse(text: str, where: str) -> list[Entry]:
 
 def read(path: Path, required: bool = True) -> list[Entry]:
     path = Path(path)
+    if path.is_dir():
+        raise LeftOutError(f"{path} is a folder, not a left-out list file; give the file that lists the rows, "
+                           "such as signoff/left_out")
     if not path.is_file():
         if required:
             raise LeftOutError(f"left-out list {path} not found")

@@ -9,6 +9,7 @@ import csv
 import hashlib
 import json
 import math
+import os
 import re
 import struct
 import sys
@@ -59,6 +60,10 @@ RO_PENDING = "the ring period table (--ro) is not built yet (listed in signoff/p
 
 class SheetError(YokeError):
     """An input of the datasheet that is missing or cannot be read."""
+
+
+class OutputError(SheetError):
+    """An output folder that yoke sheet cannot use."""
 
 
 @dataclass(frozen=True)
@@ -464,12 +469,56 @@ def _png_text(path: Path) -> dict[str, str]:
                 found[key.decode("latin-1")] = value.decode("latin-1")
 
 
+def check_out(out: Path, build: Path) -> None:
+    """Refuse an output folder that is a file or lies under one, without making it."""
+    if os.path.lexists(out) and not out.is_dir():
+        raise OutputError(f"-o {out} names a file, not a folder; give a folder for the histograms and delay "
+                          f"plots (the default is {build / 'sheet'})")
+    existing = out
+    while not os.path.lexists(existing) and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise OutputError(f"-o {out} cannot be made, because {existing} is a file, not a folder; give a folder "
+                          "whose parents are folders")
+
+
+def make_out(out: Path) -> None:
+    """Make the output folder and write a probe in it, refusing a folder that cannot be written.
+
+    Folders made here are removed again when the probe fails, so a
+    refused -o leaves nothing behind.
+    """
+    made = []
+    folder = out
+    while not os.path.lexists(folder) and folder != folder.parent:
+        made.append(folder)
+        folder = folder.parent
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        probe = out / f".probe.{os.getpid()}"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as error:
+        for folder in made:
+            if folder.is_dir() and not any(folder.iterdir()):
+                folder.rmdir()
+        raise OutputError(f"-o {out} cannot be written ({error.strerror or error}); give a folder that can be "
+                          "written") from None
+
+
 def clear_own_files(out: Path) -> None:
     """Remove what an earlier yoke sheet wrote under out, and refuse a folder holding other files.
 
     The check runs over every file before any is removed, so a refused
     folder is left exactly as it was.
     """
+    for name in ("histograms", "delay"):
+        if os.path.lexists(out / name) and (not (out / name).is_dir() or (out / name).is_symlink()):
+            raise OutputError(f"{out / name} is not a folder, where yoke sheet writes its {name} folder; "
+                              "move it or give another -o")
+    if (out / "classes.csv").is_dir() and not (out / "classes.csv").is_symlink():
+        raise OutputError(f"{out / 'classes.csv'} is a folder, where yoke sheet writes classes.csv; "
+                          "move it or give another -o")
     owned = []
     for path in [out / "classes.csv", *(out / "histograms").rglob("*"), *(out / "delay").rglob("*")]:
         if path.is_dir() or not (path.exists() or path.is_symlink()):
@@ -514,6 +563,7 @@ def build_sheet(build: Path, out: Path, corner: str = DEFAULT_CORNER,
                 raise SheetError(f"class {_class_name(arc_class)} has no entry {SOURCE_TITLE[source]}, "
                                  "though it has some against the other source")
 
+    make_out(out)
     clear_own_files(out)
 
     # Histograms and their entries
@@ -566,7 +616,11 @@ def main(build: Path, ro: Path | None, out: Path | None = None,
     build = Path(build)
     out = build / "sheet" if out is None else Path(out)
     try:
+        check_out(out, build)
         lines = build_sheet(build, out, corner, config)
+    except OutputError as error:
+        print(f"yoke sheet: {error}", file=sys.stderr)
+        return 2
     except (SheetError, OSError) as error:
         print(f"yoke sheet: {error}", file=sys.stderr)
         return 1

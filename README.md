@@ -39,7 +39,7 @@ The options of `yoke char` are given in the table below.
 
 A job is a whole cell, or one arc of a cell with all its side states. Each job has its own run folder and ngspice session. A cell is split into arc jobs while workers outnumber jobs, and also while its expected cost (side states times transistors) is more than an even share of all the work, the cell with the most side states first. On two workers no cell is split, so no model load is paid twice. The first arc job of a split cell searches max_capacitance, and the other arc jobs of that cell wait for it. A line is printed as each job ends.
 
-A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the whole cell is left out as for a Liberty miss, also with `--keep-going`, and `yoke char` exits with status 1, which no row of signoff/left_out can change. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a temperature that is not a finite number or lies outside -273 to 348.2 C, a temperature or supply with so many digits that a file named after its corner would pass 255 characters, an output folder that is a file or cannot be written, and a cache folder (OUT/cache) that cannot be written unless `--no-cache` is given, are refused with status 2 before anything is written. The device models run on inv_1 from -273 C up and fail at 0 K, and above 348.2 C BSIM4 clamps the junction potential of pfet_01v8 at 0.01 V.
+A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the whole cell is left out as for a Liberty miss, also with `--keep-going`, and `yoke char` exits with status 1, which no row of signoff/left_out can change. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder or one that is a file, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a left-out list that is a folder or, when given with `--left-out`, is missing, a temperature that is not a finite number or lies outside -273 to 348.2 C, a temperature or supply with so many digits that a file named after its corner would pass 255 characters, an output folder that is a file or cannot be written, and a cache folder (OUT/cache) that cannot be written unless `--no-cache` is given, are refused with status 2 before anything is written. The device models run on inv_1 from -273 C up and fail at 0 K, and above 348.2 C BSIM4 clamps the junction potential of pfet_01v8 at 0.01 V.
 
 A corner's folder is named as the kit names its corners (tt_025C_1v80), and a temperature or supply with more digits keeps them all in the name (25.4 C is tt_025p4C_1v80 and 1.805 V is tt_025C_1v805), so that two corners never share a folder. An unknown cell name is refused with the list of short and full names that `--cells` accepts.
 
@@ -112,7 +112,7 @@ signoff/left_out lists what is left out by a committed decision, one row each wi
 
 A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. In this release the list holds six wave rows at tt_025C_1v80, all into loads of 2 kohm or more: inv_8 A->Y fall at two loads and rise at one, xor2_1 B->X fall, mux2i_1 S->Y fall and mux2i_1 A0->Y fall (Sec. 3).
 
-`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. The ring period table (`--ro`) is not built yet.
+`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. An `-o` that is a file, lies under a file or cannot be written is refused with status 2 before anything is written, and so is a file in the place of histograms/ or delay/ or a folder in the place of classes.csv. The ring period table (`--ro`) is not built yet.
 
 The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, the CPU time of its whole process tree (ngspice included), transients, model loads and the peak memory of the tree.
 
