@@ -10,10 +10,12 @@ import signal
 import subprocess
 import sys
 import time
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import pytest
 
+from yoke.jobs import Interrupted
 from yoke.model import Corner
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -307,11 +309,56 @@ def test_signal_ends_every_worker_and_ngspice_run(tmp_path, number, name):
     assert run.returncode == 128 + number, stderr
     lines = [line for line in stderr.splitlines() if line.strip()]
     assert lines == [f"yoke char: stopped by {name}; every worker and ngspice run was ended "
-                     f"and no model was written (its run folder was removed; the lock file in {out / 'run'} "
-                     "stays)"]
+                     f"and no model was written (its run folder and the corner folder {out / 'tt_025C_1v80'} "
+                     f"that it had made were removed; the lock file in {out / 'run'} stays)"]
     assert processes_in(out / "run") == []
     assert list(out.rglob("*.lib")) == []
+    assert sorted(path.name for path in out.iterdir()) == ["run"]
     assert sorted(path.name for path in (out / "run").iterdir()) == ["tt_025C_1v80.lock"]
+
+
+def stopped_run(monkeypatch, out, stop):
+    """yoke char on inv_1 in this process, with the jobs stopped as they start."""
+    from yoke import build
+
+    def run_all(jobs, setting, workers):
+        setting.run_folder.mkdir(parents=True)
+        raise stop
+
+    monkeypatch.setattr(build, "run_all", run_all)
+    return build.run(build.Request(CELLS, Corner("tt", 1.8, 25.0), out, ["inv_1"], use_cache=False,
+                                   left_out=ROOT / "tests" / "cases" / "left_out_none"))
+
+
+@pytest.mark.parametrize("stop, status, start", [
+    (Interrupted(signal.SIGTERM), 128 + signal.SIGTERM, "stopped by SIGTERM"),
+    (BrokenProcessPool(), 1, "a worker process died"),
+])
+def test_stopped_run_removes_the_corner_folder_it_made(monkeypatch, tmp_path, capsys, stop, status, start):
+    out = tmp_path / "build"
+    assert stopped_run(monkeypatch, out, stop) == status
+    assert capsys.readouterr().err == (
+        f"yoke char: {start}; every worker and ngspice run was ended and no model was written (its run folder "
+        f"and the corner folder {out / 'tt_025C_1v80'} that it had made were removed; the lock file in "
+        f"{out / 'run'} stays)\n")
+    assert sorted(path.name for path in out.iterdir()) == ["run"]
+    assert sorted(path.name for path in (out / "run").iterdir()) == ["tt_025C_1v80.lock"]
+
+
+@pytest.mark.parametrize("earlier", [[], ["sky130_fd_sc_hd__inv_1.lib"]])
+def test_stopped_run_keeps_a_corner_folder_it_found(monkeypatch, tmp_path, capsys, earlier):
+    out = tmp_path / "build"
+    corner = out / "tt_025C_1v80"
+    corner.mkdir(parents=True)
+    for name in earlier:
+        (corner / name).write_text("library (earlier) { }\n")
+
+    assert stopped_run(monkeypatch, out, Interrupted(signal.SIGINT)) == 128 + signal.SIGINT
+    assert capsys.readouterr().err == (
+        "yoke char: stopped by SIGINT; every worker and ngspice run was ended and no model was written (its run "
+        f"folder was removed; the lock file in {out / 'run'} stays)\n")
+    assert sorted(path.name for path in corner.iterdir()) == earlier
+    assert not (out / "run" / "tt_025C_1v80").exists()
 
 
 # ---------------------------------------------------------------------------
@@ -343,6 +390,7 @@ def test_cache_folder_that_cannot_be_made_exits_2_before_any_run(monkeypatch, tm
     assert "give another -o, or run with --no-cache" in error
     assert (out / "cache").read_text() == "kept\n"
     assert list(out.rglob("*.lib")) == [] and not (out / "tt_025C_1v80" / "report.md").exists()
+    assert not (out / "tt_025C_1v80").exists()
 
 
 def test_no_cache_run_does_not_check_the_cache_folder(monkeypatch, tmp_path, capsys):

@@ -13,7 +13,7 @@ from yoke import char, kit
 from yoke.cache import section_file
 from yoke.cells import derive_arcs, load_cells
 from yoke.deck import arc_label, transistor_count
-from yoke.jobs import plan, side_states
+from yoke.jobs import MODEL_LOAD_COST, plan, side_states
 from yoke.model import Corner
 from yoke.ngspice import version
 
@@ -92,6 +92,35 @@ def test_a_cell_just_past_its_share_and_loads_is_split(seven):
     jobs = plan([nand3, nand2], 2)
     assert sorted(job.arcs for job in jobs if job.cell is nand3) == [(0,), (1,), (2,)]
     assert all(job.arcs is None for job in jobs if job.cell is nand2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_cell_that_carries_most_of_the_work_is_split_on_two_workers(seven, order):
+    by_name = {cell.short: cell for cell in seven}
+    jobs = plan([by_name["inv_1"], by_name["nand3_1"]][::order], 2)
+    assert names(jobs) == [("nand3_1", (0,)), ("nand3_1", (1,)), ("nand3_1", (2,)), ("inv_1", None)]
+    assert [job.searches for job in jobs] == [True, False, False, True]
+
+
+def test_readme_states_what_the_plan_does_on_two_workers(seven):
+    by_name = {cell.short: cell for cell in seven}
+    readme = " ".join((CELLS.parent / "README.md").read_text().split())
+    assert "On two workers no cell is split" not in readme
+
+    # seven cells: a22oi_1 costs 96 units against a share of 120
+    cost = {cell.short: side_states(cell) * transistor_count(cell) for cell in seven}
+    assert (cost["aoi22_1"], sum(cost.values()) / 2) == (96, 120.0)
+    assert "On two workers the seven cells run as seven whole jobs, because a22oi_1 costs 96 units against " \
+        "a share of 120" in readme
+    assert all(job.arcs is None for job in plan(seven, 2))
+
+    # inv_1 with nand3_1: a share of 10, passed by 8 against two added loads of 2 units
+    assert ((cost["inv_1"] + cost["nand3_1"]) / 2, cost["nand3_1"] - 10, 2 * MODEL_LOAD_COST) == (10.0, 8, 4)
+    assert "inv_1 with nand3_1 runs as inv_1 and three arc jobs of nand3_1, which passes its share of 10 units " \
+        "by 8 against 4 for its two added model loads" in readme
+    jobs = plan([by_name["inv_1"], by_name["nand3_1"]], 2)
+    assert sorted(names(jobs), key=str) == sorted([("inv_1", None), ("nand3_1", (0,)), ("nand3_1", (1,)),
+                                                   ("nand3_1", (2,))], key=str)
 
 
 def test_the_costliest_arc_searches_even_when_it_is_not_the_first(seven):

@@ -79,12 +79,17 @@ def _write_set(files: list[tuple[Path, Callable[[Path], None]]]) -> None:
 # ---------------------------------------------------------------------------
 
 
-def prepare_output(out: Path, corner: Corner) -> tuple[Path, Path]:
-    """Corner and run folders, refused at once if they cannot be written."""
+def prepare_output(out: Path, corner: Corner) -> tuple[Path, Path, bool]:
+    """Corner and run folders, refused at once if they cannot be written.
+
+    The flag says whether this call made the corner folder, which a run
+    that is refused or stopped before it writes removes again.
+    """
     if out.exists() and not out.is_dir():
         raise OutputError(f"-o {out} names a file, not a folder; give a folder")
     corner_folder = out / corner.name
     run_root = out / "run"
+    made = not os.path.lexists(corner_folder)
     try:
         corner_folder.mkdir(parents=True, exist_ok=True)
         run_root.mkdir(parents=True, exist_ok=True)
@@ -92,9 +97,20 @@ def prepare_output(out: Path, corner: Corner) -> tuple[Path, Path]:
         probe.write_text("")
         probe.unlink()
     except OSError as error:
+        if made:
+            remove_empty(corner_folder)
         raise OutputError(f"cannot write to {out} ({error.strerror or error}); "
                           "give a folder that can be written") from None
-    return corner_folder, run_root
+    return corner_folder, run_root, made
+
+
+def remove_empty(folder: Path) -> bool:
+    """Remove a folder if it is empty, and say whether it was removed."""
+    try:
+        folder.rmdir()
+    except OSError:
+        return False
+    return True
 
 
 def prepare_cache(folder: Path) -> None:
@@ -197,13 +213,20 @@ def _remove_outputs(corner_folder: Path, cell: str) -> list[Path]:
     return removed
 
 
-def _stopped_leaves(request: Request) -> str:
-    """What a stopped run leaves in its output folder."""
+def _clear_stopped(request: Request, run_folder: Path, corner_folder: Path, made_corner: bool) -> str:
+    """Remove a stopped run's run folder, and its corner folder if the run made it and it is empty.
+
+    Returns what the run removed and what it leaves in its output folder.
+    """
+    shutil.rmtree(run_folder, ignore_errors=True)
+    removed = "its run folder was removed"
+    if made_corner and remove_empty(corner_folder):
+        removed = f"its run folder and the corner folder {corner_folder} that it had made were removed"
     kept = f"the lock file in {request.out / 'run'} stays"
     if request.use_cache:
         kept = f"the lock file in {request.out / 'run'} and the cache entries of finished jobs in " \
                f"{request.out / 'cache'} stay"
-    return f"its run folder was removed; {kept}"
+    return f"{removed}; {kept}"
 
 
 # ---------------------------------------------------------------------------
@@ -228,23 +251,26 @@ def run(request: Request) -> int:
         return 2
 
     corner = request.corner
+    made = False
     try:
-        corner_folder, run_root = prepare_output(request.out, corner)
+        corner_folder, run_root, made = prepare_output(request.out, corner)
         if request.use_cache:
             prepare_cache(request.out / "cache")
         lock = lock_corner(run_root, corner)
     except OutputError as error:
+        if made:
+            remove_empty(request.out / corner.name)
         _error(str(error))
         return 2
     try:
         return _characterise(request, cells, corner, conventions, models, stamp, simulator,
-                             corner_folder, run_root, started, entries)
+                             corner_folder, run_root, started, entries, made)
     finally:
         lock.close()
 
 
 def _characterise(request, cells, corner, conventions, models, stamp, simulator,
-                  corner_folder, run_root, started, entries) -> int:
+                  corner_folder, run_root, started, entries, made_corner=False) -> int:
     if corner.extrapolated:
         _error(f"{corner.temp:g} C lies outside -40 to 125 C; "
                "the models of this corner are marked as extrapolated")
@@ -258,14 +284,12 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
     try:
         finished = run_all(jobs, setting, workers)
     except Interrupted as stop:
-        shutil.rmtree(run_folder, ignore_errors=True)
-        _error(f"stopped by {stop}; every worker and ngspice run was ended and no model was written "
-               f"({_stopped_leaves(request)})")
+        left = _clear_stopped(request, run_folder, corner_folder, made_corner)
+        _error(f"stopped by {stop}; every worker and ngspice run was ended and no model was written ({left})")
         return 128 + stop.number
     except BrokenProcessPool:
-        shutil.rmtree(run_folder, ignore_errors=True)
-        _error(f"a worker process died; every worker and ngspice run was ended and no model was written "
-               f"({_stopped_leaves(request)})")
+        left = _clear_stopped(request, run_folder, corner_folder, made_corner)
+        _error(f"a worker process died; every worker and ngspice run was ended and no model was written ({left})")
         return 1
 
     results: list[CellResult] = []
