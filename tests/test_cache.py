@@ -41,6 +41,17 @@ def test_deck_holds_the_netlist_text(inverter):
     assert str(inverter.netlist_path) not in deck
 
 
+@pytest.mark.parametrize("temp, vdd, written", [
+    (25.0, 1.8, (".temp 25\n", "Vvpwr vpwr 0 1.8\n")),
+    (25.1234567, 1.805, (".temp 25.1234567\n", "Vvpwr vpwr 0 1.805\n")),
+    (-40.0, 1.6, (".temp -40\n", "Vvpwr vpwr 0 1.6\n")),
+])
+def test_deck_keeps_every_digit_that_the_corner_name_keeps(inverter, temp, vdd, written):
+    deck = deck_text(inverter, Corner("tt", vdd, temp), MODELS)
+    for line in written:
+        assert line in deck
+
+
 def test_equal_inputs_give_equal_keys(inverter):
     copy = dataclasses.replace(inverter)
     assert key_of(inverter) == key_of(copy)

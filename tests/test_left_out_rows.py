@@ -298,3 +298,17 @@ def test_wave_faults_run_with_the_row():
         assert words[words.index("--left-out") + 1] == "tests/cases/wave_row/left_out"
         assert words[words.index("--pending") + 1] == "tests/cases/wave_row/pending"
         assert words[words.index("--cell") + 1] == "nand3_1" and words[words.index("--pin") + 1] == "A"
+
+
+@pytest.mark.parametrize("corner", ["tt_025p4C_1v805", "ss_n40C_1v60", "ff_348p2C_1v95"])
+def test_corner_with_every_digit_is_a_corner_of_a_row(corner):
+    entry = leftout.parse(f"wave:{corner}:sky130_fd_sc_hd__inv_1:A->Y:fall:10ps:R=3000,Cn=1f,Cf=9f  near slew -6.0%\n",
+                          "rows")[0]
+    assert entry.corner == corner
+
+
+@pytest.mark.parametrize("corner", ["tt_25C", "xx_025C_1v80", "tt_025p_C_1v80"])
+def test_garbled_corner_of_a_row_is_refused(corner):
+    with pytest.raises(leftout.LeftOutError, match="corner"):
+        leftout.parse(f"wave:{corner}:sky130_fd_sc_hd__inv_1:A->Y:fall:10ps:R=3000,Cn=1f,Cf=9f  near slew -6.0%\n",
+                      "rows")

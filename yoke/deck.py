@@ -24,6 +24,12 @@ def node_name(pin: str) -> str:
     return SUPPLY_NODES.get(pin, f"n_{pin.lower()}")
 
 
+def _exact(value: float) -> str:
+    """A value with every digit that its corner's name keeps, as 25 or 25.1234567."""
+    text = repr(float(value))
+    return text[:-2] if text.endswith(".0") else text
+
+
 def cell_fields(cell: CellSpec, corner: Corner, models: Path) -> dict[str, str]:
     """Substitutions that every deck of a cell at a corner shares."""
     return {
@@ -32,8 +38,8 @@ def cell_fields(cell: CellSpec, corner: Corner, models: Path) -> dict[str, str]:
         "models": str(models),
         "process": corner.process,
         "netlist": cell.netlist_text.strip(),
-        "temp": f"{corner.temp:g}",
-        "vdd": f"{corner.vdd:g}",
+        "temp": _exact(corner.temp),
+        "vdd": _exact(corner.vdd),
         "ports": " ".join(node_name(pin) for pin in cell.ports),
     }
 

@@ -15,7 +15,7 @@ from .line import Ladder, LineError, PiLoad, parse_ladder, parse_line
 CHECKS = ("playback", "wave", "liberty")
 EDGES = ("rise", "fall")
 _ERROR = re.compile(r"[-+]?\d+(?:\.\d+)?\s*(?:%|ps\b)")
-_CORNER = re.compile(r"^(tt|ss|ff)_(n?\d{2,3})C_(\d)v(\d{2})$")
+_CORNER = re.compile(r"^(tt|ss|ff)_(n?\d{2,3}(?:p\d+)?)C_(\d)v(\d{2,})$")
 _ARC = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*->[A-Za-z_][A-Za-z0-9_]*$")
 _SLEW = re.compile(r"^(\d+(?:\.(\d+))?)ps$")
 
