@@ -515,3 +515,51 @@ def solve_direct(network: Network, times, voltages, substeps: int = DEFAULT_SUBS
     node_voltages[0] = np.asarray(start.voltages, dtype=float)
     charge = (node_voltages - node_voltages[0]) @ nodes.node_capacitance
     return Solution(all_times, node_voltages, charge)
+
+
+# ---------------------------------------------------------------------------
+# Elmore delay
+# ---------------------------------------------------------------------------
+
+
+def elmore(network: Network, node: int) -> float:
+    """Elmore delay (s) from node 0 to a node of an RC tree.
+
+    Each resistor on the path from node 0 counts with the whole capacitance
+    beyond it.
+    """
+    if isinstance(node, bool) or not isinstance(node, (int, np.integer)) or not 0 <= node < network.nodes:
+        raise SolverError(f"node {node!r} is outside 0 to {network.nodes - 1}")
+    if len(network.resistors) >= network.nodes:
+        raise SolverError(f"network has {len(network.resistors)} resistors on {network.nodes} nodes, "
+                          "so it holds a loop and is not a tree; the Elmore delay here is defined for trees")
+
+    # Tree walked from node 0
+    neighbours: list[list[tuple[int, float]]] = [[] for _ in range(network.nodes)]
+    for first, second, value in network.resistors:
+        neighbours[first].append((second, value))
+        neighbours[second].append((first, value))
+    parent = [-1] * network.nodes
+    resistance = [0.0] * network.nodes
+    order = [0]
+    parent[0] = 0
+    for current in order:
+        for other, value in neighbours[current]:
+            if parent[other] < 0:
+                parent[other] = current
+                resistance[other] = value
+                order.append(other)
+    unreached = [index for index in range(network.nodes) if parent[index] < 0]
+    if unreached:
+        raise SolverError(f"node {', '.join(str(index) for index in unreached)} has no resistive path to node 0")
+
+    # Capacitance beyond each node
+    beyond = list(network.capacitance)
+    for current in reversed(order[1:]):
+        beyond[parent[current]] += beyond[current]
+
+    delay = 0.0
+    while node != 0:
+        delay += resistance[node] * beyond[node]
+        node = parent[node]
+    return delay
