@@ -15,6 +15,7 @@ from yoke.spef import Pin, SpefError, read_spef
 CASES   = Path(__file__).parent / "cases" / "spef"
 HAND_FF = CASES / "hand_ff.spef"
 HAND_PF = CASES / "hand_pf.spef"
+RING    = Path(__file__).parents[1] / "ring" / "ro11.spef"
 
 DRIVER = Pin("u1", "Y", "O")
 NEAR   = Pin("u2", "A", "I")
@@ -489,3 +490,27 @@ def test_comments_and_escaped_names(tmp_path):
     assert net.nodes[net.node_of[far]] == "u[3]:A"
     assert femtofarads(net.wire.capacitance[0]) == pytest.approx(1.0, abs=1e-9)
 
+
+
+# ---------------------------------------------------------------------------
+# Ring oscillator from the OpenROAD flow
+# ---------------------------------------------------------------------------
+
+
+def test_ring_spef():
+    spef = read_spef(RING)
+    assert spef.design == "ro11"
+    assert sorted(spef.nets) == sorted([f"n{index}" for index in range(11)] + ["en"])
+    assert spef.ports == {"en": "I"}
+    for net in spef.nets.values():
+        assert net.driver.direction == ("I" if net.driver.instance is None else "O")
+        assert net.node_of[net.driver] == 0
+        assert abs(femtofarads(net.total - net.wire.total_capacitance)) < 1e-3, net.name
+
+    pins = {(pin.instance, pin.pin): net.name for net in spef.nets.values() for pin in net.node_of}
+    assert pins[("u_nand", "A")] == "n10"
+    assert pins[("u_nand", "B")] == "en"
+    assert pins[("u_nand", "C")] == "en"
+    assert pins[("u_nand", "Y")] == "n0"
+    assert spef.nets["n0"].driver == Pin("u_nand", "Y", "O")
+    assert spef.nets["en"].driver == Pin(None, "en", "I")
