@@ -137,26 +137,31 @@ def test_history_cases_just_inside_and_outside_the_bound(direct, model, misses):
 # ---------------------------------------------------------------------------
 
 
+def reference_near_slew(worker, tmp_path, load, settle, transition) -> float:
+    root = kit.pdk_root()
+    reference = Reference(worker.cell, CORNER, worker.conventions, kit.model_library(root), tmp_path / "wave",
+                          version(), kit.kit_stamp(root), "Y")
+    try:
+        edges = reference.run(STATE, 200e-12, load, settle, transition)
+    finally:
+        reference.close()
+    return measured(edges, "rise", CORNER.vdd)["near_slew"]
+
+
+def one_edge_near_slew(worker, tmp_path, elements: str, label: str) -> float:
+    """The same edge in a batch deck of its own, with the load as SPICE elements."""
+    models = kit.model_library(kit.pdk_root())
+    deck = transition_deck_text(worker.cell, CORNER, worker.conventions, models, STATE, 200e-12, 1e-15, "rise")
+    lumped = next(line for line in deck.splitlines() if line.startswith("Cload "))
+    return run_measure(deck.replace(lumped, elements), tmp_path / "meas", "transition", label)
+
+
 def test_reference_edge_agrees_with_a_one_edge_deck_from_dc(worker, tmp_path):
     # At review this rising near-end slew was 66.10 ps after a 400 ps rest
     # and 63.49 ps from DC, 0.82 of the bound apart
-    root = kit.pdk_root()
-    conventions, models = worker.conventions, kit.model_library(root)
-    slew, load = 200e-12, parse_line("R=50,Cn=0.25f,Cf=0.75f")
-    reference = Reference(worker.cell, CORNER, conventions, models, tmp_path / "wave", version(),
-                          kit.kit_stamp(root), "Y")
-    try:
-        edges = reference.run(STATE, slew, load, 300e-12, 60e-12)
-    finally:
-        reference.close()
-    near_slew = measured(edges, "rise", CORNER.vdd)["near_slew"]
-
-    # the same edge in a batch deck of its own, with the load as SPICE elements
-    deck = transition_deck_text(worker.cell, CORNER, conventions, models, STATE, slew, 1e-15, "rise")
-    lumped = next(line for line in deck.splitlines() if line.startswith("Cload "))
-    deck = deck.replace(lumped, "Cnear n_y 0 0.25f\nRwire n_y n_far 50\nCfar n_far 0 0.75f")
-    again = run_measure(deck, tmp_path / "meas", "transition", "a22oi_1 near-end slew")
-
+    near_slew = reference_near_slew(worker, tmp_path, parse_line("R=50,Cn=0.25f,Cf=0.75f"), 300e-12, 60e-12)
+    again = one_edge_near_slew(worker, tmp_path, "Cnear n_y 0 0.25f\nRwire n_y n_far 50\nCfar n_far 0 0.75f",
+                               "a22oi_1 near-end slew")
     print(f"near slew {near_slew * 1e12:.3f} ps, one-edge deck {again * 1e12:.3f} ps")
     assert near_slew * 1e12 == pytest.approx(again * 1e12, abs=0.05)
     assert 62e-12 < near_slew < 65e-12
@@ -165,24 +170,10 @@ def test_reference_edge_agrees_with_a_one_edge_deck_from_dc(worker, tmp_path):
 def test_ladder_in_the_general_deck_agrees_with_a_deck_of_its_own_sections(worker, tmp_path):
     # The reference's one deck holds twenty sections, of which a ladder of
     # five uses the first five and leaves the rest without capacitance
-    root = kit.pdk_root()
-    conventions, models = worker.conventions, kit.model_library(root)
-    slew, load = 200e-12, parse_ladder("N=5,R=2k,C=50f")
-    reference = Reference(worker.cell, CORNER, conventions, models, tmp_path / "wave", version(),
-                          kit.kit_stamp(root), "Y")
-    try:
-        edges = reference.run(STATE, slew, load, 600e-12, 150e-12)
-    finally:
-        reference.close()
-    near_slew = measured(edges, "rise", CORNER.vdd)["near_slew"]
-
-    deck = transition_deck_text(worker.cell, CORNER, conventions, models, STATE, slew, 1e-15, "rise")
-    lumped = next(line for line in deck.splitlines() if line.startswith("Cload "))
+    near_slew = reference_near_slew(worker, tmp_path, parse_ladder("N=5,R=2k,C=50f"), 600e-12, 150e-12)
     nodes = ["n_y"] + [f"n_s{index}" for index in range(1, 6)]
     sections = [f"R{index} {nodes[index - 1]} {nodes[index]} 400\nC{index} {nodes[index]} 0 10f"
                 for index in range(1, 6)]
-    deck = deck.replace(lumped, "\n".join(sections))
-    again = run_measure(deck, tmp_path / "meas", "transition", "a22oi_1 near-end slew into a ladder")
-
+    again = one_edge_near_slew(worker, tmp_path, "\n".join(sections), "a22oi_1 near-end slew into a ladder")
     print(f"near slew {near_slew * 1e12:.3f} ps, deck of five sections {again * 1e12:.3f} ps")
     assert near_slew * 1e12 == pytest.approx(again * 1e12, abs=0.05)
