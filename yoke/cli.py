@@ -16,9 +16,7 @@ from pathlib import Path
 from .jobs import available_cores
 from .model import PROCESSES, Corner
 
-PENDING = {
-    "sdf": "SDF back-annotation",
-}
+PENDING: dict[str, str] = {}
 
 
 # Temperatures (C) that the sky130 device models take. inv_1 at tt runs from
@@ -232,6 +230,13 @@ def _sheet(arguments) -> int:
     return sheet(arguments.build, arguments.ro, arguments.out, arguments.corner, arguments.config)
 
 
+def _sdf(arguments) -> int:
+    from .sdf import run
+
+    return run(arguments.netlist, arguments.spef, arguments.out, arguments.corner, arguments.build,
+               arguments.cells, arguments.left_out, arguments.input_slew)
+
+
 def _pending(arguments) -> int:
     print(f"yoke {arguments.command}: {PENDING[arguments.command]} is not built yet "
           "(listed in signoff/pending)", file=sys.stderr)
@@ -278,6 +283,20 @@ def parser() -> argparse.ArgumentParser:
     sheet.add_argument("--corner", default="tt_025C_1v80", help="corner folder name")
     sheet.add_argument("--config", default="yoke", help="sign-off configuration name")
     sheet.set_defaults(handler=_sheet)
+
+    sdf = commands.add_parser("sdf", help="SDF of a netlist and its SPEF from the threshold method")
+    sdf.add_argument("netlist", type=Path, help="flat Verilog netlist of library cells")
+    sdf.add_argument("--spef", type=Path, required=True, help="SPEF of the netlist's wires")
+    sdf.add_argument("-o", "--out", type=Path, required=True,
+                     help="SDF file; the cell models go beside it as NAME.cells.v")
+    sdf.add_argument("--corner", default="tt_025C_1v80", help="corner folder name")
+    sdf.add_argument("--build", type=Path, default=Path("build"), help="folder that yoke char wrote")
+    sdf.add_argument("--cells", type=Path, default=Path("cells"), help="folder with cells.toml")
+    sdf.add_argument("--left-out", type=Path, default=None, help="committed list of left-out arcs")
+    sdf.add_argument("--input-slew", default="20p",
+                     help="slew, 20 to 80%%, at the input ports and the first round's input pins, with its scale "
+                          "factor (default 20p); it must lie on the threshold models' slew axes")
+    sdf.set_defaults(handler=_sdf)
 
     for name, text in PENDING.items():
         command = commands.add_parser(name, help=f"{text} (not built yet)")
