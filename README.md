@@ -4,7 +4,7 @@ Yoke characterises a small set of sky130 standard cells in ngspice and writes th
 
 ## 1 Commands
 
-On a fresh machine with the tools of Sec. 4, the main job is set up and run with
+On a fresh machine with the tools of Sec. 6, the main job is set up and run with
 
     python3 -m pip install -e ".[test]" && yoke char cells/ --corner tt --vdd 1.8 --temp 25 -o build/
 
@@ -116,12 +116,55 @@ A row whose load or slew cannot be read, or that is negative or missing, is refu
 
 The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, the CPU time of its whole process tree (ngspice included), transients, model loads and the peak memory of the tree.
 
-## 5 Tools and packages
+## 5 Back-annotation
+
+`yoke sdf` writes the SDF of a gate-level netlist from its SPEF at one corner, with every cell delay and wire delay taken from the threshold method (Sec. 3), and writes the Verilog models of the cells that it uses beside it.
+
+    yoke sdf ring/ro11.v --spef ring/ro11.spef -o build/ro11.sdf
+
+The netlist is read by Yosys (`read_liberty -lib` on the corner library, `read_verilog`, `hierarchy -top` with the module that the SPEF's *DESIGN names, or the only module, and `write_json`), so that its instances, connections and port directions are Yosys's reading of the Verilog. Every net of the netlist must have its D_NET in the SPEF, with the same driver and a node for every pin. Each sink pin's capacitance from the cell's Liberty file is added at its node, rise_capacitance on the net's rising edge and fall_capacitance on its falling edge, because a SPEF from OpenROAD carries wire parasitics only. For each net driven by a cell output, every input of the cell with an arc to that output gives a near-end waveform by the threshold method into the loaded tree, and the same near end drives the tree to the far-end waveform at every sink. An arc with several side states, or a non-unate arc, takes its slowest side state at the larger of its pin's two slews and the net's total load, as `yoke wave` does by default. A net from an input port is driven through its wire by a straight ramp of the input slew (20 to 80%) whose 50% point is at zero.
+
+The figures are written as the table below shows.
+
+| Entry | Value |
+|---|---|
+| IOPATH per arc | from the input's 50% point to the output's near-end 50% point, rise and then fall of the output, each from the input edge that gives it by the arc's sense (a negative unate arc's rise from the input's fall) |
+| INTERCONNECT per sink | the far-end 50% time at the sink less the near-end 50% time, rise and then fall of the net, the largest over the driver's arcs |
+| slew at an input pin | the far-end 20 to 80% time at the pin on each edge of its net, the largest over the driver's arcs |
+
+Every input pin starts from the input slew. Each round computes every net again from the slews at its driver's inputs that the round before gave, until no slew moves by 0.1 ps or more, in at most 20 rounds, so a loop such as the ring converges with the rest. One line is printed per round with its largest slew change and where it was, and then a table of every net's driving arcs with their IOPATH values and the INTERCONNECT to each sink. ro11 settles in four rounds at tt_025C_1v80 (changes of 18.462, 2.974, 0.265 and 0.001 ps). Note that the slew at u_inv1's A is the largest over the nand3_1's three arcs, so the arcs from B and C, which stay high while the ring runs, set it (a rise of 38.46 ps against 28.03 ps from A).
+
+The options of `yoke sdf` are given in the table below.
+
+| Option | Meaning |
+|---|---|
+| `--spef` | SPEF of the netlist's wires |
+| `-o` | SDF file to write; the cell models are written beside it as NAME.cells.v |
+| `--corner` | corner folder name (default tt_025C_1v80) |
+| `--build` | folder that `yoke char` wrote (default build/) |
+| `--cells` | folder with cells.toml (default cells/) |
+| `--left-out` | committed list of left-out arcs (default: signoff/left_out beside the cells folder, if present) |
+| `--input-slew` | slew at the input ports and the first round's input pins, with its scale factor (default 20p) |
+
+The files are written as the table below shows.
+
+| File | Contents |
+|---|---|
+| NAME.sdf | SDF 3.0 with DESIGN, VENDOR, PROGRAM, VERSION, DIVIDER /, the corner's VOLTAGE, PROCESS and TEMPERATURE and TIMESCALE 1ps, and no date, so that a run writes the same file each time; one CELL of the design holds every INTERCONNECT and one CELL per instance its IOPATHs |
+| NAME.cells.v | the Verilog model of every cell that the netlist uses, once each, from CORNER/verilog/CELL.v, with `timescale 1ps/1fs and the specify delays in ps; its first line names the files that it was made from |
+
+Each value is in ps with three decimals, written alone in its brackets, as in `(IOPATH A Y (36.451) (27.592))`. OpenSTA reads a single value and the forms (v::v) and (v:v:v) alike, but Icarus takes the middle value of a triple, so it leaves a delay written as (v::v) unannotated without a word and reports "Chosen value not defined" for a VOLTAGE or TEMPERATURE written so. Icarus also applies SDF values in the time unit of the module that it annotates and ignores the SDF's TIMESCALE (iverilog issue 947): an IOPATH in the cell's unit and an INTERCONNECT in the unit of the module that holds the net. So the cell models are written in ps, and the netlist, which has no timescale of its own, must be compiled after them (`iverilog -gspecify -ginterconnect NAME.cells.v ro11.v bench.v`). Without -ginterconnect Icarus drops the INTERCONNECT entries. Icarus then runs ro11 at a period equal to the sum of its stages' rise and fall delays, wires included, from the SDF.
+
+A missing netlist, SPEF, corner folder or corner library, a netlist that Yosys cannot read, a cell that cells.toml does not list or that has no threshold model, Liberty file or Verilog model at the corner, a net missing from the SPEF or whose D_NET names another driver or lacks a pin, a net without exactly one driver, an `--input-slew` that is garbled or lies off a threshold model's slew axis, and an `-o` that is a folder, lies under a file or cannot be written are refused with status 2 before any net is computed. So is an arc and output edge that a wave row of the left-out list or of the threshold model leaves out for the band of the net's resistance to its farthest sink (Sec. 3), or that the threshold model marks as left out, because the SDF needs both edges of every arc. A net load whose total lies off a model's load axis, and a slew at an input pin that a wire takes off a model's slew axis, are refused with status 2 as `yoke wave` refuses them. An `--input-slew` at the axis's upper end can be refused so, because a straight ramp through a wire keeps its 20 to 80% time only to rounding. A failed threshold method is an error naming the net, the arc and the method's reason, and a loop whose slews still move after 20 rounds is an error naming the net, pin and edge that moved most and by how much. Both exit with status 1 and write nothing.
+
+The SDF benchmark, `python3 bench/sdf.py --build build`, runs `yoke sdf` on ro11 and prints the wall and CPU time of the whole command, its rounds and the time of each net in a round. At tt_025C_1v80 the command took 2.60 s of wall time (median of five runs on this 8-core machine beside two CI runs) against its budget of 2 s. Its four rounds took 1.89 s, in 92 runs of the threshold method, and loading its Python modules about 0.7 s.
+
+## 6 Tools and packages
 
 Yoke needs ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog and the sky130A kit in $PDK_ROOT. The Python packages are numpy, scipy, matplotlib and liberty-parser, all served by the package registry.
 
 Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, which includes the locked limits in signoff/yoke.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the design not built yet.
 
-## 6 Status
+## 7 Status
 
-This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on all seven cells, and `yoke sheet` writes the error histograms. The four planted faults are caught by the playback and wave checks. The characterisation of the seven cells at tt is still above its budgets of CPU time and wall time (signoff/pending). The ring and release corners, `yoke sdf`, the ring period table, the wave check at the ring cells' other corners, and the ring and paths checks are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on all seven cells, writes the ring's SDF with `yoke sdf`, and `yoke sheet` writes the error histograms. The four planted faults are caught by the playback and wave checks. The characterisation of the seven cells at tt is still above its budgets of CPU time and wall time (signoff/pending). The ring and release corners, the ring period table, the wave check at the ring cells' other corners, and the ring and paths checks are not built yet, and each stands on signoff/pending with its reason.
