@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. The review of the nine datasheet corners in CI gave R46 to R50, of which R46 is answered so far only in the wave check's sessions. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. The review of the nine datasheet corners in CI gave R46 to R50, of which R46 is answered so far only in the wave check's sessions. R51 to R53 were found while ``yoke sdf`` and the ring's SPEF were built (Sec. 6). Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -285,6 +285,21 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - low
      - The axis stays at 32 times the maximum load, and a Cd beyond it is a failed result and a miss of the wave check, never a clamp (Sec. 3.1).
      - The wave check in CI, which counts a failed result as a miss. On the widened draw at tt no result failed; inv_8 A->Y fall missed at N=5, R=3321, C=2398f at 189.09 ps by its near slew (1.11 of the bound), which is listed.
+   * - R51
+     - Icarus applies SDF values in the time unit of the module that it annotates and ignores the SDF's TIMESCALE, and it takes the middle value of a triple, so a (v::v) delay is left unannotated without a message and a VOLTAGE written so gives "Chosen value not defined". Cell models in ns under an SDF in ps would have run the ring 1000 times too slow with no warning.
+     - high
+     - ``yoke sdf`` writes every value alone in its brackets, in ps, and writes the cell models that it uses beside the SDF with ``timescale 1ps/1fs`` and their specify delays in ps; the netlist is compiled after them (Sec. 6).
+     - tests/test_sdf.py (Icarus runs ro11 on the written SDF at a period equal to the sum of its stages' rise and fall delays, wires included), and the readers check in CI, which fails on any SDF warning or error from Icarus.
+   * - R52
+     - OpenSTA counts 13 cell arcs and 13 net arcs on ro11: the nand3_1's arcs from B and C and the two wires from ``en`` as well as the loop. An SDF of the loop's eleven IOPATHs alone fails the readers check as not annotated. Written in full, the B and C arcs set the slew at u_inv1's A as the largest over the nand3_1's arcs (a rise of 38.46 ps against 28.03 ps from A), although B and C stay high while the ring runs.
+     - medium
+     - Every arc of every driver is written, and a net's slew is the largest over its driver's arcs, as a static timer takes it. The effect on the predicted period is for the ring check to measure.
+     - The readers check in CI (13 IOPATH and 13 INTERCONNECT annotated on ro11); the ring check, which is not built yet (signoff/pending, check:ring).
+   * - R53
+     - The platform's power grid failed (PDN-0185) on a core smaller than about 28.8 um each way, so the ring's die is 45 by 45 um with a 35 by 35 um core, and the flow's placement repair cannot be turned off. The ring's wires, and so its parasitics, follow from these choices.
+     - low
+     - ring/flow/config.mk fixes the die and core, every signal net and then every cell is marked dont_touch after the supplies are connected, and the placement repair's log shows no cell resized or buffered. The SPEF is committed with its generator and is the same on every run.
+     - tests/test_ring.py (every net and instance of the SPEF in ro11.v and the reverse, its units, and OpenSTA reading it with no warning); two runs of ring/make_spef.sh wrote the same file.
    * - R44
      - Every midpoint of every new cell was simulated, also in regions that had met the rule in round after round, and each slew split adds a row across the model's loads for every side state.
      - low

@@ -157,7 +157,9 @@ Each value is in ps with three decimals, written alone in its brackets, as in `(
 
 A missing netlist, SPEF, corner folder or corner library, a netlist that Yosys cannot read, a cell that cells.toml does not list or that has no threshold model, Liberty file or Verilog model at the corner, a net missing from the SPEF or whose D_NET names another driver or lacks a pin, a net without exactly one driver, an `--input-slew` that is garbled or lies off a threshold model's slew axis, and an `-o` that is a folder, lies under a file or cannot be written are refused with status 2 before any net is computed. So is an arc and output edge that a wave row of the left-out list or of the threshold model leaves out for the band of the net's resistance to its farthest sink (Sec. 3), or that the threshold model marks as left out, because the SDF needs both edges of every arc. A net load whose total lies off a model's load axis, and a slew at an input pin that a wire takes off a model's slew axis, are refused with status 2 as `yoke wave` refuses them. An `--input-slew` at the axis's upper end can be refused so, because a straight ramp through a wire keeps its 20 to 80% time only to rounding. A failed threshold method is an error naming the net, the arc and the method's reason, and a loop whose slews still move after 20 rounds is an error naming the net, pin and edge that moved most and by how much. Both exit with status 1 and write nothing.
 
-The SDF benchmark, `python3 bench/sdf.py --build build`, runs `yoke sdf` on ro11 and prints the wall and CPU time of the whole command, its rounds and the time of each net in a round. At tt_025C_1v80 the command took 2.60 s of wall time (median of five runs on this 8-core machine beside two CI runs) against its budget of 2 s. Its four rounds took 1.89 s, in 92 runs of the threshold method, and loading its Python modules about 0.7 s.
+The SDF benchmark, `python3 bench/sdf.py --build build`, runs `yoke sdf` on ro11 and prints the wall and CPU time of the whole command, its rounds and the time of each net in a round. At tt_025C_1v80 the command took 2.229 s of wall time and 2.226 s of CPU (median of three runs on one core, beside a two-core CI run) against its budget of 2 s (signoff/pending). Its four rounds took 1.147 s, about 26 ms a net and round, and the SPEF, netlist, models and writing 0.094 s, so about 0.99 s lies in Python's start and imports.
+
+The readers check reads what `yoke sdf` writes. With `--netlist ring/ro11.v --top ro11 --spef ring/ro11.spef --sdf build/ro11.sdf --cell-models build/ro11.cells.v` beside the corner library, OpenSTA reads the library, the netlist, the SPEF and the SDF with no error or warning and must report every net annotated from the SPEF and every cell arc and net arc annotated from the SDF (13 and 13 on ro11), and Icarus compiles the cell models, the netlist and a testbench of its own that calls $sdf_annotate under -gspecify -ginterconnect, with no warning or error from either tool. The small design that Yosys maps is named with `--design` and its top with `--design-top`. CI runs the check on ro11 at tt_025C_1v80.
 
 ## 6 Tools and packages
 
