@@ -161,10 +161,10 @@ def test_missing_reference_fails(tmp_path, capsys):
     assert not (tmp_path / "sheet").exists()
 
 
-def test_ring_table_is_not_built(tmp_path, capsys):
-    assert main(CASE, tmp_path / "ro", tmp_path / "sheet") == 2
-    assert capsys.readouterr().err == ("yoke sheet: the ring period table (--ro) is not built yet "
-                                       "(listed in signoff/pending)\n")
+def test_ring_table_needs_its_netlist(tmp_path, capsys):
+    assert main(CASE, tmp_path / "ro", tmp_path / "sheet") == 1
+    assert capsys.readouterr().err == f"yoke sheet: ring netlist {tmp_path / 'ro'} (--ro) not found\n"
+    assert not (tmp_path / "sheet").exists()
 
 
 # ---------------------------------------------------------------------------

@@ -278,7 +278,8 @@ def parser() -> argparse.ArgumentParser:
 
     sheet = commands.add_parser("sheet", help="datasheet figures from a build folder")
     sheet.add_argument("build", type=Path, help="build folder that yoke char and signoff wrote")
-    sheet.add_argument("--ro", type=Path, default=None, help="ring oscillator netlist (not built yet)")
+    sheet.add_argument("--ro", type=Path, default=None,
+                       help="ring netlist, such as ring/ro11.v, whose period table to write from the ring check")
     sheet.add_argument("-o", "--out", type=Path, default=None, help="output folder (default BUILD/sheet)")
     sheet.add_argument("--corner", default="tt_025C_1v80", help="corner folder name")
     sheet.add_argument("--config", default="yoke", help="sign-off configuration name")

@@ -55,7 +55,11 @@ SOURCE_TITLE = {"kit": "against the kit's tables", "ngspice": "against direct ng
 PICOSECOND = 1e-12
 FEMTOFARAD = 1e-15
 
-RO_PENDING = "the ring period table (--ro) is not built yet (listed in signoff/pending)"
+RING_FOLDER = "ring"
+RING_RESULT = "ring.json"
+RING_TABLE  = "ring.csv"
+RING_HEADER = ["corner", "icarus_period_ps", "ngspice_period_ps", "difference_pct", "hand_sum_ps",
+               "sdf", "build", "commit"]
 
 
 class SheetError(YokeError):
@@ -516,11 +520,13 @@ def clear_own_files(out: Path) -> None:
         if os.path.lexists(out / name) and (not (out / name).is_dir() or (out / name).is_symlink()):
             raise OutputError(f"{out / name} is not a folder, where yoke sheet writes its {name} folder; "
                               "move it or give another -o")
-    if (out / "classes.csv").is_dir() and not (out / "classes.csv").is_symlink():
-        raise OutputError(f"{out / 'classes.csv'} is a folder, where yoke sheet writes classes.csv; "
-                          "move it or give another -o")
+    for name in ("classes.csv", RING_TABLE):
+        if (out / name).is_dir() and not (out / name).is_symlink():
+            raise OutputError(f"{out / name} is a folder, where yoke sheet writes {name}; "
+                              "move it or give another -o")
     owned = []
-    for path in [out / "classes.csv", *(out / "histograms").rglob("*"), *(out / "delay").rglob("*")]:
+    for path in [out / "classes.csv", out / RING_TABLE, *(out / "histograms").rglob("*"),
+                 *(out / "delay").rglob("*")]:
         if path.is_dir() or not (path.exists() or path.is_symlink()):
             continue
         if path.is_symlink() or not made_here(path):
@@ -533,6 +539,80 @@ def clear_own_files(out: Path) -> None:
         for path in sorted((out / folder).rglob("*"), key=lambda path: len(path.parts), reverse=True):
             if path.is_dir() and not any(path.iterdir()):
                 path.rmdir()
+
+
+# ---------------------------------------------------------------------------
+# Ring period table
+# ---------------------------------------------------------------------------
+
+
+def built_corners(build: Path) -> list[str]:
+    """Corner folders of a build, as the Liberty files in them show."""
+    if not build.is_dir():
+        raise SheetError(f"build folder {build} not found")
+    return sorted(folder.name for folder in build.iterdir()
+                  if folder.is_dir() and any(folder.glob(CELL_GLOB)))
+
+
+def _text(result: dict, name: str, where: str) -> str:
+    value = result.get(name)
+    if not isinstance(value, str) or not value:
+        raise SheetError(f"{where} has no {name}")
+    return value
+
+
+def read_ring(path: Path, corner: str, digest: str, ro: Path) -> list[str]:
+    """One row of the ring table from the ring check's result at a corner."""
+    if not path.is_file():
+        raise SheetError(f"no ring result {path} for the built corner {corner}; run python3 -m yoke.checks.ring "
+                         f"on {corner} with --work {path.parent.parent}")
+    try:
+        result = json.loads(path.read_bytes())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SheetError(f"{path} is not JSON ({error}); run the ring check at {corner} again") from None
+    if not isinstance(result, dict):
+        raise SheetError(f"{path} holds no ring result object")
+    if result.get("corner") != corner:
+        raise SheetError(f"{path} holds the ring at corner {result.get('corner')!r}, not {corner}")
+    verdict = _text(result, "verdict", str(path))
+    if verdict != "pass":
+        raise SheetError(f"the ring check at {corner} ended in {verdict!r} ({path}), and the sheet shows no "
+                         "period that failed its check")
+    if result.get("netlist_digest") != digest:
+        raise SheetError(f"{path} was made from {result.get('netlist')!r}, whose content differs from --ro {ro}; "
+                         f"run the ring check at {corner} on {ro}")
+
+    icarus = _number(result.get("icarus_period_ps"), str(path), "icarus_period_ps")
+    ngspice = _number(result.get("ngspice_period_ps"), str(path), "ngspice_period_ps")
+    difference = _number(result.get("difference_pct"), str(path), "difference_pct")
+    hand = _number(result.get("hand_sum_ps"), str(path), "hand_sum_ps")
+    for value, name in ((icarus, "icarus_period_ps"), (ngspice, "ngspice_period_ps"), (hand, "hand_sum_ps")):
+        if value <= 0.0:
+            raise SheetError(f"{path}: {name} {value} ps is not above zero")
+    if abs(difference - error_percent(icarus, ngspice)) > 1e-6:
+        raise SheetError(f"{path}: difference_pct {difference} does not follow from its two periods "
+                         f"({error_percent(icarus, ngspice):.6f}%)")
+    return [corner, f"{icarus:.3f}", f"{ngspice:.3f}", f"{difference:.3f}", f"{hand:.3f}",
+            _text(result, "sdf", str(path)), _text(result, "build", str(path)), _text(result, "commit", str(path))]
+
+
+def ring_table(build: Path, ro: Path) -> list[list[str]]:
+    if not ro.is_file():
+        raise SheetError(f"ring netlist {ro} (--ro) not found")
+    digest = "sha256 " + hashlib.sha256(ro.read_bytes()).hexdigest()
+    corners = built_corners(build)
+    if not corners:
+        raise SheetError(f"{build} holds no corner folder with {CELL_GLOB} files, so no ring period can be shown")
+    return [read_ring(build / RING_FOLDER / corner / RING_RESULT, corner, digest, ro) for corner in corners]
+
+
+def ring_lines(rows: list[list[str]]) -> list[str]:
+    lines = [f"{'corner':<14} {'Icarus ps':>10} {'ngspice ps':>11} {'difference':>11} {'hand sum ps':>12}"]
+    for corner, icarus, ngspice, difference, hand, sdf, build, commit in rows:
+        lines.append(f"{corner:<14} {icarus:>10} {ngspice:>11} {float(difference):>+10.2f}% {hand:>12}")
+    for corner, *_, sdf, build, commit in rows:
+        lines.append(f"{corner}: SDF {sdf}, corner folder {build}, commit {commit}")
+    return lines
 
 
 # ---------------------------------------------------------------------------
@@ -610,14 +690,16 @@ def build_sheet(build: Path, out: Path, corner: str = DEFAULT_CORNER,
 
 def main(build: Path, ro: Path | None, out: Path | None = None,
          corner: str = DEFAULT_CORNER, config: str = DEFAULT_CONFIG) -> int:
-    if ro is not None:
-        print(f"yoke sheet: {RO_PENDING}", file=sys.stderr)
-        return 2
     build = Path(build)
     out = build / "sheet" if out is None else Path(out)
     try:
         check_out(out, build)
+        rows = ring_table(build, Path(ro)) if ro is not None else None
         lines = build_sheet(build, out, corner, config)
+        if rows is not None:
+            made_from = f"the ring check's {RING_FOLDER}/CORNER/{RING_RESULT} for {ro}"
+            _write_csv(out / RING_TABLE, made_from, RING_HEADER, rows)
+            lines += ring_lines(rows)
     except OutputError as error:
         print(f"yoke sheet: {error}", file=sys.stderr)
         return 2
@@ -626,5 +708,7 @@ def main(build: Path, ro: Path | None, out: Path | None = None,
         return 1
     for line in lines:
         print(line)
-    print(f"yoke sheet: wrote the delay plots and error histograms under {out}")
+    written = ("the delay plots and error histograms" if ro is None
+               else "the delay plots, error histograms and ring period table")
+    print(f"yoke sheet: wrote {written} under {out}")
     return 0
