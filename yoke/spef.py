@@ -87,7 +87,11 @@ class Units:
 
 @dataclass
 class SpefNet:
-    """One *D_NET with its wire as an RC network, node 0 at the driver."""
+    """One *D_NET with its wire as an RC network, node 0 at the driver.
+
+    capacitors keeps each *CAP entry as written, as its own node, the
+    other net's node for a coupling capacitor (None when grounded) and F.
+    """
 
     name: str
     total: float
@@ -99,6 +103,7 @@ class SpefNet:
     connections: dict[Pin, Connection] = field(default_factory=dict)
     source: str = ""
     line: int = 0
+    capacitors: list[tuple[str, str | None, float]] = field(default_factory=list)
 
     def loaded(self, pin_capacitance: dict[Pin, float]) -> Network:
         """The wire with each sink pin's capacitance (F) added at its node.
@@ -529,6 +534,7 @@ class _Reader:
         # Capacitors, a coupling one grounded at its node in this net
         capacitance: dict[int, float] = {}
         couplings = []
+        listed = []
         for identifier, tokens, value, number in text.capacitors:
             what = f"capacitor {identifier}"
             items = [node(token, number, f"node of {what}") for token in tokens]
@@ -548,6 +554,7 @@ class _Reader:
                 own = owners[0]
                 other = items[1] if items[0] is own else items[0]
                 couplings.append(_Coupling(own.name, other.name, value, identifier, number))
+            listed.append((own.name, None if len(items) == 1 else other.name, value))
             position = add(own.name)
             capacitance[position] = capacitance.get(position, 0.0) + value
 
@@ -594,6 +601,7 @@ class _Reader:
             connections={pin: connection for pin, connection, _ in text.pins},
             source=str(self.path),
             line=text.line,
+            capacitors=listed,
         )
         self.couplings[text.name] = couplings
         for pin, _, _ in text.pins:
