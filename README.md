@@ -112,7 +112,7 @@ signoff/left_out lists what is left out by a committed decision, one row each wi
 
 A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. In this release the list holds six wave rows at tt_025C_1v80, all into loads of 2 kohm or more: inv_8 A->Y fall at two loads and rise at one, xor2_1 B->X fall, mux2i_1 S->Y fall and mux2i_1 A0->Y fall (Sec. 3).
 
-`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. An `-o` that is a file, lies under a file or cannot be written is refused with status 2 before anything is written, and so is a file in the place of histograms/ or delay/ or a folder in the place of classes.csv. The ring period table (`--ro`) is not built yet.
+`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. An `-o` that is a file, lies under a file or cannot be written is refused with status 2 before anything is written, and so is a file in the place of histograms/ or delay/ or a folder in the place of classes.csv. With `--ro` it also writes the ring period table, ring.csv, under the same rules (Sec. 5), and a run without `--ro` removes a ring.csv that an earlier run wrote.
 
 The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, the CPU time of its whole process tree (ngspice included), transients, model loads and the peak memory of the tree.
 
@@ -160,6 +160,44 @@ A missing netlist, SPEF, corner folder or corner library, a netlist that Yosys c
 The SDF benchmark, `python3 bench/sdf.py --build build`, runs `yoke sdf` on ro11 and prints the wall and CPU time of the whole command, its rounds and the time of each net in a round. At tt_025C_1v80 the command took 2.229 s of wall time and 2.226 s of CPU (median of three runs on one core, beside a two-core CI run) against its budget of 2 s (signoff/pending). Its four rounds took 1.147 s, about 26 ms a net and round, and the SPEF, netlist, models and writing 0.094 s, so about 0.99 s lies in Python's start and imports.
 
 The readers check reads what `yoke sdf` writes. With `--netlist ring/ro11.v --top ro11 --spef ring/ro11.spef --sdf build/ro11.sdf --cell-models build/ro11.cells.v` beside the corner library, OpenSTA reads the library, the netlist, the SPEF and the SDF with no error or warning and must report every net annotated from the SPEF and every cell arc and net arc annotated from the SDF (13 and 13 on ro11), and Icarus compiles the cell models, the netlist and a testbench of its own that calls $sdf_annotate under -gspecify -ginterconnect, with no warning or error from either tool. The small design that Yosys maps is named with `--design` and its top with `--design-top`. CI runs the check on ro11 at tt_025C_1v80.
+
+The ring check runs ro11 in Icarus on the SDF of a corner and holds its period to the transistor-level ring in ngspice (yoke/ring.py) within 10%.
+
+    python3 -m yoke.checks.ring build/tt_025C_1v80 --netlist ring/ro11.v --spef ring/ro11.spef --sdf build/ro11.sdf --cell-models build/ro11.cells.v --cells cells/ --work build/ring
+
+The testbench ring/tb_ro11.v is compiled after the cell models and the netlist with -gspecify and -ginterconnect, and it annotates the SDF given as +sdf=PATH. It holds en low for two expected periods, requires n0 and n10 to rest high, raises en and prints the time of every edge of u_nand's output (n0). The period is the mean of cycles 3 to 8, from rising edge to rising edge, and the high time of n0 is averaged over the same cycles. The expected period is the hand sum below, passed as +expected_ps. The testbench stops with an error and status 1 when fewer than eight cycles come within 40 expected periods of en (+periods), and +hold keeps en low. Any line of iverilog or vvp that holds "warning" or "error" in any case, such as an SDF WARNING, fails the check. The period and high time that the testbench prints must follow from its printed edges to 0.001 ps.
+
+The hand sum is taken from the SDF alone. From u_nand's output the check follows the one INTERCONNECT of each stage's output and the one IOPATH from its sink, until the loop returns to u_nand. The period is the sum over the eleven stages of the rise and fall IOPATH of the loop's arc (u_nand's A to Y and each inverter's A to Y) and of the rise and fall INTERCONNECT to the next stage. A swap of rise and fall leaves this sum unchanged, because every stage makes one rise and one fall in a cycle, so the high time of n0 is summed as well. It is the rising INTERCONNECT of n0, then each stage's delay and wire on the stage's output edge (falling at odd stages and rising at even ones), and then u_nand's fall. The Icarus period and high time must each lie within 0.001 ps of their hand sums. Every SDF value is a whole number of fs and the testbench runs at 1 fs, so Icarus places every edge exactly, and the smallest wire delay of the ring (43 fs) is far above this bound. The ngspice period is that of `converged_ring` at a quarter of its step, and the Icarus period must lie within 10% of it, taken against the ngspice period.
+
+At tt_025C_1v80 the check gave the figures below.
+
+| Figure | Value |
+|---|---|
+| hand sum of the SDF | 577.482 ps, high time 294.063 ps |
+| Icarus period | 577.482 ps, high time 294.063 ps |
+| ngspice period | 592.681 ps at a maximum step of 0.075 ps (592.686 ps at 0.301 ps) |
+| Icarus against ngspice | -2.564% |
+| cell delays of the loop, rise and fall | 305.804 and 270.400 ps in the SDF, 308.856 and 282.620 ps in ngspice |
+| wire delays of the loop, rise and fall | 0.644 and 0.634 ps in the SDF, 0.612 and 0.592 ps in ngspice |
+
+Each stage's rising delay in the SDF lies within 1.4 ps of ngspice's. The falling IOPATHs lie 1.0 to 2.5 ps below ngspice but for u_inv1's (27.592 ps against 25.511 ps), whose IOPATH was computed at the slew that the nand3_1's B and C arcs set. Together the falling delays account for 12.2 ps of the 15.2 ps by which the Icarus period falls short. The check took 37.7 s of wall time, nearly all of it in the two ngspice runs, and the Icarus run takes about 0.03 s.
+
+The SDF is read by the check's own small reader, which takes each entry in the form that `yoke sdf` writes, one to a line. The following are refused with status 2 before anything runs: a line with IOPATH, INTERCONNECT, INSTANCE, TIMESCALE, VOLTAGE, PROCESS or TEMPERATURE in any other form (such as a triple, a negative value or a fourth decimal), a TIMESCALE other than 1ps, unbalanced brackets, a repeated entry, an SDF written at another process, supply or temperature than the corner folder's threshold models, a loop that does not close or has an even number of stages or no delay in one half cycle, cell models or a netlist with a timescale other than 1ps/1fs, and a corner folder whose name differs from its models' corner. A failed Icarus run, a miss of either hand sum, a failed ngspice ring (two steps more than 1% apart included) and a period past the bound fail the check with status 1.
+
+The check removes build/ring/CORNER/ring.json when it starts and writes it again once both periods are known. The file holds the verdict, both periods and their difference, the hand sums, both ngspice runs, every stage's delays from both sources, the paths and SHA-256 digests of the netlist and the SDF, the corner folder and the commit (`git rev-parse HEAD`, marked +modified when tracked files differ from it, or unknown outside a checkout).
+
+`yoke sheet build/ --ro ring/ro11.v` also writes the ring period table, build/sheet/ring.csv, and prints it. It holds one row for every corner folder of the build, read from build/ring/CORNER/ring.json, so the sheet runs no simulation of its own. The columns are given in the table below.
+
+| Column | Contents |
+|---|---|
+| corner | corner folder name |
+| icarus_period_ps | period of ro11 in Icarus on the corner's SDF |
+| ngspice_period_ps | period of the ngspice ring |
+| difference_pct | Icarus against ngspice, in % of the ngspice period |
+| hand_sum_ps | sum of the loop's IOPATH and INTERCONNECT values |
+| sdf, build, commit | the SDF, the corner folder and the commit of the ring check's run |
+
+A built corner without a ring result is refused with status 1, naming the corner, before anything is written. So is a result that cannot be read, one whose verdict is fail, one made from a netlist whose content differs from `--ro`, and one whose difference does not follow from its two periods.
 
 ## 6 Tools and packages
 
