@@ -199,6 +199,23 @@ The check removes build/ring/CORNER/ring.json when it starts and writes it again
 
 A built corner without a ring result is refused with status 1, naming the corner, before anything is written. So is a result that cannot be read, one whose verdict is fail, one made from a netlist whose content differs from `--ro`, and one whose difference does not follow from its two periods.
 
+The paths check times the ring opened at the nand3_1's A input with OpenSTA and holds the delay from u_nand/A to u_inv10/Y, eleven stages, to an ngspice run of the same opened ring (yoke/ring.py) within 10% on both edges of A.
+
+    python3 -m yoke.checks.paths build/tt_025C_1v80 --netlist ring/ro11.v --spef ring/ro11.spef --sdf build/ro11.sdf --cells cells/ --work build/paths
+
+The check writes an opened copy of the netlist, the SPEF and the SDF into its work folder. In the copy, u_nand's A is placed on a new input port (opened), and n10 keeps its whole load on the A pin of a second nand3_1 (u_load), whose node takes the place of u_nand's A in the SPEF and in n10's INTERCONNECT. So OpenSTA times the same stages into the same loads as the transistor run, which keeps n10 on the real A pin, and the loop is never broken at an arc of OpenSTA's own choice. The arcs of u_load are disabled, and its A pin is the path's endpoint. B and C are held at 1 with set_case_analysis and their arcs to Y are disabled with set_disable_timing, because OpenSTA 3.1.0 still times a held pin's arcs at a slew of zero and keeps the largest slew at the driver pin (with the arcs left in, the rising slew at u_nand/Y on the fall of A came out 37.61 ps against 26.98 ps). The port is driven with set_input_transition at the far-end slew at u_nand/A on which `yoke sdf` settled. The check computes the rounds again from the same build and goes on only when the SDF that they give is the SDF named, so the slew belongs to that SDF (use `--input-slew` when the SDF was written with another one).
+
+Each source is timed in an `sta` session of its own by sta/paths.tcl, because dmp_ceff_two_pole returned a wire delay of zero after another calculator in one session. One session reads the corner library and the SPEF under OpenSTA's default delay calculator, dmp_ceff_elmore, and the other reads the library and the SDF. report_checks -format full is read in ps and every line must be understood. The path must pass the eleven stages in order with an inverted edge at each, every stage of the SDF session must equal its IOPATH and INTERCONNECT entries to 0.001 ps, and every net of the opened ring but the new port's must have parasitics in the SPEF session. A warning or error from OpenSTA, a missing `sta`, a report that cannot be read and a failed ngspice run each fail the check with status 1, and a missing or refused input fails it with status 2. It prints both delays beside ngspice's with their differences, and each stage's cell and wire delays from all three sources.
+
+At tt_025C_1v80 the check gave the delays below, in ps.
+
+| Edge at u_nand/A | ngspice | Liberty and SPEF | SDF |
+|---|---|---|---|
+| rise | 302.421 | 292.700 (-3.21%) | 294.668 (-2.56%) |
+| fall | 284.019 | 276.806 (-2.54%) | 282.721 (-0.46%) |
+
+Both sources time the falling output of every inverter 1.0 to 2.6 ps faster than ngspice (u_inv2 on the rise of A the most, by 2.639 ps from Liberty and SPEF and 2.476 ps from the SDF). The exception is u_inv1's fall in the SDF, 27.592 ps against 25.432 ps, whose IOPATH was computed at the slew that the nand3_1's B and C arcs set. The check took 18.1 s of wall time, of which 15.6 s of CPU went to two ngspice runs, one for each settled slew (24.108 ps rising, 13.234 ps falling). The tests (tests/test_paths.py) read fixtures in tests/cases/paths, which tests/cases/paths/make_fixtures.py writes from a build.
+
 ## 6 Tools and packages
 
 Yoke needs ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog and the sky130A kit in $PDK_ROOT. The Python packages are numpy, scipy, matplotlib and liberty-parser, all served by the package registry.
