@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. The review of the nine datasheet corners in CI gave R46 to R50, of which R46 is answered so far only in the wave check's sessions. R51 to R53 were found while ``yoke sdf`` and the ring's SPEF were built (Sec. 6). Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. The review of the nine datasheet corners in CI gave R46 to R50, of which R46 is answered so far only in the wave check's sessions. R51 to R53 were found while ``yoke sdf`` and the ring's SPEF were built (Sec. 6). R54 and R55 were found by the ring and paths checks at tt. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -300,6 +300,16 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - low
      - ring/flow/config.mk fixes the die and core, every signal net and then every cell is marked dont_touch after the supplies are connected, and the placement repair's log shows no cell resized or buffered. The SPEF is committed with its generator and is the same on every run.
      - tests/test_ring.py (every net and instance of the SPEF in ro11.v and the reverse, its units, and OpenSTA reading it with no warning); two runs of ring/make_spef.sh wrote the same file.
+   * - R54
+     - Rise and fall swapped in the SDF leave the ring's period unchanged, because every stage makes one rise and one fall in each cycle, so a period held to the sum of the SDF's stages cannot catch a swapped edge. Icarus ran a hand-written SDF and its swapped copy at 486.250 ps both, while u_nand's output stayed high for 251.25 and 235.0 ps.
+     - medium
+     - The ring check holds both the period and the time that u_nand's output stays high to their hand sums from the SDF (to 1 fs), and the period to the ngspice ring within 10% (Sec. 8.4).
+     - tests/test_ring_check.py (the swapped SDF fails on the high time), and the ring check in CI.
+   * - R55
+     - At tt the SDF gives every falling inverter output of the ring 1.0 to 2.5 ps faster than the transistor-level ring (u_inv2 24.14 against 26.66 ps), and the settled falling slews at the inverter inputs are 12.8 to 16.8 ps where the ring shows 15.1 to 18.2 ps. OpenSTA's own delay calculation from Liberty and SPEF is fast on the same edges (u_inv2 by 2.64 ps). Icarus's period is 577.482 ps against ngspice's 592.681 ps (-2.56%), and the opened ring's path 294.668 and 282.721 ps from the SDF against 302.421 and 284.019 ps.
+     - low
+     - None yet. The period and the paths lie inside the 10% bound; the stage delays are printed beside ngspice's and are not gated. The loads are the ring's own nets (about 2 fF behind a few ohms), which the wave check's draw rarely reaches, so each ring net with its settled slew becomes a named wave case with the ring's corners (signoff/pending, row ring).
+     - The ring and paths checks in CI, which print every stage of the three sources side by side.
    * - R44
      - Every midpoint of every new cell was simulated, also in regions that had met the rule in round after round, and each slew split adds a row across the model's loads for every side state.
      - low

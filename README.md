@@ -224,4 +224,4 @@ Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, wh
 
 ## 7 Status
 
-This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on all seven cells, writes the ring's SDF with `yoke sdf`, and `yoke sheet` writes the error histograms. The four planted faults are caught by the playback and wave checks. The characterisation of the seven cells at tt is still above its budgets of CPU time and wall time (signoff/pending). The ring and release corners, the ring period table, the wave check at the ring cells' other corners, and the ring and paths checks are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on all seven cells, writes the ring's SDF with `yoke sdf` from the SPEF that ring/make_spef.sh extracted, and holds it at tt_025C_1v80 to the transistor-level ring in ngspice (the ring check, with the period's hand sum) and to the opened ring timed by OpenSTA (the paths check). `yoke sheet` writes the error histograms and the ring period table at the corners built. The four planted faults are caught by the playback and wave checks. The characterisation of the seven cells at tt and `yoke sdf` are still above their budgets (signoff/pending). The ring cells at the eight other datasheet corners with their wave, ring and paths checks, the release corners, and the datasheet PDF are not built yet, and each stands on signoff/pending with its reason.
