@@ -18,6 +18,7 @@ _ERROR = re.compile(r"[-+]?\d+(?:\.\d+)?\s*(?:%|ps\b)")
 _CORNER = re.compile(r"^(tt|ss|ff)_(n?\d{2,3}(?:p\d+)?)C_(\d)v(\d{2,})$")
 _ARC = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*->[A-Za-z_][A-Za-z0-9_]*$")
 _SLEW = re.compile(r"^(\d+(?:\.(\d+))?)ps$")
+_SPEF = re.compile(r"^SPEF=([^\s,=]+)$")
 
 # Key forms by check
 FORMS = {
@@ -64,6 +65,10 @@ class Entry:
         return float(self.slew[:-2]) * 1e-12
 
     def shape(self) -> PiLoad | Ladder:
+        if spef_net(self.load):
+            raise LeftOutError(f"wave row {self.key} names net {spef_net(self.load)} of the ring's SPEF, whose "
+                               "resistance the row does not give, so it sets no resistance band; such a row "
+                               "excuses only the wave check's miss on that net")
         return parse_load(self.load)
 
     def same_slew(self, slew: float) -> bool:
@@ -74,8 +79,12 @@ class Entry:
 
     def excuses(self, cell: str, arc: str, edge: str, slew: float, load: str) -> bool:
         """Whether this wave row lists one miss of the wave check, by its load's values and slew."""
-        return (self.check == "wave" and self.cell == cell and self.state == arc and self.edge == edge
-                and self.same_slew(slew) and values_of(self.shape()) == values_of(parse_load(load)))
+        if not (self.check == "wave" and self.cell == cell and self.state == arc and self.edge == edge
+                and self.same_slew(slew)):
+            return False
+        if spef_net(self.load) or spef_net(load):
+            return self.load == load
+        return values_of(self.shape()) == values_of(parse_load(load))
 
 
 def state_key(label: str) -> str:
@@ -86,6 +95,12 @@ def state_key(label: str) -> str:
 # ---------------------------------------------------------------------------
 # Loads and slews of wave rows
 # ---------------------------------------------------------------------------
+
+
+def spef_net(text: str) -> str:
+    """The net that a ring net's load names (SPEF=n3), or nothing for a typed load."""
+    match = _SPEF.match(text)
+    return match.group(1) if match else ""
 
 
 def parse_load(text: str) -> PiLoad | Ladder:
@@ -144,10 +159,11 @@ def _entry(fields: list[str], reason: str, place: str) -> Entry:
         slew = _slew(fields[5], place)
         load = fields[6]
         try:
-            parse_load(load)
+            if not spef_net(load):
+                parse_load(load)
         except LineError as error:
             raise LeftOutError(f"{place}: load '{load}' is not a load as the wave check prints it "
-                               f"(R=...,Cn=...f,Cf=...f or N=...,R=...,C=...f): {error}") from None
+                               f"(R=...,Cn=...f,Cf=...f, N=...,R=...,C=...f or SPEF=NET): {error}") from None
     if not _ERROR.search(reason):
         raise LeftOutError(f"{place}: the reason must give the measured error in % or ps")
     return Entry(check, corner, cell, state, edge, reason, slew, load)
@@ -157,8 +173,8 @@ def _identity(entry: Entry) -> tuple:
     """What tells two rows apart, with a wave row's load and slew by value."""
     if entry.check != "wave":
         return (entry.key,)
-    return (entry.check, entry.corner, entry.cell, entry.state, entry.edge, entry.slew_seconds,
-            values_of(entry.shape()))
+    load = entry.load if spef_net(entry.load) else values_of(entry.shape())
+    return (entry.check, entry.corner, entry.cell, entry.state, entry.edge, entry.slew_seconds, load)
 
 
 def parse(text: str, where: str) -> list[Entry]:

@@ -13,11 +13,12 @@ import numpy as np
 
 from .cells import CellSpec
 from .char import WINDOW_GROWTH, WINDOW_RETRIES, Characteriser, Estimate
-from .deck import State, node_name
+from .deck import SUPPLY_NODES, State, node_name, source_name
 from .errors import YokeError
 from .line import Ladder, PiLoad
 from .measure import MeasureError, Waveform
 from .model import Conventions, Corner
+from .rc import Network
 from .table import TableError
 
 # Sections of the reference deck's general load: a ladder this long also
@@ -30,6 +31,10 @@ SECTIONS = 20
 # rail at 10 ps at ss_n40C_1v60, so only a wild swing is refused.
 STILL_MARGIN = 0.05
 SWING_MARGIN = 0.5
+
+# Pins of the sources that drive the copies of the cell on RC trees, with
+# the copy's number after them
+TREE_PIN = "TREE"
 
 
 class ReferenceError(YokeError):
@@ -78,6 +83,105 @@ def alters(load: PiLoad | Ladder, sections: int) -> list[str]:
     return lines
 
 
+# ---------------------------------------------------------------------------
+# RC trees
+# ---------------------------------------------------------------------------
+
+
+@dataclasses.dataclass(frozen=True)
+class Tree:
+    """An RC tree, such as a SPEF net, driven by a copy of the cell through one side state.
+
+    Node 0 is the driving point and far the node compared at the far end.
+    capacitors holds every grounded capacitor as the net lists it, and sinks
+    each sink pin's node with its capacitance (F) on the net's rising and
+    on its falling edge.
+    """
+
+    name: str
+    related_pin: str
+    pin: str
+    sense: str
+    side: tuple[tuple[str, int], ...]
+    nodes: int
+    resistors: tuple[tuple[int, int, float], ...]
+    capacitors: tuple[tuple[int, float], ...]
+    sinks: tuple[tuple[int, float, float], ...]
+    far: int
+
+    @property
+    def state(self) -> State:
+        return State(self.related_pin, self.pin, self.sense, self.side)
+
+    def network(self, edge: str) -> Network:
+        """The tree with the sink pins' capacitances of one edge of the net, as the method reads it."""
+        capacitance = [0.0] * self.nodes
+        for node, farads in self.capacitors:
+            capacitance[node] += farads
+        for node, rise, fall in self.sinks:
+            capacitance[node] += rise if edge == "rise" else fall
+        return Network(tuple(capacitance), self.resistors)
+
+
+def tree_pin(index: int) -> str:
+    return f"{TREE_PIN}{index}"
+
+
+def tree_node(index: int, node: int) -> str:
+    return f"n_t{index}_{node}"
+
+
+def _value(number: float) -> str:
+    return f"{number:.12g}"
+
+
+def tree_lines(cell: CellSpec, trees: tuple[Tree, ...] | list[Tree]) -> str:
+    """SPICE elements of every tree, each on a copy of the cell whose input has a source of its own.
+
+    The side pins of a copy are tied to the rails of its side state, so a
+    copy stays still while its source does, and every resistor and
+    capacitor of a tree is written once with its value. The sink pins'
+    capacitors are written at the rising edge's values and altered for
+    the falling edge.
+    """
+    taken = {node_name(pin) for pin in cell.ports}
+    lines = []
+    for index, tree in enumerate(trees):
+        pin = tree_pin(index)
+        if node_name(pin) in taken:
+            raise ReferenceError(f"{cell.name} has a pin named {pin}, which the reference keeps for the "
+                                 f"source of tree {tree.name}")
+        held = dict(tree.side)
+        missing = [name for name in cell.inputs if name != tree.related_pin and name not in held]
+        if tree.related_pin not in cell.inputs or tree.pin not in cell.outputs or missing:
+            raise ReferenceError(f"tree {tree.name} is driven through {tree.state.label}, which is no side state "
+                                 f"of {cell.name} (inputs {', '.join(cell.inputs)}, outputs "
+                                 f"{', '.join(cell.outputs)})")
+        ports = {tree.related_pin: node_name(pin), tree.pin: tree_node(index, 0)}
+        ports.update({name: "vpwr" if value else "vgnd" for name, value in held.items()})
+        nodes = []
+        for name in cell.ports:
+            if name in ports:
+                nodes.append(ports[name])
+            elif name in SUPPLY_NODES:
+                nodes.append(SUPPLY_NODES[name])
+            else:
+                nodes.append(f"n_t{index}_{name.lower()}")
+        lines += ["", f"* {tree.name}, driven through {tree.state.label}",
+                  f"V{source_name(pin)[1:]} {node_name(pin)} 0 pwl(0 0)",
+                  f"Xt{index} {' '.join(nodes)} {cell.name}"]
+        for number, (first, second, ohms) in enumerate(tree.resistors, start=1):
+            ends = f"{tree_node(index, first)} {tree_node(index, second)}"
+            # ngspice raises a zero resistance to 1 mohm, so a short is a source of 0 V
+            lines.append(f"Vt{index}_r{number} {ends} 0" if ohms == 0.0 else
+                         f"Rt{index}_{number} {ends} {_value(ohms)}")
+        for number, (node, farads) in enumerate(tree.capacitors, start=1):
+            lines.append(f"Ct{index}_{number} {tree_node(index, node)} 0 {_value(farads)}")
+        for number, (node, rise, _) in enumerate(tree.sinks, start=1):
+            lines.append(f"Ct{index}_s{number} {tree_node(index, node)} 0 {_value(rise)}")
+    return "\n".join(lines)
+
+
 @dataclasses.dataclass
 class Edges:
     """Near-end and far-end waveforms of both output edges, by output edge."""
@@ -87,14 +191,21 @@ class Edges:
 
 
 class Reference:
-    """A live ngspice session of one cell driving pi loads and ladders of up to sections sections."""
+    """A live ngspice session of one cell driving pi loads and ladders of up to sections sections, and trees."""
+
+    trees: tuple[Tree, ...] = ()
 
     def __init__(self, cell: CellSpec, corner: Corner, conventions: Conventions, models: Path,
-                 folder: Path, simulator: str, stamp: str, pin: str, sections: int = SECTIONS):
+                 folder: Path, simulator: str, stamp: str, pin: str, sections: int = SECTIONS,
+                 trees: tuple[Tree, ...] = ()):
         self.sections = sections
         self.output = node_name(pin)
+        self.trees = tuple(trees)
+        loads = load_lines(self.output, sections)
+        if self.trees:
+            loads += "\n" + tree_lines(cell, self.trees)
         self.worker = Characteriser(cell, corner, conventions, models, folder, None, simulator, stamp,
-                                    deck="wave.sp", loads=load_lines(self.output, sections))
+                                    deck="wave.sp", loads=loads)
 
     def close(self) -> None:
         self.worker.close()
@@ -111,19 +222,49 @@ class Reference:
         if sections_of(load) > self.sections:
             raise ReferenceError(f"load {load.text} has {sections_of(load)} sections, more than the "
                                  f"{self.sections} of the session's deck")
+        probes = [f"v({node})" for node in load_nodes(self.output, load)]
+        label = f"{self.worker.cell.name} {state.label} into {load.text}"
+        commands = alters(load, self.sections) + self._held()
+        return self._edges(state, {"rise": slew, "fall": slew}, probes, label, {"rise": commands, "fall": commands},
+                           settle, transition)
+
+    def run_tree(self, index: int, slews: dict[str, float], settle: float, transition: float) -> Edges:
+        """Both output edges into one tree, the input at its own slew (s) on each of its edges.
+
+        The cell's own inputs are held low, so that only the tree's copy
+        switches, and the sink pins take the capacitance of the net's edge.
+        """
+        tree = self.trees[index]
+        state = tree.state
+        driving = State(tree_pin(index), tree.pin, tree.sense, ())
+        order = [0] + [node for node in range(1, tree.nodes) if node != tree.far] + [tree.far]
+        probes = [f"v({tree_node(index, node)})" for node in order]
+        label = f"{self.worker.cell.name} {state.label} into tree {tree.name}"
+        held = self._held(index) + [f"alter @{source_name(pin)}[pwl] = [ 0 0 ]" for pin in self.worker.cell.inputs]
+        commands = {}
+        for input_edge, edge in zip(("rise", "fall"), state.output_edges()):
+            pins = [f"alter ct{index}_s{number} = {_value(rise if edge == 'rise' else fall)}"
+                    for number, (_, rise, fall) in enumerate(tree.sinks, start=1)]
+            commands[input_edge] = held + pins
+        return self._edges(driving, slews, probes, label, commands, settle, transition)
+
+    def _held(self, driven: int | None = None) -> list[str]:
+        """Commands that hold the source of every tree but the driven one still."""
+        return [f"alter @{source_name(tree_pin(index))}[pwl] = [ 0 0 ]" for index in range(len(self.trees))
+                if index != driven]
+
+    def _edges(self, state: State, slews: dict[str, float], probes: list[str], label: str,
+               commands: dict[str, list[str]], settle: float, transition: float) -> Edges:
+        """Near-end (the first probe) and far-end (the last) waveforms of both output edges, each from DC."""
         worker = self.worker
         vdd = worker.corner.vdd
-        ramp = slew / worker.conventions.slew_span
-        span = ramp + settle
-        first_estimate = Estimate(first_window(settle, transition), transition, 0.0, span, span / 50.0)
-        probes = [f"v({node})" for node in load_nodes(self.output, load)]
-        label = f"{worker.cell.name} {state.label} into {load.text}"
         near, far = {}, {}
         for input_edge, edge in zip(("rise", "fall"), state.output_edges()):
-            estimate, failure = first_estimate, None
+            span = slews[input_edge] / worker.conventions.slew_span + settle
+            estimate, failure = Estimate(first_window(settle, transition), transition, 0.0, span, span / 50.0), None
             for _ in range(WINDOW_RETRIES + 1):
-                timing = worker.timing(slew, estimate, input_edge)
-                vectors = worker.simulate(state, None, timing, probes, alters(load, self.sections))
+                timing = worker.timing(slews[input_edge], estimate, input_edge)
+                vectors = worker.simulate(state, None, timing, probes, commands[input_edge])
                 check_rails(vectors, probes, vdd, timing.start, label)
                 try:
                     near[edge], far[edge] = self._edge(timing, vectors, probes, edge, vdd)
