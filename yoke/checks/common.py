@@ -5,8 +5,10 @@
 
 from __future__ import annotations
 
+import math
 import multiprocessing
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, leftout, ngspice
@@ -24,8 +26,23 @@ def corner_of(folder: Path) -> Corner:
     """The corner of the threshold models in a corner folder."""
     models = sorted(Path(folder).glob("*.mvtm.json"))
     if not models:
-        raise CheckError(f"{folder} holds no threshold model (*.mvtm.json)")
+        raise CheckError(f"{folder} holds no threshold model (*.mvtm.json); give a corner folder that "
+                         "yoke char wrote, such as build/tt_025C_1v80")
     return read_model(models[0]).corner
+
+
+def corners_of(folders: list[Path]) -> list[Corner]:
+    """The corner of each folder, refused where two folders hold one corner."""
+    corners = []
+    seen: dict[str, Path] = {}
+    for folder in folders:
+        corner = corner_of(folder)
+        if corner.name in seen:
+            raise CheckError(f"{seen[corner.name]} and {folder} both hold corner {corner.name}; give each "
+                             "corner once")
+        seen[corner.name] = folder
+        corners.append(corner)
+    return corners
 
 
 def committed(left_out: Path, pending: Path) -> list[leftout.Entry]:
@@ -51,9 +68,71 @@ def simulation(corner: Corner) -> dict:
             "simulator": ngspice.version(), "stamp": kit.kit_stamp(root)}
 
 
-def run_cells(function, names: list[str], settings: list[dict], jobs: int | None) -> list:
-    """One call of function per cell in a pool of forked workers, in order."""
+# ---------------------------------------------------------------------------
+# Pool
+# ---------------------------------------------------------------------------
+
+
+def run_cells(function, names: list[str], settings: list[dict], jobs: int | None,
+              costs: list[float] | None = None) -> list:
+    """One call of function per name and setting in one pool of forked workers.
+
+    The calls are handed out in order of falling cost, so that the longest
+    start first and no worker is left with one at the end, and the results
+    come back in the order given.
+    """
+    if len(names) != len(settings) or (costs is not None and len(costs) != len(names)):
+        raise CheckError(f"{len(names)} names, {len(settings)} settings and "
+                         f"{'no' if costs is None else len(costs)} costs do not pair up")
+    if not names:
+        return []
+    order = list(range(len(names)))
+    if costs is not None:
+        order.sort(key=lambda index: -costs[index])
     workers = max(1, min(jobs or available_cores(), len(names)))
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=start_worker) as pool:
-        return list(pool.map(function, names, settings))
+        futures = {index: pool.submit(function, names[index], settings[index]) for index in order}
+        return [futures[index].result() for index in range(len(names))]
+
+
+# ---------------------------------------------------------------------------
+# Tallies by corner
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class Tally:
+    """Edges judged at one corner, their misses, the excused ones and the worst share of the bound."""
+
+    edges: int = 0
+    misses: int = 0
+    excused: int = 0
+    worst: float = -math.inf
+    failures: int = 0
+
+    def judge(self, ratio: float) -> None:
+        self.edges += 1
+        self.worst = max(self.worst, ratio)
+
+    def add(self, other: Tally) -> None:
+        self.edges += other.edges
+        self.misses += other.misses
+        self.excused += other.excused
+        self.worst = max(self.worst, other.worst)
+        self.failures += other.failures
+
+
+def share_text(ratio: float) -> str:
+    if ratio == -math.inf:
+        return "no edge judged"
+    if math.isinf(ratio) or math.isnan(ratio):
+        return "worst a failed result"
+    return f"worst {ratio:.2f} of the bound"
+
+
+def corner_line(check: str, corner: str, tally: Tally) -> str:
+    """One corner's edges, misses, excused misses and worst share, for the summary of a check over corners."""
+    failed = f", {tally.failures} failed runs" if tally.failures else ""
+    return (f"{check}: {corner}: {tally.edges} edges, {tally.misses} misses, {tally.excused} excused, "
+            f"{share_text(tally.worst)}{failed}")

@@ -19,9 +19,9 @@ from .. import leftout
 from ..cells import derive_arcs, load_cells
 from ..char import (EARLY_SHARE, MIN_SPACING, WINDOW_GROWTH, WINDOW_RETRIES, Characteriser, Estimate,
                     Timing, onsets)
-from ..deck import State, node_name, states_of
+from ..deck import State, node_name, states_of, transistor_count
 from ..errors import YokeError
-from .common import committed, corner_of, listed, run_cells, simulation
+from .common import Tally, committed, corner_line, corners_of, listed, run_cells, simulation
 from ..grid import centers
 from ..measure import LADDER, MeasureError
 from ..model import ThresholdModel, ThresholdTable
@@ -293,46 +293,77 @@ def play_cell(name: str, setting: dict) -> CellReport:
 # ---------------------------------------------------------------------------
 
 
-def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tuple[list[str], int]:
-    """Lines to print and the exit status; a miss fails unless it is listed."""
+def judge(reports: list[CellReport], listed: set[tuple[str, str, str]], corner: str = "",
+          shown: bool = False) -> tuple[list[str], int, Tally]:
+    """Lines, exit status and tally of one corner; a miss fails unless it is listed.
+
+    With shown, every line names the corner after its side state and edge,
+    and a miss line keeps its words "CELL STATE EDGE misses" together.
+    """
+    where = f" at {corner}" if shown else ""
     lines = []
     status = 0
-    points = 0
-    misses = 0
-    excused = 0
+    tally = Tally()
     for report in reports:
         for failure in report.failures:
-            lines.append(f"playback: {failure}")
+            lines.append(f"playback: {corner}: {failure}" if shown else f"playback: {failure}")
             status = 1
+        tally.failures += len(report.failures)
         groups: dict[tuple[str, str], list[Item]] = {}
         for item in report.items:
             groups.setdefault((item.state, item.edge), []).append(item)
-        points += len(report.items)
+            tally.judge(item.ratio)
         for (state, edge), items in groups.items():
             worst = worst_item(items)
             failing = [item for item in items if item.ratio > 1.0]
+            label = f"playback: {report.cell} {state} {edge}"
             if not failing:
-                lines.append(f"playback: {report.cell} {state} {edge}: worst {worst.describe()}, "
-                             f"{len(items)} points")
+                lines.append(f"{label}{where}: worst {worst.describe()}, {len(items)} points")
                 continue
-            misses += len(failing)
+            tally.misses += len(failing)
             if (report.cell, *worst.key) in listed:
-                excused += len(failing)
-                lines.append(f"playback: {report.cell} {state} {edge} misses, listed in left_out: "
-                             f"{len(failing)} of {len(items)} points, worst {worst.describe()}")
+                tally.excused += len(failing)
+                lines.append(f"{label} misses{where}, listed in left_out: {len(failing)} of {len(items)} points, "
+                             f"worst {worst.describe()}")
             else:
                 status = 1
-                lines.append(f"playback: {report.cell} {state} {edge} misses: {len(failing)} of "
-                             f"{len(items)} points, worst {worst.describe()}")
-    lines.append(f"playback: {points} edges at {points // 2} points, {misses} missed the bound of "
-                 f"{BOUND_PCT:g}% or {BOUND_PS * 1e12:g} ps, {excused} of them listed in left_out")
-    return lines, status
+                lines.append(f"{label} misses{where}: {len(failing)} of {len(items)} points, worst {worst.describe()}")
+    return lines, status, tally
+
+
+def total_line(tally: Tally) -> str:
+    return (f"playback: {tally.edges} edges at {tally.edges // 2} points, {tally.misses} missed the bound of "
+            f"{BOUND_PCT:g}% or {BOUND_PS * 1e12:g} ps, {tally.excused} of them listed in left_out")
+
+
+def verdict(reports: list[CellReport], listed: set[tuple[str, str, str]]) -> tuple[list[str], int]:
+    """Lines to print and the exit status of one corner."""
+    lines, status, tally = judge(reports, listed)
+    return lines + [total_line(tally)], status
+
+
+def verdicts(by_corner: list[tuple[str, list[CellReport], set[tuple[str, str, str]]]]) -> tuple[list[str], int]:
+    """Lines and exit status over corners: each corner's lines, the totals, and one line per corner."""
+    lines, status, total, tallies = [], 0, Tally(), []
+    for corner, reports, rows in by_corner:
+        part, code, tally = judge(reports, rows, corner, shown=True)
+        lines += part
+        status = max(status, code)
+        total.add(tally)
+        tallies.append((corner, tally))
+    return lines + [total_line(total)] + [corner_line("playback", corner, tally) for corner, tally in tallies], status
+
+
+def cost_of(cell, points: int) -> float:
+    """Expected cost of one cell and corner: its side states' points times its devices."""
+    states = sum(len(arc.side_states) for arc in derive_arcs(cell))
+    return float(transistor_count(cell) * (states * points + 1))
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m yoke.checks.playback",
                                      description="Play the threshold model back in ngspice")
-    parser.add_argument("build", type=Path, help="corner folder, such as build/tt_025C_1v80")
+    parser.add_argument("build", type=Path, nargs="+", help="corner folders, such as build/tt_025C_1v80")
     parser.add_argument("--cells", type=Path, required=True, help="folder with cells.toml and netlists")
     parser.add_argument("--cell", action="append", default=[], help="only this cell (repeatable)")
     parser.add_argument("--arc", default="", help="only side states whose label starts so, such as A->Y")
@@ -342,20 +373,31 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--work", type=Path, default=Path("build/playback"))
     parser.add_argument("-j", "--jobs", type=int, default=None)
     arguments = parser.parse_args(argv)
+    folders = arguments.build
 
     try:
-        corner = corner_of(arguments.build)
+        corners = corners_of(folders)
         entries = committed(arguments.left_out, arguments.pending)
         cells = load_cells(arguments.cells, arguments.cell or None)
-        setting = {"cells": arguments.cells, "build": arguments.build, "corner": corner, "work": arguments.work,
-                   "points": arguments.points, "arc": arguments.arc, **simulation(corner)}
+        settings = [{"cells": arguments.cells, "build": folder, "corner": corner, "work": arguments.work / corner.name,
+                     "points": arguments.points, "arc": arguments.arc, **simulation(corner)}
+                    for folder, corner in zip(folders, corners)]
+        costs = [cost_of(cell, arguments.points) for _ in corners for cell in cells]
     except (YokeError, ValueError) as error:
         print(f"playback: {error}", file=sys.stderr)
         return 2
 
-    names = [cell.name for cell in cells]
-    reports = run_cells(play_cell, names, [setting] * len(names), arguments.jobs)
-    lines, status = verdict(reports, listed(entries, "playback", corner))
+    # Every cell and corner in one pool
+    names = [cell.name for _ in corners for cell in cells]
+    cell_settings = [setting for setting in settings for _ in cells]
+    reports = run_cells(play_cell, names, cell_settings, arguments.jobs, costs)
+
+    if len(corners) == 1:
+        lines, status = verdict(reports, listed(entries, "playback", corners[0]))
+    else:
+        count = len(cells)
+        lines, status = verdicts([(corner.name, reports[number * count:(number + 1) * count],
+                                   listed(entries, "playback", corner)) for number, corner in enumerate(corners)])
     print("\n".join(lines))
     print(f"playback: {sum(report.transients for report in reports)} transients")
     return status
