@@ -321,8 +321,9 @@ def stopped_run(monkeypatch, out, stop):
     """yoke char on inv_1 in this process, with the jobs stopped as they start."""
     from yoke import build
 
-    def run_all(jobs, setting, workers):
-        setting.run_folder.mkdir(parents=True)
+    def run_all(jobs, settings, workers):
+        for setting in settings.values():
+            setting.run_folder.mkdir(parents=True)
         raise stop
 
     monkeypatch.setattr(build, "run_all", run_all)
@@ -371,7 +372,9 @@ def cache_run(monkeypatch, out, *, use_cache=True):
     from yoke import build
 
     ran = []
-    monkeypatch.setattr(build, "run_all", lambda jobs, setting, workers: ran.append(setting.cache_folder) or [])
+    monkeypatch.setattr(build, "run_all",
+                        lambda jobs, settings, workers: ran.extend(each.cache_folder for each in settings.values())
+                        or [])
     status = build.run(build.Request(CELLS, Corner("tt", 1.8, 25.0), out, ["inv_1"], use_cache=use_cache,
                                      left_out=ROOT / "tests" / "cases" / "left_out_none"))
     return status, ran

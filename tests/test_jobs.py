@@ -165,6 +165,78 @@ def test_no_worker_is_refused(seven):
 
 
 # ---------------------------------------------------------------------------
+# Plan over corners
+# ---------------------------------------------------------------------------
+
+RING    = ("inv_1", "nand2_1", "nand3_1")
+SS      = Corner("ss", 1.6, 25.0)
+FF      = Corner("ff", 1.95, 25.0)
+EIGHT   = [Corner(process, vdd, 25.0) for process in ("tt", "ss", "ff") for vdd in (1.6, 1.8, 1.95)
+           if (process, vdd) != ("tt", 1.8)]
+
+
+def ring(seven):
+    return [cell for cell in seven if cell.short in RING]
+
+
+def test_every_cell_is_planned_once_at_every_corner(seven):
+    jobs = plan(ring(seven), 2, [CORNER, SS])
+    assert sorted((job.corner.name, job.cell.short) for job in jobs) == sorted(
+        (corner.name, short) for corner in (CORNER, SS) for short in RING)
+    assert all(job.arcs is None for job in jobs)
+
+
+def test_equal_jobs_of_the_corners_are_taken_in_turn(seven):
+    jobs = plan(ring(seven), 2, [SS, CORNER, FF])
+    assert [(job.cell.short, job.corner) for job in jobs] == [
+        (short, corner) for short in ("nand3_1", "nand2_1", "inv_1") for corner in (SS, CORNER, FF)]
+
+
+@pytest.mark.parametrize("corners, split", [
+    ([CORNER], {"nand3_1"}),
+    ([CORNER, SS], set()),
+])
+def test_the_share_counts_the_work_of_every_corner(seven, corners, split):
+    # inv_1 with nand3_1 on two workers: a share of 10 units at one corner,
+    # passed by 8 against 4 for two added loads, and of 20 at two corners
+    by_name = {cell.short: cell for cell in seven}
+    jobs = plan([by_name["inv_1"], by_name["nand3_1"]], 2, corners)
+    assert {job.cell.short for job in jobs if job.arcs is not None} == split
+
+
+@pytest.mark.parametrize("workers", [2, 8])
+def test_the_ring_cells_at_eight_corners_run_whole(seven, workers):
+    # 28 units a corner, 224 in all: a share of 28 on eight workers, which
+    # nand3_1 (18) does not pass
+    jobs = plan(ring(seven), workers, EIGHT)
+    assert len(jobs) == 24 and all(job.arcs is None for job in jobs)
+    assert [job.cell.short for job in jobs[:8]] == ["nand3_1"] * 8
+    assert [job.corner for job in jobs[:8]] == EIGHT
+
+
+def test_many_workers_split_a_cell_at_each_corner_with_its_own_search(seven):
+    jobs = plan(ring(seven), 64, [CORNER, SS])
+    for corner in (CORNER, SS):
+        for short in ("nand2_1", "nand3_1"):
+            own = [index for index, job in enumerate(jobs) if job.corner == corner and job.cell.short == short]
+            assert len(own) == (2 if short == "nand2_1" else 3)
+            assert jobs[own[0]].searches and sum(jobs[index].searches for index in own) == 1
+
+
+def test_reversed_corners_give_the_same_jobs_in_turn(seven):
+    forward = plan(ring(seven), 4, [CORNER, SS])
+    backward = plan(ring(seven), 4, [SS, CORNER])
+    assert sorted(names(forward)) == sorted(names(backward))
+    assert [job.corner for job in forward[:2]] == [CORNER, SS]
+    assert [job.corner for job in backward[:2]] == [SS, CORNER]
+
+
+def test_a_corner_given_twice_is_refused(seven):
+    with pytest.raises(ValueError, match="a corner is given twice"):
+        plan(ring(seven), 2, [CORNER, SS, Corner("tt", 1.80, 25)])
+
+
+# ---------------------------------------------------------------------------
 # Two arc jobs of one cell share a cache folder
 # ---------------------------------------------------------------------------
 

@@ -33,7 +33,7 @@ from .verilog import write_verilog
 @dataclass
 class Request:
     cells_folder: Path
-    corner: Corner
+    corner: Corner | list[Corner]
     out: Path
     names: list[str] | None = None
     jobs: int = 1
@@ -41,6 +41,21 @@ class Request:
     use_cache: bool = True
     pdk_root: str | None = None
     left_out: Path | None = None
+
+    @property
+    def corners(self) -> list[Corner]:
+        """The corners of the run, one or a list."""
+        return [self.corner] if isinstance(self.corner, Corner) else list(self.corner)
+
+
+@dataclass
+class Place:
+    """A corner's folder, run folder and lock in one run."""
+    corner: Corner
+    folder: Path
+    run_folder: Path
+    made: bool
+    lock: object = None
 
 
 class OutputError(OSError):
@@ -213,19 +228,31 @@ def _remove_outputs(corner_folder: Path, cell: str) -> list[Path]:
     return removed
 
 
-def _clear_stopped(request: Request, run_folder: Path, corner_folder: Path, made_corner: bool) -> str:
-    """Remove a stopped run's run folder, and its corner folder if the run made it and it is empty.
+def _listed(items: list) -> str:
+    """Items in an English list: A, A and B, or A, B and C."""
+    words = [str(item) for item in items]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def _clear_stopped(request: Request, places: list[Place]) -> str:
+    """Remove a stopped run's run folders, and each corner folder that the run made while it is empty.
 
     Returns what the run removed and what it leaves in its output folder.
     """
-    shutil.rmtree(run_folder, ignore_errors=True)
-    removed = "its run folder was removed"
-    if made_corner and remove_empty(corner_folder):
-        removed = f"its run folder and the corner folder {corner_folder} that it had made were removed"
-    kept = f"the lock file in {request.out / 'run'} stays"
+    several = len(places) > 1
+    for place in places:
+        shutil.rmtree(place.run_folder, ignore_errors=True)
+    emptied = [place.folder for place in places if place.made and remove_empty(place.folder)]
+    removed = "its run folders" if several else "its run folder"
+    if emptied:
+        removed += f" and the corner folder{'s' if len(emptied) > 1 else ''} {_listed(emptied)} that it had " \
+                   "made were removed"
+    else:
+        removed += " were removed" if several else " was removed"
+    locks = f"the lock file{'s' if several else ''} in {request.out / 'run'}"
+    kept = f"{locks} {'stay' if several else 'stays'}"
     if request.use_cache:
-        kept = f"the lock file in {request.out / 'run'} and the cache entries of finished jobs in " \
-               f"{request.out / 'cache'} stay"
+        kept = f"{locks} and the cache entries of finished jobs in {request.out / 'cache'} stay"
     return f"{removed}; {kept}"
 
 
@@ -236,12 +263,17 @@ def _clear_stopped(request: Request, run_folder: Path, corner_folder: Path, made
 
 def run(request: Request) -> int:
     started = time.monotonic()
+    corners = request.corners
+    names = [corner.name for corner in corners]
+    if not corners or len(set(names)) < len(names):
+        raise ValueError(f"a run needs one or more corners, each once, not {', '.join(names) or 'none'}")
 
     # inputs, checked before anything is written
     try:
         root = kit.pdk_root(request.pdk_root)
         models = kit.model_library(root)
-        conventions = kit.read_conventions(request.corner.process, root)
+        conventions = {process: kit.read_conventions(process, root)
+                       for process in dict.fromkeys(corner.process for corner in corners)}
         stamp = kit.kit_stamp(root)
         cells = load_cells(request.cells_folder, request.names)
         simulator = version()
@@ -250,47 +282,72 @@ def run(request: Request) -> int:
         _error(str(error))
         return 2
 
-    corner = request.corner
-    made = False
+    # Every corner's folder and lock is taken before any job starts, so a
+    # busy corner refuses the whole run
+    places: list[Place] = []
     try:
-        corner_folder, run_root, made = prepare_output(request.out, corner)
+        for corner in corners:
+            folder, run_root, made = prepare_output(request.out, corner)
+            places.append(Place(corner, folder, run_root / corner.name, made))
         if request.use_cache:
             prepare_cache(request.out / "cache")
-        lock = lock_corner(run_root, corner)
+        for place in places:
+            place.lock = lock_corner(request.out / "run", place.corner)
     except OutputError as error:
-        if made:
-            remove_empty(request.out / corner.name)
+        for place in places:
+            if place.lock is not None:
+                place.lock.close()
+            if place.made:
+                remove_empty(place.folder)
         _error(str(error))
         return 2
     try:
-        return _characterise(request, cells, corner, conventions, models, stamp, simulator,
-                             corner_folder, run_root, started, entries, made)
+        return _characterise(request, cells, places, conventions, models, stamp, simulator, started, entries)
     finally:
-        lock.close()
+        for place in places:
+            place.lock.close()
 
 
-def _characterise(request, cells, corner, conventions, models, stamp, simulator,
-                  corner_folder, run_root, started, entries, made_corner=False) -> int:
-    if corner.extrapolated:
-        _error(f"{corner.temp:g} C lies outside -40 to 125 C; "
-               "the models of this corner are marked as extrapolated")
+def _characterise(request, cells, places, conventions, models, stamp, simulator, started, entries) -> int:
+    for place in places:
+        corner = place.corner
+        if corner.extrapolated:
+            _error(("" if len(places) == 1 else f"{corner.name}: ") + f"{corner.temp:g} C lies outside -40 to "
+                   "125 C; the models of this corner are marked as extrapolated")
 
-    run_folder = run_root / corner.name
     cache_folder = request.out / "cache" if request.use_cache else None
-    setting = Setting(corner, conventions, models, run_folder, cache_folder, simulator, stamp,
-                      request.keep_going)
-    jobs = plan(cells, request.jobs)
+    settings = {place.corner: Setting(place.corner, conventions[place.corner.process], models, place.run_folder,
+                                      cache_folder, simulator, stamp, request.keep_going)
+                for place in places}
+    jobs = plan(cells, request.jobs, [place.corner for place in places])
     workers = max(1, min(request.jobs, len(jobs)))
     try:
-        finished = run_all(jobs, setting, workers)
+        finished = run_all(jobs, settings, workers)
     except Interrupted as stop:
-        left = _clear_stopped(request, run_folder, corner_folder, made_corner)
+        left = _clear_stopped(request, places)
         _error(f"stopped by {stop}; every worker and ngspice run was ended and no model was written ({left})")
         return 128 + stop.number
     except BrokenProcessPool:
-        left = _clear_stopped(request, run_folder, corner_folder, made_corner)
+        left = _clear_stopped(request, places)
         _error(f"a worker process died; every worker and ngspice run was ended and no model was written ({left})")
         return 1
+
+    # Each corner is written as a run of its own would write it, and the
+    # run's status is the worst of them
+    status = 0
+    for place in places:
+        own = [(job, result) for job, result in finished if job.corner == place.corner]
+        others = [other.corner for other in places if other is not place]
+        status = max(status, _write_corner(request, cells, place, conventions[place.corner.process], own,
+                                           workers, started, entries, others))
+    return status
+
+
+def _write_corner(request, cells, place, conventions, finished, workers, started, entries, others) -> int:
+    corner, corner_folder, run_folder = place.corner, place.folder, place.run_folder
+
+    def say(text: str) -> None:
+        _error(f"{corner.name}: {text}" if others else text)
 
     results: list[CellResult] = []
     for cell in cells:
@@ -304,7 +361,7 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
     verilog_folder = corner_folder / "verilog"
     for result in results:
         for failure in result.failures:
-            _error(failure)
+            say(failure)
             status = 1
         dropped = [miss for miss in result.misses if miss.edge is None]
         for miss in dropped:
@@ -313,17 +370,17 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
                     f"the pending list must hold {pending_row(result.cell, corner)}")
             if unlisted(miss, entries, corner, result.cell):
                 missed = True
-                _error(f"{text}, and this fails the run until signoff/left_out lists {key} with its row in "
+                say(f"{text}, and this fails the run until signoff/left_out lists {key} with its row in "
                        "signoff/pending")
             else:
-                _error(f"{text}, as signoff/left_out lists {key}")
+                say(f"{text}, as signoff/left_out lists {key}")
         folder_fault = bool(result.failures) and not dropped and set(result.failures) <= set(result.folder_faults)
         if result.failures and not folder_fault:
-            _error(f"left out {result.cell} at {corner.name} whole, because a run failed; the pending list must "
+            say(f"left out {result.cell} at {corner.name} whole, because a run failed; the pending list must "
                    f"hold {pending_row(result.cell, corner)} until it passes")
         if result.model is None and not result.failures and not dropped:
             status = 1
-            _error(f"{result.cell}: no model was made, because no arc of it has tables; the pending list must "
+            say(f"{result.cell}: no model was made, because no arc of it has tables; the pending list must "
                    f"hold {pending_row(result.cell, corner)} until it passes")
 
         # A run that failed in its run folder says nothing of the cell, so
@@ -331,10 +388,10 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         if folder_fault:
             kept = [path for path in _outputs(corner_folder, result.cell) if path.exists()]
             if kept:
-                _error(f"kept the earlier models of {result.cell}, because its run failed in the run folder, not "
+                say(f"kept the earlier models of {result.cell}, because its run failed in the run folder, not "
                        "in the cell: " + ", ".join(str(path) for path in kept))
             else:
-                _error(f"{result.cell} has no models at {corner.name}, because its run failed in the run folder, "
+                say(f"{result.cell} has no models at {corner.name}, because its run failed in the run folder, "
                        "not in the cell; run yoke char on it again")
             continue
 
@@ -344,7 +401,7 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         if result.model is None or result.failures or dropped:
             removed = _remove_outputs(corner_folder, result.cell)
             if removed:
-                _error(f"removed the earlier models of {result.cell}, because this run left it out, "
+                say(f"removed the earlier models of {result.cell}, because this run left it out, "
                        f"so the corner library holds no {result.cell}: "
                        + ", ".join(str(path) for path in removed))
             continue
@@ -362,7 +419,7 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
             # A rename that failed part way may have left a mixed set, and the
             # corner library would take in an earlier one, so none is kept
             removed = _remove_outputs(corner_folder, result.cell)
-            _error(f"{result.cell}: its models were not written ({error})"
+            say(f"{result.cell}: its models were not written ({error})"
                    + (", so no file of it is left in the corner folder: removed "
                       + ", ".join(str(path) for path in removed) if removed else ""))
             result.failures.append(f"{result.cell}: models not written ({error})")
@@ -371,12 +428,12 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         written.append(result.cell)
         for miss in result.misses:
             if not unlisted(miss, entries, corner, result.cell):
-                _error(f"left out {result.cell} {miss.arc} {miss.edge} of the threshold model, as left_out "
+                say(f"left out {result.cell} {miss.arc} {miss.edge} of the threshold model, as left_out "
                        f"lists: {miss.reason}")
             else:
                 missed = True
                 key = f"playback:{corner.name}:{result.cell}:{leftout.state_key(miss.arc)}:{miss.edge}"
-                _error(f"left out {result.cell} {miss.arc} {miss.edge} of the threshold model: {miss.reason}; "
+                say(f"left out {result.cell} {miss.arc} {miss.edge} of the threshold model: {miss.reason}; "
                        f"this fails the run until signoff/left_out lists {key} with its row in signoff/pending")
 
     # The corner library of an earlier run may hold a cell that this run
@@ -389,7 +446,7 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
         except MergeError as error:
             refused = error
             status = 1
-            _error(f"the corner library was not written, because {error}; remove that file, or run yoke char "
+            say(f"the corner library was not written, because {error}; remove that file, or run yoke char "
                    "again on its cell")
     stale = corner_folder / f"{library_name(corner)}.lib"
     if corner_library is None and stale.exists():
@@ -398,13 +455,13 @@ def _characterise(request, cells, corner, conventions, models, stamp, simulator,
             "a cell failed; run again with --keep-going to write one without the failed cells"
         if refused is not None:
             why = f"{refused.path.name} could not be merged"
-        _error(f"removed the earlier corner library {stale}, because {why}")
+        say(f"removed the earlier corner library {stale}, because {why}")
 
     listed = left_out_list(request)
     write_report(corner_folder / "report.md", corner, results, written, corner_library,
                  finished, workers, time.monotonic() - started, request.use_cache,
                  left_out=listed if listed.is_file() else None,
-                 library_reason="a cell failed" if refused is None else str(refused))
+                 library_reason="a cell failed" if refused is None else str(refused), others=others)
     if status == 0:
         shutil.rmtree(run_folder, ignore_errors=True)
     return status or int(missed)

@@ -27,24 +27,42 @@ def peak_memory_mb() -> float:
     return max(own, children) / 1024.0
 
 
+def _seconds(value: float | None) -> str:
+    return "" if value is None else f"{value:.1f}"
+
+
 def write_report(path: Path, corner: Corner, results: list[CellResult], written: list[str],
                  corner_library: Path | None, finished: list, jobs: int, seconds: float,
                  cached: bool, left_out: Path | None = None,
-                 library_reason: str = "a cell failed") -> None:
+                 library_reason: str = "a cell failed", others: list[Corner] = ()) -> None:
     lines = [f"# Characterisation report, {corner.name}", ""]
     lines.append(
         f"Made by `yoke char` at process {corner.process}, {corner.vdd:g} V and {corner.temp:g} C "
         f"with {jobs} worker{'s' if jobs != 1 else ''}"
         + ("" if cached else " and no cache") + ".")
+    if others:
+        names = [other.name for other in others]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        lines.append(f"The jobs of this corner ran in one pool with those of {listed}, so the wall time "
+                     "and peak memory below are those of the whole run.")
     if corner.extrapolated:
         lines.append("The temperature lies outside -40 to 125 C, so the models are extrapolated.")
     lines.append("")
 
+    # CPU time of each job, ngspice included, summed per cell. A job that
+    # counted none leaves its cell's sum and the total blank.
+    cpu: dict[str, float | None] = {}
+    for _, job in finished:
+        own = job.stats.get("cpu_seconds")
+        sum_so_far = cpu.get(job.cell, 0.0)
+        cpu[job.cell] = None if own is None or sum_so_far is None else sum_so_far + own
+    total_cpu = None if not cpu or None in cpu.values() else sum(cpu.values())
+
     # cells
     lines += ["## 1 Cells", "", "The table below gives the work done for each cell.", ""]
     lines.append("| Cell | Jobs | Transients | Points reused | Model loads | max_capacitance (fF) "
-                 "| Longest job (s) | Written |")
-    lines.append("|---|---|---|---|---|---|---|---|")
+                 "| Longest job (s) | CPU time (s) | Written |")
+    lines.append("|---|---|---|---|---|---|---|---|---|")
     total_transients = 0
     total_loads = 0
     for result in results:
@@ -56,10 +74,12 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
             f"| {result.cell} | {stats.get('jobs', 1)} | {stats.get('transients', 0)} "
             f"| {stats.get('cache_hits', 0)} "
             f"| {stats.get('model_loads', 0)} | {'' if maximum is None else f'{maximum * 1e15:.2f}'} "
-            f"| {stats.get('seconds', 0.0):.1f} | {'yes' if result.cell in written else 'no'} |")
+            f"| {stats.get('seconds', 0.0):.1f} | {_seconds(cpu.get(result.cell))} "
+            f"| {'yes' if result.cell in written else 'no'} |")
     lines.append("")
+    spent = "" if total_cpu is None else f" and {total_cpu:.1f} CPU-seconds of jobs (ngspice included)"
     lines.append(f"In all, {total_transients} transients and {total_loads} model loads ran in "
-                 f"{seconds:.1f} s of wall time, with a peak resident memory of "
+                 f"{seconds:.1f} s of wall time{spent}, with a peak resident memory of "
                  f"{peak_memory_mb():.0f} MB for one process.")
     lines.append("")
 
@@ -67,12 +87,13 @@ def write_report(path: Path, corner: Corner, results: list[CellResult], written:
     lines += ["## 2 Jobs", "",
               "A job is a whole cell, or one arc of a split cell with all its side states. "
               "The table below gives each job in the order of the plan.", ""]
-    lines.append("| Job | Transients | Points reused | Model loads | Time (s) |")
-    lines.append("|---|---|---|---|---|")
+    lines.append("| Job | Transients | Points reused | Model loads | Time (s) | CPU time (s) |")
+    lines.append("|---|---|---|---|---|---|")
     for _, job in finished:
         stats = job.stats
         lines.append(f"| {job.label} | {stats.get('transients', 0)} | {stats.get('cache_hits', 0)} "
-                     f"| {stats.get('model_loads', 0)} | {stats.get('seconds', 0.0):.1f} |")
+                     f"| {stats.get('model_loads', 0)} | {stats.get('seconds', 0.0):.1f} "
+                     f"| {_seconds(stats.get('cpu_seconds'))} |")
     lines.append("")
 
     # refinement
