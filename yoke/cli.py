@@ -41,48 +41,111 @@ def _cell_names(text: str | None) -> list[str] | None:
     return names
 
 
-def _char(arguments) -> int:
-    from .build import Request, run
-    from .cells import CellError, resolve_name
+class CornerError(ValueError):
+    pass
 
-    if arguments.corner not in PROCESSES:
-        print(f"yoke char: unknown corner '{arguments.corner}'; expected one of {', '.join(PROCESSES)}",
-              file=sys.stderr)
-        return 2
-    if arguments.cells.exists() and not arguments.cells.is_dir():
-        print(f"yoke char: {arguments.cells} is a file, not a folder; give the folder that holds cells.toml",
-              file=sys.stderr)
-        return 2
-    if not arguments.cells.is_dir():
-        print(f"yoke char: cells folder {arguments.cells} not found", file=sys.stderr)
-        return 2
-    if not 0.0 < arguments.vdd <= 5.0:
-        print(f"yoke char: --vdd {arguments.vdd:g} V is not a supply this kit can take", file=sys.stderr)
-        return 2
-    if not math.isfinite(arguments.temp):
-        print(f"yoke char: --temp {arguments.temp:g} C is not a temperature; give degrees Celsius "
-              "as a finite number", file=sys.stderr)
-        return 2
+
+def _corner(process: str, vdd: float, temp: float, item: str | None = None) -> Corner:
+    """One corner, checked as --corner, --vdd and --temp or as an item of --corners."""
+    where = "" if item is None else f"--corners item '{item}': "
+    supply = "--vdd" if item is None else "supply"
+    heat = "--temp" if item is None else "temperature"
+    if process not in PROCESSES:
+        raise CornerError(f"{where}unknown corner '{process}'; expected one of {', '.join(PROCESSES)}")
+    if not 0.0 < vdd <= 5.0:
+        raise CornerError(f"{where}{supply} {vdd:g} V is not a supply this kit can take; give one above 0 V "
+                          "and up to 5 V")
+    if not math.isfinite(temp):
+        raise CornerError(f"{where}{heat} {temp:g} C is not a temperature; give degrees Celsius "
+                          "as a finite number")
     low, high = MODEL_TEMPERATURES
-    if not low <= arguments.temp <= high:
-        print(f"yoke char: --temp {arguments.temp:g} C lies outside {low:g} to {high:g} C, the temperatures "
-              "that the sky130 device models take; give one in that range", file=sys.stderr)
-        return 2
-    if arguments.jobs is None:
-        arguments.jobs = available_cores()
-    if arguments.jobs < 1:
-        print("yoke char: -j needs a positive count", file=sys.stderr)
-        return 2
-    corner = Corner(arguments.corner, arguments.vdd, arguments.temp)
+    if not low <= temp <= high:
+        raise CornerError(f"{where}{heat} {temp:g} C lies outside {low:g} to {high:g} C, the temperatures "
+                          "that the sky130 device models take; give one in that range")
+    corner = Corner(process, vdd, temp)
 
     # The corner library's scratch file, yoke_CORNER.lib.tmp, is the longest
     # name that a run builds on the corner's name
     longest = len(f"yoke_{corner.name}.lib.tmp")
     if longest > NAME_LIMIT:
-        print(f"yoke char: --temp {arguments.temp:g} C and --vdd {arguments.vdd:g} V name the corner "
-              f"{corner.name[:20]}... with every digit, and its files would need names of {longest} characters, "
-              f"more than the {NAME_LIMIT} that a file name may have; give both with fewer digits", file=sys.stderr)
+        raise CornerError(f"{where}{heat} {temp:g} C and {supply} {vdd:g} V name the corner "
+                          f"{corner.name[:20]}... with every digit, and its files would need names of {longest} "
+                          f"characters, more than the {NAME_LIMIT} that a file name may have; give both with fewer "
+                          "digits")
+    return corner
+
+
+def corner_list(text: str) -> list[Corner]:
+    """The corners of --corners, PROCESS:VDD:TEMP items separated by commas, each once."""
+    items = [item.strip() for item in text.split(",")]
+    if not any(items):
+        raise CornerError("--corners is empty; give PROCESS:VDD:TEMP items separated by commas, such as "
+                          "tt:1.6:25,ss:1.6:25")
+    if not all(items):
+        raise CornerError(f"--corners '{text}' has an empty item between its commas")
+    corners = []
+    named: dict[str, str] = {}
+    for item in items:
+        fields = item.split(":")
+        if len(fields) != 3:
+            raise CornerError(f"--corners item '{item}' has {len(fields)} field{'s' if len(fields) != 1 else ''}; "
+                              "give PROCESS:VDD:TEMP, such as tt:1.6:25")
+        process, supply, heat = (field.strip() for field in fields)
+        try:
+            vdd = float(supply)
+        except ValueError:
+            raise CornerError(f"--corners item '{item}': supply '{supply}' is not a number; give it in V, "
+                              "such as 1.6") from None
+        try:
+            temp = float(heat)
+        except ValueError:
+            raise CornerError(f"--corners item '{item}': temperature '{heat}' is not a number; give it in C, "
+                              "such as 25") from None
+        corner = _corner(process, vdd, temp, item)
+        if corner.name in named:
+            earlier = named[corner.name]
+            if earlier == item:
+                raise CornerError(f"--corners gives '{item}' twice; give each corner once")
+            raise CornerError(f"--corners items '{earlier}' and '{item}' both name the corner {corner.name} and "
+                              "would share its folder; give each corner once")
+        named[corner.name] = item
+        corners.append(corner)
+    return corners
+
+
+def _char(arguments) -> int:
+    from .build import Request, run
+    from .cells import CellError, resolve_name
+
+    def fail(text: str) -> int:
+        print(f"yoke char: {text}", file=sys.stderr)
         return 2
+
+    single = [option for option, value in (("--corner", arguments.corner), ("--vdd", arguments.vdd),
+                                           ("--temp", arguments.temp)) if value is not None]
+    if arguments.corners is not None and single:
+        return fail(f"--corners cannot be given with {', '.join(single)}; give either --corner, --vdd and --temp "
+                    "for one corner, or --corners for a list")
+    if arguments.corners is None and len(single) < 3:
+        missing = [option for option in ("--corner", "--vdd", "--temp") if option not in single]
+        named = missing[0] if len(missing) == 1 else ", ".join(missing[:-1]) + " and " + missing[-1]
+        return fail(f"{named} {'is' if len(missing) == 1 else 'are'} missing; give --corner, --vdd and --temp "
+                    "for one corner, or --corners PROCESS:VDD:TEMP,... for a list")
+    try:
+        if arguments.corners is None:
+            corner = _corner(arguments.corner, arguments.vdd, arguments.temp)
+        else:
+            corner = corner_list(arguments.corners)
+    except CornerError as error:
+        return fail(str(error))
+    if arguments.cells.exists() and not arguments.cells.is_dir():
+        return fail(f"{arguments.cells} is a file, not a folder; give the folder that holds cells.toml")
+    if not arguments.cells.is_dir():
+        return fail(f"cells folder {arguments.cells} not found")
+    if arguments.jobs is None:
+        arguments.jobs = available_cores()
+    if arguments.jobs < 1:
+        return fail("-j needs a positive count")
     try:
         names = _cell_names(arguments.cells_list)
         if names is not None:
@@ -91,8 +154,7 @@ def _char(arguments) -> int:
             if repeated:
                 raise ValueError(f"--cells names {', '.join(repeated)} more than once")
     except (ValueError, CellError) as error:
-        print(f"yoke char: {error}", file=sys.stderr)
-        return 2
+        return fail(str(error))
     request = Request(arguments.cells, corner, arguments.out, names, arguments.jobs,
                       arguments.keep_going, not arguments.no_cache, left_out=arguments.left_out)
     return run(request)
@@ -247,11 +309,14 @@ def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="yoke", description="Cell characterisation and timing models")
     commands = top.add_subparsers(dest="command", required=True)
 
-    char = commands.add_parser("char", help="characterise cells at one corner")
+    char = commands.add_parser("char", help="characterise cells at one corner or a list of corners")
     char.add_argument("cells", type=Path, help="folder with cells.toml and the cell netlists")
-    char.add_argument("--corner", required=True, help="process corner: tt, ss or ff")
-    char.add_argument("--vdd", type=float, required=True, help="supply in V")
-    char.add_argument("--temp", type=float, required=True, help="temperature in C")
+    char.add_argument("--corner", default=None, help="process corner: tt, ss or ff")
+    char.add_argument("--vdd", type=float, default=None, help="supply in V")
+    char.add_argument("--temp", type=float, default=None, help="temperature in C")
+    char.add_argument("--corners", default=None,
+                      help="corners of one run, PROCESS:VDD:TEMP items separated by commas, such as "
+                           "tt:1.6:25,ss:1.6:25 (instead of --corner, --vdd and --temp)")
     char.add_argument("-o", "--out", type=Path, default=Path("build"), help="output folder")
     char.add_argument("--cells", dest="cells_list", default=None, help="comma-separated cell names")
     char.add_argument("-j", "--jobs", type=int, default=None,

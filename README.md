@@ -30,6 +30,7 @@ The options of `yoke char` are given in the table below.
 |---|---|
 | `--corner` | process corner: tt, ss or ff |
 | `--vdd`, `--temp` | supply in V and temperature in C, from -273 to 348.2 C; outside -40 to 125 C the models are marked as extrapolated |
+| `--corners` | corners of one run as PROCESS:VDD:TEMP items separated by commas (tt:1.6:25,ss:1.6:25), each checked as `--corner`, `--vdd` and `--temp` are, and given instead of them |
 | `-o` | output folder (default build/) |
 | `--cells` | comma-separated cell names, short (inv_1) or full (sky130_fd_sc_hd__inv_1) |
 | `-j` | worker processes (default: the cores that the process may use) |
@@ -37,7 +38,11 @@ The options of `yoke char` are given in the table below.
 | `--no-cache` | simulate every point afresh |
 | `--left-out` | committed list of side states and edges left out (default: signoff/left_out beside the cells folder, if present) |
 
-A job is a whole cell, or one arc of a cell with all its side states. Each job has its own run folder and ngspice session. The cells are taken in order of side states, most first, and a cell with two or more arcs is split into arc jobs while the jobs planned so far are fewer than the workers, and also when its expected cost (side states times transistors) passes an even share of all the work by more than the model loads that its split adds, at 2 units each. Such a cell would set the wall time alone while the other workers wait. On two workers the seven cells run as seven whole jobs, because a22oi_1 costs 96 units against a share of 120, but inv_1 with nand3_1 runs as inv_1 and three arc jobs of nand3_1, which passes its share of 10 units by 8 against 4 for its two added model loads. That split took 99.0 and 89.7 s of wall time against 132.2 s for the whole cell, for 163 and 151 s of user CPU time against 151 s. The arc job with the most side states (the first of equals) searches max_capacitance and starts ahead of the other arc jobs of its cell, which wait for it. A line is printed as each job ends.
+A job is a whole cell, or one arc of a cell with all its side states. Each job has its own run folder and ngspice session. The cells are taken in order of side states, most first, and a cell with two or more arcs is split into arc jobs while the jobs planned so far are fewer than the workers, and also when its expected cost (side states times transistors) passes an even share of all the work by more than the model loads that its split adds, at 2 units each. Such a cell would set the wall time alone while the other workers wait. On two workers the seven cells run as seven whole jobs, because a22oi_1 costs 96 units against a share of 120, but inv_1 with nand3_1 runs as inv_1 and three arc jobs of nand3_1, which passes its share of 10 units by 8 against 4 for its two added model loads. That split took 99.0 and 89.7 s of wall time against 132.2 s for the whole cell, for 163 and 151 s of user CPU time against 151 s. The arc job with the most side states (the first of equals) searches max_capacitance and starts ahead of the other arc jobs of its cell, which wait for it. A line naming the corner and the job is printed as each job ends. report.md gives each job's CPU time, counted in its worker with ngspice included, and its sum per cell and over the corner.
+
+With `--corners` the jobs of every corner are planned together, under the cost rule above over all of them, and run in one pool, so that no worker waits for the last cell of one corner before the next corner starts. Each corner keeps its own run folders and lock, and its files are written by the same code as a run of that corner alone, so that its Liberty files, threshold models, Verilog models and corner library are the same bytes. A repeated item, or two items that name one folder (1.8 and 1.80), is refused with status 2 before anything runs, and so is the whole list when another run holds one of its corners. The exit status is the worst over the corners. The eight ring corners other than tt_025C_1v80 are built with
+
+    yoke char cells/ --corners tt:1.6:25,tt:1.95:25,ss:1.6:25,ss:1.8:25,ss:1.95:25,ff:1.6:25,ff:1.8:25,ff:1.95:25 --cells inv_1,nand2_1,nand3_1 -o build/ --no-cache
 
 A failed run is never given a default. When ngspice reports an error or a threshold is never crossed after three longer windows, the whole cell is left out as for a Liberty miss, also with `--keep-going`, and `yoke char` exits with status 1, which no row of signoff/left_out can change. A netlist that ngspice cannot read fails the same way, with ngspice's own message. A missing cells folder or one that is a file, an unknown corner, a kit file that cannot be read, an empty or repeated `--cells` list, a left-out list that is a folder or, when given with `--left-out`, is missing, a temperature that is not a finite number or lies outside -273 to 348.2 C, a temperature or supply with so many digits that a file named after its corner would pass 255 characters, an output folder that is a file or cannot be written, and a cache folder (OUT/cache) that cannot be written unless `--no-cache` is given, are refused with status 2 before anything is written. The device models run on inv_1 from -273 C up and fail at 0 K, and above 348.2 C BSIM4 clamps the junction potential of pfet_01v8 at 0.01 V.
 
@@ -45,7 +50,7 @@ A corner's folder is named as the kit names its corners (tt_025C_1v80), and a te
 
 When a cell fails over an earlier build, its earlier Liberty, threshold model and Verilog files are removed, so that the corner library cannot take them in, and each removed file is named on stderr. Without `--keep-going` the earlier corner library is removed too, and stderr says so. A cell's three files are written under scratch names and renamed together once all three are written. When one of them cannot be written or renamed, the cell fails, and no file of it, new or earlier, is left in the corner folder. A Liberty file in the corner folder that the corner library cannot take in, such as one cut short, is named on stderr with the reason, and it is left as it is. The corner library is then not written, an earlier one is removed and named, report.md gives the reason, and `yoke char` exits with status 1. A run that fails in its run folder, where ngspice cannot start or cannot read its deck, says nothing of the cell, so the cell keeps its earlier files, stderr names them, and `yoke char` exits with status 1. The output folder may hold spaces, because ngspice is given the files of its run folder by names relative to that folder. A model library path (under PDK_ROOT) that holds a space, a tab or a quote is refused with status 2 before anything runs, because ngspice's `.lib` cannot read it even when it is quoted, and a link without them can be given as PDK_ROOT instead.
 
-Only one `yoke char` run may use a corner of an output folder at a time. A second run is refused with status 2 and the first run's process id, because the two would share run folders. SIGINT or SIGTERM ends every worker and ngspice process, removes the run folder of the corner and, if this run made it, the corner folder while it is empty, writes no model and exits with 128 plus the signal's number. A corner folder that was there before the run is kept. The lock file (OUT/run/CORNER.lock) and, unless `--no-cache` was given, the cache entries of the jobs that had finished are left in place, and the message says so.
+Only one `yoke char` run may use a corner of an output folder at a time. A second run is refused with status 2 and the first run's process id, because the two would share run folders. SIGINT or SIGTERM ends every worker and ngspice process, removes the run folder of each corner of the run and, if this run made it, each corner folder while it is empty, writes no model and exits with 128 plus the signal's number. A corner folder that was there before the run is kept. The lock file (OUT/run/CORNER.lock) and, unless `--no-cache` was given, the cache entries of the jobs that had finished are left in place, and the message says so.
 
 ## 3 Driver waveforms
 
