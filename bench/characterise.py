@@ -5,12 +5,15 @@
 # ---------------------------------------------------------------------------
 """Run yoke char afresh and print its wall time, CPU time, work and peak memory.
 
-    python3 bench/characterise.py -j 8 [--cells inv_1,nand2_1] [-o /tmp/bench]
+    python3 bench/characterise.py -j 8 [--cells inv_1,nand2_1] [--corners tt:1.6:25,ss:1.6:25] [-o /tmp/bench]
 
 Memory is the largest sum of resident memory over the command's whole
 process tree (workers and ngspice included), sampled every 0.2 s. CPU time
 is user and system time of the whole tree, as the kernel counts it for
-children that were waited for.
+children that were waited for. The CPU time of each corner is the sum over
+its jobs that its report.md gives, each counted in its worker with ngspice
+included, so the tree's time passes their sum by the planning and writing
+of the main process.
 """
 
 from __future__ import annotations
@@ -26,6 +29,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PAGE = 4096
+sys.path.insert(0, str(ROOT))
+
+from yoke.cli import CornerError, corner_list  # noqa: E402
 
 
 def tree_rss(root: int) -> int:
@@ -56,13 +62,19 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("-j", "--jobs", type=int, required=True)
     parser.add_argument("--cells", default=None)
+    parser.add_argument("--corners", default="tt:1.8:25",
+                        help="PROCESS:VDD:TEMP items separated by commas (default tt:1.8:25)")
     parser.add_argument("-o", "--out", type=Path, default=Path("/tmp/yoke-bench"))
     arguments = parser.parse_args()
+    try:
+        corners = corner_list(arguments.corners)
+    except CornerError as error:
+        print(error, file=sys.stderr)
+        return 2
 
     shutil.rmtree(arguments.out, ignore_errors=True)
-    command = [sys.executable, "-m", "yoke", "char", str(ROOT / "cells"), "--corner", "tt",
-               "--vdd", "1.8", "--temp", "25", "-o", str(arguments.out), "--no-cache",
-               "-j", str(arguments.jobs)]
+    command = [sys.executable, "-m", "yoke", "char", str(ROOT / "cells"), "--corners", arguments.corners,
+               "-o", str(arguments.out), "--no-cache", "-j", str(arguments.jobs)]
     if arguments.cells:
         command += ["--cells", arguments.cells]
 
@@ -80,18 +92,31 @@ def main() -> int:
         print(f"yoke char exited with status {process.returncode}", file=sys.stderr)
         return 1
 
-    report = (arguments.out / "tt_025C_1v80" / "report.md").read_text()
-    totals = re.search(r"In all, (\d+) transients and (\d+) model loads", report)
-    if totals is None:
-        print("report.md gives no totals", file=sys.stderr)
-        return 1
+    # work and CPU time of each corner from its report
+    rows = []
+    for corner in corners:
+        report = (arguments.out / corner.name / "report.md").read_text()
+        totals = re.search(r"In all, (\d+) transients and (\d+) model loads ran in [\d.]+ s of wall time "
+                           r"and ([\d.]+) CPU-seconds of jobs", report)
+        if totals is None:
+            print(f"report.md of {corner.name} gives no totals with CPU time", file=sys.stderr)
+            return 1
+        rows.append((corner.name, int(totals[1]), int(totals[2]), float(totals[3])))
+
     print(f"workers      {arguments.jobs}")
     print(f"cells        {arguments.cells or 'all'}")
+    print(f"corners      {len(corners)}")
     print(f"wall time    {wall:.1f} s")
-    print(f"CPU time     {cpu:.1f} s")
-    print(f"transients   {totals[1]}")
-    print(f"model loads  {totals[2]}")
+    print(f"CPU time     {cpu:.1f} s over the process tree")
+    print(f"transients   {sum(row[1] for row in rows)}")
+    print(f"model loads  {sum(row[2] for row in rows)}")
     print(f"peak memory  {peak / 2**20:.0f} MB over the process tree")
+    print()
+    print(f"{'corner':<16} {'transients':>10} {'model loads':>11} {'CPU (s)':>9}")
+    for name, transients, loads, seconds in rows:
+        print(f"{name:<16} {transients:>10} {loads:>11} {seconds:>9.1f}")
+    print(f"{'all corners':<16} {sum(row[1] for row in rows):>10} {sum(row[2] for row in rows):>11} "
+          f"{sum(row[3] for row in rows):>9.1f}")
     return 0
 
 
