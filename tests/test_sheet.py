@@ -5,6 +5,7 @@
 
 import contextlib
 import csv
+import hashlib
 import io
 import json
 import shutil
@@ -278,3 +279,122 @@ def test_command_line_refuses_an_output_file(tmp_path, capsys):
     assert error.startswith(f"yoke sheet: -o {out} names a file, not a folder")
     assert "Not a directory" not in error
     assert out.read_text() == "kept\n"
+
+
+# ---------------------------------------------------------------------------
+# Ring period table over corners
+# ---------------------------------------------------------------------------
+
+
+RO = Path(__file__).parents[1] / "ring" / "ro11.v"
+
+
+def digest(path: Path) -> str:
+    return "sha256 " + hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def ring_corner(build: Path, corner: str, periods=(500.0, 510.0), left_out: str | None = None) -> None:
+    """A built corner with its report and the ring check's result, as the check writes it."""
+    folder = build / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    if not any(folder.glob("sky130_fd_sc_hd__*.lib")):
+        (folder / "sky130_fd_sc_hd__inv_1.lib").write_text('library ("inv_1") { }\n')
+    report = folder / "report.md"
+    report.write_text(f"# Characterisation report, {corner}\n")
+    result = {"corner": corner, "netlist": str(RO), "netlist_digest": digest(RO), "build": str(folder),
+              "report": str(report), "report_digest": digest(report), "commit": "0" * 40}
+    if left_out is not None:
+        result.update(verdict="left out", left_out=[left_out], pending=f"ring:{corner}")
+    else:
+        sdf = build / "sdf" / corner / "ro11.sdf"
+        sdf.parent.mkdir(parents=True, exist_ok=True)
+        sdf.write_text(f"(DELAYFILE (DESIGN \"ro11\") (PROCESS \"{corner[:2]}\"))\n")
+        icarus, ngspice = periods
+        result.update(verdict="pass", icarus_period_ps=icarus, ngspice_period_ps=ngspice,
+                      difference_pct=100.0 * (icarus - ngspice) / ngspice, hand_sum_ps=icarus, sdf=str(sdf),
+                      sdf_digest=digest(sdf))
+    path = build / "ring" / corner / "ring.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result))
+
+
+@pytest.fixture
+def corners(tmp_path):
+    build = copy_case(tmp_path)
+    for corner, periods in (("ff_025C_1v95", (470.0, 472.0)), ("tt_130C_1v80", (600.0, 590.0)),
+                            ("tt_125C_1v80", (598.0, 589.0)), ("ss_025C_1v95", (597.811, 612.748)),
+                            ("tt_025C_1v80", (577.482, 592.681)), ("ss_025C_1v60", (837.0, 877.0)),
+                            ("tt_n40C_1v80", (560.0, 575.0))):
+        ring_corner(build, corner, periods)
+    return build
+
+
+def test_ring_table_rows_in_corner_order_with_the_extrapolated_mark(corners, tmp_path, capsys):
+    assert main(corners, RO, tmp_path / "sheet") == 0
+    rows = read_rows(tmp_path / "sheet" / "ring_period.csv")
+    assert [(row["corner"], row["extrapolated"]) for row in rows] == [
+        ("tt_n40C_1v80", "no"), ("tt_025C_1v80", "no"), ("tt_125C_1v80", "no"), ("tt_130C_1v80", "yes"),
+        ("ss_025C_1v60", "no"), ("ss_025C_1v95", "no"), ("ff_025C_1v95", "no")]
+    assert rows[1]["icarus_period_ps"] == "577.482" and rows[1]["difference_pct"] == "-2.564"
+    assert rows[1]["report"] == str(corners / "tt_025C_1v80" / "report.md")
+
+    markdown = (tmp_path / "sheet" / "ring_period.md").read_text()
+    assert "| tt_130C_1v80 (extrapolated) | 600.000 | 590.000 | +1.695% | 600.000 |" in markdown
+    assert "| tt_125C_1v80 | 598.000 |" in markdown
+    assert "A corner marked extrapolated lies outside -40 to 125 C." in markdown
+    printed = capsys.readouterr().out
+    assert printed.index("tt_130C_1v80 (extrapolated)") < printed.index("ss_025C_1v60 ")
+
+
+def test_left_out_corner_is_a_row_that_says_why(corners, tmp_path):
+    reason = "sky130_fd_sc_hd__nand3_1 A->Y fall of u_nand is left out at ss_025C_1v60: near delay -6.20%"
+    ring_corner(corners, "ss_025C_1v60", left_out=reason)
+    assert main(corners, RO, tmp_path / "sheet") == 0
+    row = next(row for row in read_rows(tmp_path / "sheet" / "ring_period.csv") if row["corner"] == "ss_025C_1v60")
+    assert row["left_out"] == reason
+    assert [row[name] for name in ("icarus_period_ps", "ngspice_period_ps", "difference_pct", "hand_sum_ps",
+                                   "sdf")] == [""] * 5
+    assert f"| ss_025C_1v60 | left out: {reason} | | | |" in (tmp_path / "sheet" / "ring_period.md").read_text()
+
+
+def test_markdown_holds_every_row_of_the_csv(corners, tmp_path):
+    ring_corner(corners, "ss_025C_1v60", left_out="nand3_1 is missing from the corner library, 12.5% off")
+    assert main(corners, RO, tmp_path / "sheet") == 0
+    rows = read_rows(tmp_path / "sheet" / "ring_period.csv")
+    lines = [line for line in (tmp_path / "sheet" / "ring_period.md").read_text().splitlines()
+             if line.startswith("| ") and not line.startswith("| Corner ")]
+    assert len(lines) == len(rows) == 7
+    for row, line in zip(rows, lines):
+        assert line.startswith(f"| {row['corner']} ")
+        shown = [row[name] for name in ("icarus_period_ps", "ngspice_period_ps", "hand_sum_ps", "left_out", "sdf",
+                                        "build", "report", "commit") if row[name]]
+        if row["difference_pct"]:
+            shown.append(f"{float(row['difference_pct']):+.3f}%")
+        assert all(value in line for value in shown), (row, line)
+
+
+def test_built_corner_without_its_result_is_named(corners, tmp_path, capsys):
+    (corners / "ring" / "ss_025C_1v95" / "ring.json").unlink()
+    assert main(corners, RO, tmp_path / "sheet") == 1
+    assert f"no ring result {corners / 'ring' / 'ss_025C_1v95' / 'ring.json'} for the built corner ss_025C_1v95;" \
+        in capsys.readouterr().err
+    assert not (tmp_path / "sheet" / "ring_period.csv").exists()
+
+
+def test_result_of_a_rebuilt_corner_is_refused(corners, tmp_path, capsys):
+    (corners / "ss_025C_1v60" / "report.md").write_text("# Characterisation report, ss_025C_1v60, again\n")
+    assert main(corners, RO, tmp_path / "sheet") == 1
+    assert "at ss_025C_1v60 was made from another build of the corner" in capsys.readouterr().err
+
+
+def test_result_of_another_sdf_is_refused(corners, tmp_path, capsys):
+    (corners / "sdf" / "ff_025C_1v95" / "ro11.sdf").write_text("(DELAYFILE (DESIGN \"ro11\"))\n")
+    assert main(corners, RO, tmp_path / "sheet") == 1
+    assert "at ff_025C_1v95 was made from the SDF" in capsys.readouterr().err
+
+
+def test_corner_folder_named_as_no_corner_is_refused(corners, tmp_path, capsys):
+    (corners / "nokit").mkdir()
+    (corners / "nokit" / "sky130_fd_sc_hd__inv_1.lib").write_text('library ("inv_1") { }\n')
+    assert main(corners, RO, tmp_path / "sheet") == 1
+    assert "corner folder nokit holds Liberty files, but its name is not a corner name" in capsys.readouterr().err

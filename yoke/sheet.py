@@ -24,6 +24,7 @@ from matplotlib.ticker import MaxNLocator
 
 from .errors import YokeError
 from .liberty import read_tables
+from .model import Corner
 
 DEFAULT_CORNER = "tt_025C_1v80"
 DEFAULT_CONFIG = "yoke"
@@ -55,11 +56,19 @@ SOURCE_TITLE = {"kit": "against the kit's tables", "ngspice": "against direct ng
 PICOSECOND = 1e-12
 FEMTOFARAD = 1e-15
 
-RING_FOLDER = "ring"
-RING_RESULT = "ring.json"
-RING_TABLE  = "ring.csv"
-RING_HEADER = ["corner", "icarus_period_ps", "ngspice_period_ps", "difference_pct", "hand_sum_ps",
-               "sdf", "build", "commit"]
+RING_FOLDER   = "ring"
+RING_RESULT   = "ring.json"
+RING_TABLE    = "ring_period.csv"
+RING_MARKDOWN = "ring_period.md"
+RING_HEADER   = ["corner", "extrapolated", "icarus_period_ps", "ngspice_period_ps", "difference_pct", "hand_sum_ps",
+                 "left_out", "sdf", "build", "report", "commit"]
+
+# The table's name before ring_period.csv, removed where an earlier run wrote it
+OLD_RING_TABLE = "ring.csv"
+
+# Datasheet order of the corners: process, then supply, then temperature
+PROCESS_ORDER = ("tt", "ss", "ff")
+CORNER_NAME   = re.compile(r"^(tt|ss|ff)_(n?)(\d{2,3})(?:p(\d+))?C_(\d)v(\d{2,})$")
 
 
 class SheetError(YokeError):
@@ -446,6 +455,9 @@ def made_here(path: Path) -> bool:
         if path.suffix == ".csv":
             with path.open(encoding="utf-8") as stream:
                 return stream.readline().startswith(f"# made by {MADE_BY} ")
+        if path.suffix == ".md":
+            with path.open(encoding="utf-8") as stream:
+                return stream.readline().startswith(f"<!-- made by {MADE_BY} ")
         if path.suffix == ".png":
             return _png_text(path).get("Software") == MADE_BY
     except (OSError, UnicodeDecodeError, ValueError):
@@ -520,13 +532,13 @@ def clear_own_files(out: Path) -> None:
         if os.path.lexists(out / name) and (not (out / name).is_dir() or (out / name).is_symlink()):
             raise OutputError(f"{out / name} is not a folder, where yoke sheet writes its {name} folder; "
                               "move it or give another -o")
-    for name in ("classes.csv", RING_TABLE):
+    tables = ("classes.csv", RING_TABLE, RING_MARKDOWN, OLD_RING_TABLE)
+    for name in tables:
         if (out / name).is_dir() and not (out / name).is_symlink():
             raise OutputError(f"{out / name} is a folder, where yoke sheet writes {name}; "
                               "move it or give another -o")
     owned = []
-    for path in [out / "classes.csv", out / RING_TABLE, *(out / "histograms").rglob("*"),
-                 *(out / "delay").rglob("*")]:
+    for path in [*(out / name for name in tables), *(out / "histograms").rglob("*"), *(out / "delay").rglob("*")]:
         if path.is_dir() or not (path.exists() or path.is_symlink()):
             continue
         if path.is_symlink() or not made_here(path):
@@ -547,11 +559,30 @@ def clear_own_files(out: Path) -> None:
 
 
 def built_corners(build: Path) -> list[str]:
-    """Corner folders of a build, as the Liberty files in them show."""
+    """Corner folders of a build, as the Liberty files in them show, in datasheet order."""
     if not build.is_dir():
         raise SheetError(f"build folder {build} not found")
-    return sorted(folder.name for folder in build.iterdir()
-                  if folder.is_dir() and any(folder.glob(CELL_GLOB)))
+    names = [folder.name for folder in build.iterdir() if folder.is_dir() and any(folder.glob(CELL_GLOB))]
+    return sorted(names, key=corner_order)
+
+
+def corner_of_name(name: str) -> Corner:
+    """The corner that a folder's name gives, such as tt_025C_1v80."""
+    match = CORNER_NAME.match(name)
+    corner = None
+    if match is not None:
+        process, negative, whole, fraction, volts, hundredths = match.groups()
+        temp = float(f"{whole}.{fraction or 0}") * (-1.0 if negative else 1.0)
+        corner = Corner(process, float(f"{volts}.{hundredths}"), temp)
+    if corner is None or corner.name != name:
+        raise SheetError(f"corner folder {name} holds Liberty files, but its name is not a corner name such as "
+                         "tt_025C_1v80 or ss_n40C_1v60; move it out of the build folder")
+    return corner
+
+
+def corner_order(name: str) -> tuple:
+    corner = corner_of_name(name)
+    return PROCESS_ORDER.index(corner.process), corner.vdd, corner.temp
 
 
 def _text(result: dict, name: str, where: str) -> str:
@@ -561,11 +592,16 @@ def _text(result: dict, name: str, where: str) -> str:
     return value
 
 
-def read_ring(path: Path, corner: str, digest: str, ro: Path) -> list[str]:
+def _file_digest(path: Path) -> str:
+    return "sha256 " + hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def read_ring(path: Path, folder: Path, digest: str, ro: Path) -> list[str]:
     """One row of the ring table from the ring check's result at a corner."""
+    corner = folder.name
+    rerun = f"run python3 -m yoke.checks.ring on {folder} with --work {path.parent.parent}"
     if not path.is_file():
-        raise SheetError(f"no ring result {path} for the built corner {corner}; run python3 -m yoke.checks.ring "
-                         f"on {corner} with --work {path.parent.parent}")
+        raise SheetError(f"no ring result {path} for the built corner {corner}; {rerun}")
     try:
         result = json.loads(path.read_bytes())
     except (UnicodeDecodeError, json.JSONDecodeError) as error:
@@ -575,12 +611,38 @@ def read_ring(path: Path, corner: str, digest: str, ro: Path) -> list[str]:
     if result.get("corner") != corner:
         raise SheetError(f"{path} holds the ring at corner {result.get('corner')!r}, not {corner}")
     verdict = _text(result, "verdict", str(path))
-    if verdict != "pass":
+    if verdict not in ("pass", "left out"):
         raise SheetError(f"the ring check at {corner} ended in {verdict!r} ({path}), and the sheet shows no "
                          "period that failed its check")
     if result.get("netlist_digest") != digest:
         raise SheetError(f"{path} was made from {result.get('netlist')!r}, whose content differs from --ro {ro}; "
                          f"run the ring check at {corner} on {ro}")
+
+    # The run of yoke char that made the corner, by its report
+    report = folder / "report.md"
+    if not report.is_file():
+        raise SheetError(f"corner folder {folder} holds no report.md, so the run that made {corner} is not known; "
+                         f"run yoke char for {corner} again")
+    if result.get("report_digest") != _file_digest(report):
+        raise SheetError(f"the ring result {path} at {corner} was made from another build of the corner than "
+                         f"{folder}, whose report.md differs from the one it names; {rerun}")
+    build = _text(result, "build", str(path))
+    shown_report = _text(result, "report", str(path))
+    commit = _text(result, "commit", str(path))
+    extrapolated = "yes" if corner_of_name(corner).extrapolated else "no"
+
+    if verdict == "left out":
+        reasons = result.get("left_out")
+        if not isinstance(reasons, list) or not reasons or not all(isinstance(item, str) and item
+                                                                   for item in reasons):
+            raise SheetError(f"{path} leaves {corner} out without a reason")
+        return [corner, extrapolated, "", "", "", "", "; ".join(reasons), "", build, shown_report, commit]
+
+    # The SDF that the periods were taken from
+    sdf = Path(_text(result, "sdf", str(path)))
+    if not sdf.is_file() or result.get("sdf_digest") != _file_digest(sdf):
+        state = "is gone" if not sdf.is_file() else "has been written again since"
+        raise SheetError(f"the ring result {path} at {corner} was made from the SDF {sdf}, which {state}; {rerun}")
 
     icarus = _number(result.get("icarus_period_ps"), str(path), "icarus_period_ps")
     ngspice = _number(result.get("ngspice_period_ps"), str(path), "ngspice_period_ps")
@@ -592,8 +654,8 @@ def read_ring(path: Path, corner: str, digest: str, ro: Path) -> list[str]:
     if abs(difference - error_percent(icarus, ngspice)) > 1e-6:
         raise SheetError(f"{path}: difference_pct {difference} does not follow from its two periods "
                          f"({error_percent(icarus, ngspice):.6f}%)")
-    return [corner, f"{icarus:.3f}", f"{ngspice:.3f}", f"{difference:.3f}", f"{hand:.3f}",
-            _text(result, "sdf", str(path)), _text(result, "build", str(path)), _text(result, "commit", str(path))]
+    return [corner, extrapolated, f"{icarus:.3f}", f"{ngspice:.3f}", f"{difference:.3f}", f"{hand:.3f}", "",
+            str(sdf), build, shown_report, commit]
 
 
 def ring_table(build: Path, ro: Path) -> list[list[str]]:
@@ -603,16 +665,50 @@ def ring_table(build: Path, ro: Path) -> list[list[str]]:
     corners = built_corners(build)
     if not corners:
         raise SheetError(f"{build} holds no corner folder with {CELL_GLOB} files, so no ring period can be shown")
-    return [read_ring(build / RING_FOLDER / corner / RING_RESULT, corner, digest, ro) for corner in corners]
+    return [read_ring(build / RING_FOLDER / corner / RING_RESULT, build / corner, digest, ro) for corner in corners]
+
+
+def _shown_corner(row: list[str]) -> str:
+    return f"{row[0]} (extrapolated)" if row[1] == "yes" else row[0]
 
 
 def ring_lines(rows: list[list[str]]) -> list[str]:
-    lines = [f"{'corner':<14} {'Icarus ps':>10} {'ngspice ps':>11} {'difference':>11} {'hand sum ps':>12}"]
-    for corner, icarus, ngspice, difference, hand, sdf, build, commit in rows:
-        lines.append(f"{corner:<14} {icarus:>10} {ngspice:>11} {float(difference):>+10.2f}% {hand:>12}")
-    for corner, *_, sdf, build, commit in rows:
-        lines.append(f"{corner}: SDF {sdf}, corner folder {build}, commit {commit}")
+    lines = [f"{'corner':<27} {'Icarus ps':>10} {'ngspice ps':>11} {'difference':>11} {'hand sum ps':>12}"]
+    for row in rows:
+        corner, _, icarus, ngspice, difference, hand, left_out, sdf, build, report, commit = row
+        if left_out:
+            lines.append(f"{_shown_corner(row):<27} left out: {left_out}")
+        else:
+            lines.append(f"{_shown_corner(row):<27} {icarus:>10} {ngspice:>11} {float(difference):>+10.3f}% "
+                         f"{hand:>12}")
+    for corner, *_, sdf, build, report, commit in rows:
+        lines.append(f"{corner}: " + (f"SDF {sdf}, " if sdf else "") + f"corner folder {build}, {report}, "
+                     f"commit {commit}")
     return lines
+
+
+def _cell(text: str) -> str:
+    return text.replace("|", "\\|")
+
+
+def ring_markdown(rows: list[list[str]], made_from: str, design: str) -> str:
+    lines = [f"<!-- made by {MADE_BY} from {made_from} -->", "",
+             f"The period of {design} at every corner built is given in the table below, from Icarus on the "
+             "corner's SDF and from the transistor-level ring in ngspice, with the hand sum of the SDF's stage "
+             "delays.", "",
+             "| Corner | Icarus (ps) | ngspice (ps) | Difference | Hand sum (ps) | Run |",
+             "|---|---:|---:|---:|---:|---|"]
+    for row in rows:
+        corner, _, icarus, ngspice, difference, hand, left_out, sdf, build, report, commit = row
+        run = _cell(f"{build}, {report}, commit {commit}" + (f", SDF {sdf}" if sdf else ""))
+        if left_out:
+            lines.append(f"| {_shown_corner(row)} | left out: {_cell(left_out)} | | | | {run} |")
+        else:
+            lines.append(f"| {_shown_corner(row)} | {icarus} | {ngspice} | {float(difference):+.3f}% | {hand} | "
+                         f"{run} |")
+    if any(row[1] == "yes" for row in rows):
+        lines += ["", "A corner marked extrapolated lies outside -40 to 125 C."]
+    return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -699,6 +795,8 @@ def main(build: Path, ro: Path | None, out: Path | None = None,
         if rows is not None:
             made_from = f"the ring check's {RING_FOLDER}/CORNER/{RING_RESULT} for {ro}"
             _write_csv(out / RING_TABLE, made_from, RING_HEADER, rows)
+            (out / RING_MARKDOWN).write_text(ring_markdown(rows, made_from, Path(ro).stem),
+                                                  encoding="utf-8")
             lines += ring_lines(rows)
     except OutputError as error:
         print(f"yoke sheet: {error}", file=sys.stderr)
