@@ -6,6 +6,8 @@
 import json
 import re
 import shutil
+import time
+from functools import partial
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -16,6 +18,7 @@ from yoke.checks import ring as ring_check
 from yoke.checks.ring import (HAND_BOUND_PS, IcarusRun, RingCheckError, hand_high, hand_misses, hand_period,
                               mean_high, mean_period, read_sdf, ring_loop, run_icarus, within_bound)
 from yoke.errors import YokeError
+from yoke.model import Corner
 from yoke.sheet import main as sheet
 
 ROOT       = Path(__file__).parents[1]
@@ -30,6 +33,12 @@ WRITTEN    = CASE / "ro11.sdf"
 SHEET_CASE = CASES / "sheet" / "built"
 MODEL      = CASES / "inv_8_fall_cut.mvtm.json"
 CORNER     = "tt_025C_1v80"
+TT         = Corner("tt", 1.8, 25.0)
+SS         = Corner("ss", 1.6, 25.0)
+RING_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1")
+
+# Polls of 10 ms for a second corner's run to start in the pool
+MEETING_POLLS = 3000
 
 LOOP = ["u_nand"] + [f"u_inv{index}" for index in range(1, 11)]
 
@@ -296,35 +305,105 @@ def test_bench_figures_must_follow_from_its_edges():
 
 
 # ---------------------------------------------------------------------------
-# Command with a stand-in for the ngspice ring
+# Corner folders and stand-ins for the ngspice ring
 # ---------------------------------------------------------------------------
 
 
-def stand_in(period_ps):
-    """ngspice ring runs at a given period, with stage delays 4% over the SDF's."""
+def fake_run(period_ps, *arguments):
+    """An ngspice ring run at a given period, with stage delays 4% over the SDF's."""
     stages = ring_loop(read_sdf(HAND))
-    run = SimpleNamespace(
-        period=period_ps * 1e-12, cycles=[period_ps * 1e-12] * 8, step=0.1e-12, cpu=1.0,
+    return SimpleNamespace(
+        period=period_ps * 1e-12, cycles=[period_ps * 1e-12] * 8, step=0.1e-12, window=6e-9, cpu=1.0,
         stages={stage.instance: tuple(value * 1.04e-12 for value in stage.cell_ps) for stage in stages},
         wires={(stage.driver, stage.sink): tuple(value * 1.04e-12 for value in stage.wire_ps)
                for stage in stages})
-    return lambda *arguments: (run, run)
 
 
-def corner_folder(parent: Path) -> Path:
-    folder = parent / CORNER
+def failing_run(*arguments):
+    raise YokeError("the ring stops after 3 cycles")
+
+
+def failing_at(corner, *arguments):
+    if arguments[3].name == corner:
+        failing_run()
+    return fake_run(HAND_PERIOD_PS, *arguments)
+
+
+def meeting_run(marks, *arguments):
+    """A run that ends only once another corner's run has started beside it."""
+    corner = arguments[3].name
+    (marks / corner).touch()
+    for _ in range(MEETING_POLLS):
+        if len(list(marks.iterdir())) >= 2:
+            return fake_run(HAND_PERIOD_PS, *arguments)
+        time.sleep(0.01)
+    raise YokeError(f"no other corner's run started while {corner}'s waited")
+
+
+def use_ngspice(monkeypatch, step, quarter=None):
+    monkeypatch.setattr(ring_check, "step_run", step)
+    monkeypatch.setattr(ring_check, "quarter_run", quarter or step)
+
+
+def model_text(cell: str, corner: Corner, left_out: str | None = None) -> str:
+    data = json.loads(MODEL.read_text())
+    data["cell"] = cell
+    data["corner"] = {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+    data["extrapolated"] = corner.extrapolated
+    if left_out is not None:
+        data["tables"][0]["left_out"] = left_out
+    return json.dumps(data)
+
+
+def corner_folder(parent: Path, corner: Corner = TT, cells=RING_CELLS) -> Path:
+    """A corner folder with the ring cells' threshold models, the corner library's cells and report.md."""
+    folder = parent / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(MODEL, folder / MODEL.name)
+    for cell in cells:
+        (folder / f"{cell}.mvtm.json").write_text(model_text(cell, corner))
+    library = "".join(f'  cell ("{cell}") {{\n  }}\n' for cell in cells)
+    (folder / f"yoke_{corner.name}.lib").write_text(f'library ("yoke_{corner.name}") {{\n{library}}}\n')
+    (folder / "report.md").write_text(f"# Characterisation report, {corner.name}\n")
     return folder
 
 
-def run_check(corner: Path, work: Path, sdf: Path = HAND) -> int:
+def corner_sdf(folder: Path, corner: Corner) -> Path:
+    """hand.sdf at another corner, with the cell models beside it, as FOLDER/CORNER/ro11.sdf."""
+    sdf = folder / corner.name / "ro11.sdf"
+    sdf.parent.mkdir(parents=True, exist_ok=True)
+    sdf.write_text(HAND.read_text().replace("(VOLTAGE 1.8)", f"(VOLTAGE {corner.vdd:g})")
+                   .replace('(PROCESS "tt")', f'(PROCESS "{corner.process}")'))
+    shutil.copy(MODELS, sdf.with_name("ro11.cells.v"))
+    return sdf
+
+
+def lists(folder: Path, left_out: str = "", pending: str = "") -> list[str]:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "left_out").write_text(left_out)
+    (folder / "pending").write_text(pending)
+    return ["--left-out", str(folder / "left_out"), "--pending", str(folder / "pending")]
+
+
+def run_check(corner: Path, work: Path, sdf: Path = HAND, left_out: str = "", pending: str = "") -> int:
     return ring_check.main([str(corner), "--netlist", str(NETLIST), "--spef", str(SPEF), "--sdf", str(sdf),
-                            "--cell-models", str(MODELS), "--cells", str(ROOT / "cells"), "--work", str(work)])
+                            "--cell-models", str(MODELS), "--cells", str(ROOT / "cells"), "--work", str(work),
+                            *lists(work.parent / "lists", left_out, pending)])
+
+
+def run_corners(folders: list[Path], sdf_dir: Path, work: Path, *extra: str, left_out: str = "",
+                pending: str = "") -> int:
+    return ring_check.main([*(str(folder) for folder in folders), "--netlist", str(NETLIST), "--spef", str(SPEF),
+                            "--sdf-dir", str(sdf_dir), "--cells", str(ROOT / "cells"), "--work", str(work),
+                            *lists(work.parent / "lists", left_out, pending), *extra])
+
+
+# ---------------------------------------------------------------------------
+# Command at one corner
+# ---------------------------------------------------------------------------
 
 
 def test_check_passes_and_writes_its_result(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(ring_check, "ngspice_ring", stand_in(HAND_PERIOD_PS / 1.0999))
+    use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS / 1.0999))
     assert run_check(corner_folder(tmp_path), tmp_path / "ring") == 0
     printed = capsys.readouterr().out
     assert "ring: hand sum of 11 stages     486.250 ps" in printed
@@ -338,27 +417,32 @@ def test_check_passes_and_writes_its_result(tmp_path, monkeypatch, capsys):
     assert result["difference_pct"] == pytest.approx(9.99, abs=1e-6)
     assert result["hand_sum_ps"] == pytest.approx(486.25, abs=1e-9)
     assert [stage["instance"] for stage in result["stages"]] == LOOP
+    assert result["report"] == str(tmp_path / CORNER / "report.md")
     assert re.fullmatch(r"[0-9a-f]{40}(\+modified)?|unknown", result["commit"])
 
 
 @pytest.mark.parametrize("factor", [1.1001, 0.8999])
 def test_check_fails_past_the_bound(tmp_path, monkeypatch, capsys, factor):
-    monkeypatch.setattr(ring_check, "ngspice_ring", stand_in(HAND_PERIOD_PS / factor))
+    use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS / factor))
     assert run_check(corner_folder(tmp_path), tmp_path / "ring") == 1
     assert "past the bound of 10%" in capsys.readouterr().err
     assert json.loads((tmp_path / "ring" / CORNER / "ring.json").read_text())["verdict"] == "fail"
 
 
 def test_failed_ngspice_ring_fails_and_removes_an_old_result(tmp_path, monkeypatch, capsys):
-    def failing(*arguments):
-        raise YokeError("the two runs are 1.2% apart, past 1%")
-
     corner = corner_folder(tmp_path)
-    monkeypatch.setattr(ring_check, "ngspice_ring", stand_in(HAND_PERIOD_PS))
+    use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS))
     assert run_check(corner, tmp_path / "ring") == 0
-    monkeypatch.setattr(ring_check, "ngspice_ring", failing)
+    use_ngspice(monkeypatch, failing_run)
     assert run_check(corner, tmp_path / "ring") == 1
-    assert "ngspice ring: the two runs are 1.2% apart" in capsys.readouterr().err
+    assert "ngspice ring: step run: the ring stops after 3 cycles" in capsys.readouterr().err
+    assert not (tmp_path / "ring" / CORNER / "ring.json").exists()
+
+
+def test_quarter_step_run_off_by_more_than_one_percent_fails(tmp_path, monkeypatch, capsys):
+    use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS), partial(fake_run, HAND_PERIOD_PS / 1.0102))
+    assert run_check(corner_folder(tmp_path), tmp_path / "ring") == 1
+    assert "the step does not hold the period" in capsys.readouterr().err
     assert not (tmp_path / "ring" / CORNER / "ring.json").exists()
 
 
@@ -373,6 +457,10 @@ def test_check_refuses_bad_inputs(tmp_path, capsys):
     shutil.copytree(corner, renamed)
     assert run_check(renamed, tmp_path / "ring") == 2
     assert "holds the threshold models of tt_025C_1v80" in capsys.readouterr().err
+
+    (corner / "report.md").unlink()
+    assert run_check(corner, tmp_path / "ring") == 2
+    assert "holds no report.md" in capsys.readouterr().err
     assert not (tmp_path / "ring").exists()
 
 
@@ -390,6 +478,130 @@ def test_check_refuses_an_sdf_of_another_corner(tmp_path, capsys, old, new, mess
 
 
 # ---------------------------------------------------------------------------
+# Command over corners
+# ---------------------------------------------------------------------------
+
+
+def test_pool_runs_two_corners_at_once(tmp_path, monkeypatch, capsys):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    use_ngspice(monkeypatch, partial(meeting_run, marks), partial(fake_run, HAND_PERIOD_PS))
+    folders = [corner_folder(tmp_path / "build", corner) for corner in (TT, SS)]
+    for corner in (TT, SS):
+        corner_sdf(tmp_path / "sdf", corner)
+    assert run_corners(folders, tmp_path / "sdf", tmp_path / "ring", "-j", "2") == 0
+    assert sorted(path.name for path in marks.iterdir()) == [SS.name, TT.name]
+    for corner in (TT, SS):
+        result = json.loads((tmp_path / "ring" / corner.name / "ring.json").read_text())
+        assert result["verdict"] == "pass"
+        assert result["sdf"] == str(tmp_path / "sdf" / corner.name / "ro11.sdf")
+    assert re.search(r"ring: ss_025C_1v60 +486\.250 +486\.250 +\+0\.000% +486\.250  pass", capsys.readouterr().out)
+
+
+def test_failed_corner_fails_the_check_and_leaves_the_other_result(tmp_path, monkeypatch, capsys):
+    use_ngspice(monkeypatch, partial(failing_at, TT.name))
+    folders = [corner_folder(tmp_path / "build", corner) for corner in (TT, SS)]
+    corner_sdf(tmp_path / "sdf", TT)
+    corner_sdf(tmp_path / "sdf", SS).write_text(HAND.read_text())
+    assert run_corners(folders, tmp_path / "sdf", tmp_path / "ring") == 2
+    assert "written at PROCESS tt, but the corner is ss_025C_1v60" in capsys.readouterr().err
+
+    corner_sdf(tmp_path / "sdf", SS)
+    assert run_corners(folders, tmp_path / "sdf", tmp_path / "ring") == 1
+    printed = capsys.readouterr()
+    assert "ring: fail at tt_025C_1v80, ngspice ring: step run: the ring stops after 3 cycles" in printed.err
+    assert "ring: fail at tt_025C_1v80; 2 of 2 corners checked" in printed.out
+    assert not (tmp_path / "ring" / TT.name / "ring.json").exists()
+    assert json.loads((tmp_path / "ring" / SS.name / "ring.json").read_text())["verdict"] == "pass"
+
+
+def test_sdf_of_one_corner_with_two_corners_is_refused(tmp_path, capsys):
+    folders = [corner_folder(tmp_path / "build", corner) for corner in (TT, SS)]
+    assert ring_check.main([*(str(folder) for folder in folders), "--netlist", str(NETLIST), "--spef", str(SPEF),
+                            "--sdf", str(HAND), "--cells", str(ROOT / "cells")]) == 2
+    assert "--sdf and --cell-models name the files of one corner" in capsys.readouterr().err
+
+
+def test_missing_sdf_names_the_command_that_writes_it(tmp_path, capsys):
+    folders = [corner_folder(tmp_path / "build", corner) for corner in (TT, SS)]
+    corner_sdf(tmp_path / "sdf", TT)
+    assert run_corners(folders, tmp_path / "sdf", tmp_path / "ring") == 2
+    assert f"--corner {SS.name} -o {tmp_path / 'sdf' / SS.name / 'ro11.sdf'}" in capsys.readouterr().err
+    assert not (tmp_path / "ring").exists()
+
+
+# ---------------------------------------------------------------------------
+# Left-out corners
+# ---------------------------------------------------------------------------
+
+
+def test_corner_without_nand3_1_is_left_out_and_stands_on_pending(tmp_path, monkeypatch, capsys):
+    use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS))
+    folders = [corner_folder(tmp_path / "build", TT), corner_folder(tmp_path / "build", SS, RING_CELLS[:1])]
+    corner_sdf(tmp_path / "sdf", TT)
+    pending = f"ring:{SS.name}  nand3_1 is left out of ss_025C_1v60, 12.5% off at 3 fF\n"
+    assert run_corners(folders, tmp_path / "sdf", tmp_path / "ring", pending=pending) == 0
+    printed = capsys.readouterr().out
+    assert "ring: ss_025C_1v60 is left out of the ring check, because" in printed
+    assert "the corner library yoke_ss_025C_1v60.lib holds no sky130_fd_sc_hd__nand3_1" in printed
+    assert f"ring: ss_025C_1v60 stands on {tmp_path / 'lists' / 'pending'} as ring:ss_025C_1v60" in printed
+    assert "1 of 2 corners checked, ss_025C_1v60 left out" in printed
+
+    result = json.loads((tmp_path / "ring" / SS.name / "ring.json").read_text())
+    assert result["verdict"] == "left out"
+    assert "holds no sky130_fd_sc_hd__nand3_1" in result["left_out"][0]
+    assert "icarus_period_ps" not in result
+
+
+def test_left_out_corner_without_its_pending_row_fails(tmp_path, monkeypatch, capsys):
+    use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS))
+    folders = [corner_folder(tmp_path / "build", TT), corner_folder(tmp_path / "build", SS, RING_CELLS[:1])]
+    corner_sdf(tmp_path / "sdf", TT)
+    pending = f"ring:{TT.name[:-1]}  a row of another corner\n"
+    assert run_corners(folders, tmp_path / "sdf", tmp_path / "ring", pending=pending) == 1
+    assert "must hold a row ring:ss_025C_1v60 with the arc and its measured error" in capsys.readouterr().err
+    assert not (tmp_path / "ring" / SS.name / "ring.json").exists()
+    assert json.loads((tmp_path / "ring" / TT.name / "ring.json").read_text())["verdict"] == "pass"
+
+
+def test_pending_row_of_a_corner_that_is_in_is_refused(tmp_path, capsys):
+    corner_sdf(tmp_path / "sdf", TT)
+    pending = f"ring:{TT.name}  left out by an earlier build\n"
+    assert run_corners([corner_folder(tmp_path / "build", TT)], tmp_path / "sdf", tmp_path / "ring",
+                       pending=pending) == 2
+    assert "holds the row ring:tt_025C_1v80, but nothing of the ring is left out" in capsys.readouterr().err
+
+
+# nand3_1 A->Y drives n0, 21.5 ohm to its sink, in the band below 500 ohm
+@pytest.mark.parametrize("resistance, left", [(499, True), (500, False)])
+def test_wave_row_takes_the_corner_out_for_the_band_of_a_ring_net(tmp_path, monkeypatch, capsys, resistance, left):
+    use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS))
+    corner_sdf(tmp_path / "sdf", SS)
+    row = (f"wave:{SS.name}:sky130_fd_sc_hd__nand3_1:A->Y:fall:20ps:R={resistance},Cn=20f,Cf=480f  "
+           "near delay -6.20% into the load\n")
+    pending = f"ring:{SS.name}  nand3_1 A->Y fall is left out\n" if left else ""
+    assert run_corners([corner_folder(tmp_path / "build", SS)], tmp_path / "sdf", tmp_path / "ring",
+                       left_out=row, pending=pending) == 0
+    printed = capsys.readouterr().out
+    result = json.loads((tmp_path / "ring" / SS.name / "ring.json").read_text())
+    assert result["verdict"] == ("left out" if left else "pass")
+    if left:
+        assert re.search(r"sky130_fd_sc_hd__nand3_1 A->Y fall of u_nand is left out at ss_025C_1v60 for loads of "
+                         r"any resistance .*near delay -6\.20% into the load\), and net n0 has 21\.5 ohm", printed)
+
+
+def test_table_that_the_model_leaves_out_takes_the_corner_out(tmp_path, monkeypatch, capsys):
+    folder = corner_folder(tmp_path / "build", SS)
+    (folder / "sky130_fd_sc_hd__inv_1.mvtm.json").write_text(
+        model_text("sky130_fd_sc_hd__inv_1", SS, "playback misses the 50% time by 7.5%"))
+    pending = f"ring:{SS.name}  inv_1 A->Y fall is left out\n"
+    assert run_corners([folder], tmp_path / "sdf", tmp_path / "ring", pending=pending) == 0
+    printed = capsys.readouterr().out
+    assert "sky130_fd_sc_hd__inv_1 A->Y fall of u_inv1 is left out of its threshold model at ss_025C_1v60: " \
+           "playback misses the 50% time by 7.5%" in printed
+
+
+# ---------------------------------------------------------------------------
 # Ring period table of the sheet
 # ---------------------------------------------------------------------------
 
@@ -399,7 +611,7 @@ def built(tmp_path, monkeypatch):
     build = tmp_path / "built"
     shutil.copytree(SHEET_CASE, build)
     corner_folder(build)
-    monkeypatch.setattr(ring_check, "ngspice_ring", stand_in(480.0))
+    use_ngspice(monkeypatch, partial(fake_run, 480.0))
     assert run_check(build / CORNER, build / "ring") == 0
     return build
 
@@ -407,15 +619,16 @@ def built(tmp_path, monkeypatch):
 def test_table_holds_the_tt_row(built, tmp_path, capsys):
     capsys.readouterr()
     assert cli.main(["sheet", str(built), "--ro", str(NETLIST), "-o", str(tmp_path / "sheet")]) == 0
-    lines = (tmp_path / "sheet" / "ring.csv").read_text().splitlines()
+    lines = (tmp_path / "sheet" / "ring_period.csv").read_text().splitlines()
     assert lines[0].startswith("# made by yoke sheet")
-    assert lines[1] == "corner,icarus_period_ps,ngspice_period_ps,difference_pct,hand_sum_ps,sdf,build,commit"
+    assert lines[1] == ("corner,extrapolated,icarus_period_ps,ngspice_period_ps,difference_pct,hand_sum_ps,"
+                        "left_out,sdf,build,report,commit")
     assert len(lines) == 3
     row = lines[2].split(",")
-    assert row[:5] == [CORNER, "486.250", "480.000", "1.302", "486.250"]
-    assert row[5:7] == [str(HAND), str(built / CORNER)]
+    assert row[:7] == [CORNER, "no", "486.250", "480.000", "1.302", "486.250", ""]
+    assert row[7:10] == [str(HAND), str(built / CORNER), str(built / CORNER / "report.md")]
     printed = capsys.readouterr().out
-    assert re.search(r"tt_025C_1v80 +486\.250 +480\.000 +\+1\.30% +486\.250", printed)
+    assert re.search(r"tt_025C_1v80 +486\.250 +480\.000 +\+1\.302% +486\.250", printed)
 
 
 def test_missing_ring_result_is_an_error(built, tmp_path, capsys):
@@ -423,7 +636,7 @@ def test_missing_ring_result_is_an_error(built, tmp_path, capsys):
     assert sheet(built, NETLIST, tmp_path / "sheet") == 1
     assert f"no ring result {built / 'ring' / CORNER / 'ring.json'} for the built corner {CORNER}" \
         in capsys.readouterr().err
-    assert not (tmp_path / "sheet" / "ring.csv").exists()
+    assert not (tmp_path / "sheet" / "ring_period.csv").exists()
 
 
 @pytest.mark.parametrize("change, message", [
@@ -432,6 +645,10 @@ def test_missing_ring_result_is_an_error(built, tmp_path, capsys):
     (lambda result: result.update(corner="ss_100C_1v60"), "holds the ring at corner 'ss_100C_1v60'"),
     (lambda result: result.pop("ngspice_period_ps"), "ngspice_period_ps None is not a number"),
     (lambda result: result.update(difference_pct=2.0), "does not follow from its two periods"),
+    (lambda result: result.update(report_digest="sha256 0"), "was made from another build of the corner"),
+    (lambda result: result.update(sdf_digest="sha256 0"), "which has been written again since"),
+    (lambda result: result.update(sdf="nokit.sdf"), "made from the SDF nokit.sdf, which is gone"),
+    (lambda result: result.update(verdict="left out"), "leaves tt_025C_1v80 out without a reason"),
 ])
 def test_unusable_ring_result_is_an_error(built, tmp_path, capsys, change, message):
     path = built / "ring" / CORNER / "ring.json"
@@ -451,6 +668,6 @@ def test_garbled_ring_result_is_an_error(built, tmp_path, capsys):
 def test_sheet_without_ro_leaves_no_ring_table(built, tmp_path):
     out = tmp_path / "sheet"
     assert sheet(built, NETLIST, out) == 0
-    assert (out / "ring.csv").is_file()
+    assert (out / "ring_period.csv").is_file() and (out / "ring_period.md").is_file()
     assert sheet(built, None, out) == 0
-    assert not (out / "ring.csv").exists()
+    assert not (out / "ring_period.csv").exists() and not (out / "ring_period.md").exists()

@@ -12,11 +12,16 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+import tempfile
+import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import YokeError
+from ..sdf import models_path
 from .common import corner_of
+from .corners import (Job, left_out_reasons, pending_key, pending_misses, read_lists, ring_arcs, run_jobs,
+                      workers)
 from .readers import FIRST_MODULE, ICARUS_FLAGS, ICARUS_PROBLEM
 
 ROOT         = Path(__file__).resolve().parents[2]
@@ -445,11 +450,18 @@ def run_icarus(netlist: Path, sdf: Path, cell_models: Path, work: Path, expected
 # ---------------------------------------------------------------------------
 
 
-def ngspice_ring(netlist: Path, spef: Path, cells: Path, corner, work: Path):
-    """The ngspice ring at two step sizes, which must agree within 1%."""
-    from ..ring import converged_ring
+def step_run(netlist: Path, spef: Path, cells: Path, corner, work: Path):
+    """The ngspice ring at the step that its first run finds."""
+    from ..ring import run_ring
 
-    return converged_ring(netlist, spef, cells, corner, work)
+    return run_ring(netlist, spef, cells, corner, Path(work) / "step")
+
+
+def quarter_run(netlist: Path, spef: Path, cells: Path, corner, work: Path, step: float, window: float):
+    """The same deck and window at a quarter of the step, the run whose period the check takes."""
+    from ..ring import QUARTER, run_ring
+
+    return run_ring(netlist, spef, cells, corner, Path(work) / "quarter", QUARTER, step=step, window=window)
 
 
 def ngspice_delays(run, stages: list[Stage]) -> list[tuple[tuple[float, float], tuple[float, float]]]:
@@ -524,6 +536,173 @@ def _run_figures(run) -> dict:
 
 
 # ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class CornerCheck:
+    """One corner folder, from its inputs to its verdict."""
+    folder: Path
+    corner: object
+    report: Path
+    reasons: list[str] = field(default_factory=list)
+    misses: list[str] = field(default_factory=list)
+    pending: Path | None = None
+    sdf: Path | None = None
+    cell_models: Path | None = None
+    stages: list[Stage] | None = None
+    icarus: IcarusRun | None = None
+    failure: str | None = None
+    result: dict | None = None
+    seconds: float = 0.0
+    cpu: float = 0.0
+
+    @property
+    def name(self) -> str:
+        return self.corner.name
+
+    @property
+    def verdict(self) -> str:
+        if self.reasons:
+            return "fail" if self.misses else "left out"
+        return "fail" if self.failure or self.misses or self.result is None else self.result["verdict"]
+
+
+def sdf_of(folder: Path, corner: str, netlist: Path, sdf_dir: Path | None) -> Path:
+    """A corner's SDF, SDF_DIR/CORNER/NAME.sdf, where SDF_DIR is the corner folder's parent by default."""
+    return (Path(folder).parent if sdf_dir is None else Path(sdf_dir)) / corner / f"{Path(netlist).stem}.sdf"
+
+
+def gather(arguments) -> list[CornerCheck]:
+    """Every corner's inputs, refused before anything runs."""
+    if (arguments.sdf or arguments.cell_models) and len(arguments.builds) != 1:
+        raise RingCheckError(f"--sdf and --cell-models name the files of one corner, but {len(arguments.builds)} "
+                             "corner folders were given; give --sdf-dir, under which each corner's SDF is "
+                             "CORNER/NAME.sdf")
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise RingCheckError(f"-j {arguments.jobs} is not a count of workers; give 1 or more")
+    for path, what in ((arguments.netlist, "netlist"), (arguments.spef, "SPEF")):
+        if not path.is_file():
+            raise RingCheckError(f"{what} {path} not found")
+    if not (arguments.cells / "cells.toml").is_file():
+        raise RingCheckError(f"{arguments.cells} holds no cells.toml")
+
+    checks: list[CornerCheck] = []
+    for folder in arguments.builds:
+        corner = corner_of(folder)
+        if folder.name != corner.name:
+            raise RingCheckError(f"corner folder {folder} holds the threshold models of {corner.name}; the sheet "
+                                 "finds a ring result by its folder's name, so give the folder that yoke char wrote")
+        if any(check.name == corner.name for check in checks):
+            raise RingCheckError(f"corner {corner.name} is given twice")
+        report = folder / "report.md"
+        if not report.is_file():
+            raise RingCheckError(f"corner folder {folder} holds no report.md, by which the ring table names the "
+                                 f"run that made it; run yoke char for {corner.name} again")
+        checks.append(CornerCheck(folder, corner, report))
+
+    # Corners that cannot hold the ring
+    entries, listed, pending, pending_path = read_lists(arguments.cells, arguments.left_out, arguments.pending)
+    with tempfile.TemporaryDirectory(prefix="yoke-ring-") as scratch:
+        arcs = ring_arcs(arguments.netlist, arguments.spef, arguments.cells, Path(scratch))
+    for check in checks:
+        check.reasons = left_out_reasons(check.folder, arcs, entries, listed)
+        check.misses = pending_misses(check.name, check.reasons, pending, pending_path)
+        if check.misses and not check.reasons:
+            raise RingCheckError(check.misses[0])
+        check.pending = pending_path
+
+    # SDF and cell models of the others
+    for check in checks:
+        if check.reasons:
+            continue
+        check.sdf = arguments.sdf or sdf_of(check.folder, check.name, arguments.netlist, arguments.sdf_dir)
+        check.cell_models = arguments.cell_models or models_path(check.sdf)
+        if not check.sdf.is_file():
+            raise RingCheckError(f"SDF {check.sdf} of {check.name} not found; write it with yoke sdf "
+                                 f"{arguments.netlist} --spef {arguments.spef} --corner {check.name} -o {check.sdf}")
+        if not check.cell_models.is_file():
+            raise RingCheckError(f"cell models {check.cell_models} of {check.name} not found; yoke sdf writes "
+                                 "them beside the SDF")
+        delays = read_sdf(check.sdf)
+        check_corner(delays, check.corner, check.sdf)
+        check.stages = ring_loop(delays)
+    return checks
+
+
+def ngspice_jobs(check: CornerCheck, arguments) -> Job:
+    """The corner's first ngspice run, whose step and window its quarter-step run takes."""
+    work = arguments.work / check.name / "ngspice"
+    common = (arguments.netlist, arguments.spef, arguments.cells, check.corner, work)
+
+    def quarter(first) -> list[Job]:
+        return [Job(check.name, "quarter", quarter_run, (*common, first.step, first.window))]
+
+    return Job(check.name, "step", step_run, common, then=quarter)
+
+
+def measure(check: CornerCheck, ledger) -> tuple:
+    """Both ngspice runs of a corner and the loop's delays from the finer one."""
+    from ..ring import check_convergence
+
+    errors = ledger.errors(check.name)
+    if errors:
+        raise RingCheckError("; ".join(errors))
+    runs = [ledger.outcomes.get((check.name, name)) for name in ("step", "quarter")]
+    if any(run is None for run in runs):
+        raise RingCheckError("the quarter-step run did not run")
+    first, second = (run.result for run in runs)
+    check_convergence(first, second)
+    return first, second, ngspice_delays(second, check.stages)
+
+
+def corner_lines(check: CornerCheck, netlist: Path, first, second, measured) -> list[str]:
+    hand = hand_period(check.stages)
+    high = hand_high(check.stages)
+    icarus = check.icarus
+    ngspice = second.period * 1e12
+    difference = difference_pct(icarus.period_ps, ngspice)
+    return [
+        f"ring: {netlist} at {check.name}, SDF {check.sdf}",
+        f"ring: hand sum of {len(check.stages)} stages   {hand:9.3f} ps, high time {high:.3f} ps",
+        f"ring: Icarus period          {icarus.period_ps:9.3f} ps, high time {icarus.high_ps:.3f} ps, "
+        f"{icarus.period_ps - hand:+.4f} ps from the hand sum (bound {HAND_BOUND_PS} ps)",
+        f"ring: ngspice period         {ngspice:9.3f} ps (step {second.step * 1e12:.3f} ps; "
+        f"{first.period * 1e12:.3f} ps at step {first.step * 1e12:.3f} ps)",
+        f"ring: Icarus against ngspice {difference:+9.3f} %  (bound {BOUND_PCT:g}%)",
+        "",
+        *stage_table(check.stages, measured),
+        "",
+    ]
+
+
+def provenance(check: CornerCheck, arguments) -> dict:
+    return {
+        "netlist":        str(arguments.netlist),
+        "netlist_digest": _digest(arguments.netlist),
+        "build":          str(check.folder),
+        "report":         str(check.report),
+        "report_digest":  _digest(check.report),
+        "commit":         project_commit(),
+    }
+
+
+def summary_lines(checks: list[CornerCheck]) -> list[str]:
+    lines = [f"ring: {'corner':<14} {'Icarus ps':>10} {'ngspice ps':>11} {'difference':>11} {'hand sum ps':>12}"
+             f"  {'verdict':<9} {'time s':>7} {'ngspice CPU s':>14}"]
+    for check in checks:
+        result = check.result or {}
+        if "icarus_period_ps" in result:
+            figures = (f"{result['icarus_period_ps']:>10.3f} {result['ngspice_period_ps']:>11.3f} "
+                       f"{result['difference_pct']:>+10.3f}% {result['hand_sum_ps']:>12.3f}")
+        else:
+            figures = f"{'-':>10} {'-':>11} {'-':>11} {'-':>12}"
+        lines.append(f"ring: {check.name:<14} {figures}  {check.verdict:<9} {check.seconds:7.1f} {check.cpu:14.1f}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
@@ -531,108 +710,132 @@ def _run_figures(run) -> dict:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m yoke.checks.ring",
                                      description="Ring period from the SDF in Icarus against the ngspice ring")
-    parser.add_argument("build", type=Path, help="corner folder, such as build/tt_025C_1v80")
+    parser.add_argument("builds", type=Path, nargs="+", metavar="build",
+                        help="corner folders, such as build/tt_025C_1v80 build/ss_025C_1v60")
     parser.add_argument("--netlist", type=Path, required=True, help="ring netlist, such as ring/ro11.v")
     parser.add_argument("--spef", type=Path, required=True, help="SPEF of the ring")
-    parser.add_argument("--sdf", type=Path, required=True, help="SDF that yoke sdf wrote at the corner")
-    parser.add_argument("--cell-models", type=Path, required=True, help="cell models written beside the SDF")
+    parser.add_argument("--sdf-dir", type=Path, default=None,
+                        help="folder with each corner's SDF as CORNER/NAME.sdf (default: the corner folder's parent)")
+    parser.add_argument("--sdf", type=Path, default=None, help="SDF of the one corner given, in place of --sdf-dir")
+    parser.add_argument("--cell-models", type=Path, default=None,
+                        help="cell models of the one corner given (default: NAME.cells.v beside its SDF)")
     parser.add_argument("--cells", type=Path, required=True, help="folder with cells.toml and netlists")
-    parser.add_argument("--work", type=Path, default=DEFAULT_WORK, help="folder for runs and ring.json")
+    parser.add_argument("--left-out", type=Path, default=None,
+                        help="committed list of left-out arcs (default: signoff/left_out beside the cells folder)")
+    parser.add_argument("--pending", type=Path, default=None,
+                        help="pending list (default: signoff/pending beside the cells folder)")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: every core)")
+    parser.add_argument("--work", type=Path, default=DEFAULT_WORK, help="folder for runs and CORNER/ring.json")
     arguments = parser.parse_args(argv)
+    began = time.perf_counter()
 
-    # Inputs
+    # Inputs of every corner
     try:
-        corner = corner_of(arguments.build)
-        for path, what in ((arguments.netlist, "netlist"), (arguments.spef, "SPEF"),
-                           (arguments.cell_models, "cell models")):
-            if not path.is_file():
-                raise RingCheckError(f"{what} {path} not found")
-        if not (arguments.cells / "cells.toml").is_file():
-            raise RingCheckError(f"{arguments.cells} holds no cells.toml")
-        if arguments.build.name != corner.name:
-            raise RingCheckError(f"corner folder {arguments.build} holds the threshold models of {corner.name}; "
-                                 "the sheet finds a ring result by its folder's name, so give the folder "
-                                 "that yoke char wrote")
-        delays = read_sdf(arguments.sdf)
-        check_corner(delays, corner, arguments.sdf)
-        stages = ring_loop(delays)
+        checks = gather(arguments)
     except (YokeError, ValueError, OSError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 2
 
     # A result from an earlier run must not outlive a failed one
-    folder = arguments.work / corner.name
-    result_path = folder / RESULT_NAME
-    result_path.unlink(missing_ok=True)
+    for check in checks:
+        (arguments.work / check.name / RESULT_NAME).unlink(missing_ok=True)
 
-    hand = hand_period(stages)
-    high = hand_high(stages)
-    print(f"ring: {arguments.netlist} at {corner.name}, SDF {arguments.sdf}")
-    print(f"ring: hand sum of {len(stages)} stages   {hand:9.3f} ps, high time {high:.3f} ps")
+    # Left-out corners
+    for check in checks:
+        if not check.reasons:
+            continue
+        print(f"ring: {check.name} is left out of the ring check, because")
+        for reason in check.reasons:
+            print(f"ring:   {reason}")
+        if check.misses:
+            continue
+        check.result = {"corner": check.name, "verdict": "left out", "left_out": check.reasons,
+                        "pending": pending_key(check.name), **provenance(check, arguments)}
+        write_result(arguments.work / check.name / RESULT_NAME, check.result)
+        print(f"ring: {check.name} stands on {check.pending} as {pending_key(check.name)}")
 
-    # Icarus
-    try:
-        icarus = run_icarus(arguments.netlist, arguments.sdf, arguments.cell_models, folder / "icarus", hand)
-    except RingCheckError as error:
-        print(f"ring: fail, Icarus: {error}", file=sys.stderr)
-        return 1
-    misses = hand_misses(icarus, hand, high)
-    print(f"ring: Icarus period          {icarus.period_ps:9.3f} ps, high time {icarus.high_ps:.3f} ps, "
-          f"{icarus.period_ps - hand:+.4f} ps from the hand sum (bound {HAND_BOUND_PS} ps)")
+    # Icarus, a fraction of a second a corner
+    running = [check for check in checks if not check.reasons]
+    for check in running:
+        started = time.perf_counter()
+        try:
+            check.icarus = run_icarus(arguments.netlist, check.sdf, check.cell_models,
+                                      arguments.work / check.name / "icarus", hand_period(check.stages))
+        except RingCheckError as error:
+            check.failure = f"Icarus: {error}"
+        check.seconds += time.perf_counter() - started
 
-    # ngspice
-    try:
-        first, second = ngspice_ring(arguments.netlist, arguments.spef, arguments.cells, corner, folder / "ngspice")
-        measured = ngspice_delays(second, stages)
-    except YokeError as error:
-        print(f"ring: fail, ngspice ring: {error}", file=sys.stderr)
-        return 1
-    ngspice = second.period * 1e12
-    difference = difference_pct(icarus.period_ps, ngspice)
-    print(f"ring: ngspice period         {ngspice:9.3f} ps (step {second.step * 1e12:.3f} ps; "
-          f"{first.period * 1e12:.3f} ps at step {first.step * 1e12:.3f} ps)")
-    print(f"ring: Icarus against ngspice {difference:+9.3f} %  (bound {BOUND_PCT:g}%)")
-    print()
-    print("\n".join(stage_table(stages, measured)))
-    print()
+    # ngspice, every corner's runs in one pool
+    jobs = [ngspice_jobs(check, arguments) for check in running if check.icarus is not None]
+    ledger = run_jobs(jobs, workers(arguments.jobs, len(jobs)))
 
-    # Verdict
-    if not within_bound(icarus.period_ps, ngspice):
-        misses.append(f"the Icarus period {icarus.period_ps:.3f} ps is {difference:+.3f}% from the ngspice period "
-                      f"{ngspice:.3f} ps, past the bound of {BOUND_PCT:g}%")
-    verdict = "fail" if misses else "pass"
+    # Verdicts
+    for check in running:
+        check.seconds += ledger.seconds(check.name)
+        if check.failure is not None:
+            continue
+        try:
+            first, second, measured = measure(check, ledger)
+        except YokeError as error:
+            check.failure = f"ngspice ring: {error}"
+            continue
+        check.cpu = first.cpu + second.cpu
+        for line in corner_lines(check, arguments.netlist, first, second, measured):
+            print(line)
 
-    result = {
-        "corner":            corner.name,
-        "verdict":           verdict,
-        "icarus_period_ps":  icarus.period_ps,
-        "icarus_high_ps":    icarus.high_ps,
-        "ngspice_period_ps": ngspice,
-        "difference_pct":    difference,
-        "bound_pct":         BOUND_PCT,
-        "hand_sum_ps":       hand,
-        "hand_high_ps":      high,
-        "hand_bound_ps":     HAND_BOUND_PS,
-        "ngspice_runs":      [_run_figures(first), _run_figures(second)],
-        "stages": [
-            {"instance": stage.instance, "arc": f"{stage.input}-{stage.output}", "sdf_ps": list(stage.cell_ps),
-             "ngspice_ps": list(cell), "wire": [stage.driver, stage.sink], "sdf_wire_ps": list(stage.wire_ps),
-             "ngspice_wire_ps": list(wire)}
-            for stage, (cell, wire) in zip(stages, measured)
-        ],
-        "netlist":           str(arguments.netlist),
-        "netlist_digest":    _digest(arguments.netlist),
-        "spef":              str(arguments.spef),
-        "sdf":               str(arguments.sdf),
-        "sdf_digest":        _digest(arguments.sdf),
-        "build":             str(arguments.build),
-        "commit":            project_commit(),
-    }
-    write_result(result_path, result)
-    for miss in misses:
-        print(f"ring: {miss}", file=sys.stderr)
-    print(f"ring: {verdict}, result in {result_path}")
-    return 1 if misses else 0
+        hand = hand_period(check.stages)
+        high = hand_high(check.stages)
+        ngspice = second.period * 1e12
+        difference = difference_pct(check.icarus.period_ps, ngspice)
+        misses = hand_misses(check.icarus, hand, high)
+        if not within_bound(check.icarus.period_ps, ngspice):
+            misses.append(f"the Icarus period {check.icarus.period_ps:.3f} ps is {difference:+.3f}% from the ngspice "
+                          f"period {ngspice:.3f} ps, past the bound of {BOUND_PCT:g}%")
+        check.misses = misses
+        check.result = {
+            "corner":            check.name,
+            "verdict":           "fail" if misses else "pass",
+            "icarus_period_ps":  check.icarus.period_ps,
+            "icarus_high_ps":    check.icarus.high_ps,
+            "ngspice_period_ps": ngspice,
+            "difference_pct":    difference,
+            "bound_pct":         BOUND_PCT,
+            "hand_sum_ps":       hand,
+            "hand_high_ps":      high,
+            "hand_bound_ps":     HAND_BOUND_PS,
+            "ngspice_runs":      [_run_figures(first), _run_figures(second)],
+            "stages": [
+                {"instance": stage.instance, "arc": f"{stage.input}-{stage.output}", "sdf_ps": list(stage.cell_ps),
+                 "ngspice_ps": list(cell), "wire": [stage.driver, stage.sink], "sdf_wire_ps": list(stage.wire_ps),
+                 "ngspice_wire_ps": list(wire)}
+                for stage, (cell, wire) in zip(check.stages, measured)
+            ],
+            "spef":              str(arguments.spef),
+            "sdf":               str(check.sdf),
+            "sdf_digest":        _digest(check.sdf),
+            "cell_models":       str(check.cell_models),
+            **provenance(check, arguments),
+        }
+        path = arguments.work / check.name / RESULT_NAME
+        write_result(path, check.result)
+        for miss in misses:
+            print(f"ring: {check.name}: {miss}", file=sys.stderr)
+        print(f"ring: {check.result['verdict']} at {check.name}, result in {path}")
+        print()
+
+    # Every corner's verdict
+    for check in checks:
+        if check.failure is not None:
+            print(f"ring: fail at {check.name}, {check.failure}", file=sys.stderr)
+        elif check.reasons and check.misses:
+            print(f"ring: fail at {check.name}, {check.misses[0]}", file=sys.stderr)
+    print("\n".join(summary_lines(checks)))
+    failed = [check.name for check in checks if check.verdict == "fail"]
+    left = [check.name for check in checks if check.verdict == "left out"]
+    checked = sum(not check.reasons for check in checks)
+    print(f"ring: {'fail at ' + ', '.join(failed) if failed else 'pass'}; {checked} of {len(checks)} corners checked"
+          + (f", {', '.join(left)} left out" if left else "") + f", {time.perf_counter() - began:.1f} s in all")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
