@@ -12,7 +12,7 @@ import pytest
 
 from yoke import ring, sdf
 from yoke.checks import paths
-from yoke.checks.paths import (PathsError, PathsFailure, PathTiming, StageTiming, check_sdf_stages, main,
+from yoke.checks.paths import (PathsError, PathsFailure, PathTiming, check_sdf_stages, main,
                                open_ring, opened_sdf, opened_spef, opened_verilog, parse_parasitics, parse_report,
                                path_timing, read_sdf_values, time_opened, verdict, within)
 from yoke.spef import Pin, read_spef
@@ -27,6 +27,8 @@ SETTLED  = json.loads((CASES / "settled.json").read_text())
 SLEWS    = SETTLED["slews_s"]
 SIDES    = SETTLED["held"]
 RING     = ["u_nand"] + [f"u_inv{index}" for index in range(1, 11)]
+MODEL    = Path(__file__).parent / "cases" / "inv_8_fall_cut.mvtm.json"
+RING_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1")
 PS       = 1e-12
 
 
@@ -386,14 +388,41 @@ def test_settled_slews_are_those_of_the_feeding_net_at_the_cut_pin(opening):
 # ---------------------------------------------------------------------------
 
 
-def _arguments(tmp_path, **changes):
-    folder = tmp_path / "build" / "tt_025C_1v80"
+def _model_text(cell: str, corner: dict) -> str:
+    data = json.loads(MODEL.read_text())
+    data.update(cell=cell, corner=corner)
+    return json.dumps(data)
+
+
+def _corner(parent: Path, name: str = "tt_025C_1v80", cells=RING_CELLS) -> Path:
+    """A corner folder with the ring cells' threshold models and the corner library cut to those cells."""
+    folder = parent / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "yoke_tt_025C_1v80.lib").write_text(LIBRARY.read_text())
+    process, _, vdd = name.partition("_025C_")
+    corner = {"name": name, "process": process, "vdd": float(vdd.replace("v", ".")), "temp": 25.0}
+    for cell in cells:
+        (folder / f"{cell}.mvtm.json").write_text(_model_text(cell, corner))
+    text = LIBRARY.read_text()
+    for cell in RING_CELLS:
+        if cell not in cells:
+            text = text.replace(f'cell ("{cell}")', 'cell ("sky130_fd_sc_hd__nokit")')
+    (folder / f"yoke_{name}.lib").write_text(text)
+    return folder
+
+
+def _arguments(tmp_path, **changes):
+    folder = _corner(tmp_path / "build")
     values = {"netlist": NETLIST, "spef": SPEF, "sdf": SDF, "build": folder}
     values.update(changes)
     return [str(values["build"]), "--netlist", str(values["netlist"]), "--spef", str(values["spef"]),
-            "--sdf", str(values["sdf"]), "--cells", str(ROOT / "cells"), "--work", str(tmp_path / "work")]
+            "--sdf", str(values["sdf"]), "--cells", str(ROOT / "cells"), "--work", str(tmp_path / "work"),
+            *_lists(tmp_path)]
+
+
+def _lists(tmp_path, pending: str = "") -> list[str]:
+    (tmp_path / "left_out").write_text("")
+    (tmp_path / "pending").write_text(pending)
+    return ["--left-out", str(tmp_path / "left_out"), "--pending", str(tmp_path / "pending")]
 
 
 @pytest.mark.parametrize("what, message", [
@@ -415,3 +444,34 @@ def test_missing_corner_folder_or_library_fails(tmp_path, capsys):
     (tmp_path / "build" / "tt_025C_1v80" / "yoke_tt_025C_1v80.lib").unlink()
     assert main(arguments) == 2
     assert "corner library" in capsys.readouterr().err
+
+
+def test_sdf_of_one_corner_with_two_corners_is_refused(tmp_path, capsys):
+    arguments = _arguments(tmp_path)
+    _corner(tmp_path / "build", "ss_025C_1v60")
+    assert main([str(tmp_path / "build" / "ss_025C_1v60"), *arguments]) == 2
+    assert "--sdf names the SDF of one corner, but 2 corner folders were given" in capsys.readouterr().err
+
+
+def test_missing_sdf_of_a_corner_names_the_command_that_writes_it(tmp_path, capsys):
+    folder = _corner(tmp_path / "build")
+    assert main([str(folder), "--netlist", str(NETLIST), "--spef", str(SPEF), "--sdf-dir", str(tmp_path / "sdf"),
+                 "--cells", str(ROOT / "cells"), "--work", str(tmp_path / "work"), *_lists(tmp_path)]) == 2
+    assert f"--corner tt_025C_1v80 -o {tmp_path / 'sdf' / 'tt_025C_1v80' / 'ro11.sdf'}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("listed, status", [(True, 0), (False, 1)])
+def test_corner_without_nand3_1_is_left_out_and_needs_its_pending_row(tmp_path, capsys, listed, status):
+    folder = _corner(tmp_path / "build", "ss_025C_1v60", RING_CELLS[:1])
+    pending = "ring:ss_025C_1v60  nand3_1 is left out of ss_025C_1v60, 12.5% off at 3 fF\n" if listed else ""
+    assert main([str(folder), "--netlist", str(NETLIST), "--spef", str(SPEF), "--cells", str(ROOT / "cells"),
+                 "--work", str(tmp_path / "work"), *_lists(tmp_path, pending)]) == status
+    printed = capsys.readouterr()
+    assert "paths: ss_025C_1v60 is left out of the paths check, because" in printed.out
+    assert "the corner library yoke_ss_025C_1v60.lib holds no sky130_fd_sc_hd__nand3_1" in printed.out
+    if listed:
+        assert "paths: pass; 0 of 1 corners checked, ss_025C_1v60 left out" in printed.out
+    else:
+        assert "must hold a row ring:ss_025C_1v60" in printed.err
+        assert "paths: fail at ss_025C_1v60; 0 of 1 corners checked" in printed.out
+    assert not (tmp_path / "work").exists()

@@ -13,7 +13,7 @@ import subprocess
 import sys
 import tempfile
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import leftout, ring, sdf
@@ -21,6 +21,8 @@ from ..cells import CellError
 from ..errors import YokeError
 from ..mvtm import ModelError
 from ..spef import SpefError, read_spef
+from .corners import (Job, left_out_reasons, pending_key, pending_misses, read_lists, ring_arcs, run_jobs,
+                      workers)
 
 ROOT       = Path(__file__).resolve().parents[2]
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
@@ -689,41 +691,229 @@ def held_sides(annotation: sdf.Annotation, opening: Opening) -> dict[str, int]:
 
 
 # ---------------------------------------------------------------------------
-# Command
+# Corners
 # ---------------------------------------------------------------------------
 
 
-def _inputs(arguments) -> tuple[Path, Path]:
-    """Corner folder and library, each input checked before anything runs."""
-    named = ((arguments.netlist, "netlist"), (arguments.spef, "SPEF"), (arguments.sdf, "SDF"))
-    for path, what in named:
+@dataclass
+class CornerPaths:
+    """One corner folder, from its inputs to its verdict."""
+    folder: Path
+    library: Path | None = None
+    sdf: Path | None = None
+    reasons: list[str] = field(default_factory=list)
+    misses: list[str] = field(default_factory=list)
+    failure: str | None = None
+    status: int = 0
+    lines: list[str] = field(default_factory=list)
+    delays: dict[str, tuple[float, float, float]] = field(default_factory=dict)
+    seconds: float = 0.0
+    cpu: float = 0.0
+
+    @property
+    def name(self) -> str:
+        return self.folder.name
+
+    @property
+    def verdict(self) -> str:
+        if self.reasons:
+            return "fail" if self.misses else "left out"
+        return "fail" if self.status else "pass"
+
+
+@dataclass
+class Timed:
+    """What a corner's first job hands on: the opened ring, its settled slews and both OpenSTA sessions."""
+    corner: object
+    opening: Opening
+    cell: str
+    slews: dict[str, float]
+    sides: dict[str, int]
+    timings: dict[str, dict[str, PathTiming]]
+
+
+def _inputs(arguments) -> list[CornerPaths]:
+    """Every corner folder and library, each input checked before anything runs."""
+    if arguments.sdf is not None and len(arguments.builds) != 1:
+        raise PathsError(f"--sdf names the SDF of one corner, but {len(arguments.builds)} corner folders were "
+                         "given; give --sdf-dir, under which each corner's SDF is CORNER/NAME.sdf")
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise PathsError(f"-j {arguments.jobs} is not a count of workers; give 1 or more")
+    for path, what in ((arguments.netlist, "netlist"), (arguments.spef, "SPEF")):
         _tool_path(path, what)
         if not path.is_file():
-            raise PathsError(f"{what} {path} not found; give the ring's {what}"
-                             + (", as yoke sdf writes it" if what == "SDF" else ""))
-    folder = arguments.build
-    if not folder.is_dir():
-        raise PathsError(f"corner folder {folder} not found; run yoke char for the corner first")
-    library = folder / f"{sdf.library_name_of(folder.name)}.lib"
-    if not library.is_file():
-        raise PathsError(f"corner library {library} not found; run yoke char for corner {folder.name} first")
-    _tool_path(library, "Liberty")
+            raise PathsError(f"{what} {path} not found; give the ring's {what}")
     _tool_path(arguments.work, "work folder")
-    return folder, library
+
+    corners = []
+    for folder in arguments.builds:
+        if not folder.is_dir():
+            raise PathsError(f"corner folder {folder} not found; run yoke char for the corner first")
+        if any(other.name == folder.name for other in corners):
+            raise PathsError(f"corner {folder.name} is given twice")
+        library = folder / f"{sdf.library_name_of(folder.name)}.lib"
+        if not library.is_file():
+            raise PathsError(f"corner library {library} not found; run yoke char for corner {folder.name} first")
+        _tool_path(library, "Liberty")
+        corners.append(CornerPaths(folder, library))
+    return corners
+
+
+def _corner_sdf(arguments, corner: CornerPaths) -> Path:
+    found = arguments.sdf or (arguments.sdf_dir or corner.folder.parent) / corner.name / f"{arguments.netlist.stem}.sdf"
+    _tool_path(found, "SDF")
+    if not found.is_file():
+        raise PathsError(f"SDF {found} not found; give the ring's SDF, as yoke sdf writes it "
+                         f"(yoke sdf {arguments.netlist} --spef {arguments.spef} --corner {corner.name} -o {found})")
+    return found
+
+
+def time_corner(netlist_path: Path, spef_path: Path, sdf_path: Path, folder: Path, library: Path, cells: Path,
+                listed: Path, required: bool, slew: float, slew_text: str, cut: str, work: Path) -> Timed:
+    """yoke sdf's rounds again, the SDF held to them, and the opened ring timed by OpenSTA from both sources.
+
+    Refused inputs raise PathsError and failed runs PathsFailure.
+    """
+    corner = folder.name
+    try:
+        entries = leftout.read(listed, required=required)
+        parasitics = read_spef(spef_path)
+        design = sdf.prepare(netlist_path, parasitics, corner, folder.parent, cells, ((entries, str(listed)),),
+                             slew, spef_path)
+        with tempfile.TemporaryDirectory(prefix="yoke-paths-") as scratch:
+            data = sdf.yosys_json(netlist_path.resolve(), library.resolve(), parasitics.design or None,
+                                  Path(scratch))
+        netlist = sdf.read_netlist(data, parasitics.design or None, netlist_path, set(parasitics.nets))
+        opening = open_ring(netlist, cut)
+    except (PathsError, sdf.SdfError, SpefError, CellError, ModelError, leftout.LeftOutError, ValueError) as error:
+        raise PathsError(str(error)) from None
+
+    try:
+        annotation = sdf.annotate(design, slew)
+    except (sdf.SdfError, sdf.SdfFailure) as error:
+        raise PathsFailure(f"yoke sdf's rounds failed: {error}") from None
+    if sdf.sdf_text(design, annotation) != sdf_path.read_text(encoding="utf-8", errors="replace"):
+        raise PathsError(f"SDF {sdf_path} is not what yoke sdf writes from {folder} with --input-slew {slew_text}, "
+                         f"so its settled slews are not known; write it again with yoke sdf {netlist_path} --spef "
+                         f"{spef_path} -o {sdf_path} --corner {corner} --build {folder.parent}")
+
+    slews = settled(annotation, opening)
+    sides = held_sides(annotation, opening)
+    timings = time_opened(netlist, netlist_path, spef_path, sdf_path, [library], opening, sides, slews, work)
+    return Timed(design.corner, opening, netlist.instances[opening.instance].cell, slews, sides, timings)
+
+
+def opened_run(netlist: Path, spef: Path, cells: Path, corner, work: Path, slew: float) -> ring.PathRun:
+    return ring.run_opened(netlist, spef, cells, corner, work, slew)
+
+
+def opened_jobs(corner: CornerPaths, arguments) -> Job:
+    """The corner's OpenSTA job, followed by one ngspice run for each settled slew."""
+    work = arguments.work / corner.name
+    listed = arguments.left_out or arguments.cells.parent / "signoff" / "left_out"
+
+    def runs(timed: Timed) -> list[Job]:
+        jobs = []
+        for edge in EDGES:
+            if any(timed.slews[other] == timed.slews[edge] for other in EDGES[:EDGES.index(edge)]):
+                continue
+            jobs.append(Job(corner.name, edge, opened_run, (arguments.netlist, arguments.spef, arguments.cells,
+                                                            timed.corner, work / f"ngspice_{edge}", timed.slews[edge])))
+        return jobs
+
+    arguments_of_job = (arguments.netlist, arguments.spef, corner.sdf, corner.folder, corner.library, arguments.cells,
+                        listed, arguments.left_out is not None, arguments.slew, arguments.input_slew, arguments.open,
+                        work)
+    return Job(corner.name, "opensta", time_corner, arguments_of_job, then=runs)
+
+
+def corner_verdict(corner: CornerPaths, ledger) -> None:
+    """The corner's lines and status from its jobs."""
+    timed = ledger.outcomes.get((corner.name, "opensta"))
+    if timed is None or timed.error is not None:
+        corner.status = 2 if timed is not None and timed.kind == "PathsError" else 1
+        corner.failure = "no OpenSTA job ran" if timed is None else timed.error
+        return
+    timed = timed.result
+    errors = ledger.errors(corner.name)
+    if errors:
+        corner.status, corner.failure = 1, f"the opened ngspice ring failed: {'; '.join(errors)}"
+        return
+    runs: dict[str, ring.PathRun] = {}
+    for edge in EDGES:
+        owner = next(other for other in EDGES if timed.slews[other] == timed.slews[edge])
+        outcome = ledger.outcomes.get((corner.name, owner))
+        if outcome is None:
+            corner.status, corner.failure = 1, f"the opened ngspice ring for the {edge} did not run"
+            return
+        runs[edge] = outcome.result
+    corner.cpu = sum({id(run): run.cpu for run in runs.values()}.values())
+
+    opening = timed.opening
+    try:
+        for edge in EDGES:
+            if edge not in runs[edge].delays:
+                raise PathsFailure(f"the opened ngspice ring gave no delay for the {edge} at {opening.start}")
+        references = {edge: runs[edge].delays[edge] for edge in EDGES}
+        lines, status = verdict(references, timed.timings, opening.start)
+        lines += stage_lines(runs, timed.timings, opening)
+    except PathsFailure as error:
+        corner.status, corner.failure = 1, str(error)
+        return
+    corner.status = status
+    corner.delays = {edge: (references[edge], timed.timings["spef"][edge].delay, timed.timings["sdf"][edge].delay)
+                     for edge in EDGES}
+    corner.lines = [
+        f"paths: {opening.top} at {corner.name} opened at {opening.start}: {len(opening.stages)} stages from port "
+        f"{opening.port} to {opening.end}, net {opening.feeding} kept on {opening.load_pin} ({timed.cell})",
+        f"paths: settled slew at {opening.start} from yoke sdf: rise {timed.slews['rise'] * 1e12:.3f} ps, "
+        f"fall {timed.slews['fall'] * 1e12:.3f} ps; held " + ", ".join(f"{pin}={value}"
+                                                                       for pin, value in timed.sides.items()),
+        f"paths: OpenSTA's delay calculator for Liberty and SPEF is its default, {CALCULATOR}",
+        "", *lines, "",
+    ]
+
+
+def summary_lines(corners: list[CornerPaths]) -> list[str]:
+    lines = [f"paths: {'corner':<14} {'edge':<5} {'ngspice':>9} {'SPEF':>9} {'diff %':>7} {'SDF':>9} {'diff %':>7}"
+             f"  {'verdict':<9} {'time s':>7} {'ngspice CPU s':>14}   (ps)"]
+    for corner in corners:
+        tail = f"  {corner.verdict:<9} {corner.seconds:7.1f} {corner.cpu:14.1f}"
+        if not corner.delays:
+            lines.append(f"paths: {corner.name:<14} {'-':<5} {'-':>9} {'-':>9} {'-':>7} {'-':>9} {'-':>7}{tail}")
+            continue
+        for edge in EDGES:
+            reference, spef_delay, sdf_delay = corner.delays[edge]
+            lines.append(f"paths: {corner.name:<14} {edge:<5} {reference * 1e12:9.3f} {spef_delay * 1e12:9.3f} "
+                         f"{difference(spef_delay, reference):+7.2f} {sdf_delay * 1e12:9.3f} "
+                         f"{difference(sdf_delay, reference):+7.2f}{tail}")
+            tail = ""
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m yoke.checks.paths",
                                      description="OpenSTA path delays through the opened ring against ngspice")
-    parser.add_argument("build", type=Path, help="corner folder, such as build/tt_025C_1v80")
+    parser.add_argument("builds", type=Path, nargs="+", metavar="build",
+                        help="corner folders, such as build/tt_025C_1v80 build/ss_025C_1v60")
     parser.add_argument("--netlist", type=Path, required=True, help="ring netlist, such as ring/ro11.v")
     parser.add_argument("--spef", type=Path, required=True, help="SPEF of the ring")
-    parser.add_argument("--sdf", type=Path, required=True, help="SDF that yoke sdf wrote for the ring")
+    parser.add_argument("--sdf-dir", type=Path, default=None,
+                        help="folder with each corner's SDF as CORNER/NAME.sdf (default: the corner folder's parent)")
+    parser.add_argument("--sdf", type=Path, default=None, help="SDF of the one corner given, in place of --sdf-dir")
     parser.add_argument("--cells", type=Path, required=True, help="folder with cells.toml and netlists")
     parser.add_argument("--open", default=OPEN_AT, help=f"input pin at which the ring is cut (default {OPEN_AT})")
     parser.add_argument("--left-out", type=Path, default=None, help="committed list of left-out arcs")
-    parser.add_argument("--input-slew", default="20p", help="the --input-slew that the SDF was written with")
-    parser.add_argument("--work", type=Path, default=Path("build/paths"))
+    parser.add_argument("--pending", type=Path, default=None,
+                        help="pending list (default: signoff/pending beside the cells folder)")
+    parser.add_argument("--input-slew", default="20p", help="the --input-slew that the SDFs were written with")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: every core)")
+    parser.add_argument("--work", type=Path, default=Path("build/paths"), help="folder for each corner's runs")
     arguments = parser.parse_args(argv)
     began = time.perf_counter()
 
@@ -731,81 +921,60 @@ def main(argv: list[str] | None = None) -> int:
         print(f"paths: {text}", file=sys.stderr)
         return status
 
-    # Inputs, netlist and the SDF's own rounds
+    # Inputs of every corner, and the corners that cannot hold the ring
     try:
-        folder, library = _inputs(arguments)
-        corner = folder.name
-        slew = sdf.parse_slew(arguments.input_slew)
-        listed = arguments.left_out or arguments.cells.parent / "signoff" / "left_out"
-        entries = leftout.read(listed, required=arguments.left_out is not None)
-        parasitics = read_spef(arguments.spef)
-        design = sdf.prepare(arguments.netlist, parasitics, corner, folder.parent, arguments.cells,
-                             ((entries, str(listed)),), slew, arguments.spef)
+        corners = _inputs(arguments)
+        arguments.slew = sdf.parse_slew(arguments.input_slew)
+        entries, listed, pending, pending_path = read_lists(arguments.cells, arguments.left_out, arguments.pending)
         with tempfile.TemporaryDirectory(prefix="yoke-paths-") as scratch:
-            data = sdf.yosys_json(arguments.netlist.resolve(), library.resolve(), parasitics.design or None,
-                                  Path(scratch))
-        netlist = sdf.read_netlist(data, parasitics.design or None, arguments.netlist, set(parasitics.nets))
-        opening = open_ring(netlist, arguments.open)
-    except (PathsError, sdf.SdfError, SpefError, CellError, ModelError, leftout.LeftOutError, ValueError) as error:
+            arcs = ring_arcs(arguments.netlist, arguments.spef, arguments.cells, Path(scratch))
+        for corner in corners:
+            corner.reasons = left_out_reasons(corner.folder, arcs, entries, listed)
+            corner.misses = pending_misses(corner.name, corner.reasons, pending, pending_path)
+            if corner.misses and not corner.reasons:
+                raise PathsError(corner.misses[0])
+            if not corner.reasons:
+                corner.sdf = _corner_sdf(arguments, corner)
+    except (YokeError, ValueError) as error:
         return fail(str(error), 2)
 
-    try:
-        annotation = sdf.annotate(design, slew)
-    except (sdf.SdfError, sdf.SdfFailure) as error:
-        return fail(f"yoke sdf's rounds failed: {error}", 1)
-    if sdf.sdf_text(design, annotation) != arguments.sdf.read_text(encoding="utf-8", errors="replace"):
-        return fail(f"SDF {arguments.sdf} is not what yoke sdf writes from {folder} with --input-slew "
-                    f"{arguments.input_slew}, so its settled slews are not known; write it again with yoke sdf "
-                    f"{arguments.netlist} --spef {arguments.spef} -o {arguments.sdf} --corner {corner} "
-                    f"--build {folder.parent}", 2)
+    # Left-out corners
+    for corner in corners:
+        if corner.reasons:
+            print(f"paths: {corner.name} is left out of the paths check, because")
+            for reason in corner.reasons:
+                print(f"paths:   {reason}")
+            if not corner.misses:
+                print(f"paths: {corner.name} stands on {pending_path} as {pending_key(corner.name)}")
 
-    try:
-        slews = settled(annotation, opening)
-        sides = held_sides(annotation, opening)
-    except PathsFailure as error:
-        return fail(str(error), 1)
-    cell = netlist.instances[opening.instance].cell
-    print(f"paths: {opening.top} opened at {opening.start}: {len(opening.stages)} stages from port {opening.port} "
-          f"to {opening.end}, net {opening.feeding} kept on {opening.load_pin} ({cell})")
-    print(f"paths: settled slew at {opening.start} from yoke sdf: rise {slews['rise'] * 1e12:.3f} ps, "
-          f"fall {slews['fall'] * 1e12:.3f} ps; held " + ", ".join(f"{pin}={value}" for pin, value in sides.items()))
-    print(f"paths: OpenSTA's delay calculator for Liberty and SPEF is its default, {CALCULATOR}")
+    # OpenSTA and ngspice, every corner's runs in one pool
+    running = [corner for corner in corners if not corner.reasons]
+    ledger = run_jobs([opened_jobs(corner, arguments) for corner in running],
+                      workers(arguments.jobs, 2 * len(running)))
+    for corner in running:
+        corner.seconds = ledger.seconds(corner.name)
+        corner_verdict(corner, ledger)
+        if corner.lines:
+            print("\n".join(corner.lines))
+        outcome = (f"pass, both OpenSTA delays within {BOUND_PCT:g}% of ngspice on both edges" if corner.status == 0
+                   else f"fail, an OpenSTA delay more than {BOUND_PCT:g}% from ngspice on an edge" if corner.lines
+                   else f"fail, {corner.failure}")
+        print(f"paths: {outcome} at {corner.name}; ngspice CPU {corner.cpu:.2f} s, jobs {corner.seconds:.2f} s",
+              file=sys.stdout if corner.status == 0 else sys.stderr)
+        print("")
 
-    # OpenSTA
-    try:
-        timings = time_opened(netlist, arguments.netlist, arguments.spef, arguments.sdf, [library], opening, sides,
-                              slews, arguments.work)
-    except (PathsError, PathsFailure) as error:
-        return fail(str(error), 1)
-
-    # ngspice, one run for each settled slew
-    runs: dict[str, ring.PathRun] = {}
-    try:
-        for edge in EDGES:
-            known = next((runs[other] for other in runs if slews[other] == slews[edge]), None)
-            runs[edge] = known or ring.run_opened(arguments.netlist, arguments.spef, arguments.cells, design.corner,
-                                                  arguments.work / f"ngspice_{edge}", slews[edge])
-    except YokeError as error:
-        return fail(f"the opened ngspice ring failed: {error}", 1)
-
-    try:
-        for edge in EDGES:
-            if edge not in runs[edge].delays:
-                raise PathsFailure(f"the opened ngspice ring gave no delay for the {edge} at {opening.start}")
-        lines, status = verdict({edge: runs[edge].delays[edge] for edge in EDGES}, timings, opening.start)
-        lines += stage_lines(runs, timings, opening)
-    except PathsFailure as error:
-        return fail(str(error), 1)
-
-    print("")
-    print("\n".join(lines))
-    print("")
-    cpu = sum({id(run): run.cpu for run in runs.values()}.values())
-    outcome = (f"pass, both OpenSTA delays within {BOUND_PCT:g}% of ngspice on both edges" if status == 0 else
-               f"fail, an OpenSTA delay more than {BOUND_PCT:g}% from ngspice on an edge")
-    print(f"paths: {outcome} of {opening.start} at {corner}; ngspice CPU {cpu:.2f} s, "
-          f"check {time.perf_counter() - began:.2f} s")
-    return status
+    # Every corner's verdict
+    for corner in corners:
+        if corner.reasons and corner.misses:
+            print(f"paths: fail at {corner.name}, {corner.misses[0]}", file=sys.stderr)
+    print("\n".join(summary_lines(corners)))
+    failed = [corner.name for corner in corners if corner.verdict == "fail"]
+    left = [corner.name for corner in corners if corner.verdict == "left out"]
+    checked = sum(not corner.reasons for corner in corners)
+    print(f"paths: {'fail at ' + ', '.join(failed) if failed else 'pass'}; {checked} of {len(corners)} corners checked"
+          + (f", {', '.join(left)} left out" if left else "") + f", {time.perf_counter() - began:.1f} s in all")
+    statuses = [corner.status for corner in corners] + [1 for corner in corners if corner.reasons and corner.misses]
+    return max(statuses, default=0)
 
 
 if __name__ == "__main__":
