@@ -166,9 +166,24 @@ The SDF benchmark, `python3 bench/sdf.py --build build`, runs `yoke sdf` on ro11
 
 The readers check reads what `yoke sdf` writes. With `--netlist ring/ro11.v --top ro11 --spef ring/ro11.spef --sdf build/ro11.sdf --cell-models build/ro11.cells.v` beside the corner library, OpenSTA reads the library, the netlist, the SPEF and the SDF with no error or warning and must report every net annotated from the SPEF and every cell arc and net arc annotated from the SDF (13 and 13 on ro11), and Icarus compiles the cell models, the netlist and a testbench of its own that calls $sdf_annotate under -gspecify -ginterconnect, with no warning or error from either tool. The small design that Yosys maps is named with `--design` and its top with `--design-top`. CI runs the check on ro11 at tt_025C_1v80.
 
-The ring check runs ro11 in Icarus on the SDF of a corner and holds its period to the transistor-level ring in ngspice (yoke/ring.py) within 10%.
+The ring check runs ro11 in Icarus on the SDF of each corner given and holds its period to the transistor-level ring in ngspice (yoke/ring.py) within 10%. Each corner's SDF is written by its own run of `yoke sdf` into the corner folder, as build/CORNER/ro11.sdf with build/CORNER/ro11.cells.v beside it, and the checks find it there.
 
-    python3 -m yoke.checks.ring build/tt_025C_1v80 --netlist ring/ro11.v --spef ring/ro11.spef --sdf build/ro11.sdf --cell-models build/ro11.cells.v --cells cells/ --work build/ring
+    python3 -m yoke sdf ring/ro11.v --spef ring/ro11.spef --corner ss_025C_1v60 -o build/ss_025C_1v60/ro11.sdf
+    python3 -m yoke.checks.ring build/tt_025C_1v80 build/ss_025C_1v60 ... --netlist ring/ro11.v --spef ring/ro11.spef --cells cells/ --work build/ring
+
+The options that the ring and paths checks add to their inputs are given in the table below.
+
+| Option | Meaning |
+|---|---|
+| `--sdf-dir` | folder that holds each corner's SDF as CORNER/NAME.sdf, NAME being the netlist's (default: the parent of each corner folder) |
+| `--sdf` | SDF of the one corner given, in place of `--sdf-dir` |
+| `--cell-models` | cell models of the one corner given, ring check only (default: NAME.cells.v beside the SDF) |
+| `--left-out` | committed list of left-out arcs (default: signoff/left_out beside the cells folder) |
+| `--pending` | pending list (default: signoff/pending beside the cells folder) |
+| `-j` | worker processes (default: one a core that the process may use) |
+| `--work` | folder that holds a subfolder of runs for each corner |
+
+The ngspice runs of every corner go to one pool of forked workers, each ngspice run with one thread. A corner's quarter-step run is submitted as soon as its first run ends, with that run's step and window, so no worker waits on one corner while another corner has a run to make. The Icarus runs are made in the main process before the pool starts. A failed run fails its own corner, the other corners are still checked, and the check prints one block per corner and then a summary line per corner with its verdict, the wall time of its runs and their ngspice CPU time.
 
 The testbench ring/tb_ro11.v is compiled after the cell models and the netlist with -gspecify and -ginterconnect, and it annotates the SDF given as +sdf=PATH. It holds en low for two expected periods, requires n0 and n10 to rest high, raises en and prints the time of every edge of u_nand's output (n0). The period is the mean of cycles 3 to 8, from rising edge to rising edge, and the high time of n0 is averaged over the same cycles. The expected period is the hand sum below, passed as +expected_ps. The testbench stops with an error and status 1 when fewer than eight cycles come within 40 expected periods of en (+periods), and +hold keeps en low. Any line of iverilog or vvp that holds "warning" or "error" in any case, such as an SDF WARNING, fails the check. The period and high time that the testbench prints must follow from its printed edges to 0.001 ps.
 
@@ -185,32 +200,54 @@ At tt_025C_1v80 the check gave the figures below.
 | cell delays of the loop, rise and fall | 305.804 and 270.400 ps in the SDF, 308.856 and 282.620 ps in ngspice |
 | wire delays of the loop, rise and fall | 0.644 and 0.634 ps in the SDF, 0.612 and 0.592 ps in ngspice |
 
-Each stage's rising delay in the SDF lies within 1.4 ps of ngspice's. The falling IOPATHs lie 1.0 to 2.5 ps below ngspice but for u_inv1's (27.592 ps against 25.511 ps), whose IOPATH was computed at the slew that the nand3_1's B and C arcs set. Together the falling delays account for 12.2 ps of the 15.2 ps by which the Icarus period falls short. The check took 37.7 s of wall time, nearly all of it in the two ngspice runs, and the Icarus run takes about 0.03 s.
+Each stage's rising delay in the SDF lies within 1.4 ps of ngspice's. The falling IOPATHs lie 1.0 to 2.5 ps below ngspice but for u_inv1's (27.592 ps against 25.511 ps), whose IOPATH was computed at the slew that the nand3_1's B and C arcs set. Together the falling delays account for 12.2 ps of the 15.2 ps by which the Icarus period falls short. The Icarus run takes about 0.03 s.
 
-The SDF is read by the check's own small reader, which takes each entry in the form that `yoke sdf` writes, one to a line. The following are refused with status 2 before anything runs: a line with IOPATH, INTERCONNECT, INSTANCE, TIMESCALE, VOLTAGE, PROCESS or TEMPERATURE in any other form (such as a triple, a negative value or a fourth decimal), a TIMESCALE other than 1ps, unbalanced brackets, a repeated entry, an SDF written at another process, supply or temperature than the corner folder's threshold models, a loop that does not close or has an even number of stages or no delay in one half cycle, cell models or a netlist with a timescale other than 1ps/1fs, and a corner folder whose name differs from its models' corner. A failed Icarus run, a miss of either hand sum, a failed ngspice ring (two steps more than 1% apart included) and a period past the bound fail the check with status 1.
+At the nine datasheet corners (tt_025C_1v80 from the CI build of the seven cells and the eight others from a build of inv_1, nand2_1 and nand3_1) the check gave the periods below, in ps. At every corner the Icarus period equals the hand sum to 0.001 ps.
 
-The check removes build/ring/CORNER/ring.json when it starts and writes it again once both periods are known. The file holds the verdict, both periods and their difference, the hand sums, both ngspice runs, every stage's delays from both sources, the paths and SHA-256 digests of the netlist and the SDF, the corner folder and the commit (`git rev-parse HEAD`, marked +modified when tracked files differ from it, or unknown outside a checkout).
+| Corner | Icarus and hand sum | ngspice | Icarus against ngspice |
+|---|---|---|---|
+| tt_025C_1v60 | 702.954 | 731.226 | -3.866% |
+| tt_025C_1v80 | 577.482 | 592.681 | -2.564% |
+| tt_025C_1v95 | 517.399 | 525.771 | -1.592% |
+| ss_025C_1v60 | 837.581 | 877.328 | -4.530% |
+| ss_025C_1v80 | 675.456 | 697.813 | -3.204% |
+| ss_025C_1v95 | 597.811 | 612.748 | -2.438% |
+| ff_025C_1v60 | 621.233 | 633.709 | -1.969% |
+| ff_025C_1v80 | 522.420 | 525.892 | -0.660% |
+| ff_025C_1v95 | 473.904 | 472.662 | +0.263% |
 
-`yoke sheet build/ --ro ring/ro11.v` also writes the ring period table, build/sheet/ring.csv, and prints it. It holds one row for every corner folder of the build, read from build/ring/CORNER/ring.json, so the sheet runs no simulation of its own. The columns are given in the table below.
+The nine corners took 129.9 s of wall time with `-j 4` on a machine shared with a CI run. Each corner's two ngspice runs took 37.9 to 43.5 s of CPU and 46.9 to 54.9 s of wall time in the pool. `yoke sdf` took 2.2 to 3.3 s for each corner's SDF.
+
+The SDF is read by the check's own small reader, which takes each entry in the form that `yoke sdf` writes, one to a line. The following are refused with status 2 before anything runs: a line with IOPATH, INTERCONNECT, INSTANCE, TIMESCALE, VOLTAGE, PROCESS or TEMPERATURE in any other form (such as a triple, a negative value or a fourth decimal), a TIMESCALE other than 1ps, unbalanced brackets, a repeated entry, an SDF written at another process, supply or temperature than the corner folder's threshold models, a loop that does not close or has an even number of stages or no delay in one half cycle, cell models or a netlist with a timescale other than 1ps/1fs, a corner folder whose name differs from its models' corner or that holds no report.md, a corner given twice, a missing SDF or cell models (the message gives the `yoke sdf` command that writes them), and `--sdf` or `--cell-models` with more than one corner. A refusal at any corner stops the check before any corner runs. A failed Icarus run, a miss of either hand sum, a failed ngspice ring (two steps more than 1% apart included) and a period past the bound fail the check with status 1.
+
+The check removes build/ring/CORNER/ring.json of every corner given when it starts and writes each again once that corner's periods are known. The file holds the verdict, both periods and their difference, the hand sums, both ngspice runs, every stage's delays from both sources, the paths and SHA-256 digests of the netlist, the SDF and the corner folder's report.md, the corner folder, the cell models and the commit (`git rev-parse HEAD`, marked +modified when tracked files differ from it, or unknown outside a checkout).
+
+A corner cannot hold the ring when the corner library lacks a cell of the ring (nand3_1 or inv_1), or when an arc of the loop (nand3_1 A to Y with B and C high, inv_1 A to Y) is left out for the band of the net that it drives. The arc is left out by a wave row of the left-out list or of the cell's threshold model whose resistance band is at or below the band of the net's largest resistance to a sink (Sec. 3), or by a table that the threshold model marks as left out. The ring's nets lie between 19.7 and 32.9 ohm, in the band below 500 ohm, so only a row in that band takes a corner out. Such a corner is taken out of the ring and paths checks. Each check prints that it was left out and why, with the arc, the row and its measured error, or the liberty row that left the cell out, and the ring check writes a ring.json with the verdict "left out" and those reasons. The corner must stand on the pending list as a row ring:CORNER, and a left-out corner without that row fails the check with status 1. A row ring:CORNER for a corner that is given and not left out is refused with status 2, so that the pending list never names a corner that is checked. A missing corner library, or a ring cell in the library without its threshold model, is refused as a broken build and never taken for a left-out corner.
+
+`yoke sheet build/ --ro ring/ro11.v` also writes the ring period table as build/sheet/ring_period.csv and as a Markdown table, build/sheet/ring_period.md, and prints it. It holds one row for every corner folder of the build, read from build/ring/CORNER/ring.json, so the sheet runs no simulation of its own. The rows are in the datasheet's order of the corners: tt, ss and then ff, each by supply and then by temperature. A corner outside -40 to 125 C is marked extrapolated, and a left-out corner is a row that gives the reasons in place of the periods. The columns of the CSV are given in the table below.
 
 | Column | Contents |
 |---|---|
 | corner | corner folder name |
+| extrapolated | yes for a temperature outside -40 to 125 C, otherwise no |
 | icarus_period_ps | period of ro11 in Icarus on the corner's SDF |
 | ngspice_period_ps | period of the ngspice ring |
 | difference_pct | Icarus against ngspice, in % of the ngspice period |
 | hand_sum_ps | sum of the loop's IOPATH and INTERCONNECT values |
-| sdf, build, commit | the SDF, the corner folder and the commit of the ring check's run |
+| left_out | why the corner was left out, empty for a corner that was checked |
+| sdf, build, report, commit | the SDF, the corner folder, its report.md and the commit of the ring check's run |
 
-A built corner without a ring result is refused with status 1, naming the corner, before anything is written. So is a result that cannot be read, one whose verdict is fail, one made from a netlist whose content differs from `--ro`, and one whose difference does not follow from its two periods.
+A built corner without a ring result is refused with status 1, naming the corner, before anything is written. So is a result that cannot be read, one whose verdict is fail, one made from a netlist whose content differs from `--ro`, one whose difference does not follow from its two periods, one whose report.md digest differs from the corner folder's report.md (the corner was built again after the check), one whose SDF is gone or differs from its digest, and a corner folder whose name is not a corner name. An earlier ring.csv that yoke sheet wrote is removed.
 
-The paths check times the ring opened at the nand3_1's A input with OpenSTA and holds the delay from u_nand/A to u_inv10/Y, eleven stages, to an ngspice run of the same opened ring (yoke/ring.py) within 10% on both edges of A.
+The paths check times the ring opened at the nand3_1's A input with OpenSTA and holds the delay from u_nand/A to u_inv10/Y, eleven stages, to an ngspice run of the same opened ring (yoke/ring.py) within 10% on both edges of A, at each corner given.
 
-    python3 -m yoke.checks.paths build/tt_025C_1v80 --netlist ring/ro11.v --spef ring/ro11.spef --sdf build/ro11.sdf --cells cells/ --work build/paths
+    python3 -m yoke.checks.paths build/tt_025C_1v80 build/ss_025C_1v60 ... --netlist ring/ro11.v --spef ring/ro11.spef --cells cells/ --work build/paths
+
+It takes each corner's SDF and its left-out corners as the ring check does. Each corner makes one job in the pool, which computes yoke sdf's rounds again, holds the SDF to them and runs both OpenSTA sessions, and as soon as it ends, its one or two ngspice runs (one for each settled slew) go to the pool.
 
 The check writes an opened copy of the netlist, the SPEF and the SDF into its work folder. In the copy, u_nand's A is placed on a new input port (opened), and n10 keeps its whole load on the A pin of a second nand3_1 (u_load), whose node takes the place of u_nand's A in the SPEF and in n10's INTERCONNECT. So OpenSTA times the same stages into the same loads as the transistor run, which keeps n10 on the real A pin, and the loop is never broken at an arc of OpenSTA's own choice. The arcs of u_load are disabled, and its A pin is the path's endpoint. B and C are held at 1 with set_case_analysis and their arcs to Y are disabled with set_disable_timing, because OpenSTA 3.1.0 still times a held pin's arcs at a slew of zero and keeps the largest slew at the driver pin (with the arcs left in, the rising slew at u_nand/Y on the fall of A came out 37.61 ps against 26.98 ps). The port is driven with set_input_transition at the far-end slew at u_nand/A on which `yoke sdf` settled. The check computes the rounds again from the same build and goes on only when the SDF that they give is the SDF named, so the slew belongs to that SDF (use `--input-slew` when the SDF was written with another one).
 
-Each source is timed in an `sta` session of its own by sta/paths.tcl, because dmp_ceff_two_pole returned a wire delay of zero after another calculator in one session. One session reads the corner library and the SPEF under OpenSTA's default delay calculator, dmp_ceff_elmore, and the other reads the library and the SDF. report_checks -format full is read in ps and every line must be understood. The path must pass the eleven stages in order with an inverted edge at each, every stage of the SDF session must equal its IOPATH and INTERCONNECT entries to 0.001 ps, and every net of the opened ring but the new port's must have parasitics in the SPEF session. A warning or error from OpenSTA, a missing `sta`, a report that cannot be read and a failed ngspice run each fail the check with status 1, and a missing or refused input fails it with status 2. It prints both delays beside ngspice's with their differences, and each stage's cell and wire delays from all three sources.
+Each source is timed in an `sta` session of its own by sta/paths.tcl, because dmp_ceff_two_pole returned a wire delay of zero after another calculator in one session. One session reads the corner library and the SPEF under OpenSTA's default delay calculator, dmp_ceff_elmore, and the other reads the library and the SDF. report_checks -format full is read in ps and every line must be understood. The path must pass the eleven stages in order with an inverted edge at each, every stage of the SDF session must equal its IOPATH and INTERCONNECT entries to 0.001 ps, and every net of the opened ring but the new port's must have parasitics in the SPEF session. A warning or error from OpenSTA, a missing `sta`, a report that cannot be read and a failed ngspice run each fail the corner with status 1, and a missing or refused input fails the check with status 2. It prints both delays beside ngspice's with their differences and each stage's cell and wire delays from all three sources, for each corner, and then a summary of every corner.
 
 At tt_025C_1v80 the check gave the delays below, in ps.
 
@@ -219,7 +256,32 @@ At tt_025C_1v80 the check gave the delays below, in ps.
 | rise | 302.421 | 292.700 (-3.21%) | 294.668 (-2.56%) |
 | fall | 284.019 | 276.806 (-2.54%) | 282.721 (-0.46%) |
 
-Both sources time the falling output of every inverter 1.0 to 2.6 ps faster than ngspice (u_inv2 on the rise of A the most, by 2.639 ps from Liberty and SPEF and 2.476 ps from the SDF). The exception is u_inv1's fall in the SDF, 27.592 ps against 25.432 ps, whose IOPATH was computed at the slew that the nand3_1's B and C arcs set. The check took 18.1 s of wall time, of which 15.6 s of CPU went to two ngspice runs, one for each settled slew (24.108 ps rising, 13.234 ps falling). The tests (tests/test_paths.py) read fixtures in tests/cases/paths, which tests/cases/paths/make_fixtures.py writes from a build.
+Both sources time the falling output of every inverter 1.0 to 2.6 ps faster than ngspice (u_inv2 on the rise of A the most, by 2.639 ps from Liberty and SPEF and 2.476 ps from the SDF). The exception is u_inv1's fall in the SDF, 27.592 ps against 25.432 ps, whose IOPATH was computed at the slew that the nand3_1's B and C arcs set. At this corner alone the check took 9.6 s of wall time on two workers, of which 14.5 s of CPU went to two ngspice runs, one for each settled slew (24.108 ps rising, 13.234 ps falling).
+
+At the nine datasheet corners the check gave the delays below, in ps, with each source's difference from ngspice.
+
+| Corner | Edge at u_nand/A | ngspice | Liberty and SPEF | SDF |
+|---|---|---|---|---|
+| tt_025C_1v60 | rise | 373.520 | 356.050 (-4.68%) | 358.804 (-3.94%) |
+| tt_025C_1v60 | fall | 349.386 | 335.376 (-4.01%) | 344.059 (-1.52%) |
+| tt_025C_1v80 | rise | 302.421 | 292.700 (-3.21%) | 294.668 (-2.56%) |
+| tt_025C_1v80 | fall | 284.019 | 276.806 (-2.54%) | 282.721 (-0.46%) |
+| tt_025C_1v95 | rise | 268.015 | 261.741 (-2.34%) | 263.728 (-1.60%) |
+| tt_025C_1v95 | fall | 252.512 | 248.288 (-1.67%) | 253.576 (+0.42%) |
+| ss_025C_1v60 | rise | 449.060 | 424.613 (-5.44%) | 428.823 (-4.51%) |
+| ss_025C_1v60 | fall | 417.961 | 397.768 (-4.83%) | 408.669 (-2.22%) |
+| ss_025C_1v80 | rise | 356.875 | 342.647 (-3.99%) | 345.142 (-3.29%) |
+| ss_025C_1v80 | fall | 333.273 | 322.014 (-3.38%) | 330.223 (-0.92%) |
+| ss_025C_1v95 | rise | 313.114 | 303.598 (-3.04%) | 305.530 (-2.42%) |
+| ss_025C_1v95 | fall | 293.205 | 285.826 (-2.52%) | 292.188 (-0.35%) |
+| ff_025C_1v60 | rise | 321.413 | 311.479 (-3.09%) | 314.098 (-2.28%) |
+| ff_025C_1v60 | fall | 305.994 | 299.690 (-2.06%) | 307.042 (+0.34%) |
+| ff_025C_1v80 | rise | 266.248 | 261.881 (-1.64%) | 263.704 (-0.96%) |
+| ff_025C_1v80 | fall | 254.926 | 253.488 (-0.56%) | 258.621 (+1.45%) |
+| ff_025C_1v95 | rise | 239.005 | 237.201 (-0.75%) | 238.967 (-0.02%) |
+| ff_025C_1v95 | fall | 229.689 | 230.572 (+0.38%) | 234.841 (+2.24%) |
+
+The largest difference, -5.44% from Liberty and SPEF on the rise at ss_025C_1v60, is about half the bound. The nine corners took 112.6 s of wall time with `-j 4` on a machine shared with a CI run. Each corner's jobs took 29.3 to 55.0 s of wall time in the pool, of which its ngspice runs took 19.0 to 24.1 s of CPU. The tests (tests/test_paths.py) read fixtures in tests/cases/paths, which tests/cases/paths/make_fixtures.py writes from a build.
 
 ## 6 Tools and packages
 
