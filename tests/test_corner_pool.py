@@ -18,8 +18,12 @@ INV  = "sky130_fd_sc_hd__inv_1"
 ARCS = [RingArc("u_nand", NAND, "A->Y", "n0", 21.5), RingArc("u_inv1", INV, "A->Y", "n1", 31.5)]
 
 
-def library(folder: Path, cells) -> Path:
+def library(folder: Path, cells, model: str = "{}") -> Path:
+    """A corner folder whose library and own files hold the cells given, their models a given text."""
     folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (folder / f"{cell}.lib").write_text(f'library ("{cell}") {{\n}}\n')
+        (folder / f"{cell}.mvtm.json").write_text(model)
     text = "".join(f'  cell ("{cell}") {{\n  }}\n' for cell in cells)
     (folder / f"yoke_{folder.name}.lib").write_text(f'library ("yoke_{folder.name}") {{\n{text}}}\n')
     return folder
@@ -50,9 +54,17 @@ def test_missing_corner_library_is_an_error_not_a_left_out_corner(tmp_path):
         left_out_reasons(tmp_path / "ss_025C_1v60", ARCS, [])
 
 
-def test_cell_in_the_library_without_its_model_is_an_error(tmp_path):
+def test_cell_in_the_library_without_its_own_files_is_left_out(tmp_path):
     folder = library(tmp_path / "ss_025C_1v60", [INV, NAND])
-    with pytest.raises(CornerError, match=rf"threshold model .*{NAND}\.mvtm\.json not found"):
+    (folder / f"{NAND}.mvtm.json").unlink()
+    reasons = left_out_reasons(folder, ARCS, [])
+    assert reasons == [f"the corner folder holds no {NAND}.mvtm.json, a cell of the ring: no liberty row of "
+                       f"signoff/left_out names it, so its characterisation failed (see {folder / 'report.md'})"]
+
+
+def test_garbled_threshold_model_of_a_ring_cell_is_an_error(tmp_path):
+    folder = library(tmp_path / "ss_025C_1v60", [INV, NAND], "{")
+    with pytest.raises(CornerError, match=r"threshold model .*\.mvtm\.json cannot be read"):
         left_out_reasons(folder, ARCS, [])
 
 

@@ -402,6 +402,7 @@ def _corner(parent: Path, name: str = "tt_025C_1v80", cells=RING_CELLS) -> Path:
     corner = {"name": name, "process": process, "vdd": float(vdd.replace("v", ".")), "temp": 25.0}
     for cell in cells:
         (folder / f"{cell}.mvtm.json").write_text(_model_text(cell, corner))
+        (folder / f"{cell}.lib").write_text(f'library ("{cell}") {{\n}}\n')
     text = LIBRARY.read_text()
     for cell in RING_CELLS:
         if cell not in cells:

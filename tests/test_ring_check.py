@@ -31,6 +31,7 @@ HAND       = CASE / "hand.sdf"
 SWAPPED    = CASE / "swapped.sdf"
 WRITTEN    = CASE / "ro11.sdf"
 SHEET_CASE = CASES / "sheet" / "built"
+LIBERTY    = SHEET_CASE / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1.lib"
 MODEL      = CASES / "inv_8_fall_cut.mvtm.json"
 CORNER     = "tt_025C_1v80"
 TT         = Corner("tt", 1.8, 25.0)
@@ -361,6 +362,9 @@ def corner_folder(parent: Path, corner: Corner = TT, cells=RING_CELLS) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     for cell in cells:
         (folder / f"{cell}.mvtm.json").write_text(model_text(cell, corner))
+        liberty = folder / f"{cell}.lib"
+        if not liberty.exists():
+            liberty.write_text(LIBERTY.read_text().replace("inv_1", cell.removeprefix("sky130_fd_sc_hd__")))
     library = "".join(f'  cell ("{cell}") {{\n  }}\n' for cell in cells)
     (folder / f"yoke_{corner.name}.lib").write_text(f'library ("yoke_{corner.name}") {{\n{library}}}\n')
     (folder / "report.md").write_text(f"# Characterisation report, {corner.name}\n")

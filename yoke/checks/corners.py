@@ -66,8 +66,9 @@ def left_out_reasons(folder: Path, arcs: list[RingArc], entries: list[leftout.En
                      source: str = "signoff/left_out") -> list[str]:
     """Why a corner folder cannot hold the ring, one line each; none when it can.
 
-    A ring cell that the corner library lacks takes the corner out, and so
-    does a ring arc that a wave row of the list or of the cell's threshold
+    A ring cell that the corner library lacks, or whose Liberty file or
+    threshold model the folder lacks, takes the corner out, and so does a
+    ring arc that a wave row of the list or of the cell's threshold
     model leaves out for the band of the net that the arc drives, or whose
     table the model marks as left out.
     """
@@ -78,24 +79,25 @@ def left_out_reasons(folder: Path, arcs: list[RingArc], entries: list[leftout.En
         raise CornerError(f"corner library {library} not found; run yoke char for corner {corner} first")
     present = library_cells(library)
 
+    # Cells of the ring, in the corner library and by their own files
     reasons = []
     for cell in sorted({arc.cell for arc in arcs}):
-        if cell in present:
+        files = [path.name for path in (folder / f"{cell}.lib", folder / f"{cell}.mvtm.json") if not path.is_file()]
+        if cell in present and not files:
             continue
         rows = [entry for entry in entries if entry.check == "liberty" and entry.corner == corner
                 and entry.cell == cell]
         why = "; ".join(f"{source} lists {entry.key}: {entry.reason}" for entry in rows) or \
             f"no liberty row of {source} names it, so its characterisation failed (see {folder / 'report.md'})"
-        reasons.append(f"the corner library {library.name} holds no {cell}, a cell of the ring: {why}")
+        where = f"the corner library {library.name} holds no {cell}" if cell not in present else \
+            f"the corner folder holds no {' and no '.join(files)}"
+        reasons.append(f"{where}, a cell of the ring: {why}")
     if reasons:
         return reasons
 
     # Arcs of the loop, by the band of each driven net
     for arc in arcs:
         path = folder / f"{arc.cell}.mvtm.json"
-        if not path.is_file():
-            raise CornerError(f"threshold model {path} not found, though {library.name} holds {arc.cell}; run "
-                              f"yoke char for corner {corner} again")
         try:
             model = read_model(path)
         except (YokeError, ValueError) as error:
