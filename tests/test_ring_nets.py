@@ -218,6 +218,9 @@ def test_ring_net_miss_fails_unless_a_row_names_its_net():
     assert f"wave: {INV} A->Y fall misses: 1 of 1 loads, worst 1.20 of the bound in far slew (method 30.00 ps, " \
            "ngspice 28.00 ps) into SPEF=n3 at 26.98 ps (ring net)" in lines
     assert "wave: ring nets: 2 edges, 1 misses, 0 excused, worst 1.20 of the bound" in lines
+    named = check.verdict([report], [], "signoff/left_out", CORNER.name)[0]
+    assert f"wave: ring nets at {CORNER.name}: 2 edges, 1 misses, 0 excused, worst 1.20 of the bound" in named
+    assert named[:-2] == lines[:-2]
     assert check.verdict([report], parse(RING_ROW, "left_out"))[1] == 0
     assert check.verdict([report], parse(RING_ROW.replace("SPEF=n3", "SPEF=n4"), "left_out"))[1] == 1
     assert check.verdict([report], parse(RING_ROW.replace("26.98ps", "26.99ps"), "left_out"))[1] == 1

@@ -474,10 +474,10 @@ def total_line(tally: Tally, source: str) -> str:
             f"{BOUND_PS * 1e12:g} ps, {tally.excused} of them excused by {source}")
 
 
-def verdict(reports: list[CellReport], rows: list[leftout.Entry],
-            source: str = "signoff/left_out") -> tuple[list[str], int]:
-    """Lines to print and the exit status of one corner."""
-    lines, status, tally = judge(reports, rows, source)
+def verdict(reports: list[CellReport], rows: list[leftout.Entry], source: str = "signoff/left_out",
+            corner: str = "") -> tuple[list[str], int]:
+    """Lines to print and the exit status of one corner, which only the line of its ring nets names."""
+    lines, status, tally = judge(reports, rows, source, corner)
     return lines + [total_line(tally, source)], status
 
 
@@ -595,7 +595,7 @@ def main(argv: list[str] | None = None) -> int:
     reports = run_cells(run_cell, names, cell_settings, arguments.jobs, costs)
 
     if len(folders) == 1:
-        lines, status = verdict(reports, leftout.rows(entries, "wave", corners[0].name), source)
+        lines, status = verdict(reports, leftout.rows(entries, "wave", corners[0].name), source, corners[0].name)
         lines = [f"wave: {failure}" for failure in ring_failures[0]] + lines
         status = max(status, 1 if ring_failures[0] else 0)
     else:
