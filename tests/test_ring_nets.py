@@ -239,6 +239,19 @@ def test_ring_row_is_read_and_sets_no_band():
         entry.shape()
 
 
+def test_ring_row_makes_yoke_wave_and_yoke_sdf_refuse_its_arc(stub):
+    from yoke.line import parse_line
+    from yoke.wave import left_out_edges
+
+    rows = parse(RING_ROW, "left_out")
+    with pytest.raises(LeftOutError, match="sets no resistance band"):
+        left_out_edges(rows, CORNER.name, INV, INV_A, parse_line("R=100,Cn=1f,Cf=1f"))
+    assert left_out_edges(rows, "ss_025C_1v60", INV, INV_A, parse_line("R=100,Cn=1f,Cf=1f")) == {}
+    stage = next(stage for stage in stub["design"].stages if stage.net == "n3")
+    with pytest.raises(LeftOutError, match="sets no resistance band"):
+        sdf.check_left_out(stage, CORNER.name, ((rows, "left_out"),))
+
+
 @pytest.mark.parametrize("load, message", [("SPEF=", "not a load"), ("SPEF=n3,R=5", "not a load"),
                                            ("SPEF=n3=4", "not a load")])
 def test_garbled_ring_row_is_refused(load, message):
