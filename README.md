@@ -75,6 +75,16 @@ The ngspice reference is refused, and gives no figure, when a node of the load s
 
 The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`, draws 30 unseen loads for every arc of every cell (a pi load and ladders of 5, 10 and 20 sections in turn, R from 50 to 5000 ohm, total C up to four times max_capacitance, log-uniform, with the input slew and side state drawn too, fixed seeds), and holds the threshold method's near and far delay and slew on both output edges to 5% or 2 ps of ngspice. A failed result is a miss. Five named cases are held to the same bound: the specification's nand3_1 A at 20 ps into R=500, Cn=20f, Cf=480f, inv_8 A into the same load, inv_8 A at 10 ps into R=2000, Cn=50f, Cf=950f and into N=5, R=2000, C=3000f, and mux2i_1 A0 [A1=1,S=0] at 37.18 ps into R=2282, Cn=0.3028f, Cf=2.5f. For each named case the check also prints the Ceff baseline's errors beside the presentation's claim, without a bound. The two inv_8 cases at 10 ps miss (doc/design_review.rst, R35), and so does the mux2i_1 case, whose load starts the method from the rail while ngspice's far end still lags the input's coupling (doc/wave_study.rst, Sec. 6). These and the three drawn loads that miss, all behind 2 kohm or more, are listed in signoff/left_out. The reference runs every load shape of a cell in one ngspice session, whose deck holds a near capacitor and a ladder of 20 sections; a pi load or a shorter ladder leaves the sections past its own without capacitance. `--cell` limits the drawn loads to some cells and `--pin` to one input. The check fails on any miss that no wave row of signoff/left_out lists. A wave row names one load and input slew, and excuses a miss into that load alone, of the same cell, arc, output edge and corner, with the same load values and the slew equal at the row's printed digits, so every other miss of the arc still fails. An excused miss is printed as excused by signoff/left_out with its error, and a listed load that is within the bound is printed as a note, so that its row can be removed. The three planted wave faults run with a row on the first load that they draw (tests/cases/wave_row), so each must be caught on another load.
 
+The check takes one or more corner folders and runs every cell of every corner in one process pool, the costliest first, with one ngspice session per cell and corner. Each corner keeps its own wave rows, named cases and seeds. With more than one folder every line names its corner after the arc and edge, as in `wave: CELL ARC EDGE misses at CORNER: ...`, and the totals are followed by one line per corner with its edges, misses, excused misses and worst share of the bound. A folder without threshold models and two folders of one corner are refused with status 2. The eight ring corners hold the ring cells alone, so they are run with `--cell inv_1 --cell nand2_1 --cell nand3_1`, and tt_025C_1v80 with all seven cells in a run of its own.
+
+With `--ring ring/ro11.v --spef ring/ro11.spef` every net that a cell drives through an arc whose input another cell drives is a named case at every corner given. On ro11 these are n0 to n10, u_nand through A->Y with B and C high and each inv_1 through A->Y. The check runs the rounds of `yoke sdf` at the corner (with `--input-slew`, default 20p) and takes the slew at the arc's input on which they settle for each input edge. The method runs on the net's SPEF tree with the sink pin's Liberty capacitance of the net's edge added, which is the network that `yoke sdf` times, and it is held to the same bound at the driver pin and at the sink pin on both output edges. The reference deck holds one copy of the cell for every ring net that the cell drives. Each copy's input has a source of its own, its side pins are tied to the rails, and its output drives the net with every SPEF resistor and capacitor written once with its value, a coupling capacitor grounded at its own node as the method takes it, and the sink pin's capacitance altered for each edge. A copy whose source is held stays still, so the drawn loads run as before and one model load serves the cell and corner. A ring net is printed with the load SPEF=NET, its miss fails unless a wave row names that net, and a line per corner gives the ring nets' edges, misses and worst share. The table below gives the worst share of the bound over the 22 edges of the ring nets at each corner.
+
+| Corner | Worst share | Corner | Worst share | Corner | Worst share |
+|---|---|---|---|---|---|
+| tt_025C_1v60 | 0.13 | ss_025C_1v60 | 0.12 | ff_025C_1v60 | 0.12 |
+| tt_025C_1v80 | 0.17 | ss_025C_1v80 | 0.15 | ff_025C_1v80 | 0.05 |
+| tt_025C_1v95 | 0.07 | ss_025C_1v95 | 0.18 | ff_025C_1v95 | 0.06 |
+
 ## 4 Outputs
 
 The files of one corner are written as the table below shows.
@@ -95,7 +105,7 @@ Liberty samples of the seven cells at tt_025C_1v80 are committed in doc/samples/
 
 The threshold model is read with monotone piecewise cubics (Fritsch and Carlson, as scipy's PchipInterpolator) along the slew axis and then along log load, applied to the first ladder time and to the increments between successive ladder times, which are summed. The cubic stays between an interval's end values, so positive increments stay positive and the ladder keeps its order at every point, which a cubic of the times themselves does not (inv_8 A's 99% fall time came 0.054 ps before its 98% time at 17 ps and 0.02 to 0.06 fF). A slew or load off the axes is refused, never extrapolated. The file names its lookup ("pchip-increments"), and a file of an earlier format version is refused with a request to run `yoke char` again. The Liberty tables stay bilinear.
 
-The threshold model is checked by playback in ngspice, `python3 -m yoke.checks.playback build/tt_025C_1v80 --cells cells/`. For each side state it draws 20 unseen points (fixed seeds, log-uniform over the model's axes with its extra loads, at least 0.5% off every grid value and midpoint, one in the last interval of each axis) and adds the named cases below. At each point the model's 23 ladder times of each edge, read with its own lookup, are played back as a PWL source in the same deck as the transistor cell, driven by the same input into the same load, in a transient of each input edge from DC, and every ladder time of the two nodes must agree within 5% or 2 ps. It prints each side state's and edge's worst item and fails on any miss that signoff/left_out does not list.
+The threshold model is checked by playback in ngspice, `python3 -m yoke.checks.playback build/tt_025C_1v80 --cells cells/`. For each side state it draws 20 unseen points (fixed seeds, log-uniform over the model's axes with its extra loads, at least 0.5% off every grid value and midpoint, one in the last interval of each axis) and adds the named cases below. At each point the model's 23 ladder times of each edge, read with its own lookup, are played back as a PWL source in the same deck as the transistor cell, driven by the same input into the same load, in a transient of each input edge from DC, and every ladder time of the two nodes must agree within 5% or 2 ps. It prints each side state's and edge's worst item and fails on any miss that signoff/left_out does not list. Like the wave check (Sec. 3), it takes one or more corner folders, runs every cell and corner in one pool, keeps each corner's playback rows, and with more than one folder names the corner in every line and ends with a line per corner.
 
 The named cases are given in the table below.
 
@@ -112,10 +122,10 @@ signoff/left_out lists what is left out by a committed decision, one row each wi
 | Key | Effect |
 |---|---|
 | `playback:CORNER:CELL:STATE:EDGE` | `yoke char` marks the side state (as in A->X[B=0]) and output edge as left out in the threshold model it writes and copies the row into it, so that the playback check still measures it and the model's lookup refuses to serve it |
-| `wave:CORNER:CELL:ARC:EDGE:SLEW:LOAD` | the wave check excuses a miss into the load (as the check prints it) at the input slew (in ps, such as 10ps), `yoke char` copies the row into the cell's threshold model, and `yoke wave` leaves the arc and edge out from the load's resistance band up (Sec. 3) |
+| `wave:CORNER:CELL:ARC:EDGE:SLEW:LOAD` | the wave check excuses a miss into the load (as the check prints it, SPEF=NET for a ring net) at the input slew (in ps, such as 10ps), `yoke char` copies the row into the cell's threshold model, and `yoke wave` leaves the arc and edge out from the load's resistance band up (Sec. 3) |
 | `liberty:CORNER:CELL:ARC` | `yoke char` exits with status 0 after a Liberty miss on the arc (as in A->Y) at a cap, and still leaves the cell out (Sec. 2) |
 
-A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. In this release the list holds six wave rows at tt_025C_1v80, all into loads of 2 kohm or more: inv_8 A->Y fall at two loads and rise at one, xor2_1 B->X fall, mux2i_1 S->Y fall and mux2i_1 A0->Y fall (Sec. 3).
+A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. A wave row that names a ring net excuses that net's miss alone. It gives no resistance and so sets no band, and `yoke wave` and `yoke sdf` refuse its arc at its corner with that reason while it is listed. In this release the list holds six wave rows at tt_025C_1v80, all into loads of 2 kohm or more: inv_8 A->Y fall at two loads and rise at one, xor2_1 B->X fall, mux2i_1 S->Y fall and mux2i_1 A0->Y fall (Sec. 3).
 
 `yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. An `-o` that is a file, lies under a file or cannot be written is refused with status 2 before anything is written, and so is a file in the place of histograms/ or delay/ or a folder in the place of classes.csv. With `--ro` it also writes the ring period table, ring.csv, under the same rules (Sec. 5), and a run without `--ro` removes a ring.csv that an earlier run wrote.
 
