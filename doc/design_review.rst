@@ -9,7 +9,7 @@ Yoke Design Review
 1 Method
 --------
 
-The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. The review of the nine datasheet corners in CI gave R46 to R50, of which R46 is answered so far only in the wave check's sessions. R51 to R53 were found while ``yoke sdf`` and the ring's SPEF were built (Sec. 6). R54 and R55 were found by the ring and paths checks at tt. Any later change to the architecture gets the same review.
+The first plan was reviewed by reviewers who were given only the requirements and the plan, and who worked concrete cases through it with real loads and corners, reporting only faults that a case could show. The plan was then fixed, and a second review of the fixed plan found the cases C1 to C3 by reading alone, with nothing simulated. After the first cells were built, the changed parts of the plan were reviewed once more by a reviewer who had no part in them, which gave R14 to R18. The change of job control that followed (Sec. 3.8) was reviewed in the same way, which gave R19 to R22. The changes to the threshold model's crossings, time steps, refinement and playback (Sec. 3.2, 3.3, 3.6, 8.2 and 8.3) were reviewed in the same way, which gave R23 to R27. The threshold method, the wire solver and the wave check were reviewed in the same way once built, which gave R29 to R32, and R28 was found by the wave check's first run. R33 and R34 come from the study of the method's error (doc/wave_study.rst), and the changed method was reviewed in the same way, which gave R35 to R37. A probe of the threshold models against direct runs from DC gave R43, and the change to one transient per edge that answers it was reviewed in the same way, which gave R42. R38 to R41 come from the review of the cost changes (Sec. 3.3, 3.6, 5.2 and 9), and R44 and R45 record the cuts of the refinement that the measurements of those changes pointed to, each kept only because the playback check and the between-point rule held. The review of the nine datasheet corners in CI gave R46 to R50, of which R46 is answered so far only in the wave check's sessions. R51 to R53 were found while ``yoke sdf`` and the ring's SPEF were built (Sec. 6). R54 and R55 were found by the ring and paths checks at tt. R56 and R57 were found when the ring cells were signed off at the nine datasheet corners. Any later change to the architecture gets the same review.
 
 2 Findings
 ----------
@@ -310,6 +310,16 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - low
      - None yet. The period and the paths lie inside the 10% bound; the stage delays are printed beside ngspice's and are not gated. Each ring net with its settled slew is to become a named case of the wave check with the ring's corners (signoff/pending, row ring), which would show whether the method or the slews carry the difference.
      - The ring and paths checks in CI, which print every stage of the three sources side by side.
+   * - R56
+     - Sign-off fills {cell} but not {corner} in the [library] verilog path, so signoff/ring.toml cannot name each corner's Verilog models; with ``build/{corner}/verilog/{cell}.v`` its logic and liberty checks failed on every item ("there is no file build/{corner}/verilog/...").
+     - medium
+     - ring.toml names no Verilog, and ``python3 -m yoke.checks.specify`` holds every specify delay of every corner's models to the range of that corner's cell_rise and cell_fall tables, with every Liberty arc given a path. The gap stands on signoff/pending as a row whose reason starts with "tool:".
+     - tests/test_specify.py (a delay just inside and just past each end of its table, a missing and an extra path, a garbled path, a model in another time unit), and the check in CI on all nine corners.
+   * - R57
+     - A pending row ring:CORNER for a left-out ring corner is read by sign-off as its own row of ring.toml, whose second field must name one of its checks, so ``signoff run signoff/ring.toml`` stopped with SIGNOFF ERROR on such a row.
+     - medium
+     - A left-out ring corner stands on the pending list as ring:liberty:CORNER/present, which is sign-off's own row for a corner whose libraries ring.toml drops, so the one row serves the ring and paths checks and sign-off (Sec. 8.2).
+     - tests/test_corner_pool.py, tests/test_ring_check.py and tests/test_paths.py (a left-out corner without its row fails, with it passes, and a row for a corner that is checked is refused).
    * - R44
      - Every midpoint of every new cell was simulated, also in regions that had met the rule in round after round, and each slew split adds a row across the model's loads for every side state.
      - low

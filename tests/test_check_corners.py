@@ -260,3 +260,20 @@ def test_corner_line_takes_the_worst_in_either_order(ratios):
                                                   "the bound"
     tally.judge(math.inf)
     assert corner_line("wave", TT.name, tally).endswith("worst a failed result")
+
+
+# ---------------------------------------------------------------------------
+# Cells of each folder
+# ---------------------------------------------------------------------------
+
+
+def test_folder_takes_the_cells_it_holds_without_cell(tmp_path):
+    from yoke.checks.common import CheckError, held_cells
+
+    for name in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"):
+        (tmp_path / f"{name}.mvtm.json").write_text("{}")
+    names = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1"]
+    assert held_cells(tmp_path, names, False) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"]
+    assert held_cells(tmp_path, names[:1], True) == names[:1]
+    with pytest.raises(CheckError, match="no threshold model of sky130_fd_sc_hd__inv_8"):
+        held_cells(tmp_path, names, True)

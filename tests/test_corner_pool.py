@@ -69,17 +69,17 @@ def test_garbled_threshold_model_of_a_ring_cell_is_an_error(tmp_path):
 
 
 @pytest.mark.parametrize("reasons, pending, message", [
-    (["nand3_1 is missing"], set(), "must hold a row ring:ss_025C_1v60"),
+    (["nand3_1 is missing"], set(), "must hold a row ring:liberty:ss_025C_1v60/present"),
     (["nand3_1 is missing"], None, "which is missing"),
-    (["nand3_1 is missing"], {"ring:ss_025C_1v80"}, "must hold a row ring:ss_025C_1v60"),
-    ([], {"ring:ss_025C_1v60"}, "holds the row ring:ss_025C_1v60, but nothing of the ring is left out"),
+    (["nand3_1 is missing"], {"ring:liberty:ss_025C_1v80/present"}, "must hold a row ring:liberty:ss_025C_1v60/present"),
+    ([], {"ring:liberty:ss_025C_1v60/present"}, "holds the row ring:liberty:ss_025C_1v60/present, but nothing of the ring is left out"),
 ])
 def test_pending_row_must_match_the_left_out_corner(reasons, pending, message):
     misses = pending_misses("ss_025C_1v60", reasons, pending, Path("signoff/pending"))
     assert len(misses) == 1 and message in misses[0]
 
 
-@pytest.mark.parametrize("reasons, pending", [(["nand3_1 is missing"], {"ring:ss_025C_1v60"}), ([], set()),
+@pytest.mark.parametrize("reasons, pending", [(["nand3_1 is missing"], {"ring:liberty:ss_025C_1v60/present"}), ([], set()),
                                               ([], None)])
 def test_pending_row_that_matches_passes(reasons, pending):
     assert pending_misses("ss_025C_1v60", reasons, pending, Path("signoff/pending")) == []

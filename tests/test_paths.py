@@ -464,7 +464,7 @@ def test_missing_sdf_of_a_corner_names_the_command_that_writes_it(tmp_path, caps
 @pytest.mark.parametrize("listed, status", [(True, 0), (False, 1)])
 def test_corner_without_nand3_1_is_left_out_and_needs_its_pending_row(tmp_path, capsys, listed, status):
     folder = _corner(tmp_path / "build", "ss_025C_1v60", RING_CELLS[:1])
-    pending = "ring:ss_025C_1v60  nand3_1 is left out of ss_025C_1v60, 12.5% off at 3 fF\n" if listed else ""
+    pending = "ring:liberty:ss_025C_1v60/present  nand3_1 is left out of ss_025C_1v60, 12.5% off at 3 fF\n" if listed else ""
     assert main([str(folder), "--netlist", str(NETLIST), "--spef", str(SPEF), "--cells", str(ROOT / "cells"),
                  "--work", str(tmp_path / "work"), *_lists(tmp_path, pending)]) == status
     printed = capsys.readouterr()
@@ -473,6 +473,6 @@ def test_corner_without_nand3_1_is_left_out_and_needs_its_pending_row(tmp_path, 
     if listed:
         assert "paths: pass; 0 of 1 corners checked, ss_025C_1v60 left out" in printed.out
     else:
-        assert "must hold a row ring:ss_025C_1v60" in printed.err
+        assert "must hold a row ring:liberty:ss_025C_1v60/present" in printed.err
         assert "paths: fail at ss_025C_1v60; 0 of 1 corners checked" in printed.out
     assert not (tmp_path / "work").exists()

@@ -292,9 +292,11 @@ def test_missing_model_of_a_cell_fails(tmp_path):
               for edge, input_edge in (("fall", "rise"), ("rise", "fall"))]
     write_model(ThresholdModel("sky130_fd_sc_hd__inv_1", CORNER, LADDER.copy(), tables, netlist=NETLIST),
                 tmp_path / "sky130_fd_sc_hd__inv_1.mvtm.json")
+    # A cell named with --cell must have its model in the folder, so the
+    # check refuses the run before any ngspice starts
     result = run_check(tmp_path, "--cell", "inv_8", "-j", "1", "--work", str(tmp_path / "work"))
-    assert result.returncode == 1
-    assert "sky130_fd_sc_hd__inv_8.mvtm.json not found" in result.stdout
+    assert result.returncode == 2
+    assert "holds no threshold model of sky130_fd_sc_hd__inv_8" in result.stderr
 
 
 # ---------------------------------------------------------------------------

@@ -543,12 +543,12 @@ def test_corner_without_nand3_1_is_left_out_and_stands_on_pending(tmp_path, monk
     use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS))
     folders = [corner_folder(tmp_path / "build", TT), corner_folder(tmp_path / "build", SS, RING_CELLS[:1])]
     corner_sdf(tmp_path / "sdf", TT)
-    pending = f"ring:{SS.name}  nand3_1 is left out of ss_025C_1v60, 12.5% off at 3 fF\n"
+    pending = f"ring:liberty:{SS.name}/present  nand3_1 is left out of ss_025C_1v60, 12.5% off at 3 fF\n"
     assert run_corners(folders, tmp_path / "sdf", tmp_path / "ring", pending=pending) == 0
     printed = capsys.readouterr().out
     assert "ring: ss_025C_1v60 is left out of the ring check, because" in printed
     assert "the corner library yoke_ss_025C_1v60.lib holds no sky130_fd_sc_hd__nand3_1" in printed
-    assert f"ring: ss_025C_1v60 stands on {tmp_path / 'lists' / 'pending'} as ring:ss_025C_1v60" in printed
+    assert f"ring: ss_025C_1v60 stands on {tmp_path / 'lists' / 'pending'} as ring:liberty:ss_025C_1v60/present" in printed
     assert "1 of 2 corners checked, ss_025C_1v60 left out" in printed
 
     result = json.loads((tmp_path / "ring" / SS.name / "ring.json").read_text())
@@ -561,19 +561,19 @@ def test_left_out_corner_without_its_pending_row_fails(tmp_path, monkeypatch, ca
     use_ngspice(monkeypatch, partial(fake_run, HAND_PERIOD_PS))
     folders = [corner_folder(tmp_path / "build", TT), corner_folder(tmp_path / "build", SS, RING_CELLS[:1])]
     corner_sdf(tmp_path / "sdf", TT)
-    pending = f"ring:{TT.name[:-1]}  a row of another corner\n"
+    pending = f"ring:liberty:{TT.name[:-1]}/present  a row of another corner\n"
     assert run_corners(folders, tmp_path / "sdf", tmp_path / "ring", pending=pending) == 1
-    assert "must hold a row ring:ss_025C_1v60 with the arc and its measured error" in capsys.readouterr().err
+    assert "must hold a row ring:liberty:ss_025C_1v60/present with the arc and its measured error" in capsys.readouterr().err
     assert not (tmp_path / "ring" / SS.name / "ring.json").exists()
     assert json.loads((tmp_path / "ring" / TT.name / "ring.json").read_text())["verdict"] == "pass"
 
 
 def test_pending_row_of_a_corner_that_is_in_is_refused(tmp_path, capsys):
     corner_sdf(tmp_path / "sdf", TT)
-    pending = f"ring:{TT.name}  left out by an earlier build\n"
+    pending = f"ring:liberty:{TT.name}/present  left out by an earlier build\n"
     assert run_corners([corner_folder(tmp_path / "build", TT)], tmp_path / "sdf", tmp_path / "ring",
                        pending=pending) == 2
-    assert "holds the row ring:tt_025C_1v80, but nothing of the ring is left out" in capsys.readouterr().err
+    assert "holds the row ring:liberty:tt_025C_1v80/present, but nothing of the ring is left out" in capsys.readouterr().err
 
 
 # nand3_1 A->Y drives n0, 21.5 ohm to its sink, in the band below 500 ohm
@@ -583,7 +583,7 @@ def test_wave_row_takes_the_corner_out_for_the_band_of_a_ring_net(tmp_path, monk
     corner_sdf(tmp_path / "sdf", SS)
     row = (f"wave:{SS.name}:sky130_fd_sc_hd__nand3_1:A->Y:fall:20ps:R={resistance},Cn=20f,Cf=480f  "
            "near delay -6.20% into the load\n")
-    pending = f"ring:{SS.name}  nand3_1 A->Y fall is left out\n" if left else ""
+    pending = f"ring:liberty:{SS.name}/present  nand3_1 A->Y fall is left out\n" if left else ""
     assert run_corners([corner_folder(tmp_path / "build", SS)], tmp_path / "sdf", tmp_path / "ring",
                        left_out=row, pending=pending) == 0
     printed = capsys.readouterr().out
@@ -598,7 +598,7 @@ def test_table_that_the_model_leaves_out_takes_the_corner_out(tmp_path, monkeypa
     folder = corner_folder(tmp_path / "build", SS)
     (folder / "sky130_fd_sc_hd__inv_1.mvtm.json").write_text(
         model_text("sky130_fd_sc_hd__inv_1", SS, "playback misses the 50% time by 7.5%"))
-    pending = f"ring:{SS.name}  inv_1 A->Y fall is left out\n"
+    pending = f"ring:liberty:{SS.name}/present  inv_1 A->Y fall is left out\n"
     assert run_corners([folder], tmp_path / "sdf", tmp_path / "ring", pending=pending) == 0
     printed = capsys.readouterr().out
     assert "sky130_fd_sc_hd__inv_1 A->Y fall of u_inv1 is left out of its threshold model at ss_025C_1v60: " \

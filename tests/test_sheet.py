@@ -304,7 +304,7 @@ def ring_corner(build: Path, corner: str, periods=(500.0, 510.0), left_out: str 
     result = {"corner": corner, "netlist": str(RO), "netlist_digest": digest(RO), "build": str(folder),
               "report": str(report), "report_digest": digest(report), "commit": "0" * 40}
     if left_out is not None:
-        result.update(verdict="left out", left_out=[left_out], pending=f"ring:{corner}")
+        result.update(verdict="left out", left_out=[left_out], pending=f"ring:liberty:{corner}/present")
     else:
         sdf = build / "sdf" / corner / "ro11.sdf"
         sdf.parent.mkdir(parents=True, exist_ok=True)

@@ -136,3 +136,19 @@ def corner_line(check: str, corner: str, tally: Tally) -> str:
     failed = f", {tally.failures} failed runs" if tally.failures else ""
     return (f"{check}: {corner}: {tally.edges} edges, {tally.misses} misses, {tally.excused} excused, "
             f"{share_text(tally.worst)}{failed}")
+
+
+def held_cells(folder: Path, names: list[str], chosen: bool) -> list[str]:
+    """The cells of a corner folder whose arcs get drawn loads.
+
+    Cells named with --cell must each have a model in every folder. Without
+    --cell, a folder takes the cells whose threshold models it holds, so
+    that a ring corner of three cells and the seven-cell corner run in one
+    pool.
+    """
+    present = [name for name in names if (Path(folder) / f"{name}.mvtm.json").is_file()]
+    if chosen and len(present) < len(names):
+        missing = ", ".join(name for name in names if name not in present)
+        raise CheckError(f"{folder} holds no threshold model of {missing}; run yoke char for it there "
+                             "or leave it out of --cell")
+    return present

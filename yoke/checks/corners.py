@@ -20,7 +20,10 @@ from ..mvtm import read_model
 from ..sdf import library_name_of
 from ..wave import BAND_NAMES, BAND_REACH, resistance_band, sink_resistance
 
-PENDING_PREFIX = "ring:"
+# A left-out corner's row is sign-off's own for a corner whose libraries
+# ring.toml drops, so the one row serves the ring checks and sign-off
+PENDING_PREFIX = "ring:liberty:"
+PENDING_SUFFIX = "/present"
 LIBRARY_CELL   = re.compile(r'^\s*cell\s*\(\s*"?([^"\s()]+)"?\s*\)\s*\{', re.MULTILINE)
 
 
@@ -140,7 +143,7 @@ def read_lists(cells: Path, left_out: Path | None, pending: Path | None) -> tupl
 
 
 def pending_key(corner: str) -> str:
-    return PENDING_PREFIX + corner
+    return PENDING_PREFIX + corner + PENDING_SUFFIX
 
 
 def pending_misses(corner: str, reasons: list[str], pending: set[str] | None, path: Path) -> list[str]:

@@ -21,7 +21,7 @@ from ..char import (EARLY_SHARE, MIN_SPACING, WINDOW_GROWTH, WINDOW_RETRIES, Cha
                     Timing, onsets)
 from ..deck import State, node_name, states_of, transistor_count
 from ..errors import YokeError
-from .common import Tally, committed, corner_line, corners_of, listed, run_cells, simulation
+from .common import Tally, committed, corner_line, corners_of, held_cells, listed, run_cells, simulation
 from ..grid import centers
 from ..measure import LADDER, MeasureError
 from ..model import ThresholdModel, ThresholdTable
@@ -379,25 +379,29 @@ def main(argv: list[str] | None = None) -> int:
         corners = corners_of(folders)
         entries = committed(arguments.left_out, arguments.pending)
         cells = load_cells(arguments.cells, arguments.cell or None)
+        held = [[cell for cell in cells if cell.name in held_cells(folder, [cell.name for cell in cells],
+                                                                   bool(arguments.cell))] for folder in folders]
         settings = [{"cells": arguments.cells, "build": folder, "corner": corner, "work": arguments.work / corner.name,
                      "points": arguments.points, "arc": arguments.arc, **simulation(corner)}
                     for folder, corner in zip(folders, corners)]
-        costs = [cost_of(cell, arguments.points) for _ in corners for cell in cells]
+        costs = [cost_of(cell, arguments.points) for own in held for cell in own]
     except (YokeError, ValueError) as error:
         print(f"playback: {error}", file=sys.stderr)
         return 2
 
     # Every cell and corner in one pool
-    names = [cell.name for _ in corners for cell in cells]
-    cell_settings = [setting for setting in settings for _ in cells]
+    names = [cell.name for own in held for cell in own]
+    cell_settings = [setting for setting, own in zip(settings, held) for _ in own]
     reports = run_cells(play_cell, names, cell_settings, arguments.jobs, costs)
 
     if len(corners) == 1:
         lines, status = verdict(reports, listed(entries, "playback", corners[0]))
     else:
-        count = len(cells)
-        lines, status = verdicts([(corner.name, reports[number * count:(number + 1) * count],
-                                   listed(entries, "playback", corner)) for number, corner in enumerate(corners)])
+        groups, start = [], 0
+        for corner, own in zip(corners, held):
+            groups.append((corner.name, reports[start:start + len(own)], listed(entries, "playback", corner)))
+            start += len(own)
+        lines, status = verdicts(groups)
     print("\n".join(lines))
     print(f"playback: {sum(report.transients for report in reports)} transients")
     return status

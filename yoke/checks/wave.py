@@ -20,7 +20,7 @@ from ..deck import State, states_of, transistor_count
 from ..driver import Result, threshold_method
 from ..driver import figures as method_figures
 from ..errors import YokeError
-from .common import Tally, committed, corner_line, corners_of, run_cells, share_text, simulation
+from .common import Tally, committed, corner_line, corners_of, held_cells, run_cells, share_text, simulation
 from ..liberty import read_tables
 from ..line import Ladder, PiLoad, parse_ladder, parse_line
 from ..mvtm import find_table, read_model
@@ -538,6 +538,7 @@ def main(argv: list[str] | None = None) -> int:
         entries = committed(arguments.left_out, arguments.pending)
         specs = {cell.name: cell for cell in load_cells(arguments.cells)}
         drawn = [cell.name for cell in load_cells(arguments.cells, arguments.cell or None)]
+        held = [held_cells(folder, drawn, bool(arguments.cell)) for folder in folders]
         slew = None
         if (arguments.ring is None) != (arguments.spef is None):
             raise WaveCheckError("--ring and --spef go together; give the netlist and its SPEF, such as --ring "
@@ -581,13 +582,14 @@ def main(argv: list[str] | None = None) -> int:
     names, cell_settings, costs, owners = [], [], [], []
     try:
         for number, (folder, setting) in enumerate(zip(folders, settings)):
+            own = held[number]
             named = [] if arguments.no_named else [case[0] for case in NAMED
-                                                    if (folder / f"{case[0]}.mvtm.json").is_file() or case[0] in drawn]
-            for name in dict.fromkeys(drawn + named + [net.cell for net in ring[number]]):
+                                                    if (folder / f"{case[0]}.mvtm.json").is_file() or case[0] in own]
+            for name in dict.fromkeys(own + named + [net.cell for net in ring[number]]):
                 nets = [net for net in ring[number] if net.cell == name]
                 names.append(name)
-                cell_settings.append(dict(setting, drawn=name in drawn, ring=nets))
-                costs.append(cost_of(specs[name], name in drawn, arguments.loads, named.count(name) + len(nets)))
+                cell_settings.append(dict(setting, drawn=name in own, ring=nets))
+                costs.append(cost_of(specs[name], name in own, arguments.loads, named.count(name) + len(nets)))
                 owners.append(number)
     except (YokeError, ValueError) as refused:
         print(f"wave: {refused}", file=sys.stderr)

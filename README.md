@@ -232,7 +232,7 @@ The SDF is read by the check's own small reader, which takes each entry in the f
 
 The check removes build/ring/CORNER/ring.json of every corner given when it starts and writes each again once that corner's periods are known. The file holds the verdict, both periods and their difference, the hand sums, both ngspice runs, every stage's delays from both sources, the paths and SHA-256 digests of the netlist, the SDF and the corner folder's report.md, the corner folder, the cell models and the commit (`git rev-parse HEAD`, marked +modified when tracked files differ from it, or unknown outside a checkout).
 
-A corner cannot hold the ring when the corner library lacks a cell of the ring (nand3_1 or inv_1) or the corner folder lacks its Liberty file or threshold model, or when an arc of the loop (nand3_1 A to Y with B and C high, inv_1 A to Y) is left out for the band of the net that it drives. The arc is left out by a wave row of the left-out list or of the cell's threshold model whose resistance band is at or below the band of the net's largest resistance to a sink (Sec. 3), or by a table that the threshold model marks as left out. The ring's nets lie between 19.7 and 32.9 ohm, in the band below 500 ohm, so only a row in that band takes a corner out. Such a corner is taken out of the ring and paths checks. Each check prints that it was left out and why, with the arc, the row and its measured error, or the liberty row that left the cell out, and the ring check writes a ring.json with the verdict "left out" and those reasons. The corner must stand on the pending list as a row ring:CORNER, and a left-out corner without that row fails the check with status 1. A row ring:CORNER for a corner that is given and not left out is refused with status 2, so that the pending list never names a corner that is checked. A missing corner library, or a threshold model of a ring cell that cannot be read, is refused with status 2 as a broken build and never taken for a left-out corner.
+A corner cannot hold the ring when the corner library lacks a cell of the ring (nand3_1 or inv_1) or the corner folder lacks its Liberty file or threshold model, or when an arc of the loop (nand3_1 A to Y with B and C high, inv_1 A to Y) is left out for the band of the net that it drives. The arc is left out by a wave row of the left-out list or of the cell's threshold model whose resistance band is at or below the band of the net's largest resistance to a sink (Sec. 3), or by a table that the threshold model marks as left out. The ring's nets lie between 19.7 and 32.9 ohm, in the band below 500 ohm, so only a row in that band takes a corner out. Such a corner is taken out of the ring and paths checks. Each check prints that it was left out and why, with the arc, the row and its measured error, or the liberty row that left the cell out, and the ring check writes a ring.json with the verdict "left out" and those reasons. The corner must stand on the pending list as a row ring:liberty:CORNER/present, which is also sign-off's row for a corner whose libraries ring.toml drops, and a left-out corner without that row fails the check with status 1. Such a row for a corner that is given and not left out is refused with status 2, so that the pending list never names a corner that is checked. A missing corner library, or a threshold model of a ring cell that cannot be read, is refused with status 2 as a broken build and never taken for a left-out corner.
 
 `yoke sheet build/ --ro ring/ro11.v` also writes the ring period table as build/sheet/ring_period.csv and as a Markdown table, build/sheet/ring_period.md, and prints it. It holds one row for every corner folder of the build, read from build/ring/CORNER/ring.json, so the sheet runs no simulation of its own. The rows are in the datasheet's order of the corners: tt, ss and then ff, each by supply and then by temperature. A corner outside -40 to 125 C is marked extrapolated, and a left-out corner is a row that gives the reasons in place of the periods. The columns of the CSV are given in the table below.
 
@@ -301,4 +301,4 @@ Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, wh
 
 ## 7 Status
 
-This release characterises and signs off all seven cells at tt_025C_1v80, plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on all seven cells, writes the ring's SDF with `yoke sdf` from the SPEF that ring/make_spef.sh extracted, and holds it at tt_025C_1v80 to the transistor-level ring in ngspice (the ring check, with the period's hand sum) and to the opened ring timed by OpenSTA (the paths check). `yoke sheet` writes the error histograms and the ring period table at the corners built. The four planted faults are caught by the playback and wave checks. The characterisation of the seven cells at tt and `yoke sdf` are still above their budgets (signoff/pending). The ring cells at the eight other datasheet corners with their wave, ring and paths checks, the release corners, and the datasheet PDF are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80 and the three ring cells (inv_1, nand2_1, nand3_1) at the nine datasheet corners (tt, ss and ff at 1.60, 1.80 and 1.95 V, 25 C; signoff/ring.toml), plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on every cell and corner built and on the ring's own nets, writes the ring's SDF with `yoke sdf` at every corner from the SPEF that ring/make_spef.sh extracted, and holds each to the transistor-level ring in ngspice (the ring check, with the period's hand sum) and to the opened ring timed by OpenSTA (the paths check). `yoke sheet` writes the error histograms and the ring period table over the corners built. The four planted faults are caught by the playback and wave checks. Sign-off cannot name each ring corner's Verilog models, so `python3 -m yoke.checks.specify` holds their specify delays to the Liberty tables instead. The characterisation of the seven cells at tt and `yoke sdf` are still above their budgets, the release corners and the datasheet PDF are not built yet, and each stands on signoff/pending with its reason.
