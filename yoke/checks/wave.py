@@ -21,6 +21,7 @@ from ..driver import Result, threshold_method
 from ..driver import figures as method_figures
 from ..errors import YokeError
 from .common import Tally, committed, corner_line, corners_of, held_cells, run_cells, share_text, simulation
+from .named import named_path, named_record, write_named
 from ..liberty import read_tables
 from ..line import Ladder, PiLoad, parse_ladder, parse_line
 from ..mvtm import find_table, read_model
@@ -41,6 +42,7 @@ C_SPAN     = 4.0
 NEAR_SHARE = (0.05, 0.5)
 INPUT_SLEW = "20p"
 RING_CASE  = "ring net"
+NAMED_CASE = "named case"
 
 # The specification's own case, the strong driver into the same load, two
 # loads from the review of the method on which inv_8's near end stalls near
@@ -328,7 +330,7 @@ def run_cell(name: str, setting: dict) -> CellReport:
                 arcs = arc_of(cell, pin)
                 state = state_from(arcs, held) if held else \
                     slowest_state(model, arcs, slew, parse(text).total_capacitance)
-                cases.append((state, slew, text, "named case"))
+                cases.append((state, slew, text, NAMED_CASE))
 
         # One session serves every load shape and every ring net, so the
         # device models are loaded once per cell and corner
@@ -341,11 +343,26 @@ def run_cell(name: str, setting: dict) -> CellReport:
             load = parse(text)
             if session is None:
                 session = opened(state.pin)
+
+            # A named case's file from an earlier run goes first, so that a
+            # case whose reference fails leaves no waveforms behind
+            kept = named_path(setting["work"], cell, state, slew, load) if case == NAMED_CASE else None
+            try:
+                if kept is not None:
+                    kept.unlink(missing_ok=True)
+            except OSError as error:
+                report.failures.append(f"{cell.name} {state.label} named case into {text}: {error}")
+                continue
             try:
                 reports = compute(model, state, slew, load, session)
             except ReferenceError as error:
                 report.failures.append(str(error))
                 continue
+            if kept is not None:
+                try:
+                    write_named(kept, named_record(cell, state, slew, load, reports, model.corner, folder))
+                except (YokeError, OSError) as error:
+                    report.failures.append(f"{cell.name} {state.label} named case into {text}: {error}")
             for edge_report in reports:
                 arc = wave_key(state)
                 if case:
