@@ -289,7 +289,8 @@ def _joined_slew(argv: list[str]) -> list[str]:
 def _sheet(arguments) -> int:
     from .sheet import main as sheet
 
-    return sheet(arguments.build, arguments.ro, arguments.out, arguments.corner, arguments.config)
+    return sheet(arguments.build, arguments.ro, arguments.out, arguments.corner, arguments.config, arguments.cells,
+                 arguments.pending, arguments.left_out, pdf=True)
 
 
 def _sdf(arguments) -> int:
@@ -348,6 +349,11 @@ def parser() -> argparse.ArgumentParser:
     sheet.add_argument("-o", "--out", type=Path, default=None, help="output folder (default BUILD/sheet)")
     sheet.add_argument("--corner", default="tt_025C_1v80", help="corner folder name")
     sheet.add_argument("--config", default="yoke", help="sign-off configuration name")
+    sheet.add_argument("--cells", type=Path, default=Path("cells"), help="folder with cells.toml (default cells/)")
+    sheet.add_argument("--pending", type=Path, default=None,
+                       help="pending list (default: signoff/pending beside the cells folder)")
+    sheet.add_argument("--left-out", type=Path, default=None,
+                       help="committed list of left-out arcs (default: signoff/left_out beside the cells folder)")
     sheet.set_defaults(handler=_sheet)
 
     sdf = commands.add_parser("sdf", help="SDF of a netlist and its SPEF from the threshold method")

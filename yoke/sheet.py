@@ -66,6 +66,9 @@ RING_HEADER   = ["corner", "extrapolated", "icarus_period_ps", "ngspice_period_p
 # The table's name before ring_period.csv, removed where an earlier run wrote it
 OLD_RING_TABLE = "ring.csv"
 
+DATASHEET   = "datasheet.pdf"
+OWN_FOLDERS = ("histograms", "delay", "datasheet")
+
 # Datasheet order of the corners: process, then supply, then temperature
 PROCESS_ORDER = ("tt", "ss", "ff")
 CORNER_NAME   = re.compile(r"^(tt|ss|ff)_(n?)(\d{2,3})(?:p(\d+))?C_(\d)v(\d{2,})$")
@@ -460,6 +463,10 @@ def made_here(path: Path) -> bool:
                 return stream.readline().startswith(f"<!-- made by {MADE_BY} ")
         if path.suffix == ".png":
             return _png_text(path).get("Software") == MADE_BY
+        if path.suffix == ".pdf":
+            from .datasheet import pdf_made_here
+
+            return pdf_made_here(path)
     except (OSError, UnicodeDecodeError, ValueError):
         return False
     return False
@@ -528,17 +535,18 @@ def clear_own_files(out: Path) -> None:
     The check runs over every file before any is removed, so a refused
     folder is left exactly as it was.
     """
-    for name in ("histograms", "delay"):
+    for name in OWN_FOLDERS:
         if os.path.lexists(out / name) and (not (out / name).is_dir() or (out / name).is_symlink()):
             raise OutputError(f"{out / name} is not a folder, where yoke sheet writes its {name} folder; "
                               "move it or give another -o")
-    tables = ("classes.csv", RING_TABLE, RING_MARKDOWN, OLD_RING_TABLE)
+    tables = ("classes.csv", RING_TABLE, RING_MARKDOWN, OLD_RING_TABLE, DATASHEET)
     for name in tables:
         if (out / name).is_dir() and not (out / name).is_symlink():
             raise OutputError(f"{out / name} is a folder, where yoke sheet writes {name}; "
                               "move it or give another -o")
     owned = []
-    for path in [*(out / name for name in tables), *(out / "histograms").rglob("*"), *(out / "delay").rglob("*")]:
+    inside = [path for name in OWN_FOLDERS for path in (out / name).rglob("*")]
+    for path in [*(out / name for name in tables), *inside]:
         if path.is_dir() or not (path.exists() or path.is_symlink()):
             continue
         if path.is_symlink() or not made_here(path):
@@ -547,7 +555,7 @@ def clear_own_files(out: Path) -> None:
         owned.append(path)
     for path in owned:
         path.unlink()
-    for folder in ("histograms", "delay"):
+    for folder in OWN_FOLDERS:
         for path in sorted((out / folder).rglob("*"), key=lambda path: len(path.parts), reverse=True):
             if path.is_dir() and not any(path.iterdir()):
                 path.rmdir()
@@ -785,12 +793,24 @@ def build_sheet(build: Path, out: Path, corner: str = DEFAULT_CORNER,
 
 
 def main(build: Path, ro: Path | None, out: Path | None = None,
-         corner: str = DEFAULT_CORNER, config: str = DEFAULT_CONFIG) -> int:
+         corner: str = DEFAULT_CORNER, config: str = DEFAULT_CONFIG, cells: Path | None = None,
+         pending: Path | None = None, left_out: Path | None = None, pdf: bool = False) -> int:
+    """Write the sheet's figures, and with ro the ring period table and, with pdf, the datasheet PDF."""
     build = Path(build)
     out = build / "sheet" if out is None else Path(out)
+    cells = Path("cells") if cells is None else Path(cells)
+    signoff = cells.parent / "signoff"
+    pages = None
     try:
         check_out(out, build)
         rows = ring_table(build, Path(ro)) if ro is not None else None
+        sources = None
+        if rows is not None and pdf:
+            from . import datasheet
+
+            sources = datasheet.gather(build, Path(ro), rows, corner, config, cells,
+                                       signoff / "pending" if pending is None else Path(pending),
+                                       signoff / "left_out" if left_out is None else Path(left_out))
         lines = build_sheet(build, out, corner, config)
         if rows is not None:
             made_from = f"the ring check's {RING_FOLDER}/CORNER/{RING_RESULT} for {ro}"
@@ -798,6 +818,8 @@ def main(build: Path, ro: Path | None, out: Path | None = None,
             (out / RING_MARKDOWN).write_text(ring_markdown(rows, made_from, Path(ro).stem),
                                                   encoding="utf-8")
             lines += ring_lines(rows)
+        if sources is not None:
+            pages = datasheet.write(sources, out)
     except OutputError as error:
         print(f"yoke sheet: {error}", file=sys.stderr)
         return 2
@@ -806,7 +828,11 @@ def main(build: Path, ro: Path | None, out: Path | None = None,
         return 1
     for line in lines:
         print(line)
-    written = ("the delay plots and error histograms" if ro is None
-               else "the delay plots, error histograms and ring period table")
+    if ro is None:
+        written = "the delay plots and error histograms"
+    elif pages is None:
+        written = "the delay plots, error histograms and ring period table"
+    else:
+        written = f"the delay plots, error histograms, ring period table and {DATASHEET} ({pages} pages)"
     print(f"yoke sheet: wrote {written} under {out}")
     return 0
