@@ -263,3 +263,13 @@ def test_ring_at_tt_converges_and_opens(tmp_path):
     for name in [f"u_inv{index}" for index in range(3, 11)]:
         for closed, open_value in zip(run.stages[name], opened.stages[name]):
             assert open_value / PS == pytest.approx(closed / PS, rel=0.01)
+
+
+def test_relative_work_folder_is_read_from_another_working_folder(tmp_path, monkeypatch):
+    # CI gives --work build/ring from the project's root while Yosys runs in
+    # the work folder, which once made Yosys look for build/ring/.../ring_cells.v
+    # below build/ring itself
+    monkeypatch.chdir(tmp_path)
+    ring = read_ring(RING / "ro11.v", RING / "ro11.spef", CELLS, Path("build") / "ring")
+    assert len(ring.stages) == 11
+    assert (tmp_path / "build" / "ring" / "ring_cells.v").is_file()

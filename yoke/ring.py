@@ -174,7 +174,10 @@ def _yosys(netlist: Path, cells: list[CellSpec], top: str, folder: Path) -> dict
 def read_ring(netlist: Path, spef: Path, cells: Path, work: Path) -> Ring:
     """The ring's netlist through Yosys, its SPEF and its cells, checked against each other."""
     netlist, spef = Path(netlist), Path(spef)
-    work = Path(work)
+
+    # Yosys runs in the work folder, so a relative work folder given from
+    # elsewhere would name its own files twice
+    work = Path(work).resolve()
     for path, what in ((netlist, "netlist"), (spef, "SPEF")):
         if not path.is_file():
             raise RingError(f"ring {what} {path} not found; give the ring's {what} file")
