@@ -17,12 +17,13 @@ import numpy as np
 from matplotlib import colormaps
 from matplotlib.backends.backend_pdf import PdfPages
 from matplotlib.cm import ScalarMappable
+from matplotlib.collections import LineCollection
 from matplotlib.colors import LogNorm
 from matplotlib.figure import Figure
 from matplotlib.font_manager import FontProperties
 from matplotlib.lines import Line2D
 from matplotlib.textpath import TextToPath
-from matplotlib.ticker import FormatStrFormatter, MaxNLocator
+from matplotlib.ticker import FormatStrFormatter, LogLocator, MaxNLocator, NullLocator
 
 from . import leftout
 from .cells import CellError, _entries
@@ -352,22 +353,31 @@ def _pieces(word: str, width: float, size: float, bold: bool) -> list[str]:
 
 
 def wrap(text: str, width: float, size: float, bold: bool = False) -> list[str]:
-    """Lines of a text at most width inches wide; every character of the text is kept."""
+    """Lines of a text at most width inches wide; every character of the text is kept.
+
+    A line is measured as the sum of its words and spaces, each measured
+    once, which is within kerning of the whole line, so 2% is kept spare.
+    """
+    room = 0.98 * width
+    space = text_width(" ", size, bold)
     lines: list[str] = []
-    line = ""
+    line, used = "", 0.0
     for word in text.split():
-        if text_width(word, size, bold) > width:
+        length = text_width(word, size, bold)
+        if length > room:
             if line:
                 lines.append(line)
-            *whole, line = _pieces(word, width, size, bold)
+            *whole, line = _pieces(word, room, size, bold)
             lines += whole
+            used = text_width(line, size, bold)
             continue
-        candidate = f"{line} {word}" if line else word
-        if line and text_width(candidate, size, bold) > width:
+        if line and used + space + length > room:
             lines.append(line)
-            line = word
+            line, used = word, length
+        elif line:
+            line, used = f"{line} {word}", used + space + length
         else:
-            line = candidate
+            line, used = word, length
     if line:
         lines.append(line)
     return lines or [""]
@@ -563,7 +573,7 @@ def _heading_text(figure: Figure, rect: tuple, text: str, marked: bool) -> None:
 
 def _small(axes, size: float = 6.5) -> None:
     axes.tick_params(labelsize=size, length=2.5, pad=1.5)
-    axes.grid(linewidth=0.3, which="both", color="#d0d0d0")
+    axes.grid(linewidth=0.3, color="#d0d0d0")
     for spine in axes.spines.values():
         spine.set_linewidth(0.5)
 
@@ -575,6 +585,15 @@ def _small(axes, size: float = 6.5) -> None:
 
 def _build_text(sources: Sources) -> str:
     return f"build {sources.build.resolve()}"
+
+
+def _marked(corner: str) -> str:
+    """A corner name of a list, marked when it is extrapolated; a name of another form is shown as written."""
+    try:
+        extrapolated = corner_of_name(corner).extrapolated
+    except SheetError:
+        return corner
+    return f"{corner} (extrapolated)" if extrapolated else corner
 
 
 def _corner_runs(corners: list[CornerBuild], table: str) -> str:
@@ -601,7 +620,7 @@ def cells_section(document: Document, sources: Sources) -> None:
         arcs = [arc_name(arc) for arc in content["arcs"]]
         function = ", ".join(f"{pin} = {text}" for pin, text in entry["functions"].items())
         built = "every corner built" if len(present) == len(corners) else \
-            ", ".join(corner.name for corner in present)
+            ", ".join(corner.shown for corner in present)
         rows.append([short(cell), function, f"{content['area']:g}", "; ".join(arcs), f"{len(present)} ({built})"])
         data.append([cell, function, f"{content['area']:.6g}", " ".join(arcs),
                      " ".join(corner.name for corner in present)])
@@ -640,7 +659,7 @@ def cells_section(document: Document, sources: Sources) -> None:
     if not sources.left_out:
         document.paragraph(f"{sources.left_out_path} ({digest[:19]}) leaves nothing out of the corners built.")
         return
-    rows = [[entry.check, entry.corner, short(entry.cell), entry.state, entry.edge,
+    rows = [[entry.check, _marked(entry.corner), short(entry.cell), entry.state, entry.edge,
              ", ".join(part for part in (entry.slew, entry.load) if part), entry.reason]
             for entry in sources.left_out]
     document.table(
@@ -685,8 +704,10 @@ def period_figure(figure: Figure, rect: tuple, rows: list[list[str]], design: st
         extrapolated = any(point[4] for point in points)
         name = f"{process}, {temp:g} C" + (" (extrapolated)" if extrapolated else "")
         low, high = ngspice * (1 - RING_BOUND_PCT / 100), ngspice * (1 + RING_BOUND_PCT / 100)
-        axes.fill_between(supply, low, high, color=colour, alpha=0.12, linewidth=0)
-        axes.vlines(supply, low, high, color=colour, alpha=0.5, linewidth=3.0)
+        if len(points) > 1:
+            axes.fill_between(supply, low, high, color=colour, alpha=0.12, linewidth=0)
+        else:
+            axes.vlines(supply, low, high, color=colour, alpha=0.3, linewidth=6.0)
         axes.plot(supply, ngspice, ":", color=colour, linewidth=1.0, marker="x", markersize=4,
                   label=f"{name}, ngspice")
         axes.plot(supply, icarus, "-", color=colour, linewidth=1.4, marker="s" if extrapolated else "o",
@@ -785,13 +806,19 @@ def _delay_page(figure: Figure, rect: tuple, arcs: list, corner: CornerBuild) ->
     rows = math.ceil(len(arcs) / 2)
     axes_list = _grid(figure, rect, rows, 2, right=0.75, gap_x=0.55)
     for axes, (cell, arc) in zip(axes_list, arcs):
-        for table_name, style in (("cell_rise", "-"), ("cell_fall", "--")):
+        # One collection a table, because a page holds hundreds of lines
+        for table_name, style in (("cell_rise", "solid"), ("cell_fall", "dashed")):
             table = arc["tables"][table_name]
             loads = np.asarray(table.loads) / FEMTOFARAD
             values = np.asarray(table.values) / PICOSECOND
-            for row, slew in enumerate(np.asarray(table.slews) / PICOSECOND):
-                axes.plot(loads, values[row], style, color=colours(norm(slew)), linewidth=0.7)
+            slews = np.asarray(table.slews) / PICOSECOND
+            axes.add_collection(LineCollection([np.column_stack([loads, row]) for row in values],
+                                               colors=colours(norm(slews)), linestyles=style, linewidths=0.7))
         axes.set_xscale("log")
+        axes.xaxis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
+        axes.xaxis.set_major_formatter(FormatStrFormatter("%g"))
+        axes.xaxis.set_minor_locator(NullLocator())
+        axes.autoscale_view()
         axes.set_title(f"{short(cell)} {arc_name(arc)} ({arc['sense'].replace('_', ' ')})", fontsize=7, pad=2)
         axes.set_xlabel("load (fF)", fontsize=6.5, labelpad=1)
         axes.set_ylabel("delay (ps)", fontsize=6.5, labelpad=1)
@@ -804,8 +831,9 @@ def _delay_page(figure: Figure, rect: tuple, arcs: list, corner: CornerBuild) ->
     bar = figure.add_axes([x0 + width - 0.3 / PAGE_WIDTH, y0 + 0.4 / PAGE_HEIGHT, 0.1 / PAGE_WIDTH,
                            height - 0.7 / PAGE_HEIGHT])
     figure.colorbar(ScalarMappable(norm, colours), cax=bar)
+    bar.yaxis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
     bar.yaxis.set_major_formatter(FormatStrFormatter("%g"))
-    bar.yaxis.set_minor_formatter(FormatStrFormatter(""))
+    bar.yaxis.set_minor_locator(NullLocator())
     bar.set_ylabel("input slew (ps)", fontsize=6.5)
     bar.tick_params(labelsize=6, which="both")
     _heading_text(figure, rect, f"{corner.shown}: cell_rise solid, cell_fall dashed", corner.extrapolated)
@@ -853,10 +881,10 @@ def _wave_axes(figure: Figure, rect: tuple, case: NamedCase, corner: CornerBuild
                     continue
                 axes.plot(wave[:, 0], wave[:, 1], style, color=colour, linewidth=1.0, label=METHOD_TITLE[method])
 
-            # Up to 1.6 times ngspice's far-end 80% time, as yoke wave draws it
+            # Up to 1.6 times ngspice's 80% time at this end
             reference = body["figures"]["ngspice"]
-            start = min(float(body["waves"]["ngspice_near"][0, 0]), 0.0)
-            axes.set_xlim(start, 1.6 * (reference["far_delay"] + 0.5 * reference["far_slew"]))
+            start = min(float(body["waves"][f"ngspice_{end}"][0, 0]), 0.0)
+            axes.set_xlim(start, 1.6 * (reference[f"{end}_delay"] + 0.5 * reference[f"{end}_slew"]))
             if failed:
                 note = "\n".join(line for text in failed for line in wrap(text, 2.6, 6.0))
                 axes.text(0.03, 0.97, note, transform=axes.transAxes, fontsize=6.0, va="top", ha="left",
