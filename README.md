@@ -97,7 +97,7 @@ The files of one corner are written as the table below shows.
 | CORNER/report.md | transients, model loads, jobs, refinement, transients by cause, time taken, the left-out list read and anything left out |
 | CORNER/verilog/CELL.v | Verilog model with the function and a specify block, one set per corner |
 | cache/KEY/ARC.json | measured crossing times of one arc, or of the max_capacitance search, keyed by the deck, simulator, kit stamp, ladder and measurement version |
-| sheet/ | error histograms per arc class and delay plots, written by `yoke sheet` |
+| sheet/ | error histograms per arc class, delay plots, the ring period table and the datasheet (datasheet.pdf, with a CSV per figure and table in datasheet/), written by `yoke sheet` |
 
 Each cache entry holds the SHA-256 of its numbers beside them. On reading, an entry whose ladders do not hold 23 finite times each, whose charges are not finite numbers or whose checksum does not match is discarded and simulated afresh, and stderr names the cache file and the entry. A cache file that does not parse is discarded whole in the same way. It is not refused, because it is read only when a job reaches its arc, and the cache holds nothing that a run cannot make again.
 
@@ -127,7 +127,20 @@ signoff/left_out lists what is left out by a committed decision, one row each wi
 
 A row whose load or slew cannot be read, or that is negative or missing, is refused with its line number, and so is a wave row of the earlier form without them. A wave row that names a ring net excuses that net's miss alone. It gives no resistance and so sets no band, and `yoke wave` and `yoke sdf` refuse its arc at its corner with that reason while it is listed. In this release the list holds six wave rows at tt_025C_1v80, all into loads of 2 kohm or more: inv_8 A->Y fall at two loads and rise at one, xor2_1 B->X fall, mux2i_1 S->Y fall and mux2i_1 A0->Y fall (Sec. 3).
 
-`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/ or delay/ folders, or classes.csv, hold a file that it did not write, naming the file and changing nothing. An `-o` that is a file, lies under a file or cannot be written is refused with status 2 before anything is written, and so is a file in the place of histograms/ or delay/ or a folder in the place of classes.csv. With `--ro` it also writes the ring period table, ring.csv, under the same rules (Sec. 5), and a run without `--ro` removes a ring.csv that an earlier run wrote.
+`yoke sheet build/` reads sign-off's reference CSV (build/signoff/yoke/models/reference.tt_025C_1v80.csv) and the arcs items of its report.json, and writes one histogram and one CSV per arc class (table kind, output edge and timing sense) against the kit's tables and against the direct runs, with build/sheet/classes.csv holding each class's median. It also plots delay against load for every arc at each slew. A second run replaces the files that `yoke sheet` wrote (each carries its stamp) and refuses an output folder whose histograms/, delay/ or datasheet/ folders, classes.csv or datasheet.pdf hold a file that it did not write, naming the file and changing nothing. An `-o` that is a file, lies under a file or cannot be written is refused with status 2 before anything is written, and so is a file in the place of one of those folders or a folder in the place of classes.csv. With `--ro` it also writes the ring period table, ring_period.csv and ring_period.md, under the same rules (Sec. 5), and the datasheet, build/sheet/datasheet.pdf. A run without `--ro` removes the table and the datasheet that an earlier run wrote, because the datasheet needs the ring.
+
+The datasheet is an A4 PDF written with matplotlib from the build's own results, and it holds the sections given in the table below. Each figure and table is numbered, introduced by a sentence and followed by a caption that names what it was read from: the build folder, the report.md of each corner shown with its SHA-256, the commit of the project (`git rev-parse HEAD`, marked +modified when tracked files differ from it, or unknown outside a checkout) and, for the ring, each corner's SDF and SPEF. The caption also names the CSV, build/sheet/datasheet/NAME.csv, that holds every number of the figure or table. A corner outside -40 to 125 C is marked extrapolated in every figure and table where it appears. The PDF carries no creation date, so the same build gives the same file.
+
+| Section | Contents | Read from |
+|---|---|---|
+| 1 Cells and corners | each cell's function, area, arcs and corners built, each corner's report.md, and the rows of the left-out list | the Liberty files and report.md of each corner folder, cells/cells.toml, signoff/left_out |
+| 2 Ring period | the ring period table with the runs behind each row, and the period against supply for each process with the 10% band about the ngspice period | build/ring/CORNER/ring.json |
+| 3 Delay against load | cell_rise and cell_fall of every arc at each input slew, eight arcs a page, for each corner built | the Liberty files of each corner folder |
+| 4 Driver waveforms | the near-end and far-end waveforms of the threshold method, the Ceff baseline and ngspice for each named case of the wave check at each corner, with their delays, slews and errors against ngspice | build/wave/CORNER/named/*.json |
+| 5 Error histograms | the error of each arc class against the kit's tables and against the direct runs, with its median | sign-off's reference CSV and report.json |
+| 6 Figures not met | the rows of the pending and left-out lists, word for word | signoff/pending, signoff/left_out |
+
+`--cells` gives the cells folder (default cells/), and `--pending` and `--left-out` give the two lists (default signoff/pending and signoff/left_out beside the cells folder). Every source of the datasheet is read and checked before anything is written, and a missing or garbled one is refused with status 1, naming it and the run that makes it. This holds for a corner folder without report.md, a named case of the wave check without its file (nand3_1's at every corner that holds nand3_1, and inv_8's and mux2i_1's where they are built), a named case file that does not hold the wave check's schema, a ring result without its SPEF, and a missing cells.toml, pending list or left-out list. A named case on which the threshold method failed has no method waveform, and its figure and table give the method's reason. On a build of the nine corners as CI makes it, `yoke sheet build/ --ro ring/ro11.v` wrote a datasheet of 33 pages in 32 to 50 s of wall time on a machine shared with a CI run, of which the histograms and delay plots alone took 15 to 19 s.
 
 The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, the CPU time of its whole process tree (ngspice included), transients, model loads and the peak memory of the tree.
 
