@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 from matplotlib.figure import Figure
 
-from yoke import datasheet
+from yoke import cli, datasheet
 from yoke.sheet import main, ring_table
 
 ROOT = Path(__file__).parents[1]
@@ -200,6 +200,18 @@ def test_second_run_replaces_the_pdf_and_keeps_a_foreign_one(sheet, tmp_path):
     assert status == 1
     assert f"{copy / 'datasheet.pdf'} was not written by yoke sheet" in errors
     assert (copy / "datasheet.pdf").read_bytes() == b"%PDF-1.4 of another tool\n"
+
+
+def test_command_line_writes_the_pdf_unless_told_not_to(tmp_path):
+    build = make_build(tmp_path)
+    arguments = ["sheet", str(build), "--ro", str(RO), "--cells", str(CELLS), "--pending", str(EXTRA / "pending"),
+                 "--left-out", str(EXTRA / "left_out")]
+    with contextlib.redirect_stdout(io.StringIO()):
+        assert cli.main([*arguments, "-o", str(tmp_path / "without"), "--no-pdf"]) == 0
+        assert cli.main([*arguments, "-o", str(tmp_path / "with")]) == 0
+    assert (tmp_path / "without" / "ring_period.csv").is_file()
+    assert not (tmp_path / "without" / "datasheet.pdf").exists()
+    assert (tmp_path / "with" / "datasheet.pdf").read_bytes().startswith(b"%PDF")
 
 
 # ---------------------------------------------------------------------------

@@ -622,7 +622,7 @@ def built(tmp_path, monkeypatch):
 
 def test_table_holds_the_tt_row(built, tmp_path, capsys):
     capsys.readouterr()
-    assert cli.main(["sheet", str(built), "--ro", str(NETLIST), "-o", str(tmp_path / "sheet")]) == 0
+    assert cli.main(["sheet", str(built), "--ro", str(NETLIST), "-o", str(tmp_path / "sheet"), "--no-pdf"]) == 0
     lines = (tmp_path / "sheet" / "ring_period.csv").read_text().splitlines()
     assert lines[0].startswith("# made by yoke sheet")
     assert lines[1] == ("corner,extrapolated,icarus_period_ps,ngspice_period_ps,difference_pct,hand_sum_ps,"

@@ -290,7 +290,7 @@ def _sheet(arguments) -> int:
     from .sheet import main as sheet
 
     return sheet(arguments.build, arguments.ro, arguments.out, arguments.corner, arguments.config, arguments.cells,
-                 arguments.pending, arguments.left_out, pdf=True)
+                 arguments.pending, arguments.left_out, pdf=not arguments.no_pdf)
 
 
 def _sdf(arguments) -> int:
@@ -354,6 +354,8 @@ def parser() -> argparse.ArgumentParser:
                        help="pending list (default: signoff/pending beside the cells folder)")
     sheet.add_argument("--left-out", type=Path, default=None,
                        help="committed list of left-out arcs (default: signoff/left_out beside the cells folder)")
+    sheet.add_argument("--no-pdf", action="store_true", help="with --ro, write the ring period table without the "
+                       "datasheet PDF")
     sheet.set_defaults(handler=_sheet)
 
     sdf = commands.add_parser("sdf", help="SDF of a netlist and its SPEF from the threshold method")

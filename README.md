@@ -140,7 +140,7 @@ The datasheet is an A4 PDF written with matplotlib from the build's own results,
 | 5 Error histograms | the error of each arc class against the kit's tables and against the direct runs, with its median | sign-off's reference CSV and report.json |
 | 6 Figures not met | the rows of the pending and left-out lists, word for word | signoff/pending, signoff/left_out |
 
-`--cells` gives the cells folder (default cells/), and `--pending` and `--left-out` give the two lists (default signoff/pending and signoff/left_out beside the cells folder). Every source of the datasheet is read and checked before anything is written, and a missing or garbled one is refused with status 1, naming it and the run that makes it. This holds for a corner folder without report.md, a named case of the wave check without its file (nand3_1's at every corner that holds nand3_1, and inv_8's and mux2i_1's where they are built), a named case file that does not hold the wave check's schema, a ring result without its SPEF, and a missing cells.toml, pending list or left-out list. A named case on which the threshold method failed has no method waveform, and its figure and table give the method's reason. On a build of the nine corners as CI makes it, `yoke sheet build/ --ro ring/ro11.v` wrote a datasheet of 33 pages in 32 to 50 s of wall time on a machine shared with a CI run, of which the histograms and delay plots alone took 15 to 19 s.
+`--cells` gives the cells folder (default cells/), and `--pending` and `--left-out` give the two lists (default signoff/pending and signoff/left_out beside the cells folder). `--no-pdf` writes the ring period table without the datasheet. Every source of the datasheet is read and checked before anything is written, and a missing or garbled one is refused with status 1, naming it and the run that makes it. This holds for a corner folder without report.md, a named case of the wave check without its file (nand3_1's at every corner that holds nand3_1, and inv_8's and mux2i_1's where they are built), a named case file that does not hold the wave check's schema, a ring result without its SPEF, and a missing cells.toml, pending list or left-out list. A named case on which the threshold method failed has no method waveform, and its figure and table give the method's reason. On a build of the nine corners as CI makes it, `yoke sheet build/ --ro ring/ro11.v` wrote a datasheet of 33 pages in 32 to 50 s of wall time on a machine shared with a CI run, of which the histograms and delay plots alone took 15 to 19 s.
 
 The wave benchmark, `python3 bench/wave.py build/tt_025C_1v80 --cell inv_1`, times the threshold method on 100 drawn nets and ngspice on 10 of them. The characterisation benchmark, `python3 bench/characterise.py -j N`, runs `yoke char` afresh on all seven cells and prints its wall time, the CPU time of its whole process tree (ngspice included), transients, model loads and the peak memory of the tree.
 
