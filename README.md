@@ -314,4 +314,4 @@ Sign-off is the installed `signoff` command, configured in signoff/yoke.toml, wh
 
 ## 7 Status
 
-This release characterises and signs off all seven cells at tt_025C_1v80 and the three ring cells (inv_1, nand2_1, nand3_1) at the nine datasheet corners (tt, ss and ff at 1.60, 1.80 and 1.95 V, 25 C; signoff/ring.toml), plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on every cell and corner built and on the ring's own nets, writes the ring's SDF with `yoke sdf` at every corner from the SPEF that ring/make_spef.sh extracted, and holds each to the transistor-level ring in ngspice (the ring check, with the period's hand sum) and to the opened ring timed by OpenSTA (the paths check). `yoke sheet` writes the error histograms and the ring period table over the corners built. The four planted faults are caught by the playback and wave checks. Sign-off cannot name each ring corner's Verilog models, so `python3 -m yoke.checks.specify` holds their specify delays to the Liberty tables instead. The characterisation of the seven cells at tt and `yoke sdf` are still above their budgets, the release corners and the datasheet PDF are not built yet, and each stands on signoff/pending with its reason.
+This release characterises and signs off all seven cells at tt_025C_1v80 and the three ring cells (inv_1, nand2_1, nand3_1) at the nine datasheet corners (tt, ss and ff at 1.60, 1.80 and 1.95 V, 25 C; signoff/ring.toml), plays their threshold models back in ngspice, computes driver waveforms into RC loads with `yoke wave` and checks them on every cell and corner built and on the ring's own nets, writes the ring's SDF with `yoke sdf` at every corner from the SPEF that ring/make_spef.sh extracted, and holds each to the transistor-level ring in ngspice (the ring check, with the period's hand sum) and to the opened ring timed by OpenSTA (the paths check). `yoke sheet` writes the error histograms, the ring period table over the corners built and the datasheet PDF, which `python3 -m yoke.checks.pdf` reads back. The four planted faults are caught by the playback and wave checks. Sign-off cannot name each ring corner's Verilog models, so `python3 -m yoke.checks.specify` holds their specify delays to the Liberty tables instead. The characterisation of the seven cells at tt and `yoke sdf` are still above their budgets, the release corners are not built yet, and each stands on signoff/pending with its reason.
