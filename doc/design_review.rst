@@ -308,7 +308,7 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
    * - R55
      - At tt the SDF gives every falling inverter output of the ring 1.0 to 2.5 ps faster than the transistor-level ring (u_inv2 24.14 against 26.66 ps), and the settled falling slews at the inverter inputs are 12.8 to 16.8 ps where the ring shows 15.1 to 18.2 ps. OpenSTA's own delay calculation from Liberty and SPEF is fast on the same edges (u_inv2 by 2.64 ps). Icarus's period is 577.482 ps against ngspice's 592.681 ps (-2.56%), and the opened ring's path 294.668 and 282.721 ps from the SDF against 302.421 and 284.019 ps.
      - low
-     - None yet. The period and the paths lie inside the 10% bound; the stage delays are printed beside ngspice's and are not gated. Each ring net with its settled slew is to become a named case of the wave check with the ring's corners (signoff/pending, row ring), which would show whether the method or the slews carry the difference.
+     - None yet. The period and the paths lie inside the 10% bound; the stage delays are printed beside ngspice's and are not gated. Each ring net with its settled slew is now a named case of the wave check at every ring corner, and there the method agrees with ngspice driven by the same straight ramp (worst 0.17 of the bound at tt_025C_1v80, 22 edges, in the CI run at 5239c5e), which points to describing each stage's input by a straight ramp of its 20 to 80% time rather than to the method; this was not measured apart.
      - The ring and paths checks in CI, which print every stage of the three sources side by side.
    * - R56
      - Sign-off fills {cell} but not {corner} in the [library] verilog path, so signoff/ring.toml cannot name each corner's Verilog models; with ``build/{corner}/verilog/{cell}.v`` its logic and liberty checks failed on every item ("there is no file build/{corner}/verilog/...").
