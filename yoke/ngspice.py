@@ -19,7 +19,10 @@ import numpy as np
 
 from .errors import YokeError
 
-SPICEINIT        = "set num_threads=1\n"
+# The kit's start-up settings (sky130A libs.tech/ngspice/spinit) come first,
+# because without ngbehavior=hsa ngspice picks another BSIM4 bin of
+# pfet_01v8 at ff and its rise delays come out up to 5% slow
+SPICEINIT        = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 INPUTRC          = "set history-size 0\n"
 PR_SET_PDEATHSIG = 1
 
@@ -81,10 +84,10 @@ def template(name: str) -> Template:
 
 
 def prepare_folder(folder: Path) -> None:
-    """Make a run folder whose .spiceinit keeps ngspice on one thread.
+    """Make a run folder whose .spiceinit holds the kit's start-up and one thread.
 
-    OMP_NUM_THREADS is not honoured by ngspice, so the setting must come
-    from a .spiceinit in the working folder.
+    OMP_NUM_THREADS is not honoured by ngspice, so the thread count must
+    come from a .spiceinit in the working folder.
     """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
