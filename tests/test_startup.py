@@ -8,8 +8,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 from yoke import kit
 from yoke.cells import derive_arcs, load_cells
 from yoke.char import Characteriser
@@ -21,9 +19,9 @@ from yoke.ngspice import FAILURE, SPICEINIT, executable, version
 CELLS  = Path(__file__).resolve().parents[1] / "cells"
 CORNER = Corner("ff", 1.95, 25.0)
 
-# inv_1 A->Y cell_rise at 10 ps into its max_capacitance at ff_025C_1v95 as
-# built before the session carried the kit's start-up, where the pfet_01v8
-# model bin picked without ngbehavior=hsa gave 981.05 ps against 934.57 ps
+# inv_1 A->Y cell_rise at 10 ps into 197.04 fF at ff_025C_1v95, where
+# pfet_01v8 takes another model bin without ngbehavior=hsa and the session
+# comes out 4.98% slow
 SLEW = 10e-12
 LOAD = 197.04e-15
 
@@ -85,4 +83,3 @@ def test_session_cell_rise_at_ff_agrees_with_a_run_under_the_kit_start_up(tmp_pa
     assert abs(session / direct - 1.0) < BOUND, (
         f"cell_rise {session * 1e12:.2f} ps in Yoke's session against {direct * 1e12:.2f} ps "
         f"under the kit's start-up ({(session / direct - 1.0) * 100:+.2f}%)")
-
