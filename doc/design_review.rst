@@ -320,6 +320,11 @@ Each failing case is listed below with its severity, the fix in the Yoke archite
      - medium
      - A left-out ring corner stands on the pending list as ring:liberty:CORNER/present, which is sign-off's own row for a corner whose libraries ring.toml drops, so the one row serves the ring and paths checks and sign-off (Sec. 8.2).
      - tests/test_corner_pool.py, tests/test_ring_check.py and tests/test_paths.py (a left-out corner without its row fails, with it passes, and a row for a corner that is checked is refused).
+   * - R58
+     - Run folders lacked the kit's ngbehavior=hsa, so pfet_01v8 took another bin at ff and the ring cells' ff rise tables ran up to 5% slow against direct runs.
+     - high
+     - Every .spiceinit carries the kit's start-up settings.
+     - tests/test_startup.py
    * - R44
      - Every midpoint of every new cell was simulated, also in regions that had met the rule in round after round, and each slew split adds a row across the model's loads for every side state.
      - low

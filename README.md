@@ -18,6 +18,8 @@ The tests are spread over the cores that the process may use (pytest-xdist, one 
 
 `yoke char` runs one deck per cell and corner in one live ngspice process, so the device models are loaded once per cell or arc job. The deck is made from yoke/decks/char.sp by plain substitution, with the cell's netlist text pasted in. Arcs, side states, slews and loads are selected with `alter`. Each output edge is simulated in a transient of its own, which starts from the DC operating point of the edge's initial input vector, as a direct run does. An edge that followed another in one transient would inherit the charge left on the cell's internal nodes: a22oi_1's 1% time at A1->Y [A2=1,B1=0,B2=0], 650.7 ps and 0.1 fF is -2.96 ps from DC, and was -18.71, -14.05 and -7.76 ps after rests of a tenth of, one and ten settling windows.
 
+Every ngspice run that Yoke starts, in characterisation and in every check, has a .spiceinit in its run folder with the kit's start-up settings (`set ngbehavior=hsa` and `set ng_nomodcheck`, as in sky130A's libs.tech/ngspice/spinit) and `set num_threads=1`. The device models then resolve to the same BSIM4 bins as in sign-off's direct runs, because without ngbehavior=hsa ngspice picks another bin of pfet_01v8 at ff.
+
 The output crossing times are recorded at 23 thresholds (1, 2 and 5%, 10 to 90% in steps of 5%, 95, 98 and 99% of the swing). A crossing time is the last crossing of the threshold in the edge's direction, after which the output stays past it, so a glitch before the edge (xor2_1's output touches 5% of the swing before it switches) is not taken for the edge. The threshold model records this definition as `"crossing": "settled"`. The NLDM tables are read at the library's 50%, 20% and 80% points of the same crossings, so the Liberty file and the threshold model cannot disagree. An input slew is the 20 to 80% time of a straight ramp.
 
 The maximum time step is 2% of the expected output transition. Over the output's slow start after each input edge, from half the expected 1% time to twice the expected 1% to 5% time past it, time points are also forced a tenth of the 1% to 5% time apart (50 points at most), through a PWL source in the deck that drives nothing. The expectations come from the nearest point of the same side state already run, or read from the cache, within the same arc's refinement or maximum load search, so that every `-j` writes the same files. Without them the 1% time of a22oi_1 B1 at 650.7 ps and 1.764 pF came out at 327.6 ps, where a transient of the same deck with a 5 ps step gives 404.0 ps. A test holds every ladder time of each cell, at a heavy, a light and two slow points, to within a quarter of the bound of a second run with a quarter of every step.
@@ -77,13 +79,13 @@ The wave check, `python3 -m yoke.checks.wave build/tt_025C_1v80 --cells cells/`,
 
 The check takes one or more corner folders and runs every cell of every corner in one process pool, the costliest first, with one ngspice session per cell and corner. Each corner keeps its own wave rows, named cases and seeds. With more than one folder every line names its corner after the arc and edge, as in `wave: CELL ARC EDGE misses at CORNER: ...`, and the totals are followed by one line per corner with its edges, misses, excused misses and worst share of the bound. A folder without threshold models and two folders of one corner are refused with status 2. The eight ring corners hold the ring cells alone, so they are run with `--cell inv_1 --cell nand2_1 --cell nand3_1`, and tt_025C_1v80 with all seven cells in a run of its own.
 
-With `--ring ring/ro11.v --spef ring/ro11.spef` every net that a cell drives through an arc whose input another cell drives is a named case at every corner given. On ro11 these are n0 to n10, u_nand through A->Y with B and C high and each inv_1 through A->Y. The check runs the rounds of `yoke sdf` at the corner (with `--input-slew`, default 20p) and takes the slew at the arc's input on which they settle for each input edge. The method runs on the net's SPEF tree with the sink pin's Liberty capacitance of the net's edge added, which is the network that `yoke sdf` times, and it is held to the same bound at the driver pin and at the sink pin on both output edges. The reference deck holds one copy of the cell for every ring net that the cell drives. Each copy's input has a source of its own, its side pins are tied to the rails, and its output drives the net with every SPEF resistor and capacitor written once with its value, a coupling capacitor grounded at its own node as the method takes it, and the sink pin's capacitance altered for each edge. A copy whose source is held stays still, so the drawn loads run as before and one model load serves the cell and corner. A ring net is printed with the load SPEF=NET, its miss fails unless a wave row names that net, and a line per corner gives the ring nets' edges, misses and worst share. The table below gives the worst share of the bound over the 22 edges of the ring nets at each corner.
+With `--ring ring/ro11.v --spef ring/ro11.spef` every net that a cell drives through an arc whose input another cell drives is a named case at every corner given. On ro11 these are n0 to n10, u_nand through A->Y with B and C high and each inv_1 through A->Y. The check runs the rounds of `yoke sdf` at the corner (with `--input-slew`, default 20p) and takes the slew at the arc's input on which they settle for each input edge. The method runs on the net's SPEF tree with the sink pin's Liberty capacitance of the net's edge added, which is the network that `yoke sdf` times, and it is held to the same bound at the driver pin and at the sink pin on both output edges. The reference deck holds one copy of the cell for every ring net that the cell drives. Each copy's input has a source of its own, its side pins are tied to the rails, and its output drives the net with every SPEF resistor and capacitor written once with its value, a coupling capacitor grounded at its own node as the method takes it, and the sink pin's capacitance altered for each edge. A copy whose source is held stays still, so the drawn loads run as before and one model load serves the cell and corner. A ring net is printed with the load SPEF=NET, its miss fails unless a wave row names that net, and a line per corner gives the ring nets' edges, misses and worst share. The table below gives the worst share of the bound over the 22 edges of the ring nets at each corner in the CI run at 78f8885.
 
 | Corner | Worst share | Corner | Worst share | Corner | Worst share |
 |---|---|---|---|---|---|
 | tt_025C_1v60 | 0.13 | ss_025C_1v60 | 0.12 | ff_025C_1v60 | 0.12 |
-| tt_025C_1v80 | 0.17 | ss_025C_1v80 | 0.15 | ff_025C_1v80 | 0.05 |
-| tt_025C_1v95 | 0.07 | ss_025C_1v95 | 0.18 | ff_025C_1v95 | 0.06 |
+| tt_025C_1v80 | 0.17 | ss_025C_1v80 | 0.15 | ff_025C_1v80 | 0.06 |
+| tt_025C_1v95 | 0.07 | ss_025C_1v95 | 0.18 | ff_025C_1v95 | 0.07 |
 
 ## 4 Outputs
 
@@ -225,21 +227,21 @@ At tt_025C_1v80 the check gave the figures below.
 
 Each stage's rising delay in the SDF lies within 1.4 ps of ngspice's. The falling IOPATHs lie 1.0 to 2.5 ps below ngspice but for u_inv1's (27.592 ps against 25.511 ps), whose IOPATH was computed at the slew that the nand3_1's B and C arcs set. Together the falling delays account for 12.2 ps of the 15.2 ps by which the Icarus period falls short. The Icarus run takes about 0.03 s.
 
-At the nine datasheet corners (tt_025C_1v80 from the CI build of the seven cells and the eight others from a build of inv_1, nand2_1 and nand3_1) the check gave the periods below, in ps. At every corner the Icarus period equals the hand sum to 0.001 ps.
+At the nine datasheet corners, in the CI run at 78f8885 (tt_025C_1v80 from the build of the seven cells and the eight others from the build of inv_1, nand2_1 and nand3_1), the check gave the periods below, in ps. At every corner the Icarus period equals the hand sum to 0.001 ps.
 
 | Corner | Icarus and hand sum | ngspice | Icarus against ngspice |
 |---|---|---|---|
 | tt_025C_1v60 | 702.954 | 731.226 | -3.866% |
 | tt_025C_1v80 | 577.482 | 592.681 | -2.564% |
 | tt_025C_1v95 | 517.399 | 525.771 | -1.592% |
-| ss_025C_1v60 | 837.581 | 877.328 | -4.530% |
-| ss_025C_1v80 | 675.456 | 697.813 | -3.204% |
-| ss_025C_1v95 | 597.811 | 612.748 | -2.438% |
-| ff_025C_1v60 | 621.233 | 633.709 | -1.969% |
-| ff_025C_1v80 | 522.420 | 525.892 | -0.660% |
-| ff_025C_1v95 | 473.904 | 472.662 | +0.263% |
+| ss_025C_1v60 | 839.180 | 878.826 | -4.511% |
+| ss_025C_1v80 | 676.685 | 699.031 | -3.197% |
+| ss_025C_1v95 | 598.804 | 613.831 | -2.448% |
+| ff_025C_1v60 | 607.948 | 622.744 | -2.376% |
+| ff_025C_1v80 | 509.995 | 515.385 | -1.046% |
+| ff_025C_1v95 | 461.779 | 462.406 | -0.136% |
 
-The nine corners took 129.9 s of wall time with `-j 4` on a machine shared with a CI run. Each corner's two ngspice runs took 37.9 to 43.5 s of CPU and 46.9 to 54.9 s of wall time in the pool. `yoke sdf` took 2.2 to 3.3 s for each corner's SDF.
+In that run, on six cores beside a CI run on two others, the nine corners took 71.6 s of wall time, each corner's two ngspice runs took 34.5 to 47.3 s of CPU, and the nine runs of `yoke sdf` took 23 s together.
 
 The SDF is read by the check's own small reader, which takes each entry in the form that `yoke sdf` writes, one to a line. The following are refused with status 2 before anything runs: a line with IOPATH, INTERCONNECT, INSTANCE, TIMESCALE, VOLTAGE, PROCESS or TEMPERATURE in any other form (such as a triple, a negative value or a fourth decimal), a TIMESCALE other than 1ps, unbalanced brackets, a repeated entry, an SDF written at another process, supply or temperature than the corner folder's threshold models, a loop that does not close or has an even number of stages or no delay in one half cycle, cell models or a netlist with a timescale other than 1ps/1fs, a corner folder whose name differs from its models' corner or that holds no report.md, a corner given twice, a missing SDF or cell models (the message gives the `yoke sdf` command that writes them), and `--sdf` or `--cell-models` with more than one corner. A refusal at any corner stops the check before any corner runs. A failed Icarus run, a miss of either hand sum, a failed ngspice ring (two steps more than 1% apart included) and a period past the bound fail the check with status 1.
 
@@ -281,7 +283,7 @@ At tt_025C_1v80 the check gave the delays below, in ps.
 
 Both sources time the falling output of every inverter 1.0 to 2.6 ps faster than ngspice (u_inv2 on the rise of A the most, by 2.639 ps from Liberty and SPEF and 2.476 ps from the SDF). The exception is u_inv1's fall in the SDF, 27.592 ps against 25.432 ps, whose IOPATH was computed at the slew that the nand3_1's B and C arcs set. At this corner alone the check took 9.6 s of wall time on two workers, of which 14.5 s of CPU went to two ngspice runs, one for each settled slew (24.108 ps rising, 13.234 ps falling).
 
-At the nine datasheet corners the check gave the delays below, in ps, with each source's difference from ngspice.
+At the nine datasheet corners, in the CI run at 78f8885, the check gave the delays below, in ps, with each source's difference from ngspice.
 
 | Corner | Edge at u_nand/A | ngspice | Liberty and SPEF | SDF |
 |---|---|---|---|---|
@@ -291,20 +293,20 @@ At the nine datasheet corners the check gave the delays below, in ps, with each 
 | tt_025C_1v80 | fall | 284.019 | 276.806 (-2.54%) | 282.721 (-0.46%) |
 | tt_025C_1v95 | rise | 268.015 | 261.741 (-2.34%) | 263.728 (-1.60%) |
 | tt_025C_1v95 | fall | 252.512 | 248.288 (-1.67%) | 253.576 (+0.42%) |
-| ss_025C_1v60 | rise | 449.060 | 424.613 (-5.44%) | 428.823 (-4.51%) |
-| ss_025C_1v60 | fall | 417.961 | 397.768 (-4.83%) | 408.669 (-2.22%) |
-| ss_025C_1v80 | rise | 356.875 | 342.647 (-3.99%) | 345.142 (-3.29%) |
-| ss_025C_1v80 | fall | 333.273 | 322.014 (-3.38%) | 330.223 (-0.92%) |
-| ss_025C_1v95 | rise | 313.114 | 303.598 (-3.04%) | 305.530 (-2.42%) |
-| ss_025C_1v95 | fall | 293.205 | 285.826 (-2.52%) | 292.188 (-0.35%) |
-| ff_025C_1v60 | rise | 321.413 | 311.479 (-3.09%) | 314.098 (-2.28%) |
-| ff_025C_1v60 | fall | 305.994 | 299.690 (-2.06%) | 307.042 (+0.34%) |
-| ff_025C_1v80 | rise | 266.248 | 261.881 (-1.64%) | 263.704 (-0.96%) |
-| ff_025C_1v80 | fall | 254.926 | 253.488 (-0.56%) | 258.621 (+1.45%) |
-| ff_025C_1v95 | rise | 239.005 | 237.201 (-0.75%) | 238.967 (-0.02%) |
-| ff_025C_1v95 | fall | 229.689 | 230.572 (+0.38%) | 234.841 (+2.24%) |
+| ss_025C_1v60 | rise | 449.792 | 425.340 (-5.44%) | 429.578 (-4.49%) |
+| ss_025C_1v60 | fall | 418.720 | 398.560 (-4.81%) | 409.513 (-2.20%) |
+| ss_025C_1v80 | rise | 357.470 | 343.213 (-3.99%) | 345.715 (-3.29%) |
+| ss_025C_1v80 | fall | 333.891 | 322.639 (-3.37%) | 330.879 (-0.90%) |
+| ss_025C_1v95 | rise | 313.642 | 304.082 (-3.05%) | 305.979 (-2.44%) |
+| ss_025C_1v95 | fall | 293.753 | 286.375 (-2.51%) | 292.732 (-0.35%) |
+| ff_025C_1v60 | rise | 316.414 | 305.705 (-3.38%) | 308.232 (-2.59%) |
+| ff_025C_1v60 | fall | 299.908 | 292.572 (-2.45%) | 299.623 (-0.09%) |
+| ff_025C_1v80 | rise | 261.466 | 256.350 (-1.96%) | 258.183 (-1.26%) |
+| ff_025C_1v80 | fall | 249.093 | 246.769 (-0.93%) | 251.717 (+1.05%) |
+| ff_025C_1v95 | rise | 234.340 | 231.808 (-1.08%) | 233.545 (-0.34%) |
+| ff_025C_1v95 | fall | 223.991 | 223.931 (-0.03%) | 228.138 (+1.85%) |
 
-The largest difference, -5.44% from Liberty and SPEF on the rise at ss_025C_1v60, is about half the bound. The nine corners took 112.6 s of wall time with `-j 4` on a machine shared with a CI run. Each corner's jobs took 29.3 to 55.0 s of wall time in the pool, of which its ngspice runs took 19.0 to 24.1 s of CPU. The tests (tests/test_paths.py) read fixtures in tests/cases/paths, which tests/cases/paths/make_fixtures.py writes from a build.
+The largest difference, -5.44% from Liberty and SPEF on the rise at ss_025C_1v60, is about half the bound. In that run, on six cores beside a CI run on two others, the nine corners took 28.9 s of wall time, and each corner's jobs took 15.6 to 19.7 s, of which its ngspice runs took 13.2 to 17.4 s of CPU. The tests (tests/test_paths.py) read fixtures in tests/cases/paths, which tests/cases/paths/make_fixtures.py writes from a build.
 
 ## 6 Tools and packages
 
