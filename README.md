@@ -12,7 +12,7 @@ and the tests with
 
     python3 -m pip install -e ".[test]" && python3 -m pytest -q
 
-The tests are spread over the cores that the process may use (pytest-xdist, one worker a core). `bash .ci/run` runs the tests, characterises the seven cells at tt_025C_1v80 and the three ring cells at the eight other datasheet corners afresh, writes the ring's SDF at every corner, runs the readers, specify, ring, paths, playback and wave checks and both sign-offs, writes the error histograms, the ring period table and the datasheet, and prints the pending list. It printed each section's time: at 5239c5e it took 49.7 minutes under `taskset -c 0,1` (tests 380 s, characterisation 1,705 s, back-annotation 22 s, readers 5 s, ring 166 s, paths 89 s, playback 143 s, wave 369 s, sign-off 56 s, sheet 37 s) and 22.3 minutes on six cores beside it.
+The tests are spread over the cores that the process may use (pytest-xdist, one worker a core). `bash .ci/run` runs the tests, characterises the seven cells at tt_025C_1v80 and the three ring cells at the eight other datasheet corners afresh, writes the ring's SDF at every corner, runs the readers, specify, ring, paths, playback and wave checks and both sign-offs, writes the error histograms, the ring period table and the datasheet, and prints the pending list. It printed each section's time: at 700afcb it took 58.1 minutes under `taskset -c 0,1` with nothing else running (tests 457 s, characterisation 2,015 s, back-annotation 23 s, readers 6 s, ring 185 s, paths 99 s, playback 187 s, wave 417 s, sign-off 54 s, sheet 39 s), and at 78f8885 it took 21.5 minutes on six cores beside a two-core run.
 
 ## 2 Characterisation
 
